@@ -1,0 +1,79 @@
+# Cupvane top-level build
+
+ROOT      := $(abspath .)
+RTL_BUILD := build/rtl
+
+VERILATOR := verilator
+YOSYS     := yosys
+IVERILOG  := iverilog
+VVP       := vvp
+NGSPICE   := ngspice
+PYTHON    := python3
+
+IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
+
+RTL_SOURCES    := rtl/pi_filter.sv
+LOGIC_COSIM    := model/cosim/logic_cosim.sv
+BEHAVIOURAL    := model/loop_behavioural.sv model/dco_div.sv model/detector_model.sv \
+                  model/reference_source.sv
+
+SIGNOFF   := signoff
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl rtl-test cosim-check behavioural pytest signoff test demo clean
+
+all: rtl
+
+rtl: $(RTL_BUILD)/pi_filter.lint $(RTL_BUILD)/pi_filter.synth.log \
+     $(RTL_BUILD)/logic_cosim.vvp $(RTL_BUILD)/loop_behavioural.vvp
+
+$(RTL_BUILD):
+	mkdir -p $@
+
+$(RTL_BUILD)/pi_filter.lint: $(RTL_SOURCES) | $(RTL_BUILD)
+	$(VERILATOR) --lint-only -Wall $(RTL_SOURCES)
+	touch $@
+
+# The synthesis check fails on any latch and on any flop without a constant reset value.
+$(RTL_BUILD)/pi_filter.synth.log: $(RTL_SOURCES) | $(RTL_BUILD)
+	$(YOSYS) -q -l $@.tmp -p 'read_slang $(RTL_SOURCES); synth -top pi_filter; stat; select -assert-none t:$$_DLATCH* t:$$_ALDFF* t:$$_DFFSR*'
+	mv $@.tmp $@
+
+# The wrapper is compiled first so that its timescale also applies to the RTL.
+$(RTL_BUILD)/logic_cosim.vvp: $(LOGIC_COSIM) $(RTL_SOURCES) | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s logic_cosim -o $@ $(LOGIC_COSIM) $(RTL_SOURCES)
+
+$(RTL_BUILD)/loop_behavioural.vvp: $(BEHAVIOURAL) $(RTL_SOURCES) | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s loop_behavioural -o $@ $(BEHAVIOURAL) $(RTL_SOURCES)
+
+$(RTL_BUILD)/pi_filter_tb.vvp: tb/pi_filter_tb.sv $(RTL_SOURCES) | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s pi_filter_tb -o $@ tb/pi_filter_tb.sv $(RTL_SOURCES)
+
+rtl-test: $(RTL_BUILD)/pi_filter_tb.vvp
+	$(VVP) -n $<
+
+# The decks name the .vvp files relative to the project root.
+cosim-check: $(RTL_BUILD)/logic_cosim.vvp
+	$(NGSPICE) -b model/cosim/check_logic.sp > $(RTL_BUILD)/check_logic.log 2>&1
+	$(PYTHON) model/cosim/check_cosim.py $(RTL_BUILD)/check_logic.log
+
+behavioural: $(RTL_BUILD)/loop_behavioural.vvp
+	$(PYTHON) model/behavioural_loop.py
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, whole. Only SIGNOFF PASS on the last line is signed off.
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: rtl rtl-test cosim-check behavioural pytest signoff
+
+demo: rtl
+	$(SIGNOFF) sim signoff/cupvane.toml loop --corner tt_25c
+
+clean:
+	rm -rf build

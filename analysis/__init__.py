@@ -1,0 +1,1 @@
+"""Measurement code shared by the Cupvane benches and the loop model."""

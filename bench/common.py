@@ -1,0 +1,192 @@
+"""Shared plumbing of the command benches: corner environment, decks and ngspice runs."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands a command bench through its environment."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise BenchError(f"signoff environment variable {missing} is not set") from None
+        except ValueError as error:
+            raise BenchError(f"signoff environment is garbled: {error}") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} does not exist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(
+            f"set num_threads=1\nset ng_nomodcheck\nset wr_singlescale\nset wr_vecnames\nosdi {OSDI}\n")
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def bus(name, width):
+    """Port names of a bus, MSB first (FI11 ... FI0)."""
+    return [f"{name}{index}" for index in reversed(range(width))]
+
+
+def code_bits(code, width):
+    """Bits of a code, MSB first."""
+    if not 0 <= code < (1 << width):
+        raise BenchError(f"code {code} does not fit {width} bits")
+    return [(code >> index) & 1 for index in reversed(range(width))]
+
+
+def code_sources(prefix, width, schedule, vdd, edge=20e-12, resistance=1e3):
+    """PWL sources for a digital bus that steps through (time, code) pairs.
+
+    Each bit reaches its block through a stated source resistance, the way a logic output would.
+    """
+    lines = []
+    for position, node in enumerate(bus(prefix, width)):
+        points = []
+        level = None
+        for time, code in schedule:
+            value = code_bits(code, width)[position] * vdd
+            if level is None:
+                points.append((0.0, value))
+            elif value != level:
+                points.append((time, level))
+                points.append((time + edge, value))
+            level = value
+        text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+        lines.append(f"V{node}src {node}_src 0 pwl({text})")
+        lines.append(f"R{node}src {node}_src {node} {resistance:g}")
+    return "\n".join(lines) + "\n"
+
+
+def level_source(node, value, resistance=1e3):
+    return f"V{node}src {node}_src 0 {value:.4f}\nR{node}src {node}_src {node} {resistance:g}\n"
+
+
+def run_ngspice(deck, folder, name, stop_time, minutes):
+    """Run one deck in its folder; fail unless ngspice ends cleanly and the transient reaches its stop time."""
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True,
+                                timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+    for pattern in (r"^Error", r"simulation aborted", r"Timestep too small", r"doAnalyses:.*failed", r"FATAL"):
+        match = re.search(pattern, result.stdout + result.stderr, re.MULTILINE | re.IGNORECASE)
+        if match:
+            raise BenchError(f"{name}: ngspice reported '{match.group(0)}', see {log_path}")
+    reached = re.findall(r"^reached\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
+    if not reached or float(reached[-1]) < stop_time * (1 - 1e-6):
+        raise BenchError(f"{name}: the transient did not reach {stop_time:g} s, see {log_path}")
+    return log_path
+
+
+REACHED = "let reached = time[length(time)-1]\nprint reached\n"
+
+
+def figure(name, value, digits=4):
+    """Print one figure the way signoff reads it."""
+    print(f"{name} = {value:.{digits}g}")
+    sys.stdout.flush()
+
+
+SUPPLY = """Vsupply vdd_pad 0 {vdd}
+Rsupply vdd_pad vdd 0.2
+Cdecouple vdd 0 {1n*cscale}
+"""
+
+
+def supply_state(corner, folder, name, band, load):
+    """Operating point of bias, ladder, regulator and chgsrc with a resistor standing in for the ring.
+
+    ngspice cannot find the operating point with the ring in place, and the regulator needs microseconds to
+    start from zero, so the oscillator decks start from this state instead (uic with .ic).
+    """
+    vdd = corner.vdd
+    bits = "".join(f"V{node}src {node} 0 {level * vdd:.4f}\n" for node, level in zip(bus("band", 4), code_bits(band, 4)))
+    text = f"""* Cupvane supply operating point at {corner.name}, {corner.temp:g} C
+{corner.includes()}
+{SUPPLY}
+{level_source('en', vdd)}{level_source('fbyp', vdd)}{level_source('chg', 0.0)}{bits}
+Xbias vdd 0 en ibldo iblad ibchg bias
+Xsource vdd 0 ibchg chg vs1 chgsrc
+Cvs1 vs1 0 {{100f*cscale}}
+Xladder vdd 0 iblad band3 band2 band1 band0 fbyp vref refladder
+Xldo vdd 0 ibldo en vref vreg ldo
+Rring vreg 0 {load:.6g}
+.control
+op
+print all
+.endc
+.end
+"""
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    state = {}
+    for match in re.finditer(r"^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)$", result.stdout, re.MULTILINE):
+        state[match.group(1)] = float(match.group(2))
+    if result.returncode != 0 or "vreg" not in state or "xldo.amp" not in state:
+        raise BenchError(f"{name}: no operating point for the supply blocks, see {folder / (name + '.log')}")
+    return state
+
+
+def oscillator_deck(corner, title, times, codes, stop, step, probes, output, initial):
+    """Open-loop deck of the regulated ring stepping (band, fi, fp) codes at the given times.
+
+    Bias, ladder, regulator, ring, the three fine banks and the output buffer are the project's blocks.
+    chgsrc stands on IBCHG as its load, and an 8-fin inverter stands for div2's clock input. The run starts
+    from the supply state in initial, with the ring and its banks at zero.
+    """
+    vdd = corner.vdd
+    fine = " ".join(bus("fi", 12) + bus("fp", 3))
+    start = "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted(initial.items()))
+    return f"""* Cupvane {title} at {corner.name}, {corner.temp:g} C
+{corner.includes()}
+{SUPPLY}
+{level_source('en', vdd)}{level_source('fbyp', vdd)}{level_source('chg', 0.0)}{code_sources('band', 4, list(zip(times, (c[0] for c in codes))), vdd)}{code_sources('fi', 12, list(zip(times, (c[1] for c in codes))), vdd)}{code_sources('fp', 3, list(zip(times, (c[2] for c in codes))), vdd)}
+Xbias vdd 0 en ibldo iblad ibchg bias
+Xsource vdd 0 ibchg chg vs1 chgsrc
+Cvs1 vs1 0 {{100f*cscale}}
+Xladder vdd 0 iblad band3 band2 band1 band0 fbyp vref refladder
+Xldo vdd 0 ibldo en vref vreg ldo
+Vring vreg vreg_ring 0
+Xring vreg_ring 0 r0 r1 r2 ring
+Xbank0 vreg_ring 0 r0 {fine} finebank
+Xbank1 vreg_ring 0 r1 {fine} finebank
+Xbank2 vreg_ring 0 r2 {fine} finebank
+Xbuffer vdd 0 r0 clk_out clk_div outbuf
+Cload clk_out 0 30f
+Ndivp div_in clk_div vdd vdd pmos_rvt nfin=8
+Ndivn div_in clk_div 0 0 nmos_rvt nfin=8
+
+{start}
+.tran {step:g} {stop:.6e} 0 {step:g} uic
+.control
+run
+{REACHED}set numdgt=15
+wrdata {output} {probes}
+.endc
+.end
+"""

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
+Each finding below was shown with a concrete failing case, and the plan was fixed before any block was
+drawn. A second reading of the plan later raised four more cases (R2-1 to R2-4). The last column names
+the bench, test or run that covers each finding today, or says plainly that the covering run is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - After band search the loop closed up to 5% off frequency. At the acquisition gear the
+       integrator needed over 8 us for 150 MHz, and slips read "late" nine times in ten.
+     - blocking
+     - Nearest-band choice with a neighbour count, a frequency-lock step, a divider restart on a
+       REF edge, and a fine range of at least 14%.
+     - Fine range: band bench (``fi_lsb_mhz`` times 4095 against the band spacing). Band search,
+       frequency lock and the cold-start model are not built yet (pending).
+   * - DR-2
+     - RST ended 0.1 ns before the next REF edge. A 15% slower delay at ss ate into the next charge
+       window, and at 1.32x there was no lock point.
+     - blocking at ss
+     - RST from 2.2 to 2.9 ns, SHR over by 1.3 ns, and every delay-made edge keeps 30% margin when
+       all delays grow by 1.32.
+     - Project row ``pulse_margin`` (pulse generator deck) at every corner. The loop bench runs at
+       every corner.
+   * - DR-3
+     - Four NS bits under a 10-bit trim weighed 0.64 mV, so the detector was a plain bang-bang
+       detector and shaping did nothing.
+     - serious
+     - 11-bit C-2C with 7 trim bits of 5.5 mV over 4 NS bits, V_fb about 4 mV, 200 uA into 100 fF.
+     - The loop bench measures the trim step at its corner. The detector bench (K_SPD, V_fb, tau_fb)
+       and the model's shaping row are not built yet (pending).
+   * - DR-4
+     - A 4-bit integrator fraction made the smallest KI step eight times KP/32, and the 2.5 MHz
+       integer LSB kicked the phase by 2 ps a cycle.
+     - serious
+     - FI[11:0] with a 0.17 MHz LSB and a 6-bit sigma-delta fraction, FP as its own section.
+     - ``tb/pi_filter_tb.sv`` (integrator step at both gears, saturation, sigma-delta mean). Jitter
+       and step agreement rows are not built yet (pending).
+   * - DR-5
+     - The +20 ps step fell inside the final 64-cycle window, so a healthy loop read 23 ps pp.
+     - blocking
+     - Run order: acquisition, step, 110 compared cycles, final 64 cycles.
+     - Loop bench (``lock_tt``, ``lock``, ``lock_frequency``).
+   * - DR-6
+     - Taps fed from a PTAT current moved by 1.71 over temperature, as much as the whole tap span.
+     - blocking
+     - IBLAD temperature compensated within 2% from -40 to 125 C.
+     - Band rows at both temperatures. The band bench prints the top and bottom tap voltages.
+   * - DR-7
+     - Centring voted on a stale VS2 and missed the trim by up to 7.9 ps.
+     - serious
+     - 26 decisions discarded after each trim change, then 32 voted.
+     - Not built yet: centring logic and the detector bench (pending).
+   * - DR-8
+     - Ladder noise forced a 1 us VREF filter whose settling broke the 8 us lock budget.
+     - blocking
+     - A bypass switch (FBYP) closed through soft start and band search.
+     - The switch is in ``refladder``. The noise budget and the cold-start model are not built yet
+       (pending).
+   * - DR-9
+     - The CPU plan covered only the loop bench, and CI would have run 40 to 100 minutes.
+     - serious
+     - A CPU budget for every bench, short detector trials, faults on short benches.
+     - CPU table in ``doc/cpu.md``. The loop bench uses the two-run form.

@@ -1,0 +1,65 @@
+* bias: self-biased PTAT plus VGS/R current reference with start-up
+.subckt bias VDD VSS EN IBLDO IBLAD IBCHG
+
+* enable buffering
+Npe1 ENB EN VDD VDD pmos_rvt nfin=2 $ small inverter, static control
+Nne1 ENB EN VSS VSS nmos_rvt nfin=2 $ small inverter, static control
+Npe2 ENT ENB VDD VDD pmos_rvt nfin=2 $ small inverter, static control
+Nne2 ENT ENB VSS VSS nmos_rvt nfin=2 $ small inverter, static control
+Noff GATE ENT VDD VDD pmos_rvt nfin=2 $ parks the mirror gate at VDD when disabled
+
+* core mirror
+Npa NODEA GATE VDD VDD pmos_rvt nfin=1 $ high density lowers GATE, which keeps the OTA pair out of triode at 125 C
+Npb NODEB GATE VDD VDD pmos_rvt nfin=1 $ matched to Npa
+
+* PTAT pair, 1:8 in weak inversion
+Nma NODEA NODEA VSS VSS nmos_rvt nfin=2 m=4 $ low density puts the diode deep in weak inversion for a steeper VGS slope
+Nmb NODEC NODEC VSS VSS nmos_rvt nfin=2 m=32 $ eight units give n*Vt*ln(8) across Rptat
+Rptat NODEB NODEC {30k*rscale}
+
+* VGS/R branches, equal so the OTA can balance them
+Rctat1 NODEA VSS {75k*rscale}
+Rctat2 NODEB VSS {75k*rscale}
+
+* error amplifier forcing NODEA = NODEB
+Ntail TAIL GATE VDD VDD pmos_rvt nfin=1 $ copies the branch current
+Nin1 MIR NODEA TAIL TAIL pmos_lvt nfin=2 $ lvt balances tail headroom at 0.665 V against pair headroom at 125 C
+Nin2 AMP NODEB TAIL TAIL pmos_lvt nfin=2 $ matched to Nin1
+Nld1 MIR MIR VSS VSS nmos_lvt nfin=1 $ mirror load
+Nld2 AMP MIR VSS VSS nmos_lvt nfin=1 $ mirror load
+Ndrive GATE AMP VSS VSS nmos_lvt nfin=2 $ twice the load density, so AMP rests at the MIR level and the pair has no systematic offset
+Ndiode GATE GATE VDD VDD pmos_rvt nfin=1 $ sets GATE for the mirror
+Ccomp AMP VSS {0.1p*cscale}
+Nampoff AMP ENB VSS VSS nmos_rvt nfin=1 $ keeps Ndrive off while disabled
+
+* start-up, releases once NODEA carries current
+Rstart VDD KICK {2e6*rscale}
+Nsense KICK NODEA VSS VSS nmos_lvt nfin=2 $ pulls KICK low once the core runs
+Nkick GATE KICK VSS VSS nmos_rvt nfin=1 $ drags the gate down from the zero-current state
+Nlift VDD KICK AMP VSS nmos_rvt nfin=1 $ follower lifts AMP during the kick, so the OTA does not have to slew it up
+Nhold KICK ENB VSS VSS nmos_rvt nfin=1 $ no start-up kick while disabled
+
+* outputs
+Nold IBLDO GATE VDD VDD pmos_rvt nfin=2 $ 10 uA into the ldo bias diode
+Nolad IBLAD GATE VDD VDD pmos_rvt nfin=2 $ 10 uA into the ladder reference resistor
+Nochg SINK GATE VDD VDD pmos_rvt nfin=4 $ 20 uA feeds the sink mirror
+Nsink SINK SINK VSS VSS nmos_rvt nfin=4 $ sink mirror diode
+Nochgo IBCHG SINK VSS VSS nmos_rvt nfin=4 $ 20 uA sunk from the chgsrc diode
+Nsinkoff SINK ENB VSS VSS nmos_rvt nfin=1 $ keeps IBCHG off when disabled
+
+* wiring
+CWENB ENB VSS {cwire}
+CWENT ENT VSS {cwire}
+CWGATE GATE VSS {cwire}
+CWNODEA NODEA VSS {cwire}
+CWNODEB NODEB VSS {cwire}
+CWNODEC NODEC VSS {cwire}
+CWTAIL TAIL VSS {cwire}
+CWMIR MIR VSS {cwire}
+CWAMP AMP VSS {cwire}
+CWKICK KICK VSS {cwire}
+CWSINK SINK VSS {cwire}
+CWIBLDO IBLDO VSS {cwire}
+CWIBLAD IBLAD VSS {cwire}
+CWIBCHG IBCHG VSS {cwire}
+.ends
