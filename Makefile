@@ -17,18 +17,38 @@ LOGIC_COSIM    := model/cosim/logic_cosim.sv
 BEHAVIOURAL    := model/loop_behavioural.sv model/dco_div.sv model/detector_model.sv \
                   model/reference_source.sv
 
+OPENVAF   := openvaf
+PDK_ROOT  ?= /opt/pdk
+KIT_VA    := $(PDK_ROOT)/asap7/bsimcmg
+KIT_OSDI  := $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi
+OSDI      := build/osdi/bsimcmg_limited.osdi
+
 SIGNOFF   := signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl rtl-test cosim-check behavioural pytest signoff test demo clean
+.PHONY: all rtl osdi osdi-check rtl-test cosim-check behavioural pytest signoff test demo clean
 
-all: rtl
+all: rtl osdi
 
 rtl: $(RTL_BUILD)/pi_filter.lint $(RTL_BUILD)/pi_filter.synth.log \
      $(RTL_BUILD)/logic_cosim.vvp $(RTL_BUILD)/loop_behavioural.vvp
 
 $(RTL_BUILD):
 	mkdir -p $@
+
+# The kit's BSIM-CMG source with Newton voltage limiting added, for the command benches.
+# Without it ngspice runs into NaN iterates on lightly loaded nets at any step above 1 to 2 ps.
+osdi: $(OSDI)
+
+$(OSDI): model/bsimcmg/limiting.patch
+	rm -rf build/osdi/src
+	mkdir -p build/osdi/src
+	cp $(KIT_VA)/*.va $(KIT_VA)/*.include build/osdi/src/
+	patch -d build/osdi/src -p1 --quiet < model/bsimcmg/limiting.patch
+	$(OPENVAF) build/osdi/src/bsimcmg.va -o $@
+
+osdi-check: $(OSDI)
+	$(PYTHON) model/bsimcmg/compare.py $(KIT_OSDI) $(abspath $(OSDI))
 
 $(RTL_BUILD)/pi_filter.lint: $(RTL_SOURCES) | $(RTL_BUILD)
 	$(VERILATOR) --lint-only -Wall $(RTL_SOURCES)
@@ -64,15 +84,15 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole. Only SIGNOFF PASS on the last line is signed off.
-signoff: rtl
+signoff: rtl osdi
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: rtl rtl-test cosim-check behavioural pytest signoff
+test: rtl osdi osdi-check rtl-test cosim-check behavioural pytest signoff
 
-demo: rtl
+demo: rtl osdi
 	$(SIGNOFF) sim signoff/cupvane.toml loop --corner tt_25c
 
 clean:

@@ -1,63 +1,62 @@
 #!/usr/bin/env python3
 """Band bench: tuning range and band overlap at one corner and temperature."""
 
+import json
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from analysis import edges, power, waves  # noqa: E402
-from bench.common import BenchError, Corner, figure, oscillator_deck, run_ngspice  # noqa: E402
+from bench.common import BenchError, Corner, RingMeter, figure  # noqa: E402
 
 FI_TOP = 4095
-START = 12e-9
-SEGMENT = 8e-9
-WINDOW = 2e-9
-STEP = 3e-12
+LOW = 4.0e9
+HIGH = 5.0e9
+TARGET = 5.0e9
 
 
-def schedule():
-    """Codes in the order they are applied: every band at both fine ends, VREG only ever stepping up."""
-    steps = []
-    for band in range(16):
-        steps.append((band, 0))
-        steps.append((band, FI_TOP))
-    return steps
+class Bands:
+    """Both fine ends of the bands, measured as they are needed."""
+
+    def __init__(self, meter):
+        self.meter = meter
+        self.ends = {}
+
+    def end(self, band, top):
+        key = (band, top)
+        if key not in self.ends:
+            self.ends[key] = self.meter.measure(band, FI_TOP if top else 0, 7 if top else 0)
+            row = self.ends[key]
+            print(f"band {band:2d} FI {row['fi']:4d} FP {row['fp']}: {row['f'] / 1e9:7.4f} GHz  "
+                  f"VREG {row['vreg']:.4f} V  VREF {row['vref']:.4f} V  {row['current'] * 1e3:.2f} mA  "
+                  f"last window {row['offset_mv']:+.2f} mV from the operating point")
+        return self.ends[key]["f"]
+
+    def span(self, band):
+        return self.end(band, False), self.end(band, True)
 
 
-def deck(corner, steps):
-    times = [0.0] + [START + n * SEGMENT for n in range(1, len(steps))]
-    codes = [(band, fine, 0) for band, fine in steps]
-    stop = START + len(steps) * SEGMENT
-    return oscillator_deck(corner, "band bench", times, codes, stop, STEP, "v(clk_out) v(vreg) v(vref)", "band.txt"), stop
+def walk(bands, start):
+    """Measure every band that takes part in a pair of neighbours meeting 4.0 to 5.0 GHz."""
+    band = start
+    while band > 0 and bands.span(band)[1] >= LOW:
+        band -= 1
+    bands.span(band)
+    band = start
+    while band < 15 and bands.span(band)[0] <= HIGH:
+        band += 1
+    bands.span(band)
 
 
-def segment_figures(data, vdd, steps):
-    time = data["time"]
-    rising = edges.crossings(time, data["v(clk_out)"], vdd / 2, "rising")
-    rows = []
-    for n, (band, fine) in enumerate(steps):
-        end = START + (n + 1) * SEGMENT
-        begin = end - WINDOW
-        inside = edges.window(rising, begin, end)
-        # A ring that has stopped reads 0 Hz, which is a measurement and not a failed run.
-        frequency = 1.0 / edges.mean_period(inside) if inside.size >= 3 else 0.0
-        vreg = power.window_average(time, data["v(vreg)"], begin, end)
-        vref = power.window_average(time, data["v(vref)"], begin, end)
-        rows.append((band, fine, frequency, vreg, vref))
-    return rows
-
-
-def overlap(rows, low=4.0e9, high=5.0e9):
+def overlap(bands):
     """Least overlap of adjacent bands whose joint range meets 4.0 to 5.0 GHz, in percent."""
-    span = {}
-    for band, fine, frequency, _, _ in rows:
-        span.setdefault(band, {})[fine] = frequency
     worst = None
     for band in range(15):
-        bottom, top = span[band][0], span[band][FI_TOP]
-        next_bottom, next_top = span[band + 1][0], span[band + 1][FI_TOP]
-        if next_top < low or bottom > high:
+        if (band, False) not in bands.ends or (band + 1, True) not in bands.ends:
+            continue
+        bottom, top = bands.span(band)
+        next_bottom, next_top = bands.span(band + 1)
+        if next_top < LOW or bottom > HIGH:
             continue
         share = 100.0 * (top - next_bottom) / next_bottom
         worst = share if worst is None else min(worst, share)
@@ -66,50 +65,42 @@ def overlap(rows, low=4.0e9, high=5.0e9):
     return worst
 
 
-def near(rows, target=5.0e9):
-    """K_VREG and the fine LSB of the band whose fine range holds the target."""
-    by_band = {}
-    for band, fine, frequency, vreg, _ in rows:
-        by_band.setdefault(band, {})[fine] = (frequency, vreg)
-    holding = [band for band in by_band if by_band[band][0][0] <= target <= by_band[band][FI_TOP][0]]
-    if not holding:
-        raise BenchError("no band holds 5.0 GHz")
-    band = min(holding, key=lambda b: abs(0.5 * (by_band[b][0][0] + by_band[b][FI_TOP][0]) - target))
-    lsb = (by_band[band][FI_TOP][0] - by_band[band][0][0]) / FI_TOP
-    partner = band + 1 if band + 1 in by_band else band - 1
-    (f_a, v_a), (f_b, v_b) = by_band[band][0], by_band[partner][0]
-    kvreg = (f_b - f_a) / (v_b - v_a)
-    return band, kvreg, lsb
-
-
 def main():
     corner = Corner()
-    steps = schedule()
-    text, stop = deck(corner, steps)
-    run_ngspice(text, corner.folder, "band", stop, minutes=18)
-    data = waves.read_wrdata(corner.folder / "band.txt", ["v(clk_out)", "v(vreg)", "v(vref)"])
-    rows = segment_figures(data, corner.vdd, steps)
-
-    print("band  fi     f_GHz    vreg_V   vref_V")
-    for band, fine, frequency, vreg, vref in rows:
-        print(f"{band:4d}  {fine:4d}  {frequency / 1e9:7.4f}  {vreg:7.4f}  {vref:7.4f}")
-
-    figure("tap_bottom_v", rows[0][4])
-    figure("tap_top_v", rows[-1][4])
-    figure("f_high_ghz", max(row[2] for row in rows) / 1e9)
-    stopped = sum(1 for row in rows if row[2] == 0.0)
-    figure("stopped_segments", stopped)
-    if stopped:
-        # Without oscillation in every segment the low end and the overlap are undefined, so
-        # they are left unprinted and their rows fail as unmeasured.
-        print(f"band bench: the ring stopped in {stopped} of {len(rows)} segments", file=sys.stderr)
+    bands = Bands(RingMeter(corner, "band"))
+    f_low = bands.end(0, False)
+    f_high = bands.end(15, True)
+    if f_low == 0.0 or f_high == 0.0:
+        # A stopped ring reads 0 Hz. The overlap is then undefined and is left unprinted.
+        figure("f_high_ghz", f_high / 1e9)
+        figure("tap_bottom_v", bands.ends[(0, False)]["vref"])
+        figure("tap_top_v", bands.ends[(15, True)]["vref"])
+        print("band bench: the ring does not run at an end band", file=sys.stderr)
         return
-    figure("f_low_ghz", min(row[2] for row in rows) / 1e9)
-    figure("overlap_pct", overlap(rows))
-    band, kvreg, lsb = near(rows)
+    walk(bands, 7)
+    rows = sorted(bands.ends.values(), key=lambda row: (row["band"], row["fi"]))
+    (corner.folder / "bands.json").write_text(json.dumps(rows, indent=1))
+
+    figure("f_low_ghz", f_low / 1e9)
+    figure("f_high_ghz", f_high / 1e9)
+    figure("overlap_pct", overlap(bands))
+    figure("tap_bottom_v", bands.ends[(0, False)]["vref"])
+    figure("tap_top_v", bands.ends[(15, True)]["vref"])
+
+    holding = [band for band in range(16) if (band, False) in bands.ends and (band, True) in bands.ends
+               and bands.span(band)[0] <= TARGET <= bands.span(band)[1]]
+    if not holding:
+        raise BenchError("no measured band holds 5.0 GHz")
+    band = max(holding)
+    bottom, top = bands.span(band)
     figure("band_5ghz", band)
-    figure("kvreg_ghz_per_v", kvreg / 1e9)
-    figure("fi_lsb_mhz", lsb / 1e6)
+    figure("fi_lsb_mhz", (top - bottom) / FI_TOP / 1e6)
+    neighbour = band - 1 if (band - 1, False) in bands.ends else band + 1
+    lower, upper = sorted((band, neighbour))
+    rise = bands.span(upper)[0] - bands.span(lower)[0]
+    step = bands.ends[(upper, False)]["vreg"] - bands.ends[(lower, False)]["vreg"]
+    figure("kvreg_ghz_per_v", rise / step / 1e9)
+    figure("runs", bands.meter.count)
 
 
 if __name__ == "__main__":

@@ -6,8 +6,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from analysis import edges, power, waves
+
 ROOT = Path(__file__).resolve().parent.parent
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+OSDI = ROOT / "build" / "osdi" / "bsimcmg_limited.osdi"
 
 
 class BenchError(RuntimeError):
@@ -29,9 +33,9 @@ class Corner:
             raise BenchError(f"signoff environment variable {missing} is not set") from None
         except ValueError as error:
             raise BenchError(f"signoff environment is garbled: {error}") from None
-        for path in (self.header, self.netlist):
+        for path in (self.header, self.netlist, OSDI):
             if not path.is_file():
-                raise BenchError(f"{path} does not exist")
+                raise BenchError(f"{path} does not exist (make osdi builds the limited model)")
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(
             f"set num_threads=1\nset ng_nomodcheck\nset wr_singlescale\nset wr_vecnames\nosdi {OSDI}\n")
@@ -118,10 +122,12 @@ Cdecouple vdd 0 {1n*cscale}
 
 
 def supply_state(corner, folder, name, band, load):
-    """Operating point of bias, ladder, regulator and chgsrc with a resistor standing in for the ring.
+    """Operating point of bias, ladder, regulator and chgsrc with a current sink standing in for the ring.
 
-    ngspice cannot find the operating point with the ring in place, and the regulator needs microseconds to
-    start from zero, so the oscillator decks start from this state instead (uic with .ic).
+    ngspice cannot find the operating point with the ring in place, the ring draws a different current at
+    its trip point than when it runs, and the regulator takes hundreds of nanoseconds to recover from such a
+    step. So the oscillator decks start from this state (uic with .ic), with the sink set to the running
+    ring's current.
     """
     vdd = corner.vdd
     bits = "".join(f"V{node}src {node} 0 {level * vdd:.4f}\n" for node, level in zip(bus("band", 4), code_bits(band, 4)))
@@ -134,7 +140,7 @@ Xsource vdd 0 ibchg chg vs1 chgsrc
 Cvs1 vs1 0 {{100f*cscale}}
 Xladder vdd 0 iblad band3 band2 band1 band0 fbyp vref refladder
 Xldo vdd 0 ibldo en vref vreg ldo
-Rring vreg 0 {load:.6g}
+Iring vreg 0 {load:.6g}
 .control
 op
 print all
@@ -162,6 +168,7 @@ def oscillator_deck(corner, title, times, codes, stop, step, probes, output, ini
     vdd = corner.vdd
     fine = " ".join(bus("fi", 12) + bus("fp", 3))
     start = "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted(initial.items()))
+    vreg = initial["vreg"]
     return f"""* Cupvane {title} at {corner.name}, {corner.temp:g} C
 {corner.includes()}
 {SUPPLY}
@@ -182,6 +189,7 @@ Ndivp div_in clk_div vdd vdd pmos_rvt nfin=8
 Ndivn div_in clk_div 0 0 nmos_rvt nfin=8
 
 {start}
+.ic v(r0)=0 v(r1)={vreg:.6g} v(r2)=0 v(vreg_ring)={vreg:.6g}
 .tran {step:g} {stop:.6e} 0 {step:g} uic
 .control
 run
@@ -190,3 +198,57 @@ wrdata {output} {probes}
 .endc
 .end
 """
+
+
+class RingMeter:
+    """Steady frequency of the regulated ring at a set of codes, one short run per code set.
+
+    Each run starts from the supply's operating point with the ring's current drawn by a sink, so only the
+    regulator's fast loop has to recover when the ring starts. Its last millivolts settle with a time
+    constant of about 130 ns, far longer than a run, so the frequency is read off the straight line that
+    f and VREG trace over the last nanoseconds and taken at the operating point's VREG.
+    """
+
+    RUN = 10e-9
+    FIT = (5e-9, 10e-9)
+    STEP = 4e-12
+
+    def __init__(self, corner, prefix):
+        self.corner = corner
+        self.prefix = prefix
+        self.count = 0
+        self.last = None
+
+    def estimate(self, vref):
+        if self.last is None:
+            return 3.7e-3 * (vref / 0.46) ** 2
+        current, voltage = self.last
+        return current * (vref / voltage) ** 2
+
+    def measure(self, band, fine, proportional):
+        corner = self.corner
+        name = f"{self.prefix}{self.count}"
+        self.count += 1
+        guess = self.estimate(0.35 + band * 0.017)
+        state = supply_state(corner, corner.folder, f"{name}_op", band, guess)
+        text = oscillator_deck(corner, name, [0.0], [(band, fine, proportional)], self.RUN, self.STEP,
+                               "v(clk_out) v(vreg) i(vring)", f"{name}.txt", state)
+        run_ngspice(text, corner.folder, name, self.RUN, minutes=6)
+        data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(clk_out)", "v(vreg)", "i(vring)"])
+        time = data["time"]
+        rising = edges.crossings(time, data["v(clk_out)"], corner.vdd / 2, "rising")
+        points = []
+        for start in np.arange(self.FIT[0], self.FIT[1] - 0.5e-9, 1e-9):
+            inside = edges.window(rising, start, start + 1e-9)
+            if inside.size < 3:
+                return {"band": band, "fi": fine, "fp": proportional, "f": 0.0, "vreg": state["vreg"],
+                        "vref": state["vref"], "current": 0.0, "offset_mv": float("nan")}
+            points.append((power.window_average(time, data["v(vreg)"], start, start + 1e-9),
+                           1.0 / edges.mean_period(inside)))
+        vreg, frequency = np.array(points).T
+        slope, intercept = np.polyfit(vreg, frequency, 1)
+        current = power.window_average(time, data["i(vring)"], *self.FIT)
+        self.last = (current, state["vreg"])
+        return {"band": band, "fi": fine, "fp": proportional, "f": float(intercept + slope * state["vreg"]),
+                "vreg": state["vreg"], "vref": state["vref"], "current": current,
+                "offset_mv": float((vreg[-1] - state["vreg"]) * 1e3)}

@@ -96,20 +96,20 @@ Np0d P0 TRIMB0 VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF plate against ladde
 * below ground, where the reset switches conduct and eat a quarter of the NS step at ss.
 Npu3a PU3Y ENB VDD VDD pmos_rvt nfin=4 m=6 $ series pair for the 26 fF half plate, held against the kick of its node
 Npu3b PU3 NSUB3 PU3Y VDD pmos_rvt nfin=4 m=6 $ series pair for the 26 fF half plate, held against the kick of its node
-Npu3c PU3 ENB VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate, held against the kick of its node against ladder kicks
-Npu3d PU3 NSUB3 VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate, held against the kick of its node against ladder kicks
+Npu3c PU3 ENB VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate against ladder kicks
+Npu3d PU3 NSUB3 VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate against ladder kicks
 Npu2a PU2Y ENB VDD VDD pmos_rvt nfin=4 m=6 $ series pair for the 26 fF half plate, held against the kick of its node
 Npu2b PU2 NSUB2 PU2Y VDD pmos_rvt nfin=4 m=6 $ series pair for the 26 fF half plate, held against the kick of its node
-Npu2c PU2 ENB VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate, held against the kick of its node against ladder kicks
-Npu2d PU2 NSUB2 VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate, held against the kick of its node against ladder kicks
+Npu2c PU2 ENB VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate against ladder kicks
+Npu2d PU2 NSUB2 VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate against ladder kicks
 Npu1a PU1Y ENB VDD VDD pmos_rvt nfin=4 m=6 $ series pair for the 26 fF half plate, held against the kick of its node
 Npu1b PU1 NSUB1 PU1Y VDD pmos_rvt nfin=4 m=6 $ series pair for the 26 fF half plate, held against the kick of its node
-Npu1c PU1 ENB VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate, held against the kick of its node against ladder kicks
-Npu1d PU1 NSUB1 VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate, held against the kick of its node against ladder kicks
+Npu1c PU1 ENB VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate against ladder kicks
+Npu1d PU1 NSUB1 VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate against ladder kicks
 Npu0a PU0Y ENB VDD VDD pmos_rvt nfin=4 m=6 $ series pair for the 26 fF half plate, held against the kick of its node
 Npu0b PU0 NSUB0 PU0Y VDD pmos_rvt nfin=4 m=6 $ series pair for the 26 fF half plate, held against the kick of its node
-Npu0c PU0 ENB VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate, held against the kick of its node against ladder kicks
-Npu0d PU0 NSUB0 VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate, held against the kick of its node against ladder kicks
+Npu0c PU0 ENB VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate against ladder kicks
+Npu0d PU0 NSUB0 VSS VSS nmos_rvt nfin=4 m=2 $ holds the 26 fF half plate against ladder kicks
 Npx3a PX3Y ENB VDD VDD pmos_rvt nfin=2 $ series pair for the gate of the down-half driver
 Npx3b PX3 NSDB3 PX3Y VDD pmos_rvt nfin=2 $ series pair for the gate of the down-half driver
 Npx3c PX3 ENB VSS VSS nmos_rvt nfin=1 $ holds the gate of the down-half driver against ladder kicks

@@ -47,6 +47,11 @@ Nrstn2 DECB DECI VSS VSS nmos_rvt nfin=2 $ NOR feedback
 Noutp DEC DECB VDD VDD pmos_rvt nfin=4 $ drives the logic input
 Noutn DEC DECB VSS VSS nmos_rvt nfin=4 $ drives the logic input
 
+* start state
+* The operating point lands this latch on its metastable point (DECI = DECB = 0.36 V), and the
+* transient then fails while it resolves. DEC is started low to avoid it.
+.ic v(DECI)=0
+
 Ccmpb CMPB VSS {cwire}
 Cclk CLK VSS {cwire}
 Cvref VREF VSS {cwire}
