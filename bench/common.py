@@ -43,6 +43,15 @@ class Corner:
     def includes(self):
         return f".include {self.header}\n.include {self.netlist}\n"
 
+    def moved(self, name):
+        """The same corner with its own run folder, for a second ngspice run going on at the same time."""
+        other = object.__new__(Corner)
+        other.__dict__.update(self.__dict__)
+        other.folder = self.folder / name
+        other.folder.mkdir(parents=True, exist_ok=True)
+        (other.folder / ".spiceinit").write_text((self.folder / ".spiceinit").read_text())
+        return other
+
 
 def bus(name, width):
     """Port names of a bus, MSB first (FI11 ... FI0)."""
@@ -96,8 +105,15 @@ def run_ngspice(deck, folder, name, stop_time, minutes):
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+    # d_cosim reports a rejected ngspice step as a time reversal, because Icarus cannot step back. The
+    # filter's outputs then move by less than a picosecond, so these lines are counted, not fatal.
+    text = re.sub(r"^Error: time reversal .* in Icarus Shim VPI!\n", "", result.stdout + result.stderr,
+                  flags=re.MULTILINE)
+    reversals = (result.stdout + result.stderr).count("in Icarus Shim VPI!")
+    if reversals:
+        print(f"{name}: {reversals} time reversals between ngspice and Icarus")
     for pattern in (r"^Error", r"simulation aborted", r"Timestep too small", r"doAnalyses:.*failed", r"FATAL"):
-        match = re.search(pattern, result.stdout + result.stderr, re.MULTILINE | re.IGNORECASE)
+        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
         if match:
             raise BenchError(f"{name}: ngspice reported '{match.group(0)}', see {log_path}")
     reached = re.findall(r"^reached\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
@@ -121,29 +137,27 @@ Cdecouple vdd 0 {1n*cscale}
 """
 
 
-def supply_state(corner, folder, name, band, load):
-    """Operating point of bias, ladder, regulator and chgsrc with a current sink standing in for the ring.
+def supply_circuit(corner, band, load, source=True):
+    """Bias, ladder, regulator and chgsrc, with a resistor standing in for the ring on VREG.
 
-    ngspice cannot find the operating point with the ring in place, the ring draws a different current at
-    its trip point than when it runs, and the regulator takes hundreds of nanoseconds to recover from such a
-    step. So the oscillator decks start from this state (uic with .ic), with the sink set to the running
-    ring's current.
+    Decks that hold the detector leave chgsrc out, because the detector's own chgsrc loads IBCHG.
     """
     vdd = corner.vdd
     bits = "".join(f"V{node}src {node} 0 {level * vdd:.4f}\n" for node, level in zip(bus("band", 4), code_bits(band, 4)))
-    text = f"""* Cupvane supply operating point at {corner.name}, {corner.temp:g} C
-{corner.includes()}
-{SUPPLY}
-{level_source('en', vdd)}{level_source('fbyp', vdd)}{level_source('chg', 0.0)}{bits}
+    return f"""{level_source('en', vdd)}{level_source('fbyp', vdd)}{level_source('chg', 0.0)}{bits}
 Xbias vdd 0 en ibldo iblad ibchg bias
-Xsource vdd 0 ibchg chg vs1 chgsrc
-Cvs1 vs1 0 {{100f*cscale}}
+{"Xsource vdd 0 ibchg chg vs1 chgsrc" + chr(10) + "Cvs1 vs1 0 {100f*cscale}" if source else ""}
 Xladder vdd 0 iblad band3 band2 band1 band0 fbyp vref refladder
 Xldo vdd 0 ibldo en vref vreg ldo
-Iring vreg 0 {load:.6g}
+Rring vreg 0 {load:.6g}
+"""
+
+
+def _run_state(corner, folder, name, body, control):
+    text = f"""* Cupvane supply state at {corner.name}, {corner.temp:g} C
+{corner.includes()}{body}
 .control
-op
-print all
+{control}
 .endc
 .end
 """
@@ -154,21 +168,64 @@ print all
     for match in re.finditer(r"^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)$", result.stdout, re.MULTILINE):
         state[match.group(1)] = float(match.group(2))
     if result.returncode != 0 or "vreg" not in state or "xldo.amp" not in state:
-        raise BenchError(f"{name}: no operating point for the supply blocks, see {folder / (name + '.log')}")
+        return None
     return state
 
 
-def oscillator_deck(corner, title, times, codes, stop, step, probes, output, initial):
+def supply_state(corner, folder, name, band, load):
+    """Operating point of bias, ladder, regulator and chgsrc with a resistor standing in for the ring.
+
+    ngspice cannot find the operating point with the ring in place, the ring draws a different current at
+    its trip point than when it runs, and the regulator takes hundreds of nanoseconds to recover from such a
+    step. So the oscillator decks start from this state (uic with .ic), with the resistor drawing about the
+    running ring's current.
+
+    The operating point of these blocks fails at some temperatures and not at others a kelvin away (the
+    cold corners mostly). Then the point is solved a few kelvin off and settled at the corner's own
+    temperature by a 40 ns transient of the same blocks.
+    """
+    body = f"{SUPPLY}\n{supply_circuit(corner, band, load)}"
+    state = _run_state(corner, folder, name, body, "op\nprint all")
+    if state is not None:
+        return state
+    for offset in (1, -1, 3, -3, 6, -6):
+        near = _run_state(corner, folder, f"{name}_near", f".temp {corner.temp + offset:g}\n{body}", "op\nprint all")
+        if near is not None:
+            break
+    else:
+        raise BenchError(f"{name}: no operating point for the supply blocks, see {folder / (name + '.log')}")
+    nodes = [node for node in near if not node.endswith("_src") and node != "vdd_pad"
+             and not node.startswith(("en", "fbyp", "chg", "band"))]
+    prints = "\n".join(f"let final = v({node})[length(time)-1]\necho {node} = $&final" for node in nodes)
+    state = _run_state(corner, folder, f"{name}_settle", f"{body}{initial(near)}.tran 20p 40n 0 20p uic\n",
+                       f"run\n{prints}")
+    if state is None:
+        raise BenchError(f"{name}: the supply blocks did not settle, see {folder / (name + '_settle.log')}")
+    return state
+
+
+def initial(state, prefix="", skip=("en", "fbyp", "chg", "band", "vs1", "xsource.")):
+    """.ic lines for a supply state, its nets renamed into an instance when prefix is given."""
+    lines = []
+    for node, value in sorted(state.items()):
+        if node.endswith("_src") or node.startswith(skip) or node == "vdd_pad":
+            continue
+        name = node if node == "vdd" or not prefix else prefix + node
+        lines.append(f".ic v({name})={value:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def oscillator_deck(corner, title, times, codes, stop, step, probes, output, state):
     """Open-loop deck of the regulated ring stepping (band, fi, fp) codes at the given times.
 
     Bias, ladder, regulator, ring, the three fine banks and the output buffer are the project's blocks.
     chgsrc stands on IBCHG as its load, and an 8-fin inverter stands for div2's clock input. The run starts
-    from the supply state in initial, with the ring and its banks at zero.
+    from the supply state, with the ring and its banks at zero.
     """
     vdd = corner.vdd
     fine = " ".join(bus("fi", 12) + bus("fp", 3))
-    start = "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted(initial.items()))
-    vreg = initial["vreg"]
+    start = initial(state)
+    vreg = state["vreg"]
     return f"""* Cupvane {title} at {corner.name}, {corner.temp:g} C
 {corner.includes()}
 {SUPPLY}
@@ -188,8 +245,7 @@ Cload clk_out 0 30f
 Ndivp div_in clk_div vdd vdd pmos_rvt nfin=8
 Ndivn div_in clk_div 0 0 nmos_rvt nfin=8
 
-{start}
-.ic v(r0)=0 v(r1)={vreg:.6g} v(r2)=0 v(vreg_ring)={vreg:.6g}
+{start}.ic v(r0)=0 v(r1)={vreg:.6g} v(r2)=0 v(vreg_ring)={vreg:.6g}
 .tran {step:g} {stop:.6e} 0 {step:g} uic
 .control
 run
@@ -210,7 +266,8 @@ class RingMeter:
     """
 
     RUN = 10e-9
-    FIT = (5e-9, 10e-9)
+    FIT = (4e-9, 10e-9)
+    WINDOW = 1.5e-9
     STEP = 4e-12
 
     def __init__(self, corner, prefix):
@@ -229,8 +286,8 @@ class RingMeter:
         corner = self.corner
         name = f"{self.prefix}{self.count}"
         self.count += 1
-        guess = self.estimate(0.35 + band * 0.017)
-        state = supply_state(corner, corner.folder, f"{name}_op", band, guess)
+        tap = 0.35 + band * 0.017
+        state = supply_state(corner, corner.folder, f"{name}_op", band, tap / self.estimate(tap))
         text = oscillator_deck(corner, name, [0.0], [(band, fine, proportional)], self.RUN, self.STEP,
                                "v(clk_out) v(vreg) i(vring)", f"{name}.txt", state)
         run_ngspice(text, corner.folder, name, self.RUN, minutes=6)
@@ -238,12 +295,12 @@ class RingMeter:
         time = data["time"]
         rising = edges.crossings(time, data["v(clk_out)"], corner.vdd / 2, "rising")
         points = []
-        for start in np.arange(self.FIT[0], self.FIT[1] - 0.5e-9, 1e-9):
-            inside = edges.window(rising, start, start + 1e-9)
-            if inside.size < 3:
+        for start in np.arange(self.FIT[0], self.FIT[1] - 0.5 * self.WINDOW, self.WINDOW):
+            inside = edges.window(rising, start, start + self.WINDOW)
+            if inside.size < 2:
                 return {"band": band, "fi": fine, "fp": proportional, "f": 0.0, "vreg": state["vreg"],
                         "vref": state["vref"], "current": 0.0, "offset_mv": float("nan")}
-            points.append((power.window_average(time, data["v(vreg)"], start, start + 1e-9),
+            points.append((power.window_average(time, data["v(vreg)"], inside[0], inside[-1]),
                            1.0 / edges.mean_period(inside)))
         vreg, frequency = np.array(points).T
         slope, intercept = np.polyfit(vreg, frequency, 1)

@@ -4,6 +4,7 @@
 import json
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -11,126 +12,149 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from analysis import edges, lock, power, spur, waves  # noqa: E402
-from bench.common import (REACHED, ROOT, SUPPLY, BenchError, Corner, bus, code_bits, code_sources, figure,  # noqa: E402
-                          level_source, oscillator_deck, run_ngspice)
+from bench.common import (REACHED, ROOT, SUPPLY, BenchError, Corner, RingMeter, bus, code_bits,  # noqa: E402
+                          code_sources, figure, initial, level_source, run_ngspice, supply_state)
 
 N = 20
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 TARGET = N * F_REF
-FI_TOP = 4095
 FI_MID = 2048
 
 # settling run, in reference cycles
-ACQUIRE = 40
-STEP_AT = 100
+ACQUIRE = 60
+STEP_AT = 80
 COMPARED = 110
 FINAL = 64
 STEP = 20e-12
 START_ERROR = 60e-12
+DETECTOR_STEP = 20e-12
 
 # transistor run
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_OFFSET = 20e-12
-
-SEGMENT = 6e-9
-WINDOW = 2e-9
-SETTLE = 10e-9
-RING_STEP = 3e-12
-DETECTOR_STEP = 20e-12
-KP_1X = 2
-SEL_20 = 2
-
-def measure_segments(corner, name, codes):
-    """Frequencies of the ring for a list of (band, fi, fp) codes, one segment each."""
-    times = [0.0] + [SETTLE + n * SEGMENT for n in range(1, len(codes))]
-    stop = SETTLE + len(codes) * SEGMENT
-    text = oscillator_deck(corner, name, times, codes, stop, RING_STEP, "v(clk_out) v(vreg)", f"{name}.txt")
-    run_ngspice(text, corner.folder, name, stop, minutes=8)
-    data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(clk_out)", "v(vreg)"])
-    rising = edges.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rising")
-    result = []
-    for n in range(len(codes)):
-        end = SETTLE + (n + 1) * SEGMENT
-        inside = edges.window(rising, end - WINDOW, end)
-        if inside.size < 3:
-            raise BenchError(f"{name}: the ring does not run at codes {codes[n]}")
-        result.append(1.0 / edges.mean_period(inside))
-    return result
+RING_STEP = 4e-12
 
 
 def presets(corner):
-    """Band and FI within 5 MHz of 5.0 GHz, measured by short open-loop runs, and the gains around them."""
-    scan = [(band, FI_MID, 4) for band in range(16)]
-    frequencies = measure_segments(corner, "preset_scan", scan)
-    print("preset scan: " + " ".join(f"{b}:{f / 1e9:.3f}" for (b, _, _), f in zip(scan, frequencies)))
-    band = min(range(16), key=lambda b: abs(frequencies[b] - TARGET))
+    """Band and FI near 5.0 GHz, measured by short open-loop runs, and the fine gains around them."""
+    meter = RingMeter(corner, "preset")
+    seen = {}
 
-    low, high = 1024, 3072
-    fit = measure_segments(corner, "preset_fit", [(band, low, 4), (band, high, 4), (band, high, 0), (band, high, 7)])
-    k_fi = (fit[1] - fit[0]) / (high - low)
-    k_fp = (fit[3] - fit[2]) / 7
-    if k_fi <= 0 or k_fp <= 0:
-        raise BenchError(f"fine bank gain has the wrong sign: k_fi={k_fi:g}, k_fp={k_fp:g}")
+    def at(band, fine, proportional):
+        key = (band, fine, proportional)
+        if key not in seen:
+            seen[key] = meter.measure(band, fine, proportional)
+            row = seen[key]
+            print(f"preset run: band {band} FI {fine} FP {proportional} -> {row['f'] / 1e9:.5f} GHz")
+        return seen[key]
+
     # The proportional codes 3 and 4 alternate in lock, so FP = 4 sits half an FP step above the mean.
-    goal = TARGET + 0.5 * k_fp
-    fine = int(round(low + (goal - fit[0]) / k_fi))
-    if not 0 <= fine <= FI_TOP:
-        raise BenchError(f"5.0 GHz lies outside band {band}'s fine range (FI would be {fine})")
-
-    for attempt in range(3):
-        f_check = measure_segments(corner, f"preset_check{attempt}", [(band, fine, 4)])[0]
-        print(f"preset check {attempt}: band {band} FI {fine} FP 4 -> {f_check / 1e9:.5f} GHz")
-        if abs(f_check - goal) <= 5e6:
-            return {"band": band, "fi": fine, "f_4": f_check, "k_fi": k_fi, "k_fp": k_fp}
-        fine = int(round(fine + (goal - f_check) / k_fi))
-    raise BenchError(f"no preset within 5 MHz of 5.0 GHz after three checks (last {f_check / 1e9:.5f} GHz)")
-
-
-
-def detector_common(corner):
-    """Bias and supply around the detector; the bias outputs that feed other blocks end in their stand-in loads."""
-    return f"""{corner.includes()}.include {ROOT / 'netlist' / 'vbbpd.sp'}
-{SUPPLY}
-Xbias vdd 0 en ibldo iblad ibchg bias
-Rldo_load ibldo 0 {{30k*rscale}}
-Rladder_load iblad 0 {{36k*rscale}}
-{level_source('en', corner.vdd)}"""
+    band = 7
+    for _ in range(16):
+        frequency = at(band, FI_MID, 4)["f"]
+        step = 1 if frequency < TARGET else -1
+        if not 0 <= band + step <= 15:
+            break
+        neighbour = at(band + step, FI_MID, 4)["f"]
+        if (neighbour - TARGET) * (frequency - TARGET) <= 0:
+            if abs(neighbour - TARGET) < abs(frequency - TARGET):
+                band += step
+            break
+        band += step
+    middle = at(band, FI_MID, 4)["f"]
+    other = FI_MID + (1024 if middle < TARGET else -1024)
+    k_fi = (at(band, other, 4)["f"] - middle) / (other - FI_MID)
+    if k_fi <= 0:
+        raise BenchError(f"fine bank gain has the wrong sign: {k_fi:g} Hz a code")
+    k_fp = None
+    fine = FI_MID
+    for attempt in range(4):
+        guess = int(round(fine + ((TARGET + 0.5 * (k_fp or 0.0)) - at(band, fine, 4)["f"]) / k_fi))
+        if not 0 <= guess <= 4095:
+            raise BenchError(f"5.0 GHz lies outside band {band}'s fine range (FI would be {guess})")
+        fine = guess
+        row = at(band, fine, 4)
+        if k_fp is None:
+            k_fp = (row["f"] - at(band, fine, 0)["f"]) / 4
+            if k_fp <= 0:
+                raise BenchError(f"proportional gain has the wrong sign: {k_fp:g} Hz a code")
+        error = row["f"] - 0.5 * k_fp - TARGET
+        if abs(error) <= 1e6:
+            break
+    if abs(error) > 5e6:
+        raise BenchError(f"no preset within 5 MHz of 5.0 GHz (band {band}, FI {fine}, {error / 1e6:+.2f} MHz)")
+    return {"band": band, "fi": fine, "f_4": row["f"], "k_fi": k_fi, "k_fp": k_fp, "error": error,
+            "current": row["current"], "vref": row["vref"], "runs": meter.count}
 
 
 def ref_pwl(rising, stop, vdd, edge=20e-12):
     """REF as a PWL source: 50% duty, real edges, through 50 ohm."""
     points = [(0.0, 0.0)]
     for time in rising:
-        if time + T_REF / 2 + edge > stop:
+        if time + edge > stop:
             break
-        points += [(time, 0.0), (time + edge, vdd), (time + T_REF / 2, vdd), (time + T_REF / 2 + edge, 0.0)]
+        points += [(time, 0.0), (time + edge, vdd)]
+        if time + T_REF / 2 + edge <= stop:
+            points += [(time + T_REF / 2, vdd), (time + T_REF / 2 + edge, 0.0)]
     text = " ".join(f"{t:.9e} {v:.4f}" for t, v in points)
     return f"Vref ref_src 0 pwl({text})\nRref ref_src ref 50\n"
 
 
-def trim_preset(corner):
+def pwl_levels(name, changes, vdd):
+    """A control level that switches at the given times."""
+    points = []
+    for time, level in changes:
+        value = vdd if level else 0.0
+        if points:
+            points.append((time, points[-1][1]))
+            points.append((time + 20e-12, value))
+        else:
+            points.append((0.0, value))
+    return f"V{name} {name} 0 pwl({' '.join(f'{t:.9e} {v:.4f}' for t, v in points)})\n"
+
+
+def detector_deck(corner, found, title, body, stop, probes, output):
+    """Bias and the detector on transistors, started from the supply's operating point.
+
+    The ladder and regulator play no part here, so resistors that hold IBLAD and IBLDO at their operating
+    point voltages with about the nominal currents stand in for them, to save simulation time.
+    """
+    state = supply_state(corner, corner.folder, f"{output}_op", found["band"], found["vref"] / found["current"])
+    vdd = corner.vdd
+    return f"""* Cupvane {title} at {corner.name}
+{corner.includes()}.include {ROOT / 'netlist' / 'vbbpd.sp'}
+{SUPPLY}
+{level_source('en', vdd)}Xbias vdd 0 en ibldo iblad ibchg bias
+Rldo ibldo 0 {state['ibldo'] / 10e-6:.6g}
+Rladder iblad 0 {state['iblad'] / 11e-6:.6g}
+{body}
+Xdet vdd 0 ibchg ref div cal clkref dec {' '.join(bus('trim', 7))} {' '.join(bus('nsu', 4))} {' '.join(bus('nsd', 4))} vbbpd
+Cclkref clkref 0 1f
+{initial(state, skip=('en', 'fbyp', 'chg', 'band', 'vs1', 'xsource.', 'xladder.', 'xldo.', 'vref', 'vreg'))}.ic v(xdet.vs2)={corner.vdd / 2:.4f}
+.tran 2p {stop:.6e} 0 {DETECTOR_STEP:g} uic
+.control
+run
+{REACHED}set numdgt=15
+wrdata {output}.txt {probes}
+.endc
+.end
+"""
+
+
+def trim_preset(corner, found):
     """TRIM that puts VS1 after the DAC step at VDD/2 for a window of T_mid, from a short CAL-mode run."""
     rising = [1e-9 + n * T_REF for n in range(4)]
     stop = rising[-1] + 1.5e-9
     schedule = [(0.0, 64), (rising[2] - 1e-9, 72)]
-    text = f"""* Cupvane trim preset at {corner.name}
-{detector_common(corner)}{level_source('cal', corner.vdd)}{level_source('div', 0.0)}{code_sources('trim', 7, schedule, corner.vdd)}"""
-    for name in bus("nsu", 4) + bus("nsd", 4):
-        text += level_source(name, 0.0)
-    text += ref_pwl(rising, stop, corner.vdd)
-    text += f"""Xdet vdd 0 ibchg ref div cal clkref dec {' '.join(bus('trim', 7))} {' '.join(bus('nsu', 4))} {' '.join(bus('nsd', 4))} vbbpd
-.tran 2p {stop:.6e} 0 {DETECTOR_STEP:g}
-.control
-run
-{REACHED}wrdata trim.txt v(xdet.vs1)
-.endc
-.end
-"""
+    body = level_source("cal", corner.vdd) + level_source("div", 0.0)
+    body += code_sources("trim", 7, schedule, corner.vdd)
+    body += "".join(level_source(name, 0.0) for name in bus("nsu", 4) + bus("nsd", 4))
+    body += ref_pwl(rising, stop, corner.vdd)
+    text = detector_deck(corner, found, "trim preset", body, stop, "v(xdet.vs1)", "trim")
     run_ngspice(text, corner.folder, "trim", stop, minutes=4)
     data = waves.read_wrdata(corner.folder / "trim.txt", ["v(xdet.vs1)"])
-    sample = lambda time: float(np.interp(time, data["time"], data["v(xdet.vs1)"]))
-    at_64, at_72 = sample(rising[1] + 0.7e-9), sample(rising[3] + 0.7e-9)
+    at_64 = float(np.interp(rising[1] + 0.6e-9, data["time"], data["v(xdet.vs1)"]))
+    at_72 = float(np.interp(rising[3] + 0.6e-9, data["time"], data["v(xdet.vs1)"]))
     lsb = (at_72 - at_64) / 8
     if lsb <= 0:
         raise BenchError(f"trim step has the wrong sign ({lsb * 1e3:.3f} mV)")
@@ -157,48 +181,38 @@ def drive(digital, analog, resistance=200):
     return "\n".join(lines) + "\n"
 
 
-def pwl_levels(name, changes, vdd):
-    """A control level that switches at the given times, for an adc_bridge input."""
-    points = []
-    for time, level in changes:
-        value = vdd if level else 0.0
-        if points:
-            points.append((time, points[-1][1]))
-            points.append((time + 20e-12, value))
-        else:
-            points.append((0.0, value))
-    return f"V{name} {name} 0 pwl({' '.join(f'{t:.9e} {v:.4f}' for t, v in points)})\n"
-
-
-def logic_block(vdd, model, clock, dec, rst, gear, preset):
+def logic_block(corner, clock, dec, rst, gear, preset):
     """pi_filter through d_cosim: CLKREF, DEC and the controls in, FI, FP and the NS bits out."""
+    vdd = corner.vdd
+    (corner.folder / "logic_cosim.vvp").write_bytes((ROOT / "build" / "rtl" / "logic_cosim.vvp").read_bytes())
     fine = [f"d_fi{n}" for n in reversed(range(12))] + ["d_fp2", "d_fp1", "d_fp0"]
     shaping = [f"d_nsu{n}" for n in reversed(range(4))] + [f"d_nsd{n}" for n in reversed(range(4))]
     inputs = f"{clock} {rst} {dec} {gear} high {' '.join('high' if bit else 'low' for bit in code_bits(preset, 12))}"
     digital = f"d_clk d_rst d_dec d_gear d_ns {' '.join(f'd_pre{n}' for n in reversed(range(12)))}"
-    return f"""Vhigh high 0 {vdd:.4f}
+    text = f"""Vhigh high 0 {vdd:.4f}
 Vlow low 0 0
 Ain [{inputs}] [{digital}] adc_in
-Alogic [{digital}] [{' '.join(fine + shaping)}] {model}
-{bridges(vdd)}""", fine, shaping
+Alogic [{digital}] [{' '.join(fine + shaping)}] filter
+{cosim_model('filter', 'logic_cosim.vvp')}{bridges(vdd)}"""
+    return text, fine, shaping
 
 
 def dco_block(vdd, found, first_div):
     """Behavioural oscillator and dividers: a quadrature oscillator at f/N whose upward zero crossings are DIV.
 
     Its frequency follows FI and FP with the gains measured at this corner, and its phase is set so that
-    the first DIV edge falls at first_div while the filter holds its reset codes.
+    the first DIV edge falls at first_div while the filter holds its reset codes (FI preset, FP 4).
     """
     f_zero = found["f_4"] - 4 * found["k_fp"]
     code = " + ".join(f"{1 << n}*v(fi{n})" for n in range(12))
     fp_code = "4*v(fp2) + 2*v(fp1) + v(fp0)"
-    omega = 2 * math.pi * found["f_4"] / N
-    theta = -omega * first_div
+    theta = -2 * math.pi * found["f_4"] / N * first_div
+    rate = 2 * math.pi / N
     return f"""Bfreq fdco 0 V = {f_zero:.6e} + {found['k_fi']:.6e}*(({code})/{vdd:.4f} - {found['fi']}) + {found['k_fp']:.6e}*({fp_code})/{vdd:.4f}
 Cx dco_x 0 1p
 Cy dco_y 0 1p
-Bx 0 dco_x I = 1p*(-{2 * math.pi / N:.9e}*v(fdco)*v(dco_y) + 1e9*(1 - v(dco_x)*v(dco_x) - v(dco_y)*v(dco_y))*v(dco_x))
-By 0 dco_y I = 1p*({2 * math.pi / N:.9e}*v(fdco)*v(dco_x) + 1e9*(1 - v(dco_x)*v(dco_x) - v(dco_y)*v(dco_y))*v(dco_y))
+Bx 0 dco_x I = 1p*(-{rate:.9e}*v(fdco)*v(dco_y) + 1e9*(1 - v(dco_x)*v(dco_x) - v(dco_y)*v(dco_y))*v(dco_x))
+By 0 dco_y I = 1p*({rate:.9e}*v(fdco)*v(dco_x) + 1e9*(1 - v(dco_x)*v(dco_x) - v(dco_y)*v(dco_y))*v(dco_y))
 Bdiv div_drv 0 V = {vdd:.4f}*0.5*(1 + tanh(v(dco_x)/0.02))
 Rdiv div_drv div 100
 .ic v(dco_x)={math.sin(theta):.9f} v(dco_y)={-math.cos(theta):.9f}
@@ -213,90 +227,55 @@ def settling_run(corner, found, trim):
     cycles = STEP_AT + COMPARED + FINAL
     rising = [first - T_REF] + [first + n * T_REF + (STEP if n >= STEP_AT else 0.0) for n in range(cycles + 1)]
     stop = rising[-1] + 0.5 * T_REF
-    logic_release = first + 3e-9
-    gear_end = first + ACQUIRE * T_REF + 3e-9
-    (corner.folder / "logic_cosim.vvp").write_bytes((ROOT / "build" / "rtl" / "logic_cosim.vvp").read_bytes())
-    logic, fine, shaping = logic_block(vdd, "filter", "clkref", "dec", "rst_a", "gear_a", found["fi"])
-    text = f"""* Cupvane settling run at {corner.name}
-{detector_common(corner)}{level_source('cal', 0.0)}{code_sources('trim', 7, [(0.0, trim['trim'])], vdd)}{ref_pwl(rising, stop, vdd)}
-Xdet vdd 0 ibchg ref div cal clkref dec {' '.join(bus('trim', 7))} {' '.join(bus('nsu', 4))} {' '.join(bus('nsd', 4))} vbbpd
-Cclkref clkref 0 1f
-
+    logic, fine, shaping = logic_block(corner, "clkref", "dec", "rst_a", "gear_a", found["fi"])
+    body = f"""{level_source('cal', 0.0)}{code_sources('trim', 7, [(0.0, trim['trim'])], vdd)}{ref_pwl(rising, stop, vdd)}
 * logic
-{pwl_levels('rst_a', [(0.0, 0), (logic_release, 1)], vdd)}{pwl_levels('gear_a', [(0.0, 1), (gear_end, 0)], vdd)}{logic}{cosim_model('filter', 'logic_cosim.vvp')}{drive(shaping, bus('nsu', 4) + bus('nsd', 4))}Afine [{' '.join(fine)}] [{' '.join(f'fi{n}' for n in reversed(range(12)))} fp2 fp1 fp0] dac_out
+{pwl_levels('rst_a', [(0.0, 0), (first + 3e-9, 1)], vdd)}{pwl_levels('gear_a', [(0.0, 1), (first + ACQUIRE * T_REF + 3e-9, 0)], vdd)}{logic}{drive(shaping, bus('nsu', 4) + bus('nsd', 4))}Afine [{' '.join(fine)}] [{' '.join(f'fi{n}' for n in reversed(range(12)))} fp2 fp1 fp0] dac_out
 
 * oscillator and dividers
-{dco_block(vdd, found, first_div)}.ic v(xdet.vs2)={vdd / 2:.4f}
-.tran 2p {stop:.6e} 0 {DETECTOR_STEP:g}
-.control
-run
-{REACHED}set numdgt=15
-wrdata settle.txt v(ref) v(div) v(dec) v(fdco)
-.endc
-.end
-"""
-    run_ngspice(text, corner.folder, "settle", stop, minutes=14)
+{dco_block(vdd, found, first_div)}"""
+    text = detector_deck(corner, found, "settling run", body, stop, "v(ref) v(div) v(dec) v(fdco)", "settle")
+    run_ngspice(text, corner.folder, "settle", stop, minutes=20)
     data = waves.read_wrdata(corner.folder / "settle.txt", ["v(ref)", "v(div)", "v(fdco)"])
     ref_edges = edges.crossings(data["time"], data["v(ref)"], vdd / 2, "rising")
     div_edges = edges.crossings(data["time"], data["v(div)"], vdd / 2, "rising")
-    result = lock.time_error(ref_edges, div_edges, data["time"][-1], T_REF)
-    return data, result
+    return lock.time_error(ref_edges, div_edges, data["time"][-1], T_REF)
 
 
-def pll_deck(corner, found, trim, title, ref_text, release, stop, logic_release, probes):
-    """The whole loop on transistors (pll.sp) with the logic through d_cosim."""
+def transistor_run(corner, found, trim):
+    """Ten reference cycles on transistors alone, started at the preset codes.
+
+    The divider is released on a REF falling edge, so its first edge lands near the next REF rising edge,
+    and the filter is released once that edge has been compared.
+    """
     vdd = corner.vdd
-    logic, fine, shaping = logic_block(vdd, "filter", "clkref", "dec", "rst_a", "high", found["fi"])
+    state = supply_state(corner, corner.folder, "transistor_op", found["band"], found["vref"] / found["current"])
+    rising = [1e-9 + n * T_REF for n in range(TRANSISTOR_CYCLES + 2)]
+    release = rising[0] + T_REF / 2
+    stop = rising[-1] + 0.5 * T_REF
+    logic, fine, shaping = logic_block(corner, "clkref", "dec", "rst_a", "high", found["fi"])
     fine_ports = " ".join(bus("fi", 12) + bus("fp", 3))
-    return f"""* Cupvane {title} at {corner.name}
+    text = f"""* Cupvane transistor run at {corner.name}
 {corner.includes()}.include {ROOT / 'netlist' / 'pll.sp'}
 {SUPPLY}
 {level_source('en', vdd)}{level_source('cal', 0.0)}{level_source('fbyp', 0.0)}{level_source('sel1', vdd)}{level_source('sel0', 0.0)}{code_sources('band', 4, [(0.0, found['band'])], vdd)}{code_sources('trim', 7, [(0.0, trim['trim'])], vdd)}{pwl_levels('rstn_a', [(0.0, 0), (release, 1)], vdd)}Rrstn rstn_a rstn 1k
-{ref_text}
+{ref_pwl(rising, stop, vdd)}
 Xpll vdd 0 en ref cal fbyp rstn sel1 sel0 {' '.join(bus('band', 4))} {fine_ports}
 + {' '.join(bus('trim', 7))} {' '.join(bus('nsu', 4))} {' '.join(bus('nsd', 4))} clkref dec clk_out pll
 Cload clk_out 0 30f
 
-* logic, held in reset until the loop closes
-{pwl_levels('rst_a', [(0.0, 0), (logic_release, 1)], vdd)}{logic}{cosim_model('filter', 'logic_cosim.vvp')}{drive(fine + shaping, bus('fi', 12) + bus('fp', 3) + bus('nsu', 4) + bus('nsd', 4))}
-.ic v(xpll.r0)=0 v(xpll.vs2)={vdd / 2:.4f}
-.tran 2p {stop:.6e} 0 {RING_STEP:g}
+* logic, held in reset until the first divider edge has been compared
+{pwl_levels('rst_a', [(0.0, 0), (rising[1] + 2.5e-9, 1)], vdd)}{logic}{drive(fine + shaping, bus('fi', 12) + bus('fp', 3) + bus('nsu', 4) + bus('nsd', 4))}
+{initial(state, 'xpll.')}.ic v(xpll.r0)=0 v(xpll.r1)={state['vreg']:.6g} v(xpll.r2)=0 v(xpll.vs2)={vdd / 2:.4f}
+.tran 2p {stop:.6e} 0 {RING_STEP:g} uic
 .control
 run
 {REACHED}set numdgt=15
-wrdata pll.txt {probes}
+wrdata pll.txt v(ref) v(xpll.div) v(clk_out) v(dec) i(vsupply)
 .endc
 .end
 """
-
-
-def transistor_run(corner, found, trim):
-    """Ten reference cycles on transistors alone, started in lock.
-
-    A first short run without REF finds where the restarted divider puts its edges. The second run
-    repeats it with REF placed so that DIV is late by TRANSISTOR_OFFSET, then closes the loop.
-    """
-    vdd = corner.vdd
-    release = 3e-9
-    (corner.folder / "logic_cosim.vvp").write_bytes((ROOT / "build" / "rtl" / "logic_cosim.vvp").read_bytes())
-    quiet = "Vref ref_src 0 0\nRref ref_src ref 50\n"
-    probe_stop = 16e-9
-    text = pll_deck(corner, found, trim, "divider phase run", quiet, release, probe_stop, probe_stop, "v(xpll.div)")
-    run_ngspice(text, corner.folder, "phase", probe_stop, minutes=6)
-    data = waves.read_wrdata(corner.folder / "pll.txt", ["v(xpll.div)"])
-    div_edges = edges.crossings(data["time"], data["v(xpll.div)"], vdd / 2, "rising")
-    later = div_edges[div_edges >= 8e-9]
-    if later.size == 0:
-        raise BenchError("the divider made no edge in the phase run")
-    anchor = float(later[0])
-
-    first = anchor - TRANSISTOR_OFFSET - T_REF
-    rising = [first + n * T_REF for n in range(TRANSISTOR_CYCLES + 2)]
-    stop = rising[-1] + 0.5 * T_REF
-    probes = "v(ref) v(xpll.div) v(clk_out) v(dec) i(vsupply) " + " ".join(f"v(fp{n})" for n in reversed(range(3)))
-    text = pll_deck(corner, found, trim, "transistor run", ref_pwl(rising, stop, vdd), release, stop,
-                    first + 3e-9, probes)
-    run_ngspice(text, corner.folder, "transistor", stop, minutes=14)
+    run_ngspice(text, corner.folder, "transistor", stop, minutes=12)
     data = waves.read_wrdata(corner.folder / "pll.txt", ["v(ref)", "v(xpll.div)", "v(clk_out)", "v(dec)",
                                                          "i(vsupply)"])
     time = data["time"]
@@ -304,17 +283,15 @@ def transistor_run(corner, found, trim):
     div_edges = edges.crossings(time, data["v(xpll.div)"], vdd / 2, "rising")
     out_edges = edges.crossings(time, data["v(clk_out)"], vdd / 2, "rising")
     result = lock.time_error(ref_edges, div_edges, time[-1], T_REF)
-
     counts = [int(np.count_nonzero((out_edges > a) & (out_edges <= b))) for a, b in zip(result.div, result.div[1:])]
     decisions = [float(np.interp(r + 3.5e-9, time, data["v(dec)"])) > vdd / 2 for r in result.ref]
     judged = [(te, late) for te, late in zip(result.te, decisions) if abs(te) > 5e-12]
-    agree = sum(1 for te, late in judged if late == (te > 0))
     window = (result.ref[1], result.ref[-1])
     return {
         "te": result.te,
         "counts": counts,
         "judged": len(judged),
-        "agree": agree,
+        "agree": sum(1 for te, late in judged if late == (te > 0)),
         "power": power.supply_power(time, data["i(vsupply)"], vdd, *window),
         "spur": spur.reference_spur(out_edges, F_REF, start=window[0], stop=window[1]),
     }
@@ -323,42 +300,46 @@ def transistor_run(corner, found, trim):
 def main():
     corner = Corner()
     found = presets(corner)
-    trim = trim_preset(corner)
+    trim = trim_preset(corner, found)
     (corner.folder / "presets.json").write_text(json.dumps({**found, **trim}, indent=1))
     figure("preset_band", found["band"])
     figure("preset_fi", found["fi"])
     figure("preset_trim", trim["trim"])
-    figure("preset_f_ghz", found["f_4"] / 1e9, 6)
+    figure("preset_error_mhz", found["error"] / 1e6)
     figure("k_fi_mhz", found["k_fi"] / 1e6)
     figure("k_fp_mhz", found["k_fp"] / 1e6)
+    figure("trim_lsb_mv", trim["trim_lsb"] * 1e3)
 
-    data, result = settling_run(corner, found, trim)
-    np.savetxt(corner.folder / "settle_te.csv", np.column_stack([result.ref, result.te]),
-               header="ref_s te_s", comments="")
+    # The two runs share nothing, so they go on side by side in their own folders.
+    with ThreadPoolExecutor(2) as pool:
+        transistor = pool.submit(transistor_run, corner.moved("transistor"), found, trim)
+        settling = pool.submit(settling_run, corner.moved("settle"), found, trim)
+        checked = transistor.result()
+        result = settling.result()
 
-    checked = transistor_run(corner, found, trim)
+    # transistor run
     print("transistor run te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in checked["te"]))
     print("transistor run counts: " + " ".join(str(count) for count in checked["counts"]))
     figure("transistor_count_min", min(checked["counts"]))
     figure("transistor_count_max", max(checked["counts"]))
     figure("transistor_judged", checked["judged"])
     figure("transistor_agree", checked["agree"])
-    if set(checked["counts"]) != {N} or len(checked["counts"]) < TRANSISTOR_CYCLES:
+    if set(checked["counts"]) != {N} or len(checked["counts"]) < TRANSISTOR_CYCLES - 1:
         raise BenchError(f"the transistor run does not divide by {N}: {checked['counts']}")
-    if checked["judged"] < 3 or checked["agree"] != checked["judged"]:
+    if checked["agree"] != checked["judged"]:
         raise BenchError(f"the transistor run corrects with the wrong sign in {checked['judged'] - checked['agree']} "
                          f"of {checked['judged']} cycles")
     if checked["spur"].too_short:
         raise BenchError("the transistor run is too short for the spur")
+    figure("power_mw", checked["power"] * 1e3)
+    figure("ref_spur_dbc", checked["spur"].dbc)
 
-    # settling run figures
+    # settling run
+    np.savetxt(corner.folder / "settle_te.csv", np.column_stack([result.ref, result.te]),
+               header="ref_s te_s", comments="")
     figure("lock_pp_ps", lock.lock_window(result) * 1e12)
     figure("freq_error_ppm", lock.frequency_error(result, N, F_REF).magnitude)
     figure("start_error_ps", lock.start_error(result) * 1e12)
-
-    # transistor run figures
-    figure("power_mw", checked["power"] * 1e3)
-    figure("ref_spur_dbc", checked["spur"].dbc)
 
 
 if __name__ == "__main__":

@@ -17,8 +17,8 @@ from analysis import lock  # noqa: E402
 N = 20
 T_REF = 4e-9
 TARGET = N / T_REF
-ACQUIRE = 120
-STEP_AT = 140
+ACQUIRE = 60
+STEP_AT = 80
 COMPARED = 110
 FINAL = 64
 VDD = 0.70

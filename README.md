@@ -1,0 +1,83 @@
+# Cupvane
+
+Cupvane is the 5.0 GHz transmit clock for the half-rate serializer of a 10 Gb/s serial-link transmitter on
+ASAP7, at 0.70 V (5% either way) from -40 to 125 C. It is an integer-N digital PLL (250 MHz reference,
+N = 16, 18 or 20) with a supply-regulated three-stage inverter ring and its own LDO. The phase detector
+works in the voltage domain: a current source charges a C-2C DAC for the window from the reference edge
+to the divider edge, charge sharing with a second capacitor integrates, and a StrongARM comparator against
+VDD/2 makes a one-bit decision. The DAC's four low bits feed the previous decision back, so the
+comparator's quantization noise is shaped by (1 - z^-1) and the detector acts as a linear gain near lock.
+Its seven high bits trim the lock point. The technique follows "A 11.3-to-14.1 GHz Voltage-Domain
+Noise-Shaping Fractional-N Digital PLL" (Sun et al.), Sections II and III.
+
+This is a pre-layout design on the kit's predictive models. Every block is a hand-written SPICE
+subcircuit under `netlist/`, and the loop filter is synthesisable SystemVerilog under `rtl/`.
+
+```
+ REF 250 MHz --> pulsegen --CHG DVC SHR CMP RST--> chgsrc --> cdac (C-2C, C2) --> strongarm --DEC--> pi_filter
+                   ^ DIV                                      ^ TRIM[6:0] NSU[3:0] NSD[3:0]              |
+                   |                                          +------------------------------------------+
+                div8to10 <-- div2 (TSPC) <-- CLK_DIV                                 FI[11:0] FP[2:0]  |
+                                               |                                                       v
+ bias --> refladder --VREF--> ldo --VREG--> ring + 3 x finebank --> outbuf --> CLK_OUT (30 fF)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Figures come from the transistor schematics (no layout exists yet) unless the table says model. The
+loop rows come from the two-run form that the specification allows, because the whole transistor loop
+would take several hours a corner here (see Simulation cost below): a settling run with the detector,
+bias and supply on transistors and a behavioural oscillator and divider fitted at that corner, and a
+run of ten reference cycles with every block on transistors, started at the measured presets. Lock
+window, frequency error and start error come from the settling run; power and the reference spur come
+from the transistor run. The transistor run must show a division by exactly 20 in every cycle and a
+decision of the right sign in every cycle whose error exceeds 5 ps, or the bench fails.
+
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until every row is met,
+`signoff/pending` lists what is open with its figure or reason, and the run ends in `SIGNOFF OPEN`.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make demo` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), printing presets, lock window, frequency error, power and spur (about 20 minutes) |
+| `make test` | what CI runs: builds from source, checks the limited transistor model against the kit's, runs the loop filter's unit test, the d_cosim check, the behavioural loop, pytest, and `signoff run` on every configuration in `signoff/` |
+| `make behavioural` | the behavioural loop alone (seconds) |
+
+The project needs `signoff`, the sign-off command installed on this machine, which judges every row of
+the specification from the benches that this project provides. It also uses ngspice 45 with XSPICE
+d_cosim, Icarus Verilog, Verilator, Yosys (with `read_slang`), OpenVAF and the ASAP7 kit under
+`$PDK_ROOT`. Python packages are pinned in `requirements.txt`, and `.ci/run` installs them.
+
+## How the benches simulate
+
+The kit's BSIM-CMG has no Newton voltage limiting. On nets that carry only the 0.15 fF wire load, a
+transient step above 1 to 2 ps sends the first Newton iterate after an edge volts away from the rails,
+where the model returns NaN, and ngspice then fails with "Timestep too small". The command benches
+therefore load a build of the kit's own Verilog-A source with `fetlim` limiting added on the gate and
+body voltages (`model/bsimcmg/limiting.patch`, built by `make osdi`). The device equations are not
+touched. `make osdi-check` compares the two builds on DC sweeps of every flavour at the three corners
+and fails on any difference above 1e-5 relative plus 2 pA. The pulse generator deck, which signoff
+runs directly, uses the kit build with ngspice's default 2 ps step.
+
+The operating point of the regulated ring cannot be solved with the ring in place, and the regulator's
+integrator settles with a time constant of about 130 ns. Ring runs therefore start from the operating
+point of bias, ladder and regulator with a resistor drawing the ring's current, and the frequency is
+read off the line that frequency and VREG trace over the last 6 ns, at the operating point's VREG. The
+band bench prints how far VREG still was from that point in each run.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `netlist/` | one leaf block a file, and the parents `vbbpd.sp` and `pll.sp` |
+| `rtl/` | the loop filter |
+| `model/` | the behavioural loop, the d_cosim wrapper, the limited BSIM-CMG patch |
+| `analysis/` | measurement code shared by benches and model |
+| `bench/` | the band and loop bench scripts and the pulse generator deck |
+| `tb/` | the loop filter's unit testbench |
+| `signoff/` | the configuration, the copy of the locked limits, `pending` |
+| `tests/` | pytest for `analysis/`, and the planted faults |
+| `doc/` | design review, failures, simulation cost, plots |

@@ -1,0 +1,296 @@
+# Design failures
+
+Each entry says what was seen, its cause and its fix. Figures are from transistor schematics unless an
+entry says model.
+
+## Loop and simulation
+
+### Proportional path dragged the loop at every gear change
+
+Seen: in the behavioural loop (model), the loop drifted about 1 ps a cycle for over 100 cycles after the
+acquisition gear ended, and a preset 2 MHz off never locked within 300 cycles.
+
+Cause: the proportional section drove FP with kp for a late DIV and with 0 otherwise, so its mean (kp/2)
+shifted the frequency whenever kp changed with the gear, and the 1x integrator (10 kHz a cycle) had to
+absorb it.
+
+Fix: FP switches between a fast and a slow code with the same mean in both gears (4 and 3 at 1x, 7 and 0
+in acquisition). The presets are measured at FP = 4, half an FP step above that mean.
+
+### Acquisition gear oscillated
+
+Seen: with an acquisition integrator step of one FI LSB a cycle, the behavioural loop swung by +-90 ps
+for over 100 cycles.
+
+Cause: outside +-2 ps the detector is a bang-bang detector, and VS2 lags the window by about five cycles
+(alpha = 0.8). A fast integrator then overshoots on every crossing.
+
+Fix: the acquisition integrator steps 16/64 LSB a cycle and the FP step was raised to about 0.7 MHz (two
+29 nm fins a step), so the acquisition proportional step is about +-2.5 MHz. A discrete-time sweep of
+preset errors to +-3 MHz and start errors to 100 ps then locked every case.
+
+### d_cosim lost edges of an oscillator timed inside Icarus
+
+Seen: with the behavioural DCO and divider in the same Icarus run as the filter, through d_cosim, REF and
+DIV edges were missing from the analog waveforms every few tens of cycles, while the same Verilog run
+standalone was correct.
+
+Cause: not pinned down. Events that Icarus times by itself, while ngspice steps and sometimes rejects
+steps, were lost or misplaced. Outputs that answer an input edge (the filter's codes after CLKREF) were
+always right.
+
+Fix: the settling run's oscillator is an analog quadrature oscillator in ngspice whose frequency follows
+the filter's codes, and the filter alone runs in d_cosim. The all-behavioural loop runs in Icarus alone.
+
+### Tighter reltol broke operating points
+
+Seen: with reltol = 1e-4 the operating points of pulsegen and cdac failed, and they converged at the
+default.
+
+Cause: the model's currents are not smooth enough for that tolerance.
+
+Fix: the default reltol, with abstol = 1e-11.
+
+### NaN iterates in every block at steps above 1 to 2 ps
+
+Seen: transients of pulsegen, the detector core, the dividers, the LDO with the ring, and even two
+minimum inverters stopped with "Timestep too small" at edges, whatever ngspice option was tried.
+
+Cause: the kit's BSIM-CMG source has no `$limit`, so ngspice applies no voltage limiting. On nets with
+only 0.15 fF of wire, the first Newton iterate after an edge lands volts off the rails, where the model
+returns NaN, and every retry starts from that NaN.
+
+Fix: the command benches load a build of the kit's source with `fetlim` on the gate and body voltages
+(`model/bsimcmg/limiting.patch`). `make osdi-check` shows it gives the kit build's currents.
+
+### Ring runs could not start from an operating point
+
+Seen: the operating point with the ring on the regulator failed, and from the point with the ring at its
+trip point VREG rose 15 mV when the ring started and needed 400 ns to settle.
+
+Cause: the ring draws 5 mA at its trip point and 4 mA running, and the regulator's integrator settles
+with a time constant of about 130 ns.
+
+Fix: ring runs start from the operating point of the supply blocks with a resistor drawing the running
+ring's current, and the frequency is taken at that point's VREG along the measured f-VREG line.
+
+### Supply operating point failed at some temperatures
+
+Seen: the operating point of bias, ladder and LDO failed at -40 C and -20 C and converged at -39 C and
+-30 C. With an ideal current sink standing in for the ring it also failed at -40 C.
+
+Cause: not found beyond the model's numerics. An ideal sink forces its current even when VREG collapses.
+
+Fix: a resistor stands in for the ring, and a failed point is solved a few kelvin away and settled by a
+40 ns transient at the corner's temperature.
+
+### Band windows too short for the low bands
+
+Seen: the band bench read 0 GHz for band 0 at -40 C, although the ring ran at 2.3 GHz.
+
+Cause: a 1 ns window held fewer than the three edges the measurement asked for.
+
+Fix: 1.5 ns windows and at least two edges.
+
+## Oscillator
+
+### Fine span too small at ss, -40 C and VREG = 0.35 V
+
+Seen: with fixed (ideal) load capacitors on the ring nodes, the FI span (0 to 4095) was 10.8% at ss, -40 C, VREG = 0.35 V, against the 14% needed, while it was 19% at tt near 5 GHz.
+Cause: the PMOS capacitors only invert while the ring node is more than a threshold below VREG, so their step shrinks at low overdrive, and a cold slow corner at 0.35 V leaves little of the cycle to invert in.
+Fix: the ring's node load is now NMOS capacitors, which shrink with VREG along with the bank, and the node capacitance was lowered until the worst span was 15.2%. The FI step at tt near 5 GHz grew to about 0.25 MHz as a result (the target was 0.17 MHz).
+
+### Bottom of the range too fast at ff, 125 C
+
+Seen: an all-slvt ring gave 3.68 GHz at ff, 125 C, VREG = 0.35 V, FI = 0, against a 3.7 GHz ceiling, while ss, 125 C at 0.60 V had only 6% above 5.5 GHz.
+Cause: near threshold the fast hot corner gains 42% over tt, so the frequency ratio over the VREG range (2.2 at ss and ff 125 C) was too small to hold both ends.
+Fix: lvt pull-ups with slvt pull-downs raise the ratio, now 3.27 GHz at the bottom and 6.91 GHz at the top.
+
+### Bank steps depend on the plate inverter
+
+Seen: with plate inverters of 1/16 of the capacitor fins the span at tt, 0.47 V was 24.6%, with 1/4 it was 28.5%, and with 1/64 the span went negative (FI = 4095 ran slower than FI = 0).
+Cause: the plate is not held still against the ring swing coupled through the channel, so a soft plate loses part of its step, and the small bits (minimum inverter) lose less than the large ones, which bends the binary weights.
+Fix: every inverter from FI3 up has a quarter of its capacitor's fins (1/4 and 1/2 of the fins agree within 1% of span).
+
+### Output buffer duty cycle and bias settling
+
+Seen: CLK_OUT duty read 0.34 to 0.43 in short benches, and 0.30 at 8 GHz.
+Cause: the 200 kOhm feedback resistor left the coupling node settling for about 5 ns after start, and an 18-fin output stage gave slow, uneven edges into 30 fF.
+Fix: 50 kOhm feedback, a 48-fin output stage behind an 18-fin predriver, and the bench starts the coupling node near its settled level. Duty is now 0.485 to 0.504 from 1.7 to 10.4 GHz over the five corners.
+
+## Supply
+
+### PTAT pair built without a diode
+
+Seen: the first bias netlist gave 18 uA instead of 8 uA, and IBLAD fell with temperature at every corner.
+
+Cause: the wide transistor of the 1:8 pair had its gate on NODEA and Rptat in its drain, so Rptat carried no delta-VGS.
+
+Fix: Nmb is diode-connected below Rptat, so NODEB = VGS(Nmb) + I·Rptat is compared with NODEA = VGS(Nma).
+
+### Bias OTA offset moved with temperature
+
+Seen: with the OTA output driving the mirror gate directly, NODEA and NODEB differed by 10 to 40 mV, and IBLAD spread ±4 to ±12% from -40 to 125 C, with a different shape at each corner.
+
+Cause: the mirror gate sits at VDD minus a PMOS VSG, which rises with temperature, while the OTA's diode side sits at an NMOS VGS, which falls. At 125 C the output transistor of the pair went into triode, and at 21 nm the drain-voltage difference alone gives millivolts of offset. A few millivolts is about 10% of the 60 mV PTAT term.
+
+Fix: the OTA drives an NMOS (Ndrive) into a PMOS diode (Ndiode) that sets the mirror gate, so the OTA output rests at the level of its own diode side. IBLAD now stays within ±0.54% at every corner.
+
+### Bias start-up stalled for 400 ns
+
+Seen: after EN, the core sat at about half current for 300 to 500 ns before it settled.
+
+Cause: the kick and the OTA reached a soft equilibrium. KICK stayed near 0.38 V while the OTA charged 0.5 pF from a few millivolts of error.
+
+Fix: Ccomp down to 0.1 pF and a follower (Nlift) that lifts AMP while KICK is high. Start-up from EN is now 75 to 110 ns at -40 C.
+
+### IBLAD cannot feed the string top directly
+
+Seen: on paper, a PMOS current source into a string whose top tap is 0.60 V has 65 mV across it at VDD = 0.665 V. In weak inversion at 125 C that is under 2 Vt, so the current falls by about 15%.
+
+Cause: headroom. The top tap cannot sit below 0.60 V.
+
+Fix: IBLAD is dropped across Rset (about 0.30 V), and an amplifier drives the string through Ntop so that the string's lower node FB equals the Rset voltage. The taps are then a resistor ratio of IBLAD·Rset, and Ntop may be in triode.
+
+### String amplifier lost gain at ss 125 C
+
+Seen: tap 15 read 0.599 V where 0.624 V was expected at ss 125 C, and the gain from Rset to tap 15 ranged from 1.93 to 2.03 over corners.
+
+Cause: Ntop (lvt, 8 fins) was deep in triode with 65 mV across it, so the loop gain was low, and the amplifier's two drains sat at different voltages.
+
+Fix: Ntop widened to 24 slvt fins. Gain error across corners still to be rechecked.
+
+### LDO driver could not turn the pass device off at ff 125 C
+
+Seen: with an NMOS driver from AMP, VREG rose to 0.714 V at 0.5 mA and VREF = 0.60 V at ff 125 C.
+
+Cause: at VREF = 0.60 V the input stage cannot pull AMP below its tail (about 0.40 V), and an rvt NMOS at 0.40 V still conducts tens of microamps at ff 125 C.
+
+Fix: a PMOS driver (Ndrv) into Rgate to ground. The Rgate leg is opened by Ngnd while disabled, and Nampoff pulls AMP low so the pass gate goes to VDD with no static current.
+
+### LDO start-up limited by slewing of the compensation capacitor
+
+Seen: VREG needs about 2 us to come up after enable.
+
+Cause: AMP starts at VSS, which keeps the pass device off, and must rise about 0.45 V through Czero (25 pF) on the 5 uA tail. The slew rate I/C is fixed by the loop design (about 2·n·Vt·A·2π·f_zero), so scaling does not help.
+
+Fix: open. A precharge of ZERO to its working level while disabled, or a slew-boost path, is the next step.
+
+## Dividers
+
+### Cold operating point gives NaN with floating stack nodes
+
+Seen: the first div8to10 (clocked-inverter keepers, NOR and NAND reset gates) and the div2 plus div8to10 testbench stopped at the operating point at ff 0.735 V and ss 0.665 V at -20 and -40 C ("Transient op failed, timestep too small", every node NaN). The same decks converged at 25 and 125 C. gmin, gminsteps, srcsteps and itl1 did not help.
+
+Cause: stack-internal nodes whose two transistors are both off (keeper stacks, NOR and NAND stacks, the PMOS stack of the div2 input latch while CK is high). The BSIM-CMG devices add no conductance of their own at these nodes, so Newton diverges at cold where leakage is smallest. Shunting only div2's P1 node (1e8 ohm) was enough for one failing case, and `.options rshunt=1e10` or `rshunt=1e9` made every failing case converge.
+
+Fix: keepers were rebuilt as an inverter and a transmission gate (no stack), the flip-flop reset became one NMOS on the master node and one PMOS on the slave node (no NOR or NAND stack), and div2 got two more reset PMOS so P1 and X are driven in reset. Several cold cases still failed, including every case that starts with RSTN high, where the latches are undetermined. The project's benches do not solve an operating point for the dividers: the transistor loop run starts them from zero (uic) with RSTN low.
+
+### Operating point with RSTN high
+
+Seen: every cold operating point with RSTN high failed, even with the stack fixes above.
+
+Cause: with reset released, every latch in both dividers is bistable at DC and several stack nodes float.
+
+Fix: none in the netlists. Testbenches start with RSTN low.
+
+## Pulse generator
+
+### Operating point fails at -40 C
+
+The timing deck stopped before the transient at ff_m40c and ss_m40c ("Transient op failed, timestep too small", every node nan). At -40 C two off transistors in series (the idle tristate mux legs, NOR2 pull-ups with both inputs high) leave their middle node with almost no conductance, and gmin and source stepping both fail. A lone NOR2 with both inputs high even converged to a wrong output of 0.685 V at ff_m40c. Raising gmin or lowering pivtol did not help. The bench now starts with `uic`, because every net carries cwire and the transient matrix stays well conditioned. Any deck that includes pulsegen (or any other block with stacked gates) will meet the same failure if it solves a DC operating point at -40 C.
+
+### Delay line twice as slow as estimated
+
+The first cut placed every phase about twice as late as planned (RST ended 3.54 ns after REF rising). An inverter driving 20 kΩ into C gives about 15 ps/fF plus 70 ps of fixed delay, not 0.69 RC, because the squaring inverter switches late on the slow ramp. The line capacitors were set from measured tap delays instead.
+
+### Phase margin below 30% at the slow corners
+
+With SHR ending at 1.04 ns and RST at 3.04 ns (tt), the margin row read 65% at tt but 18% at ss_125c. The row holds at every corner, and at ss the delays have already grown by about 1.35 before the bench scales them by 1.32 again. RST end was the binding edge. RST now ends on its own tap (2.88 ns at tt) and SHR runs from 0.64 to 0.93 ns, which leaves at least 47% at ss_125c and ss_m40c, and 38% there with cwire doubled.
+
+### CAL skew spread over mismatch
+
+With 2-fin input inverters and mux legs, 20 delvtrand seeds at tt gave a CAL-mode minus normal-mode window spread of 1.7 ps (σ), so 3σ exceeded the 3 ps budget. The input inverters, mux legs and their dummies are now 8 fins, and the same seeds give σ = 0.86 ps (worst 1.73 ps).
+
+## Detector core
+
+### Mirror gate lifted by the tail swing
+
+Seen: at ss the chgsrc slope fell from 1.84 to 1.45 mV/ps across one window. IB rose 13 mV while TAIL followed VS1.
+Cause: the Cgd of the 320-fin mirror couples the TAIL swing into the high-impedance diode gate.
+Fix: 1 pF {cscale} from IB to VDD. The slope now stays within 3% up to +55 ps at ss.
+
+### NAND latch loading gave comparator hysteresis
+
+Seen: the StrongARM repeated its last decision for an input 1 mV the other way.
+Cause: the SR NAND inputs load X and Y by different amounts depending on the state they hold.
+Fix: one equal inverter on X and on Y, then a NOR latch. Decisions are right at +-0.5 mV at ss.
+
+### NS steps lost below ground
+
+Seen: NSD = 1100 gave 75% of its step at ss. The NS ladder nodes swing about 0.2 V per step.
+Cause: stepping the down halves from a reset level of VSS took the nodes 0.2 V below ground, where the 12-fin reset switches conduct.
+Fix: the down halves are held at VSS during RST and rise at its end, so the nodes start near +0.2 V and a down step ends near VSS. VS1 starts each cycle about 1 mV higher, which the trim absorbs.
+
+### Plates not settled before SHR
+
+Seen: at ss the NS steps read 3.3 mV against 3.9 mV ideal at 0.79 ns.
+Cause: the large internal node swings kick the held trim and NS plates, and the 2 to 4-fin hold devices recovered with a 100 ps time constant.
+Fix: hold devices sized to about 0.3 kohm for the upper plates, and the DVC driver chain rescaled. NSU and NSD now read 3.74 and -3.79 mV at ss.
+
+### NS weight could not come from halves of a binary ladder
+
+Seen: with 7 binary trim bits of VDD/128, the halves of the 4 NS bits can weigh at most 2.7 mV together, so code 1100 could not reach 4 mV.
+Cause: everything below the trim LSB of a binary ladder is worth one LSB in total.
+Fix: each NS half carries the full binary weight of its bit (2.7, 1.4, 0.7, 0.34 mV), and the trim bit caps are resized for a full scale of 129 trim LSBs (about 5.43 mV an LSB at 0.7 V).
+
+### VS1 not cleared after an extreme trim
+
+Seen: after a TRIM = 0 cycle VS1 started the next cycle 27 mV high.
+Cause: DVC falls at 2.5 ns and lifts VS1 by 0.35 V, leaving 0.4 ns of RST for a 16-fin switch.
+Fix: 32-fin switch on VS1 and 12 fins on each ladder node. The residue after TRIM = 0 or 127 is now 1 to 2 mV and near code 64 it is below 0.05 mV. DVC must fall at least 0.4 ns before RST ends.
+
+### Operating point fails at ff -40 C (open)
+
+Seen: the cdac operating point fails at ff -40 C and -20 C (all node voltages NaN), and passes at ff 25 C. Removing any one group of devices did not isolate it.
+Workaround in the dev deck: start the transient with uic and a 0.1 ns VDD ramp while RST is high.
+
+### SR latch solved at its metastable point
+
+Seen: started from an operating point, the detector run failed 40 to 60 ps in, before any phase had moved. The operating point had DECI = DECB = 0.36 V.
+
+Cause: while CMP is low both NOR inputs are low, and the symmetric latch is solved at its metastable point. The transient must then resolve it from an almost zero perturbation.
+
+Fix: strongarm.sp holds `.ic v(DECI)=0`, so DEC starts low.
+
+## Logic and co-simulation
+
+### Preset load simulated differently from its synthesis
+
+The first pi_filter loaded fi_preset into the integrator and FI as the asynchronous reset value. Yosys mapped those 24 flops to async-load cells ($_ALDFF_), which are transparent to the preset while rst_n is low, but the RTL only samples the preset at the falling edge of rst_n and on clock edges in reset. The unit test saw FI stay at the old preset after fi_preset changed in reset. The cause is a non-constant value in an asynchronous reset branch. Every flop now resets to a constant, and a `loaded` flag selects fi_preset for FI and the integrator until the first clock edge after reset. The synthesis check in `make rtl` now fails on any $_ALDFF_, $_DFFSR_ or latch.
+
+### Reset never reached the filter in the testbench
+
+With `rst_n` declared as `logic rst_n = 1'b0`, no falling edge ever occurs, so the `negedge rst_n` process did not run and every output stayed unknown. The testbench now drives rst_n from x to 0 inside the initial block. In d_cosim the ivlng VPI module puts 0 on every input at the start, which is an x-to-0 edge, so the cosim runs are not affected.
+
+### DIV edge times lost in meas
+
+Measured from time zero, the DIV edges disagreed with the model by up to 48 fs. A `meas` result keeps only seven significant digits (it is passed on as a printed value), so at 100 ns the resolution is 0.1 ps. Each DIV edge is now measured from a CLKREF edge two cycles before it, and the remaining error is below 0.5 fs.
+
+### Second ivlng instance in one ngspice run
+
+A deck with both logic_cosim and settle_cosim stops with "This VVP simulation has already run and can not be reused". libvvp holds one simulation for each process, so a deck can contain exactly one d_cosim instance with simulation="ivlng". The two wrappers are checked by separate decks.
+
+### Upper-case .vvp path not found
+
+A settle run with the .vvp under a folder named `Up` failed with "/tmp/cupvane/logic/up/settle_cosim.vvp: Unable to open input file". ngspice lowercases the d_cosim sim_args strings, quotes included, and it does not expand environment variables there (`$ROOT` arrived as `$root`). The bench script must write the absolute path into the deck, and the path and every plusarg name must be lower case.
+
+### Bad plusarg ends the Verilog but not ngspice
+
+`+t_div=50p` would read as 50 s through %g, so dco_div now stops with $fatal on any setting that is not a plain number. ngspice still exits with code 0 and DIV stays low, so a bench must search the log for "FATAL" and check that the transient reached its stop time.
+
+## Measurement code
+
+### Nearest-edge pairing hides a DIV more than half a period late
+
+A DIV train delayed by 2.1 ns against a 4 ns REF did not raise a missing cycle. Every REF edge paired with the DIV edge of the cycle before, so te read -1.9 ns. This is how nearest-edge pairing works: a DIV at the right rate always finds a partner, and only a wrong rate or a gap in DIV shows up as missing cycles. A te near plus or minus 2 ns in a loop run therefore means a cycle slip, not a valid figure. The test now checks the -1.9 ns reading, and a half-rate DIV checks the missing-cycle error.
