@@ -182,7 +182,8 @@ def supply_state(corner, folder, name, band, load):
 
     The operating point of these blocks fails at some temperatures and not at others a kelvin away (the
     cold corners mostly). Then the point is solved a few kelvin off and settled at the corner's own
-    temperature by a 40 ns transient of the same blocks.
+    temperature by a 40 ns transient of the same blocks, or, where no nearby point converges, the blocks
+    are powered up from zero for 3 us.
     """
     body = f"{SUPPLY}\n{supply_circuit(corner, band, load)}"
     state = _run_state(corner, folder, name, body, "op\nprint all")
@@ -191,14 +192,21 @@ def supply_state(corner, folder, name, band, load):
     for offset in (1, -1, 3, -3, 6, -6):
         near = _run_state(corner, folder, f"{name}_near", f".temp {corner.temp + offset:g}\n{body}", "op\nprint all")
         if near is not None:
+            start = initial(near)
+            settle = ".tran 20p 40n 0 20p uic"
             break
     else:
-        raise BenchError(f"{name}: no operating point for the supply blocks, see {folder / (name + '.log')}")
+        # Last resort: power the blocks up from zero and let the regulator start, which takes microseconds.
+        near = _run_state(corner, folder, f"{name}_cool", f".temp 25\n{body}", "op\nprint all")
+        if near is None:
+            raise BenchError(f"{name}: no operating point for the supply blocks, see {folder / (name + '.log')}")
+        start = ""
+        body = body.replace("Vsupply vdd_pad 0 {vdd}", "Vsupply vdd_pad 0 pwl(0 0 10n {vdd})")
+        settle = ".tran 50p 3u 0 50p uic"
     nodes = [node for node in near if not node.endswith("_src") and node != "vdd_pad"
              and not node.startswith(("en", "fbyp", "chg", "band"))]
     prints = "\n".join(f"let final = v({node})[length(time)-1]\necho {node} = $&final" for node in nodes)
-    state = _run_state(corner, folder, f"{name}_settle", f"{body}{initial(near)}.tran 20p 40n 0 20p uic\n",
-                       f"run\n{prints}")
+    state = _run_state(corner, folder, f"{name}_settle", f"{body}{start}{settle}\n", f"run\n{prints}")
     if state is None:
         raise BenchError(f"{name}: the supply blocks did not settle, see {folder / (name + '_settle.log')}")
     return state

@@ -75,11 +75,12 @@ def presets(corner):
         fine = guess
         row = at(band, fine, 4)
         if k_fp is None:
-            k_fp = (row["f"] - at(band, fine, 0)["f"]) / 4
+            k_fp = (at(band, fine, 7)["f"] - at(band, fine, 0)["f"]) / 7
             if k_fp <= 0:
                 raise BenchError(f"proportional gain has the wrong sign: {k_fp:g} Hz a code")
         error = row["f"] - 0.5 * k_fp - TARGET
-        if abs(error) <= 1e6:
+        # Each run reads the frequency to about 1 MHz, so a closer preset is not sought.
+        if abs(error) <= 2e6:
             break
     if abs(error) > 5e6:
         raise BenchError(f"no preset within 5 MHz of 5.0 GHz (band {band}, FI {fine}, {error / 1e6:+.2f} MHz)")
@@ -150,11 +151,19 @@ def trim_preset(corner, found):
     body += code_sources("trim", 7, schedule, corner.vdd)
     body += "".join(level_source(name, 0.0) for name in bus("nsu", 4) + bus("nsd", 4))
     body += ref_pwl(rising, stop, corner.vdd)
-    text = detector_deck(corner, found, "trim preset", body, stop, "v(xdet.vs1)", "trim")
+    text = detector_deck(corner, found, "trim preset", body, stop, "v(xdet.vs1) v(xdet.shr)", "trim")
     run_ngspice(text, corner.folder, "trim", stop, minutes=4)
-    data = waves.read_wrdata(corner.folder / "trim.txt", ["v(xdet.vs1)"])
-    at_64 = float(np.interp(rising[1] + 0.6e-9, data["time"], data["v(xdet.vs1)"]))
-    at_72 = float(np.interp(rising[3] + 0.6e-9, data["time"], data["v(xdet.vs1)"]))
+    data = waves.read_wrdata(corner.folder / "trim.txt", ["v(xdet.vs1)", "v(xdet.shr)"])
+    # VS1 is read 20 ps before SHR rises, after the DAC step, wherever the corner puts those phases.
+    sharing = edges.crossings(data["time"], data["v(xdet.shr)"], corner.vdd / 2, "rising")
+
+    def before_sharing(cycle):
+        start = edges.window(sharing, rising[cycle], rising[cycle] + T_REF / 2)
+        if start.size == 0:
+            raise BenchError(f"SHR did not rise in trim cycle {cycle}")
+        return float(np.interp(start[0] - 20e-12, data["time"], data["v(xdet.vs1)"]))
+
+    at_64, at_72 = before_sharing(1), before_sharing(3)
     lsb = (at_72 - at_64) / 8
     if lsb <= 0:
         raise BenchError(f"trim step has the wrong sign ({lsb * 1e3:.3f} mV)")

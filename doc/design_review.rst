@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
 Each finding below was shown with a concrete failing case, and the plan was fixed before any block was
-drawn. A second reading of the plan later raised four more cases (R2-1 to R2-4). The last column names
-the bench, test or run that covers each finding today, or says plainly that the covering run is not
-built yet.
+drawn. A second reading of the plan raised four more cases (R2-1 to R2-4), worked by arithmetic only.
+The last column names the bench, test or run that covers each finding today, or says plainly that the
+covering run is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ built yet.
      - blocking
      - Nearest-band choice with a neighbour count, a frequency-lock step, a divider restart on a
        REF edge, and a fine range of at least 14%.
-     - Fine range: band bench (``fi_lsb_mhz`` times 4095 against the band spacing). Band search,
+     - Fine range: band bench (both fine ends of every band near 4 to 5 GHz). Band search,
        frequency lock and the cold-start model are not built yet (pending).
    * - DR-2
      - RST ended 0.1 ns before the next REF edge. A 15% slower delay at ss ate into the next charge
@@ -37,8 +37,9 @@ built yet.
        detector and shaping did nothing.
      - serious
      - 11-bit C-2C with 7 trim bits of 5.5 mV over 4 NS bits, V_fb about 4 mV, 200 uA into 100 fF.
-     - The loop bench measures the trim step at its corner. The detector bench (K_SPD, V_fb, tau_fb)
-       and the model's shaping row are not built yet (pending).
+     - The loop bench measures the trim step at its corner (``trim_lsb_mv``), and the settling run
+       closes the loop through the NS bits. The detector bench (K_SPD, V_fb, tau_fb) and the model's
+       shaping row are not built yet (pending).
    * - DR-4
      - A 4-bit integrator fraction made the smallest KI step eight times KP/32, and the 2.5 MHz
        integer LSB kicked the phase by 2 ps a cycle.
@@ -71,4 +72,31 @@ built yet.
      - The CPU plan covered only the loop bench, and CI would have run 40 to 100 minutes.
      - serious
      - A CPU budget for every bench, short detector trials, faults on short benches.
-     - CPU table in ``doc/cpu.md``. The loop bench uses the two-run form.
+     - The Simulation cost document records the measured time of every bench. The loop bench uses
+       the two-run form, and its two runs go on side by side.
+   * - R2-1
+     - A band search residue of 3% leaves DIV within one count of REF over 32 cycles, so a
+       frequency-lock step that stops on that test ends with almost no correction.
+     - blocking
+     - The frequency-lock step counts the 2.5 GHz div2 output over 128 REF cycles (0.08%), corrects
+       FI by the measured error and repeats until within 0.1%.
+     - Not built yet: band search (pending, with the rule).
+   * - R2-2
+     - The fine range left after band search must also absorb the drift of VREF and of the ring from
+       -40 to 125 C, and a part that locks at one end can reach the end of FI at the other.
+     - serious
+     - A run that holds one band code over temperature and compares the drift with the fine range.
+     - Still open (pending). The band bench at tt reads band 6 from 4.84 to 6.07 GHz at 125 C and
+       from 4.43 to 5.36 GHz at -40 C, so that band holds 5.0 GHz at both ends, but band 7 does not
+       reach down to 5.0 GHz at 125 C.
+   * - R2-3
+     - A loop slipping one cycle in 32 gives balanced decisions, so lock is declared.
+     - blocking
+     - Lock needs the DIV-minus-REF count within 1 over 256 cycles, and a change of 2 or more later
+       is loss of lock.
+     - Not built yet: lock detection (pending, with the rule).
+   * - R2-4
+     - Centring votes its top trim bit before the bias current has settled and ends four codes high.
+     - serious
+     - Centring starts after the 0.5 us bias settling time, and the cold-start model includes it.
+     - Not built yet: sequencer and centring (pending, with the rule).
