@@ -277,6 +277,7 @@ class RingMeter:
     FIT = (4e-9, 10e-9)
     WINDOW = 1.5e-9
     STEP = 4e-12
+    HALF = 6e-9
 
     def __init__(self, corner, prefix):
         self.corner = corner
@@ -290,18 +291,45 @@ class RingMeter:
         current, voltage = self.last
         return current * (vref / voltage) ** 2
 
-    def measure(self, band, fine, proportional):
+    def step(self, band, fine, before, after):
+        """Frequency change when FP steps from before to after halfway through one run.
+
+        The step is read against the f-VREG line of the windows on either side, so the regulator's slow
+        settling does not enter it.
+        """
+        data, _ = self._run(band, [(0.0, (band, fine, before)), (self.HALF, (band, fine, after))])
+        rows = []
+        for start in np.arange(3e-9, self.RUN - 0.5e-9, 1e-9):
+            if abs(start - self.HALF) < 0.75e-9:
+                continue
+            inside = edges.window(data["rising"], start, start + 1e-9)
+            if inside.size < 2:
+                raise BenchError(f"the ring does not run at band {band}, FI {fine}")
+            vreg = power.window_average(data["time"], data["v(vreg)"], inside[0], inside[-1])
+            rows.append((1.0, vreg, 1.0 if start > self.HALF else 0.0, 1.0 / edges.mean_period(inside)))
+        matrix = np.array(rows)
+        solution, *_ = np.linalg.lstsq(matrix[:, :3], matrix[:, 3], rcond=None)
+        return float(solution[2])
+
+    def _run(self, band, schedule):
         corner = self.corner
         name = f"{self.prefix}{self.count}"
         self.count += 1
         tap = 0.35 + band * 0.017
         state = supply_state(corner, corner.folder, f"{name}_op", band, tap / self.estimate(tap))
-        text = oscillator_deck(corner, name, [0.0], [(band, fine, proportional)], self.RUN, self.STEP,
-                               "v(clk_out) v(vreg) i(vring)", f"{name}.txt", state)
+        times = [time for time, _ in schedule]
+        codes = [code for _, code in schedule]
+        text = oscillator_deck(corner, name, times, codes, self.RUN, self.STEP, "v(clk_out) v(vreg) i(vring)",
+                               f"{name}.txt", state)
         run_ngspice(text, corner.folder, name, self.RUN, minutes=6)
         data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(clk_out)", "v(vreg)", "i(vring)"])
+        data["rising"] = edges.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rising")
+        return data, state
+
+    def measure(self, band, fine, proportional):
+        data, state = self._run(band, [(0.0, (band, fine, proportional))])
         time = data["time"]
-        rising = edges.crossings(time, data["v(clk_out)"], corner.vdd / 2, "rising")
+        rising = data["rising"]
         points = []
         for start in np.arange(self.FIT[0], self.FIT[1] - 0.5 * self.WINDOW, self.WINDOW):
             inside = edges.window(rising, start, start + self.WINDOW)

@@ -61,30 +61,31 @@ def presets(corner):
                 band += step
             break
         band += step
+    # FI's gain from two runs, FP's from a step inside one run, and the preset from a line through every
+    # FP = 4 run of the band, so that each run's reading error of about 1 MHz is averaged.
     middle = at(band, FI_MID, 4)["f"]
     other = FI_MID + (1024 if middle < TARGET else -1024)
     k_fi = (at(band, other, 4)["f"] - middle) / (other - FI_MID)
     if k_fi <= 0:
         raise BenchError(f"fine bank gain has the wrong sign: {k_fi:g} Hz a code")
-    k_fp = None
-    fine = FI_MID
-    for attempt in range(4):
-        guess = int(round(fine + ((TARGET + 0.5 * (k_fp or 0.0)) - at(band, fine, 4)["f"]) / k_fi))
-        if not 0 <= guess <= 4095:
-            raise BenchError(f"5.0 GHz lies outside band {band}'s fine range (FI would be {guess})")
-        fine = guess
-        row = at(band, fine, 4)
-        if k_fp is None:
-            k_fp = (at(band, fine, 7)["f"] - at(band, fine, 0)["f"]) / 7
-            if k_fp <= 0:
-                raise BenchError(f"proportional gain has the wrong sign: {k_fp:g} Hz a code")
-        error = row["f"] - 0.5 * k_fp - TARGET
-        # Each run reads the frequency to about 1 MHz, so a closer preset is not sought.
-        if abs(error) <= 2e6:
-            break
+    k_fp = meter.step(band, FI_MID, 0, 7) / 7
+    if k_fp <= 0:
+        raise BenchError(f"proportional gain has the wrong sign: {k_fp:g} Hz a code")
+    goal = TARGET + 0.5 * k_fp
+    fine = int(round(FI_MID + (goal - middle) / k_fi))
+    for _ in range(2):
+        if not 0 <= fine <= 4095:
+            raise BenchError(f"5.0 GHz lies outside band {band}'s fine range (FI would be {fine})")
+        at(band, fine, 4)
+        points = np.array([(code, row["f"]) for (b, code, fp), row in seen.items() if b == band and fp == 4])
+        slope, intercept = np.polyfit(points[:, 0], points[:, 1], 1)
+        fine = int(round((goal - intercept) / slope))
+    f_4 = float(intercept + slope * fine)
+    error = f_4 - 0.5 * k_fp - TARGET
+    row = seen[(band, FI_MID, 4)]
     if abs(error) > 5e6:
         raise BenchError(f"no preset within 5 MHz of 5.0 GHz (band {band}, FI {fine}, {error / 1e6:+.2f} MHz)")
-    return {"band": band, "fi": fine, "f_4": row["f"], "k_fi": k_fi, "k_fp": k_fp, "error": error,
+    return {"band": band, "fi": fine, "f_4": f_4, "k_fi": slope, "k_fp": k_fp, "error": error,
             "current": row["current"], "vref": row["vref"], "runs": meter.count}
 
 
