@@ -29,6 +29,9 @@ FINAL = 64
 STEP = 20e-12
 START_ERROR = 60e-12
 DETECTOR_STEP = 20e-12
+# The StrongARM's latch nodes hold far less charge than ngspice's default chgtol (1e-14 C), so the step
+# control never sees their regeneration. At ff -40 C that stopped the detector runs.
+LATCH_OPTION = ".option chgtol=1e-16"
 
 # transistor run
 TRANSISTOR_CYCLES = 10
@@ -133,6 +136,7 @@ Rladder iblad 0 {state['iblad'] / 11e-6:.6g}
 Xdet vdd 0 ibchg ref div cal clkref dec {' '.join(bus('trim', 7))} {' '.join(bus('nsu', 4))} {' '.join(bus('nsd', 4))} vbbpd
 Cclkref clkref 0 1f
 {initial(state, skip=('en', 'fbyp', 'chg', 'band', 'vs1', 'xsource.', 'xladder.', 'xldo.', 'vref', 'vreg'))}.ic v(xdet.vs2)={corner.vdd / 2:.4f}
+{LATCH_OPTION}
 .tran 2p {stop:.6e} 0 {DETECTOR_STEP:g} uic
 .control
 run
@@ -277,6 +281,7 @@ Cload clk_out 0 30f
 * logic, held in reset until the first divider edge has been compared
 {pwl_levels('rst_a', [(0.0, 0), (rising[1] + 2.5e-9, 1)], vdd)}{logic}{drive(fine + shaping, bus('fi', 12) + bus('fp', 3) + bus('nsu', 4) + bus('nsd', 4))}
 {initial(state, 'xpll.')}.ic v(xpll.r0)=0 v(xpll.r1)={state['vreg']:.6g} v(xpll.r2)=0 v(xpll.vs2)={vdd / 2:.4f}
+{LATCH_OPTION}
 .tran 2p {stop:.6e} 0 {RING_STEP:g} uic
 .control
 run
