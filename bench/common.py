@@ -196,20 +196,32 @@ def supply_state(corner, folder, name, band, load):
             settle = ".tran 20p 40n 0 20p uic"
             break
     else:
-        # Last resort: power the blocks up from zero and let the regulator start, which takes microseconds.
-        near = _run_state(corner, folder, f"{name}_cool", f".temp 25\n{body}", "op\nprint all")
-        if near is None:
-            raise BenchError(f"{name}: no operating point for the supply blocks, see {folder / (name + '.log')}")
-        start = ""
-        body = body.replace("Vsupply vdd_pad 0 {vdd}", "Vsupply vdd_pad 0 pwl(0 0 10n {vdd})")
-        settle = ".tran 50p 3u 0 50p uic"
+        if _SETTLED:
+            # Another band's settled state at this corner is a close start: the regulator follows the
+            # new tap within a few hundred nanoseconds.
+            near = _SETTLED[-1]
+            start = initial(near)
+            settle = ".tran 50p 400n 0 50p uic"
+        else:
+            # Last resort: power the blocks up from zero and let the regulator start, which takes
+            # microseconds.
+            near = _run_state(corner, folder, f"{name}_cool", f".temp 25\n{body}", "op\nprint all")
+            if near is None:
+                raise BenchError(f"{name}: no operating point for the supply blocks, see {folder / (name + '.log')}")
+            start = ""
+            body = body.replace("Vsupply vdd_pad 0 {vdd}", "Vsupply vdd_pad 0 pwl(0 0 10n {vdd})")
+            settle = ".tran 50p 3u 0 50p uic"
     nodes = [node for node in near if not node.endswith("_src") and node != "vdd_pad"
              and not node.startswith(("en", "fbyp", "chg", "band"))]
     prints = "\n".join(f"let final = v({node})[length(time)-1]\necho {node} = $&final" for node in nodes)
     state = _run_state(corner, folder, f"{name}_settle", f"{body}{start}{settle}\n", f"run\n{prints}")
     if state is None:
         raise BenchError(f"{name}: the supply blocks did not settle, see {folder / (name + '_settle.log')}")
+    _SETTLED.append(state)
     return state
+
+
+_SETTLED = []
 
 
 def initial(state, prefix="", skip=("en", "fbyp", "chg", "band", "vs1", "xsource.")):
