@@ -249,7 +249,7 @@ def settling_run(corner, found, trim):
 * oscillator and dividers
 {dco_block(vdd, found, first_div)}"""
     text = detector_deck(corner, found, "settling run", body, stop, "v(ref) v(div) v(dec) v(fdco)", "settle")
-    run_ngspice(text, corner.folder, "settle", stop, minutes=20)
+    run_ngspice(text, corner.folder, "settle", stop, minutes=50)
     data = waves.read_wrdata(corner.folder / "settle.txt", ["v(ref)", "v(div)", "v(fdco)"])
     ref_edges = edges.crossings(data["time"], data["v(ref)"], vdd / 2, "rising")
     div_edges = edges.crossings(data["time"], data["v(div)"], vdd / 2, "rising")
@@ -290,7 +290,7 @@ wrdata pll.txt v(ref) v(xpll.div) v(clk_out) v(dec) i(vsupply)
 .endc
 .end
 """
-    run_ngspice(text, corner.folder, "transistor", stop, minutes=12)
+    run_ngspice(text, corner.folder, "transistor", stop, minutes=50)
     data = waves.read_wrdata(corner.folder / "pll.txt", ["v(ref)", "v(xpll.div)", "v(clk_out)", "v(dec)",
                                                          "i(vsupply)"])
     time = data["time"]
