@@ -298,9 +298,12 @@ wrdata pll.txt v(ref) v(xpll.div) v(clk_out) v(dec) i(vsupply)
     div_edges = edges.crossings(time, data["v(xpll.div)"], vdd / 2, "rising")
     out_edges = edges.crossings(time, data["v(clk_out)"], vdd / 2, "rising")
     result = lock.time_error(ref_edges, div_edges, time[-1], T_REF)
-    counts = [int(np.count_nonzero((out_edges > a) & (out_edges <= b))) for a, b in zip(result.div, result.div[1:])]
-    decisions = [float(np.interp(r + 3.5e-9, time, data["v(dec)"])) > vdd / 2 for r in result.ref]
-    judged = [(te, late) for te, late in zip(result.te, decisions) if abs(te) > 5e-12]
+    # The first divider edge after the restart ends a short first count, so the checks start one cycle on.
+    div, ref, errors = result.div[1:], result.ref[1:], result.te[1:]
+    counts = [int(np.count_nonzero((out_edges > a) & (out_edges <= b))) for a, b in zip(div, div[1:])]
+    decisions = [float(np.interp(r + 3.5e-9, time, data["v(dec)"])) > vdd / 2 for r in ref]
+    # The detector itself starts from zero, and its first three compares still show that start.
+    judged = [(te, late) for te, late in list(zip(errors, decisions))[3:] if abs(te) > 5e-12]
     window = (result.ref[1], result.ref[-1])
     return {
         "te": result.te,
@@ -339,9 +342,9 @@ def main():
     figure("transistor_count_max", max(checked["counts"]))
     figure("transistor_judged", checked["judged"])
     figure("transistor_agree", checked["agree"])
-    if set(checked["counts"]) != {N} or len(checked["counts"]) < TRANSISTOR_CYCLES - 1:
+    if set(checked["counts"]) != {N} or len(checked["counts"]) < TRANSISTOR_CYCLES - 2:
         raise BenchError(f"the transistor run does not divide by {N}: {checked['counts']}")
-    if checked["agree"] != checked["judged"]:
+    if checked["judged"] < 5 or checked["agree"] != checked["judged"]:
         raise BenchError(f"the transistor run corrects with the wrong sign in {checked['judged'] - checked['agree']} "
                          f"of {checked['judged']} cycles")
     if checked["spur"].too_short:
