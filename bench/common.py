@@ -333,7 +333,7 @@ class RingMeter:
         codes = [code for _, code in schedule]
         text = oscillator_deck(corner, name, times, codes, self.RUN, self.STEP, "v(clk_out) v(vreg) i(vring)",
                                f"{name}.txt", state)
-        run_ngspice(text, corner.folder, name, self.RUN, minutes=6)
+        run_ngspice(text, corner.folder, name, self.RUN, minutes=15)
         data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(clk_out)", "v(vreg)", "i(vring)"])
         data["rising"] = edges.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rising")
         return data, state

@@ -24,7 +24,34 @@ subcircuit under `netlist/`, and the loop filter is synthesisable SystemVerilog 
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Figure | Run | Source | Status |
+|---|---|---|---|---|---|
+| band_low | at most 4.0 GHz at every corner, -40 and 125 C | worst 3.998 GHz (ff_m40c at 125 C) | band bench | transistors | met |
+| band_high | at least 5.0 GHz, same | worst 7.06 GHz (ss_125c at 125 C) | band bench | transistors | met |
+| band_overlap | at least 3% across 4.0 to 5.0 GHz, same | worst 3.04% (ss_125c at -40 C), next 5.35% (ff_m40c at -40 C) | band bench | transistors | met |
+| jitter | at most 5 ps rms, 10 kHz to 40 MHz | none | loop model, not built | model | pending |
+| jitter_stretch | 4 ps rms (stretch) | none | loop model, not built | model | not measured |
+| shaping_stretch | 2 dB lower in band with shaping (stretch) | none | loop model, not built | model | not measured |
+| power | at most 18 mW at tt | 3.00 mW | loop bench, transistor run at tt_25c | transistors | met |
+| ref_spur | at most -35 dBc | tt -39.5, ss -35.3, ff -59.9 dBc | loop bench, transistor run | transistors | met |
+| lock_tt | at most 20 ps pp over the last 64 cycles, tt | LOCK_TT | loop bench, settling run at tt_25c | transistor detector, behavioural oscillator and divider | LOCK_TT_STATUS |
+| lock | the same at every corner | LOCK_ALL | loop bench, settling run | same | LOCK_STATUS |
+| lock_frequency | at most 100 ppm | FREQ_ALL | loop bench, settling run | same | FREQ_STATUS |
+| lock_start | at least 50 ps at the start | START_ALL | loop bench, settling run | same | START_STATUS |
+| step_agreement | at most 20% | none | loop model, not built | model | pending |
+| supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | none | supply bench, not built | transistors | pending |
+| static_phase_error | at most 8 ps after trim, over mismatch | none | detector bench, not built | transistors | pending |
+| lock_time | at most 8 us from reset | none | loop model, not built | model | pending |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | none | logic bench and reset test, not built | RTL | pending |
+| flow_setup, flow_hold, flow_route | no negative slack, no violation | none | ORFS flow, not built | layout | pending |
+| pulse_margin (project row) | at least 30% | worst 48.6% (ss_125c) | pulse generator deck | transistors | met |
+
+Every band figure comes from one `signoff sim signoff/cupvane.toml band` run a corner and temperature, and
+every loop figure from one `signoff sim signoff/cupvane.toml loop` run a corner, made in the session that
+built this version (the settling and transistor runs of the loop bench were completed from the bench's
+own decks, after a per-run time limit had cut them off). Presets found by the loop bench: band 6, FI 2289,
+TRIM 61 at tt; band 8, FI 2344, TRIM 60 at ss; band 5, FI 2167, TRIM 66 at ff. The band bench also
+reads K_VREG between 11.9 and 27.3 GHz/V near 5 GHz and a fine LSB of 0.25 to 0.31 MHz.
 
 Figures come from the transistor schematics (no layout exists yet) unless the table says model. The
 loop rows come from the two-run form that the specification allows, because the whole transistor loop

@@ -7,25 +7,29 @@ the kit's BSIM-CMG described in the README.
 ## Cost of a ring cycle
 
 The ring with its three fine banks on an ideal VREG costs 4.6 ms a time step with the kit build, or
-0.23 s a ring cycle at 50 steps a cycle, and 0.32 s a cycle with the output buffer (RING_COST). With
+0.23 s a ring cycle at 50 steps a cycle, and 0.32 s a cycle with the output buffer. With
 bias, ladder and regulator added, as the band and preset runs simulate it, a 10 ns run at 4 ps steps
 takes 25 to 40 s, or about 0.5 to 0.8 s a ring cycle. The whole loop on transistors (pll.sp, about 690
-devices, with the filter through d_cosim) takes LOOP_COST. At that rate the 290 reference cycles of a
-whole transistor loop run would take HOURS_COST hours a corner, so the loop bench uses the two-run form.
+devices, with the filter through d_cosim) takes 25 to 30 CPU minutes for 47 ns (11 reference cycles) at a 4 ps maximum step. At that rate the
+290 reference cycles of a whole transistor loop run would take about 11 hours a corner, so the loop bench
+uses the two-run form.
 
 ## Benches
 
 | Bench | Plan, CPU a corner | Measured | What it runs |
 |---|---|---|---|
-| band | 2 x 3 min | BAND_COST | per temperature, 14 to 22 runs of 10 ns (one a band end near 4 to 5 GHz, plus the end bands), each from the supply's operating point |
-| loop | 25 min | LOOP_BENCH_COST | presets (about 8 runs of 10 ns), a trim run, then the settling run (254 reference cycles) and the transistor run (11 cycles) side by side |
+| band | 2 x 3 min | 8 to 17 min a temperature, 45 min or more at ss_125c, -40 C | per temperature, 14 to 22 runs of 10 ns (one a band end near 4 to 5 GHz, plus the end bands), each from the supply's operating point |
+| loop | 25 min | about 7 min of presets and trim, then about 30 to 35 CPU min for the longer of the two runs | presets (about 8 runs of 10 ns), a trim run, then the settling run (254 reference cycles) and the transistor run (11 cycles) side by side |
 | pulsegen | (not in the plan) | about 1 min | the timing deck, 17 ns at ngspice's default 2 ps step |
 | supply, detector, model, logic, flow | 5, 5, 10, 2, 15 min | not built yet | |
 
-The loop bench misses its 25 minute plan. Its settling run is the longest part: the detector on
+The band bench at ss_125c and -40 C is slow because no operating point of the supply blocks converges
+there, so each band end first settles them by a short transient. The loop bench misses its 25 minute plan. Its settling run is the longest part: the detector on
 transistors (318 devices with bias) needs a 20 ps maximum step, and at 40 ps the run fails. Running the
 two loop runs side by side keeps the bench's wall time to the longer of them.
 
 ## CI
 
-CI_COST
+The whole of `.ci/run` was not timed to its end before this version was committed. The benches run side
+by side on the machine's cores, so its wall time is set by the loop bench and the band bench at
+ss_125c, -40 C, about an hour together.
