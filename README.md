@@ -34,10 +34,10 @@ subcircuit under `netlist/`, and the loop filter is synthesisable SystemVerilog 
 | shaping_stretch | 2 dB lower in band with shaping (stretch) | none | loop model, not built | model | not measured |
 | power | at most 18 mW at tt | 3.00 mW | loop bench, transistor run at tt_25c | transistors | met |
 | ref_spur | at most -35 dBc | tt -39.5, ss -35.3, ff -59.9 dBc | loop bench, transistor run | transistors | met |
-| lock_tt | at most 20 ps pp over the last 64 cycles, tt | LOCK_TT | loop bench, settling run at tt_25c | transistor detector, behavioural oscillator and divider | LOCK_TT_STATUS |
-| lock | the same at every corner | LOCK_ALL | loop bench, settling run | same | LOCK_STATUS |
-| lock_frequency | at most 100 ppm | FREQ_ALL | loop bench, settling run | same | FREQ_STATUS |
-| lock_start | at least 50 ps at the start | START_ALL | loop bench, settling run | same | START_STATUS |
+| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 1.29 ps pp | loop bench, settling run at tt_25c | transistor detector, behavioural oscillator and divider | met |
+| lock | the same at every corner | tt 1.29, ss 12.39, ff 9.61 ps pp | loop bench, settling run | same | met |
+| lock_frequency | at most 100 ppm | tt 3.0, ss 40.1, ff 33.1 ppm | loop bench, settling run | same | met |
+| lock_start | at least 50 ps at the start | tt 51.9, ss 51.7, ff 51.9 ps | loop bench, settling run | same | met |
 | step_agreement | at most 20% | none | loop model, not built | model | pending |
 | supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | none | supply bench, not built | transistors | pending |
 | static_phase_error | at most 8 ps after trim, over mismatch | none | detector bench, not built | transistors | pending |
