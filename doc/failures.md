@@ -92,6 +92,46 @@ Cause: a 1 ns window held fewer than the three edges the measurement asked for.
 
 Fix: 1.5 ns windows and at least two edges.
 
+### Trim step read at a fixed time
+
+Seen: the loop bench read a trim step of 1.3 mV at ss_125c and 2.2 mV at ff_m40c, against about 5.8 mV at tt.
+
+Cause: VS1 was sampled 0.6 ns after REF rose. At ss that is before DVC, and at ff it is after SHR has started sharing.
+
+Fix: VS1 is read 20 ps before the SHR edge that the run itself shows.
+
+### Detector decks loaded IBCHG twice
+
+Seen: VS1 charged to a different level in every early cycle of the trim run.
+
+Cause: the supply blocks' stand-in chgsrc stayed in the detector deck beside the detector's own chgsrc, so the two mirrors shared IBCHG.
+
+Fix: detector decks hold bias alone, with resistors for the ladder and regulator inputs.
+
+### Proportional gain read from a single FP code step
+
+Seen: the FP gain came out negative at ff_m40c and varied by 40% between runs at tt.
+
+Cause: two separate ring runs differ by about 1 MHz in their reading, as much as a 4-code FP step.
+
+Fix: the FP step from 0 to 7 is made inside one run, and the preset comes from a line through every FP = 4 run of the band.
+
+### Short first count after the divider restart
+
+Seen: the transistor run counted 26 output cycles between the first two DIV edges, and three early decisions had the wrong sign at tt.
+
+Cause: the first DIV edge after RSTN is released comes before a full count, and the detector starts from zero and needs three compares to settle.
+
+Fix: the count check starts after the first DIV edge and the sign check three cycles later.
+
+### Per-run time limits too short under load
+
+Seen: the loop bench stopped with "ngspice ran past 12 minutes" in its transistor run, and the settling runs were stopped at 20 minutes.
+
+Cause: with three corners and the band bench running side by side, each run took two to three times its time alone.
+
+Fix: the per-run limits are 70 minutes (transistor run) and 95 minutes (settling run), and the bench limit is 110 minutes.
+
 ## Oscillator
 
 ### Fine span too small at ss, -40 C and VREG = 0.35 V
