@@ -165,8 +165,15 @@ def _run_state(corner, folder, name, body, control):
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     state = {}
-    for match in re.finditer(r"^([a-z][a-z0-9_.]*) = ([-+0-9.e]+)$", result.stdout, re.MULTILINE):
-        state[match.group(1)] = float(match.group(2))
+    for match in re.finditer(r"^([a-z][a-z0-9_.]*) = (\S+)$", result.stdout, re.MULTILINE):
+        try:
+            # ngspice prints small values as 2.17526E-05, larger ones as 0.3476.
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{name}: unreadable value in line '{match.group(0)}', see {folder / (name + '.log')}")
+        state[match.group(1)] = value
+    if any(value != value or abs(value) == float("inf") for value in state.values()):
+        return None  # a point that did not converge
     if result.returncode != 0 or "vreg" not in state or "xldo.amp" not in state:
         return None
     return state

@@ -132,6 +132,10 @@ Cause: with three corners and the band bench running side by side, each run took
 
 Fix: the per-run limits are 70 minutes (transistor run) and 95 minutes (settling run), and the bench limit is 110 minutes.
 
+### Supply state lost every value printed with an exponent
+
+In CI the LDO fault (error-amplifier inputs swapped) was not caught: the band bench stopped at tt, -40 C with "the supply blocks did not settle" and gave no figure. The settled state was there, but the parser of the supply state read numbers with a lower-case e only, and ngspice prints small values as 2.17526E-05. With the fault, VREG sits at 20 uV, so the state had no VREG and was taken for a failed run; in the good circuit the same slip silently dropped the .ic of a few nodes near 0 V. Every value of the form `name = value` is now read, a value that is not a number stops the bench, and NaN marks a point that did not converge. `signoff sim` of the patched copy then gave f_high 0 GHz at tt 125 C, ss 125 C and ff at both temperatures, and 10.4 and 8.6 GHz at tt and ss, -40 C (VREG latched high).
+
 ## Oscillator
 
 ### Fine span too small at ss, -40 C and VREG = 0.35 V
