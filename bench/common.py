@@ -36,12 +36,15 @@ class Corner:
         for path in (self.header, self.netlist, OSDI):
             if not path.is_file():
                 raise BenchError(f"{path} does not exist (make osdi builds the limited model)")
+        self.own_temp = False
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(
             f"set num_threads=1\nset ng_nomodcheck\nset wr_singlescale\nset wr_vecnames\nosdi {OSDI}\n")
 
     def includes(self):
-        return f".include {self.header}\n.include {self.netlist}\n"
+        # A later .temp line overrides the one in signoff's header.
+        temp = f".temp {self.temp:g}\n" if self.own_temp else ""
+        return f".include {self.header}\n.include {self.netlist}\n{temp}"
 
     def moved(self, name):
         """The same corner with its own run folder, for a second ngspice run going on at the same time."""
@@ -50,6 +53,13 @@ class Corner:
         other.folder = self.folder / name
         other.folder.mkdir(parents=True, exist_ok=True)
         (other.folder / ".spiceinit").write_text((self.folder / ".spiceinit").read_text())
+        return other
+
+    def at(self, temp, name):
+        """The same process and supply at another temperature, with its own run folder."""
+        other = self.moved(name)
+        other.temp = float(temp)
+        other.own_temp = True
         return other
 
 
@@ -153,6 +163,24 @@ Rring vreg 0 {load:.6g}
 """
 
 
+def parse_state(text, log):
+    """Node values printed as 'name = value' lines; None when a value is NaN or infinite.
+
+    ngspice prints small values as 2.17526E-05 and larger ones as 0.3476. A value that is not a number
+    stops the bench.
+    """
+    state = {}
+    for match in re.finditer(r"^([a-z][a-z0-9_.]*) = (\S+)$", text, re.MULTILINE):
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"unreadable value in line '{match.group(0)}', see {log}") from None
+        state[match.group(1)] = value
+    if any(value != value or abs(value) == float("inf") for value in state.values()):
+        return None  # a point that did not converge
+    return state
+
+
 def _run_state(corner, folder, name, body, control):
     text = f"""* Cupvane supply state at {corner.name}, {corner.temp:g} C
 {corner.includes()}{body}
@@ -164,16 +192,9 @@ def _run_state(corner, folder, name, body, control):
     (folder / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    state = {}
-    for match in re.finditer(r"^([a-z][a-z0-9_.]*) = (\S+)$", result.stdout, re.MULTILINE):
-        try:
-            # ngspice prints small values as 2.17526E-05, larger ones as 0.3476.
-            value = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{name}: unreadable value in line '{match.group(0)}', see {folder / (name + '.log')}")
-        state[match.group(1)] = value
-    if any(value != value or abs(value) == float("inf") for value in state.values()):
-        return None  # a point that did not converge
+    state = parse_state(result.stdout, folder / f"{name}.log")
+    if state is None:
+        return None
     if result.returncode != 0 or "vreg" not in state or "xldo.amp" not in state:
         return None
     return state
@@ -189,8 +210,9 @@ def supply_state(corner, folder, name, band, load):
 
     The operating point of these blocks fails at some temperatures and not at others a kelvin away (the
     cold corners mostly). Then the point is solved a few kelvin off and settled at the corner's own
-    temperature by a 40 ns transient of the same blocks, or, where no nearby point converges, the blocks
-    are powered up from zero for 3 us.
+    temperature by a 400 ns transient of the same blocks, or, where no nearby point converges, the blocks
+    are powered up from zero for 3 us. A settled state has VREG and VREF within 0.2 mV of their values
+    100 ns before its end; otherwise it is run on for 400 ns more, at most three times.
     """
     body = f"{SUPPLY}\n{supply_circuit(corner, band, load)}"
     state = _run_state(corner, folder, name, body, "op\nprint all")
@@ -200,15 +222,15 @@ def supply_state(corner, folder, name, band, load):
         near = _run_state(corner, folder, f"{name}_near", f".temp {corner.temp + offset:g}\n{body}", "op\nprint all")
         if near is not None:
             start = initial(near)
-            settle = ".tran 20p 40n 0 20p uic"
+            settle, stop = ".tran 50p 400n 0 50p uic", 400e-9
             break
     else:
-        if _SETTLED:
+        if _SETTLED.get(corner.temp):
             # Another band's settled state at this corner is a close start: the regulator follows the
             # new tap within a few hundred nanoseconds.
-            near = _SETTLED[-1]
+            near = _SETTLED[corner.temp][-1]
             start = initial(near)
-            settle = ".tran 50p 400n 0 50p uic"
+            settle, stop = ".tran 50p 400n 0 50p uic", 400e-9
         else:
             # Last resort: power the blocks up from zero and let the regulator start, which takes
             # microseconds.
@@ -216,19 +238,33 @@ def supply_state(corner, folder, name, band, load):
             if near is None:
                 raise BenchError(f"{name}: no operating point for the supply blocks, see {folder / (name + '.log')}")
             start = ""
+            settle, stop = ".tran 50p 3u 0 50p uic", 3e-6
             body = body.replace("Vsupply vdd_pad 0 {vdd}", "Vsupply vdd_pad 0 pwl(0 0 10n {vdd})")
-            settle = ".tran 50p 3u 0 50p uic"
     nodes = [node for node in near if not node.endswith("_src") and node != "vdd_pad"
              and not node.startswith(("en", "fbyp", "chg", "band"))]
     prints = "\n".join(f"let final = v({node})[length(time)-1]\necho {node} = $&final" for node in nodes)
-    state = _run_state(corner, folder, f"{name}_settle", f"{body}{start}{settle}\n", f"run\n{prints}")
-    if state is None:
-        raise BenchError(f"{name}: the supply blocks did not settle, see {folder / (name + '_settle.log')}")
-    _SETTLED.append(state)
-    return state
+    checks = "\n".join(f"meas tran {node}_before find v({node}) at={stop - 100e-9:.4g}\n"
+                       f"echo {node}_before = $&{node}_before" for node in ("vreg", "vref"))
+    for attempt in range(4):
+        label = f"{name}_settle" if attempt == 0 else f"{name}_settle{attempt}"
+        state = _run_state(corner, folder, label, f"{body}{start}{settle}\n", f"run\n{prints}\n{checks}")
+        if state is None or "vreg_before" not in state or "vref_before" not in state:
+            raise BenchError(f"{name}: the supply blocks did not settle, see {folder / (label + '.log')}")
+        moved = max(abs(state.pop("vreg_before") - state["vreg"]), abs(state.pop("vref_before") - state["vref"]))
+        if moved < 0.2e-3:
+            _SETTLED.setdefault(corner.temp, []).append(state)
+            return state
+        # Run on from where the last run ended, with the supply already up.
+        body = body.replace("Vsupply vdd_pad 0 pwl(0 0 10n {vdd})", "Vsupply vdd_pad 0 {vdd}")
+        start = initial(state)
+        settle, stop = ".tran 50p 400n 0 50p uic", 400e-9
+        checks = "\n".join(f"meas tran {node}_before find v({node}) at={stop - 100e-9:.4g}\n"
+                           f"echo {node}_before = $&{node}_before" for node in ("vreg", "vref"))
+    raise BenchError(f"{name}: VREG or VREF still moved {moved * 1e3:.2f} mV in the last 100 ns after "
+                     f"four runs, see {folder / (label + '.log')}")
 
 
-_SETTLED = []
+_SETTLED = {}  # settled supply states by temperature
 
 
 def initial(state, prefix="", skip=("en", "fbyp", "chg", "band", "vs1", "xsource.")):

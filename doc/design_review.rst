@@ -85,10 +85,15 @@ covering run is not built yet.
      - The fine range left after band search must also absorb the drift of VREF and of the ring from
        -40 to 125 C, and a part that locks at one end can reach the end of FI at the other.
      - serious
-     - A run that holds one band code over temperature and compares the drift with the fine range.
-     - Still open (pending). The band bench at tt reads band 6 from 4.84 to 6.07 GHz at 125 C and
-       from 4.43 to 5.36 GHz at -40 C, so that band holds 5.0 GHz at both ends, but band 7 does not
-       reach down to 5.0 GHz at 125 C.
+     - The hold bench runs band search's choice (nearest band centre) at -40 and at 125 C and checks
+       that the fine range at the other temperature still holds 5.0 GHz with the worst residue, half
+       a band step (project row ``drift_margin``, at least 0%). A wider fine range is the remaining fix.
+     - Still open (pending). The case held: the string amplifier in ``refladder`` had an offset that
+       grew with temperature and moved one code by a band and more. Fixed with a second stage; hold
+       bench, transistors: margin +4.8% at tt, -0.2% at ss and -2.9% at ff, where a code moves by
+       6.6% (ss) and 10.8% (ff) from -40 to 125 C against a fine range of about 20%. At ss the ring
+       slows when hot and at ff it speeds up, so no single VREF slope cancels both; the next step is
+       one more FI bit at the same LSB.
    * - R2-3
      - A loop slipping one cycle in 32 gives balanced decisions, so lock is declared.
      - blocking

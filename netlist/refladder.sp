@@ -25,13 +25,18 @@ Nnfi FBYPN FBYP VSS VSS nmos_rvt nfin=2 $ small inverter, static control
 * IB is dropped across Rset at about 0.30 V, well inside the bias mirror headroom. The string
 * itself is driven by Ntop under feedback, because a plain current source cannot stay saturated
 * under a 0.60 V tap at VDD = 0.665 V.
+* Two stages: the mirror-loaded pair drives Ndrive, whose diode load Ntop mirrors. X rests near
+* the MIR level, so the pair has almost no systematic offset. With the pair loaded by Ntop's gate
+* directly, X sat 0.2 V above MIR and FB stood 6 mV above IB at -40 C and 26 mV at 125 C (tt).
 Rset IB VSS {26.6k*rscale}
 Rtail VDD TAIL {30k*rscale}
-Nins OUT IB TAIL TAIL pmos_lvt nfin=2 $ lvt keeps the pair saturated with a 0.30 V input at 0.665 V
-Ninf MIR FB TAIL TAIL pmos_lvt nfin=2 $ matched to Nins
+Nins X FB TAIL TAIL pmos_lvt nfin=2 $ lvt keeps the pair saturated with a 0.30 V input at 0.665 V
+Ninf MIR IB TAIL TAIL pmos_lvt nfin=2 $ matched to Nins
 Nldm MIR MIR VSS VSS nmos_lvt nfin=1 $ mirror load
-Nldo OUT MIR VSS VSS nmos_lvt nfin=1 $ mirror load
-Ccomp OUT VDD {0.5p*cscale}
+Nldo X MIR VSS VSS nmos_lvt nfin=1 $ mirror load
+Ccomp X VSS {0.4p*cscale} $ dominant pole: a band step settles to 1 mV in 70 to 125 ns with one 5 mV undershoot
+Ndrive OUT X VSS VSS nmos_lvt nfin=2 $ twice the load fins for about the load's current density at 3 uA
+Ndiode OUT OUT VDD VDD pmos_slvt nfin=2 $ 1:12 to Ntop, so the second stage draws about 3 uA
 Ntop TAP15 OUT VDD VDD pmos_slvt nfin=8 m=3 $ wide enough to carry 40 uA in triode with 65 mV across at 0.665 V
 
 * string, 40 uA, 16.7 mV a tap
@@ -103,6 +108,7 @@ CWB0P B0P VSS {cwire}
 CWFBYPN FBYPN VSS {cwire}
 CWTAIL TAIL VSS {cwire}
 CWOUT OUT VSS {cwire}
+CWX X VSS {cwire}
 CWMIR MIR VSS {cwire}
 CWFB FB VSS {cwire}
 CWTAP0 TAP0 VSS {cwire}

@@ -202,7 +202,15 @@ Seen: tap 15 read 0.599 V where 0.624 V was expected at ss 125 C, and the gain f
 
 Cause: Ntop (lvt, 8 fins) was deep in triode with 65 mV across it, so the loop gain was low, and the amplifier's two drains sat at different voltages.
 
-Fix: Ntop widened to 24 slvt fins. Gain error across corners still to be rechecked.
+Fix: Ntop widened to 24 slvt fins. The drains sitting at different voltages came back as a drift over temperature; see the next entry.
+
+### One band code drifted by a band and more from -40 to 125 C
+
+Seen: the band bench at tt read band 6 from 4.43 to 5.36 GHz at -40 C and from 4.84 to 6.07 GHz at 125 C, and at ff the same code moved by 27%, about two bands. The regulator taps rose by 34 mV (tt) and 51 mV (ff) from -40 to 125 C, while IBLAD·Rset stayed within 2 mV and the ring at a fixed VREG moved by only -2%. A DC temperature sweep of bias, refladder and ldo (scratch deck, 1 kΩ and 100 Ω on VREG, not kept) put the cause in the string amplifier: FB stood 6 mV above IB at -40 C and 26 mV above it at 125 C (tt).
+
+Cause: the same as in the bias OTA. The pair's output drove Ntop's gate directly, about 0.2 V above the level of its own diode side, so the drain voltages of the pair differed and the systematic offset grew with temperature as the stage's gain fell.
+
+Fix: a second stage. The pair drives Ndrive into a PMOS diode that Ntop mirrors 1:12, so the pair's output rests near its diode level, and the inputs are swapped to keep the feedback negative. In the same sweep FB stays within 2 mV of IB at tt and within 4 mV at ff, and VREG moves 8 mV (tt) and 12 mV (ff) from -40 to 125 C; the rest is the LDO's own offset, 0.2 to 2.3 mV at tt. Ccomp moved to the first stage's output; 0.4 pF settles a band step to 1 mV in 70 to 125 ns with one undershoot of 5 mV (ladder step deck at tt 25 C, ss -40 C and ff 125 C, scratch). The hold bench at tt then read a drift of +1.2% for band 7 (see the design review, R2-2).
 
 ### LDO driver could not turn the pass device off at ff 125 C
 

@@ -20,16 +20,19 @@ uses the two-run form.
 |---|---|---|---|
 | band | 2 x 3 min | 8 to 17 min a temperature, 45 min or more at ss_125c, -40 C | per temperature, 14 to 22 runs of 10 ns (one a band end near 4 to 5 GHz, plus the end bands), each from the supply's operating point |
 | loop | 25 min | about 7 min of presets and trim, then about 30 to 35 CPU min for the longer of the two runs | presets (about 8 runs of 10 ns), a trim run, then the settling run (254 reference cycles) and the transistor run (11 cycles) side by side |
+| hold | (not in the plan) | 18 min at tt_25c, about 25 min at ss_125c and ff_m40c (signoff sim, with other benches beside it) | 8 to 10 runs of 10 ns: the centres of the bands around 5.0 GHz and the ends of the chosen bands, at -40 and 125 C |
 | pulsegen | (not in the plan) | about 1 min | the timing deck, 17 ns at ngspice's default 2 ps step |
 | supply, detector, model, logic, flow | 5, 5, 10, 2, 15 min | not built yet | |
 
 The band bench at ss_125c and -40 C is slow because no operating point of the supply blocks converges
-there, so each band end first settles them by a short transient. The loop bench misses its 25 minute plan. Its settling run is the longest part: the detector on
+there, so each band end first settles them by a 400 ns transient (20 s), run on until VREG and VREF
+move less than 0.2 mV in its last 100 ns. The loop bench misses its 25 minute plan. Its settling run is the longest part: the detector on
 transistors (318 devices with bias) needs a 20 ps maximum step, and at 40 ps the run fails. Running the
 two loop runs side by side keeps the bench's wall time to the longer of them.
 
 ## CI
 
-The whole of `.ci/run` was not timed to its end before this version was committed. The benches run side
-by side on the machine's cores, so its wall time is set by the loop bench and the band bench at
-ss_125c, -40 C, about an hour together.
+The last CI run on record (the version before the hold bench) took 3930 s in all, and failed only on
+the LDO fault (see the failure notes, "Supply state lost every value printed with an exponent"). The
+benches run side by side on the machine's cores, so its wall time is set by the loop bench and the
+band bench at the cold corners.
