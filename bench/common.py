@@ -278,6 +278,20 @@ def initial(state, prefix="", skip=("en", "fbyp", "chg", "band", "vs1", "xsource
     return "\n".join(lines) + "\n"
 
 
+# The ring on vreg_ring with its three fine banks, the output buffer with its 30 fF load, and an 8-fin
+# inverter standing for div2's clock input.
+_BANK_CODES = " ".join(bus("fi", 12) + bus("fp", 3))
+OSCILLATOR = f"""Xring vreg_ring 0 r0 r1 r2 ring
+Xbank0 vreg_ring 0 r0 {_BANK_CODES} finebank
+Xbank1 vreg_ring 0 r1 {_BANK_CODES} finebank
+Xbank2 vreg_ring 0 r2 {_BANK_CODES} finebank
+Xbuffer vdd 0 r0 clk_out clk_div outbuf
+Cload clk_out 0 30f
+Ndivp div_in clk_div vdd vdd pmos_rvt nfin=8
+Ndivn div_in clk_div 0 0 nmos_rvt nfin=8
+"""
+
+
 def oscillator_deck(corner, title, times, codes, stop, step, probes, output, state):
     """Open-loop deck of the regulated ring stepping (band, fi, fp) codes at the given times.
 
@@ -286,7 +300,6 @@ def oscillator_deck(corner, title, times, codes, stop, step, probes, output, sta
     from the supply state, with the ring and its banks at zero.
     """
     vdd = corner.vdd
-    fine = " ".join(bus("fi", 12) + bus("fp", 3))
     start = initial(state)
     vreg = state["vreg"]
     return f"""* Cupvane {title} at {corner.name}, {corner.temp:g} C
@@ -299,15 +312,7 @@ Cvs1 vs1 0 {{100f*cscale}}
 Xladder vdd 0 iblad band3 band2 band1 band0 fbyp vref refladder
 Xldo vdd 0 ibldo en vref vreg ldo
 Vring vreg vreg_ring 0
-Xring vreg_ring 0 r0 r1 r2 ring
-Xbank0 vreg_ring 0 r0 {fine} finebank
-Xbank1 vreg_ring 0 r1 {fine} finebank
-Xbank2 vreg_ring 0 r2 {fine} finebank
-Xbuffer vdd 0 r0 clk_out clk_div outbuf
-Cload clk_out 0 30f
-Ndivp div_in clk_div vdd vdd pmos_rvt nfin=8
-Ndivn div_in clk_div 0 0 nmos_rvt nfin=8
-
+{OSCILLATOR}
 {start}.ic v(r0)=0 v(r1)={vreg:.6g} v(r2)=0 v(vreg_ring)={vreg:.6g}
 .tran {step:g} {stop:.6e} 0 {step:g} uic
 .control

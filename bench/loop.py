@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from analysis import edges, lock, power, spur, waves  # noqa: E402
-from bench.common import (REACHED, ROOT, SUPPLY, BenchError, Corner, RingMeter, bus, code_bits,  # noqa: E402
-                          code_sources, figure, initial, level_source, run_ngspice, supply_state)
+from bench.common import (OSCILLATOR, REACHED, ROOT, SUPPLY, BenchError, Corner, RingMeter, bus,  # noqa: E402
+                          code_bits, code_sources, figure, initial, level_source, run_ngspice, supply_state)
 
 N = 20
 F_REF = 250e6
@@ -64,14 +64,14 @@ def presets(corner):
                 band += step
             break
         band += step
-    # FI's gain from two runs, FP's from a step inside one run, and the preset from a line through every
-    # FP = 4 run of the band, so that each run's reading error of about 1 MHz is averaged.
+    # FI's gain from two runs, FP's from a step inside one run on a fixed VREG, and the preset from a line
+    # through every FP = 4 run of the band, so that each run's reading error of about 1 MHz is averaged.
     middle = at(band, FI_MID, 4)["f"]
     other = FI_MID + (1024 if middle < TARGET else -1024)
     k_fi = (at(band, other, 4)["f"] - middle) / (other - FI_MID)
     if k_fi <= 0:
         raise BenchError(f"fine bank gain has the wrong sign: {k_fi:g} Hz a code")
-    k_fp = meter.step(band, FI_MID, 0, 7) / 7
+    k_fp = proportional_gain(corner, band, FI_MID, at(band, FI_MID, 4)["vreg"])
     if k_fp <= 0:
         raise BenchError(f"proportional gain has the wrong sign: {k_fp:g} Hz a code")
     goal = TARGET + 0.5 * k_fp
@@ -90,6 +90,47 @@ def presets(corner):
         raise BenchError(f"no preset within 5 MHz of 5.0 GHz (band {band}, FI {fine}, {error / 1e6:+.2f} MHz)")
     return {"band": band, "fi": fine, "f_4": f_4, "k_fi": slope, "k_fp": k_fp, "error": error,
             "current": row["current"], "vref": row["vref"], "runs": meter.count}
+
+
+def proportional_gain(corner, band, fine, vreg):
+    """FP's gain in Hz a code, from two runs of the ring on a fixed VREG.
+
+    A step of 7 FP codes moves the ring by a few megahertz, while the regulator's settling tail moves it
+    by tens of megahertz within a 10 ns run, so VREG is held at the operating point that the preset runs
+    read for this band. The ring's own start still drifts by about a megahertz a nanosecond, so one run
+    steps FP from 0 to 7 and the other from 7 to 0 at the same time, and the drift cancels in the
+    difference of the two steps.
+    """
+    half, stop = 5e-9, 10e-9
+    steps = []
+    for name, first, second in (("fp_gain_up", 0, 7), ("fp_gain_down", 7, 0)):
+        vdd = corner.vdd
+        deck = f"""* Cupvane FP gain at {corner.name}, {corner.temp:g} C, band {band} FI {fine}, VREG {vreg:.4f} V
+{corner.includes()}
+Vdd vdd 0 {vdd:.4f}
+Vreg vreg_ring 0 {vreg:.6g}
+{code_sources("fi", 12, [(0.0, fine)], vdd)}{code_sources("fp", 3, [(0.0, first), (half, second)], vdd)}
+{OSCILLATOR}.ic v(r0)=0 v(r1)={vreg:.6g} v(r2)=0
+.tran {RING_STEP:g} {stop:.6e} 0 {RING_STEP:g} uic
+.control
+run
+{REACHED}set numdgt=15
+wrdata {name}.txt v(clk_out)
+.endc
+.end
+"""
+        run_ngspice(deck, corner.folder, name, stop, minutes=15)
+        data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(clk_out)"])
+        rising = edges.crossings(data["time"], data["v(clk_out)"], vdd / 2, "rising")
+        before = edges.window(rising, 1.5e-9, half)
+        after = edges.window(rising, half + 1e-9, stop)
+        if before.size < 5 or after.size < 5:
+            raise BenchError(f"{name}: the ring does not run on a fixed VREG of {vreg:.4f} V")
+        steps.append(1.0 / edges.mean_period(after) - 1.0 / edges.mean_period(before))
+    gain = (steps[0] - steps[1]) / 14
+    print(f"FP gain runs: band {band} FI {fine} VREG {vreg:.4f} V: steps {steps[0] / 1e6:+.3f} and "
+          f"{steps[1] / 1e6:+.3f} MHz -> {gain / 1e6:.4f} MHz a code")
+    return gain
 
 
 def ref_pwl(rising, stop, vdd, edge=20e-12):

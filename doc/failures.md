@@ -116,6 +116,14 @@ Cause: two separate ring runs differ by about 1 MHz in their reading, as much as
 
 Fix: the FP step from 0 to 7 is made inside one run, and the preset comes from a line through every FP = 4 run of the band.
 
+### Proportional gain read against the regulator's tail
+
+Seen: after the refladder change, the loop bench at tt read k_fp = 0.36 MHz a code (0.68 before) and the settling run did not lock: the error swung from -53 to +35 ps after the +20 ps step, 42.5 ps pp over the last 64 cycles and 169 ppm.
+
+Cause: the FP step of 7 codes (about 4.6 MHz) was read against the f-VREG line of a run in which the regulator's tail moves the ring by 60 to 80 MHz, so a small error of that line's slope went into the step. The settling run's oscillator took the halved gain, and with the proportional path that weak the bang-bang loop went into a slow limit cycle.
+
+Fix: FP's gain comes from two runs of the ring on a fixed VREG (the operating point of the preset band), one stepping FP from 0 to 7 and one from 7 to 0 at the same time, so that the ring's own start drift (about 4 MHz between the two windows) cancels. At tt, band 7, this reads 0.672 and 0.658 MHz a code at FI 2048 and 2196 (ring, banks and buffer, transistors). The loop's sensitivity to a halved proportional gain is kept as a finding for the loop model.
+
 ### Short first count after the divider restart
 
 Seen: the transistor run counted 26 output cycles between the first two DIV edges, and three early decisions had the wrong sign at tt.
