@@ -138,7 +138,7 @@ Seen: the loop bench stopped with "ngspice ran past 12 minutes" in its transisto
 
 Cause: with three corners and the band bench running side by side, each run took two to three times its time alone.
 
-Fix: the per-run limits are 70 minutes (transistor run) and 95 minutes (settling run), and the bench limit is 110 minutes.
+Fix: the per-run limits are 70 minutes (transistor run) and 95 minutes (settling run), and the bench limit is 110 minutes. With the hold bench beside it and FP read on a fixed VREG, the presets at ff_m40c took 36 minutes (most of it in operating points that fail at -40 C and a few kelvin around it), so the bench limit is now 150 minutes.
 
 ### Supply state lost every value printed with an exponent
 
