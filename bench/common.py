@@ -243,10 +243,10 @@ def supply_state(corner, folder, name, band, load):
     nodes = [node for node in near if not node.endswith("_src") and node != "vdd_pad"
              and not node.startswith(("en", "fbyp", "chg", "band"))]
     prints = "\n".join(f"let final = v({node})[length(time)-1]\necho {node} = $&final" for node in nodes)
-    checks = "\n".join(f"meas tran {node}_before find v({node}) at={stop - 100e-9:.4g}\n"
-                       f"echo {node}_before = $&{node}_before" for node in ("vreg", "vref"))
     for attempt in range(4):
         label = f"{name}_settle" if attempt == 0 else f"{name}_settle{attempt}"
+        checks = "\n".join(f"meas tran {node}_before find v({node}) at={stop - 100e-9:.4g}\n"
+                           f"echo {node}_before = $&{node}_before" for node in ("vreg", "vref"))
         state = _run_state(corner, folder, label, f"{body}{start}{settle}\n", f"run\n{prints}\n{checks}")
         if state is None or "vreg_before" not in state or "vref_before" not in state:
             raise BenchError(f"{name}: the supply blocks did not settle, see {folder / (label + '.log')}")
@@ -258,8 +258,6 @@ def supply_state(corner, folder, name, band, load):
         body = body.replace("Vsupply vdd_pad 0 pwl(0 0 10n {vdd})", "Vsupply vdd_pad 0 {vdd}")
         start = initial(state)
         settle, stop = ".tran 50p 400n 0 50p uic", 400e-9
-        checks = "\n".join(f"meas tran {node}_before find v({node}) at={stop - 100e-9:.4g}\n"
-                           f"echo {node}_before = $&{node}_before" for node in ("vreg", "vref"))
     raise BenchError(f"{name}: VREG or VREF still moved {moved * 1e3:.2f} mV in the last 100 ns after "
                      f"four runs, see {folder / (label + '.log')}")
 
@@ -337,7 +335,6 @@ class RingMeter:
     FIT = (4e-9, 10e-9)
     WINDOW = 1.5e-9
     STEP = 4e-12
-    HALF = 6e-9
 
     def __init__(self, corner, prefix):
         self.corner = corner
@@ -350,26 +347,6 @@ class RingMeter:
             return 3.7e-3 * (vref / 0.46) ** 2
         current, voltage = self.last
         return current * (vref / voltage) ** 2
-
-    def step(self, band, fine, before, after):
-        """Frequency change when FP steps from before to after halfway through one run.
-
-        The step is read against the f-VREG line of the windows on either side, so the regulator's slow
-        settling does not enter it.
-        """
-        data, _ = self._run(band, [(0.0, (band, fine, before)), (self.HALF, (band, fine, after))])
-        rows = []
-        for start in np.arange(3e-9, self.RUN - 0.5e-9, 1e-9):
-            if abs(start - self.HALF) < 0.75e-9:
-                continue
-            inside = edges.window(data["rising"], start, start + 1e-9)
-            if inside.size < 2:
-                raise BenchError(f"the ring does not run at band {band}, FI {fine}")
-            vreg = power.window_average(data["time"], data["v(vreg)"], inside[0], inside[-1])
-            rows.append((1.0, vreg, 1.0 if start > self.HALF else 0.0, 1.0 / edges.mean_period(inside)))
-        matrix = np.array(rows)
-        solution, *_ = np.linalg.lstsq(matrix[:, :3], matrix[:, 3], rcond=None)
-        return float(solution[2])
 
     def _run(self, band, schedule):
         corner = self.corner

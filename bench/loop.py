@@ -64,8 +64,8 @@ def presets(corner):
                 band += step
             break
         band += step
-    # FI's gain from two runs, FP's from a step inside one run on a fixed VREG, and the preset from a line
-    # through every FP = 4 run of the band, so that each run's reading error of about 1 MHz is averaged.
+    # FI's gain from two runs, FP's from two runs on a fixed VREG, and the preset from a line through every
+    # FP = 4 run of the band, so that each run's reading error of about 1 MHz is averaged.
     middle = at(band, FI_MID, 4)["f"]
     other = FI_MID + (1024 if middle < TARGET else -1024)
     k_fi = (at(band, other, 4)["f"] - middle) / (other - FI_MID)
@@ -102,9 +102,9 @@ def proportional_gain(corner, band, fine, vreg):
     difference of the two steps.
     """
     half, stop = 5e-9, 10e-9
+    vdd = corner.vdd
     steps = []
     for name, first, second in (("fp_gain_up", 0, 7), ("fp_gain_down", 7, 0)):
-        vdd = corner.vdd
         deck = f"""* Cupvane FP gain at {corner.name}, {corner.temp:g} C, band {band} FI {fine}, VREG {vreg:.4f} V
 {corner.includes()}
 Vdd vdd 0 {vdd:.4f}

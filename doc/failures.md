@@ -116,6 +116,14 @@ Cause: two separate ring runs differ by about 1 MHz in their reading, as much as
 
 Fix: the FP step from 0 to 7 is made inside one run, and the preset comes from a line through every FP = 4 run of the band.
 
+### Cold supply states not settled
+
+Seen: after the refladder change the band bench read an overlap of 3.60% at ff_m40c, -40 C, and the hold bench read VREG 6.5 mV below VREF for band 8 at tt, -40 C. With the states settled, the same band bench reads 6.58% at ff -40 C (transistors).
+
+Cause: where the operating point fails (-40 C at every corner), the state was solved a few kelvin off and settled for only 40 ns, while the regulator's tail takes about 130 ns and the ladder 70 to 125 ns. VREG was left millivolts off, and the ring's frequency was read at that VREG, about 0.5% a millivolt.
+
+Fix: the state settles for 400 ns (20 s of CPU) and is run on for 400 ns more, at most three times, until VREG and VREF move less than 0.2 mV in the last 100 ns; otherwise the bench stops.
+
 ### Proportional gain read against the regulator's tail
 
 Seen: after the refladder change, the loop bench at tt read k_fp = 0.36 MHz a code (0.68 before) and the settling run did not lock: the error swung from -53 to +35 ps after the +20 ps step, 42.5 ps pp over the last 64 cycles and 169 ppm.
@@ -142,7 +150,7 @@ Fix: the per-run limits are 70 minutes (transistor run) and 95 minutes (settling
 
 ### Supply state lost every value printed with an exponent
 
-In CI the LDO fault (error-amplifier inputs swapped) was not caught: the band bench stopped at tt, -40 C with "the supply blocks did not settle" and gave no figure. The settled state was there, but the parser of the supply state read numbers with a lower-case e only, and ngspice prints small values as 2.17526E-05. With the fault, VREG sits at 20 uV, so the state had no VREG and was taken for a failed run; in the good circuit the same slip silently dropped the .ic of a few nodes near 0 V. Every value of the form `name = value` is now read, a value that is not a number stops the bench, and NaN marks a point that did not converge. `signoff sim` of the patched copy then gave f_high 0 GHz at tt 125 C, ss 125 C and ff at both temperatures, and 10.4 and 8.6 GHz at tt and ss, -40 C (VREG latched high).
+In CI the LDO fault (error-amplifier inputs swapped) was not caught: the band bench stopped at tt, -40 C with "the supply blocks did not settle" and gave no figure. The settled state was there, but the parser of the supply state read numbers with a lower-case e only, and ngspice prints small values as 2.17526E-05. With the fault, VREG sits at 20 uV, so the state had no VREG and was taken for a failed run; in the good circuit the same slip silently dropped the .ic of a few nodes near 0 V. Every value of the form `name = value` is now read, a value that is not a number stops the bench, and NaN marks a point that did not converge. `signoff sim` of the patched copy (band bench, transistors) then gave f_high 0 GHz at tt 125 C, ss 125 C and ff at both temperatures, and 10.4 and 8.6 GHz at tt and ss, -40 C (VREG latched high).
 
 ## Oscillator
 
@@ -151,6 +159,12 @@ In CI the LDO fault (error-amplifier inputs swapped) was not caught: the band be
 Seen: with fixed (ideal) load capacitors on the ring nodes, the FI span (0 to 4095) was 10.8% at ss, -40 C, VREG = 0.35 V, against the 14% needed, while it was 19% at tt near 5 GHz.
 Cause: the PMOS capacitors only invert while the ring node is more than a threshold below VREG, so their step shrinks at low overdrive, and a cold slow corner at 0.35 V leaves little of the cycle to invert in.
 Fix: the ring's node load is now NMOS capacitors, which shrink with VREG along with the bank, and the node capacitance was lowered until the worst span was 15.2%. The FI step at tt near 5 GHz grew to about 0.25 MHz as a result (the target was 0.17 MHz).
+
+### Fine range too small for the drift of a held code (open)
+
+Seen: the hold bench (transistors) reads a drift margin of -0.23% at ss_125c and -2.95% at ff_m40c (+4.84% at tt). A band code chosen by band search at one end of the temperature range moves by -6.6% (ss) and +10.8% (ff) at the other end, while the fine range is about 20% and band search can leave 5.0 GHz half a band step (3 to 5%) from its centre.
+Cause: after the ladder fix, VREG still moves 5 to 12 mV over temperature and the ring's own slope at a fixed VREG changes sign between the corners (slower when hot at ss, faster when hot at ff near 0.43 V), so no one VREF slope cancels both.
+Fix: open. One more FI bit at the same LSB, which touches finebank, pi_filter, the d_cosim wrapper and the benches; listed in signoff/pending as drift_margin.
 
 ### Bottom of the range too fast at ff, 125 C
 
@@ -218,7 +232,7 @@ Seen: the band bench at tt read band 6 from 4.43 to 5.36 GHz at -40 C and from 4
 
 Cause: the same as in the bias OTA. The pair's output drove Ntop's gate directly, about 0.2 V above the level of its own diode side, so the drain voltages of the pair differed and the systematic offset grew with temperature as the stage's gain fell.
 
-Fix: a second stage. The pair drives Ndrive into a PMOS diode that Ntop mirrors 1:12, so the pair's output rests near its diode level, and the inputs are swapped to keep the feedback negative. In the same sweep FB stays within 2 mV of IB at tt and within 4 mV at ff, and VREG moves 8 mV (tt) and 12 mV (ff) from -40 to 125 C; the rest is the LDO's own offset, 0.2 to 2.3 mV at tt. Ccomp moved to the first stage's output; 0.4 pF settles a band step to 1 mV in 70 to 125 ns with one undershoot of 5 mV (ladder step deck at tt 25 C, ss -40 C and ff 125 C, scratch). The hold bench at tt then read a drift of +1.2% for band 7 (see the design review, R2-2).
+Fix: a second stage. The pair drives Ndrive into a PMOS diode that Ntop mirrors 1:12, so the pair's output rests near its diode level, and the inputs are swapped to keep the feedback negative. In the same sweep FB stays within 2 mV of IB at tt and within 4 mV at ff, and VREG moves 8 mV (tt) and 12 mV (ff) from -40 to 125 C; the rest is the LDO's own offset, 0.2 to 2.3 mV at tt. Ccomp moved to the first stage's output; 0.4 pF settles a band step to 1 mV in 70 to 125 ns with one undershoot of 5 mV (ladder step deck of bias and refladder, transistors, at tt 25 C, ss -40 C and ff 125 C, scratch, not kept). The hold bench at tt (transistors) then read a drift of +1.2% for band 7 (see the design review, R2-2).
 
 ### LDO driver could not turn the pass device off at ff 125 C
 

@@ -19,7 +19,7 @@ uses the two-run form.
 | Bench | Plan, CPU a corner | Measured | What it runs |
 |---|---|---|---|
 | band | 2 x 3 min | 8 to 17 min a temperature, 45 min or more at ss_125c, -40 C | per temperature, 14 to 22 runs of 10 ns (one a band end near 4 to 5 GHz, plus the end bands), each from the supply's operating point |
-| loop | 25 min | about 7 min of presets and trim, then about 30 to 35 CPU min for the longer of the two runs | presets (about 8 runs of 10 ns), a trim run, then the settling run (254 reference cycles) and the transistor run (11 cycles) side by side |
+| loop | 25 min | presets and trim about 7 min at tt and ss, 34 min at ff_m40c (operating points fail at -40 C and a few kelvin around it); then 55 min for the settling run at tt and 61 min at ff beside other benches (signoff sim) | presets (about 8 runs of 10 ns and two fixed-VREG runs for FP's gain), a trim run, then the settling run (254 reference cycles) and the transistor run (11 cycles) side by side |
 | hold | (not in the plan) | 18 min at tt_25c, about 25 min at ss_125c and ff_m40c (signoff sim, with other benches beside it) | 8 to 10 runs of 10 ns: the centres of the bands around 5.0 GHz and the ends of the chosen bands, at -40 and 125 C |
 | pulsegen | (not in the plan) | about 1 min | the timing deck, 17 ns at ngspice's default 2 ps step |
 | supply, detector, model, logic, flow | 5, 5, 10, 2, 15 min | not built yet | |
