@@ -49,7 +49,7 @@ def walk(bands, start):
 
 
 def overlap(bands):
-    """Least overlap of adjacent bands whose joint range meets 4.0 to 5.0 GHz, in percent."""
+    """Least overlap of adjacent bands whose joint range meets 4.0 to 5.0 GHz, in percent; None if no pair does."""
     worst = None
     for band in range(15):
         if (band, False) not in bands.ends or (band + 1, True) not in bands.ends:
@@ -60,8 +60,6 @@ def overlap(bands):
             continue
         share = 100.0 * (top - next_bottom) / next_bottom
         worst = share if worst is None else min(worst, share)
-    if worst is None:
-        raise BenchError("no pair of adjacent bands reaches 4.0 to 5.0 GHz")
     return worst
 
 
@@ -81,16 +79,27 @@ def main():
     rows = sorted(bands.ends.values(), key=lambda row: (row["band"], row["fi"]))
     (corner.folder / "bands.json").write_text(json.dumps(rows, indent=1))
 
+    # A range that misses 4.0 to 5.0 GHz is a measurement, not a failed bench: the figures that exist are
+    # printed for the rows to judge, and one that does not exist is left out, which signoff reports as a
+    # row with no value.
     figure("f_low_ghz", f_low / 1e9)
     figure("f_high_ghz", f_high / 1e9)
-    figure("overlap_pct", overlap(bands))
+    least = overlap(bands)
+    if least is None:
+        print("band bench: no pair of adjacent bands reaches 4.0 to 5.0 GHz, so overlap_pct is not printed",
+              file=sys.stderr)
+    else:
+        figure("overlap_pct", least)
     figure("tap_bottom_v", bands.ends[(0, False)]["vref"])
     figure("tap_top_v", bands.ends[(15, True)]["vref"])
+    figure("runs", bands.meter.count)
 
     holding = [band for band in range(16) if (band, False) in bands.ends and (band, True) in bands.ends
                and bands.span(band)[0] <= TARGET <= bands.span(band)[1]]
     if not holding:
-        raise BenchError("no measured band holds 5.0 GHz")
+        print("band bench: no measured band holds 5.0 GHz, so band_5ghz, fi_lsb_mhz and kvreg_ghz_per_v are "
+              "not printed", file=sys.stderr)
+        return
     band = max(holding)
     bottom, top = bands.span(band)
     figure("band_5ghz", band)
@@ -100,7 +109,6 @@ def main():
     rise = bands.span(upper)[0] - bands.span(lower)[0]
     step = bands.ends[(upper, False)]["vreg"] - bands.ends[(lower, False)]["vreg"]
     figure("kvreg_ghz_per_v", rise / step / 1e9)
-    figure("runs", bands.meter.count)
 
 
 if __name__ == "__main__":

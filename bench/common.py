@@ -208,61 +208,50 @@ def supply_state(corner, folder, name, band, load):
     step. So the oscillator decks start from this state (uic with .ic), with the resistor drawing about the
     running ring's current.
 
-    The operating point of these blocks fails at some temperatures and not at others a kelvin away (the
-    cold corners mostly). Then the point is solved a few kelvin off and settled at the corner's own
-    temperature by a 400 ns transient of the same blocks, or, where no nearby point converges, the blocks
-    are powered up from zero for 3 us. A settled state has VREG and VREF within 0.2 mV of their values
-    100 ns before its end; otherwise it is run on for 400 ns more, at most three times.
+    At -40 C ngspice's search for this point fails at most bands of every corner, and a failed search
+    can take tens of seconds (gmin stepping, source stepping, then a transient start). Once it has failed
+    at a temperature, the later points there are not searched but settled at once (settled_state).
     """
     body = f"{SUPPLY}\n{supply_circuit(corner, band, load)}"
-    state = _run_state(corner, folder, name, body, "op\nprint all")
-    if state is not None:
-        return state
-    for offset in (1, -1, 3, -3, 6, -6):
-        near = _run_state(corner, folder, f"{name}_near", f".temp {corner.temp + offset:g}\n{body}", "op\nprint all")
-        if near is not None:
-            start = initial(near)
-            settle, stop = ".tran 50p 400n 0 50p uic", 400e-9
-            break
-    else:
-        if _SETTLED.get(corner.temp):
-            # Another band's settled state at this corner is a close start: the regulator follows the
-            # new tap within a few hundred nanoseconds.
-            near = _SETTLED[corner.temp][-1]
-            start = initial(near)
-            settle, stop = ".tran 50p 400n 0 50p uic", 400e-9
-        else:
-            # Last resort: power the blocks up from zero and let the regulator start, which takes
-            # microseconds.
-            near = _run_state(corner, folder, f"{name}_cool", f".temp 25\n{body}", "op\nprint all")
-            if near is None:
-                raise BenchError(f"{name}: no operating point for the supply blocks, see {folder / (name + '.log')}")
-            start = ""
-            settle, stop = ".tran 50p 3u 0 50p uic", 3e-6
-            body = body.replace("Vsupply vdd_pad 0 {vdd}", "Vsupply vdd_pad 0 pwl(0 0 10n {vdd})")
-    nodes = [node for node in near if not node.endswith("_src") and node != "vdd_pad"
+    if corner.temp not in _SEARCH_FAILED:
+        state = _run_state(corner, folder, name, body, "op\nprint all")
+        if state is not None:
+            return state
+        _SEARCH_FAILED.add(corner.temp)
+    return settled_state(corner, folder, name, body)
+
+
+_SEARCH_FAILED = set()  # temperatures at which the operating point search has failed
+
+
+def settled_state(corner, folder, name, body):
+    """The supply blocks settled at the corner's temperature by a transient of the same blocks.
+
+    The run starts from the same point solved at 25 C, where the search converges at every corner, a few
+    millivolts off. A settled state has VREG and VREF within 0.2 mV of their values 100 ns before the end
+    of a 400 ns run; otherwise it is run on for 400 ns more, at most three times.
+    """
+    warm = _run_state(corner, folder, f"{name}_warm", f".temp 25\n{body}", "op\nprint all")
+    if warm is None:
+        raise BenchError(f"{name}: no operating point for the supply blocks even at 25 C, see "
+                         f"{folder / (name + '_warm.log')}")
+    start = initial(warm)
+    nodes = [node for node in warm if not node.endswith("_src") and node != "vdd_pad"
              and not node.startswith(("en", "fbyp", "chg", "band"))]
     prints = "\n".join(f"let final = v({node})[length(time)-1]\necho {node} = $&final" for node in nodes)
+    checks = "\n".join(f"meas tran {node}_before find v({node}) at=300n\necho {node}_before = $&{node}_before"
+                       for node in ("vreg", "vref"))
     for attempt in range(4):
         label = f"{name}_settle" if attempt == 0 else f"{name}_settle{attempt}"
-        checks = "\n".join(f"meas tran {node}_before find v({node}) at={stop - 100e-9:.4g}\n"
-                           f"echo {node}_before = $&{node}_before" for node in ("vreg", "vref"))
-        state = _run_state(corner, folder, label, f"{body}{start}{settle}\n", f"run\n{prints}\n{checks}")
+        state = _run_state(corner, folder, label, f"{body}{start}.tran 50p 400n 0 50p uic\n", f"run\n{prints}\n{checks}")
         if state is None or "vreg_before" not in state or "vref_before" not in state:
             raise BenchError(f"{name}: the supply blocks did not settle, see {folder / (label + '.log')}")
         moved = max(abs(state.pop("vreg_before") - state["vreg"]), abs(state.pop("vref_before") - state["vref"]))
         if moved < 0.2e-3:
-            _SETTLED.setdefault(corner.temp, []).append(state)
             return state
-        # Run on from where the last run ended, with the supply already up.
-        body = body.replace("Vsupply vdd_pad 0 pwl(0 0 10n {vdd})", "Vsupply vdd_pad 0 {vdd}")
-        start = initial(state)
-        settle, stop = ".tran 50p 400n 0 50p uic", 400e-9
+        start = initial(state)  # run on from where the last run ended
     raise BenchError(f"{name}: VREG or VREF still moved {moved * 1e3:.2f} mV in the last 100 ns after "
                      f"four runs, see {folder / (label + '.log')}")
-
-
-_SETTLED = {}  # settled supply states by temperature
 
 
 def initial(state, prefix="", skip=("en", "fbyp", "chg", "band", "vs1", "xsource.")):

@@ -90,8 +90,8 @@ covering run is not built yet.
        a band step (project row ``drift_margin``, at least 0%). A wider fine range is the remaining fix.
      - Still open (pending). The case held: the string amplifier in ``refladder`` had an offset that
        grew with temperature and moved one code by a band and more. Fixed with a second stage; hold
-       bench, transistors: margin +4.8% at tt, -0.2% at ss and -2.9% at ff, where a code moves by
-       6.6% (ss) and 10.8% (ff) from -40 to 125 C against a fine range of about 20%. At ss the ring
+       bench, transistors: margin +4.8% at tt, -0.3% at ss and -2.9% at ff, where a code moves by
+       6.7% (ss) and 10.9% (ff) from -40 to 125 C against a fine range of about 20%. At ss the ring
        slows when hot and at ff it speeds up, so no single VREF slope cancels both; the next step is
        one more FI bit at the same LSB.
    * - R2-3

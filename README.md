@@ -28,15 +28,15 @@ subcircuit under `netlist/`, and the loop filter is synthesisable SystemVerilog 
 |---|---|---|---|---|---|
 | band_low | at most 4.0 GHz at every corner, -40 and 125 C | worst 3.24 GHz (ff_m40c at 125 C) | band bench | transistors | met |
 | band_high | at least 5.0 GHz, same | worst 6.85 GHz (ss_125c at 125 C) | band bench | transistors | met |
-| band_overlap | at least 3% across 4.0 to 5.0 GHz, same | worst 4.51% (tt_25c at -40 C), then 5.29% (ss_125c at -40 C) | band bench | transistors | met |
+| band_overlap | at least 3% across 4.0 to 5.0 GHz, same | worst 4.48% (tt_25c at -40 C), then 5.30% (ss_125c at -40 C) | band bench | transistors | met |
 | jitter | at most 5 ps rms, 10 kHz to 40 MHz | none | loop model, not built | model | pending |
 | jitter_stretch | 4 ps rms (stretch) | none | loop model, not built | model | not measured |
 | shaping_stretch | 2 dB lower in band with shaping (stretch) | none | loop model, not built | model | not measured |
 | power | at most 18 mW at tt | 3.03 mW | loop bench, transistor run at tt_25c | transistors | met |
-| ref_spur | at most -35 dBc | tt -38.5, ss -35.4, ff -59.3 dBc | loop bench, transistor run | transistors | met |
+| ref_spur | at most -35 dBc | tt -38.5, ss -35.4, ff -59.2 dBc | loop bench, transistor run | transistors | met |
 | lock_tt | at most 20 ps pp over the last 64 cycles, tt | 1.32 ps pp | loop bench, settling run at tt_25c | transistor detector, behavioural oscillator and divider | met |
-| lock | the same at every corner | tt 1.32, ss 2.18, ff 0.90 ps pp | loop bench, settling run | same | met |
-| lock_frequency | at most 100 ppm | tt 0.6, ss 5.5, ff 1.5 ppm | loop bench, settling run | same | met |
+| lock | the same at every corner | tt 1.32, ss 2.18, ff 0.78 ps pp | loop bench, settling run | same | met |
+| lock_frequency | at most 100 ppm | tt 0.6, ss 5.5, ff 0.4 ppm | loop bench, settling run | same | met |
 | lock_start | at least 50 ps at the start | tt 51.8, ss 51.9, ff 51.5 ps | loop bench, settling run | same | met |
 | step_agreement | at most 20% | none | loop model, not built | model | pending |
 | supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | none | supply bench, not built | transistors | pending |
@@ -45,16 +45,17 @@ subcircuit under `netlist/`, and the loop filter is synthesisable SystemVerilog 
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | none | logic bench and reset test, not built | RTL | pending |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | none | ORFS flow, not built | layout | pending |
 | pulse_margin (project row) | at least 30% | worst 48.6% (ss_125c) | pulse generator deck | transistors | met |
-| drift_margin (project row, second review case 2) | at least 0%: fine range left after band search at its worst residue, less the drift of the held code from -40 to 125 C | tt +4.84%, ss -0.23%, ff -2.95% | hold bench | transistors | pending |
+| drift_margin (project row, second review case 2) | at least 0%: fine range left after band search at its worst residue, less the drift of the held code from -40 to 125 C | tt +4.84%, ss -0.27%, ff -2.94% | hold bench | transistors | pending |
 
 Every band figure comes from one `signoff sim signoff/cupvane.toml band` run a corner and temperature,
 every hold figure from one `signoff sim signoff/cupvane.toml hold` run a corner, and every loop figure
-from one `signoff sim signoff/cupvane.toml loop` run a corner, made in the session that built this
-version. Presets found by the loop bench: band 7, FI 2197, TRIM 61 at tt; band 9, FI 2404, TRIM 61 at ss;
-band 6, FI 1735, TRIM 65 at ff. The band bench also reads K_VREG between 12.0 and 27.5 GHz/V near 5 GHz
+from one `signoff sim signoff/cupvane.toml loop` run a corner. The band, hold and ff_m40c loop runs were
+made with this version; the tt_25c and ss_125c loop runs with the one before it, which differs only in
+how supply states are found where the operating point search fails, and it did not fail in those runs. Presets found by the loop bench: band 7, FI 2197, TRIM 61 at tt; band 9, FI 2404, TRIM 61 at ss;
+band 6, FI 1735, TRIM 64 at ff. The band bench also reads K_VREG between 12.0 and 27.5 GHz/V near 5 GHz
 and a fine LSB of 0.23 to 0.31 MHz; the loop bench reads FP's gain as 0.65 to 0.69 MHz a code on a fixed
-VREG. The hold bench runs band search's choice at -40 and at 125 C: a held code moves +1.2% at tt, -6.6%
-at ss and +10.8% at ff over the temperature range, against a fine range of about 20%, so the drift margin
+VREG. The hold bench runs band search's choice at -40 and at 125 C: a held code moves +1.2% at tt, -6.7%
+at ss and +10.9% at ff over the temperature range, against a fine range of about 20%, so the drift margin
 misses at ss and ff (second review, case 2, in the design review).
 
 Figures come from the transistor schematics (no layout exists yet) unless the table says model. The

@@ -124,6 +124,14 @@ Cause: where the operating point fails (-40 C at every corner), the state was so
 
 Fix: the state settles for 400 ns (20 s of CPU) and is run on for 400 ns more, at most three times, until VREG and VREF move less than 0.2 mV in the last 100 ns; otherwise the bench stops.
 
+### CI ran past its two hours at the cold corners
+
+Seen: the CI run of the version with the hold bench was stopped at 7200 s, during `signoff run`. A clean-clone CI run of the same version on this machine (8 cores) took 7524 s for the spec stage alone: the band bench took 50 to 66 minutes a corner at -40 C against 9 to 13 minutes at 125 C, the hold bench 33 to 34 minutes at -40 C, and the loop bench at ff_m40c 116 minutes, of which the presets took 58.
+
+Cause: at -40 C ngspice's search for the supply blocks' operating point fails at most bands of every corner, and each failed search took 30 to 50 s under load (gmin stepping, source stepping, then a transient start). After each failure the bench searched again at six temperatures a few kelvin off, most of which failed too, before the 400 ns settling runs, so a point cost 1.5 to 6 minutes where its ring run costs 30 s. Starting the search from a known state by `.nodeset` was tried and kept out: the same deck converged in 0.04 s or failed after 30 s depending on the seventh digit of the nodeset values.
+
+Fix: once the search has failed at a temperature, the later points there skip it, and every failed point is solved at 25 C, where the search converges at every corner, and settled at its own temperature by the 400 ns runs with the same 0.2 mV check. With the same benches (signoff sim, transistors, six benches side by side), the band bench took 16 to 21 minutes at -40 C, the hold bench 9 to 11 minutes a corner, and the loop bench at ff_m40c 74 minutes, 11 of them presets. The figures moved by the small amount that the 0.2 mV check leaves: overlap at tt -40 C 4.51% to 4.48%, drift margin at ss -0.23% to -0.27%, and TRIM at ff from 65 to 64 (lock window 0.90 to 0.78 ps pp).
+
 ### Proportional gain read against the regulator's tail
 
 Seen: after the refladder change, the loop bench at tt read k_fp = 0.36 MHz a code (0.68 before) and the settling run did not lock: the error swung from -53 to +35 ps after the +20 ps step, 42.5 ps pp over the last 64 cycles and 169 ppm.
@@ -146,11 +154,19 @@ Seen: the loop bench stopped with "ngspice ran past 12 minutes" in its transisto
 
 Cause: with three corners and the band bench running side by side, each run took two to three times its time alone.
 
-Fix: the per-run limits are 70 minutes (transistor run) and 95 minutes (settling run), and the bench limit is 110 minutes. With the hold bench beside it and FP read on a fixed VREG, the presets at ff_m40c took 36 minutes (most of it in operating points that fail at -40 C and a few kelvin around it), so the bench limit is now 150 minutes.
+Fix: the per-run limits are 70 minutes (transistor run) and 95 minutes (settling run), and the bench limit is 110 minutes. With the hold bench beside it and FP read on a fixed VREG, the presets at ff_m40c took 36 minutes (most of it in operating points that fail at -40 C and a few kelvin around it), so the bench limit is now 150 minutes (before the change in "CI ran past its two hours at the cold corners").
 
 ### Supply state lost every value printed with an exponent
 
 In CI the LDO fault (error-amplifier inputs swapped) was not caught: the band bench stopped at tt, -40 C with "the supply blocks did not settle" and gave no figure. The settled state was there, but the parser of the supply state read numbers with a lower-case e only, and ngspice prints small values as 2.17526E-05. With the fault, VREG sits at 20 uV, so the state had no VREG and was taken for a failed run; in the good circuit the same slip silently dropped the .ic of a few nodes near 0 V. Every value of the form `name = value` is now read, a value that is not a number stops the bench, and NaN marks a point that did not converge. `signoff sim` of the patched copy (band bench, transistors) then gave f_high 0 GHz at tt 125 C, ss 125 C and ff at both temperatures, and 10.4 and 8.6 GHz at tt and ss, -40 C (VREG latched high).
+
+### A band range that misses 5.0 GHz stopped the band bench
+
+Seen: after the change to cold supply states, `signoff sim` of the LDO fault (patched copy, band bench, transistors) gave f_high 0 GHz at tt and ss at both temperatures and at ff 125 C, but at ff -40 C the bench printed f_low 9.93 GHz and f_high 11.8 GHz and then exited with "no measured band holds 5.0 GHz". signoff takes no figure from a command that exits non-zero, so band_high had no value there, and a row with a missing value does not count as a caught fault.
+
+Cause: the bench treated a range that misses 5.0 GHz, or bands that never meet 4.0 to 5.0 GHz, as a failure of the bench rather than as a measurement. With the fault and the state settled from 25 C, VREG latched near 0.7 V at most bands at ff -40 C.
+
+Fix: the bench prints every figure that exists and leaves out only those that do not (overlap_pct when no pair of bands meets 4.0 to 5.0 GHz; band_5ghz, fi_lsb_mhz and kvreg_ghz_per_v when no band holds 5.0 GHz), saying so on stderr, so the rows judge the range and a missing figure still shows as a row with no value. `signoff sim` of the patched copy then gave an f_high figure from every run: 0 GHz at tt and ss at both temperatures and at ff 125 C, and 11.8 GHz at ff -40 C, so band_high misses (caught).
 
 ## Oscillator
 
@@ -162,7 +178,7 @@ Fix: the ring's node load is now NMOS capacitors, which shrink with VREG along w
 
 ### Fine range too small for the drift of a held code (open)
 
-Seen: the hold bench (transistors) reads a drift margin of -0.23% at ss_125c and -2.95% at ff_m40c (+4.84% at tt). A band code chosen by band search at one end of the temperature range moves by -6.6% (ss) and +10.8% (ff) at the other end, while the fine range is about 20% and band search can leave 5.0 GHz half a band step (3 to 5%) from its centre.
+Seen: the hold bench (transistors) reads a drift margin of -0.27% at ss_125c and -2.94% at ff_m40c (+4.84% at tt). A band code chosen by band search at one end of the temperature range moves by -6.7% (ss) and +10.9% (ff) at the other end, while the fine range is about 20% and band search can leave 5.0 GHz half a band step (3 to 5%) from its centre.
 Cause: after the ladder fix, VREG still moves 5 to 12 mV over temperature and the ring's own slope at a fixed VREG changes sign between the corners (slower when hot at ss, faster when hot at ff near 0.43 V), so no one VREF slope cancels both.
 Fix: open. One more FI bit at the same LSB, which touches finebank, pi_filter, the d_cosim wrapper and the benches; listed in signoff/pending as drift_margin.
 
