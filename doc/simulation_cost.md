@@ -37,5 +37,6 @@ The CI run of the version before this one was stopped at 7200 s, and a clean-clo
 machine took 7524 s for the spec stage alone, most of it in failed operating point searches at -40 C (see
 the failure notes, "CI ran past its two hours at the cold corners"). The benches run side by side on the
 machine's cores, so the wall time is set by the loop bench at ff_m40c, which starts when the first band
-run ends (about 10 minutes in) and then takes about 75 minutes. The wall time of the CI run of this
-version is in the closing note of the session that made it.
+run ends (about 8 minutes in) and then takes about 71 minutes. The clean-clone CI run of commit cfc4aea
+(the cold-state change) on this machine took 5150 s in all: 4754 s for the spec stage and 382 s for the
+fault stage.
