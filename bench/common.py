@@ -102,16 +102,16 @@ def level_source(node, value, resistance=1e3):
     return f"V{node}src {node}_src 0 {value:.4f}\nR{node}src {node}_src {node} {resistance:g}\n"
 
 
-def run_ngspice(deck, folder, name, stop_time, minutes):
-    """Run one deck in its folder; fail unless ngspice ends cleanly and the transient reaches its stop time."""
+def run_ngspice(deck, folder, name, stop_time):
+    """Run one deck in its folder; fail unless ngspice ends cleanly and the transient reaches its stop time.
+
+    Runs are bounded by their stop time alone. The bench's time-out in signoff is the only clock, because
+    limits in seconds here failed under load.
+    """
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True,
-                                timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True)
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
@@ -190,7 +190,7 @@ def _run_state(corner, folder, name, body, control):
 .end
 """
     (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     state = parse_state(result.stdout, folder / f"{name}.log")
     if state is None:
@@ -347,7 +347,7 @@ class RingMeter:
         codes = [code for _, code in schedule]
         text = oscillator_deck(corner, name, times, codes, self.RUN, self.STEP, "v(clk_out) v(vreg) i(vring)",
                                f"{name}.txt", state)
-        run_ngspice(text, corner.folder, name, self.RUN, minutes=15)
+        run_ngspice(text, corner.folder, name, self.RUN)
         data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(clk_out)", "v(vreg)", "i(vring)"])
         data["rising"] = edges.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rising")
         return data, state

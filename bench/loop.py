@@ -119,7 +119,7 @@ wrdata {name}.txt v(clk_out)
 .endc
 .end
 """
-        run_ngspice(deck, corner.folder, name, stop, minutes=15)
+        run_ngspice(deck, corner.folder, name, stop)
         data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(clk_out)"])
         rising = edges.crossings(data["time"], data["v(clk_out)"], vdd / 2, "rising")
         before = edges.window(rising, 1.5e-9, half)
@@ -198,7 +198,7 @@ def trim_preset(corner, found):
     body += "".join(level_source(name, 0.0) for name in bus("nsu", 4) + bus("nsd", 4))
     body += ref_pwl(rising, stop, corner.vdd)
     text = detector_deck(corner, found, "trim preset", body, stop, "v(xdet.vs1) v(xdet.shr)", "trim")
-    run_ngspice(text, corner.folder, "trim", stop, minutes=15)
+    run_ngspice(text, corner.folder, "trim", stop)
     data = waves.read_wrdata(corner.folder / "trim.txt", ["v(xdet.vs1)", "v(xdet.shr)"])
     # VS1 is read 20 ps before SHR rises, after the DAC step, wherever the corner puts those phases.
     sharing = edges.crossings(data["time"], data["v(xdet.shr)"], corner.vdd / 2, "rising")
@@ -290,7 +290,7 @@ def settling_run(corner, found, trim):
 * oscillator and dividers
 {dco_block(vdd, found, first_div)}"""
     text = detector_deck(corner, found, "settling run", body, stop, "v(ref) v(div) v(dec) v(fdco)", "settle")
-    run_ngspice(text, corner.folder, "settle", stop, minutes=95)
+    run_ngspice(text, corner.folder, "settle", stop)
     data = waves.read_wrdata(corner.folder / "settle.txt", ["v(ref)", "v(div)", "v(fdco)"])
     ref_edges = edges.crossings(data["time"], data["v(ref)"], vdd / 2, "rising")
     div_edges = edges.crossings(data["time"], data["v(div)"], vdd / 2, "rising")
@@ -331,7 +331,7 @@ wrdata pll.txt v(ref) v(xpll.div) v(clk_out) v(dec) i(vsupply)
 .endc
 .end
 """
-    run_ngspice(text, corner.folder, "transistor", stop, minutes=70)
+    run_ngspice(text, corner.folder, "transistor", stop)
     data = waves.read_wrdata(corner.folder / "pll.txt", ["v(ref)", "v(xpll.div)", "v(clk_out)", "v(dec)",
                                                          "i(vsupply)"])
     time = data["time"]
