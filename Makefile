@@ -26,7 +26,7 @@ OSDI      := build/osdi/bsimcmg_limited.osdi
 SIGNOFF   := signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl osdi osdi-check rtl-test cosim-check behavioural pytest signoff test demo clean
+.PHONY: all rtl osdi osdi-check junction-check rtl-test cosim-check behavioural pytest signoff test demo clean
 
 all: rtl osdi
 
@@ -49,6 +49,10 @@ $(OSDI): model/bsimcmg/limiting.patch
 
 osdi-check: $(OSDI)
 	$(PYTHON) model/bsimcmg/compare.py $(KIT_OSDI) $(abspath $(OSDI))
+
+# Junction areas on every device follow the fin count; `python3 netlist/junctions.py --write` sets them.
+junction-check:
+	$(PYTHON) netlist/junctions.py
 
 $(RTL_BUILD)/pi_filter.lint: $(RTL_SOURCES) | $(RTL_BUILD)
 	$(VERILATOR) --lint-only -Wall $(RTL_SOURCES)
@@ -90,7 +94,7 @@ signoff: rtl osdi
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: rtl osdi osdi-check rtl-test cosim-check behavioural pytest signoff
+test: rtl osdi osdi-check junction-check rtl-test cosim-check behavioural pytest signoff
 
 demo: rtl osdi
 	$(SIGNOFF) sim signoff/cupvane.toml loop --corner tt_25c
