@@ -97,7 +97,7 @@ signoff: rtl osdi
 test: rtl osdi osdi-check junction-check rtl-test cosim-check behavioural pytest signoff
 
 demo: rtl osdi
-	$(SIGNOFF) sim signoff/cupvane.toml loop --corner tt_25c
+	bash bench/demo.sh
 
 clean:
 	rm -rf build
