@@ -23,6 +23,18 @@ class TimeError:
     missing: np.ndarray = field(default_factory=lambda: np.empty(0))
 
 
+def _edge_times(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError(f"{name} edges must be a 1-D array")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name} edges are not all finite")
+    if np.any(np.diff(edges) <= 0):
+        at = int(np.argmax(np.diff(edges) <= 0))
+        raise ValueError(f"{name} edges do not increase at {edges[at + 1] * 1e9:.4f} ns")
+    return edges
+
+
 def time_error(ref_edges, div_edges, record_end, ref_period=None, allow_missing=False):
     """Pair every REF rising edge with the nearest DIV rising edge and return te = DIV - REF.
 
@@ -31,10 +43,11 @@ def time_error(ref_edges, div_edges, record_end, ref_period=None, allow_missing=
     leading, and those within half a period of record_end in trailing, because their
     partner could fall outside the record. Any other REF edge without a partner is a
     missing cycle and raises unless allow_missing is set, in which case it is listed in
-    missing. Cycles are never dropped without being listed.
+    missing. A DIV edge between the first and last compared cycle that is nobody's
+    partner is an extra edge and always raises, because the divider then miscounted.
     """
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    div_edges = np.asarray(div_edges, dtype=float)
+    ref_edges = _edge_times(ref_edges, "REF")
+    div_edges = _edge_times(div_edges, "DIV")
     if ref_period is None:
         ref_period = mean_period(ref_edges)
     half = ref_period / 2
@@ -45,14 +58,25 @@ def time_error(ref_edges, div_edges, record_end, ref_period=None, allow_missing=
     trailing = ref_edges > record_end - half
     leading = ref_edges < div_edges[0] - half
     candidates = ref_edges[~trailing & ~leading]
+    if candidates.size == 0:
+        raise ValueError("no REF cycle to compare")
 
     # Nearest DIV edge on either side
     after = np.clip(np.searchsorted(div_edges, candidates), 0, div_edges.size - 1)
     before = np.clip(after - 1, 0, div_edges.size - 1)
     take_before = np.abs(div_edges[before] - candidates) < np.abs(div_edges[after] - candidates)
-    nearest = np.where(take_before, div_edges[before], div_edges[after])
+    partner = np.where(take_before, before, after)
+    nearest = div_edges[partner]
     offset = nearest - candidates
     paired = np.abs(offset) < half
+
+    # Extra DIV edges
+    judged = (div_edges >= candidates[0] - half) & (div_edges <= candidates[-1] + half)
+    judged[partner[paired]] = False
+    if np.any(judged):
+        extra = div_edges[judged]
+        shown = ", ".join(f"{t * 1e9:.4f} ns" for t in extra[:5])
+        raise ValueError(f"{extra.size} DIV edges that no REF cycle pairs with: {shown}")
 
     missing = candidates[~paired]
     if missing.size and not allow_missing:
@@ -94,10 +118,13 @@ class FrequencyError:
 
 
 def frequency_error(result, n_div, f_ref=None, cycles=LOCK_CYCLES):
-    """Mean output frequency error over the final cycles from the DIV edges.
+    """Mean output frequency error over the final cycles, the same cycles as lock_window.
 
-    The mean DIV period is taken over the whole periods between the paired DIV edges
-    of the window. Without f_ref the REF frequency is measured over the same window.
+    The mean DIV period is taken over the cycles - 1 whole periods between the first
+    and last paired DIV edge of those cycles, so nothing before them counts. Without
+    f_ref the REF frequency is measured over the same window. Note that with an exact
+    REF this is the slope of te over the window, so it stays within lock_window over
+    (cycles - 1) REF periods and cannot stand in for an independent frequency reading.
     """
     final = _final(result, cycles)
     if f_ref is None:

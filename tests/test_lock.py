@@ -124,3 +124,74 @@ def test_settled_helpers():
     assert not is_settled(te[:60], 5e-12)
     assert first_settled(te, 5e-12) == 50
     assert first_settled(te, 3e-12) is None
+
+
+@pytest.mark.parametrize("place", [0.3, 0.5, -0.45])
+def test_extra_div_edge_raises(place):
+    ref = ref_edges(100)
+    div = np.sort(np.append(ref + 5e-12, ref[40] + place * T_REF))
+    with pytest.raises(ValueError, match="1 DIV edges that no REF cycle pairs with"):
+        time_error(ref, div, 500e-9)
+    with pytest.raises(ValueError, match="no REF cycle pairs with"):
+        time_error(ref, div, 500e-9, allow_missing=True)
+
+
+def test_two_div_edges_near_one_ref_edge_raise():
+    ref = ref_edges(100)
+    div = np.sort(np.append(ref + 5e-12, ref[70] - 30e-12))
+    with pytest.raises(ValueError, match="no REF cycle pairs with"):
+        time_error(ref, div, 500e-9)
+
+
+def test_div_edges_outside_compared_cycles_are_not_judged():
+    ref = ref_edges(100)
+    div = np.append(ref + 5e-12, ref[-1] + 0.7 * T_REF)
+    result = time_error(ref, div, ref[-1] + 0.2 * T_REF)
+    assert result.te.size == 99
+    assert result.trailing.size == 1
+
+
+@pytest.mark.parametrize("garble", ["ref_unsorted", "div_unsorted", "ref_nan", "div_nan", "div_repeated"])
+def test_garbled_edges_raise(garble):
+    ref = ref_edges(100)
+    div = ref + 5e-12
+    if garble == "ref_unsorted":
+        ref[[10, 11]] = ref[[11, 10]]
+    elif garble == "div_unsorted":
+        div[[10, 11]] = div[[11, 10]]
+    elif garble == "ref_nan":
+        ref[20] = np.nan
+    elif garble == "div_nan":
+        div[20] = np.nan
+    else:
+        div = np.insert(div, 30, div[30])
+    with pytest.raises(ValueError):
+        time_error(ref, div, 500e-9)
+
+
+def test_frequency_error_ignores_cycles_before_the_window():
+    # +500 ppm for the first 60 cycles, exact over the final 64
+    ref = ref_edges(124)
+    period = np.where(np.arange(123) < 60, T_REF / (1 + 500e-6), T_REF)
+    div = ref[0] + 4e-12 + np.concatenate(([0.0], np.cumsum(period)))
+    result = time_error(ref, div, 600e-9)
+    assert frequency_error(result, N_DIV, f_ref=1 / T_REF).ppm == pytest.approx(0.0, abs=1e-6)
+    assert frequency_error(result, N_DIV).ppm == pytest.approx(0.0, abs=1e-6)
+    assert frequency_error(result, N_DIV, f_ref=1 / T_REF, cycles=124).ppm > 200
+
+
+def test_frequency_error_spans_exactly_the_lock_window():
+    # te moves by delta between the first and second of the final 64 cycles and not elsewhere,
+    # so the window's 63 DIV periods are longer by delta in all and the output is slow.
+    delta = 2.52e-12
+    te = np.zeros(100)
+    te[:37] = -delta
+    te[:35] = 40e-12
+    ref = ref_edges(100)
+    result = time_error(ref, ref + te, 500e-9)
+    expected = (63 * T_REF / (63 * T_REF + delta) - 1) * 1e6
+    measured = frequency_error(result, N_DIV, f_ref=1 / T_REF)
+    assert measured.ppm == pytest.approx(expected, rel=1e-6)
+    assert measured.ppm == pytest.approx(-10.0, abs=0.01)
+    assert measured.sign == -1
+    assert lock_window(result) == pytest.approx(delta, abs=1e-18)
