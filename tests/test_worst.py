@@ -19,6 +19,18 @@ def test_sequence_picks_both_orders(values, index):
     assert worst_magnitude(values) == (index, -5.0)
 
 
+@pytest.mark.parametrize("values, expected", [
+    ({"tt_25c": 3.0, "ss_125c": -1.0}, ("tt_25c", 3.0)),
+    ({"ss_125c": -1.0, "tt_25c": 3.0}, ("tt_25c", 3.0)),
+    ({"tt_25c": -4.0, "ff_m40c": 1.0}, ("tt_25c", -4.0)),
+    ({"ff_m40c": 1.0, "tt_25c": -4.0}, ("tt_25c", -4.0)),
+    ({"tt_25c": -2.0, "ss_125c": -7.0, "ff_m40c": 5.0}, ("ss_125c", -7.0)),
+    ({"tt_25c": 2.0, "ss_125c": 7.0, "ff_m40c": -5.0}, ("ss_125c", 7.0)),
+])
+def test_magnitude_pick_keeps_sign(values, expected):
+    assert worst_magnitude(values) == expected
+
+
 @pytest.mark.parametrize("values", [[], {}, [1.0, math.nan], {"a": None}])
 def test_empty_or_nan_raises(values):
     with pytest.raises(ValueError):
