@@ -3,8 +3,10 @@
 
 import argparse
 import math
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +24,9 @@ STEP_AT = 80
 COMPARED = 110
 FINAL = 64
 VDD = 0.70
+LIMITS = ROOT / "signoff" / "cupvane.limits.toml"
+ROWS = {"lock_pp_ps": "lock", "freq_error_ppm": "lock_frequency", "start_error_ps": "lock_start"}
+CODE_LINE = re.compile(r"^dco_div: code (\S+) (\d+) (\d+) (\S+)$", re.M)
 
 
 def read_log(path):
@@ -42,8 +47,55 @@ def read_log(path):
     return np.array(ref), np.array(div), np.array(codes)
 
 
+def read_limits(path=LIMITS):
+    """{figure: ('max' or 'min', limit)} for the lock rows of the limits file."""
+    rows = {row.get("name"): row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    limits = {}
+    for figure, name in ROWS.items():
+        row = rows.get(name)
+        if row is None:
+            raise ValueError(f"{path}: no row {name}")
+        if row.get("figure", "").split(".")[-1] != figure:
+            raise ValueError(f"{path}: row {name} holds {row.get('figure')}, not {figure}")
+        kinds = [kind for kind in ("max", "min") if kind in row]
+        if len(kinds) != 1:
+            raise ValueError(f"{path}: row {name} needs exactly one of max and min")
+        limits[figure] = (kinds[0], float(row[kinds[0]]))
+    return limits
+
+
+def judge(figures, limits):
+    """One line for each figure that is missing, not finite or beyond its limit."""
+    failures = []
+    for figure, (kind, limit) in limits.items():
+        value = figures.get(figure)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            failures.append(f"{figure} missing")
+        elif (kind == "max" and value > limit) or (kind == "min" and value < limit):
+            failures.append(f"{figure} = {value:.3f} misses the {kind} of {limit:g}")
+    return failures
+
+
+def read_codes(text):
+    """(time s, FI, FP) of every code change the oscillator saw, from its trace."""
+    return [(float(time) * 1e-12, int(fi), int(fp)) for time, fi, fp, _ in CODE_LINE.findall(text)]
+
+
+def check_start(codes, preset, closed):
+    """The oscillator must run at FI = preset from time zero until the filter's first edge (closed).
+
+    A filter that lets FI fall to its reset value between reset release and that edge
+    shifts the phase the loop starts from while the start error still reads the preset.
+    """
+    if not codes or codes[0][0] > 0.0:
+        return ["no FI code at time zero in the oscillator trace"]
+    wrong = [(time, fi) for time, fi, _ in codes if time < closed and fi != preset]
+    return [f"FI = {fi} at {time * 1e9:.3f} ns before the first filter edge, preset {preset}"
+            for time, fi in wrong[:3]]
+
+
 def run(args, folder):
-    """Run the loop once; return the paired cycles and the filter codes at each REF edge."""
+    """Run the loop once; return the paired cycles, the filter codes at each REF edge and the start check."""
     release = 5e-9
     f_zero = TARGET + args.error - 3.5 * args.k_fp
     # In reset the filter holds FP at 4, so the DCO runs there until the loop closes.
@@ -63,7 +115,7 @@ def run(args, folder):
                 f"+ns_lsb={args.ns_lsb:.6e}", f"+alpha={args.alpha}", f"+vdd={VDD}", f"+offset={args.offset:.6e}",
                 f"+trim={args.trim}", f"+release={release:.6e}", f"+logic={compared + 3e-9:.9e}",
                 f"+gear_off={compared + ACQUIRE * T_REF + 3e-9:.9e}", f"+stop={stop:.9e}",
-                "+log=loop_behavioural.log"]
+                "+log=loop_behavioural.log", "+dco_trace"]
     vvp = ROOT / "build" / "rtl" / "loop_behavioural.vvp"
     if not vvp.is_file():
         raise RuntimeError(f"{vvp} is missing: run make rtl")
@@ -75,10 +127,12 @@ def run(args, folder):
     if ref.size == 0 or ref[-1] < stop - T_REF:
         raise RuntimeError("the behavioural loop stopped early")
     errors = lock.time_error(ref, div, stop, T_REF)
-    return errors, codes
+    # The filter leaves reset 3 ns after the compared REF edge and first clocks on the next one.
+    start = check_start(read_codes(result.stdout), args.fi, compared + T_REF - 10e-12)
+    return errors, codes, start
 
 
-def main():
+def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=str(ROOT / "build" / "model" / "behavioural"))
     parser.add_argument("--error", type=float, default=0.5e6, help="preset frequency error at the mean FP code, Hz")
@@ -94,16 +148,41 @@ def main():
     parser.add_argument("--offset", type=float, default=0.0)
     parser.add_argument("--start_error", type=float, default=60e-12)
     parser.add_argument("--step", type=float, default=20e-12)
-    args = parser.parse_args()
+    return parser.parse_args(argv)
 
+
+def main():
+    args = arguments()
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    errors, codes = run(args, folder)
+    limits = read_limits()
+    try:
+        errors, codes, failures = run(args, folder)
+    except (RuntimeError, ValueError) as error:
+        print(f"behavioural loop: {error}")
+        return 1
     np.savetxt(folder / "te.csv", np.column_stack([errors.ref, errors.te]), header="ref_s te_s", comments="")
-    print(f"lock_pp_ps = {lock.lock_window(errors) * 1e12:.3f}")
-    print(f"freq_error_ppm = {lock.frequency_error(errors, N, 1 / T_REF).magnitude:.3f}")
-    print(f"start_error_ps = {lock.start_error(errors) * 1e12:.3f}")
+
+    # figures
+    readings = {
+        "lock_pp_ps": lambda: lock.lock_window(errors) * 1e12,
+        "freq_error_ppm": lambda: lock.frequency_error(errors, N, 1 / T_REF).magnitude,
+        "start_error_ps": lambda: lock.start_error(errors) * 1e12,
+    }
+    figures = {}
+    for name, reading in readings.items():
+        try:
+            figures[name] = reading()
+            print(f"{name} = {figures[name]:.3f}")
+        except ValueError as error:
+            print(f"{name}: {error}")
+
+    failures += judge(figures, limits)
+    for failure in failures:
+        print(f"FAIL {failure}")
+    print("behavioural loop: " + ("PASS" if not failures else f"{len(failures)} failures"))
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
