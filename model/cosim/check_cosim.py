@@ -8,9 +8,14 @@ import sys
 COSIM_DELAY = 1e-12
 DAC_HALF_RISE = 10e-12
 PRESET = 2148
-FAST4, SLOW4, KI4, NS_CODE = 7, 0, 16, 0b1100
+GEARS = {1: (7, 0, 16), 0: (4, 3, 4)}      # gear input: fast, slow, ki
+NS_CODE = 0b1100
 T_CLK0, T_REF = 1.01e-9, 4e-9
 T_RESET = 20.01e-9
+EDGES = 70
+GEAR_LOW = [(98.01e-9, 218.01e-9)]
+NS_EN_LOW = [(58.01e-9, 138.01e-9), (178.01e-9, 258.01e-9)]
+STATES_MIN = 8
 
 LATENCY_MAX = 20e-12
 
@@ -20,8 +25,12 @@ def decision(time):
     return 1 if (time - 3.01e-9) % 12e-9 < 8e-9 else 0
 
 
-def filter_codes(edges):
-    """Replica of pi_filter at 4x with the deck's decision pattern."""
+def level(time, low_spans):
+    return 0 if any(begin <= time < end for begin, end in low_spans) else 1
+
+
+def filter_codes(edges, gear_low=GEAR_LOW, ns_en_low=NS_EN_LOW):
+    """Replica of pi_filter with the deck's decision, gear and ns_en patterns."""
     acc, frac = PRESET << 6, 0
     codes = []
     for index in range(edges):
@@ -29,12 +38,38 @@ def filter_codes(edges):
         if time < T_RESET:
             continue
         dec = decision(time)
-        acc = min(acc + KI4, (1 << 18) - 1) if dec else max(acc - KI4, 0)
+        gear, ns_en = level(time, gear_low), level(time, ns_en_low)
+        fast, slow, ki = GEARS[gear]
+        acc = min(acc + ki, (1 << 18) - 1) if dec else max(acc - ki, 0)
         total = frac + (acc & 63)
         frac = total & 63
         fi = min((acc >> 6) + (total >> 6), 4095)
-        codes.append((time, fi, FAST4 if dec else SLOW4, NS_CODE * (1 - dec), NS_CODE * dec))
+        codes.append((time, fi, fast if dec else slow, NS_CODE * ns_en * (1 - dec), NS_CODE * ns_en * dec))
     return codes
+
+
+def check_stimulus():
+    """The deck must reach every gear and ns_en state and tell the two controls apart."""
+    failures = 0
+    states = {}
+    for index in range(EDGES):
+        time = T_CLK0 + index * T_REF
+        if time >= T_RESET:
+            state = (level(time, GEAR_LOW), level(time, NS_EN_LOW))
+            states[state] = states.get(state, 0) + 1
+    print("edges in each (gear, ns_en) state: " + ", ".join(f"{k}: {v}" for k, v in sorted(states.items())))
+    for state in [(0, 0), (0, 1), (1, 0), (1, 1)]:
+        if states.get(state, 0) < STATES_MIN:
+            print(f"stimulus: (gear, ns_en) = {state} at {states.get(state, 0)} edges, need {STATES_MIN}")
+            failures += 1
+    expected = filter_codes(EDGES)
+    for name, variant in [("gear and ns_en swapped", filter_codes(EDGES, NS_EN_LOW, GEAR_LOW)),
+                          ("gear held high", filter_codes(EDGES, [], NS_EN_LOW)),
+                          ("ns_en held high", filter_codes(EDGES, GEAR_LOW, []))]:
+        if variant == expected:
+            print(f"stimulus: {name} gives the same codes")
+            failures += 1
+    return failures
 
 
 def check_latency(text):
@@ -60,9 +95,12 @@ def check_outputs(text):
             bits = "".join(field[0] for field in fields[1:])
             rows.append((float(fields[0]), int(bits[0:12], 2), int(bits[12:15], 2),
                          int(bits[15:19], 2), int(bits[19:23], 2)))
+    if len(rows) < 3:
+        print(f"check_logic: {len(rows)} output rows in the log")
+        return 1
     failures = 0
     checked = 0
-    for time, *expected in filter_codes(50):
+    for time, *expected in filter_codes(EDGES):
         got = [row[1:] for row in rows if row[0] <= time + 1e-9][-1]
         checked += 1
         if list(got) != expected:
@@ -83,6 +121,7 @@ def main(path):
     if re.search(r"^Error", text, re.M):
         print("ngspice reported errors")
         failures += 1
+    failures += check_stimulus()
     failures += check_outputs(text)
     failures += check_latency(text)
     print("check_logic: " + ("PASS" if failures == 0 else f"{failures} failures"))
