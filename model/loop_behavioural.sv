@@ -78,12 +78,14 @@ module loop_behavioural;
         rst_n = 1'b0;
         gear = 1'b1;
         div_rstn = 1'b0;
+        // The stop must not wait for the other events, because a negative delay
+        // after a late one would run without end.
         fork
             #(release_time * 1e12) div_rstn = 1'b1;
             #(logic_time * 1e12) rst_n = 1'b1;
             #(gear_time * 1e12) gear = 1'b0;
-        join
-        #((stop_time * 1e12) - $realtime);
+        join_none
+        #(stop_time * 1e12);
         $fclose(log_file);
         $finish;
     end

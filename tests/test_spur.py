@@ -190,8 +190,9 @@ def test_in_lock_tone_under_dither_in_non_whole_window():
     assert in_lock_spur(clean, F_REF, start, start + 9.5 * T_REF).tones[1] < -60
 
 
-def test_in_lock_whole_periods_counted():
-    edges = pm_edges({}, 12)
+@pytest.mark.parametrize("ppm", [-80.0, 0.0, 80.0])
+def test_in_lock_whole_periods_counted(ppm):
+    edges = pm_edges({}, 12, ppm=ppm)
     assert in_lock_spur(edges, F_REF, 0.9e-9, 1e-9 + 10 * T_REF + 0.1e-9).periods == 10
     assert in_lock_spur(edges, F_REF, 0.9e-9, 1e-9 + 10 * T_REF - 0.1e-9).periods == 9
 
