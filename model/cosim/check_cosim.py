@@ -13,6 +13,7 @@ NS_CODE = 0b1100
 T_CLK0, T_REF = 1.01e-9, 4e-9
 T_RESET = 20.01e-9
 EDGES = 70
+T_STOP = 280e-9
 GEAR_LOW = [(98.01e-9, 218.01e-9)]
 NS_EN_LOW = [(58.01e-9, 138.01e-9), (178.01e-9, 258.01e-9)]
 STATES_MIN = 8
@@ -120,6 +121,10 @@ def main(path):
     failures = 0
     if re.search(r"^Error", text, re.M):
         print("ngspice reported errors")
+        failures += 1
+    reached = re.findall(r"^reached = (\S+)", text, re.M)
+    if not reached or float(reached[-1]) < T_STOP * (1 - 1e-9):
+        print(f"the transient did not reach {T_STOP * 1e9:.0f} ns: {reached}")
         failures += 1
     failures += check_stimulus()
     failures += check_outputs(text)

@@ -29,6 +29,8 @@ aout [fi0 fp0 nsd3] [afi0 afp0 ansd3] dacout
 .control
 set numdgt=15
 tran 5p 280n
+let reached = time[length(time) - 1]
+print reached
 eprint fi11 fi10 fi9 fi8 fi7 fi6 fi5 fi4 fi3 fi2 fi1 fi0 fp2 fp1 fp0 nsu3 nsu2 nsu1 nsu0 nsd3 nsd2 nsd1 nsd0
 
 * filter outputs
