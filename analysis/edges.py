@@ -46,6 +46,19 @@ def crossings(time, values, threshold, edge="rising", hysteresis=0.0):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
+def checked_edges(edges, name="clock"):
+    """edges as a 1-D float array, raising unless every one is finite and later than the last."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError(f"{name} edges must be a 1-D array")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name} edges are not all finite")
+    if np.any(np.diff(edges) <= 0):
+        at = int(np.argmax(np.diff(edges) <= 0))
+        raise ValueError(f"{name} edges do not increase at {edges[at + 1] * 1e9:.4f} ns")
+    return edges
+
+
 def window(edges, start=None, stop=None):
     """Edges inside [start, stop]."""
     edges = np.asarray(edges, dtype=float)

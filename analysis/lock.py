@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .edges import mean_period
+from .edges import checked_edges, mean_period
 from .worst import peak_to_peak
 
 LOCK_CYCLES = 64
@@ -23,18 +23,6 @@ class TimeError:
     missing: np.ndarray = field(default_factory=lambda: np.empty(0))
 
 
-def _edge_times(edges, name):
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1:
-        raise ValueError(f"{name} edges must be a 1-D array")
-    if not np.all(np.isfinite(edges)):
-        raise ValueError(f"{name} edges are not all finite")
-    if np.any(np.diff(edges) <= 0):
-        at = int(np.argmax(np.diff(edges) <= 0))
-        raise ValueError(f"{name} edges do not increase at {edges[at + 1] * 1e9:.4f} ns")
-    return edges
-
-
 def time_error(ref_edges, div_edges, record_end, ref_period=None, allow_missing=False):
     """Pair every REF rising edge with the nearest DIV rising edge and return te = DIV - REF.
 
@@ -46,8 +34,8 @@ def time_error(ref_edges, div_edges, record_end, ref_period=None, allow_missing=
     missing. A DIV edge between the first and last compared cycle that is nobody's
     partner is an extra edge and always raises, because the divider then miscounted.
     """
-    ref_edges = _edge_times(ref_edges, "REF")
-    div_edges = _edge_times(div_edges, "DIV")
+    ref_edges = checked_edges(ref_edges, "REF")
+    div_edges = checked_edges(div_edges, "DIV")
     if ref_period is None:
         ref_period = mean_period(ref_edges)
     half = ref_period / 2

@@ -4,6 +4,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from .edges import checked_edges
+
 FLOOR_DBC = -150.0
 PERIOD_SPREAD = 0.25
 
@@ -19,18 +21,6 @@ class Spur:
     too_short: bool = False
 
 
-def _checked_edges(edges):
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1:
-        raise ValueError("output edges must be a 1-D array")
-    if not np.all(np.isfinite(edges)):
-        raise ValueError("output edges are not all finite")
-    if np.any(np.diff(edges) <= 0):
-        at = int(np.argmax(np.diff(edges) <= 0))
-        raise ValueError(f"output edges do not increase at {edges[at + 1] * 1e9:.4f} ns")
-    return edges
-
-
 def reference_spur(edges, f_ref, harmonics=(1,), start=None, stop=None, floor_dbc=FLOOR_DBC):
     """Sideband level in dBc at each harmonic of f_ref, narrowband FM.
 
@@ -41,7 +31,7 @@ def reference_spur(edges, f_ref, harmonics=(1,), start=None, stop=None, floor_db
     one shorter than two reference periods returns floor_dbc with too_short set, so the
     caller must check the flag. in_lock_spur is the reading to use in lock.
     """
-    edges = _checked_edges(edges)
+    edges = checked_edges(edges, "output")
     if start is not None:
         edges = edges[edges >= start]
     if stop is not None:
@@ -121,7 +111,7 @@ def in_lock_spur(out_edges, f_ref, start, stop, divisors=(1, 2, 5)):
     raises with fewer. A period more than a quarter away from the median means an
     extra or missing edge and raises.
     """
-    edges = _checked_edges(out_edges)
+    edges = checked_edges(out_edges, "output")
     divisors = tuple(int(d) for d in divisors)
     if not divisors or min(divisors) < 1 or len(set(divisors)) != len(divisors):
         raise ValueError(f"divisors must be distinct positive integers, not {divisors}")
