@@ -105,3 +105,22 @@ covering run is not built yet.
      - serious
      - Centring starts after the 0.5 us bias settling time, and the cold-start model includes it.
      - Not built yet: sequencer and centring (pending, with the rule).
+
+Review of the first closed loop
+-------------------------------
+
+After the loop first settled at every corner, its netlists, benches, logic, measurement code and tests
+were read again, and short decks reran the regulator alone, one all-transistor loop run at tt, the
+settling deck under ``rusage`` and the supply operating point at -40 C. A last reading of the updated
+plan added UP-1 to UP-5. The column "Here" says whether the repairs of this round cover the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 24 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Here

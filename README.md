@@ -94,6 +94,29 @@ touched. `make osdi-check` compares the two builds on DC sweeps of every flavour
 and fails on any difference above 1e-5 relative plus 2 pA. The pulse generator deck, which signoff
 runs directly, uses the kit build with ngspice's default 2 ps step.
 
+Every FinFET carries the area and perimeter of its source and drain junctions, because BSIM-CMG's
+ASEJ, ADEJ, PSEJ and PDEJ default to zero and its junction capacitance then adds nothing. We take
+ASAP7's 27 nm fin pitch and 54 nm contacted gate pitch, and give each terminal the diffusion from its
+gate to half the pitch: 27 nm long and nfin x 27 nm wide. So a device of nfin fins has
+A = nfin x 27 nm x 27 nm and P = nfin x 27 nm + 2 x 27 nm, with the edge under the gate left out
+because the kit's gate-sidewall junction capacitance is zero. With the kit's default CJS of
+0.5 fF/um^2 and CJSWS of 0.5 fF/um this is mostly sidewall, about 13.5 aF a fin, so each of the ring's
+672-fin drains gains about 11.6 fF. `netlist/junctions.py` writes the values from each line's nfin,
+and `make test` fails on a device whose values are missing or off the rule. The band bench at tt_25c
+moved as follows (transistors, `signoff sim signoff/cupvane.toml band --corner tt_25c` before and after):
+
+| Figure | -40 C before | -40 C after | 125 C before | 125 C after |
+|---|---|---|---|---|
+| f_low (GHz) | 1.743 | 1.622 | 2.858 | 2.749 |
+| f_high (GHz) | 8.979 | 8.674 | 7.776 | 7.495 |
+| band 7 span (GHz) | 4.565 to 5.522 | 4.397 to 5.280 | 4.562 to 5.648 | 4.412 to 5.416 |
+| FI LSB at the 5 GHz band (MHz) | 0.253 | 0.236 | 0.285 | 0.271 |
+| K_VREG near 5 GHz (GHz/V) | 24.9 | 23.6 | 12.8 | 11.6 |
+
+The ring slows by 3 to 4% and the fine LSB falls by 5 to 7%. The overlap at -40 C read 3.23% after the
+change against 4.48% before, but that run solved two band ends in a second supply state with VREF 4 to
+6 mV low (see the failure notes, "Second supply state at -40 C"), so it is not a clean comparison.
+
 The operating point of the regulated ring cannot be solved with the ring in place, and the regulator's
 integrator settles with a time constant of about 130 ns. Ring runs therefore start from the operating
 point of bias, ladder and regulator with a resistor drawing the ring's current, and the frequency is
