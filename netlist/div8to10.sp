@@ -2,8 +2,9 @@
 .subckt div8to10 VDD VSS CK RSTN SEL1 SEL0 DIV
 
 * clock inverters
-* The stages move on the CK falling edge (C rising), so div2 and div8to10 together
-* count ten input cycles from a release to the first DIV rising edge.
+* The stages move on the CK falling edge (C rising). RSTN comes from div2's release
+* flop and rises while CK is low, so the first DIV rising edge comes ten div2 input
+* cycles and the output delay after the div2 input edge that sampled the release.
 Nckp C CK VDD VDD pmos_rvt nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07 $ drives 20 fins of clock gates at 3.25 GHz
 Nckn C CK VSS VSS nmos_rvt nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07 $ drives 20 fins of clock gates at 3.25 GHz
 Ncnp CN C VDD VDD pmos_rvt nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07 $ drives 20 fins of clock gates at 3.25 GHz
@@ -151,7 +152,7 @@ Ns4r SA4 RSTI VDD VDD pmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-0
 
 * output
 * DIV is taken from SA4 to keep one gate off the timing edge.
-Nop DIV SA4 VDD VDD pmos_rvt nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07 $ drives the pulsegen inverter (4 fins) and wire
+Nop DIV SA4 VDD VDD pmos_rvt nfin=3 asej=2.187e-15 adej=2.187e-15 psej=1.35e-07 pdej=1.35e-07 $ drives the pulsegen DIV inverter (16 fins) and wire
 Non DIV SA4 VSS VSS nmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ falling edge is not timed
 
 * wire load

@@ -16,8 +16,8 @@ Xbank2 VREG VSS R2 FI11 FI10 FI9 FI8 FI7 FI6 FI5 FI4 FI3 FI2 FI1 FI0 FP2 FP1 FP0
 Xbuffer VDD VSS R0 CLK_OUT CLK_DIV outbuf
 
 * feedback divider
-Xdiv2 VDD VSS CLK_DIV RSTN Q div2
-Xdivider VDD VSS Q RSTN SEL1 SEL0 DIV div8to10
+Xdiv2 VDD VSS CLK_DIV RSTN Q RSTNQ div2
+Xdivider VDD VSS Q RSTNQ SEL1 SEL0 DIV div8to10
 
 * detector
 Xpulse VDD VSS REF DIV CAL CLKREF CHG DVC SHR CMP RST pulsegen
