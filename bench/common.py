@@ -267,8 +267,9 @@ def initial(state, prefix="", skip=("en", "fbyp", "chg", "band", "vs1", "xsource
 
 # The ring on vreg_ring with its three fine banks, the output buffer with its 30 fF load, and an 8-fin
 # inverter standing for div2's clock input.
-_BANK_CODES = " ".join(bus("fi", 12) + bus("fp", 3))
+_BANK_CODES = " ".join(["g11", "g10", "g9", "g8", "g7"] + bus("fi", 12)[5:] + bus("fp", 3))
 OSCILLATOR = f"""Xring vreg_ring 0 r0 r1 r2 ring
+Xdrive vreg_ring 0 fi11 fi10 fi9 fi8 fi7 g11 g10 g9 g8 g7 finedrv
 Xbank0 vreg_ring 0 r0 {_BANK_CODES} finebank
 Xbank1 vreg_ring 0 r1 {_BANK_CODES} finebank
 Xbank2 vreg_ring 0 r2 {_BANK_CODES} finebank

@@ -6,6 +6,8 @@
 * capacitor's fins, because a softer plate shrinks the step and bends the binary weights.
 * Large weights go into nfin with m held at 128 or less, because a larger m stopped
 * transients started from the operating point.
+* FI7 to FI11 arrive through finedrv, which the three banks share. The plate inverters of
+* the smaller bits are their own input inverters, 4 to 16 fins for the logic to drive.
 
 * integral section
 NpFI11 plateFI11 FI11 VREG VREG pmos_slvt nfin=4 m=128 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ 512 fins hold the plate still against 2048 capacitor fins

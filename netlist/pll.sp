@@ -10,9 +10,10 @@ Xldo VDD VSS IBLDO EN VREF VREG ldo
 
 * oscillator
 Xring VREG VSS R0 R1 R2 ring
-Xbank0 VREG VSS R0 FI11 FI10 FI9 FI8 FI7 FI6 FI5 FI4 FI3 FI2 FI1 FI0 FP2 FP1 FP0 finebank
-Xbank1 VREG VSS R1 FI11 FI10 FI9 FI8 FI7 FI6 FI5 FI4 FI3 FI2 FI1 FI0 FP2 FP1 FP0 finebank
-Xbank2 VREG VSS R2 FI11 FI10 FI9 FI8 FI7 FI6 FI5 FI4 FI3 FI2 FI1 FI0 FP2 FP1 FP0 finebank
+Xdrive VREG VSS FI11 FI10 FI9 FI8 FI7 G11 G10 G9 G8 G7 finedrv
+Xbank0 VREG VSS R0 G11 G10 G9 G8 G7 FI6 FI5 FI4 FI3 FI2 FI1 FI0 FP2 FP1 FP0 finebank
+Xbank1 VREG VSS R1 G11 G10 G9 G8 G7 FI6 FI5 FI4 FI3 FI2 FI1 FI0 FP2 FP1 FP0 finebank
+Xbank2 VREG VSS R2 G11 G10 G9 G8 G7 FI6 FI5 FI4 FI3 FI2 FI1 FI0 FP2 FP1 FP0 finebank
 Xbuffer VDD VSS R0 CLK_OUT CLK_DIV outbuf
 
 * feedback divider
