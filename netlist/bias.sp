@@ -32,9 +32,12 @@ Ndiode GATE GATE VDD VDD pmos_rvt nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-0
 Ccomp AMP VSS {0.1p*cscale}
 Nampoff AMP ENB VSS VSS nmos_rvt nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08 $ keeps Ndrive off while disabled
 
-* start-up, releases once NODEA carries current
+* start-up, releases once the PTAT diode carries current
+* Below about 0.25 V at -40 C both diodes are off, and the two Rctat branches balance at any current,
+* so the core has a flat family of low-current states. An lvt sense let the kick go inside it, which
+* left Newton a near-singular direction and transients a slow climb (VREF a few mV low).
 Rstart VDD KICK {2e6*rscale}
-Nsense KICK NODEA VSS VSS nmos_lvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ pulls KICK low once the core runs
+Nsense KICK NODEA VSS VSS nmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ rvt like the diode, so the kick holds until the diode conducts
 Nkick GATE KICK VSS VSS nmos_rvt nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08 $ drags the gate down from the zero-current state
 Nlift VDD KICK AMP VSS nmos_rvt nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08 $ follower lifts AMP during the kick, so the OTA does not have to slew it up
 Nhold KICK ENB VSS VSS nmos_rvt nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08 $ no start-up kick while disabled
