@@ -16,7 +16,7 @@ TARGET = 5.0e9
 
 
 class Bands:
-    """Both fine ends of the bands, measured as they are needed."""
+    """Fine ends of the bands, measured as they are needed."""
 
     def __init__(self, meter):
         self.meter = meter
@@ -29,34 +29,56 @@ class Bands:
             row = self.ends[key]
             print(f"band {band:2d} FI {row['fi']:4d} FP {row['fp']}: {row['f'] / 1e9:7.4f} GHz  "
                   f"VREG {row['vreg']:.4f} V  VREF {row['vref']:.4f} V  {row['current'] * 1e3:.2f} mA  "
-                  f"last window {row['offset_mv']:+.2f} mV from the operating point")
+                  f"last window {row['offset_mv']:+.2f} mV from the operating point  {row['cpu_s']:.0f} CPU-s")
+            sys.stdout.flush()
         return self.ends[key]["f"]
 
     def span(self, band):
         return self.end(band, False), self.end(band, True)
 
+    def known(self, band, top):
+        row = self.ends.get((band, top))
+        return None if row is None else row["f"]
+
 
 def walk(bands, start):
-    """Measure every band that takes part in a pair of neighbours meeting 4.0 to 5.0 GHz."""
-    band = start
-    while band > 0 and bands.span(band)[1] >= LOW:
-        band -= 1
-    bands.span(band)
-    band = start
-    while band < 15 and bands.span(band)[0] <= HIGH:
-        band += 1
-    bands.span(band)
+    """Measure the ends that the pairs of neighbours meeting 4.0 to 5.0 GHz need, and the range's ends.
+
+    Going up, the bottoms are measured until one lies above 5.0 GHz (band high), and going down the tops
+    until one lies below 4.0 GHz (band low). The pairs from low to high need the top of every band from
+    low to high - 1 and the bottom of every band from low + 1 to high, so the bottom of band low and the
+    top of band high are left out unless they are range ends. Neighbouring runs keep the load estimate
+    close, so the order goes up, to band 15, down, to band 0, and up again.
+    """
+    high = start
+    while high < 15 and bands.end(high, False) <= HIGH:
+        high += 1
+    bands.end(high, False)
+    bands.end(15, True)
+    low = high - 1
+    while low > 0 and bands.end(low, True) >= LOW:
+        low -= 1
+    bands.end(low, True)
+    bands.end(0, False)
+    for band in range(low + 1, start):
+        bands.end(band, False)
+    return low, high
 
 
 def overlap(bands):
-    """Least overlap of adjacent bands whose joint range meets 4.0 to 5.0 GHz, in percent; None if no pair does."""
+    """Least overlap of adjacent bands whose joint range meets 4.0 to 5.0 GHz, in percent; None if no pair does.
+
+    A pair counts when the top of the lower band and the bottom of the upper one are measured. The ends
+    that walk leaves out are those that cannot exclude a pair: the bottom of band low lies below its top,
+    which is below 4.0 GHz, and the top of band high lies above its bottom, which is above 5.0 GHz.
+    """
     worst = None
     for band in range(15):
-        if (band, False) not in bands.ends or (band + 1, True) not in bands.ends:
+        top, next_bottom = bands.known(band, True), bands.known(band + 1, False)
+        if top is None or next_bottom is None:
             continue
-        bottom, top = bands.span(band)
-        next_bottom, next_top = bands.span(band + 1)
-        if next_top < LOW or bottom > HIGH:
+        bottom, next_top = bands.known(band, False), bands.known(band + 1, True)
+        if (next_top is not None and next_top < LOW) or (bottom is not None and bottom > HIGH):
             continue
         share = 100.0 * (top - next_bottom) / next_bottom
         worst = share if worst is None else min(worst, share)
@@ -65,9 +87,11 @@ def overlap(bands):
 
 def main():
     corner = Corner()
-    bands = Bands(RingMeter(corner, "band"))
-    f_low = bands.end(0, False)
-    f_high = bands.end(15, True)
+    meter = RingMeter(corner, "band")
+    bands = Bands(meter)
+    low, high = walk(bands, 7)
+    f_low = bands.known(0, False)
+    f_high = bands.known(15, True)
     if f_low == 0.0 or f_high == 0.0:
         # A stopped ring reads 0 Hz. The overlap is then undefined and is left unprinted.
         figure("f_high_ghz", f_high / 1e9)
@@ -75,7 +99,6 @@ def main():
         figure("tap_top_v", bands.ends[(15, True)]["vref"])
         print("band bench: the ring does not run at an end band", file=sys.stderr)
         return
-    walk(bands, 7)
     rows = sorted(bands.ends.values(), key=lambda row: (row["band"], row["fi"]))
     (corner.folder / "bands.json").write_text(json.dumps(rows, indent=1))
 
@@ -92,23 +115,26 @@ def main():
         figure("overlap_pct", least)
     figure("tap_bottom_v", bands.ends[(0, False)]["vref"])
     figure("tap_top_v", bands.ends[(15, True)]["vref"])
-    figure("runs", bands.meter.count)
 
     holding = [band for band in range(16) if (band, False) in bands.ends and (band, True) in bands.ends
                and bands.span(band)[0] <= TARGET <= bands.span(band)[1]]
     if not holding:
         print("band bench: no measured band holds 5.0 GHz, so band_5ghz, fi_lsb_mhz and kvreg_ghz_per_v are "
               "not printed", file=sys.stderr)
+        figure("runs", meter.count)
         return
     band = max(holding)
     bottom, top = bands.span(band)
     figure("band_5ghz", band)
     figure("fi_lsb_mhz", (top - bottom) / FI_TOP / 1e6)
-    neighbour = band - 1 if (band - 1, False) in bands.ends else band + 1
+    neighbour = band - 1 if band > 0 else band + 1
     lower, upper = sorted((band, neighbour))
-    rise = bands.span(upper)[0] - bands.span(lower)[0]
+    rise = bands.end(upper, False) - bands.end(lower, False)
     step = bands.ends[(upper, False)]["vreg"] - bands.ends[(lower, False)]["vreg"]
     figure("kvreg_ghz_per_v", rise / step / 1e9)
+    figure("runs", meter.count)
+    cpu = sum(row["cpu_s"] for row in bands.ends.values())
+    print(f"band bench: {meter.count} runs, {cpu:.0f} CPU-s in ngspice ({cpu / 60:.1f} CPU-min)")
 
 
 if __name__ == "__main__":

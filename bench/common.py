@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,12 @@ OSDI = ROOT / "build" / "osdi" / "bsimcmg_limited.osdi"
 
 class BenchError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """CPU time of every ngspice run this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 class Corner:
@@ -147,6 +154,13 @@ Cdecouple vdd 0 {1n*cscale}
 """
 
 
+# VS1 stands for the DAC's plate. The resistor stands for its reset switch, because with the charge
+# switch off VS1 has no other DC path and the operating point matrix is singular there at -40 C.
+SOURCE_LOAD = """Xsource vdd 0 ibchg chg vs1 chgsrc
+Cvs1 vs1 0 {100f*cscale}
+Rvs1 vs1 0 {1meg*rscale}"""
+
+
 def supply_circuit(corner, band, load, source=True):
     """Bias, ladder, regulator and chgsrc, with a resistor standing in for the ring on VREG.
 
@@ -156,7 +170,7 @@ def supply_circuit(corner, band, load, source=True):
     bits = "".join(f"V{node}src {node} 0 {level * vdd:.4f}\n" for node, level in zip(bus("band", 4), code_bits(band, 4)))
     return f"""{level_source('en', vdd)}{level_source('fbyp', vdd)}{level_source('chg', 0.0)}{bits}
 Xbias vdd 0 en ibldo iblad ibchg bias
-{"Xsource vdd 0 ibchg chg vs1 chgsrc" + chr(10) + "Cvs1 vs1 0 {100f*cscale}" if source else ""}
+{SOURCE_LOAD if source else ""}
 Xladder vdd 0 iblad band3 band2 band1 band0 fbyp vref refladder
 Xldo vdd 0 ibldo en vref vreg ldo
 Rring vreg 0 {load:.6g}
@@ -197,10 +211,21 @@ def _run_state(corner, folder, name, body, control):
         return None
     if result.returncode != 0 or "vreg" not in state or "xldo.amp" not in state:
         return None
+    # ngspice's last resort after gmin and source stepping is a transient from zero, which stops while
+    # the bias core is still climbing out of its low-current states (VREF 2 to 8 mV low), so it is no
+    # operating point here.
+    if "Transient op started" in result.stdout + result.stderr:
+        return None
     return state
 
 
-def supply_state(corner, folder, name, band, load):
+def _nodesets(state):
+    return "".join(f".nodeset v({node})={value:.6g}\n" for node, value in sorted(state.items())
+                   if not node.endswith("_src") and node != "vdd_pad"
+                   and not node.startswith(("en", "fbyp", "chg", "band")))
+
+
+def supply_state(corner, folder, name, band, load, extra=""):
     """Operating point of bias, ladder, regulator and chgsrc with a resistor standing in for the ring.
 
     ngspice cannot find the operating point with the ring in place, the ring draws a different current at
@@ -208,45 +233,65 @@ def supply_state(corner, folder, name, band, load):
     step. So the oscillator decks start from this state (uic with .ic), with the resistor drawing about the
     running ring's current.
 
-    At -40 C ngspice's search for this point fails at most bands of every corner, and a failed search
-    can take tens of seconds (gmin stepping, source stepping, then a transient start). Once it has failed
-    at a temperature, the later points there are not searched but settled at once (settled_state).
+    Newton from zero fails for these blocks together at -40 C and at some bands at 25 and 125 C, although
+    each block alone converges, and it failed as well from the state of a neighbouring band. It converges
+    at once from a state a few millivolts away. So the first point at a temperature is searched from zero
+    (above 0 C only), then from the same point solved at 25 C, and every later point is settled by a
+    transient from the last one and finished by Newton (settled_state). Lines in extra join the deck, for
+    nodes an oscillator deck wants to start from their operating point.
     """
-    body = f"{SUPPLY}\n{supply_circuit(corner, band, load)}"
-    if corner.temp not in _SEARCH_FAILED:
-        state = _run_state(corner, folder, name, body, "op\nprint all")
-        if state is not None:
-            return state
-        _SEARCH_FAILED.add(corner.temp)
-    return settled_state(corner, folder, name, body)
+    body = f"{SUPPLY}\n{supply_circuit(corner, band, load)}{extra}"
+    key = (corner.temp, extra)
+    last = _LAST_STATE.get(key)
+    if last is not None:
+        state = settled_state(corner, folder, name, body, last)
+        _LAST_STATE[key] = state
+        return state
+    # Below 0 C the search from zero failed at every band and corner tried, at 5 to 10 CPU-s each
+    state = _run_state(corner, folder, name, body, "op\nprint all") if corner.temp >= 0 else None
+    if state is None:
+        warm = _run_state(corner, folder, f"{name}_warm", f".temp 25\n{body}", "op\nprint all")
+        if warm is None:
+            raise BenchError(f"{name}: no operating point for the supply blocks even at 25 C, see "
+                             f"{folder / (name + '_warm.log')}")
+        state = _run_state(corner, folder, f"{name}_cold", f"{_nodesets(warm)}{body}", "op\nprint all")
+        if state is None:
+            state = settled_state(corner, folder, name, body, warm)
+    _LAST_STATE[key] = state
+    return state
 
 
-_SEARCH_FAILED = set()  # temperatures at which the operating point search has failed
+_LAST_STATE = {}  # last supply state found at each temperature and deck
+SETTLE_STEP = 1e-9
 
 
-def settled_state(corner, folder, name, body):
-    """The supply blocks settled at the corner's temperature by a transient of the same blocks.
+def settled_state(corner, folder, name, body, start_state, polish=True):
+    """The supply blocks settled by a transient from a nearby state, then finished by Newton.
 
-    The run starts from the same point solved at 25 C, where the search converges at every corner, a few
-    millivolts off. A settled state has VREG and VREF within 0.2 mV of their values 100 ns before the end
-    of a 400 ns run; otherwise it is run on for 400 ns more, at most three times.
+    Each 400 ns run at a 1 ns step is followed by a Newton search from where it ended, which gives the
+    exact point once the run has come close. Without that, a state counts as settled when VREG and VREF
+    moved less than 0.2 mV in the last 100 ns; otherwise the run goes on, four runs at most. A 1 ns step
+    reaches the state of a 50 ps step within a few microvolts at a fifteenth of the cost, because nothing
+    in these blocks is fast.
     """
-    warm = _run_state(corner, folder, f"{name}_warm", f".temp 25\n{body}", "op\nprint all")
-    if warm is None:
-        raise BenchError(f"{name}: no operating point for the supply blocks even at 25 C, see "
-                         f"{folder / (name + '_warm.log')}")
-    start = initial(warm)
-    nodes = [node for node in warm if not node.endswith("_src") and node != "vdd_pad"
+    start = initial(start_state)
+    nodes = [node for node in start_state if not node.endswith("_src") and node != "vdd_pad"
              and not node.startswith(("en", "fbyp", "chg", "band"))]
     prints = "\n".join(f"let final = v({node})[length(time)-1]\necho {node} = $&final" for node in nodes)
     checks = "\n".join(f"meas tran {node}_before find v({node}) at=300n\necho {node}_before = $&{node}_before"
                        for node in ("vreg", "vref"))
+    step = f"{SETTLE_STEP:g}"
     for attempt in range(4):
         label = f"{name}_settle" if attempt == 0 else f"{name}_settle{attempt}"
-        state = _run_state(corner, folder, label, f"{body}{start}.tran 50p 400n 0 50p uic\n", f"run\n{prints}\n{checks}")
+        state = _run_state(corner, folder, label, f"{body}{start}.tran {step} 400n 0 {step} uic\n",
+                           f"run\n{prints}\n{checks}")
         if state is None or "vreg_before" not in state or "vref_before" not in state:
             raise BenchError(f"{name}: the supply blocks did not settle, see {folder / (label + '.log')}")
         moved = max(abs(state.pop("vreg_before") - state["vreg"]), abs(state.pop("vref_before") - state["vref"]))
+        if polish:
+            exact = _run_state(corner, folder, f"{label}_op", f"{_nodesets(state)}{body}", "op\nprint all")
+            if exact is not None:
+                return exact
         if moved < 0.2e-3:
             return state
         start = initial(state)  # run on from where the last run ended
@@ -287,15 +332,14 @@ def oscillator_deck(corner, title, times, codes, stop, step, probes, output, sta
     from the supply state, with the ring and its banks at zero.
     """
     vdd = corner.vdd
-    start = initial(state)
+    start = initial(state, skip=("en", "fbyp", "chg", "band", "vs1", "xsource.", "buffer_in"))
     vreg = state["vreg"]
     return f"""* Cupvane {title} at {corner.name}, {corner.temp:g} C
 {corner.includes()}
 {SUPPLY}
 {level_source('en', vdd)}{level_source('fbyp', vdd)}{level_source('chg', 0.0)}{code_sources('band', 4, list(zip(times, (c[0] for c in codes))), vdd)}{code_sources('fi', 12, list(zip(times, (c[1] for c in codes))), vdd)}{code_sources('fp', 3, list(zip(times, (c[2] for c in codes))), vdd)}
 Xbias vdd 0 en ibldo iblad ibchg bias
-Xsource vdd 0 ibchg chg vs1 chgsrc
-Cvs1 vs1 0 {{100f*cscale}}
+{SOURCE_LOAD}
 Xladder vdd 0 iblad band3 band2 band1 band0 fbyp vref refladder
 Xldo vdd 0 ibldo en vref vreg ldo
 Vring vreg vreg_ring 0
@@ -311,6 +355,17 @@ wrdata {output} {probes}
 """
 
 
+# The output buffer's input is AC coupled with a 2 ns time constant, and started from zero its
+# self-bias drifted through the first 4 ns and bent the f against VREG line. Its operating point is
+# solved with the supply, the input held at ground, and the run starts from it.
+BUFFER_START = """Xbuffer vdd 0 buffer_in clk_out clk_div outbuf
+Vbuffer_in buffer_in 0 0
+Cload clk_out 0 30f
+Ndivp div_in clk_div vdd vdd pmos_rvt nfin=8
+Ndivn div_in clk_div 0 0 nmos_rvt nfin=8
+"""
+
+
 class RingMeter:
     """Steady frequency of the regulated ring at a set of codes, one short run per code set.
 
@@ -318,10 +373,14 @@ class RingMeter:
     regulator's fast loop has to recover when the ring starts. Its last millivolts settle with a time
     constant of about 130 ns, far longer than a run, so the frequency is read off the straight line that
     f and VREG trace over the last nanoseconds and taken at the operating point's VREG.
+
+    Against a 30 ns run read from its last 10 ns, the line over 3 to 9 ns of a 9 ns run read within
+    1.1 MHz at 5 GHz, as the line over 4 to 10 ns did. Over 2 to 8 ns it read up to 4 MHz off when VREG
+    started 5 mV from its operating point.
     """
 
-    RUN = 10e-9
-    FIT = (4e-9, 10e-9)
+    RUN = 9e-9
+    FIT = (3e-9, 9e-9)
     WINDOW = 1.5e-9
     STEP = 4e-12
 
@@ -329,20 +388,30 @@ class RingMeter:
         self.corner = corner
         self.prefix = prefix
         self.count = 0
-        self.last = None
+        self.currents = {}  # band: ring current measured there
 
-    def estimate(self, vref):
-        if self.last is None:
-            return 3.7e-3 * (vref / 0.46) ** 2
-        current, voltage = self.last
-        return current * (vref / voltage) ** 2
+    @staticmethod
+    def tap(band):
+        return 0.35 + band * 0.017
+
+    def estimate(self, band):
+        """The ring's current at a band: that of the nearest band measured, scaled as the tap squared.
+
+        The regulator's output impedance is about 40 ohms until its integrator catches up, so a load
+        0.2 mA short of the ring's current left VREG 8 mV low and nearly still through a run, and the
+        line through f and VREG could not be read.
+        """
+        if not self.currents:
+            return 3.7e-3 * (self.tap(band) / 0.46) ** 2
+        nearest = min(self.currents, key=lambda other: (abs(other - band), other))
+        return self.currents[nearest] * (self.tap(band) / self.tap(nearest)) ** 2
 
     def _run(self, band, schedule):
         corner = self.corner
         name = f"{self.prefix}{self.count}"
         self.count += 1
-        tap = 0.35 + band * 0.017
-        state = supply_state(corner, corner.folder, f"{name}_op", band, tap / self.estimate(tap))
+        state = supply_state(corner, corner.folder, f"{name}_op", band, self.tap(band) / self.estimate(band),
+                             BUFFER_START)
         times = [time for time, _ in schedule]
         codes = [code for _, code in schedule]
         text = oscillator_deck(corner, name, times, codes, self.RUN, self.STEP, "v(clk_out) v(vreg) i(vring)",
@@ -353,6 +422,24 @@ class RingMeter:
         return data, state
 
     def measure(self, band, fine, proportional):
+        before = cpu_seconds()
+        row = self._measure(band, fine, proportional)
+        row["cpu_s"] = cpu_seconds() - before
+        return row
+
+    def _measure(self, band, fine, proportional):
+        row = self._read(band, fine, proportional)
+        if row["far"]:
+            # The operating point's VREG lay further from the fitted points than 2.5 times their spread
+            # (1.8 at most in well-loaded runs, 74 in one that was 0.2 mA short), so the run is repeated
+            # once with the load set to the current just measured.
+            print(f"band {band} FI {fine} FP {proportional}: VREG ended {row['offset_mv']:+.2f} mV from the "
+                  f"operating point, run again with a {row['current'] * 1e3:.2f} mA load")
+            row = self._read(band, fine, proportional)
+        del row["far"]
+        return row
+
+    def _read(self, band, fine, proportional):
         data, state = self._run(band, [(0.0, (band, fine, proportional))])
         time = data["time"]
         rising = data["rising"]
@@ -361,13 +448,14 @@ class RingMeter:
             inside = edges.window(rising, start, start + self.WINDOW)
             if inside.size < 2:
                 return {"band": band, "fi": fine, "fp": proportional, "f": 0.0, "vreg": state["vreg"],
-                        "vref": state["vref"], "current": 0.0, "offset_mv": float("nan")}
+                        "vref": state["vref"], "current": 0.0, "offset_mv": float("nan"), "far": False}
             points.append((power.window_average(time, data["v(vreg)"], inside[0], inside[-1]),
                            1.0 / edges.mean_period(inside)))
         vreg, frequency = np.array(points).T
         slope, intercept = np.polyfit(vreg, frequency, 1)
         current = power.window_average(time, data["i(vring)"], *self.FIT)
-        self.last = (current, state["vreg"])
+        self.currents[band] = current
+        distance = max(vreg.min() - state["vreg"], state["vreg"] - vreg.max(), 0.0)
         return {"band": band, "fi": fine, "fp": proportional, "f": float(intercept + slope * state["vreg"]),
                 "vreg": state["vreg"], "vref": state["vref"], "current": current,
-                "offset_mv": float((vreg[-1] - state["vreg"]) * 1e3)}
+                "offset_mv": float((vreg[-1] - state["vreg"]) * 1e3), "far": bool(distance > 2.5 * np.ptp(vreg))}

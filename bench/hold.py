@@ -56,7 +56,9 @@ class Temperature:
                 raise BenchError(f"the ring does not run at {self.temp:g} C, band {band}, FI {codes[0]}")
             self.rows[key] = row
             print(f"{self.temp:5.0f} C band {band:2d} {where:6s}: {row['f'] / 1e9:7.4f} GHz  "
-                  f"VREG {row['vreg']:.4f} V  VREF {row['vref']:.4f} V")
+                  f"VREG {row['vreg']:.4f} V  VREF {row['vref']:.4f} V  "
+                  f"last window {row['offset_mv']:+.2f} mV from the operating point  {row['cpu_s']:.0f} CPU-s")
+            sys.stdout.flush()
         return self.rows[key]["f"]
 
     def choose(self, start):
@@ -105,6 +107,8 @@ def main():
     figure("hold_pct", 100 * min(hold))
     figure("drift_margin_pct", 100 * min(margin))
     figure("runs", sum(temp.meter.count for temp in temps.values()))
+    cpu = sum(row["cpu_s"] for row in rows)
+    print(f"hold bench: {len(rows)} runs, {cpu:.0f} CPU-s in ngspice ({cpu / 60:.1f} CPU-min)")
 
 
 if __name__ == "__main__":
