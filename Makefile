@@ -22,6 +22,7 @@ PDK_ROOT  ?= /opt/pdk
 KIT_VA    := $(PDK_ROOT)/asap7/bsimcmg
 KIT_OSDI  := $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi
 OSDI      := build/osdi/bsimcmg_limited.osdi
+DCO_OSDI  := build/osdi/dco.osdi
 
 SIGNOFF   := signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -38,7 +39,7 @@ $(RTL_BUILD):
 
 # The kit's BSIM-CMG source with Newton voltage limiting added, for the command benches.
 # Without it ngspice runs into NaN iterates on lightly loaded nets at any step above 1 to 2 ps.
-osdi: $(OSDI)
+osdi: $(OSDI) $(DCO_OSDI)
 
 $(OSDI): model/bsimcmg/limiting.patch
 	rm -rf build/osdi/src
@@ -46,6 +47,11 @@ $(OSDI): model/bsimcmg/limiting.patch
 	cp $(KIT_VA)/*.va $(KIT_VA)/*.include build/osdi/src/
 	patch -d build/osdi/src -p1 --quiet < model/bsimcmg/limiting.patch
 	$(OPENVAF) build/osdi/src/bsimcmg.va -o $@
+
+# Behavioural oscillator and divider of the settling runs
+$(DCO_OSDI): model/dco.va
+	mkdir -p build/osdi
+	$(OPENVAF) model/dco.va -o $@
 
 osdi-check: $(OSDI)
 	$(PYTHON) model/bsimcmg/compare.py $(KIT_OSDI) $(abspath $(OSDI))

@@ -3,7 +3,10 @@
 
 import json
 import math
+import re
+import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,17 +24,23 @@ T_REF = 1.0 / F_REF
 TARGET = N * F_REF
 FI_MID = 2048
 
-# settling run, in reference cycles
-ACQUIRE = 60
-STEP_AT = 80
-COMPARED = 110
-FINAL = 64
-STEP = 20e-12
+# lock run, in reference cycles
+ACQUIRE = 48
+LOCK_CYCLES = 120
 START_ERROR = 60e-12
+
+# step run, in reference cycles, started in lock
+BEFORE_STEP = 10
+COMPARED = 110
+STEP = 20e-12
+
+# REF's 20 ps PWL edge crosses VDD/2 halfway, so its edges are placed this much ahead of where te counts them.
+REF_CROSSING = 10e-12
 DETECTOR_STEP = 20e-12
 # The StrongARM's latch nodes hold far less charge than ngspice's default chgtol (1e-14 C), so the step
 # control never sees their regeneration. At ff -40 C that stopped the detector runs.
-LATCH_OPTION = ".option chgtol=1e-16"
+LATCH_OPTION = ".option chgtol=3e-16"
+DCO_OSDI = ROOT / "build" / "osdi" / "dco.osdi"
 
 # transistor run
 TRANSISTOR_CYCLES = 10
@@ -159,7 +168,7 @@ def pwl_levels(name, changes, vdd):
     return f"V{name} {name} 0 pwl({' '.join(f'{t:.9e} {v:.4f}' for t, v in points)})\n"
 
 
-def detector_deck(corner, found, title, body, stop, probes, output):
+def detector_deck(corner, found, title, body, stop, probes, output, osdi=()):
     """Bias and the detector on transistors, started from the supply's operating point.
 
     The ladder and regulator play no part here, so resistors that hold IBLAD and IBLDO at their operating
@@ -167,6 +176,9 @@ def detector_deck(corner, found, title, body, stop, probes, output):
     """
     state = supply_state(corner, corner.folder, f"{output}_op", found["band"], found["vref"] / found["current"])
     vdd = corner.vdd
+    loads = "".join(f"pre_osdi {path}\n" for path in osdi)
+    # The comparator's reference divider has a 10 ns time constant and would start at 0 V, so it is
+    # started at VDD/2 like VS2.
     return f"""* Cupvane {title} at {corner.name}
 {corner.includes()}.include {ROOT / 'netlist' / 'vbbpd.sp'}
 {SUPPLY}
@@ -176,16 +188,25 @@ Rladder iblad 0 {state['iblad'] / 11e-6:.6g}
 {body}
 Xdet vdd 0 ibchg ref div cal clkref dec {' '.join(bus('trim', 7))} {' '.join(bus('nsu', 4))} {' '.join(bus('nsd', 4))} vbbpd
 Cclkref clkref 0 1f
-{initial(state, skip=('en', 'fbyp', 'chg', 'band', 'vs1', 'xsource.', 'xladder.', 'xldo.', 'vref', 'vreg'))}.ic v(xdet.vs2)={corner.vdd / 2:.4f}
+{initial(state, skip=('en', 'fbyp', 'chg', 'band', 'vs1', 'xsource.', 'xladder.', 'xldo.', 'vref', 'vreg'))}.ic v(xdet.vs2)={vdd / 2:.4f} v(xdet.xcomp.vref)={vdd / 2:.4f}
 {LATCH_OPTION}
 .tran 2p {stop:.6e} 0 {DETECTOR_STEP:g} uic
 .control
-run
+{loads}run
 {REACHED}set numdgt=15
 wrdata {output}.txt {probes}
+rusage all
 .endc
 .end
 """
+
+
+def analysis_seconds(log):
+    """ngspice's own CPU time of a run's analysis, from the rusage lines of its log."""
+    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", Path(log).read_text(), re.MULTILINE)
+    if not found:
+        raise BenchError(f"no analysis time in {log}")
+    return float(found[-1])
 
 
 def trim_preset(corner, found):
@@ -253,48 +274,145 @@ Alogic [{digital}] [{' '.join(fine + shaping)}] filter
 
 
 def dco_block(vdd, found, first_div):
-    """Behavioural oscillator and dividers: a quadrature oscillator at f/N whose upward zero crossings are DIV.
+    """Behavioural oscillator and dividers (model/dco.va) driven by FI and FP through this corner's gains.
 
-    Its frequency follows FI and FP with the gains measured at this corner, and its phase is set so that
-    the first DIV edge falls at first_div while the filter holds its reset codes (FI preset, FP 4).
+    V(fdco) is the commanded output frequency in GHz. The DIV phase is set so that the first DIV edge
+    falls at first_div while the filter holds its reset codes (FI preset, FP 4). Returns the deck text and
+    that phase.
     """
     f_zero = found["f_4"] - 4 * found["k_fp"]
     code = " + ".join(f"{1 << n}*v(fi{n})" for n in range(12))
     fp_code = "4*v(fp2) + 2*v(fp1) + v(fp0)"
-    theta = -2 * math.pi * found["f_4"] / N * first_div
-    rate = 2 * math.pi / N
-    return f"""Bfreq fdco 0 V = {f_zero:.6e} + {found['k_fi']:.6e}*(({code})/{vdd:.4f} - {found['fi']}) + {found['k_fp']:.6e}*({fp_code})/{vdd:.4f}
-Cx dco_x 0 1p
-Cy dco_y 0 1p
-Bx 0 dco_x I = 1p*(-{rate:.9e}*v(fdco)*v(dco_y) + 1e9*(1 - v(dco_x)*v(dco_x) - v(dco_y)*v(dco_y))*v(dco_x))
-By 0 dco_y I = 1p*({rate:.9e}*v(fdco)*v(dco_x) + 1e9*(1 - v(dco_x)*v(dco_x) - v(dco_y)*v(dco_y))*v(dco_y))
-Bdiv div_drv 0 V = {vdd:.4f}*0.5*(1 + tanh(v(dco_x)/0.02))
-Rdiv div_drv div 100
-.ic v(dco_x)={math.sin(theta):.9f} v(dco_y)={-math.cos(theta):.9f}
+    phase = (-found["f_4"] / N * first_div) % 1.0
+    text = f"""Bfreq fdco 0 V = ({f_zero:.6e} + {found['k_fi']:.6e}*(({code})/{vdd:.4f} - {found['fi']}) + {found['k_fp']:.6e}*({fp_code})/{vdd:.4f})/1e9
+Ndco fdco div dco_model
+.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} phase={phase:.15f} vdd={vdd:.4f} rout=100
 """
+    return text, phase
 
 
-def settling_run(corner, found, trim):
-    """Detector on transistors, oscillator and dividers behavioural, logic through d_cosim."""
+def div_edges(time, deviation, phase):
+    """DIV rising edges from the oscillator's phase state: the times at which f_ref*t + x + phase is whole.
+
+    These are the zero crossings of the sine behind DIV, exact to the state's own precision, where edges
+    interpolated from the sampled DIV wave move by up to a picosecond with the time step.
+    """
+    cycles = F_REF * np.asarray(time, dtype=float) + np.asarray(deviation, dtype=float) + phase
+    if np.any(np.diff(cycles) <= 0):
+        raise BenchError("the oscillator's phase does not advance at every time point")
+    whole = np.arange(math.ceil(cycles[0]), math.floor(cycles[-1]) + 1)
+    return np.interp(whole, cycles, time)
+
+
+def code_value(data, name, width, time, vdd):
+    """A bus's code at the given times, from its bits' voltages."""
+    bits = [np.interp(time, data["time"], data[f"v({name}{n})"]) > vdd / 2 for n in range(width)]
+    return sum(bit.astype(int) << n for n, bit in enumerate(bits))
+
+
+PROGRESS = threading.Lock()
+
+
+def progress(text):
+    with PROGRESS:
+        print(text, flush=True)
+
+
+def settling_run(corner, found, trim, name, rising, gear, first_div):
+    """Detector on transistors, oscillator and dividers behavioural, logic through d_cosim.
+
+    Returns the paired cycles, a table of every compare (FI, FP, DEC, VS2 and the comparator's reference),
+    the record and the run's CPU seconds.
+    """
     vdd = corner.vdd
-    first_div = 6e-9
-    first = first_div - START_ERROR
-    cycles = STEP_AT + COMPARED + FINAL
-    rising = [first - T_REF] + [first + n * T_REF + (STEP if n >= STEP_AT else 0.0) for n in range(cycles + 1)]
     stop = rising[-1] + 0.5 * T_REF
     logic, fine, shaping = logic_block(corner, "clkref", "dec", "rst_a", "gear_a", found["fi"])
+    oscillator, phase = dco_block(vdd, found, first_div)
     body = f"""{level_source('cal', 0.0)}{code_sources('trim', 7, [(0.0, trim['trim'])], vdd)}{ref_pwl(rising, stop, vdd)}
 * logic
-{pwl_levels('rst_a', [(0.0, 0), (first + 3e-9, 1)], vdd)}{pwl_levels('gear_a', [(0.0, 1), (first + ACQUIRE * T_REF + 3e-9, 0)], vdd)}{logic}{drive(shaping, bus('nsu', 4) + bus('nsd', 4))}Afine [{' '.join(fine)}] [{' '.join(f'fi{n}' for n in reversed(range(12)))} fp2 fp1 fp0] dac_out
+{pwl_levels('rst_a', [(0.0, 0), (rising[1] + 3e-9, 1)], vdd)}{pwl_levels('gear_a', gear, vdd)}{logic}{drive(shaping, bus('nsu', 4) + bus('nsd', 4))}Afine [{' '.join(fine)}] [{' '.join(f'fi{n}' for n in reversed(range(12)))} fp2 fp1 fp0] dac_out
 
 * oscillator and dividers
-{dco_block(vdd, found, first_div)}"""
-    text = detector_deck(corner, found, "settling run", body, stop, "v(ref) v(div) v(dec) v(fdco)", "settle")
-    run_ngspice(text, corner.folder, "settle", stop)
-    data = waves.read_wrdata(corner.folder / "settle.txt", ["v(ref)", "v(div)", "v(fdco)"])
-    ref_edges = edges.crossings(data["time"], data["v(ref)"], vdd / 2, "rising")
-    div_edges = edges.crossings(data["time"], data["v(div)"], vdd / 2, "rising")
-    return lock.time_error(ref_edges, div_edges, data["time"][-1], T_REF)
+{oscillator}"""
+    codes = bus("fi", 12) + bus("fp", 3)
+    names = ["v(ref)", "v(div)", "v(dec)", "v(fdco)", "v(ndco#dev)", "v(xdet.cmp)", "v(xdet.vs2)",
+             "v(xdet.xcomp.vref)"] + [f"v({code})" for code in codes]
+    progress(f"{name} run started: {len(rising) - 1} reference cycles, {stop * 1e9:.1f} ns")
+    text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(names), name, osdi=[DCO_OSDI])
+    log = run_ngspice(text, corner.folder, name, stop)
+    seconds = analysis_seconds(log)
+    data = waves.read_wrdata(corner.folder / f"{name}.txt", names)
+    time = data["time"]
+
+    ref_edges = edges.crossings(time, data["v(ref)"], vdd / 2, "rising")
+    div = div_edges(time, data["v(ndco#dev)"], phase)
+    result = lock.time_error(ref_edges, div, time[-1], T_REF)
+
+    # the DIV wave against its phase
+    # The wave starts at 0 V, so its first nanosecond is left out.
+    drawn = edges.window(edges.crossings(time, data["v(div)"], vdd / 2, "rising"), 1e-9)
+    phased = edges.window(div, 1e-9)
+    if drawn.size != phased.size or drawn.size == 0 or np.max(np.abs(drawn - phased)) > 5e-12:
+        raise BenchError(f"{name}: the DIV wave's {drawn.size} edges do not follow the oscillator's phase "
+                         f"({phased.size} edges)")
+    drift = float(np.max(np.abs(drawn - phased)))
+
+    # every compare
+    compares = edges.crossings(time, data["v(xdet.cmp)"], vdd / 2, "rising")
+    compares = compares[compares < time[-1] - 1.5e-9]
+    table = {
+        "compare_s": compares,
+        "dec": (np.interp(compares + 1e-9, time, data["v(dec)"]) > vdd / 2).astype(int),
+        "vs2_v": np.interp(compares, time, data["v(xdet.vs2)"]),
+        "vref_v": np.interp(compares, time, data["v(xdet.xcomp.vref)"]),
+        "fi": code_value(data, "fi", 12, compares, vdd),
+        "fp": code_value(data, "fp", 3, compares, vdd),
+    }
+    np.savetxt(corner.folder / f"{name}_compares.csv", np.column_stack(list(table.values())),
+               header=" ".join(table), comments="", fmt="%.12g")
+    progress(f"{name} run done: {result.te.size} paired cycles, {compares.size} compares, "
+             f"{seconds / 60:.1f} CPU minutes in ngspice, DIV wave within {drift * 1e12:.2f} ps of its phase")
+    return result, table, data, seconds
+
+
+def lock_run(corner, found, trim):
+    """From the preset with REF START_ERROR ahead of DIV, acquisition in the 4x gear, then the 1x gear."""
+    first_div = 6e-9
+    first = first_div - START_ERROR - REF_CROSSING
+    rising = [first - T_REF] + [first + n * T_REF for n in range(LOCK_CYCLES + 1)]
+    gear = [(0.0, 1), (first + ACQUIRE * T_REF + 3e-9, 0)]
+    result, table, data, seconds = settling_run(corner, found, trim, "lock", rising, gear, first_div)
+    np.savetxt(corner.folder / "lock_te.csv", np.column_stack([result.ref, result.te]), header="ref_s te_s",
+               comments="")
+
+    # Frequency error from the oscillator's own input: the mean of V(fdco) over the final cycles.
+    # The oscillator's phase is the integral of that input, so this mean is N*f_ref plus N times the
+    # change of the DIV time error over the window divided by its length (256 ns). Like the figure
+    # from DIV edges, it therefore cannot exceed lock_pp / 256 ns, 78 ppm at the 20 ps limit, and it
+    # cannot see how far the fitted oscillator is from the transistor ring. What it adds is a reading
+    # free of edge interpolation, and a check that the filter has brought the commanded frequency, not
+    # only the phase, to N*f_ref.
+    start, finish = result.ref[-lock.LOCK_CYCLES], result.ref[-1]
+    commanded = power.window_average(data["time"], data["v(fdco)"], start, finish) * 1e9
+    edge_ppm = lock.frequency_error(result, N, F_REF).ppm
+    ppm = (commanded - TARGET) / TARGET * 1e6
+    progress(f"lock run: commanded {commanded / 1e9:.9f} GHz over the final {lock.LOCK_CYCLES} cycles "
+             f"({ppm:+.3f} ppm), from DIV edges {edge_ppm:+.3f} ppm")
+    return {"result": result, "table": table, "ppm": ppm, "edge_ppm": edge_ppm, "seconds": seconds}
+
+
+def step_run(corner, found, trim):
+    """Started in lock in the 1x gear, then a +20 ps step on REF and the cycles compared after it."""
+    first_div = 6e-9
+    first = first_div - REF_CROSSING
+    cycles = BEFORE_STEP + COMPARED
+    rising = [first - T_REF] + [first + n * T_REF + (STEP if n >= BEFORE_STEP else 0.0) for n in range(cycles + 1)]
+    result, table, data, seconds = settling_run(corner, found, trim, "step", rising, [(0.0, 0)], first_div)
+    stepped = rising[1 + BEFORE_STEP]
+    cycle = np.round((result.ref - stepped) / T_REF).astype(int)
+    np.savetxt(corner.folder / "step_te.csv", np.column_stack([cycle, result.ref, result.te]),
+               header="cycle ref_s te_s", comments="", fmt=["%d", "%.12e", "%.6e"])
+    return {"result": result, "table": table, "cycle": cycle, "seconds": seconds}
 
 
 def transistor_run(corner, found, trim):
@@ -356,8 +474,16 @@ wrdata pll.txt v(ref) v(xpll.div) v(clk_out) v(dec) i(vsupply)
     }
 
 
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     corner = Corner()
+    if not DCO_OSDI.is_file():
+        raise BenchError(f"{DCO_OSDI} does not exist (make osdi builds the oscillator model)")
+    progress("presets")
     found = presets(corner)
     trim = trim_preset(corner, found)
     (corner.folder / "presets.json").write_text(json.dumps({**found, **trim}, indent=1))
@@ -368,37 +494,65 @@ def main():
     figure("k_fi_mhz", found["k_fi"] / 1e6)
     figure("k_fp_mhz", found["k_fp"] / 1e6)
     figure("trim_lsb_mv", trim["trim_lsb"] * 1e3)
+    figure("preset_cpu_min", children_seconds() / 60)
 
-    # The two runs share nothing, so they go on side by side in their own folders.
-    with ThreadPoolExecutor(2) as pool:
-        transistor = pool.submit(transistor_run, corner.moved("transistor"), found, trim)
-        settling = pool.submit(settling_run, corner.moved("settle"), found, trim)
-        checked = transistor.result()
-        result = settling.result()
+    # The three runs share nothing, so they go on side by side in their own folders.
+    with ThreadPoolExecutor(3) as pool:
+        futures = {
+            "lock": pool.submit(lock_run, corner.moved("lock"), found, trim),
+            "step": pool.submit(step_run, corner.moved("step"), found, trim),
+            "transistor": pool.submit(transistor_run, corner.moved("transistor"), found, trim),
+        }
+    done, failed = {}, []
+    for name, future in futures.items():
+        try:
+            done[name] = future.result()
+        except (BenchError, ValueError) as error:
+            failed.append(f"{name} run: {error}")
+            print(f"{name} run failed: {error}", flush=True)
+
+    # lock run
+    if "lock" in done:
+        locked = done["lock"]
+        result = locked["result"]
+        print("lock run te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in result.te), flush=True)
+        figure("lock_pp_ps", lock.lock_window(result) * 1e12)
+        figure("freq_error_ppm", abs(locked["ppm"]))
+        figure("start_error_ps", lock.start_error(result) * 1e12)
+        figure("lock_cpu_min", locked["seconds"] / 60)
+
+    # step run, kept for the loop model's step comparison
+    if "step" in done:
+        stepped = done["step"]
+        result = stepped["result"]
+        before = result.te[stepped["cycle"] < 0]
+        print("step run te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in result.te), flush=True)
+        figure("step_start_ps", result.te[0] * 1e12)
+        figure("step_before_pp_ps", np.ptp(before) * 1e12 if before.size else float("nan"))
+        figure("step_compared", int(np.count_nonzero(stepped["cycle"] >= 0)))
+        figure("step_cpu_min", stepped["seconds"] / 60)
 
     # transistor run
-    print("transistor run te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in checked["te"]))
-    print("transistor run counts: " + " ".join(str(count) for count in checked["counts"]))
-    figure("transistor_count_min", min(checked["counts"]))
-    figure("transistor_count_max", max(checked["counts"]))
-    figure("transistor_judged", checked["judged"])
-    figure("transistor_agree", checked["agree"])
-    if set(checked["counts"]) != {N} or len(checked["counts"]) < TRANSISTOR_CYCLES - 2:
-        raise BenchError(f"the transistor run does not divide by {N}: {checked['counts']}")
-    if checked["judged"] < 5 or checked["agree"] != checked["judged"]:
-        raise BenchError(f"the transistor run corrects with the wrong sign in {checked['judged'] - checked['agree']} "
-                         f"of {checked['judged']} cycles")
-    if checked["spur"].too_short:
-        raise BenchError("the transistor run is too short for the spur")
-    figure("power_mw", checked["power"] * 1e3)
-    figure("ref_spur_dbc", checked["spur"].dbc)
-
-    # settling run
-    np.savetxt(corner.folder / "settle_te.csv", np.column_stack([result.ref, result.te]),
-               header="ref_s te_s", comments="")
-    figure("lock_pp_ps", lock.lock_window(result) * 1e12)
-    figure("freq_error_ppm", lock.frequency_error(result, N, F_REF).magnitude)
-    figure("start_error_ps", lock.start_error(result) * 1e12)
+    if "transistor" in done:
+        checked = done["transistor"]
+        print("transistor run te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in checked["te"]))
+        print("transistor run counts: " + " ".join(str(count) for count in checked["counts"]))
+        figure("transistor_count_min", min(checked["counts"]))
+        figure("transistor_count_max", max(checked["counts"]))
+        figure("transistor_judged", checked["judged"])
+        figure("transistor_agree", checked["agree"])
+        if set(checked["counts"]) != {N} or len(checked["counts"]) < TRANSISTOR_CYCLES - 2:
+            failed.append(f"the transistor run does not divide by {N}: {checked['counts']}")
+        elif checked["judged"] < 5 or checked["agree"] != checked["judged"]:
+            failed.append(f"the transistor run corrects with the wrong sign in "
+                          f"{checked['judged'] - checked['agree']} of {checked['judged']} cycles")
+        elif checked["spur"].too_short:
+            failed.append("the transistor run is too short for the spur")
+        else:
+            figure("power_mw", checked["power"] * 1e3)
+            figure("ref_spur_dbc", checked["spur"].dbc)
+    if failed:
+        raise BenchError("; ".join(failed))
 
 
 if __name__ == "__main__":
