@@ -3,7 +3,7 @@
 
 import json
 import math
-import re
+import os
 import resource
 import sys
 import threading
@@ -177,6 +177,7 @@ def detector_deck(corner, found, title, body, stop, probes, output, osdi=()):
     state = supply_state(corner, corner.folder, f"{output}_op", found["band"], found["vref"] / found["current"])
     vdd = corner.vdd
     loads = "".join(f"pre_osdi {path}\n" for path in osdi)
+    (corner.folder / "cpu.sh").write_text(CPU_SCRIPT)
     # The comparator's reference divider has a 10 ns time constant and would start at 0 V, so it is
     # started at VDD/2 like VS2.
     return f"""* Cupvane {title} at {corner.name}
@@ -196,17 +197,28 @@ Cclkref clkref 0 1f
 {REACHED}set numdgt=15
 wrdata {output}.txt {probes}
 rusage all
+shell sh cpu.sh {output}.stat
 .endc
 .end
 """
 
 
-def analysis_seconds(log):
-    """ngspice's own CPU time of a run's analysis, from the rusage lines of its log."""
-    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", Path(log).read_text(), re.MULTILINE)
-    if not found:
-        raise BenchError(f"no analysis time in {log}")
-    return float(found[-1])
+# ngspice expands every $ in its control language, so its own process is found by a script beside the deck.
+CPU_SCRIPT = """pid=$PPID
+while [ "$(cat /proc/$pid/comm)" != ngspice ]; do pid=$(cut -d ' ' -f 4 /proc/$pid/stat); done
+cat /proc/$pid/stat > "$1"
+"""
+
+
+def cpu_seconds(folder, output):
+    """CPU time of a detector run's ngspice process, from the /proc record its deck wrote at its end."""
+    path = folder / f"{output}.stat"
+    try:
+        fields = path.read_text().rsplit(")", 1)[1].split()
+        ticks = int(fields[11]) + int(fields[12])
+    except (OSError, IndexError, ValueError):
+        raise BenchError(f"no CPU time in {path}") from None
+    return ticks / os.sysconf("SC_CLK_TCK")
 
 
 def trim_preset(corner, found):
@@ -298,8 +310,8 @@ def div_edges(time, deviation, phase):
     interpolated from the sampled DIV wave move by up to a picosecond with the time step.
     """
     cycles = F_REF * np.asarray(time, dtype=float) + np.asarray(deviation, dtype=float) + phase
-    if np.any(np.diff(cycles) <= 0):
-        raise BenchError("the oscillator's phase does not advance at every time point")
+    if np.any(np.diff(cycles) < 0):
+        raise BenchError("the oscillator's phase runs back")
     whole = np.arange(math.ceil(cycles[0]), math.floor(cycles[-1]) + 1)
     return np.interp(whole, cycles, time)
 
@@ -339,8 +351,8 @@ def settling_run(corner, found, trim, name, rising, gear, first_div):
              "v(xdet.xcomp.vref)"] + [f"v({code})" for code in codes]
     progress(f"{name} run started: {len(rising) - 1} reference cycles, {stop * 1e9:.1f} ns")
     text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(names), name, osdi=[DCO_OSDI])
-    log = run_ngspice(text, corner.folder, name, stop)
-    seconds = analysis_seconds(log)
+    run_ngspice(text, corner.folder, name, stop)
+    seconds = cpu_seconds(corner.folder, name)
     data = waves.read_wrdata(corner.folder / f"{name}.txt", names)
     time = data["time"]
 
@@ -358,8 +370,8 @@ def settling_run(corner, found, trim, name, rising, gear, first_div):
     drift = float(np.max(np.abs(drawn - phased)))
 
     # every compare
-    compares = edges.crossings(time, data["v(xdet.cmp)"], vdd / 2, "rising")
-    compares = compares[compares < time[-1] - 1.5e-9]
+    # CMP rises from 0 V at the start as well, which is no compare.
+    compares = edges.window(edges.crossings(time, data["v(xdet.cmp)"], vdd / 2, "rising"), 1e-9, time[-1] - 1.5e-9)
     table = {
         "compare_s": compares,
         "dec": (np.interp(compares + 1e-9, time, data["v(dec)"]) > vdd / 2).astype(int),
@@ -371,7 +383,7 @@ def settling_run(corner, found, trim, name, rising, gear, first_div):
     np.savetxt(corner.folder / f"{name}_compares.csv", np.column_stack(list(table.values())),
                header=" ".join(table), comments="", fmt="%.12g")
     progress(f"{name} run done: {result.te.size} paired cycles, {compares.size} compares, "
-             f"{seconds / 60:.1f} CPU minutes in ngspice, DIV wave within {drift * 1e12:.2f} ps of its phase")
+             f"{seconds / 60:.1f} CPU minutes, DIV wave within {drift * 1e12:.2f} ps of its phase")
     return result, table, data, seconds
 
 
@@ -480,6 +492,7 @@ def children_seconds():
 
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     corner = Corner()
     if not DCO_OSDI.is_file():
         raise BenchError(f"{DCO_OSDI} does not exist (make osdi builds the oscillator model)")

@@ -1,3 +1,4 @@
+import os
 import subprocess
 from pathlib import Path
 
@@ -6,7 +7,7 @@ import pytest
 
 from analysis import waves
 from bench.common import BenchError
-from bench.loop import DCO_OSDI, F_REF, div_edges
+from bench.loop import DCO_OSDI, F_REF, cpu_seconds, div_edges
 
 DECK = """* dco at a {step}p maximum step
 .model dcomod dco n=20 f_ref=250e6 vdd=0.7 phase=0.1
@@ -40,6 +41,21 @@ def test_edges_refuse_a_phase_that_runs_back():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(BenchError):
         div_edges(time, -3 * F_REF * time, 0.0)
+
+
+def test_cpu_time_from_the_proc_record(tmp_path):
+    ticks = os.sysconf("SC_CLK_TCK")
+    record = f"4242 (ngspice) R 4200 1 1 0 -1 4194304 10 0 0 0 {300 * ticks} {60 * ticks} 0 0 20 0 1 0 5 0 0"
+    (tmp_path / "lock.stat").write_text(record)
+    assert cpu_seconds(tmp_path, "lock") == pytest.approx(360.0)
+
+
+def test_cpu_time_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(BenchError):
+        cpu_seconds(tmp_path, "lock")
+    (tmp_path / "lock.stat").write_text("4242 (ngspice) R")
+    with pytest.raises(BenchError):
+        cpu_seconds(tmp_path, "lock")
 
 
 def run_dco(folder, step):
