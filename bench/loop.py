@@ -38,8 +38,10 @@ STEP = 20e-12
 REF_CROSSING = 10e-12
 DETECTOR_STEP = 20e-12
 # The StrongARM's latch nodes hold far less charge than ngspice's default chgtol (1e-14 C), so the step
-# control never sees their regeneration. At ff -40 C that stopped the detector runs.
-LATCH_OPTION = ".option chgtol=3e-16"
+# control never sees their regeneration. At ff -40 C that stopped the detector runs. 3e-16 runs about a
+# third faster, but over 40 cycles at tt it moved VS2 at the compares by up to 0.26 mV and flipped a
+# decision taken 17 uV from the threshold, so it is not used.
+LATCH_OPTION = ".option chgtol=1e-16"
 DCO_OSDI = ROOT / "build" / "osdi" / "dco.osdi"
 
 # transistor run

@@ -24,6 +24,7 @@ module dco(freq, div);
         // V(dev) integrates (f/n - f_ref) in cycles of DIV. It stays small while the loop holds the
         // frequency, so reltol cannot eat into it, and trap integrates it exactly while V(freq) is
         // piecewise linear. The large part of the phase, f_ref*t, is taken from the time itself.
+        // The state has no DC solution unless f = n*f_ref, so decks start it with uic.
         I(dev) <+ scale * ddt(V(dev));
         I(dev) <+ -scale * (V(freq) * gain / n - f_ref);
 
