@@ -11,9 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from analysis import edges, lock, power, spur, waves  # noqa: E402
+from analysis import edges, lock, waves  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, ROOT, SUPPLY, BenchError, Corner, RingMeter, bus,  # noqa: E402
                           code_bits, code_sources, figure, initial, level_source, run_ngspice, supply_state)
+from bench.transistor import report, transistor_run  # noqa: E402
 
 N = 20
 F_REF = 250e6
@@ -33,8 +34,6 @@ DETECTOR_STEP = 20e-12
 # control never sees their regeneration. At ff -40 C that stopped the detector runs.
 LATCH_OPTION = ".option chgtol=1e-16"
 
-# transistor run
-TRANSISTOR_CYCLES = 10
 RING_STEP = 4e-12
 
 
@@ -297,65 +296,6 @@ def settling_run(corner, found, trim):
     return lock.time_error(ref_edges, div_edges, data["time"][-1], T_REF)
 
 
-def transistor_run(corner, found, trim):
-    """Ten reference cycles on transistors alone, started at the preset codes.
-
-    The divider is released on a REF falling edge, so its first edge lands near the next REF rising edge,
-    and the filter is released once that edge has been compared.
-    """
-    vdd = corner.vdd
-    state = supply_state(corner, corner.folder, "transistor_op", found["band"], found["vref"] / found["current"])
-    rising = [1e-9 + n * T_REF for n in range(TRANSISTOR_CYCLES + 2)]
-    release = rising[0] + T_REF / 2
-    stop = rising[-1] + 0.5 * T_REF
-    logic, fine, shaping = logic_block(corner, "clkref", "dec", "rst_a", "high", found["fi"])
-    fine_ports = " ".join(bus("fi", 12) + bus("fp", 3))
-    text = f"""* Cupvane transistor run at {corner.name}
-{corner.includes()}.include {ROOT / 'netlist' / 'pll.sp'}
-{SUPPLY}
-{level_source('en', vdd)}{level_source('cal', 0.0)}{level_source('fbyp', 0.0)}{level_source('sel1', vdd)}{level_source('sel0', 0.0)}{code_sources('band', 4, [(0.0, found['band'])], vdd)}{code_sources('trim', 7, [(0.0, trim['trim'])], vdd)}{pwl_levels('rstn_a', [(0.0, 0), (release, 1)], vdd)}Rrstn rstn_a rstn 1k
-{ref_pwl(rising, stop, vdd)}
-Xpll vdd 0 en ref cal fbyp rstn sel1 sel0 {' '.join(bus('band', 4))} {fine_ports}
-+ {' '.join(bus('trim', 7))} {' '.join(bus('nsu', 4))} {' '.join(bus('nsd', 4))} clkref dec clk_out pll
-Cload clk_out 0 30f
-
-* logic, held in reset until the first divider edge has been compared
-{pwl_levels('rst_a', [(0.0, 0), (rising[1] + 2.5e-9, 1)], vdd)}{logic}{drive(fine + shaping, bus('fi', 12) + bus('fp', 3) + bus('nsu', 4) + bus('nsd', 4))}
-{initial(state, 'xpll.')}.ic v(xpll.r0)=0 v(xpll.r1)={state['vreg']:.6g} v(xpll.r2)=0 v(xpll.vs2)={vdd / 2:.4f}
-{LATCH_OPTION}
-.tran 2p {stop:.6e} 0 {RING_STEP:g} uic
-.control
-run
-{REACHED}set numdgt=15
-wrdata pll.txt v(ref) v(xpll.div) v(clk_out) v(dec) i(vsupply)
-.endc
-.end
-"""
-    run_ngspice(text, corner.folder, "transistor", stop)
-    data = waves.read_wrdata(corner.folder / "pll.txt", ["v(ref)", "v(xpll.div)", "v(clk_out)", "v(dec)",
-                                                         "i(vsupply)"])
-    time = data["time"]
-    ref_edges = edges.crossings(time, data["v(ref)"], vdd / 2, "rising")
-    div_edges = edges.crossings(time, data["v(xpll.div)"], vdd / 2, "rising")
-    out_edges = edges.crossings(time, data["v(clk_out)"], vdd / 2, "rising")
-    result = lock.time_error(ref_edges, div_edges, time[-1], T_REF)
-    # The first divider edge after the restart ends a short first count, so the checks start one cycle on.
-    div, ref, errors = result.div[1:], result.ref[1:], result.te[1:]
-    counts = [int(np.count_nonzero((out_edges > a) & (out_edges <= b))) for a, b in zip(div, div[1:])]
-    decisions = [float(np.interp(r + 3.5e-9, time, data["v(dec)"])) > vdd / 2 for r in ref]
-    # The detector itself starts from zero, and its first three compares still show that start.
-    judged = [(te, late) for te, late in list(zip(errors, decisions))[3:] if abs(te) > 5e-12]
-    window = (result.ref[1], result.ref[-1])
-    return {
-        "te": result.te,
-        "counts": counts,
-        "judged": len(judged),
-        "agree": sum(1 for te, late in judged if late == (te > 0)),
-        "power": power.supply_power(time, data["i(vsupply)"], vdd, *window),
-        "spur": spur.reference_spur(out_edges, F_REF, start=window[0], stop=window[1]),
-    }
-
-
 def main():
     corner = Corner()
     found = presets(corner)
@@ -377,21 +317,7 @@ def main():
         result = settling.result()
 
     # transistor run
-    print("transistor run te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in checked["te"]))
-    print("transistor run counts: " + " ".join(str(count) for count in checked["counts"]))
-    figure("transistor_count_min", min(checked["counts"]))
-    figure("transistor_count_max", max(checked["counts"]))
-    figure("transistor_judged", checked["judged"])
-    figure("transistor_agree", checked["agree"])
-    if set(checked["counts"]) != {N} or len(checked["counts"]) < TRANSISTOR_CYCLES - 2:
-        raise BenchError(f"the transistor run does not divide by {N}: {checked['counts']}")
-    if checked["judged"] < 5 or checked["agree"] != checked["judged"]:
-        raise BenchError(f"the transistor run corrects with the wrong sign in {checked['judged'] - checked['agree']} "
-                         f"of {checked['judged']} cycles")
-    if checked["spur"].too_short:
-        raise BenchError("the transistor run is too short for the spur")
-    figure("power_mw", checked["power"] * 1e3)
-    figure("ref_spur_dbc", checked["spur"].dbc)
+    report(checked)
 
     # settling run
     np.savetxt(corner.folder / "settle_te.csv", np.column_stack([result.ref, result.te]),

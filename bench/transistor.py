@@ -1,0 +1,362 @@
+"""Transistor run of the loop bench: ten reference cycles with every block on transistors, started in lock."""
+
+import re
+
+import numpy as np
+
+from analysis import edges, lock, power, spur, waves
+from bench.common import (REACHED, ROOT, SUPPLY, BenchError, bus, code_sources, figure, level_source, run_ngspice,
+                          supply_state)
+
+N = 20
+F_REF = 250e6
+T_REF = 1.0 / F_REF
+TARGET = N * F_REF
+
+CYCLES = 10
+RING_STEP = 4e-12
+LEAD = 1.5e-9
+TE_PP = 20e-12
+SHAPED = 5e-12
+VREG_MOVE = 0.1e-3
+DIVISORS = (1, 2, 5)
+
+# The ring's simulated frequency moves with the step control by about a megahertz, so the snapshots use
+# the run's own options. chgtol is the run's for the StrongARM's latch nodes.
+STEP_OPTION = ".option chgtol=1e-16"
+
+# snapshot runs
+FREE_RUN = 14e-9
+LINK = 10e-9
+SAVED = 6e-9
+LINKS = 4
+REF_EDGE = 20e-12
+
+# Nets of the snapshot decks that the run drives from its own sources, or that the detector owns there
+DRIVEN = ("en", "fbyp", "chg", "band", "fi", "fp", "sel", "rstn", "vs1", "xsource.", "vring", "vdd_pad", "hold")
+
+
+def oscillator(vdd):
+    """Ring, banks, buffer and dividers with pll's instance and net names, and the detector's DIV inverter."""
+    codes = " ".join(bus("fi", 12) + bus("fp", 3))
+    return f"""Xring vreg 0 r0 r1 r2 ring
+Xbank0 vreg 0 r0 {codes} finebank
+Xbank1 vreg 0 r1 {codes} finebank
+Xbank2 vreg 0 r2 {codes} finebank
+Xbuffer vdd 0 r0 clk_out clk_div outbuf
+Cload clk_out 0 30f
+Xdiv2 vdd 0 clk_div rstn q div2
+Xdivider vdd 0 q rstn sel1 sel0 div div8to10
+Npdiv divb div vdd vdd pmos_rvt nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Nndiv divb div 0 0 nmos_rvt nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
+Cdivb divb 0 {{cwire}}
+{level_source('sel1', vdd)}{level_source('sel0', 0.0)}"""
+
+
+def in_pll(node):
+    """A snapshot net's name in the transistor run."""
+    if node in ("vdd", "clk_out"):
+        return node
+    if node == "divb":
+        return "xpll.xpulse.divb"
+    return "xpll." + node
+
+
+def start_lines(values, rename=lambda node: node):
+    """.ic lines for a saved state, with every node held there at the start of the run.
+
+    The kit's BSIM-CMG has internal nodes that .ic cannot name, and with uic they start at 0 V. Their
+    charge then kicks the nets around them on the first step: the regulator's gate jumps to 1 V and
+    VREG falls by 10 mV, which its integrator takes hundreds of nanoseconds to forget. So every saved
+    net is tied to its value through 10 milliohms until the internal nodes have settled, and then let go.
+    VREG is let go two ring periods later, at the ring phase it was saved at, because a ring restarting
+    on the bare output capacitor pulled it down by 0.7 mV.
+    """
+    lines = []
+    for node, value in sorted(values.items()):
+        if node in ("time", "reached") or "#" in node or node.endswith(("_src", "_drv")) or node.startswith(DRIVEN):
+            continue
+        name = rename(node)
+        hold = "hold_vreg" if node == "vreg" else "hold"
+        lines.append(f".ic v({name})={value:.7g}")
+        lines.append(f"Bhold_{name.replace('.', '_')} {name} 0 I = v({hold})*(v({name}) - {value:.7g})")
+    return "\n".join(lines) + "\n"
+
+
+HOLD = 20e-12
+RELEASE = HOLD + 2.5e-12  # where the saved instant falls in the run
+
+
+def hold_sources(ring_period):
+    """Tie conductances in siemens as voltages: every net for HOLD, VREG for two ring periods more."""
+    late = HOLD + 2 * ring_period
+    return (f"Vhold hold 0 pwl(0 100 {HOLD:.6g} 100 {HOLD + 5e-12:.6g} 0)\n"
+            f"Vhold_vreg hold_vreg 0 pwl(0 100 {late:.6g} 100 {late + 5e-12:.6g} 0)\n")
+
+
+def cpu_seconds(log):
+    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(), re.MULTILINE)
+    if not found:
+        raise BenchError(f"no CPU time in {log}")
+    return float(found[-1])
+
+
+def read_all(path):
+    """Every vector of a 'wrdata all' file, by name."""
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 10:
+        raise BenchError(f"{path}: garbled snapshot ({data.shape} for {len(names)} names)")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def whole_periods(rising, start, stop):
+    inside = edges.window(rising, start, stop)
+    if inside.size < 3:
+        raise BenchError(f"fewer than three output edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return inside[0], inside[-1]
+
+
+class Snapshot:
+    """One free-running link of the oscillator and dividers, saved whole over its last nanoseconds."""
+
+    def __init__(self, corner, name, text, stop):
+        self.name = name
+        run_ngspice(text, corner.folder, name, stop)
+        self.cpu = cpu_seconds(corner.folder / f"{name}.log")
+        self.data = read_all(corner.folder / f"{name}.txt")
+        self.time = self.data["time"]
+        vdd = corner.vdd
+        self.rising = edges.crossings(self.time, self.data["clk_out"], vdd / 2, "rising")
+        self.div = edges.crossings(self.time, self.data["div"], vdd / 2, "rising")
+        first, last = whole_periods(self.rising, self.time[0] + 0.2e-9, self.time[-1])
+        self.frequency = 1.0 / edges.mean_period(edges.window(self.rising, first, last))
+        self.vreg = power.window_average(self.time, self.data["vreg"], first, last)
+        half = self.time[0] + 0.5 * (self.time[-1] - self.time[0])
+        early = whole_periods(self.rising, first, half)
+        late = whole_periods(self.rising, half, last)
+        self.drift = (power.window_average(self.time, self.data["vreg"], *late)
+                      - power.window_average(self.time, self.data["vreg"], *early))
+        self.window = (first, last)
+
+    def values(self, at=None):
+        index = -1 if at is None else int(np.argmin(np.abs(self.time - at)))
+        return {name: float(vector[index]) for name, vector in self.data.items()}, float(self.time[index])
+
+
+def link_deck(corner, title, body, start, stop, option=None):
+    return f"""* Cupvane {title} at {corner.name}
+{corner.includes()}{SUPPLY}
+{body}
+{start}{STEP_OPTION if option is None else option}
+.tran 2p {stop:.6e} {stop - SAVED:.6e} {RING_STEP:g} uic
+.control
+run
+{REACHED}set numdgt=15
+wrdata {title}.txt all
+rusage all
+.endc
+.end
+"""
+
+
+def free_run(corner, band, fine, vreg):
+    """The oscillator and dividers on an ideal VREG, started from a stopped ring and a divider reset."""
+    vdd = corner.vdd
+    body = f"""Vring vreg 0 {vreg:.7g}
+{code_sources('fi', 12, [(0.0, fine)], vdd)}{code_sources('fp', 3, [(0.0, 4)], vdd)}V_rstn rstn_src 0 pwl(0 0 0.5n 0 0.52n {vdd:.4f})
+R_rstn rstn_src rstn 1k
+{oscillator(vdd)}"""
+    start = f".ic v(r0)=0 v(r1)={vreg:.7g} v(r2)=0\n"
+    return Snapshot(corner, "snapshot0", link_deck(corner, "snapshot0", body, start, FREE_RUN, ""), FREE_RUN)
+
+
+def supplied_run(corner, name, band, fine, start, ring_period):
+    """The oscillator and dividers on bias, ladder, regulator and chgsrc, as in pll, from a given start."""
+    vdd = corner.vdd
+    bits = "".join(f"V{node}src {node} 0 {level * vdd:.4f}\n"
+                   for node, level in zip(bus("band", 4), [(band >> n) & 1 for n in reversed(range(4))]))
+    body = f"""{level_source('en', vdd)}{level_source('fbyp', 0.0)}{level_source('chg', 0.0)}{bits}{level_source('rstn', vdd)}
+{code_sources('fi', 12, [(0.0, fine)], vdd)}{code_sources('fp', 3, [(0.0, 4)], vdd)}Xbias vdd 0 en ibldo iblad ibchg bias
+Xsource vdd 0 ibchg chg vs1 chgsrc
+Cvs1 vs1 0 {{100f*cscale}}
+Xladder vdd 0 iblad band3 band2 band1 band0 fbyp vref refladder
+Xldo vdd 0 ibldo en vref vreg ldo
+{oscillator(vdd)}{hold_sources(ring_period)}"""
+    return Snapshot(corner, name, link_deck(corner, name, body, start, LINK), LINK)
+
+
+def prepare(corner, found):
+    """The loop's state in lock, cheaply: supply, ring, buffer and dividers running at the run's FI.
+
+    The ring first runs on an ideal VREG at the supply's operating point to measure its mean current and
+    reach a running state. The supply's operating point is then found again with a resistor drawing that
+    current, and the ring with its dividers runs on from there on the real regulator, one short link at
+    a time, until FI gives N x 250 MHz at the VREG that the regulator really holds.
+    """
+    band = found["band"]
+    goal = TARGET + 0.5 * found["k_fp"]  # FP rests at 4 in reset and averages 3.5 in the 1x gear
+    first = supply_state(corner, corner.folder, "transistor_op0", band, found["vref"] / found["current"])
+    free = free_run(corner, band, found["fi"], first["vreg"])
+    current = -power.window_average(free.time, free.data["vring#branch"], *free.window)
+    if current <= 0:
+        raise BenchError(f"the ring draws no current on a VREG of {first['vreg']:.4f} V")
+    supply = supply_state(corner, corner.folder, "transistor_op1", band, first["vreg"] / current)
+    print(f"transistor state: ring {current * 1e3:.3f} mA at VREG {first['vreg']:.5f} V, "
+          f"{free.frequency / 1e9:.5f} GHz on an ideal VREG; supply held at VREG {supply['vreg']:.5f} V")
+
+    ring, _ = free.values()
+    start = start_lines(supply) + start_lines({k: v for k, v in ring.items() if k not in supply and k != "vreg"})
+    fine = found["fi"]
+    links = [free]
+    for count in range(1, LINKS + 1):
+        link = supplied_run(corner, f"snapshot{count}", band, fine, start, 1.0 / links[-1].frequency)
+        links.append(link)
+        error = link.frequency - goal
+        print(f"transistor state: link {count} FI {fine} -> {link.frequency / 1e9:.6f} GHz "
+              f"({error / 1e6:+.3f} MHz from FP 4's goal), VREG {link.vreg:.5f} V moving "
+              f"{link.drift * 1e3:+.4f} mV over {(link.window[1] - link.window[0]) * 1e9:.1f} ns")
+        step = int(round(-error / found["k_fi"]))
+        if step == 0 and abs(link.drift) < VREG_MOVE / 2:
+            break
+        fine += step
+        if not 0 <= fine <= 4095:
+            raise BenchError(f"FI left its range while the run's state was prepared ({fine})")
+        values, _ = link.values()
+        start = start_lines(values)
+    else:
+        raise BenchError(f"the oscillator did not reach a steady state at 5.0 GHz in {LINKS} links "
+                         f"({error / 1e6:+.3f} MHz, VREG moving {link.drift * 1e3:+.4f} mV)")
+
+    # The run starts LEAD before a DIV edge of the last link, so that edge is the first one compared.
+    chosen = edges.window(link.div, link.time[0] + LEAD + 0.1e-9, link.time[-1])
+    if chosen.size == 0:
+        raise BenchError(f"no DIV edge in the saved part of {link.name}")
+    values, at = link.values(chosen[-1] - LEAD)
+    before = whole_periods(link.rising, at - LEAD, at)
+    return {
+        "fi": fine,
+        "start": start_lines(values, in_pll),
+        "first_div": chosen[-1] - at + RELEASE,
+        "vdd": values["vdd"],
+        "vreg": power.window_average(link.time, link.data["vreg"], *before),
+        "frequency": link.frequency,
+        "error": link.frequency - goal,
+        "cpu": sum(item.cpu for item in links),
+        "links": len(links) - 1,
+    }
+
+
+def transistor_run(corner, found, trim):
+    """Ten reference cycles with every block on transistors, started in lock in the 1x gear.
+
+    REF's first edge is placed on the DIV edge that the last snapshot predicts. The comparator's reference
+    and VS2 start at VDD/2, where the loop holds VS2 in lock, so every compare from the first one counts.
+    """
+    from bench.loop import drive, logic_block, pwl_levels, ref_pwl  # loop.py imports this module
+
+    vdd = corner.vdd
+    state = prepare(corner, found)
+    rising = [state["first_div"] - REF_EDGE / 2 + n * T_REF for n in range(CYCLES + 1)]
+    stop = rising[-1] + 0.25e-9
+    logic, fine, shaping = logic_block(corner, "clkref", "dec", "rst_a", "low", state["fi"])
+    fine_ports = " ".join(bus("fi", 12) + bus("fp", 3))
+    band_bits = code_sources("band", 4, [(0.0, found["band"])], vdd)
+    probes = ("v(ref) v(xpll.div) v(clk_out) v(dec) i(vsupply) v(xpll.vreg) v(xpll.vs2) v(xpll.xcomp.vref) "
+              "v(clkref) v(fp2) v(fp1) v(fp0) v(fi1) v(fi0) v(nsu3) v(nsd3)")
+    text = f"""* Cupvane transistor run at {corner.name}
+{corner.includes()}.include {ROOT / 'netlist' / 'pll.sp'}
+{SUPPLY}
+{level_source('en', vdd)}{level_source('cal', 0.0)}{level_source('fbyp', 0.0)}{level_source('sel1', vdd)}{level_source('sel0', 0.0)}{band_bits}{code_sources('trim', 7, [(0.0, trim['trim'])], vdd)}{level_source('rstn', vdd)}
+{ref_pwl(rising, stop, vdd)}
+Xpll vdd 0 en ref cal fbyp rstn sel1 sel0 {' '.join(bus('band', 4))} {fine_ports}
++ {' '.join(bus('trim', 7))} {' '.join(bus('nsu', 4))} {' '.join(bus('nsd', 4))} clkref dec clk_out pll
+Cload clk_out 0 30f
+
+* logic in the 1x gear, out of reset after the first CLKREF, so the first compare sees no NS step
+{pwl_levels('rst_a', [(0.0, 0), (rising[0] + T_REF / 2, 1)], vdd)}{logic}{drive(fine + shaping, bus('fi', 12) + bus('fp', 3) + bus('nsu', 4) + bus('nsd', 4))}
+* start in lock
+{state['start']}{start_lines({'xcomp.vref': state['vdd'] / 2, 'vs2': state['vdd'] / 2}, in_pll)}{hold_sources(1.0 / state['frequency'])}{STEP_OPTION}
+.tran 2p {stop:.6e} 0 {RING_STEP:g} uic
+.control
+run
+{REACHED}set numdgt=15
+wrdata pll.txt {probes}
+rusage all
+.endc
+.end
+"""
+    run_ngspice(text, corner.folder, "transistor", stop)
+    cpu = state["cpu"] + cpu_seconds(corner.folder / "transistor.log")
+    names = probes.split()
+    data = waves.read_wrdata(corner.folder / "pll.txt", names)
+    time = data["time"]
+    ref_edges = edges.crossings(time, data["v(ref)"], vdd / 2, "rising")
+    div_edges = edges.crossings(time, data["v(xpll.div)"], vdd / 2, "rising")
+    out_edges = edges.crossings(time, data["v(clk_out)"], vdd / 2, "rising")
+    result = lock.time_error(ref_edges, div_edges, time[-1], T_REF)
+    counts = [int(np.count_nonzero((out_edges > a) & (out_edges <= b))) for a, b in zip(div_edges, div_edges[1:])]
+    decisions = [float(np.interp(r + 3.5e-9, time, data["v(dec)"])) > vdd / 2 for r in result.ref]
+    judged = [(te, late) for te, late in zip(result.te, decisions) if abs(te) > SHAPED]
+    window = (ref_edges[0], ref_edges[CYCLES]) if ref_edges.size > CYCLES else None
+
+    # supply at the start and over the run
+    first = whole_periods(out_edges, 0.1e-9, ref_edges[0])
+    vreg_start = power.window_average(time, data["v(xpll.vreg)"], *first)
+    vreg_end = power.window_average(time, data["v(xpll.vreg)"], *whole_periods(out_edges, time[-1] - T_REF, time[-1]))
+    return {
+        "fi": state["fi"],
+        "state_error": state["error"],
+        "links": state["links"],
+        "te": result.te,
+        "decisions": decisions,
+        "counts": counts,
+        "judged": len(judged),
+        "agree": sum(1 for te, late in judged if late == (te > 0)),
+        "vreg_move": vreg_start - state["vreg"],
+        "vreg_drift": vreg_end - vreg_start,
+        "window": window,
+        "power": power.supply_power(time, data["i(vsupply)"], vdd, *window) if window else None,
+        "out_edges": out_edges,
+        "cpu": cpu,
+    }
+
+
+def report(checked):
+    """Print the run's figures, then fail the bench on any check it misses."""
+    print("transistor run te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in checked["te"]))
+    print("transistor run DEC: " + "".join("1" if late else "0" for late in checked["decisions"]))
+    print("transistor run counts: " + " ".join(str(count) for count in checked["counts"]))
+    figure("transistor_fi", checked["fi"])
+    figure("transistor_vreg_move_mv", checked["vreg_move"] * 1e3)
+    figure("transistor_vreg_drift_mv", checked["vreg_drift"] * 1e3)
+    figure("transistor_te_pp_ps", float(np.ptp(checked["te"])) * 1e12 if len(checked["te"]) else float("nan"))
+    figure("transistor_count_min", min(checked["counts"], default=0))
+    figure("transistor_count_max", max(checked["counts"], default=0))
+    figure("transistor_judged", checked["judged"])
+    figure("transistor_agree", checked["agree"])
+    figure("transistor_cpu_min", checked["cpu"] / 60)
+
+    if abs(checked["vreg_move"]) >= VREG_MOVE:
+        raise BenchError(f"VREG moved {checked['vreg_move'] * 1e3:+.3f} mV at the start of the transistor run, "
+                         f"so it did not start in lock")
+    if len(checked["te"]) < CYCLES or checked["window"] is None:
+        raise BenchError(f"the transistor run paired {len(checked['te'])} of {CYCLES} cycles")
+    if np.ptp(checked["te"]) > TE_PP:
+        raise BenchError(f"the transistor run's time error spans {np.ptp(checked['te']) * 1e12:.1f} ps pp, "
+                         f"more than {TE_PP * 1e12:.0f} ps")
+    if len(checked["counts"]) < CYCLES or set(checked["counts"]) != {N}:
+        raise BenchError(f"the transistor run does not divide by {N}: {checked['counts']}")
+    if checked["agree"] != checked["judged"]:
+        raise BenchError(f"the transistor run decides with the wrong sign in {checked['judged'] - checked['agree']} "
+                         f"of {checked['judged']} cycles")
+
+    figure("power_mw", checked["power"] * 1e3)
+    try:
+        tones = spur.in_lock_spur(checked["out_edges"], F_REF, *checked["window"], divisors=DIVISORS)
+    except ValueError as error:
+        raise BenchError(f"no reference spur from the transistor run: {error}") from None
+    figure("ref_spur_dbc", tones.dbc)
+    for divisor in DIVISORS:
+        figure(f"spur_div{divisor}_dbc", tones.tones[divisor])
