@@ -21,14 +21,13 @@ SHAPED = 5e-12
 VREG_MOVE = 0.1e-3
 DIVISORS = (1, 2, 5)
 
-# The ring's simulated frequency moves with the step control by about a megahertz, so the snapshots use
-# the run's own options. chgtol is the run's for the StrongARM's latch nodes.
+# chgtol as in the settling run, for the StrongARM's latch nodes
 STEP_OPTION = ".option chgtol=1e-16"
 
 # snapshot runs
-FREE_RUN = 14e-9
-LINK = 10e-9
-SAVED = 6e-9
+FREE_RUN = 10e-9
+LINK = 7e-9
+SAVED = 5.5e-9
 LINKS = 4
 REF_EDGE = 20e-12
 
@@ -145,12 +144,11 @@ class Snapshot:
         return {name: float(vector[index]) for name, vector in self.data.items()}, float(self.time[index])
 
 
-def link_deck(corner, title, body, start, stop, option=None):
+def link_deck(corner, title, body, start, stop):
     return f"""* Cupvane {title} at {corner.name}
 {corner.includes()}{SUPPLY}
 {body}
-{start}{STEP_OPTION if option is None else option}
-.tran 2p {stop:.6e} {stop - SAVED:.6e} {RING_STEP:g} uic
+{start}.tran 2p {stop:.6e} {stop - SAVED:.6e} {RING_STEP:g} uic
 .control
 run
 {REACHED}set numdgt=15
@@ -169,7 +167,7 @@ def free_run(corner, band, fine, vreg):
 R_rstn rstn_src rstn 1k
 {oscillator(vdd)}"""
     start = f".ic v(r0)=0 v(r1)={vreg:.7g} v(r2)=0\n"
-    return Snapshot(corner, "snapshot0", link_deck(corner, "snapshot0", body, start, FREE_RUN, ""), FREE_RUN)
+    return Snapshot(corner, "snapshot0", link_deck(corner, "snapshot0", body, start, FREE_RUN), FREE_RUN)
 
 
 def supplied_run(corner, name, band, fine, start, ring_period):
@@ -217,10 +215,10 @@ def prepare(corner, found):
         print(f"transistor state: link {count} FI {fine} -> {link.frequency / 1e9:.6f} GHz "
               f"({error / 1e6:+.3f} MHz from FP 4's goal), VREG {link.vreg:.5f} V moving "
               f"{link.drift * 1e3:+.4f} mV over {(link.window[1] - link.window[0]) * 1e9:.1f} ns")
-        step = int(round(-error / found["k_fi"]))
-        if step == 0 and abs(link.drift) < VREG_MOVE / 2:
+        # Each restart moves VREG by some 10 uV, or about 0.3 MHz, so a code's error is close enough.
+        if abs(error) < found["k_fi"] and abs(link.drift) < VREG_MOVE / 2:
             break
-        fine += step
+        fine += int(round(-error / found["k_fi"]))
         if not 0 <= fine <= 4095:
             raise BenchError(f"FI left its range while the run's state was prepared ({fine})")
         values, _ = link.values()
@@ -248,24 +246,15 @@ def prepare(corner, found):
     }
 
 
-def transistor_run(corner, found, trim):
-    """Ten reference cycles with every block on transistors, started in lock in the 1x gear.
-
-    REF's first edge is placed on the DIV edge that the last snapshot predicts. The comparator's reference
-    and VS2 start at VDD/2, where the loop holds VS2 in lock, so every compare from the first one counts.
-    """
+def pll_deck(corner, found, trim, state, fine, rising, stop, output, probes):
+    """The whole loop on transistors from the prepared state, the logic in the 1x gear."""
     from bench.loop import drive, logic_block, pwl_levels, ref_pwl  # loop.py imports this module
 
     vdd = corner.vdd
-    state = prepare(corner, found)
-    rising = [state["first_div"] - REF_EDGE / 2 + n * T_REF for n in range(CYCLES + 1)]
-    stop = rising[-1] + 0.25e-9
-    logic, fine, shaping = logic_block(corner, "clkref", "dec", "rst_a", "low", state["fi"])
+    logic, bits, shaping = logic_block(corner, "clkref", "dec", "rst_a", "low", fine)
     fine_ports = " ".join(bus("fi", 12) + bus("fp", 3))
     band_bits = code_sources("band", 4, [(0.0, found["band"])], vdd)
-    probes = ("v(ref) v(xpll.div) v(clk_out) v(dec) i(vsupply) v(xpll.vreg) v(xpll.vs2) v(xpll.xcomp.vref) "
-              "v(clkref) v(fp2) v(fp1) v(fp0) v(fi1) v(fi0) v(nsu3) v(nsd3)")
-    text = f"""* Cupvane transistor run at {corner.name}
+    return f"""* Cupvane transistor run at {corner.name}
 {corner.includes()}.include {ROOT / 'netlist' / 'pll.sp'}
 {SUPPLY}
 {level_source('en', vdd)}{level_source('cal', 0.0)}{level_source('fbyp', 0.0)}{level_source('sel1', vdd)}{level_source('sel0', 0.0)}{band_bits}{code_sources('trim', 7, [(0.0, trim['trim'])], vdd)}{level_source('rstn', vdd)}
@@ -275,20 +264,63 @@ Xpll vdd 0 en ref cal fbyp rstn sel1 sel0 {' '.join(bus('band', 4))} {fine_ports
 Cload clk_out 0 30f
 
 * logic in the 1x gear, out of reset after the first CLKREF, so the first compare sees no NS step
-{pwl_levels('rst_a', [(0.0, 0), (rising[0] + T_REF / 2, 1)], vdd)}{logic}{drive(fine + shaping, bus('fi', 12) + bus('fp', 3) + bus('nsu', 4) + bus('nsd', 4))}
+{pwl_levels('rst_a', [(0.0, 0), (rising[0] + T_REF / 2, 1)], vdd)}{logic}{drive(bits + shaping, bus('fi', 12) + bus('fp', 3) + bus('nsu', 4) + bus('nsd', 4))}
 * start in lock
 {state['start']}{start_lines({'xcomp.vref': state['vdd'] / 2, 'vs2': state['vdd'] / 2}, in_pll)}{hold_sources(1.0 / state['frequency'])}{STEP_OPTION}
 .tran 2p {stop:.6e} 0 {RING_STEP:g} uic
 .control
 run
 {REACHED}set numdgt=15
-wrdata pll.txt {probes}
+wrdata {output} {probes}
 rusage all
 .endc
 .end
 """
+
+
+def transistor_run(corner, found, trim):
+    """Ten reference cycles with every block on transistors, started in lock in the 1x gear.
+
+    REF's first edge is placed on the DIV edge that the last snapshot predicts. The comparator's reference
+    and VS2 start at VDD/2, where the loop holds VS2 in lock, so every compare from the first one counts.
+
+    The whole loop takes about 2.5 times the time points of a snapshot, and the trapezoidal rule's
+    frequency error falls with the step, so the ring ran 3 MHz faster in it than in the snapshot at the
+    same FI and VREG. A short first part of the run itself therefore reads the ring's frequency and the
+    first DIV edge, and the run proper starts again from the same state with FI corrected for it.
+    """
+    vdd = corner.vdd
+    state = prepare(corner, found)
+    goal = TARGET + 0.5 * found["k_fp"]
+
+    # first part of the run
+    rising = [state["first_div"] - REF_EDGE / 2]
+    stop = state["first_div"] + 0.5e-9
+    run_ngspice(pll_deck(corner, found, trim, state, state["fi"], rising, stop, "pre.txt",
+                         "v(clk_out) v(xpll.div)"), corner.folder, "transistor_pre", stop)
+    cpu = state["cpu"] + cpu_seconds(corner.folder / "transistor_pre.log")
+    data = waves.read_wrdata(corner.folder / "pre.txt", ["v(clk_out)", "v(xpll.div)"])
+    out_edges = edges.crossings(data["time"], data["v(clk_out)"], vdd / 2, "rising")
+    frequency = 1.0 / edges.mean_period(edges.window(out_edges, 0.5e-9, stop))
+    div_edges = edges.window(edges.crossings(data["time"], data["v(xpll.div)"], vdd / 2, "rising"),
+                             state["first_div"] - 0.5e-9, stop)
+    if div_edges.size != 1:
+        raise BenchError(f"the first part of the transistor run has {div_edges.size} DIV edges near "
+                         f"{state['first_div'] * 1e9:.3f} ns")
+    step = int(round((goal - frequency) / found["k_fi"]))
+    fine = state["fi"] + step
+    first_div = RELEASE + (div_edges[0] - RELEASE) * frequency / (frequency + step * found["k_fi"])
+    print(f"transistor run: first part at FI {state['fi']} -> {frequency / 1e9:.6f} GHz "
+          f"({(frequency - goal) / 1e6:+.3f} MHz from FP 4's goal), DIV at {div_edges[0] * 1e9:.4f} ns "
+          f"against {state['first_div'] * 1e9:.4f} ns from the snapshot; FI {fine} for the run")
+
+    rising = [first_div - REF_EDGE / 2 + n * T_REF for n in range(CYCLES + 1)]
+    stop = rising[-1] + 0.25e-9
+    probes = ("v(ref) v(xpll.div) v(clk_out) v(dec) i(vsupply) v(xpll.vreg) v(xpll.vs2) v(xpll.xcomp.vref) "
+              "v(clkref) v(fp2) v(fp1) v(fp0) v(fi1) v(fi0) v(nsu3) v(nsd3)")
+    text = pll_deck(corner, found, trim, state, fine, rising, stop, "pll.txt", probes)
     run_ngspice(text, corner.folder, "transistor", stop)
-    cpu = state["cpu"] + cpu_seconds(corner.folder / "transistor.log")
+    cpu += cpu_seconds(corner.folder / "transistor.log")
     names = probes.split()
     data = waves.read_wrdata(corner.folder / "pll.txt", names)
     time = data["time"]
@@ -306,7 +338,7 @@ rusage all
     vreg_start = power.window_average(time, data["v(xpll.vreg)"], *first)
     vreg_end = power.window_average(time, data["v(xpll.vreg)"], *whole_periods(out_edges, time[-1] - T_REF, time[-1]))
     return {
-        "fi": state["fi"],
+        "fi": fine,
         "state_error": state["error"],
         "links": state["links"],
         "te": result.te,
