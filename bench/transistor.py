@@ -94,6 +94,7 @@ def hold_sources(ring_period):
 
 
 def cpu_seconds(log):
+    """ngspice's own analysis time of a run, which leaves out the supply's operating points."""
     found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(), re.MULTILINE)
     if not found:
         raise BenchError(f"no CPU time in {log}")
@@ -368,7 +369,7 @@ def report(checked):
     figure("transistor_count_max", max(checked["counts"], default=0))
     figure("transistor_judged", checked["judged"])
     figure("transistor_agree", checked["agree"])
-    figure("transistor_cpu_min", checked["cpu"] / 60)
+    figure("transistor_analysis_min", checked["cpu"] / 60)
 
     if abs(checked["vreg_move"]) >= VREG_MOVE:
         raise BenchError(f"VREG moved {checked['vreg_move'] * 1e3:+.3f} mV at the start of the transistor run, "
