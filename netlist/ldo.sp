@@ -6,48 +6,68 @@ Npe1 ENB EN VDD VDD pmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 
 Nne1 ENB EN VSS VSS nmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ small inverter, static control
 Npe2 ENT ENB VDD VDD pmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ small inverter, static control
 Nne2 ENT ENB VSS VSS nmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ small inverter, static control
-Nibd IB ENB VSS VSS nmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ drains IB and starves the input stage while disabled
-Nampoff AMP ENB VSS VSS nmos_rvt nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08 $ turns the driver fully on, so the pass gate sits at VDD
+Nibd IB ENB VSS VSS nmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ drains IB and starves every stage while disabled
+Nampoff AMP ENT VDD VDD pmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ holds the driver off while disabled
+Ngoff GATE ENT VDD VDD pmos_rvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ holds the pass device off while disabled
 
 * bias
-Nib IB IB VSS VSS nmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ diode for the 10 uA from bias
-Ntail TAIL IB VSS VSS nmos_rvt nfin=1 asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08 $ 5 uA tail
+* Nib's flicker reaches VREG through the 1:30 tail mirror, so it gets the long, wide gate.
+Nib IB IB VSS VSS nmos_rvt nfin=4 m=4 l=84n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ diode for the 10 uA from bias, long for flicker
+Ntail TAIL IB VSS VSS nmos_rvt nfin=4 m=120 l=84n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ 300 uA tail, 1:30 to Nib
+Nnb PCAS IB VSS VSS nmos_rvt nfin=4 m=4 l=84n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ 10 uA into the PMOS cascode bias
+Npb PCAS PCAS VDD VDD pmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ rvt at 10 uA puts PCAS about 0.42 V below VDD, so Ndrv keeps 0.2 V
+Nnbp NCAS PCAS VDD VDD pmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ 10 uA into the NMOS cascode bias
+Nncb NCAS NCAS VSS VSS nmos_rvt nfin=1 l=84n asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08 $ high density sets NCAS near 0.48 V, so Nsink keeps 0.2 V
 
 * input stage
-* The pair is NMOS because VREF reaches 0.60 V at VDD = 0.665 V. lvt inputs keep the tail above
-* 70 mV at the 0.35 V bottom tap, and slvt loads leave the pair about 0.1 V at the top tap.
-Nina DIODE VREF TAIL TAIL nmos_lvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ weak inversion, 2.5 uA a side
-Ninb AMP VREG TAIL TAIL nmos_lvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-07 pdej=1.08e-07 $ matched to Nina
-Nlda DIODE DIODE VDD VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ low density keeps the load drop near 0.16 V
-Nldb AMP DIODE VDD VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ matched to Nlda
+* NMOS inputs, because VREF reaches 0.60 V at VDD = 0.665 V. At the 0.60 V tap the VREF side
+* runs out of drain voltage first, which the wide driver below puts off.
+Nina DIODE SENSE TAIL VSS nmos_lvt nfin=4 m=48 l=84n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ 150 uA a side: 3.5 nV/rtHz thermal, 4L for flicker
+Ninb AMP VREF TAIL VSS nmos_lvt nfin=4 m=48 l=84n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ matched to Nina
+Nlda DIODE DIODE VDD VDD pmos_slvt nfin=4 m=32 l=84n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ mirror load, 4L for flicker
+Nldb AMP DIODE VDD VDD pmos_slvt nfin=4 m=32 l=84n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ matched to Nlda
 
-* compensation zero
-* The loop crosses over on C_out, so the amplifier only needs low gain at high frequency. Rzero sets
-* that gain, and Czero adds an integrator below a few MHz for DC accuracy.
-Rzero AMP ZERO {2.5k*rscale}
-Czero ZERO VDD {25p*cscale}
+* loop probe
+Vsense SENSE VREG 0
 
-* gate driver
-* AMP falls to VSS whenever the input stage has no bias, which turns the pass device off. Rleak
-* sets that state before bias starts, at the cost of about 1 mV of offset.
-Ndrv GATE AMP VDD VDD pmos_slvt nfin=8 m=3 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07 $ 24 fins reach 80 uA with AMP at the bottom of its range at ss -40 C
-Rgate GATE GROUND {10k*rscale}
-Ngnd GROUND ENT VSS VSS nmos_rvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ opens the Rgate leg while disabled, so the off state draws no current
-Rleak AMP VSS {5e6*rscale}
+* compensation
+* Rzero sets the loop gain above a few MHz, where the loop crosses over on Cout. Czero adds the
+* integrator below 1.3 MHz for DC accuracy. Czero goes to VDD so that AMP, and with it Ndrv's
+* current, follows VDD ripple.
+Rzero AMP ZERO {1.2k*rscale}
+Czero ZERO VDD {100p*cscale}
+
+* second stage
+* Ndrv's current is mirrored into Ndio, whose gate is the pass gate. Every current source on the
+* way is cascoded against VDD ripple, because its output conductance is multiplied by the 1:12.5
+* mirror into the pass device.
+Ndrv CASP AMP VDD VDD pmos_slvt nfin=4 m=64 l=42n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ about 1 mA at the 0.60 V tap at ss
+Ncasp X PCAS CASP VDD pmos_slvt nfin=4 m=96 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ cascode, low VSG leaves Ndrv its drain voltage
+Nx X X VSS VSS nmos_lvt nfin=4 m=64 l=42n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ mirror diode
+Nsink CASN X VSS VSS nmos_lvt nfin=4 m=64 l=42n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ 1:1 to Nx
+Ncasn GATE NCAS CASN VSS nmos_lvt nfin=4 m=128 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ cascode, keeps the sink's current off VDD
+Ndio GATE GATE VDD VDD pmos_slvt nfin=4 m=48 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ 1:12.5 to the pass device, so GATE follows VDD
 
 * pass device and output capacitor
-Npass VREG GATE VDD VDD pmos_slvt nfin=4 m=300 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ 1200 fins hold 5 mA with 65 mV across at ss 125 C
-Cout VREG VSS {200p*cscale}
+* Cout is 3 nF ideal, against a pass device output conductance of up to 9 mS at ss with 0.17 V
+* across it: -43 dB at 50 MHz.
+Npass VREG GATE VDD VDD pmos_slvt nfin=4 m=600 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ weak inversion at 5 mA keeps it saturated down to 0.17 V
+Cout VREG VSS {3n*cscale}
 
 * wiring
 CWENB ENB VSS {cwire}
 CWENT ENT VSS {cwire}
-CWGROUND GROUND VSS {cwire}
 CWIB IB VSS {cwire}
 CWTAIL TAIL VSS {cwire}
+CWPCAS PCAS VSS {cwire}
+CWNCAS NCAS VSS {cwire}
 CWDIODE DIODE VSS {cwire}
 CWAMP AMP VSS {cwire}
 CWZERO ZERO VSS {cwire}
+CWCASP CASP VSS {cwire}
+CWX X VSS {cwire}
+CWCASN CASN VSS {cwire}
 CWGATE GATE VSS {cwire}
+CWSENSE SENSE VSS {cwire}
 CWVREG VREG VSS {cwire}
 .ends
