@@ -20,9 +20,9 @@ Nnbp NCAS PCAS VDD VDD pmos_rvt nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.08e-
 Nncb NCAS NCAS VSS VSS nmos_rvt nfin=1 l=84n asej=7.29e-16 adej=7.29e-16 psej=8.1e-08 pdej=8.1e-08 $ high density sets NCAS near 0.48 V, so Nsink keeps 0.2 V
 
 * input stage
-* NMOS inputs, because VREF reaches 0.60 V at VDD = 0.665 V. At the 0.60 V tap the VREF side
-* runs out of drain voltage first, which the wide driver below puts off.
-Nina DIODE SENSE TAIL VSS nmos_lvt nfin=4 m=48 l=84n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ 150 uA a side: 3.5 nV/rtHz thermal, 4L for flicker
+* NMOS inputs, because VREF reaches 0.60 V at VDD = 0.665 V. At that tap at ss the VREF side runs
+* out of drain voltage, and VREG stops about 15 mV short with 5 mA drawn.
+Nina DIODE SENSE TAIL VSS nmos_lvt nfin=4 m=48 l=84n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ 150 uA a side for thermal noise, 4L for flicker
 Ninb AMP VREF TAIL VSS nmos_lvt nfin=4 m=48 l=84n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ matched to Nina
 Nlda DIODE DIODE VDD VDD pmos_slvt nfin=4 m=32 l=84n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ mirror load, 4L for flicker
 Nldb AMP DIODE VDD VDD pmos_slvt nfin=4 m=32 l=84n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ matched to Nlda
@@ -32,20 +32,20 @@ Vsense SENSE VREG 0
 
 * compensation
 * Rzero sets the loop gain above a few MHz, where the loop crosses over on Cout. Czero adds the
-* integrator below 1.3 MHz for DC accuracy. Czero goes to VDD so that AMP, and with it Ndrv's
+* integrator below 4 MHz for DC accuracy. Czero goes to VDD so that AMP, and with it Ndrv's
 * current, follows VDD ripple.
 Rzero AMP ZERO {1.2k*rscale}
-Czero ZERO VDD {100p*cscale}
+Czero ZERO VDD {33p*cscale}
 
 * second stage
 * Ndrv's current is mirrored into Ndio, whose gate is the pass gate. Every current source on the
 * way is cascoded against VDD ripple, because its output conductance is multiplied by the 1:12.5
 * mirror into the pass device.
-Ndrv CASP AMP VDD VDD pmos_slvt nfin=4 m=64 l=42n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ about 1 mA at the 0.60 V tap at ss
+Ndrv CASP AMP VDD VDD pmos_slvt nfin=4 m=64 l=42n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ near the 5 GHz band's current with AMP at the DIODE level, so little offset
 Ncasp X PCAS CASP VDD pmos_slvt nfin=4 m=96 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ cascode, low VSG leaves Ndrv its drain voltage
-Nx X X VSS VSS nmos_lvt nfin=4 m=64 l=42n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ mirror diode
-Nsink CASN X VSS VSS nmos_lvt nfin=4 m=64 l=42n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ 1:1 to Nx
-Ncasn GATE NCAS CASN VSS nmos_lvt nfin=4 m=128 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ cascode, keeps the sink's current off VDD
+Nx X X VSS VSS nmos_lvt nfin=4 m=96 l=42n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ mirror diode
+Nsink CASN X VSS VSS nmos_lvt nfin=4 m=96 l=42n asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ 1:1 to Nx
+Ncasn GATE NCAS CASN VSS nmos_lvt nfin=4 m=192 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ cascode, keeps the sink's current off VDD
 Ndio GATE GATE VDD VDD pmos_slvt nfin=4 m=48 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ 1:12.5 to the pass device, so GATE follows VDD
 
 * pass device and output capacitor
