@@ -1,0 +1,428 @@
+#!/usr/bin/env python3
+"""Supply bench: the regulator's rejection, loop and noise, and periodic jitter for a 50 MHz tone on VDD."""
+
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from analysis import edges, jitter, power, waves  # noqa: E402
+from bench.common import (OSCILLATOR, REACHED, SUPPLY, BenchError, Corner, code_sources, figure,  # noqa: E402
+                          initial, level_source, oscillator_deck, run_ngspice, supply_state)
+
+TARGET = 5.0e9
+FI_MID = 2048
+FP_MID = 4
+TONE = 50e6
+TONE_PP = 20e-3
+RING_STEP = 1e-12
+SETTLE = 1.5e-9
+PERIODS = 1
+DRIFT_LIMIT = 0.5e-3
+SETTLED = 1e-3
+NOISE_POINTS = {"10k": 1e4, "1m": 1e6, "40m": 4e7}
+# loads that the ring draws over its bands, for the loop's phase margin
+GRID = [(0.35, 2e-3), (0.35, 5e-3), (0.60, 2e-3), (0.60, 5e-3)]
+
+
+def supply_with(text):
+    """The stated supply with something added to its source line."""
+    line = "Vsupply vdd_pad 0 {vdd}"
+    if line not in SUPPLY:
+        raise BenchError("the supply's source line has changed in bench/common.py")
+    return SUPPLY.replace(line, f"{line} {text}")
+
+
+def supply_blocks(corner, band, load, bypass, enable=None, schedule=None):
+    """Bias, ladder and regulator with a resistor standing for the ring; EN and BAND may step."""
+    vdd = corner.vdd
+    en = enable if enable is not None else level_source("en", vdd)
+    bits = code_sources("band", 4, schedule if schedule else [(0.0, band)], vdd)
+    return f"""{en}{level_source('fbyp', vdd if bypass else 0.0)}{level_source('chg', 0.0)}{bits}
+Xbias vdd 0 en ibldo iblad ibchg bias
+Xsource vdd 0 ibchg chg vs1 chgsrc
+Cvs1 vs1 0 {{100f*cscale}}
+Xladder vdd 0 iblad band3 band2 band1 band0 fbyp vref refladder
+Xldo vdd 0 ibldo en vref vreg ldo
+Rring vreg 0 {load:.6g}
+"""
+
+
+def run_deck(corner, name, text):
+    """A deck without a transient; ngspice must end without an error."""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True)
+    log = corner.folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    # Each analysis searches its own operating point. Where gmin and source stepping fail, ngspice's
+    # transient operating point takes over, which is a result, not an error.
+    for pattern in (r"^Error", r"simulation aborted", r"Timestep too small", r"doAnalyses:.*failed", r"FATAL",
+                    r"Transient op failed"):
+        match = re.search(pattern, result.stdout + result.stderr, re.MULTILINE | re.IGNORECASE)
+        if match:
+            raise BenchError(f"{name}: ngspice reported '{match.group(0)}', see {log}")
+    return log
+
+
+LOOP = """alter vsupply acmag=0
+alter @v.xldo.vsense[acmag]=1
+ac dec 40 10k 1g
+let loop = -v(vreg)/v(xldo.sense)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+wrdata {name}.txt loop_db loop_deg
+alter vsupply acmag=1
+alter @v.xldo.vsense[acmag]=0
+"""
+
+
+def spectrum(path, names):
+    """Columns of a wrdata file over frequency, as {'frequency': ..., name: ...}."""
+    try:
+        lines = path.read_text().splitlines()
+        header = lines[0].split()
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except (OSError, IndexError, ValueError) as error:
+        raise BenchError(f"{path}: unreadable ({error})") from None
+    if header[:1] != ["frequency"] or any(name not in header for name in names) or data.shape[1] != len(header):
+        raise BenchError(f"{path}: expected frequency and {', '.join(names)}, found {' '.join(header)}")
+    if data.shape[0] < 10 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: garbled or too short")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def margin(path):
+    """Phase margin and crossover from a loop-gain file (frequency, dB, degrees)."""
+    data = spectrum(path, ["loop_db", "loop_deg"])
+    gain, phase, frequency = data["loop_db"], data["loop_deg"], data["frequency"]
+    if gain[0] <= 0:
+        raise BenchError(f"{path}: the loop gain is below 1 at {frequency[0]:g} Hz ({gain[0]:.1f} dB)")
+    below = np.flatnonzero((gain[:-1] > 0) & (gain[1:] <= 0))
+    if below.size == 0:
+        raise BenchError(f"{path}: the loop gain does not cross 0 dB")
+    index = below[0]
+    share = gain[index] / (gain[index] - gain[index + 1])
+    crossing = frequency[index] * (frequency[index + 1] / frequency[index]) ** share
+    at = phase[index] + share * (phase[index + 1] - phase[index])
+    # the phase starts near 0 degrees for negative feedback, so the margin is what is left to -180
+    return 180.0 + at - 360.0 * np.round(phase[0] / 360.0), crossing
+
+
+def regulator_ac(corner, found, state):
+    """Rejection, loop gain and VREG noise with bias and ladder, VREF filter in, at the 5 GHz preset."""
+    vdd = corner.vdd
+    load = found["vref"] / found["current"]
+    body = f"{supply_with('ac 1')}\n{supply_blocks(corner, found['band'], load, bypass=False)}"
+    # The operating point search fails at -40 C, so it starts from the settled state.
+    guess = initial(state, skip=("en", "fbyp", "chg", "band", "vs1", "xsource.", "xladder.fbypn"))
+    text = f"""* Cupvane regulator small-signal at {corner.name}, {corner.temp:g} C, band {found['band']}
+{corner.includes()}{body}
+{guess.replace('.ic ', '.nodeset ')}
+.option sparse
+.control
+noise v(vreg) vsupply dec 20 1k 100meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+ac dec 40 10k 1g
+let rejection = db(v(vreg)/v(vdd))
+wrdata rejection.txt rejection
+{LOOP.format(name='loop')}.endc
+.end
+"""
+    log = run_deck(corner, "regulator_ac", text)
+    rejection = spectrum(corner.folder / "rejection.txt", ["rejection"])
+    noise = spectrum(corner.folder / "noise.txt", ["onoise_spectrum"])
+    phase_margin, crossover = margin(corner.folder / "loop.txt")
+    return {"frequency": rejection["frequency"], "rejection": rejection["rejection"],
+            "noise_frequency": noise["frequency"], "noise": noise["onoise_spectrum"],
+            "phase_margin": phase_margin, "crossover": crossover, "log": log}
+
+
+def regulator_grid(corner, found):
+    """Phase margin over VREF and load, and the regulator's own noise at the preset, with ideal VREF and IB."""
+    vdd = corner.vdd
+    points = GRID + [(found["vref"], found["current"])]
+    runs = []
+    for index, (vref, current) in enumerate(points):
+        runs.append(f"alter vref_src dc={vref:.4f}\nalter rring r={vref / current:.6g}\nop\n"
+                    f"print v(vreg) v(xldo.gate)\n{LOOP.format(name=f'grid{index}')}")
+    text = f"""* Cupvane regulator alone at {corner.name}, {corner.temp:g} C
+{corner.includes()}{supply_with('ac 1')}
+{level_source('en', vdd)}Iib vdd ibldo 10u
+Vref_src vref 0 {found['vref']:.4f}
+Xldo vdd 0 ibldo en vref vreg ldo
+Rring vreg 0 {found['vref'] / found['current']:.6g}
+.option sparse
+.control
+noise v(vreg) vsupply dec 20 1k 100meg
+setplot noise1
+wrdata own_noise.txt onoise_spectrum
+{''.join(runs)}.endc
+.end
+"""
+    run_deck(corner, "regulator_grid", text)
+    rows = []
+    for index, (vref, current) in enumerate(points):
+        path = corner.folder / f"grid{index}.txt"
+        if spectrum(path, ["loop_db"])["loop_db"][0] <= 0:
+            # Out of headroom the pass device is in triode and the loop has no gain to lose its margin.
+            print(f"loop at VREF {vref:.3f} V, {current * 1e3:.2f} mA: in dropout, no loop gain at 10 kHz")
+            rows.append((vref, current, None, None))
+            continue
+        phase_margin, crossover = margin(path)
+        rows.append((vref, current, phase_margin, crossover))
+        print(f"loop at VREF {vref:.3f} V, {current * 1e3:.2f} mA: phase margin {phase_margin:.1f} deg, "
+              f"crossover {crossover / 1e6:.2f} MHz")
+    if rows[-1][2] is None:
+        raise BenchError("the regulator is in dropout at the 5 GHz preset")
+    own = spectrum(corner.folder / "own_noise.txt", ["onoise_spectrum"])
+    return rows, own
+
+
+def at_frequency(frequency, values, point, log=False):
+    if not frequency[0] <= point <= frequency[-1]:
+        raise BenchError(f"{point:g} Hz is outside the analysed range")
+    if log:
+        return float(np.exp(np.interp(np.log(point), np.log(frequency), np.log(values))))
+    return float(np.interp(np.log(point), np.log(frequency), values))
+
+
+def settling(time, values, start, final, tolerance):
+    """Time from start after which values stay within tolerance of final; None if they never do."""
+    after = time >= start
+    outside = np.flatnonzero(after & (np.abs(values - final) > tolerance))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size:
+        return None
+    return float(time[last + 1] - start)
+
+
+def start_and_step(corner, found):
+    """Start-up from EN and a band step of one code with FBYP closed, the ring a resistor."""
+    vdd = corner.vdd
+    enable_at, step_at, stop = 20e-9, 0.8e-6, 1.2e-6
+    band = found["band"]
+    other = band + 1 if band < 15 else band - 1
+    enable = (f"Ven_src en_src 0 pwl(0 0 {enable_at:.4e} 0 {enable_at + 20e-12:.4e} {vdd:.4f})\n"
+              f"Ren_src en_src en 1k\n")
+    body = supply_blocks(corner, band, found["vref"] / found["current"], bypass=True, enable=enable,
+                         schedule=[(0.0, band), (step_at, other)])
+    text = f"""* Cupvane regulator start-up and band step at {corner.name}, {corner.temp:g} C
+{corner.includes()}{SUPPLY}
+{body}
+* from the disabled state, so Czero and the bias start where a powered chip holds them
+.tran 0.5n {stop:.4e} 0 0.5n
+.control
+run
+let reached = time[length(time)-1]
+print reached
+set numdgt=15
+wrdata start.txt v(vreg) v(vref) v(en)
+.endc
+.end
+"""
+    run_ngspice(text, corner.folder, "start", stop)
+    data = waves.read_wrdata(corner.folder / "start.txt", ["v(vreg)", "v(vref)", "v(en)"])
+    time, vreg, vref = data["time"], data["v(vreg)"], data["v(vref)"]
+    before = float(np.interp(step_at - 1e-9, time, vreg))
+    after = float(vreg[-1])
+    if float(np.ptp(vreg[(time > step_at - 50e-9) & (time <= step_at)])) > SETTLED:
+        raise BenchError(f"VREG still moves by more than {SETTLED * 1e3:g} mV before the band step, see start.txt")
+    startup = settling(time[time < step_at], vreg[time < step_at], enable_at, before, SETTLED)
+    step = settling(time, vreg, step_at, after, SETTLED)
+    ladder = settling(time, vref, step_at, float(vref[-1]), SETTLED)
+    if startup is None or step is None:
+        raise BenchError("VREG did not settle in the start-up run, see start.txt")
+    print(f"start-up run: VREG {before:.4f} V at band {band}, {after:.4f} V at band {other}; VREF alone "
+          f"settles in {ladder * 1e9:.1f} ns")
+    return startup, step, after - before
+
+
+def ring_run(corner, name, vreg, fine):
+    """Frequency and current of the ring, its banks and buffer on a fixed VREG, from a short run."""
+    vdd = corner.vdd
+    stop = 5e-9
+    deck = f"""* Cupvane ring on a fixed VREG at {corner.name}, {corner.temp:g} C, FI {fine}, VREG {vreg:.4f} V
+{corner.includes()}
+Vdd vdd 0 {vdd:.4f}
+Vreg vreg_ring 0 {vreg:.6g}
+{code_sources("fi", 12, [(0.0, fine)], vdd)}{code_sources("fp", 3, [(0.0, FP_MID)], vdd)}
+{OSCILLATOR}.ic v(r0)=0 v(r1)={vreg:.6g} v(r2)=0
+.tran 4p {stop:.6e} 0 4p uic
+.control
+run
+{REACHED}set numdgt=15
+wrdata {name}.txt v(clk_out) i(vreg)
+.endc
+.end
+"""
+    run_ngspice(deck, corner.folder, name, stop)
+    data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(clk_out)", "i(vreg)"])
+    rising = edges.window(edges.crossings(data["time"], data["v(clk_out)"], vdd / 2, "rising"), 2e-9, stop)
+    if rising.size < 5:
+        return 0.0, 0.0
+    current = -power.window_average(data["time"], data["i(vreg)"], rising[0], rising[-1])
+    return 1.0 / edges.mean_period(rising), current
+
+
+def presets(corner):
+    """Band and FI near 5.0 GHz, from the ladder's taps at one operating point and short ring runs.
+
+    VREG at each band is its tap plus the regulator's offset at band 7, and the ring runs on that VREG
+    alone, which costs a sixth of a run with the supply blocks.
+    """
+    state = supply_state(corner, corner.folder, "ladder_op", 7, 0.46 / 3.7e-3)
+    offset = state["vreg"] - state["vref"]
+    taps = [state[f"xladder.tap{index}"] for index in range(16)]
+    seen = {}
+
+    def at(band, fine):
+        if (band, fine) not in seen:
+            vreg = taps[band] + offset
+            seen[(band, fine)] = (*ring_run(corner, f"preset{len(seen)}", vreg, fine), vreg)
+            frequency, current, _ = seen[(band, fine)]
+            print(f"preset run: band {band} FI {fine} VREG {vreg:.4f} V -> {frequency / 1e9:.4f} GHz, "
+                  f"{current * 1e3:.2f} mA")
+        return seen[(band, fine)][0]
+
+    band = 7
+    for _ in range(16):
+        frequency = at(band, FI_MID)
+        if frequency <= 0:
+            raise BenchError(f"the ring does not run at band {band}")
+        # bands lie about 7% apart
+        move = int(np.clip(np.round(np.log(TARGET / frequency) / np.log(1.07)), -3, 3))
+        if move == 0 or not 0 <= band + move <= 15 or (band + move, FI_MID) in seen:
+            break
+        band += move
+    middle = at(band, FI_MID)
+    other = FI_MID + (1024 if middle < TARGET else -1024)
+    slope = (at(band, other) - middle) / (other - FI_MID)
+    if slope <= 0:
+        raise BenchError(f"fine bank gain has the wrong sign: {slope:g} Hz a code")
+    fine = int(round(FI_MID + (TARGET - middle) / slope))
+    if not 0 <= fine <= 4095:
+        raise BenchError(f"5.0 GHz lies outside band {band}'s fine range (FI would be {fine})")
+    share = (fine - FI_MID) / (other - FI_MID)
+    current = seen[(band, FI_MID)][1] + share * (seen[(band, other)][1] - seen[(band, FI_MID)][1])
+    return {"band": band, "fi": fine, "vref": taps[band], "vreg": seen[(band, FI_MID)][2], "current": current,
+            "runs": len(seen)}
+
+
+def tone_fit(time, values):
+    """Mean, slope and 50 MHz amplitude of a waveform, fitted together."""
+    phase = 2 * np.pi * TONE * time
+    design = np.column_stack([np.ones(time.size), time - time.mean(), np.sin(phase), np.cos(phase)])
+    solution, *_ = np.linalg.lstsq(design, values, rcond=None)
+    return {"mean": solution[0], "slope": solution[1], "amplitude": float(np.hypot(*solution[2:]))}
+
+
+def tone_run(corner, found):
+    """The regulated ring at the preset with 20 mV pp at 50 MHz on the supply, 1 ps steps."""
+    vdd = corner.vdd
+    state = supply_state(corner, corner.folder, "tone_op", found["band"], found["vref"] / found["current"])
+    stop = SETTLE + PERIODS / TONE + 0.3e-9
+    text = oscillator_deck(corner, "supply tone run", [0.0], [(found["band"], found["fi"], FP_MID)], stop,
+                           RING_STEP, "v(clk_out) v(vreg) v(vdd)", "tone.txt", state)
+    tone = supply_with(f"sin({{vdd}} {TONE_PP / 2:g} {TONE:g})")
+    text = text.replace(SUPPLY, tone)
+    # With uic the devices' internal drain and source nodes, which .ic cannot name, start at 0 V and
+    # pull AMP by 0.14 V at the first step, and VREG then drifts by 1.5 mV over the window. Without
+    # uic the .ic nodes are held while ngspice solves the rest, internal nodes included. The ring
+    # stands apart from VREG in that solution, a resistor draws its current, and the two change
+    # places over the first 10 ps.
+    step_line = f"{RING_STEP:g} {stop:.6e} 0 {RING_STEP:g} uic\n"
+    link = "Vring vreg vreg_ring 0\n"
+    if tone not in text or step_line not in text or link not in text:
+        raise BenchError("the oscillator deck no longer has the supply, ring or transient line this bench edits")
+    text = text.replace(step_line, step_line.replace(" uic", ""))
+    ramp = "min(1, max(0, time / 10p))"
+    text = text.replace(link, f"Bring vreg vreg_ring I = v(vreg, vreg_ring) * (1e-9 + 1e3 * {ramp})\n"
+                              f"Bstand vreg 0 I = v(vreg) / {found['vref'] / found['current']:.6g} * (1 - {ramp})\n")
+    # VREF filter in, as in lock; the state was solved with it bypassed, which moves only FBYPN
+    bypass = level_source("fbyp", vdd)
+    if bypass not in text:
+        raise BenchError("the oscillator deck no longer sets FBYP the way this bench edits")
+    text = text.replace(bypass, level_source("fbyp", 0.0))
+    text = re.sub(r"^\.ic v\(xladder\.fbypn\)=.*\n", "", text, flags=re.MULTILINE)
+    run_ngspice(text, corner.folder, "tone", stop)
+    data = waves.read_wrdata(corner.folder / "tone.txt", ["v(clk_out)", "v(vreg)", "v(vdd)"])
+    time = data["time"]
+    rising = edges.crossings(time, data["v(clk_out)"], vdd / 2, "rising")
+    period = PERIODS / TONE
+    inside = (time >= SETTLE) & (time <= SETTLE + period)
+    vreg = tone_fit(time[inside], data["v(vreg)"][inside])
+    supply = tone_fit(time[inside], data["v(vdd)"][inside])
+    drift = vreg["slope"] * period
+    ripple = vreg["amplitude"] / supply["amplitude"]
+    print(f"tone run: VREG {vreg['mean']:.5f} V (operating point {state['vreg']:.5f} V), drift "
+          f"{drift * 1e3:+.3f} mV over the window, tone {2e3 * vreg['amplitude']:.4f} mV pp against VDD "
+          f"{2e3 * supply['amplitude']:.2f} mV pp")
+    if abs(drift) > DRIFT_LIMIT:
+        raise BenchError(f"VREG drifts by {drift * 1e3:.3f} mV over the tone periods, so the supply was not "
+                         f"settled with the ring running, see tone.txt")
+    try:
+        result = jitter.periodic_jitter(rising, TONE, SETTLE, PERIODS)
+    except ValueError as error:
+        raise BenchError(f"tone run: {error}") from None
+    return result, drift, ripple, supply
+
+
+def main():
+    corner = Corner()
+    found = presets(corner)
+    print(f"preset: band {found['band']} FI {found['fi']}, VREF {found['vref']:.4f} V, "
+          f"{found['current'] * 1e3:.2f} mA, {found['runs']} runs")
+
+    # small-signal
+    state = supply_state(corner, corner.folder, "ac_op", found["band"], found["vref"] / found["current"])
+    small = regulator_ac(corner, found, state)
+    grid, own = regulator_grid(corner, found)
+    frequency, rejection = small["frequency"], small["rejection"]
+    worst = int(np.argmax(rejection))
+    np.savetxt(corner.folder / "rejection.csv", np.column_stack([frequency, rejection]),
+               header="frequency_hz vreg_over_vdd_db", comments="")
+    for label, point in (("1mhz", 1e6), ("10mhz", 1e7), ("50mhz", 5e7)):
+        figure(f"psrr_{label}_db", at_frequency(frequency, rejection, point))
+    figure("psrr_worst_db", rejection[worst])
+    figure("psrr_worst_mhz", frequency[worst] / 1e6)
+    figure("phase_margin_deg", min([small["phase_margin"]] + [row[2] for row in grid if row[2] is not None]))
+    figure("grid_dropout", sum(1 for row in grid if row[2] is None))
+    figure("crossover_mhz", small["crossover"] / 1e6)
+    for label, point in NOISE_POINTS.items():
+        figure(f"vreg_noise_{label}_nv", at_frequency(small["noise_frequency"], small["noise"], point, True) * 1e9)
+    for label, point in NOISE_POINTS.items():
+        figure(f"ldo_noise_{label}_nv", at_frequency(own["frequency"], own["onoise_spectrum"], point, True) * 1e9)
+
+    startup, step, size = start_and_step(corner, found)
+    figure("startup_ns", startup * 1e9)
+    figure("band_step_ns", step * 1e9)
+    figure("band_step_mv", size * 1e3)
+
+    result, drift, ripple, supply = tone_run(corner, found)
+    figure("f_clk_ghz", 1e-9 / result.period)
+    figure("vreg_drift_mv", drift * 1e3)
+    figure("vreg_tone_db", 20 * np.log10(ripple))
+    figure("tone_edges", result.edges)
+    figure("pj_pp_ps", result.pp * 1e12)
+    figure("pj_tone_ps", 2 * result.tone * 1e12)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"supply bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
