@@ -21,7 +21,7 @@ FP_MID = 4
 TONE = 50e6
 TONE_PP = 20e-3
 RING_STEP = 1e-12
-SETTLE = 1.5e-9
+SETTLE = 1.0e-9
 PERIODS = 1
 DRIFT_LIMIT = 0.5e-3
 SETTLED = 1e-3
@@ -117,7 +117,7 @@ def margin(path):
 
 
 def regulator_ac(corner, found, state):
-    """Rejection, loop gain and VREG noise with bias and ladder, VREF filter in, at the 5 GHz preset."""
+    """Rejection and VREG noise with bias and ladder, VREF filter in, at the 5 GHz preset."""
     vdd = corner.vdd
     load = found["vref"] / found["current"]
     body = f"{supply_with('ac 1')}\n{supply_blocks(corner, found['band'], load, bypass=False)}"
@@ -134,16 +134,14 @@ wrdata noise.txt onoise_spectrum
 ac dec 40 10k 1g
 let rejection = db(v(vreg)/v(vdd))
 wrdata rejection.txt rejection
-{LOOP.format(name='loop')}.endc
+.endc
 .end
 """
     log = run_deck(corner, "regulator_ac", text)
     rejection = spectrum(corner.folder / "rejection.txt", ["rejection"])
     noise = spectrum(corner.folder / "noise.txt", ["onoise_spectrum"])
-    phase_margin, crossover = margin(corner.folder / "loop.txt")
     return {"frequency": rejection["frequency"], "rejection": rejection["rejection"],
-            "noise_frequency": noise["frequency"], "noise": noise["onoise_spectrum"],
-            "phase_margin": phase_margin, "crossover": crossover, "log": log}
+            "noise_frequency": noise["frequency"], "noise": noise["onoise_spectrum"], "log": log}
 
 
 def regulator_grid(corner, found):
@@ -210,7 +208,7 @@ def settling(time, values, start, final, tolerance):
 def start_and_step(corner, found):
     """Start-up from EN and a band step of one code with FBYP closed, the ring a resistor."""
     vdd = corner.vdd
-    enable_at, step_at, stop = 20e-9, 0.8e-6, 1.2e-6
+    enable_at, step_at, stop = 20e-9, 0.7e-6, 1.0e-6
     band = found["band"]
     other = band + 1 if band < 15 else band - 1
     enable = (f"Ven_src en_src 0 pwl(0 0 {enable_at:.4e} 0 {enable_at + 20e-12:.4e} {vdd:.4f})\n"
@@ -251,7 +249,7 @@ wrdata start.txt v(vreg) v(vref) v(en)
 def ring_run(corner, name, vreg, fine):
     """Frequency and current of the ring, its banks and buffer on a fixed VREG, from a short run."""
     vdd = corner.vdd
-    stop = 5e-9
+    stop = 4e-9
     deck = f"""* Cupvane ring on a fixed VREG at {corner.name}, {corner.temp:g} C, FI {fine}, VREG {vreg:.4f} V
 {corner.includes()}
 Vdd vdd 0 {vdd:.4f}
@@ -396,9 +394,9 @@ def main():
         figure(f"psrr_{label}_db", at_frequency(frequency, rejection, point))
     figure("psrr_worst_db", rejection[worst])
     figure("psrr_worst_mhz", frequency[worst] / 1e6)
-    figure("phase_margin_deg", min([small["phase_margin"]] + [row[2] for row in grid if row[2] is not None]))
+    figure("phase_margin_deg", min(row[2] for row in grid if row[2] is not None))
     figure("grid_dropout", sum(1 for row in grid if row[2] is None))
-    figure("crossover_mhz", small["crossover"] / 1e6)
+    figure("crossover_mhz", grid[-1][3] / 1e6)
     for label, point in NOISE_POINTS.items():
         figure(f"vreg_noise_{label}_nv", at_frequency(small["noise_frequency"], small["noise"], point, True) * 1e9)
     for label, point in NOISE_POINTS.items():
