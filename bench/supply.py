@@ -21,7 +21,9 @@ FP_MID = 4
 TONE = 50e6
 TONE_PP = 20e-3
 RING_STEP = 1e-12
-SETTLE = 1.0e-9
+# CLK_OUT's period creeps from 193 to 199.9 ps over the first nanoseconds at tt, also with the ring
+# started from a running snapshot, so the window starts at 5 ns.
+SETTLE = 5e-9
 PERIODS = 1
 DRIFT_LIMIT = 0.5e-3
 SETTLED = 1e-3
@@ -273,6 +275,51 @@ wrdata {name}.txt v(clk_out) i(vreg)
     return 1.0 / edges.mean_period(rising), current
 
 
+def snapshot(corner, vreg, fine):
+    """Node voltages of the ring, banks and buffer running on a fixed VREG, at the end of a short run.
+
+    The tone run starts its ring, banks and buffer from these voltages. Device-internal nodes cannot be
+    named in .ic and are left to the operating point.
+    """
+    vdd = corner.vdd
+    stop = 3e-9
+    deck = f"""* Cupvane ring snapshot at {corner.name}, {corner.temp:g} C, FI {fine}, VREG {vreg:.5f} V
+{corner.includes()}
+Vdd vdd 0 {vdd:.4f}
+Vreg vreg_ring 0 {vreg:.6g}
+{code_sources("fi", 12, [(0.0, fine)], vdd)}{code_sources("fp", 3, [(0.0, FP_MID)], vdd)}
+{OSCILLATOR}.ic v(r0)=0 v(r1)={vreg:.6g} v(r2)=0
+.tran 4p {stop:.6e} {stop - 20e-12:.6e} 4p uic
+.control
+run
+{REACHED}set filetype=ascii
+write snapshot.raw
+.endc
+.end
+"""
+    run_ngspice(deck, corner.folder, "snapshot", stop)
+    try:
+        lines = (corner.folder / "snapshot.raw").read_text().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split()[1] for line in lines[start:start + count]]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"snapshot: unreadable snapshot.raw ({error})") from None
+    if len(values) < count or len(values) % count:
+        raise BenchError(f"snapshot: {len(values)} values for {count} vectors in snapshot.raw")
+    last = dict(zip(names, values[-count:]))
+    nodes = {}
+    for name, value in last.items():
+        match = re.fullmatch(r"v\(([^#()]+)\)", name)
+        if not match or match.group(1) in ("vdd", "vreg_ring") or match.group(1).startswith(("fi", "fp")):
+            continue
+        nodes[match.group(1)] = value
+    if not {"r0", "r1", "r2", "clk_out"} <= set(nodes):
+        raise BenchError("snapshot: the ring's nodes are missing from snapshot.raw")
+    return nodes
+
+
 def presets(corner):
     """Band and FI near 5.0 GHz, from the ladder's taps at one operating point and short ring runs.
 
@@ -332,6 +379,12 @@ def tone_run(corner, found):
     stop = SETTLE + PERIODS / TONE + 0.3e-9
     text = oscillator_deck(corner, "supply tone run", [0.0], [(found["band"], found["fi"], FP_MID)], stop,
                            RING_STEP, "v(clk_out) v(vreg) v(vdd)", "tone.txt", state)
+    ring_start = f".ic v(r0)=0 v(r1)={state['vreg']:.6g} v(r2)=0 v(vreg_ring)={state['vreg']:.6g}\n"
+    if ring_start not in text:
+        raise BenchError("the oscillator deck no longer starts the ring the way this bench edits")
+    running = snapshot(corner, state["vreg"], found["fi"])
+    text = text.replace(ring_start, f".ic v(vreg_ring)={state['vreg']:.6g}\n"
+                        + "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(running.items())))
     tone = supply_with(f"sin({{vdd}} {TONE_PP / 2:g} {TONE:g})")
     text = text.replace(SUPPLY, tone)
     # With uic the devices' internal drain and source nodes, which .ic cannot name, start at 0 V and
