@@ -21,8 +21,9 @@ FP_MID = 4
 TONE = 50e6
 TONE_PP = 20e-3
 RING_STEP = 1e-12
-# CLK_OUT's period creeps from 193 to 199.9 ps over the first nanoseconds at tt, also with the ring
-# started from a running snapshot, so the window starts at 5 ns.
+# CLK_OUT's period creeps by up to 7 ps over the first nanoseconds at tt while the ring's own period
+# is steady, because the output buffer's AC-coupled self-bias settles with about 1.5 ns. The 3 ns
+# snapshot leaves it a few millivolts short, so the window starts at 5 ns.
 SETTLE = 5e-9
 PERIODS = 1
 DRIFT_LIMIT = 0.5e-3
