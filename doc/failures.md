@@ -84,6 +84,8 @@ Cause: not found beyond the model's numerics. An ideal sink forces its current e
 Fix: a resistor stands in for the ring, and a failed point is solved a few kelvin away and settled by a
 40 ns transient at the corner's temperature.
 
+The cause was later found in bias. See "Second supply state at -40 C".
+
 ### Band windows too short for the low bands
 
 Seen: the band bench read 0 GHz for band 0 at -40 C, although the ring ran at 2.3 GHz.
@@ -264,9 +266,107 @@ Seen: VREG needs about 2 us to come up after enable.
 
 Cause: AMP starts at VSS, which keeps the pass device off, and must rise about 0.45 V through Czero (25 pF) on the 5 uA tail. The slew rate I/C is fixed by the loop design (about 2·n·Vt·A·2π·f_zero), so scaling does not help.
 
-Fix: open. A precharge of ZERO to its working level while disabled, or a slew-boost path, is the next step.
+Fix: the redesigned regulator (see "Pass gate held against ground") starts from its disabled operating
+point with a 33 pF integrator and a 300 uA tail, and comes up in 284 ns at tt, 435 ns at ss and 185 ns at ff
+(supply bench, transistors).
+
+### Pass gate held against ground
+
+Seen: the first regulator gave VREG/VDD of -4.9 dB (tt), -6.0 dB (ss) and -4.6 dB (ff) at 50 MHz, and about
+0 dB near 10 MHz, so 20 mV on VDD would have given 76 to 175 ps pp of periodic jitter. Its VREG noise was
+33 to 48 nV/rtHz from 1 to 40 MHz (tt).
+
+Cause: Rgate held the pass device's gate against ground while its source sat on VDD, so VDD ripple above
+the loop's bandwidth landed across gate and source. The error amplifier's 5 uA tail and 2-fin pair set the
+noise.
+
+Fix: the pass gate is driven from a PMOS diode on VDD through a cascoded 1:12.5 mirror, so it follows VDD at
+every frequency. The input pair runs 150 uA a side at l = 84 nm, and a 3 nF output capacitor carries the
+loop above its crossover. The supply bench (transistors) reads -48.2, -40.9 and -47.5 dB at 50 MHz and 67
+to 68 degrees of phase margin over the taps and loads. The regulator's own noise is 7.4, 3.4 and 1.0
+nV/rtHz at 10 kHz, 1 MHz and 40 MHz at tt, but bias and ladder add far more (listed as open).
+
+### Regulator noise from its second stage and bias diode
+
+Seen: the first cut of the new regulator gave about 120 nV/rtHz at 10 kHz.
+
+Cause: its second stage saturated, and once that was cascoded the flicker noise of the IB diode, multiplied
+by the 1:30 tail mirror, was the largest term.
+
+Fix: cascodes on the driver and the NMOS mirror, a wider second stage, and a long, wide IB diode.
+
+### Second supply state at -40 C
+
+Seen: at tt -40 C the band bench read band 5's top at VREF 0.4159 V where its bottom read 0.4217 V, and band 9
+at 0.4828 and 0.4865 V, so the overlap came out at 3.23% where a clean run gives 5.6%. The hold bench read
+band 8's top 2.5 mV low in the same way.
+
+Cause: two things. Below about 0.25 V at -40 C both PTAT diodes in bias are off, and the two equal Rctat
+branches then balance at any current, so the core has a flat family of low-current states. An lvt sense
+device let the start-up kick end inside that region, and Newton at ss -40 C landed at 86 mV and 2.3 uA
+instead of 11 uA. Where the whole supply deck still failed Newton, ngspice's last-resort transient
+operating point returned a state that was still climbing (VREF 2 to 6 mV low), and the bench took it.
+
+Fix: the start-up senses with an rvt device, so the kick holds until the diode conducts, and bias alone now
+converges by Newton at every corner and temperature with its currents unchanged to 1e-5. The benches
+reject a transient operating point. The first point at a temperature is solved from zero above 0 C, or at
+25 C and then by Newton from there, and later points settle for 400 ns at a 1 ns step from the previous
+state before Newton finishes them. The 1 ns settling agreed with 50 ps steps within 4 uV on every node at
+14 to 16 times less CPU. The whole supply deck still fails Newton from zero at -40 C, although each block
+alone converges.
+
+### A short ring load bent the frequency line
+
+Seen: one band run read 134 MHz low at tt 125 C.
+
+Cause: the resistor standing for the ring drew 0.2 mA less than the running ring. The regulator's output
+resistance is about 40 ohm until its integrator catches up, so VREG sat 8 mV low through the whole run, and
+the frequency was read far off its operating point.
+
+Fix: the load is the current of the nearest band already measured, and a run whose operating point lies
+more than 2.5 times the fitted VREG spread outside the fit is repeated once.
+
+### Output buffer self-bias drifted through the first nanoseconds
+
+Seen: started from zero, CLK_OUT's period crept by up to 7 ps over the first 2 to 4 ns while the ring's own
+period was steady from 0.5 ns. The band bench's f against VREG line bent, and the supply bench read 5.6 to
+13 ps of periodic jitter that was no jitter.
+
+Cause: the buffer's input is AC coupled, and its 50 kOhm self-bias settles with about 1.5 to 2 ns.
+
+Fix: the buffer's operating point is solved with the supply and the run starts from it. The supply bench
+starts from a running snapshot of ring, banks and buffer and reads from 5 ns on.
+
+## Fine bank
+
+### Per-bank input chains made every ring deck 80% slower
+
+Seen: with two or four inverters of its own on every FI and FP bit in each of the three banks (216
+devices), a 70 ns deck of the regulated ring took 987 s of analysis against 548 s before.
+
+Cause: device evaluation sets the cost, and it grows with the number of instances, not their size.
+
+Fix: the heavy bits FI7 to FI11 are buffered once, in finedrv, which the three banks share (32 devices),
+and the plate inverters of the smaller bits remain their own input inverters. The same deck took 474 s
+(tt, band 7, the first regulator). VREG's kick when FI11 moves alone was -1.02 mV going up and -0.73 mV
+going down, and -1.49 and -1.88 mV at the carry between 2047 and 2048, back within 0.5 mV after 0.8 to
+3.3 ns. Driven straight from the logic, the bank gave -0.94, -1.74, -1.55 and -2.44 mV, and its plates
+switched 84 to 223 ps after the input edge.
 
 ## Dividers
+
+### Divider release moved the first DIV edge by a CLK_DIV period
+
+Seen: releasing RSTN at different instants moved the first DIV edge by 200 ps at 5 GHz.
+
+Cause: both dividers were released asynchronously to the ring.
+
+Fix: a TSPC flop in div2 samples RSTN on CK, and a NOR with the reset input makes RSTNQ, which releases
+div2 and div8to10 in step with CK. The first DIV edge now falls 10.29 CLK_DIV periods after the sampling
+edge at tt and 10.39 at ss for every RSTN position across a period, and M = 8, 9 and 10 divide correctly
+from 3 to 6.5 GHz (short divider decks, transistors). Released within 0.02 ps of the setup boundary, the
+single flop leaves a 22 ps runt on Q; the first DIV edge stayed on its grid, and a second flop would remove
+the runt at one more CK cycle.
 
 ### Cold operating point gives NaN with floating stack nodes
 
@@ -353,6 +453,82 @@ Cause: while CMP is low both NOR inputs are low, and the symmetric latch is solv
 
 Fix: strongarm.sp holds `.ic v(DECI)=0`, so DEC starts low.
 
+## Loop bench
+
+### The transistor run started off lock
+
+Seen: in the ten-cycle transistor run at tt DIV led REF by 82 ps and drifted to 151 ps, the ring ran 8 to
+10 MHz fast, DEC stayed low after 19 ns and FP stayed at 0.
+
+Cause: the ring's `.ic` pulled VREG 10.7 mV down and VREG settled 0.39 mV above the preset's point, worth 5 to
+11 MHz. The comparator's reference divider started at 0 V with a 10 ns time constant, the run held the
+acquisition gear, and the dividers were released asynchronously.
+
+Fix: the state is prepared before the run. The ring, banks, buffer and dividers run free on the supply with
+a resistor drawing the running ring's measured current, FI is stepped in 7 ns links until the frequency is
+within a code of its goal, and the run starts from a saved instant with the comparator's reference and VS2
+at VDD/2 and the filter in the 1x gear. The bench prints VREG's move and fails above 0.1 mV.
+
+### Internal device nodes kicked the supply at a uic start
+
+Seen: starting with `uic` from saved voltages, the regulator's gate jumped to 1 V and VREG fell 10 to 12 mV
+within a nanosecond, even with the supply blocks alone.
+
+Cause: BSIM-CMG's internal drain and source nodes cannot be named in `.ic`, so they start at 0 V and their
+charge kicks the nets around them on the first step.
+
+Fix: every saved net is tied to its value through 10 mOhm for 20 ps and then let go, VREG two ring periods
+later at the saved ring phase. The supply bench instead solves the operating point with the `.ic` nodes
+held (no `uic`) and switches the ring in from a current stand-in over 10 ps.
+
+### The ring ran faster in the whole loop than in its snapshot
+
+Seen: at the same FI and VREG the ring ran 3 to 4.4 MHz faster in the whole loop, and the time error drifted
+3 to 3.7 ps a cycle.
+
+Cause: the whole loop takes about 2.5 times as many time points, and the trapezoidal rule's frequency error
+shrinks with the step.
+
+Fix: a 2 ns first part of the run reads the frequency and the first DIV edge, and the run proper restarts
+from the same state with FI corrected (-19 codes at tt) and REF's first edge on that DIV edge.
+
+### A step-dependent settling oscillator
+
+Seen: the settling run's quadrature oscillator, integrated by trap, ran about 80 ppm off at 20 ps steps.
+
+Cause: trap shifts a simulated oscillator's frequency by about (omega h)^2/12.
+
+Fix: `model/dco.va` integrates only the bounded phase deviation of f/N from f_ref, which trap integrates
+exactly for piecewise-linear frequency, and forms DIV from the sine of f_ref t plus that phase. The bench
+takes DIV edges from the phase state: at 5, 10 and 20 ps maximum steps they agree within 0.04 fs, while edges
+read off the drawn wave move by up to 1.25 ps.
+
+### chgtol 3e-16 flipped a decision
+
+Seen: over 40 cycles of the step run, chgtol = 3e-16 cost 24% less than 1e-16 and kept every decision at
+ff_m40c, but at tt it moved VS2 at the compares by up to 0.26 mV and flipped a decision taken 17 uV from
+the threshold.
+
+Cause: the latch's regeneration is placed by the charge tolerance.
+
+Fix: chgtol stays at 1e-16.
+
+### Start error short by half a REF edge
+
+Seen: the lock run's start error came out 8 ps short of its setting.
+
+Cause: REF's 20 ps PWL edge crosses VDD/2 10 ps after it starts.
+
+Fix: REF's edges are placed 10 ps ahead of where the time error counts them.
+
+### OSDI model twelve times slower in a test deck
+
+Seen: a stand-alone oscillator deck ran about 12 times slower than the same device in the bench.
+
+Cause: without `set num_threads=1` ngspice ran the OSDI model on OpenMP threads.
+
+Fix: every deck sets `num_threads=1`.
+
 ## Logic and co-simulation
 
 ### Preset load simulated differently from its synthesis
@@ -380,6 +556,16 @@ A settle run with the .vvp under a folder named `Up` failed with "/tmp/cupvane/l
 `+t_div=50p` would read as 50 s through %g, so dco_div now stops with $fatal on any setting that is not a plain number. ngspice still exits with code 0 and DIV stays low, so a bench must search the log for "FATAL" and check that the transient reached its stop time.
 
 ## Measurement code
+
+### Behavioural loop that never stopped
+
+Seen: a copy of the behavioural loop whose stop time fell before the gear change ran for 10 CPU minutes and
+wrote a 937 MB log.
+
+Cause: `loop_behavioural.sv` waited for its timed events before computing the stop delay, which came out
+negative.
+
+Fix: the events start without being waited for, and the stop is an absolute delay.
 
 ### Nearest-edge pairing hides a DIV more than half a period late
 
