@@ -124,3 +124,109 @@ plan added UP-1 to UP-5. The column "Here" says whether the repairs of this roun
      - Fix, or reason for none
      - Covered by
      - Here
+   * - LR-1
+     - The regulator's pass gate was held against ground, so VREG/VDD at 50 MHz was -4.6 to -6.0 dB and
+       20 mV on VDD gave 76 to 175 ps pp of periodic jitter.
+     - blocking
+     - A pass gate driven from a PMOS diode on VDD through a cascoded mirror, and 3 nF at VREG.
+     - Supply bench at every corner: ``supply_pj`` and the project row ``supply_rejection`` (at most
+       -38.8 dB at 50 MHz).
+     - yes
+   * - LR-2
+     - The error amplifier's 5 uA tail gave 33 to 48 nV/rtHz on VREG, about 8 ps rms of jitter.
+     - blocking
+     - 150 uA a side at l = 84 nm. The regulator's own noise is now 1.0 to 7.4 nV/rtHz, but bias and
+       ladder add up to 1.7 uV/rtHz at 10 kHz.
+     - Supply bench prints the noise with and without bias and ladder. The jitter row waits for the
+       model. Bias noise is open (``vreg_noise_bias`` in the pending list).
+     - partly
+   * - LR-3
+     - The ten-cycle transistor run was not in lock (DIV 82 to 151 ps off, ring 8 to 10 MHz fast, the
+       reference divider starting at 0 V, acquisition gear).
+     - blocking
+     - Supply held by a stand-in at the running ring's current, FI read in that state, REF placed on the
+       dividers' edges, references at VDD/2, 1x gear; the run fails on a VREG move of 0.1 mV or more.
+     - Loop bench transistor run (``transistor_te_pp_ps``, counts, signs). At zero time error its
+       detector still reads late (``transistor_lock_point`` in the pending list).
+     - partly
+   * - LR-4
+     - The spur estimator fitted a line over nine periods, so the loop's own ramp read as a tone.
+     - serious
+     - ``in_lock_spur``: period deviations over whole REF periods, with the tones at f_ref/2 and f_ref/5.
+     - ``ref_spur``; tests with ramp and bang-bang dither.
+     - yes
+   * - LR-5
+     - CI took 86 to 97 of 120 minutes with half the benches.
+     - serious
+     - Cold supply states settled at a 1 ns step after the bias start-up was mended, shorter ring runs,
+       the settling run split into lock and step runs side by side, a phase-integrating oscillator,
+       limits by count. chgtol stays at 1e-16 because 3e-16 flipped a decision at tt.
+     - The Simulation cost document, with the clean-clone CI wall time.
+     - yes
+   * - LR-6
+     - C2 is never reset, so shaping is (1 - 0.8 z^-1), about 14 dB in band.
+     - serious
+     - The model must use the circuit's own form.
+     - Model's shaping row (not built yet).
+     - no
+   * - LR-7
+     - In CAL mode the DIV path's own delay stays outside the trim, 8.4 ps in all against 8.
+     - serious
+     - Drive DIV through div8to10's output stage in the detector bench.
+     - Detector bench (not built yet).
+     - no
+   * - LR-8
+     - pi_filter: preset through the asynchronous reset, no saturation flag, FP toggling all three bits,
+       gear gains off the measured gains.
+     - serious
+     - Synchronous load, flags, one-plate coding, gains from the measured K.
+     - Logic bench (not built yet).
+     - no
+   * - LR-9
+     - Checks that could not fail: ``make behavioural``, the d_cosim check with gear and ns_en tied,
+       ``lock_frequency`` with an exact REF, extra DIV edges, four unit tests.
+     - serious
+     - Limits on the behavioural loop, separate drives for gear and ns_en, an edge check that raises,
+       sharper tests (each shown to fail on its slip), and a lock frequency read from the oscillator's own
+       input, which the settling run's comment says is still bounded by the lock window.
+     - ``make test``. The synthesis check's reset rule waits for the logic.
+     - partly
+   * - LR-10
+     - The fine bank had no input buffer (3072 fins on FI11), the dividers were released asynchronously,
+       and VS1 starts each window with a pedestal.
+     - minor
+     - finedrv buffers FI7 to FI11 for the three banks, and a flop on CLK_DIV releases both dividers.
+     - Band bench (FI LSB, span), divider decks in the failure notes. The pedestal waits for the detector
+       bench.
+     - partly
+   * - UP-1
+     - A 60-minute CI could not hold with the measures given.
+     - blocking
+     - A 75-minute bar with a CPU cap for each bench.
+     - The Simulation cost document.
+     - yes
+   * - UP-2
+     - The start-up table no longer held (soft start 1.5 to 2 us).
+     - blocking
+     - Regulator start-up within 0.5 us and a band step within 150 ns.
+     - Supply bench: start-up 185 to 435 ns; band step 69 to 165 ns, so ss misses by 15 ns
+       (``band_step_ss`` in the pending list).
+     - partly
+   * - UP-3
+     - The detector bench's centring search would not fit its CPU cap.
+     - serious
+     - Offsets and skews on small blocks, trim computed and confirmed.
+     - Detector bench (not built yet).
+     - no
+   * - UP-4
+     - -34 dB at 50 MHz was derived at 15 GHz/V.
+     - serious
+     - -39 dB at 27.5 GHz/V.
+     - Project row ``supply_rejection`` at -38.8 dB.
+     - yes
+   * - UP-5
+     - No device set its junction areas.
+     - serious
+     - Areas and perimeters from the fin and gate pitch on every device, checked by ``make test``.
+     - Every transistor figure; the band bench's shift is in the README.
+     - yes
