@@ -310,17 +310,22 @@ def initial(state, prefix="", skip=("en", "fbyp", "chg", "band", "vs1", "xsource
     return "\n".join(lines) + "\n"
 
 
-# The ring on vreg_ring with its three fine banks, the output buffer with its 30 fF load, and an 8-fin
-# inverter standing for div2's clock input.
-_BANK_CODES = " ".join(["g11", "g10", "g9", "g8", "g7"] + bus("fi", 12)[5:] + bus("fp", 3))
-OSCILLATOR = f"""Xring vreg_ring 0 r0 r1 r2 ring
-Xdrive vreg_ring 0 fi11 fi10 fi9 fi8 fi7 g11 g10 g9 g8 g7 finedrv
-Xbank0 vreg_ring 0 r0 {_BANK_CODES} finebank
-Xbank1 vreg_ring 0 r1 {_BANK_CODES} finebank
-Xbank2 vreg_ring 0 r2 {_BANK_CODES} finebank
+def ring_lines(supply):
+    """The ring on the given supply net with its bank driver and three fine banks, and the output buffer
+    with its 30 fF load."""
+    codes = " ".join(["g11", "g10", "g9", "g8", "g7"] + bus("fi", 12)[5:] + bus("fp", 3))
+    return f"""Xring {supply} 0 r0 r1 r2 ring
+Xdrive {supply} 0 fi11 fi10 fi9 fi8 fi7 g11 g10 g9 g8 g7 finedrv
+Xbank0 {supply} 0 r0 {codes} finebank
+Xbank1 {supply} 0 r1 {codes} finebank
+Xbank2 {supply} 0 r2 {codes} finebank
 Xbuffer vdd 0 r0 clk_out clk_div outbuf
 Cload clk_out 0 30f
-Ndivp div_in clk_div vdd vdd pmos_rvt nfin=8
+"""
+
+
+# An 8-fin inverter stands for div2's clock input.
+OSCILLATOR = ring_lines("vreg_ring") + """Ndivp div_in clk_div vdd vdd pmos_rvt nfin=8
 Ndivn div_in clk_div 0 0 nmos_rvt nfin=8
 """
 

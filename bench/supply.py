@@ -121,7 +121,6 @@ def margin(path):
 
 def regulator_ac(corner, found, state):
     """Rejection and VREG noise with bias and ladder, VREF filter in, at the 5 GHz preset."""
-    vdd = corner.vdd
     load = found["vref"] / found["current"]
     body = f"{supply_with('ac 1')}\n{supply_blocks(corner, found['band'], load, bypass=False)}"
     # The operating point search fails at -40 C, so it starts from the settled state.

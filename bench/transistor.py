@@ -5,8 +5,8 @@ import re
 import numpy as np
 
 from analysis import edges, lock, power, spur, waves
-from bench.common import (REACHED, ROOT, SUPPLY, BenchError, bus, code_sources, figure, level_source, run_ngspice,
-                          supply_state)
+from bench.common import (REACHED, ROOT, SUPPLY, BenchError, bus, code_sources, figure, level_source, ring_lines,
+                          run_ngspice, supply_state)
 
 N = 20
 F_REF = 250e6
@@ -37,15 +37,7 @@ DRIVEN = ("en", "fbyp", "chg", "band", "fi", "fp", "sel", "rstn", "vs1", "xsourc
 
 def oscillator(vdd):
     """Ring, banks, buffer and dividers with pll's instance and net names, and the detector's DIV inverter."""
-    codes = " ".join(["g11", "g10", "g9", "g8", "g7"] + bus("fi", 12)[5:] + bus("fp", 3))
-    return f"""Xring vreg 0 r0 r1 r2 ring
-Xdrive vreg 0 fi11 fi10 fi9 fi8 fi7 g11 g10 g9 g8 g7 finedrv
-Xbank0 vreg 0 r0 {codes} finebank
-Xbank1 vreg 0 r1 {codes} finebank
-Xbank2 vreg 0 r2 {codes} finebank
-Xbuffer vdd 0 r0 clk_out clk_div outbuf
-Cload clk_out 0 30f
-Xdiv2 vdd 0 clk_div rstn q rstnq div2
+    return ring_lines("vreg") + f"""Xdiv2 vdd 0 clk_div rstn q rstnq div2
 Xdivider vdd 0 q rstnq sel1 sel0 div div8to10
 Npdiv divb div vdd vdd pmos_rvt nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07
 Nndiv divb div 0 0 nmos_rvt nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Compare the check_logic.sp log with an independent copy of the filter."""
-import math
 import re
 import sys
 
