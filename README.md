@@ -19,7 +19,7 @@ subcircuit under `netlist/`, and the loop filter is synthesisable SystemVerilog 
                    |                                          +------------------------------------------+
                 div8to10 <-- div2 (TSPC) <-- CLK_DIV                                 FI[11:0] FP[2:0]  |
                                                |                                                       v
- bias --> refladder --VREF--> ldo --VREG--> ring + 3 x finebank --> outbuf --> CLK_OUT (30 fF)
+ bias --> refladder --VREF--> ldo --VREG--> ring + finedrv + 3 x finebank --> outbuf --> CLK_OUT (30 fF)
 ```
 
 ## Results
@@ -74,9 +74,9 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until every
 
 | Command | What it does |
 |---|---|
-| `make demo` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), printing presets, lock window, frequency error, power and spur (about an hour: the settling run took 55 minutes at tt beside other benches) |
-| `make test` | what CI runs: builds from source, checks the limited transistor model against the kit's, runs the loop filter's unit test, the d_cosim check, the behavioural loop, pytest, and `signoff run` on every configuration in `signoff/` |
-| `make behavioural` | the behavioural loop alone (seconds) |
+| `make demo` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the rows still open (about 35 minutes on an idle machine) |
+| `make test` | what CI runs: builds from source, checks the limited transistor model against the kit's and the junction areas of every device, runs the loop filter's unit test, the d_cosim check, the behavioural loop, pytest, and `signoff run` on every configuration in `signoff/` |
+| `make behavioural` | the behavioural loop alone (seconds), held to the lock rows' limits |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every row of
 the specification from the benches that this project provides. It also uses ngspice 45 with XSPICE
@@ -117,22 +117,31 @@ The ring slows by 3 to 4% and the fine LSB falls by 5 to 7%. The overlap at -40 
 change against 4.48% before, but that run solved two band ends in a second supply state with VREF 4 to
 6 mV low (see the failure notes, "Second supply state at -40 C"), so it is not a clean comparison.
 
-The operating point of the regulated ring cannot be solved with the ring in place, and the regulator's
-integrator settles with a time constant of about 130 ns. Ring runs therefore start from the operating
-point of bias, ladder and regulator with a resistor drawing the ring's current, and the frequency is
-read off the line that frequency and VREG trace over the last 6 ns, at the operating point's VREG. The
-band bench prints how far VREG still was from that point in each run.
+The operating point of the regulated ring cannot be solved with the ring in place. Ring runs therefore
+start from the operating point of bias, ladder and regulator with a resistor drawing the running ring's
+current (that of the nearest band already measured), and the frequency is read off the line that
+frequency and VREG trace from 3 to 9 ns, at the operating point's VREG. The output buffer starts from its
+own operating point, because its AC-coupled self-bias drifts for about 2 ns from zero. A run whose
+operating point lies far outside its fitted VREG spread is repeated once. At -40 C the first point is
+solved at 25 C and finished by Newton, later points settle for 400 ns at a 1 ns step from the previous
+state, and ngspice's transient operating point is never taken, because it returned states still
+climbing with VREF millivolts low.
+
+The loop bench's settling runs use `model/dco.va` as their oscillator. It integrates only the phase
+deviation of f/N from 250 MHz, which stays bounded in lock and which the trapezoidal rule integrates
+exactly for a frequency that steps, and it forms DIV from the sine of that phase. The bench takes the DIV
+edges from the phase itself, so no step size moves them.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one leaf block a file, and the parents `vbbpd.sp` and `pll.sp` |
+| `netlist/` | one leaf block a file, the parents `vbbpd.sp` and `pll.sp`, and `junctions.py`, which writes and checks the junction areas |
 | `rtl/` | the loop filter |
-| `model/` | the behavioural loop, the d_cosim wrapper, the limited BSIM-CMG patch |
-| `analysis/` | measurement code shared by benches and model |
-| `bench/` | the band and loop bench scripts and the pulse generator deck |
+| `model/` | the settling runs' Verilog-A oscillator, the behavioural loop, the d_cosim wrapper, the limited BSIM-CMG patch |
+| `analysis/` | measurement code shared by benches and model (edges, lock window, spur, power, periodic jitter) |
+| `bench/` | the band, hold, supply and loop bench scripts (the loop's transistor run in `transistor.py`), the pulse generator deck and the demo |
 | `tb/` | the loop filter's unit testbench |
 | `signoff/` | the configuration, the copy of the locked limits, `pending` |
-| `tests/` | pytest for `analysis/`, and the planted faults |
+| `tests/` | pytest for `analysis/` and the benches' helpers, and the planted faults |
 | `doc/` | design review, failures, simulation cost, plots |
