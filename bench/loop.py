@@ -26,7 +26,7 @@ TARGET = N * F_REF
 FI_MID = 2048
 
 # lock run, in reference cycles
-ACQUIRE = 48
+ACQUIRE = 80
 LOCK_CYCLES = 120
 START_ERROR = 60e-12
 
@@ -470,9 +470,18 @@ def main():
     if "lock" in done:
         locked = done["lock"]
         result = locked["result"]
+        final = locked["table"]["dec"][-lock.LOCK_CYCLES:]
         print("lock run te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in result.te), flush=True)
-        figure("lock_pp_ps", lock.lock_window(result) * 1e12)
-        figure("freq_error_ppm", abs(locked["ppm"]))
+        print("lock run DEC over the final cycles: " + "".join(str(int(late)) for late in final), flush=True)
+        # A loop in lock dithers about its lock point. Decisions all one way mean it is still slewing, and
+        # a window read then describes the tail of acquisition, so the lock figures are left out.
+        if len(final) == lock.LOCK_CYCLES and 0 < int(np.sum(final)) < len(final):
+            figure("lock_pp_ps", lock.lock_window(result) * 1e12)
+            figure("freq_error_ppm", abs(locked["ppm"]))
+        else:
+            print("loop bench: the lock run's detector decided one way in every one of its final "
+                  f"{lock.LOCK_CYCLES} cycles, so the loop is not in lock there and lock_pp_ps and "
+                  "freq_error_ppm are not printed", file=sys.stderr, flush=True)
         figure("start_error_ps", lock.start_error(result) * 1e12)
         figure("lock_cpu_min", locked["seconds"] / 60)
 

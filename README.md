@@ -24,48 +24,75 @@ subcircuit under `netlist/`, and the loop filter is synthesisable SystemVerilog 
 
 ## Results
 
+Every figure below, except the lock rows, comes from the clean-clone CI run of commit b4e29e4 (`signoff run signoff/cupvane.toml`,
+one run of each bench at each corner, and the band rows at -40 and 125 C), from the transistor
+schematics unless the source says model. No layout exists yet.
+
 | Row | Limit | Figure | Run | Source | Status |
 |---|---|---|---|---|---|
-| band_low | at most 4.0 GHz at every corner, -40 and 125 C | worst 3.24 GHz (ff_m40c at 125 C) | band bench | transistors | met |
-| band_high | at least 5.0 GHz, same | worst 6.85 GHz (ss_125c at 125 C) | band bench | transistors | met |
-| band_overlap | at least 3% across 4.0 to 5.0 GHz, same | worst 4.48% (tt_25c at -40 C), then 5.30% (ss_125c at -40 C) | band bench | transistors | met |
+| band_low | at most 4.0 GHz at every corner, -40 and 125 C | worst 3.18 GHz (ff_m40c at 125 C) | band bench | transistors | met |
+| band_high | at least 5.0 GHz, same | worst 6.35 GHz (ss_125c at 125 C) | band bench | transistors | met |
+| band_overlap | at least 3% across 4.0 to 5.0 GHz, same | worst 5.54% (ff_m40c at -40 C), then 5.75% (tt_25c at -40 C) | band bench | transistors | met |
 | jitter | at most 5 ps rms, 10 kHz to 40 MHz | none | loop model, not built | model | pending |
 | jitter_stretch | 4 ps rms (stretch) | none | loop model, not built | model | not measured |
 | shaping_stretch | 2 dB lower in band with shaping (stretch) | none | loop model, not built | model | not measured |
-| power | at most 18 mW at tt | 3.03 mW | loop bench, transistor run at tt_25c | transistors | met |
-| ref_spur | at most -35 dBc | tt -38.5, ss -35.4, ff -59.2 dBc | loop bench, transistor run | transistors | met |
-| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 1.32 ps pp | loop bench, settling run at tt_25c | transistor detector, behavioural oscillator and divider | met |
-| lock | the same at every corner | tt 1.32, ss 2.18, ff 0.78 ps pp | loop bench, settling run | same | met |
-| lock_frequency | at most 100 ppm | tt 0.6, ss 5.5, ff 0.4 ppm | loop bench, settling run | same | met |
-| lock_start | at least 50 ps at the start | tt 51.8, ss 51.9, ff 51.5 ps | loop bench, settling run | same | met |
+| power | at most 18 mW at tt | 3.98 mW | loop bench, transistor run at tt_25c | transistors | met |
+| ref_spur | at most -35 dBc | tt -77.3, ss -47.9, ff -68.2 dBc (worst of f_ref, f_ref/2 and f_ref/5) | loop bench, transistor run | transistors | met |
+| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 13.6 ps pp | loop bench, lock run at tt_25c (see below) | transistor detector, behavioural oscillator and divider | met |
+| lock | the same at every corner | tt 13.6, ss 12.4, ff 11.3 ps pp | loop bench, lock run (see below) | same | met |
+| lock_frequency | at most 100 ppm | tt 21.9, ss 20.7, ff 19.9 ppm | loop bench, lock run (see below) | same | met |
+| lock_start | at least 50 ps at the start | tt 61.0, ss 61.7, ff 61.8 ps | loop bench, lock run | same | met |
 | step_agreement | at most 20% | none | loop model, not built | model | pending |
-| supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | none | supply bench, not built | transistors | pending |
+| supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | tt 0.16, ss 0.17, ff 0.82 ps pp | supply bench | transistors | met |
 | static_phase_error | at most 8 ps after trim, over mismatch | none | detector bench, not built | transistors | pending |
 | lock_time | at most 8 us from reset | none | loop model, not built | model | pending |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | none | logic bench and reset test, not built | RTL | pending |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | none | ORFS flow, not built | layout | pending |
-| pulse_margin (project row) | at least 30% | worst 48.6% (ss_125c) | pulse generator deck | transistors | met |
-| drift_margin (project row, second review case 2) | at least 0%: fine range left after band search at its worst residue, less the drift of the held code from -40 to 125 C | tt +4.84%, ss -0.27%, ff -2.94% | hold bench | transistors | pending |
+| supply_rejection (project row) | VREG/VDD at most -38.8 dB at 50 MHz | tt -48.1, ss -40.7, ff -47.5 dB | supply bench, .ac | transistors | met |
+| pulse_margin (project row) | at least 30% | tt 73.3, ss 44.6, ff 85.2% | pulse generator deck | transistors | met |
+| drift_margin (project row, second review case 2) | at least 0%: fine range left after band search at its worst residue, less the drift of the held code from -40 to 125 C | tt +4.20%, ss -2.28%, ff -3.87% | hold bench | transistors | pending |
 
-Every band figure comes from one `signoff sim signoff/cupvane.toml band` run a corner and temperature,
-every hold figure from one `signoff sim signoff/cupvane.toml hold` run a corner, and every loop figure
-from one `signoff sim signoff/cupvane.toml loop` run a corner. The band, hold and ff_m40c loop runs were
-made with this version; the tt_25c and ss_125c loop runs with the one before it, which differs only in
-how supply states are found where the operating point search fails, and it did not fail in those runs. Presets found by the loop bench: band 7, FI 2197, TRIM 61 at tt; band 9, FI 2404, TRIM 61 at ss;
-band 6, FI 1735, TRIM 64 at ff. The band bench also reads K_VREG between 12.0 and 27.5 GHz/V near 5 GHz
-and a fine LSB of 0.23 to 0.31 MHz; the loop bench reads FP's gain as 0.65 to 0.69 MHz a code on a fixed
-VREG. The hold bench runs band search's choice at -40 and at 125 C: a held code moves +1.2% at tt, -6.7%
-at ss and +10.9% at ff over the temperature range, against a fine range of about 20%, so the drift margin
-misses at ss and ff (second review, case 2, in the design review).
+Presets found by the loop bench: band 8, FI 1540, TRIM 65 at tt; band 10, FI 2305, TRIM 64 at ss; band 6,
+FI 2446, TRIM 68 at ff. The band bench reads K_VREG between 13.5 and 26.1 GHz/V near 5 GHz and a fine LSB
+of 0.23 to 0.30 MHz, and the loop bench reads FP's gain as 0.63 to 0.66 MHz a code on a fixed VREG. At
+ss 125 C the regulator runs short of headroom at the top taps, and band 13 reads below band 12, so the
+band bench prints a K_VREG of -3.3 GHz/V there (listed as open). The hold bench runs band search's choice
+at -40 and at 125 C: a held code moves +1.5% at tt, -8.5% at ss and +11.2% at ff over the temperature
+range, against a fine range of about 20%, so the drift margin misses at ss and ff (second review, case 2,
+in the design review).
 
-Figures come from the transistor schematics (no layout exists yet) unless the table says model. The
-loop rows come from the two-run form that the specification allows, because the whole transistor loop
-would take several hours a corner here (see Simulation cost below): a settling run with the detector,
-bias and supply on transistors and a behavioural oscillator and divider fitted at that corner, and a
-run of ten reference cycles with every block on transistors, started at the measured presets. Lock
-window, frequency error and start error come from the settling run; power and the reference spur come
-from the transistor run. The transistor run must show a division by exactly 20 in every cycle and a
-decision of the right sign in every cycle whose error exceeds 5 ps, or the bench fails.
+The regulator, on the supply bench at the 5 GHz presets, gives 67 to 68 degrees of phase margin, starts
+in 252 ns (tt), 405 ns (ss) and 155 ns (ff), and settles a band step in 97, 165 and 69 ns. Its own VREG
+noise is 1.0 to 7.4 nV/rtHz from 10 kHz to 40 MHz at tt, but with bias and ladder in it reads 1706, 46
+and 1.1 nV/rtHz at 10 kHz, 1 MHz and 40 MHz, so the bias block, not the regulator, now sets the noise
+that the jitter row will see (listed as open). The periodic jitter figure comes from one 50 MHz tone
+period after 5 ns of settling, the most the bench's CPU cap allows.
+
+The lock rows come from lock runs made after the CI run with the 4x gear held for 80 cycles instead of
+48, the bench's only change since (`bench/loop.py`'s `lock_run` driven at each corner with the CI run's
+presets, 26 to 32 CPU minutes a run). In the CI run's lock runs the detector decided "early" in every one
+of the final 64 cycles at every corner: the loop was still unwinding the integrator that the 4x gear had
+built up, with the time error at -5 to -12 ps at tt and -24 to -40 ps at ss, and those figures (8.1,
+15.4 and 9.7 ps pp) described the tail of acquisition, not lock. With 80 cycles in the 4x gear the loop
+dithers about -2.2 ps (tt), -7.5 ps (ss) and -1.0 ps (ff) at the end, and the bench now leaves the lock
+figures out when the final 64 decisions all go one way.
+
+The loop rows come from the two-run form that the specification allows, because the whole transistor
+loop would take about ten hours a corner here (see the Simulation cost document). Presets come first.
+Then three runs go on side by side. The lock run starts 61 ps off with the detector, bias and supply on
+transistors and a behavioural oscillator and divider fitted at that corner (`model/dco.va`), goes
+through acquisition in the 4x gear and ends with the 64 cycles that lock, lock_frequency and lock_start
+read. The step run starts in lock, takes a +20 ps step on REF and keeps 110 cycles for the step
+comparison that the loop model will make. The transistor run holds every block on transistors for ten
+cycles, started in lock from a prepared state (see the failure notes, "The transistor run started off
+lock"), and gives power and the reference spur. It fails unless VREG moves less than 0.1 mV at its start,
+the count is 20 in every cycle, the time error stays within 20 ps pp and every decision outside +-5 ps
+has the right sign. In the CI run its time error stayed within 1.1 to 1.9 ps pp, so no decision fell
+outside +-5 ps and the sign check judged none. Its decisions ran 1111100000 at tt, 0111111111 at ss and
+1111000000 at ff with the time error within 2 ps of zero, and in a run made while the bench was built
+VS1 stood 59 mV above VDD/2 before SHR at tt, about 33 ps of charge. The settling runs' detector, on the
+same netlists but with a behavioural DIV, sits within 5 ps of zero in lock, so the two halves of the
+two-run form do not yet agree on the lock point (listed as open).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until every row is met,
 `signoff/pending` lists what is open with its figure or reason, and the run ends in `SIGNOFF OPEN`.

@@ -492,6 +492,23 @@ shrinks with the step.
 Fix: a 2 ns first part of the run reads the frequency and the first DIV edge, and the run proper restarts
 from the same state with FI corrected (-19 codes at tt) and REF's first edge on that DIV edge.
 
+### The lock run ended before lock
+
+Seen: in the CI run of the split settling runs, the lock run's detector decided "early" in every one of
+its final 64 cycles at every corner, with FP at 3 and FI easing down by a code every 16 cycles. The time
+error sat at -5 to -12 ps at tt and drifted from -24 to -40 ps at ss, yet the lock rows read 8.1, 15.4 and
+9.7 ps pp and passed.
+
+Cause: the 4x gear ended 48 cycles into a 121-cycle run. Through the first 30 one-sided cycles of the 61
+ps start error the integrator had climbed 8 codes (about 2 MHz) above its lock value, and the 1x gear
+unwinds that at a sixteenth of a code a cycle, over about 130 cycles. The old 254-cycle run had room for
+that and the 121-cycle run did not.
+
+Fix: the 4x gear is held for 80 cycles, which unwinds the integrator before the 1x gear takes over, and
+the loop then dithers about its lock point at every corner by the end (lock runs driven with the CI run's
+presets). The bench prints the final 64 decisions and leaves the lock figures out when they all go one
+way, because a window read then describes acquisition, not lock.
+
 ### A step-dependent settling oscillator
 
 Seen: the settling run's quadrature oscillator, integrated by trap, ran about 80 ppm off at 20 ps steps.

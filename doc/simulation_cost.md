@@ -1,42 +1,57 @@
 # Simulation cost
 
-Every figure here was measured on this machine (8 cores, one ngspice thread a run) while other benches
-ran beside it, so the wall times include some sharing of the cores. All runs use the limited build of
-the kit's BSIM-CMG described in the README.
+BSIM-CMG device evaluation takes about 89% of every run, so a run costs roughly its time points times
+its device instances, whatever the devices' sizes. Every bench here runs one ngspice thread a run, with
+the limited build of the kit's BSIM-CMG described in the README.
 
 ## Cost of a ring cycle
 
-The ring with its three fine banks on an ideal VREG costs 4.6 ms a time step with the kit build, or
-0.23 s a ring cycle at 50 steps a cycle, and 0.32 s a cycle with the output buffer. With
-bias, ladder and regulator added, as the band and preset runs simulate it, a 10 ns run at 4 ps steps
-takes 25 to 40 s, or about 0.5 to 0.8 s a ring cycle. The whole loop on transistors (pll.sp, about 690
-devices, with the filter through d_cosim) takes 25 to 30 CPU minutes for 47 ns (11 reference cycles) at a 4 ps maximum step. At that rate the
-290 reference cycles of a whole transistor loop run would take about 11 hours a corner, so the loop bench
-uses the two-run form.
+The ring with its three fine banks on an ideal VREG costs about 4.6 ms a time step, or 0.23 s a ring
+cycle at 50 steps a cycle, and 0.32 s a cycle with the output buffer. A 70 ns deck of the regulated ring
+with bias, ladder and the first regulator took 548 s of analysis with the banks driven straight from the
+logic, 987 s with input chains in each bank (216 devices more) and 474 s with the shared finedrv (32
+devices more), on a machine shared with other runs. The whole loop on transistors (pll.sp) takes about
+2.4 CPU minutes a reference cycle at a 4 ps maximum step, so a whole transistor loop run of some 250
+reference cycles would take about 10 hours a corner, and the loop bench uses the specification's
+two-run form.
 
 ## Benches
 
-| Bench | Plan, CPU a corner | Measured | What it runs |
-|---|---|---|---|
-| band | 2 x 3 min | 10 to 12 min at 125 C and 16 to 21 min at -40 C (signoff sim, one corner's two temperatures side by side with five other benches beside them) | per temperature, 14 to 22 runs of 10 ns (one a band end near 4 to 5 GHz, plus the end bands), each from the supply's operating point |
-| loop | 25 min | presets and trim about 7 min at tt and ss, 11 min at ff_m40c (supply states settled at -40 C); then 55 min for the settling run at tt and 65 min at ff, and 33 min for the transistor run at ff (signoff sim, 74 min in all at ff_m40c with five other benches beside it for its first 20 minutes) | presets (about 8 runs of 10 ns and two fixed-VREG runs for FP's gain), a trim run, then the settling run (254 reference cycles) and the transistor run (11 cycles) side by side |
-| hold | (not in the plan) | 9 min at tt_25c, 11 min at ss_125c and ff_m40c (signoff sim, with other benches beside it) | 8 to 10 runs of 10 ns: the centres of the bands around 5.0 GHz and the ends of the chosen bands, at -40 and 125 C |
-| pulsegen | (not in the plan) | about 1 min | the timing deck, 17 ns at ngspice's default 2 ps step |
-| supply, detector, model, logic, flow | 5, 5, 10, 2, 15 min | not built yet | |
+The figures below are CPU minutes from the clean-clone CI run of this version (commit b4e29e4 with the
+benches as they are now), printed by each bench from its ngspice processes. That run kept 8 to 14
+processes on the 8 cores for most of its length, and a 9 ns ring deck that costs 15 CPU seconds on an
+idle machine cost 44 s on a loaded one, so these figures are higher than the same runs alone.
 
-The band and hold benches are slower at -40 C because the operating point search of the supply blocks
-fails there at most bands, so once it has failed each point is solved at 25 C and settled at -40 C by
-400 ns transients (about 20 s each, two for most points), run on until VREG and VREF move less than
-0.2 mV in the last 100 ns (see the failure notes, "CI ran past its two hours at the cold corners"). The loop bench misses its 25 minute plan. Its settling run is the longest part: the
-detector on transistors (318 devices with bias) needs a 20 ps maximum step, and at 40 ps the run fails.
-Running the two loop runs side by side keeps the bench's wall time to the longer of them.
+| Bench | Cap a run | tt_25c | ss_125c | ff_m40c | What it runs |
+|---|---|---|---|---|---|
+| band, -40 C | 8 | 8.8 (13 runs) | 10.5 (16) | 9.0 (13) | 9 ns ring runs at both fine ends of the bands near 4 to 5 GHz and of the end bands |
+| band, 125 C | 8 | 11.9 (19) | 19.7 (33) | 11.6 (18) | the same |
+| hold | 8 | 5.4 | 8.6 | 5.7 | centres of the bands around 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
+| supply | 8 | 8.7 | 9.3 | 8.5 | presets on a fixed VREG, .ac and .noise of the regulator, start-up and band step, one 50 MHz tone period at 1 ps steps |
+| loop presets | 7 | 4.4 | 8.7 | 4.4 | about 8 ring runs, two fixed-VREG runs for FP's gain, the trim run |
+| loop, lock run | 30 | 29.2 | 26.8 | 32.6 | 121 reference cycles, detector and bias on transistors |
+| loop, step run | 30 | 29.3 | 25.7 | 32.3 | 121 reference cycles, the same |
+| loop, transistor run | 30 | 41.2 | 32.3 | 45.3 | state preparation and 10 cycles of pll.sp; these figures are ngspice's own analysis time, which is wall time, so they include the waiting of a loaded machine (22.5 CPU minutes at tt on a lighter load, with state preparation) |
+| pulsegen | | about 1 | about 1 | about 1 | the timing deck |
+
+After the CI run the lock run's 4x gear was lengthened from 48 to 80 cycles. Rerun alone with the CI
+run's presets, six lock runs side by side, it took 28.4 (tt), 26.1 (ss) and 32.1 (ff) CPU minutes, the
+same as before within the load's spread.
+
+The band bench misses its cap at every corner and temperature in this run. At ss 125 C it made 33 runs
+where 20 were needed, because 13 were repeated: its rule repeats a run whose operating point lies more
+than 2.5 times the fitted VREG spread outside the fit, and with the new regulator VREG moves only 0.1 to
+0.5 mV in a run, so the spread is tiny and the rule fires on offsets that move the reading by a few
+megahertz. The loop bench's presets at ss and its settling runs at ff also miss their caps. These misses
+are listed in `signoff/pending` (band_cpu and loop_cpu).
 
 ## CI
 
-The CI run of the version before this one was stopped at 7200 s, and a clean-clone run of it on this
-machine took 7524 s for the spec stage alone, most of it in failed operating point searches at -40 C (see
-the failure notes, "CI ran past its two hours at the cold corners"). The benches run side by side on the
-machine's cores, so the wall time is set by the loop bench at ff_m40c, which starts when the first band
-run ends (about 8 minutes in) and then takes about 71 minutes. The clean-clone CI run of commit cfc4aea
-(the cold-state change) on this machine took 5150 s in all: 4754 s for the spec stage and 382 s for the
-fault stage.
+The clean-clone CI run of commit b4e29e4 on this machine, started with an empty HOME, took 3753 s for the
+spec stage, 203 s for the fault stage and 3975 s in all (66 minutes, against the bar of 75). The commits
+after it change only documents, the pending list and bench code that gives the same decks (one shared
+ring description, checked to produce identical text). The spec stage is set by the loop bench at
+ff_m40c: signoff ran the benches in the order of the configuration, eight at a time, so that bench
+started only when the first band run ended, about nine minutes in, and its three runs then took about 42
+minutes side by side beside the other corners' runs. Listing the loop bench first would start all three
+corners at once; that order has not been run.
