@@ -23,9 +23,12 @@ status=$?
 echo
 cat "$summary"
 echo
-if ! grep -q '^lock_pp_ps = ' "$log" 2>/dev/null || grep -q '^loop bench failed' "$log" 2>/dev/null; then
+if ! grep -q '^start_error_ps = ' "$log" 2>/dev/null || grep -q '^loop bench failed' "$log" 2>/dev/null; then
   echo "The loop bench did not finish; see $log."
   exit 1
+fi
+if ! grep -q '^lock_pp_ps = ' "$log"; then
+  echo "The lock run ended out of lock, so its lock figures were left out; see $log."
 fi
 echo "The loop bench finished (signoff sim exit status $status). A row that has no figure yet is open,"
 echo "and signoff/pending says why:"
