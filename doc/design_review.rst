@@ -50,8 +50,10 @@ covering run is not built yet.
    * - DR-5
      - The +20 ps step fell inside the final 64-cycle window, so a healthy loop read 23 ps pp.
      - blocking
-     - Run order: acquisition, step, 110 compared cycles, final 64 cycles.
-     - Loop bench (``lock_tt``, ``lock``, ``lock_frequency``).
+     - Run order: acquisition, step, 110 compared cycles, final 64 cycles. Later the lock and the step
+       went into separate runs side by side, so the step never falls in the lock window.
+     - Loop bench (``lock_tt``, ``lock``, ``lock_frequency``), which leaves the lock figures out when
+       the lock run's final 64 decisions all go one way.
    * - DR-6
      - Taps fed from a PTAT current moved by 1.71 over temperature, as much as the whole tap span.
      - blocking
