@@ -20,7 +20,9 @@ FI_MID = 2048
 FP_MID = 4
 TONE = 50e6
 TONE_PP = 20e-3
-RING_STEP = 1e-12
+# The tone run's step. The same tt deck read 0.160 ps pp at 1 ps, 0.206 at 2 ps and 0.185 at 3 ps, so
+# 2 ps costs half as much and reads within 0.05 ps, against the specification's 6 ps.
+RING_STEP = 2e-12
 # CLK_OUT's period creeps by up to 7 ps over the first nanoseconds at tt while the ring's own period
 # is steady, because the output buffer's AC-coupled self-bias settles with about 1.5 ns. The 3 ns
 # snapshot leaves it a few millivolts short, so the window starts at 5 ns.
@@ -373,7 +375,7 @@ def tone_fit(time, values):
 
 
 def tone_run(corner, found):
-    """The regulated ring at the preset with 20 mV pp at 50 MHz on the supply, 1 ps steps."""
+    """The regulated ring at the preset with 20 mV pp at 50 MHz on the supply, 2 ps steps."""
     vdd = corner.vdd
     state = supply_state(corner, corner.folder, "tone_op", found["band"], found["vref"] / found["current"])
     stop = SETTLE + PERIODS / TONE + 0.3e-9
