@@ -92,8 +92,11 @@ Nsw30a MUX B3P L3S0 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62
 Nsw30b MUX B3N L3S1 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND3 is high
 
 * VREF filter and bypass
-Rfilt MUX VREF {250k*rscale}
-Cfilt VREF VSS {4p*cscale}
+* A 30 us corner keeps the bias core's flicker noise off VREG above the loop's bandwidth: at 1 MHz VREG
+* read 46 nV/rtHz with 1 us and 4.6 with 30 us (tt). The bypass carries band steps, and opening it
+* leaves about 45 uV on VREF (about 1.2 MHz), which decays with the filter.
+Rfilt MUX VREF {10meg*rscale}
+Cfilt VREF VSS {3p*cscale}
 Nbyp VREF FBYPN MUX VDD pmos_slvt nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07 $ bypass resistance well under the tap and selector path
 
 * wiring

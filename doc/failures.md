@@ -295,6 +295,32 @@ by the 1:30 tail mirror, was the largest term.
 
 Fix: cascodes on the driver and the NMOS mirror, a wider second stage, and a long, wide IB diode.
 
+### Bias flicker noise on VREG through the ladder
+
+Seen: with bias and ladder in, VREG noise read 1706, 46 and 1.1 nV/rtHz at 10 kHz, 1 MHz and 40 MHz (tt),
+where the regulator alone gave 7.4, 3.4 and 1.0.
+
+Cause: `.noise` with each device's share put the flicker noise of bias's one-fin core devices first (Npb,
+then Npa, the OTA loads and the ladder's current output). It moves IBLAD and so every tap, and the VREF
+filter's 1 us corner (159 kHz) passed it from there on.
+
+Fix: the filter resistor went from 250 kOhm to 10 MOhm and its capacitor from 4 to 3 pF, a 30 us corner.
+The supply bench (transistors) then read 823, 4.5 and 1.05 nV/rtHz at tt and 1124, 9.1 and 0.93 at ss.
+Opening the bypass leaves 43 uV on VREF (ladder alone, tt), which decays with the filter. Below 1 MHz the
+bias still sets the noise (listed as open).
+
+### Band step slowed by the tap selector
+
+Seen: at ss 125 C a band step of VREG took 165 ns to settle to 1 mV against the plan's 150, and VREF alone
+166 ns.
+
+Cause: on a band step Cfilt charges through the tap resistance and four levels of 4-fin PMOS selector
+switches, which are weakest at ss 125 C. Doubling those switches to 8 fins settled VREF in 73 ns, but VREG
+then overshot by 1.3 mV and took 194 ns, because the regulator's slow tail follows a faster input step.
+
+Fix: the filter capacitor is 3 pF with the switches kept at 4 fins. VREF settles in 127 ns and VREG in
+133 ns at ss 125 C (supply bench, transistors), and VREG in 100 ns at tt.
+
 ### Second supply state at -40 C
 
 Seen: at tt -40 C the band bench read band 5's top at VREF 0.4159 V where its bottom read 0.4217 V, and band 9
