@@ -319,7 +319,7 @@ switches, which are weakest at ss 125 C. Doubling those switches to 8 fins settl
 then overshot by 1.3 mV and took 194 ns, because the regulator's slow tail follows a faster input step.
 
 Fix: the filter capacitor is 3 pF with the switches kept at 4 fins. VREF settles in 127 ns and VREG in
-133 ns at ss 125 C (supply bench, transistors), and VREG in 100 ns at tt.
+133 ns at ss 125 C (supply bench, transistors).
 
 ### Second supply state at -40 C
 
