@@ -1,10 +1,14 @@
 """Transistor run of the loop bench: ten reference cycles with every block on transistors, started in lock."""
 
-import re
+import multiprocessing
+import resource
+import sys
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
 from analysis import edges, lock, power, spur, waves
+from bench import common
 from bench.common import (REACHED, ROOT, SUPPLY, BenchError, bus, code_sources, figure, level_source, ring_lines,
                           run_ngspice, supply_state)
 
@@ -18,6 +22,8 @@ RING_STEP = 4e-12
 LEAD = 1.5e-9
 TE_PP = 20e-12
 SHAPED = 5e-12
+# DIV starts this far behind REF, outside the shaping range, so the first decisions are judged
+OFFSET = 10e-12
 VREG_MOVE = 0.1e-3
 DIVISORS = (1, 2, 5)
 
@@ -86,12 +92,24 @@ def hold_sources(ring_period):
             f"Vhold_vreg hold_vreg 0 pwl(0 100 {late:.6g} 100 {late + 5e-12:.6g} 0)\n")
 
 
-def cpu_seconds(log):
-    """ngspice's own analysis time of a run, which leaves out the supply's operating points."""
-    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(), re.MULTILINE)
-    if not found:
-        raise BenchError(f"no CPU time in {log}")
-    return float(found[-1])
+def _children_run(function, args, cache):
+    common._LAST_STATE.update(cache)
+    sys.stdout.reconfigure(line_buffering=True)
+    result = function(*args)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return result, usage.ru_utime + usage.ru_stime
+
+
+def measured(function, *args):
+    """Run function in a process of its own and return its result and the CPU seconds of every process it ran.
+
+    ngspice reports only wall time, and the loop bench's three runs share one process, so the children's
+    getrusage there would mix them. A spawned process runs one thing at a time, and it starts with the
+    supply states already found here, so that supply_state takes the same path as in this process.
+    """
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(1, mp_context=context) as pool:
+        return pool.submit(_children_run, function, args, dict(common._LAST_STATE)).result()
 
 
 def read_all(path):
@@ -117,7 +135,6 @@ class Snapshot:
     def __init__(self, corner, name, text, stop):
         self.name = name
         run_ngspice(text, corner.folder, name, stop)
-        self.cpu = cpu_seconds(corner.folder / f"{name}.log")
         self.data = read_all(corner.folder / f"{name}.txt")
         self.time = self.data["time"]
         vdd = corner.vdd
@@ -179,7 +196,7 @@ Xldo vdd 0 ibldo en vref vreg ldo
     return Snapshot(corner, name, link_deck(corner, name, body, start, LINK), LINK)
 
 
-def prepare(corner, found):
+def prepare(corner, found, trim):
     """The loop's state in lock, cheaply: supply, ring, buffer and dividers running at the run's FI.
 
     The ring first runs on an ideal VREG at the supply's operating point to measure its mean current and
@@ -227,17 +244,85 @@ def prepare(corner, found):
         raise BenchError(f"no DIV edge in the saved part of {link.name}")
     values, at = link.values(chosen[-1] - LEAD)
     before = whole_periods(link.rising, at - LEAD, at)
+    first_div = chosen[-1] - at + RELEASE
+    falling = edges.crossings(link.time, link.data["div"], corner.vdd / 2, "falling")
+    if link.div.size == 0 or falling.size == 0:
+        raise BenchError(f"no whole DIV pulse in the saved part of {link.name}")
+    detector = detector_state(corner, trim, values, first_div - REF_EDGE / 2 - OFFSET - RELEASE,
+                              (falling[-1] - link.div[-1]) % T_REF)
     return {
         "fi": fine,
-        "start": start_lines(values, in_pll),
-        "first_div": chosen[-1] - at + RELEASE,
+        "start": start_lines(values, in_pll) + detector,
+        "first_div": first_div,
         "vdd": values["vdd"],
         "vreg": power.window_average(link.time, link.data["vreg"], *before),
         "frequency": link.frequency,
         "error": link.frequency - goal,
-        "cpu": sum(item.cpu for item in links),
         "links": len(links) - 1,
     }
+
+
+DIV_EDGE = 15e-12  # div8to10's output edge, about 9 ps from 20 to 80% at tt
+DETECTOR_STEP = 20e-12
+
+
+def detector_state(corner, trim, values, lead, high):
+    """.ic lines for pulsegen, chgsrc, cdac and strongarm at the run's start, from a run of the detector alone.
+
+    The oscillator's snapshots hold none of the detector's nets, and from 0 V its first window ran 33 ps
+    long at tt (VS1 59 mV above VDD/2 before SHR). C2 is never reset, so a fifth of that reached the
+    compare and the next four compares still read late. So the detector runs alone on the saved supply and
+    IBCHG for two reference cycles, with REF and DIV as the run will have them, and its nets are taken at
+    the same distance (lead) before its third REF edge as the run starts before its first. VS2 and the
+    comparator's reference start at VDD/2 as before.
+    """
+    vdd = corner.vdd
+    rising = [1e-9 + n * T_REF for n in range(3)]
+    at = rising[-1] - lead
+    div = [time + REF_EDGE / 2 + OFFSET for time in rising]
+    points = [(0.0, 0.0)]
+    for time in div:
+        points += [(time - DIV_EDGE / 2, 0.0), (time + DIV_EDGE / 2, vdd),
+                   (time + high - DIV_EDGE / 2, vdd), (time + high + DIV_EDGE / 2, 0.0)]
+    points = [(time, level) for time, level in points if time < at + 0.2e-9]
+    levels = " ".join(f"{time:.9e} {level:.4f}" for time, level in points)
+    nets = " ".join(bus("trim", 7) + bus("nsu", 4) + bus("nsd", 4))
+    from bench.loop import ref_pwl  # loop.py imports this module
+    text = f"""* Cupvane detector state at {corner.name}
+{corner.includes()}.include {ROOT / 'netlist' / 'vbbpd.sp'}
+Vsupply vdd 0 {values['vdd']:.7g}
+Vibchg ibchg 0 {values['ibchg']:.7g}
+{level_source('cal', 0.0)}{code_sources('trim', 7, [(0.0, trim['trim'])], vdd)}{''.join(level_source(name, 0.0) for name in bus('nsu', 4) + bus('nsd', 4))}{ref_pwl(rising, at + 0.2e-9, vdd)}Vdiv div 0 pwl({levels})
+Xdet vdd 0 ibchg ref div cal clkref dec {nets} vbbpd
+.ic v(xdet.vs2)={values['vdd'] / 2:.7g} v(xdet.xcomp.vref)={values['vdd'] / 2:.7g}
+{STEP_OPTION}
+.tran 2p {at + 0.1e-9:.6e} {at - 0.1e-9:.6e} {DETECTOR_STEP:g} uic
+.control
+run
+{REACHED}set numdgt=15
+wrdata detector.txt all
+rusage all
+.endc
+.end
+"""
+    run_ngspice(text, corner.folder, "detector", at + 0.1e-9)
+    data = read_all(corner.folder / "detector.txt")
+    index = int(np.argmin(np.abs(data["time"] - at)))
+    return start_lines(detector_nets({name: float(vector[index]) for name, vector in data.items()}))
+
+
+def detector_nets(values):
+    """The detector's own nets of a vbbpd run, named as in the transistor run.
+
+    divb comes with the oscillator's snapshot, and VS2 and the comparator's reference are set apart.
+    """
+    missing = [name for name in ("xdet.vs1", "xdet.xdac.l0", "xdet.xpulse.qr", "clkref", "dec") if name not in values]
+    if missing:
+        raise BenchError(f"the detector's run saved no {', '.join(missing)}")
+    nets = {name.replace("xdet.", "xpll.", 1): value for name, value in values.items()
+            if name.startswith("xdet.") and name not in ("xdet.xpulse.divb", "xdet.vs2", "xdet.xcomp.vref")}
+    nets.update({name: values[name] for name in ("clkref", "dec")})
+    return nets
 
 
 def pll_deck(corner, found, trim, state, fine, rising, stop, output, probes):
@@ -273,10 +358,17 @@ rusage all
 
 
 def transistor_run(corner, found, trim):
+    """Ten reference cycles with every block on transistors, and the CPU time of every ngspice run it took."""
+    result, cpu = measured(run, corner, found, trim)
+    return {**result, "cpu": cpu}
+
+
+def run(corner, found, trim):
     """Ten reference cycles with every block on transistors, started in lock in the 1x gear.
 
-    REF's first edge is placed on the DIV edge that the last snapshot predicts. The comparator's reference
-    and VS2 start at VDD/2, where the loop holds VS2 in lock, so every compare from the first one counts.
+    REF's first edge is placed OFFSET ahead of the DIV edge that the last snapshot predicts. The comparator's
+    reference and VS2 start at VDD/2, where the loop holds VS2 in lock, so every compare from the first one
+    counts.
 
     The whole loop takes about 2.5 times the time points of a snapshot, and the trapezoidal rule's
     frequency error falls with the step, so the ring ran 3 MHz faster in it than in the snapshot at the
@@ -284,15 +376,14 @@ def transistor_run(corner, found, trim):
     first DIV edge, and the run proper starts again from the same state with FI corrected for it.
     """
     vdd = corner.vdd
-    state = prepare(corner, found)
+    state = prepare(corner, found, trim)
     goal = TARGET + 0.5 * found["k_fp"]
 
     # first part of the run
-    rising = [state["first_div"] - REF_EDGE / 2]
+    rising = [state["first_div"] - REF_EDGE / 2 - OFFSET]
     stop = state["first_div"] + 0.5e-9
     run_ngspice(pll_deck(corner, found, trim, state, state["fi"], rising, stop, "pre.txt",
                          "v(clk_out) v(xpll.div)"), corner.folder, "transistor_pre", stop)
-    cpu = state["cpu"] + cpu_seconds(corner.folder / "transistor_pre.log")
     data = waves.read_wrdata(corner.folder / "pre.txt", ["v(clk_out)", "v(xpll.div)"])
     out_edges = edges.crossings(data["time"], data["v(clk_out)"], vdd / 2, "rising")
     frequency = 1.0 / edges.mean_period(edges.window(out_edges, 0.5e-9, stop))
@@ -308,13 +399,12 @@ def transistor_run(corner, found, trim):
           f"({(frequency - goal) / 1e6:+.3f} MHz from FP 4's goal), DIV at {div_edges[0] * 1e9:.4f} ns "
           f"against {state['first_div'] * 1e9:.4f} ns from the snapshot; FI {fine} for the run")
 
-    rising = [first_div - REF_EDGE / 2 + n * T_REF for n in range(CYCLES + 1)]
+    rising = [first_div - REF_EDGE / 2 - OFFSET + n * T_REF for n in range(CYCLES + 1)]
     stop = rising[-1] + 0.25e-9
     probes = ("v(ref) v(xpll.div) v(clk_out) v(dec) i(vsupply) v(xpll.vreg) v(xpll.vs2) v(xpll.xcomp.vref) "
-              "v(clkref) v(fp2) v(fp1) v(fp0) v(fi1) v(fi0) v(nsu3) v(nsd3)")
+              "v(clkref) v(fp2) v(fp1) v(fp0) v(fi1) v(fi0) v(nsu3) v(nsd3) v(xpll.vs1) v(xpll.shr) v(xpll.cmp)")
     text = pll_deck(corner, found, trim, state, fine, rising, stop, "pll.txt", probes)
     run_ngspice(text, corner.folder, "transistor", stop)
-    cpu += cpu_seconds(corner.folder / "transistor.log")
     names = probes.split()
     data = waves.read_wrdata(corner.folder / "pll.txt", names)
     time = data["time"]
@@ -324,8 +414,8 @@ def transistor_run(corner, found, trim):
     result = lock.time_error(ref_edges, div_edges, time[-1], T_REF)
     counts = [int(np.count_nonzero((out_edges > a) & (out_edges <= b))) for a, b in zip(div_edges, div_edges[1:])]
     decisions = [float(np.interp(r + 3.5e-9, time, data["v(dec)"])) > vdd / 2 for r in result.ref]
-    judged = [(te, late) for te, late in zip(result.te, decisions) if abs(te) > SHAPED]
     window = (ref_edges[0], ref_edges[CYCLES]) if ref_edges.size > CYCLES else None
+    sampled = sampled_levels(time, data, result.ref, vdd)
 
     # supply at the start and over the run
     first = whole_periods(out_edges, 0.1e-9, ref_edges[0])
@@ -338,15 +428,38 @@ def transistor_run(corner, found, trim):
         "te": result.te,
         "decisions": decisions,
         "counts": counts,
-        "judged": len(judged),
-        "agree": sum(1 for te, late in judged if late == (te > 0)),
+        **judged_signs(result.te, decisions),
+        "vs1": sampled["vs1"],
+        "vs2": sampled["vs2"],
         "vreg_move": vreg_start - state["vreg"],
         "vreg_drift": vreg_end - vreg_start,
         "window": window,
         "power": power.supply_power(time, data["i(vsupply)"], vdd, *window) if window else None,
         "out_edges": out_edges,
-        "cpu": cpu,
     }
+
+
+def judged_signs(te, decisions):
+    """Decisions taken outside the shaping range, and how many of them say late when DIV is late."""
+    judged = [(error, late) for error, late in zip(te, decisions) if abs(error) > SHAPED]
+    return {"judged": len(judged), "agree": sum(1 for error, late in judged if late == (error > 0))}
+
+
+def sampled_levels(time, data, ref, vdd):
+    """VS1 20 ps before SHR rises and VS2 20 ps before CMP rises in each cycle, both from the comparator's
+    reference at that compare."""
+    sharing = edges.crossings(time, data["v(xpll.shr)"], vdd / 2, "rising")
+    compares = edges.crossings(time, data["v(xpll.cmp)"], vdd / 2, "rising")
+    vs1, vs2 = [], []
+    for start in ref:
+        share = edges.window(sharing, start, start + T_REF / 2)
+        compare = edges.window(compares, start, start + T_REF)
+        if share.size == 0 or compare.size == 0:
+            raise BenchError(f"no SHR or CMP edge in the cycle from {start * 1e9:.3f} ns")
+        reference = float(np.interp(compare[0] - 20e-12, time, data["v(xpll.xcomp.vref)"]))
+        vs1.append(float(np.interp(share[0] - 20e-12, time, data["v(xpll.vs1)"])) - reference)
+        vs2.append(float(np.interp(compare[0] - 20e-12, time, data["v(xpll.vs2)"])) - reference)
+    return {"vs1": np.array(vs1), "vs2": np.array(vs2)}
 
 
 def report(checked):
@@ -354,6 +467,8 @@ def report(checked):
     print("transistor run te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in checked["te"]))
     print("transistor run DEC: " + "".join("1" if late else "0" for late in checked["decisions"]))
     print("transistor run counts: " + " ".join(str(count) for count in checked["counts"]))
+    print("transistor run VS1 before SHR from the reference (mV): " + " ".join(f"{v * 1e3:.1f}" for v in checked["vs1"]))
+    print("transistor run VS2 at CMP from the reference (mV): " + " ".join(f"{v * 1e3:.2f}" for v in checked["vs2"]))
     figure("transistor_fi", checked["fi"])
     figure("transistor_vreg_move_mv", checked["vreg_move"] * 1e3)
     figure("transistor_vreg_drift_mv", checked["vreg_drift"] * 1e3)
@@ -362,7 +477,7 @@ def report(checked):
     figure("transistor_count_max", max(checked["counts"], default=0))
     figure("transistor_judged", checked["judged"])
     figure("transistor_agree", checked["agree"])
-    figure("transistor_analysis_min", checked["cpu"] / 60)
+    figure("transistor_cpu_min", checked["cpu"] / 60)
 
     if abs(checked["vreg_move"]) >= VREG_MOVE:
         raise BenchError(f"VREG moved {checked['vreg_move'] * 1e3:+.3f} mV at the start of the transistor run, "
@@ -374,9 +489,15 @@ def report(checked):
                          f"more than {TE_PP * 1e12:.0f} ps")
     if len(checked["counts"]) < CYCLES or set(checked["counts"]) != {N}:
         raise BenchError(f"the transistor run does not divide by {N}: {checked['counts']}")
+    if checked["judged"] == 0:
+        raise BenchError(f"no cycle of the transistor run left the +-{SHAPED * 1e12:.0f} ps shaping range, "
+                         f"so no decision was judged")
     if checked["agree"] != checked["judged"]:
         raise BenchError(f"the transistor run decides with the wrong sign in {checked['judged'] - checked['agree']} "
                          f"of {checked['judged']} cycles")
+    if abs(checked["te"][-1]) >= abs(checked["te"][0]):
+        raise BenchError(f"the transistor run's time error went from {checked['te'][0] * 1e12:+.1f} to "
+                         f"{checked['te'][-1] * 1e12:+.1f} ps, not toward zero")
 
     figure("power_mw", checked["power"] * 1e3)
     try:

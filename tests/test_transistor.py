@@ -1,20 +1,26 @@
 """Start state and checks of the loop bench's transistor run (bench/transistor.py)."""
 
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
 from bench.common import BenchError
-from bench.transistor import cpu_seconds, in_pll, read_all, report, start_lines
+from bench.transistor import (detector_nets, in_pll, judged_signs, measured, read_all, report, sampled_levels,
+                              start_lines)
 
 
 def in_lock(**changes):
     checked = {
         "fi": 1602,
-        "te": np.array([0.4, -1.2, 2.0, -3.1, 6.2, -0.5, 1.1, -2.2, 0.3, 1.0]) * 1e-12,
+        "te": np.array([10.0, 9.6, 9.1, 8.7, 8.2, 7.8, 7.3, 6.9, 6.5, 6.1]) * 1e-12,
         "decisions": [True] * 10,
         "counts": [20] * 10,
-        "judged": 1,
-        "agree": 1,
+        "judged": 10,
+        "agree": 10,
+        "vs1": np.full(10, 15e-3),
+        "vs2": np.full(10, 3e-3),
         "vreg_move": 0.02e-3,
         "vreg_drift": 0.01e-3,
         "window": (1.5e-9, 41.5e-9),
@@ -39,13 +45,55 @@ def test_start_lines_rename_and_hold():
     assert text.count(".ic") == 4
 
 
-def test_cpu_seconds(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Total analysis time (seconds) = 12.5\nTotal analysis time (seconds) = 1402.25\n")
-    assert cpu_seconds(log) == pytest.approx(1402.25)
-    log.write_text("Total elapsed time (seconds) = 3\n")
-    with pytest.raises(BenchError):
-        cpu_seconds(log)
+BUSY = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.5:\n    pass\n"
+
+
+def test_measured_counts_cpu_not_wall():
+    result, cpu = measured(subprocess.run, ["sleep", "0.5"])
+    assert result.returncode == 0
+    assert cpu < 0.1
+    _, cpu = measured(subprocess.run, [sys.executable, "-c", BUSY])
+    assert 0.4 < cpu < 0.9
+
+
+def test_measured_passes_failures_on():
+    with pytest.raises(subprocess.CalledProcessError):
+        measured(subprocess.check_call, ["false"])
+
+
+def test_detector_nets_renamed_into_pll():
+    values = {"time": 1e-9, "xdet.vs1": 0.001, "xdet.xdac.l0": 0.13, "xdet.xpulse.qr": 0.0, "xdet.xpulse.divb": 0.7,
+              "xdet.vs2": 0.36, "xdet.xcomp.vref": 0.35, "clkref": 0.0, "dec": 0.7, "ref": 0.0, "div": 0.0,
+              "vibchg#branch": 2e-5, "vdd": 0.7, "ibchg": 0.357}
+    nets = detector_nets(values)
+    assert nets == {"xpll.vs1": 0.001, "xpll.xdac.l0": 0.13, "xpll.xpulse.qr": 0.0, "clkref": 0.0, "dec": 0.7}
+    del values["xdet.xdac.l0"]
+    with pytest.raises(BenchError, match="xdet.xdac.l0"):
+        detector_nets(values)
+
+
+def test_judged_signs():
+    te = np.array([10.0, -8.0, 3.0, 6.0, -4.9]) * 1e-12
+    assert judged_signs(te, [True, False, True, False, True]) == {"judged": 3, "agree": 2}
+    assert judged_signs(te, [False, True, False, True, False]) == {"judged": 3, "agree": 1}
+    assert judged_signs(te[[2, 4]], [True, True]) == {"judged": 0, "agree": 0}
+
+
+def test_sampled_levels():
+    time = np.linspace(0, 8e-9, 8001)
+    ref = np.array([0.5e-9, 4.5e-9])
+    shr = np.where(((time > 1.5e-9) & (time < 2.0e-9)) | ((time > 5.5e-9) & (time < 6.0e-9)), 0.7, 0.0)
+    cmp_ = np.where(((time > 2.5e-9) & (time < 4.5e-9)) | ((time > 6.5e-9) & (time < 8.0e-9)), 0.7, 0.0)
+    # VS1 ramps before SHR, so a sample taken at the wrong edge reads a different level
+    vs1 = np.where(time < 4.5e-9, 0.33 + 0.02 * (time - 0.5e-9) / 1e-9, 0.37 - 0.01 * (time - 4.5e-9) / 1e-9)
+    vs2 = np.where(time < 4.5e-9, 0.356, 0.347)
+    data = {"v(xpll.shr)": shr, "v(xpll.cmp)": cmp_, "v(xpll.vs1)": vs1, "v(xpll.vs2)": vs2,
+            "v(xpll.xcomp.vref)": np.full_like(time, 0.350)}
+    levels = sampled_levels(time, data, ref, 0.7)
+    np.testing.assert_allclose(levels["vs1"], [0.33 + 0.02 * 0.98 - 0.35, 0.37 - 0.01 * 0.98 - 0.35], atol=2e-5)
+    np.testing.assert_allclose(levels["vs2"], [0.006, -0.003], atol=1e-6)
+    with pytest.raises(BenchError, match="no SHR or CMP"):
+        sampled_levels(time, {**data, "v(xpll.shr)": np.zeros_like(time)}, ref, 0.7)
 
 
 def test_read_all(tmp_path):
@@ -68,6 +116,9 @@ def test_read_all(tmp_path):
     ({"counts": [21] + [20] * 9}, "divide by 20"),
     ({"counts": [20] * 8}, "divide by 20"),
     ({"judged": 3, "agree": 2}, "wrong sign"),
+    ({"judged": 0, "agree": 0}, "no decision was judged"),
+    ({"te": np.linspace(6e-12, 10e-12, 10)}, "not toward zero"),
+    ({"te": np.linspace(-6e-12, -10e-12, 10)}, "not toward zero"),
     ({"te": np.zeros(7)}, "paired 7 of 10"),
 ])
 def test_report_fails(changes, message, capsys):
@@ -80,5 +131,5 @@ def test_report_prints_pp_before_checks(capsys):
     with pytest.raises(BenchError):
         report(in_lock(counts=[19] * 10))
     out = capsys.readouterr().out
-    assert "transistor_te_pp_ps = 9.3" in out
+    assert "transistor_te_pp_ps = 3.9" in out
     assert "transistor_count_min = 19" in out
