@@ -269,9 +269,10 @@ DETECTOR_STEP = 20e-12
 def detector_state(corner, trim, values, lead, high):
     """.ic lines for pulsegen, chgsrc, cdac and strongarm at the run's start, from a run of the detector alone.
 
-    The oscillator's snapshots hold none of the detector's nets, and from 0 V its first window ran 33 ps
-    long at tt (VS1 59 mV above VDD/2 before SHR). C2 is never reset, so a fifth of that reached the
-    compare and the next four compares still read late. So the detector runs alone on the saved supply and
+    The oscillator's snapshots hold none of the detector's nets. From 0 V pulsegen's REF flop came up set,
+    so the first CHG began with REF's clock 37 ps before its time at tt, and VS1 stood 59 mV above VDD/2
+    before SHR. C2 is never reset, so a fifth of that reached the compare and the next four compares still
+    read late. So the detector runs alone on the saved supply and
     IBCHG for two reference cycles, with REF and DIV as the run will have them, and its nets are taken at
     the same distance (lead) before its third REF edge as the run starts before its first. VS2 and the
     comparator's reference start at VDD/2 as before.
