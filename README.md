@@ -85,14 +85,24 @@ through acquisition in the 4x gear and ends with the 64 cycles that lock, lock_f
 read. The step run starts in lock, takes a +20 ps step on REF and keeps 110 cycles for the step
 comparison that the loop model will make. The transistor run holds every block on transistors for ten
 cycles, started in lock from a prepared state (see the failure notes, "The transistor run started off
-lock"), and gives power and the reference spur. It fails unless VREG moves less than 0.1 mV at its start,
-the count is 20 in every cycle, the time error stays within 20 ps pp and every decision outside +-5 ps
-has the right sign. In the CI run its time error stayed within 1.1 to 1.9 ps pp, so no decision fell
-outside +-5 ps and the sign check judged none. Its decisions ran 1111100000 at tt, 0111111111 at ss and
-1111000000 at ff with the time error within 2 ps of zero, and in a run made while the bench was built
-VS1 stood 59 mV above VDD/2 before SHR at tt, about 33 ps of charge. The settling runs' detector, on the
-same netlists but with a behavioural DIV, sits within 5 ps of zero in lock, so the two halves of the
-two-run form do not yet agree on the lock point (listed as open).
+lock"), and gives power and the reference spur. The oscillator, supply and dividers start from snapshot
+runs, and the detector from a run of its own over two reference cycles, so that its flops, DAC ladder and
+current mirror start where they stand 1.5 ns before a REF edge. REF's first edge is placed 10 ps ahead of
+DIV, outside the +-5 ps shaping range, so the first decisions are judged. The run fails unless VREG moves
+less than 0.1 mV at its start, the count is 20 in every cycle, the time error stays within 20 ps pp, at
+least one decision falls outside +-5 ps, every such decision has the right sign, and the time error ends
+nearer zero than it started. At tt, from the CI run's presets, the time error fell from 10.1 to 6.6 ps
+over the ten cycles and all ten decisions were judged late, and the run took 32.2 CPU minutes with its
+state preparation, against the bench's 30-minute cap (listed as open).
+
+In the CI run the detector still started from 0 V, because the snapshots hold none of its nets. Its REF
+flop came up set, so the first window began 37 ps early and VS1 stood 59 mV above VDD/2 before SHR at tt.
+C2 carried a fifth of that into the following compares, which is why the decisions ran 1111100000 at tt
+with the time error within 2 ps of zero. From the prepared state the same deck reads VS1 2.3 mV below the
+comparator's reference at a time error of +0.1 ps. The settling runs' detector, run alone at zero time
+error, reads VS1 9.3 mV above its reference on average. Of the 11.6 mV between the two, 5.8 mV comes
+from the settling deck's 20 ps step limit and 4.2 mV from the behavioural DIV's slower edge, so the
+settling runs still lock about 6 ps earlier than the transistor detector would (listed as open).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until every row is met,
 `signoff/pending` lists what is open with its figure or reason, and the run ends in `SIGNOFF OPEN`.
