@@ -246,7 +246,7 @@ def prepare(corner, found, trim):
     before = whole_periods(link.rising, at - LEAD, at)
     first_div = chosen[-1] - at + RELEASE
     falling = edges.crossings(link.time, link.data["div"], corner.vdd / 2, "falling")
-    if link.div.size == 0 or falling.size == 0:
+    if falling.size == 0:
         raise BenchError(f"no whole DIV pulse in the saved part of {link.name}")
     detector = detector_state(corner, trim, values, first_div - REF_EDGE / 2 - OFFSET - RELEASE,
                               (falling[-1] - link.div[-1]) % T_REF)
@@ -263,6 +263,7 @@ def prepare(corner, found, trim):
 
 
 DIV_EDGE = 15e-12  # div8to10's output edge, about 9 ps from 20 to 80% at tt
+# The detector rests at the saved instant, so the settling deck's step is fine for its state
 DETECTOR_STEP = 20e-12
 
 
@@ -272,10 +273,10 @@ def detector_state(corner, trim, values, lead, high):
     The oscillator's snapshots hold none of the detector's nets. From 0 V pulsegen's REF flop came up set,
     so the first CHG began with REF's clock 37 ps before its time at tt, and VS1 stood 59 mV above VDD/2
     before SHR. C2 is never reset, so a fifth of that reached the compare and the next four compares still
-    read late. So the detector runs alone on the saved supply and
-    IBCHG for two reference cycles, with REF and DIV as the run will have them, and its nets are taken at
-    the same distance (lead) before its third REF edge as the run starts before its first. VS2 and the
-    comparator's reference start at VDD/2 as before.
+    read late. So the detector runs alone on the saved supply and IBCHG for two reference cycles, with REF
+    and DIV as the run will have them, and its nets are taken at the same distance (lead) before its third
+    REF edge as the run starts before its first. VS2 and the comparator's reference start at VDD/2 as
+    before.
     """
     vdd = corner.vdd
     rising = [1e-9 + n * T_REF for n in range(3)]
