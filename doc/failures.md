@@ -495,6 +495,33 @@ a resistor drawing the running ring's measured current, FI is stepped in 7 ns li
 within a code of its goal, and the run starts from a saved instant with the comparator's reference and VS2
 at VDD/2 and the filter in the 1x gear. The bench prints VREG's move and fails above 0.1 mV.
 
+### The transistor run's detector started cold
+
+Seen: at zero time error the transistor run decided late five times in a row (DEC 1111100000 at tt, similar
+at ss and ff), with VS1 59 mV above the comparator's reference before SHR in the first cycle. Its time error
+stayed within 2 ps of zero, so the sign check judged no decision at any corner.
+
+Cause: the snapshots of the oscillator hold none of the detector's nets, so with `uic` pulsegen, the DAC and
+chgsrc's mirror started at 0 V. Pulsegen's REF flop came up set and the first charge window was 226 ps
+where later ones were 189 ps. C2 is never reset, so that charge decayed through the next five compares
+(VS2 +9.7, 7.1, 5.0, 3.1 and 1.4 mV).
+
+Fix: the detector runs alone on the saved VDD and IBCHG for two reference cycles, and its nets start the
+run from there. DIV starts 10 ps late, so the loop has an error to correct. At tt the time error then fell
+from 10.1 to 6.6 ps over the ten cycles with all ten decisions judged and right, and the bench fails when
+none is judged or the error does not move towards zero. The same probes found that the settling runs'
+detector reads VS1 9.3 mV high at zero time error, 5.8 mV from the 20 ps step limit and 4.2 mV from the
+behavioural DIV's slower edge, and that the settling deck starts its detector cold as well (listed as open).
+
+### CPU time of the transistor run was wall time
+
+Seen: the transistor run reported 41.2 minutes at tt in a loaded CI run where its CPU time was about 22.
+
+Cause: it read ngspice's "Total analysis time", which is elapsed time.
+
+Fix: the run goes in a process of its own and reports getrusage of all its children, state preparation
+included (32.2 CPU minutes at tt).
+
 ### Internal device nodes kicked the supply at a uic start
 
 Seen: starting with `uic` from saved voltages, the regulator's gate jumped to 1 V and VREG fell 10 to 12 mV
