@@ -515,7 +515,7 @@ behavioural DIV's slower edge, and that the settling deck starts its detector co
 
 ### CPU time of the transistor run was wall time
 
-Seen: the transistor run reported 41.2 minutes at tt in a loaded CI run where its CPU time was about 22.
+Seen: the transistor run reported 41.2 minutes at tt in a loaded CI run and 22.5 on a lighter load.
 
 Cause: it read ngspice's "Total analysis time", which is elapsed time.
 
