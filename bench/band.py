@@ -29,7 +29,7 @@ class Bands:
             row = self.ends[key]
             print(f"band {band:2d} FI {row['fi']:4d} FP {row['fp']}: {row['f'] / 1e9:7.4f} GHz  "
                   f"VREG {row['vreg']:.4f} V  VREF {row['vref']:.4f} V  {row['current'] * 1e3:.2f} mA  "
-                  f"last window {row['offset_mv']:+.2f} mV from the operating point  {row['cpu_s']:.0f} CPU-s")
+                  f"{row['passes']} ring runs, last solve {row['moved_uv']:+.1f} uV  {row['cpu_s']:.0f} CPU-s")
             sys.stdout.flush()
         return self.ends[key]["f"]
 

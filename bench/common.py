@@ -262,6 +262,21 @@ def supply_state(corner, folder, name, band, load, extra=""):
 
 
 _LAST_STATE = {}  # last supply state found at each temperature and deck
+
+
+def nearby_state(corner, folder, name, band, load, near, extra=""):
+    """The supply state at a load close to that of a state just found at the same band.
+
+    Newton started from that state converges at once, so the settling run of supply_state is left for
+    the case where it does not. At the default reltol Newton stopped up to 10 uV short on VREG at -40 C,
+    depending on where it started, so these points are solved to a reltol of 1e-6 (within 0.5 uV).
+    """
+    body = f"{SUPPLY}\n{supply_circuit(corner, band, load)}{extra}.option reltol=1e-6\n"
+    state = _run_state(corner, folder, name, f"{_nodesets(near)}{body}", "op\nprint all")
+    if state is None:
+        return supply_state(corner, folder, name, band, load, extra)
+    _LAST_STATE[(corner.temp, extra)] = state
+    return state
 SETTLE_STEP = 1e-9
 
 
@@ -361,107 +376,247 @@ wrdata {output} {probes}
 """
 
 
+# The ring runs on an ideal VREG at the regulator's operating point for its own mean current. The 3 nF
+# on VREG holds the ripple at the ring frequency to about 7 uV pp (whole deck, tt 125 C, bands 0, 7 and
+# 15), a fifth of a megahertz through K_VREG, so the ideal source reads the same frequency.
+# VREG_TOLERANCE is one FI LSB (0.25 MHz) at the largest K_VREG read near 5 GHz (26 GHz/V).
+VREG_TOLERANCE = 10e-6
+PASSES = 4
+LINE_STEP = 0.03
+LINE_LIMIT = 100.0
+
+
+def converge(solve, run, load, tolerance=VREG_TOLERANCE, passes=PASSES):
+    """Ring reading at the VREG that the supply holds for the ring's own current.
+
+    solve(load) gives the supply state with a resistor of that value on VREG. A second state with 3%
+    more current gives the supply's load line, and run(state, current, resistance) reads the ring on an
+    ideal VREG that starts at state["vreg"] and moves along that line to the ring's own current once the
+    ring has measured it. The supply is then solved again with the current the ring drew, and the ring
+    runs again only when that VREG lies more than the tolerance from the one the ring was read at.
+    Returns the reading, the last state, the VREG change of the last solve and the number of ring runs.
+    """
+    state = solve(load)
+    moves = []
+    for count in range(1, passes + 1):
+        current = state["vreg"] / load
+        other = solve(load / (1 + LINE_STEP))
+        resistance = (state["vreg"] - other["vreg"]) / (other["vreg"] * (1 + LINE_STEP) / load - current)
+        if not abs(resistance) < LINE_LIMIT:
+            raise BenchError(f"the supply's load line at VREG {state['vreg']:.4f} V has a slope of "
+                             f"{resistance:.4g} ohm")
+        reading = run(state, current, resistance)
+        if reading["f"] <= 0.0 or reading["current"] <= 0.0:
+            return reading, state, float("nan"), count  # a stopped ring has no current to match
+        load = reading["vreg"] / reading["current"]
+        state = solve(load)
+        moved = state["vreg"] - reading["vreg"]
+        if abs(moved) <= tolerance:
+            return reading, state, moved, count
+        moves.append(moved)
+    raise BenchError(f"VREG did not settle within {tolerance * 1e6:.0f} uV of the ring's own operating point "
+                     f"in {passes} ring runs (moves " + ", ".join(f"{move * 1e6:+.1f}" for move in moves)
+                     + " uV)")
+
+
+# The ring's current rises about as VREG cubed (as the 2.8th power at 125 C, the 3.8th at -40 C, tt)
+RING_EXPONENT = 3.0
+
+
+def line_step(vreg, current, resistance, measured):
+    """VREG where the supply's load line through (vreg, current) meets the ring's current, from the
+    current measured at vreg."""
+    return vreg - resistance * (measured - current) / (1.0 + resistance * RING_EXPONENT * measured / vreg)
+
+
 # The output buffer's input is AC coupled with a 2 ns time constant, and started from zero its
-# self-bias drifted through the first 4 ns and bent the f against VREG line. Its operating point is
-# solved with the supply, the input held at ground, and the run starts from it.
+# self-bias drifted through the first 4 ns. Its operating point is solved with the supply, the input
+# held at ground, and the ring run starts it from there.
 BUFFER_START = """Xbuffer vdd 0 buffer_in clk_out clk_div outbuf
 Vbuffer_in buffer_in 0 0
 Cload clk_out 0 30f
 Ndivp div_in clk_div vdd vdd pmos_rvt nfin=8
 Ndivn div_in clk_div 0 0 nmos_rvt nfin=8
 """
+BUFFER_NODES = ("vdd", "clk_out", "clk_div", "div_in")
+BUFFER_SHIFT = 0.44
+CHARGE_SCALE = 10e-12
+
+
+def ring_deck(corner, title, fine, proportional, state, line, times, stop, step, output):
+    """The ring, its bank driver and banks on an ideal VREG, with the output buffer and div2's input
+    inverter on VDD started from their operating point in state.
+
+    VREG starts at state["vreg"]. The ring's mean current over its whole R0 periods between the two
+    times is measured in the run, and VREG then steps to the supply's load line (line_step), given as
+    (current, resistance) through state.
+    """
+    vdd = corner.vdd
+    vreg = state["vreg"]
+    current, resistance = line
+    pilot, switch = times
+    # The buffer's operating point holds its input at ground, while the running ring's R0 averages 0.45
+    # of VREG and the self-bias settles a few millivolts above its DC level, so the coupling capacitor
+    # starts charged to 0.44 of VREG. Started at the ground level, the self-bias settled with a 1.1 ns
+    # time constant and the ring read 5 MHz high from 2 to 4 ns.
+    shift = {"xbuffer.bias": BUFFER_SHIFT * vreg}
+    start = "".join(f".ic v({node})={value - shift.get(node, 0.0):.7g}\n" for node, value in sorted(state.items())
+                    if node in BUFFER_NODES or node.startswith("xbuffer."))
+    # Ccharge integrates the ring's current, because meas integ leaves out the partial steps at the ends
+    # of its window (0.25% off over six periods). A failed meas keeps its old value, so both edges start
+    # at zero and VREG moves only when both were found. The move is altered on a source of its own,
+    # because alter takes six digits.
+    return f"""* Cupvane {title} at {corner.name}, {corner.temp:g} C
+{corner.includes()}
+{SUPPLY}
+{code_sources('fi', 12, [(0.0, fine)], vdd)}{code_sources('fp', 3, [(0.0, proportional)], vdd)}
+Vbase vreg_base 0 {vreg:.7g}
+Vring vreg_ring vreg_base 0
+Fcharge 0 ring_charge vring -1
+Ccharge ring_charge 0 {CHARGE_SCALE:g}
+{OSCILLATOR}
+{start}.ic v(r0)=0 v(r1)={vreg:.7g} v(r2)=0
+.tran {step:g} {stop:.6e} 0 {step:g} uic
+.control
+set numdgt=15
+stop when time > {switch:.6e}
+run
+let pilot_first = 0
+let pilot_last = 0
+meas tran pilot_first when v(r0)={vreg / 2:.6g} rise=1 td={pilot:.6e}
+meas tran pilot_last when v(r0)={vreg / 2:.6g} rise=last
+if pilot_first > 0
+  if pilot_last > pilot_first
+    meas tran charge_first find v(ring_charge) at=pilot_first
+    meas tran charge_last find v(ring_charge) at=pilot_last
+    let pilot_current = {CHARGE_SCALE:g} * (charge_last - charge_first) / (pilot_last - pilot_first)
+    let vreg_move = -{resistance:.9g} * (pilot_current - {current:.9g}) / (1 + {resistance:.9g} * {RING_EXPONENT:g} * pilot_current / {vreg:.9g})
+    print pilot_first pilot_last pilot_current vreg_move
+    alter vring dc = $&vreg_move
+  end
+end
+delete all
+resume
+{REACHED}wrdata {output} v(clk_out) i(vring) v(r0) v(vreg_ring)
+.endc
+.end
+"""
 
 
 class RingMeter:
-    """Steady frequency of the regulated ring at a set of codes, one short run per code set.
+    """Steady frequency of the regulated ring at a set of codes.
 
-    Each run starts from the supply's operating point with the ring's current drawn by a sink, so only the
-    regulator's fast loop has to recover when the ring starts. Its last millivolts settle with a time
-    constant of about 130 ns, far longer than a run, so the frequency is read off the straight line that
-    f and VREG trace over the last nanoseconds and taken at the operating point's VREG.
+    Each reading solves the supply blocks' operating point with a resistor drawing the ring's estimated
+    current and runs the ring on an ideal VREG there. The ring's current, read over its whole periods
+    from PILOT to SWITCH, moves VREG along the supply's load line, and the frequency is the mean over the
+    whole periods from START to RUN. The supply is then solved for the current the ring drew, and the
+    ring runs again when that moves VREG by more than VREG_TOLERANCE (converge).
 
-    Against a 30 ns run read from its last 10 ns, the line over 3 to 9 ns of a 9 ns run read within
-    1.1 MHz at 5 GHz, as the line over 4 to 10 ns did. Over 2 to 8 ns it read up to 4 MHz off when VREG
-    started 5 mV from its operating point.
+    The ring's mean current settles within 0.5 ns on a fixed VREG, but the buffer's start slows the
+    frequency's. Against runs of 30 ns read from their last 10 ns, the window from 2 to 5 ns read within
+    0.35 MHz at tt, at 125 C (band 0 at FI 0, band 7 at both fine ends, band 15 at the top) and at -40 C
+    (band 8 at both ends). Readings over single nanoseconds scatter by about 0.5 MHz, so shorter windows
+    read worse.
     """
 
-    RUN = 9e-9
-    FIT = (3e-9, 9e-9)
-    WINDOW = 1.5e-9
+    PILOT = 0.5e-9
+    SWITCH = 1.5e-9
+    START = 2e-9
+    RUN = 5e-9
     STEP = 4e-12
 
     def __init__(self, corner, prefix):
         self.corner = corner
         self.prefix = prefix
-        self.count = 0
+        self.count = 0  # ring runs
+        self.readings = 0
         self.currents = {}  # band: ring current measured there
+        self.states = {}  # band: supply state of the last reading there
 
     @staticmethod
     def tap(band):
         return 0.35 + band * 0.017
 
     def estimate(self, band):
-        """The ring's current at a band: that of the nearest band measured, scaled as the tap squared.
-
-        The regulator's output impedance is about 40 ohms until its integrator catches up, so a load
-        0.2 mA short of the ring's current left VREG 8 mV low and nearly still through a run, and the
-        line through f and VREG could not be read.
-        """
+        """The ring's current at a band: that of the nearest band measured, scaled as the tap cubed."""
         if not self.currents:
-            return 3.7e-3 * (self.tap(band) / 0.46) ** 2
+            return 3.7e-3 * (self.tap(band) / 0.46) ** RING_EXPONENT
         nearest = min(self.currents, key=lambda other: (abs(other - band), other))
-        return self.currents[nearest] * (self.tap(band) / self.tap(nearest)) ** 2
+        return self.currents[nearest] * (self.tap(band) / self.tap(nearest)) ** RING_EXPONENT
 
-    def _run(self, band, schedule):
+    def ring(self, fine, proportional, state, line, name, stop=None):
+        """One ring run; its record (time, v(clk_out), i(vring), v(r0), v(vreg_ring)) with the rising
+        edges of CLK_OUT, after checking the step that the run made on VREG."""
         corner = self.corner
-        name = f"{self.prefix}{self.count}"
+        stop = self.RUN if stop is None else stop
         self.count += 1
-        state = supply_state(corner, corner.folder, f"{name}_op", band, self.tap(band) / self.estimate(band),
-                             BUFFER_START)
-        times = [time for time, _ in schedule]
-        codes = [code for _, code in schedule]
-        text = oscillator_deck(corner, name, times, codes, self.RUN, self.STEP, "v(clk_out) v(vreg) i(vring)",
-                               f"{name}.txt", state)
-        run_ngspice(text, corner.folder, name, self.RUN)
-        data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(clk_out)", "v(vreg)", "i(vring)"])
+        text = ring_deck(corner, name, fine, proportional, state, line, (self.PILOT, self.SWITCH), stop,
+                         self.STEP, f"{name}.txt")
+        log = run_ngspice(text, corner.folder, name, stop)
+        data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(clk_out)", "i(vring)", "v(r0)", "v(vreg_ring)"])
         data["rising"] = edges.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rising")
-        return data, state
+        check_step(data, parse_state(log.read_text(), log) or {}, state["vreg"], line, log)
+        return data
+
+    def reading(self, data, start=None, stop=None):
+        """Frequency, the ring's mean current and VREG over the whole periods between start and stop."""
+        start = self.START if start is None else start
+        stop = self.RUN if stop is None else stop
+        inside = edges.window(data["rising"], start, stop)
+        if inside.size < 3:
+            return {"f": 0.0, "current": 0.0, "vreg": float(data["v(vreg_ring)"][-1])}
+        time = data["time"]
+        return {"f": 1.0 / edges.mean_period(inside),
+                "current": -power.window_average(time, data["i(vring)"], inside[0], inside[-1]),
+                "vreg": power.window_average(time, data["v(vreg_ring)"], inside[0], inside[-1])}
 
     def measure(self, band, fine, proportional):
         before = cpu_seconds()
-        row = self._measure(band, fine, proportional)
-        row["cpu_s"] = cpu_seconds() - before
-        return row
+        corner = self.corner
+        name = f"{self.prefix}{self.readings}"
+        self.readings += 1
+        states, runs = [], []
 
-    def _measure(self, band, fine, proportional):
-        row = self._read(band, fine, proportional)
-        if row["far"]:
-            # The operating point's VREG lay further from the fitted points than 2.5 times their spread
-            # (1.8 at most in well-loaded runs, 74 in one that was 0.2 mA short), so the run is repeated
-            # once with the load set to the current just measured.
-            print(f"band {band} FI {fine} FP {proportional}: VREG ended {row['offset_mv']:+.2f} mV from the "
-                  f"operating point, run again with a {row['current'] * 1e3:.2f} mA load")
-            row = self._read(band, fine, proportional)
-        del row["far"]
-        return row
+        def solve(load):
+            label = f"{name}_op{len(states)}"
+            near = states[-1] if states else self.states.get(band)
+            if near is None:
+                near = supply_state(corner, corner.folder, f"{label}_first", band, load, BUFFER_START)
+            state = nearby_state(corner, corner.folder, label, band, load, near, BUFFER_START)
+            states.append(state)
+            return state
 
-    def _read(self, band, fine, proportional):
-        data, state = self._run(band, [(0.0, (band, fine, proportional))])
-        time = data["time"]
-        rising = data["rising"]
-        points = []
-        for start in np.arange(self.FIT[0], self.FIT[1] - 0.5 * self.WINDOW, self.WINDOW):
-            inside = edges.window(rising, start, start + self.WINDOW)
-            if inside.size < 2:
-                return {"band": band, "fi": fine, "fp": proportional, "f": 0.0, "vreg": state["vreg"],
-                        "vref": state["vref"], "current": 0.0, "offset_mv": float("nan"), "far": False}
-            points.append((power.window_average(time, data["v(vreg)"], inside[0], inside[-1]),
-                           1.0 / edges.mean_period(inside)))
-        vreg, frequency = np.array(points).T
-        slope, intercept = np.polyfit(vreg, frequency, 1)
-        current = power.window_average(time, data["i(vring)"], *self.FIT)
-        self.currents[band] = current
-        distance = max(vreg.min() - state["vreg"], state["vreg"] - vreg.max(), 0.0)
-        return {"band": band, "fi": fine, "fp": proportional, "f": float(intercept + slope * state["vreg"]),
-                "vreg": state["vreg"], "vref": state["vref"], "current": current,
-                "offset_mv": float((vreg[-1] - state["vreg"]) * 1e3), "far": bool(distance > 2.5 * np.ptp(vreg))}
+        def run(state, current, resistance):
+            runs.append(f"{name}_run{len(runs)}")
+            return self.reading(self.ring(fine, proportional, state, (current, resistance), runs[-1]))
+
+        reading, state, moved, count = converge(solve, run, self.tap(band) / self.estimate(band))
+        if reading["current"] > 0.0:
+            self.currents[band] = reading["current"]
+            self.states[band] = state
+        return {"band": band, "fi": fine, "fp": proportional, "f": reading["f"], "vreg": reading["vreg"],
+                "vref": state["vref"], "current": reading["current"], "moved_uv": moved * 1e6,
+                "passes": count, "cpu_s": cpu_seconds() - before}
+
+
+def check_step(data, printed, vreg, line, log):
+    """The VREG step that a ring run made, against its printed pilot window and current.
+
+    A run whose ring did not start keeps VREG where it was.
+    """
+    time = data["time"]
+    after = float(data["v(vreg_ring)"][-1])
+    if "pilot_current" not in printed:
+        if abs(after - vreg) > 1e-9:
+            raise BenchError(f"VREG moved to {after:.7f} V without a pilot current, see {log}")
+        return
+    first, last = printed.get("pilot_first", 0.0), printed.get("pilot_last", 0.0)
+    rising = edges.crossings(time, data["v(r0)"], vreg / 2, "rising")
+    inside = edges.window(rising, first - 1e-12, last + 1e-12)
+    if inside.size < 2 or abs(inside[0] - first) > 1e-12 or abs(inside[-1] - last) > 1e-12:
+        raise BenchError(f"the pilot window {first:.4e} to {last:.4e} s does not fall on R0's edges, see {log}")
+    current = -power.window_average(time, data["i(vring)"], first, last)
+    step = line_step(vreg, *line, printed["pilot_current"])
+    if abs(current - printed["pilot_current"]) > 1e-3 * current or abs(after - step) > 1e-8:
+        raise BenchError(f"VREG stepped to {after:.7f} V for a pilot current of {printed['pilot_current'] * 1e3:.4f} "
+                         f"mA, while the record gives {current * 1e3:.4f} mA and a step to {step:.7f} V, see {log}")

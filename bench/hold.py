@@ -57,7 +57,7 @@ class Temperature:
             self.rows[key] = row
             print(f"{self.temp:5.0f} C band {band:2d} {where:6s}: {row['f'] / 1e9:7.4f} GHz  "
                   f"VREG {row['vreg']:.4f} V  VREF {row['vref']:.4f} V  "
-                  f"last window {row['offset_mv']:+.2f} mV from the operating point  {row['cpu_s']:.0f} CPU-s")
+                  f"{row['passes']} ring runs, last solve {row['moved_uv']:+.1f} uV  {row['cpu_s']:.0f} CPU-s")
             sys.stdout.flush()
         return self.rows[key]["f"]
 

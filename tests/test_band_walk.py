@@ -20,7 +20,7 @@ class Meter:
         self.asked.append((number, top))
         f = (self.tops if top else self.bottoms)[number]
         return {"band": number, "fi": fine, "fp": proportional, "f": f, "vreg": 0.35 + 0.017 * number,
-                "vref": 0.35 + 0.017 * number, "current": 3e-3, "offset_mv": 0.0, "cpu_s": 1.0}
+                "vref": 0.35 + 0.017 * number, "current": 3e-3, "moved_uv": 0.0, "passes": 1, "cpu_s": 1.0}
 
 
 def geometric(step, span, first=2.5e9):
@@ -88,8 +88,8 @@ def test_load_estimate_takes_the_nearest_band():
     from bench.common import RingMeter
     meter = RingMeter.__new__(RingMeter)
     meter.currents = {}
-    assert meter.estimate(7) == pytest.approx(3.7e-3 * (0.469 / 0.46) ** 2)
+    assert meter.estimate(7) == pytest.approx(3.7e-3 * (0.469 / 0.46) ** 3)
     meter.currents = {3: 2.4e-3, 10: 5.0e-3}
     assert meter.estimate(3) == pytest.approx(2.4e-3)
-    assert meter.estimate(4) == pytest.approx(2.4e-3 * (0.418 / 0.401) ** 2)
-    assert meter.estimate(9) == pytest.approx(5.0e-3 * (0.503 / 0.52) ** 2)
+    assert meter.estimate(4) == pytest.approx(2.4e-3 * (0.418 / 0.401) ** 3)
+    assert meter.estimate(9) == pytest.approx(5.0e-3 * (0.503 / 0.52) ** 3)

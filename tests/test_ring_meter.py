@@ -1,0 +1,215 @@
+"""Ring readings and the current iteration that places them on the supply's operating point (bench/common.py)."""
+
+import numpy as np
+import pytest
+
+from bench import common
+from bench.common import BenchError, RingMeter, check_step, converge, line_step
+from conftest import jittered_grid, square
+
+
+class Supply:
+    """A regulator whose VREG falls with its load current, loaded by a resistor.
+
+    The drop is resistance x current, plus curvature x current squared for a regulator near dropout.
+    """
+
+    def __init__(self, source, resistance, curvature=0.0):
+        self.source = source
+        self.resistance = resistance
+        self.curvature = curvature
+        self.loads = []
+
+    def vreg(self, current):
+        return self.source - self.resistance * current - self.curvature * current ** 2
+
+    def __call__(self, load):
+        self.loads.append(load)
+        low, high = 0.0, self.source
+        for _ in range(200):
+            middle = 0.5 * (low + high)
+            if self.vreg(middle / load) > middle:
+                low = middle
+            else:
+                high = middle
+        return {"vreg": middle, "vref": self.source}
+
+
+class Ring:
+    """A ring whose current rises as VREG to a power and whose frequency follows VREG linearly.
+
+    Like the deck, it reads its current at the state's VREG, steps VREG along the given line and is read
+    there.
+    """
+
+    def __init__(self, gain=35e-3, exponent=3.0, kvreg=26e9):
+        self.gain = gain
+        self.exponent = exponent
+        self.kvreg = kvreg
+        self.ran_at = []
+
+    def current(self, vreg):
+        return self.gain * vreg ** self.exponent
+
+    def __call__(self, state, current, resistance):
+        vreg = line_step(state["vreg"], current, resistance, self.current(state["vreg"]))
+        self.ran_at.append(vreg)
+        return {"f": 5e9 + self.kvreg * (vreg - 0.5), "current": self.current(vreg), "vreg": vreg}
+
+
+def crossing(supply, ring):
+    """VREG where the supply meets the ring's current, by bisection."""
+    low, high = 0.0, supply.source
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if supply.vreg(ring.current(middle)) > middle:
+            low = middle
+        else:
+            high = middle
+    return middle
+
+
+def test_tolerance_holds_one_fine_step():
+    # 0.25 MHz, one FI LSB, at the largest K_VREG read near 5 GHz
+    assert 0.2e6 <= common.VREG_TOLERANCE * 26.1e9 <= 0.3e6
+
+
+@pytest.mark.parametrize("resistance", [0.3, 1.5, 6.0])
+@pytest.mark.parametrize("miss", [0.9, 1.1])
+def test_one_run_meets_the_ring_current(resistance, miss):
+    """A load estimate 10% off is put right within the run on a regulator with a straight load line."""
+    supply, ring = Supply(0.5, resistance), Ring()
+    exact = crossing(supply, ring)
+    reading, state, moved, count = converge(supply, ring, exact / ring.current(exact) / miss)
+    assert count == 1 and len(ring.ran_at) == 1
+    assert abs(moved) <= common.VREG_TOLERANCE
+    assert reading["vreg"] == pytest.approx(exact, abs=3e-6)
+    assert state["vreg"] == pytest.approx(exact, abs=3e-6)
+    assert reading["f"] == pytest.approx(5e9 + 26e9 * (exact - 0.5), abs=0.1e6)
+
+
+def test_line_step_moves_against_the_current():
+    # 0.2 mA more than the resistor drew through 2 ohms: VREG falls by about 0.4 mV
+    lower = line_step(0.5, 4e-3, 2.0, 4.2e-3)
+    assert -0.4e-3 < lower - 0.5 < -0.35e-3
+    assert line_step(0.5, 4e-3, 2.0, 3.8e-3) - 0.5 == pytest.approx(-(lower - 0.5), rel=0.1)
+    assert line_step(0.5, 4e-3, 0.0, 4.2e-3) == 0.5
+
+
+def test_dropout_reruns_and_converges():
+    """A regulator near dropout bends its load line, so a 20% miss needs a second run."""
+    supply, ring = Supply(0.66, 2.0, curvature=2500.0), Ring()
+    exact = crossing(supply, ring)
+    reading, state, moved, count = converge(supply, ring, exact / ring.current(exact) / 1.2)
+    assert 1 < count <= common.PASSES
+    assert abs(moved) <= common.VREG_TOLERANCE
+    assert reading["vreg"] == pytest.approx(exact, abs=2 * common.VREG_TOLERANCE)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_rerun_only_beyond_the_tolerance(sign):
+    """A supply whose VREG moves by a set step at the check after the first run."""
+    for step, runs in ((0.9 * common.VREG_TOLERANCE, 1), (1.1 * common.VREG_TOLERANCE, 2)):
+        solved = []
+
+        def solve(load):
+            solved.append(load)
+            return {"vreg": 0.5 + (sign * step if len(solved) >= 3 else 0.0), "vref": 0.5}
+
+        ring = Ring(gain=0.0)
+        ring.current = lambda vreg: 4e-3
+        reading, state, moved, count = converge(solve, ring, 125.0)
+        assert count == runs == len(ring.ran_at)
+        assert moved == pytest.approx(sign * step if runs == 1 else 0.0, abs=1e-9)
+
+
+def test_no_convergence_fails_after_the_bounded_count():
+    solved = []
+
+    def solve(load):
+        solved.append(load)
+        return {"vreg": 0.5 + (1e-3 if len(solved) % 3 == 0 else 0.0), "vref": 0.5}
+
+    ring = Ring()
+    with pytest.raises(BenchError, match="did not settle"):
+        converge(solve, ring, 100.0)
+    assert len(ring.ran_at) == common.PASSES
+
+
+def test_wild_load_line_fails():
+    loads = iter([100.0, 0.0])
+
+    def solve(load):
+        return {"vreg": 0.5 if load == 100.0 else 0.2, "vref": 0.5}
+
+    with pytest.raises(BenchError, match="load line"):
+        converge(solve, Ring(), next(loads))
+
+
+def test_stopped_ring_is_not_iterated():
+    supply = Supply(0.5, 1.0)
+    reading, state, moved, count = converge(supply, lambda *line: {"f": 0.0, "current": 0.0, "vreg": 0.5}, 100.0)
+    assert reading["f"] == 0.0 and count == 1 and len(supply.loads) == 2
+
+
+def ring_record(period, current, vreg=0.46, step=0.0, stop=5e-9, first=0.3e-9, switch=1.5e-9):
+    """A run's record: clk_out and R0 at the period, the source's current, VREG stepping at switch."""
+    time = jittered_grid(stop, 4e-12)
+    rising = np.arange(first, stop, period)
+    ripple = 1.0 + 0.5 * np.sin(2 * np.pi * (time - first) / period)
+    return {"time": time, "v(clk_out)": square(time, rising, rising + period / 2),
+            "v(r0)": square(time, rising, rising + period / 2, high=vreg),
+            "i(vring)": -current * ripple, "v(vreg_ring)": np.where(time > switch, vreg + step, vreg),
+            "rising": rising}
+
+
+def test_reading_gives_frequency_current_and_vreg():
+    meter = RingMeter.__new__(RingMeter)
+    reading = meter.reading(ring_record(200e-12, 4.5e-3, step=-2e-4), 2e-9, 5e-9)
+    assert reading["f"] == pytest.approx(5e9, rel=1e-9)
+    assert reading["current"] == pytest.approx(4.5e-3, rel=1e-3)
+    assert reading["vreg"] == pytest.approx(0.4598, abs=1e-9)
+
+
+def test_reading_of_a_stopped_ring_is_zero():
+    meter = RingMeter.__new__(RingMeter)
+    reading = meter.reading(ring_record(200e-12, 4.5e-3, first=4.7e-9), 2e-9, 5e-9)
+    assert reading["f"] == 0.0 and reading["current"] == 0.0
+
+
+def pilot(data, vreg):
+    """What the deck prints for the pilot window from 0.5 to 1.5 ns."""
+    rising = data["rising"][(data["rising"] > 0.5e-9) & (data["rising"] < 1.5e-9)]
+    from analysis import power
+    current = -power.window_average(data["time"], data["i(vring)"], rising[0], rising[-1])
+    return {"pilot_first": rising[0], "pilot_last": rising[-1], "pilot_current": current}
+
+
+def test_check_step_accepts_the_step_the_pilot_gives():
+    line = (4.0e-3, 2.0)
+    first = ring_record(200e-12, 4.5e-3)
+    printed = pilot(first, 0.46)
+    move = line_step(0.46, *line, printed["pilot_current"]) - 0.46
+    data = ring_record(200e-12, 4.5e-3, step=move)
+    check_step(data, dict(printed, vreg_move=move), 0.46, line, "log")
+
+
+@pytest.mark.parametrize("wrong", ["current", "move", "stale"])
+def test_check_step_catches_a_wrong_step(wrong):
+    line = (4.0e-3, 2.0)
+    printed = pilot(ring_record(200e-12, 4.5e-3), 0.46)
+    move = line_step(0.46, *line, printed["pilot_current"]) - 0.46
+    if wrong == "current":
+        printed["pilot_current"] *= 1.01
+    elif wrong == "move":
+        move *= 2
+    data = ring_record(200e-12, 4.5e-3, step=0.0 if wrong == "stale" else move)
+    with pytest.raises(BenchError):
+        check_step(data, dict(printed, vreg_move=move), 0.46, line, "log")
+
+
+def test_check_step_without_a_pilot_keeps_vreg():
+    data = ring_record(200e-12, 4.5e-3, first=4.7e-9)
+    check_step(data, {}, 0.46, (4e-3, 2.0), "log")
+    with pytest.raises(BenchError):
+        check_step(ring_record(200e-12, 4.5e-3, first=4.7e-9, step=1e-4), {}, 0.46, (4e-3, 2.0), "log")

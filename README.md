@@ -144,12 +144,18 @@ The ring slows by 3 to 4% and the fine LSB falls by 5 to 7%. The overlap at -40 
 change against 4.48% before, but that run solved two band ends in a second supply state with VREF 4 to
 6 mV low (see the failure notes, "Second supply state at -40 C"), so it is not a clean comparison.
 
-The operating point of the regulated ring cannot be solved with the ring in place. Ring runs therefore
-start from the operating point of bias, ladder and regulator with a resistor drawing the running ring's
-current (that of the nearest band already measured), and the frequency is read off the line that
-frequency and VREG trace from 3 to 9 ns, at the operating point's VREG. The output buffer starts from its
-own operating point, because its AC-coupled self-bias drifts for about 2 ns from zero. A run whose
-operating point lies far outside its fitted VREG spread is repeated once. At -40 C the first point is
+The operating point of the regulated ring cannot be solved with the ring in place. The band, hold and
+preset runs therefore solve bias, ladder, regulator and chgsrc with a resistor drawing the ring's
+estimated current, and a second time with 3% more current for the regulator's load line. The ring, its
+banks, the output buffer and div2's input then run on an ideal VREG at that point. After the ring's mean
+current has been read over its whole periods from 0.5 to 1.5 ns, VREG steps along the load line to that
+current, and the frequency is the mean over 2 to 5 ns. The supply is solved once more with the current
+the ring drew, and the ring runs again only if VREG moves by more than 10 uV (one FI step through
+K_VREG), four runs at most. The 3 nF on VREG keeps its ripple at the ring frequency near 7 uV pp on the
+whole deck, so the ideal source reads the same frequency, and the regulator's dropout still shows
+because its operating point carries the ring's own current. The output buffer starts from its own
+operating point with its coupling capacitor charged to R0's mean level, because its AC-coupled
+self-bias otherwise drifts for about 2 ns. At -40 C the first point is
 solved at 25 C and finished by Newton, later points settle for 400 ns at a 1 ns step from the previous
 state, and ngspice's transient operating point is never taken, because it returned states still
 climbing with VREF millivolts low.
