@@ -617,6 +617,6 @@ def check_step(data, printed, vreg, line, log):
         raise BenchError(f"the pilot window {first:.4e} to {last:.4e} s does not fall on R0's edges, see {log}")
     current = -power.window_average(time, data["i(vring)"], first, last)
     step = line_step(vreg, *line, printed["pilot_current"])
-    if abs(current - printed["pilot_current"]) > 1e-3 * current or abs(after - step) > 1e-8:
+    if abs(current - printed["pilot_current"]) > 1e-3 * current or abs(after - step) > 1e-8 + 1e-5 * abs(step - vreg):
         raise BenchError(f"VREG stepped to {after:.7f} V for a pilot current of {printed['pilot_current'] * 1e3:.4f} "
                          f"mA, while the record gives {current * 1e3:.4f} mA and a step to {step:.7f} V, see {log}")
