@@ -513,10 +513,10 @@ class RingMeter:
     ring runs again when that moves VREG by more than VREG_TOLERANCE (converge).
 
     The ring's mean current settles within 0.5 ns on a fixed VREG, but the buffer's start slows the
-    frequency's. Against runs of 30 ns read from their last 10 ns, the window from 2 to 5 ns read within
-    0.35 MHz at tt, at 125 C (band 0 at FI 0, band 7 at both fine ends, band 15 at the top) and at -40 C
-    (band 8 at both ends). Readings over single nanoseconds scatter by about 0.5 MHz, so shorter windows
-    read worse.
+    frequency's. The window from 2 to 5 ns read 0.03 to 0.47 MHz below the last 10 ns of the same run
+    taken to 30 ns, at tt, at 125 C (band 0 at FI 0, band 7 at both fine ends, band 15 at the top, after
+    VREG steps of -0.35 to +5.2 mV) and at -40 C (band 8 at both ends). Readings over single nanoseconds
+    scatter by about 0.5 MHz, so shorter windows read worse.
     """
 
     PILOT = 0.5e-9
