@@ -7,8 +7,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from analysis import edges, power, waves
 
 ROOT = Path(__file__).resolve().parent.parent

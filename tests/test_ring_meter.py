@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from analysis import power
 from bench import common
 from bench.common import BenchError, RingMeter, check_step, converge, line_step
 from conftest import jittered_grid, square
@@ -180,7 +181,6 @@ def test_reading_of_a_stopped_ring_is_zero():
 def pilot(data, vreg):
     """What the deck prints for the pilot window from 0.5 to 1.5 ns."""
     rising = data["rising"][(data["rising"] > 0.5e-9) & (data["rising"] < 1.5e-9)]
-    from analysis import power
     current = -power.window_average(data["time"], data["i(vring)"], rising[0], rising[-1])
     return {"pilot_first": rising[0], "pilot_last": rising[-1], "pilot_current": current}
 
