@@ -352,6 +352,26 @@ the frequency was read far off its operating point.
 Fix: the load is the current of the nearest band already measured, and a run whose operating point lies
 more than 2.5 times the fitted VREG spread outside the fit is repeated once.
 
+### The f against VREG line misread on the stiff regulator
+
+Seen: the band bench read band 13 at ss 125 C 207 MHz low, below band 12 although its VREG was 14 mV higher,
+and printed K_VREG as -3.3 GHz/V. At tt its readings were 2 to 3 MHz high, and at ss 125 C 13 of 33 runs were
+repeats, so the bench took 19.7 CPU minutes against its cap of 8.
+
+Cause: with the new regulator VREG moves only 0.1 to 0.5 mV in a run, while the output buffer's start moved
+the frequency by megahertz, so the fitted line was steep and its extrapolation to the operating point read
+far off. The repeat rule scaled with that tiny VREG spread. The operating point was also solved for the
+estimated current, not the ring's own, and the regulator's DC output resistance (0.3 to 5 ohm) left VREG up
+to 2.5 mV off at the top of band 15.
+
+Fix: the ring, banks, buffer and div2's input run on an ideal VREG at the regulator's operating point. The
+run reads the ring's own mean current in its first nanosecond and steps VREG along the regulator's load
+line to it, the frequency is the mean over 2 to 5 ns, and the supply is solved again with that current,
+with a rerun only if VREG moved more than 10 uV. The buffer's coupling capacitor starts charged to 0.44
+VREG. Against the same deck run to 30 ns the reading is 0.03 to 0.47 MHz low, and VREG ripple on the whole
+deck is 6 to 7 uV pp. A band run now takes 3.4 to 4.8 CPU minutes, and at ss 125 C band 13 reads above
+band 12 with K_VREG at +11.5 GHz/V.
+
 ### Output buffer self-bias drifted through the first nanoseconds
 
 Seen: started from zero, CLK_OUT's period crept by up to 7 ps over the first 2 to 4 ns while the ring's own
@@ -626,6 +646,18 @@ A settle run with the .vvp under a folder named `Up` failed with "/tmp/cupvane/l
 `+t_div=50p` would read as 50 s through %g, so dco_div now stops with $fatal on any setting that is not a plain number. ngspice still exits with code 0 and DIV stays low, so a bench must search the log for "FATAL" and check that the transient reached its stop time.
 
 ## Measurement code
+
+### Small errors in the ring meter's own arithmetic
+
+Seen: in the new ring meter, `meas integ` of the ring's current read 0.25% off over six periods, `alter`
+moved VREG by a value rounded to six digits, and Newton at the default reltol stopped up to 10 uV short on
+VREG at -40 C, depending on where it started.
+
+Cause: `meas integ` leaves out the partial steps at the window's ends, `alter` takes six significant digits,
+and reltol 1e-3 allows that much on 0.5 V.
+
+Fix: a capacitor integrates the charge and is read at the two edges, the VREG step goes on a series source
+of its own, and the re-solves use reltol 1e-6 (within 0.5 uV).
 
 ### Behavioural loop that never stopped
 
