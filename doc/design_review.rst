@@ -137,19 +137,23 @@ plan added UP-1 to UP-5. The column "Here" says whether the repairs of this roun
    * - LR-2
      - The error amplifier's 5 uA tail gave 33 to 48 nV/rtHz on VREG, about 8 ps rms of jitter.
      - blocking
-     - 150 uA a side at l = 84 nm. The regulator's own noise is now 1.0 to 7.4 nV/rtHz, but bias and
-       ladder add up to 1.7 uV/rtHz at 10 kHz.
+     - 150 uA a side at l = 84 nm, and the VREF filter's corner moved from 1 us to 30 us because the bias
+       core's flicker noise came through the ladder. With bias and ladder in, VREG noise is 4.5 nV/rtHz at
+       1 MHz (tt) and 9.1 (ss), but 0.8 to 1.1 uV/rtHz at 10 kHz.
      - Supply bench prints the noise with and without bias and ladder. The jitter row waits for the
-       model. Bias noise is open (``vreg_noise_bias`` in the pending list).
+       model. Noise below 1 MHz is open (``vreg_noise_bias`` in the pending list).
      - partly
    * - LR-3
      - The ten-cycle transistor run was not in lock (DIV 82 to 151 ps off, ring 8 to 10 MHz fast, the
        reference divider starting at 0 V, acquisition gear).
      - blocking
-     - Supply held by a stand-in at the running ring's current, FI read in that state, REF placed on the
-       dividers' edges, references at VDD/2, 1x gear; the run fails on a VREG move of 0.1 mV or more.
-     - Loop bench transistor run (``transistor_te_pp_ps``, counts, signs). At zero time error its
-       detector still reads late (``transistor_lock_point`` in the pending list).
+     - Supply held by a stand-in at the running ring's current, FI read in that state, the detector's
+       own state from a short run of it alone, references at VDD/2, 1x gear, and DIV 10 ps late so that
+       the loop has an error to correct. The run fails on a VREG move of 0.1 mV or more, on a wrong sign,
+       when no decision is judged, and when the error does not shrink.
+     - Loop bench transistor run (``transistor_te_pp_ps``, counts, ``transistor_judged``). The settling
+       runs' detector still reads about 6 ps earlier than the transistor run's (``transistor_lock_point``
+       in the pending list).
      - partly
    * - LR-4
      - The spur estimator fitted a line over nine periods, so the loop's own ramp read as a tone.
@@ -211,9 +215,9 @@ plan added UP-1 to UP-5. The column "Here" says whether the repairs of this roun
      - The start-up table no longer held (soft start 1.5 to 2 us).
      - blocking
      - Regulator start-up within 0.5 us and a band step within 150 ns.
-     - Supply bench: start-up 185 to 435 ns; band step 69 to 165 ns, so ss misses by 15 ns
-       (``band_step_ss`` in the pending list).
-     - partly
+     - Supply bench: start-up and band step at every corner. At ss 125 C the band step took 165 ns until
+       the VREF filter's capacitor went from 4 to 3 pF, and then 133 ns.
+     - yes
    * - UP-3
      - The detector bench's centring search would not fit its CPU cap.
      - serious
