@@ -4,7 +4,6 @@
 import json
 import math
 import os
-import re
 import resource
 import sys
 import threading
@@ -43,15 +42,11 @@ DETECTOR_STEP = 20e-12
 # control never sees their regeneration. At ff -40 C that stopped the detector runs. 3e-16 runs about a
 # third faster, but over 40 cycles at tt it moved VS2 at the compares by up to 0.26 mV and flipped a
 # decision taken 17 uV from the threshold, so it is not used.
-LATCH_CHGTOL = 1e-16
-LATCH_OPTION = f".option chgtol={LATCH_CHGTOL:g}"
-# The settling runs hold LATCH_CHGTOL only while the detector's result is being formed: from 150 ps before
-# each REF rising edge until 150 ps after SHR falls, around the compare, and from the start of RST's
-# turn-off until 150 ps after RST falls, when the DAC's nodes are left floating with their charge. Between
-# these windows the detector is idle or held in reset, and ngspice's default chgtol is used.
-IDLE_CHGTOL = 1e-14
-COMPARE_WINDOW = (1950e-12, 2300e-12)
-WINDOW_MARGIN = 150e-12
+# Note that VS2 at the compares moves by up to about a tenth of a millivolt with any change to the step
+# sequence. A maximum step of 19.9 or 20.1 ps instead of 20 ps moved it by up to 0.055 mV at tt and 0.12 mV
+# at ff over 41 cycles of the step run, with every decision kept. Holding 1e-16 only while the detector forms
+# its result, and 1e-14 in between, saved 7 to 13% of the iterations and moved it by up to 0.12 mV.
+LATCH_OPTION = ".option chgtol=1e-16"
 DCO_OSDI = ROOT / "build" / "osdi" / "dco.osdi"
 
 RING_STEP = 4e-12
@@ -178,12 +173,11 @@ def pwl_levels(name, changes, vdd):
     return f"V{name} {name} 0 pwl({' '.join(f'{t:.9e} {v:.4f}' for t, v in points)})\n"
 
 
-def detector_deck(corner, found, title, body, stop, probes, output, osdi=(), control="run"):
+def detector_deck(corner, found, title, body, stop, probes, output, osdi=()):
     """Bias and the detector on transistors, started from the supply's operating point.
 
     The ladder and regulator play no part here, so resistors that hold IBLAD and IBLDO at their operating
-    point voltages with about the nominal currents stand in for them, to save simulation time. control
-    runs the transient (tolerance_schedule's lines, or a plain run).
+    point voltages with about the nominal currents stand in for them, to save simulation time.
     """
     state = supply_state(corner, corner.folder, f"{output}_op", found["band"], found["vref"] / found["current"])
     vdd = corner.vdd
@@ -204,7 +198,7 @@ Cclkref clkref 0 1f
 {LATCH_OPTION}
 .tran 2p {stop:.6e} 0 {DETECTOR_STEP:g} uic
 .control
-{loads}{control}
+{loads}run
 {REACHED}set numdgt=15
 wrdata {output}.txt {probes}
 rusage all
@@ -212,82 +206,6 @@ shell sh cpu.sh {output}.stat
 .endc
 .end
 """
-
-
-def tolerance_schedule(rising, stop, vdd):
-    """Control lines that run a settling transient with chgtol switched between the detector's windows.
-
-    Each switch is a stop, an option line and a resume, and echoes the new value with its time for
-    window_check. The windows open at fixed times from each REF edge and close on SHR and RST, whose
-    timing moves by hundreds of picoseconds between corners. RST's turn-off is anticipated by the last
-    delay-line node (slow5) a quarter of the way up, about 100 ps ahead of RST's crossing.
-    """
-    half = f"{vdd / 2:.4f}"
-    lines = []
-    verb = ["run"]
-
-    def go(condition):
-        lines.extend([f"stop when {condition}", verb[0], "delete all"])
-        verb[0] = "resume"
-
-    def switch(value):
-        lines.extend([f"option chgtol={value:g}", "let now = time[length(time)-1]", f"echo chgtol {value:g} from $&now"])
-
-    def after_margin():
-        lines.extend(["let now = time[length(time)-1]", f"let free = now + {WINDOW_MARGIN:g}"])
-        go("time > $&free")
-
-    lines.append(f"echo chgtol {LATCH_CHGTOL:g} from 0")
-    # The last cycle's compare lies beyond the stop time, so the schedule ends with LATCH_CHGTOL from its
-    # REF edge on. A stop that is never met would let the next resume start the run again from zero.
-    for edge in rising:
-        if edge - WINDOW_MARGIN > 0:
-            go(f"time > {edge - WINDOW_MARGIN:.9e}")
-            switch(LATCH_CHGTOL)
-        if edge + COMPARE_WINDOW[1] + WINDOW_MARGIN > stop:
-            break
-        go(f"v(xdet.shr) > {half}")
-        go(f"v(xdet.shr) < {half}")
-        after_margin()
-        switch(IDLE_CHGTOL)
-        go(f"time > {edge + COMPARE_WINDOW[0]:.9e}")
-        switch(LATCH_CHGTOL)
-        go(f"time > {edge + COMPARE_WINDOW[1]:.9e}")
-        switch(IDLE_CHGTOL)
-        go(f"v(xdet.xpulse.slow5) > {vdd / 4:.4f}")
-        switch(LATCH_CHGTOL)
-        go(f"v(xdet.rst) < {half}")
-        after_margin()
-        switch(IDLE_CHGTOL)
-    lines.append(verb[0])
-    return "\n".join(lines)
-
-
-def window_check(log, events, lead=50e-12, trail=100e-12):
-    """Fail unless every event had LATCH_CHGTOL from lead before it to trail after it.
-
-    The schedule is read back from the echo lines of the run's log, so a stop condition that never fired
-    shows up here. events maps a name to the times of that event.
-    """
-    switches = re.findall(r"^chgtol (\S+) from (\S+)$", log, re.MULTILINE)
-    if not switches:
-        raise BenchError("the run's log holds no chgtol schedule")
-    try:
-        times = np.array([float(time) for _, time in switches])
-        values = np.array([float(value) for value, _ in switches])
-    except ValueError:
-        raise BenchError("the run's log holds a garbled chgtol schedule") from None
-    if np.any(np.diff(times) < 0):
-        raise BenchError("the chgtol schedule in the run's log runs back in time")
-    for name, moments in events.items():
-        for moment in moments:
-            first = np.searchsorted(times, moment - lead, side="right") - 1
-            if times[0] == 0 and moment >= 0:
-                first = max(first, 0)
-            last = np.searchsorted(times, moment + trail, side="right")
-            if first < 0 or np.any(values[first:last] != LATCH_CHGTOL):
-                raise BenchError(f"{name} at {moment * 1e9:.4f} ns fell outside the windows run at chgtol "
-                                 f"{LATCH_CHGTOL:g}")
 
 
 # ngspice expands every $ in its control language, so its own process is found by a script beside the deck.
@@ -435,19 +353,13 @@ def settling_run(corner, found, trim, name, rising, gear, first_div):
 {oscillator}"""
     codes = bus("fi", 12) + bus("fp", 3)
     names = ["v(ref)", "v(div)", "v(dec)", "v(fdco)", "v(ndco#dev)", "v(xdet.cmp)", "v(xdet.vs2)",
-             "v(xdet.xcomp.vref)", "v(xdet.shr)", "v(xdet.rst)"] + [f"v({code})" for code in codes]
+             "v(xdet.xcomp.vref)"] + [f"v({code})" for code in codes]
     progress(f"{name} run started: {len(rising) - 1} reference cycles, {stop * 1e9:.1f} ns")
-    text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(names), name, osdi=[DCO_OSDI],
-                         control=tolerance_schedule(rising, stop, vdd))
-    log = run_ngspice(text, corner.folder, name, stop)
+    text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(names), name, osdi=[DCO_OSDI])
+    run_ngspice(text, corner.folder, name, stop)
     seconds = cpu_seconds(corner.folder, name)
     data = waves.read_wrdata(corner.folder / f"{name}.txt", names)
     time = data["time"]
-    window_check(log.read_text(), {
-        "SHR falling": edges.crossings(time, data["v(xdet.shr)"], vdd / 2, "falling"),
-        "RST falling": edges.crossings(time, data["v(xdet.rst)"], vdd / 2, "falling"),
-        "CMP rising": edges.crossings(time, data["v(xdet.cmp)"], vdd / 2, "rising"),
-    })
 
     ref_edges = edges.crossings(time, data["v(ref)"], vdd / 2, "rising")
     div = div_edges(time, data["v(ndco#dev)"], phase)
