@@ -42,6 +42,10 @@ DETECTOR_STEP = 20e-12
 # control never sees their regeneration. At ff -40 C that stopped the detector runs. 3e-16 runs about a
 # third faster, but over 40 cycles at tt it moved VS2 at the compares by up to 0.26 mV and flipped a
 # decision taken 17 uV from the threshold, so it is not used.
+# Note that VS2 at the compares moves by up to about a tenth of a millivolt with any change to the step
+# sequence. A maximum step of 19.9 or 20.1 ps instead of 20 ps moved it by up to 0.055 mV at tt and 0.12 mV
+# at ff over 41 cycles of the step run, with every decision kept. Holding 1e-16 only while the detector forms
+# its result, and 1e-14 in between, saved 7 to 13% of the iterations and moved it by up to 0.12 mV.
 LATCH_OPTION = ".option chgtol=1e-16"
 DCO_OSDI = ROOT / "build" / "osdi" / "dco.osdi"
 
