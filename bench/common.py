@@ -107,11 +107,12 @@ def level_source(node, value, resistance=1e3):
     return f"V{node}src {node}_src 0 {value:.4f}\nR{node}src {node}_src {node} {resistance:g}\n"
 
 
-def run_ngspice(deck, folder, name, stop_time):
+def run_ngspice(deck, folder, name, stop_time, expected=()):
     """Run one deck in its folder; fail unless ngspice ends cleanly and the transient reaches its stop time.
 
     Runs are bounded by their stop time alone. The bench's time-out in signoff is the only clock, because
-    limits in seconds here failed under load.
+    limits in seconds here failed under load. Error lines that match a pattern in expected are ones the
+    deck allows for and checks itself.
     """
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
@@ -124,6 +125,8 @@ def run_ngspice(deck, folder, name, stop_time):
     # filter's outputs then move by less than a picosecond, so these lines are counted, not fatal.
     text = re.sub(r"^Error: time reversal .* in Icarus Shim VPI!\n", "", result.stdout + result.stderr,
                   flags=re.MULTILINE)
+    for pattern in expected:
+        text = re.sub(pattern, "", text, flags=re.MULTILINE)
     reversals = (result.stdout + result.stderr).count("in Icarus Shim VPI!")
     if reversals:
         print(f"{name}: {reversals} time reversals between ngspice and Icarus")
@@ -382,6 +385,7 @@ VREG_TOLERANCE = 10e-6
 PASSES = 4
 LINE_STEP = 0.03
 LINE_LIMIT = 100.0
+COLLAPSED = 0.5  # VREG below this share of VREF is no regulated output
 
 
 def converge(solve, run, load, tolerance=VREG_TOLERANCE, passes=PASSES):
@@ -401,6 +405,9 @@ def converge(solve, run, load, tolerance=VREG_TOLERANCE, passes=PASSES):
         other = solve(load / (1 + LINE_STEP))
         resistance = (state["vreg"] - other["vreg"]) / (other["vreg"] * (1 + LINE_STEP) / load - current)
         if not abs(resistance) < LINE_LIMIT:
+            if state["vreg"] < COLLAPSED * state["vref"]:
+                # A regulator whose output has collapsed has no load line, so the ring is read where it stands.
+                return run(state, current, 0.0), state, float("nan"), count
             raise BenchError(f"the supply's load line at VREG {state['vreg']:.4f} V has a slope of "
                              f"{resistance:.4g} ohm")
         reading = run(state, current, resistance)
@@ -437,6 +444,9 @@ Ndivp div_in clk_div vdd vdd pmos_rvt nfin=8
 Ndivn div_in clk_div 0 0 nmos_rvt nfin=8
 """
 BUFFER_NODES = ("vdd", "clk_out", "clk_div", "div_in")
+# A ring that does not run leaves the pilot window's meas without an edge. ngspice reports it as an
+# error, the step is then skipped, and check_step confirms that VREG stayed put.
+PILOT_MISSED = r"^Error: measure\s+pilot_(first|last)\s+when\(WHEN\) : out of interval\n"
 BUFFER_SHIFT = 0.44
 CHARGE_SCALE = 10e-12
 
@@ -550,7 +560,7 @@ class RingMeter:
         self.count += 1
         text = ring_deck(corner, name, fine, proportional, state, line, (self.PILOT, self.SWITCH), stop,
                          self.STEP, f"{name}.txt")
-        log = run_ngspice(text, corner.folder, name, stop)
+        log = run_ngspice(text, corner.folder, name, stop, expected=(PILOT_MISSED,))
         data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(clk_out)", "i(vring)", "v(r0)", "v(vreg_ring)"])
         data["rising"] = edges.crossings(data["time"], data["v(clk_out)"], corner.vdd / 2, "rising")
         check_step(data, parse_state(log.read_text(), log) or {}, state["vreg"], line, log)

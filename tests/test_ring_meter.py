@@ -1,5 +1,7 @@
 """Ring readings and the current iteration that places them on the supply's operating point (bench/common.py)."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -213,3 +215,35 @@ def test_check_step_without_a_pilot_keeps_vreg():
     check_step(data, {}, 0.46, (4e-3, 2.0), "log")
     with pytest.raises(BenchError):
         check_step(ring_record(200e-12, 4.5e-3, first=4.7e-9, step=1e-4), {}, 0.46, (4e-3, 2.0), "log")
+
+
+def test_collapsed_regulator_is_read_where_it_stands():
+    def solve(load):
+        return {"vreg": 0.01 if load == 100.0 else 0.002, "vref": 0.5}
+
+    lines = []
+
+    def run(state, current, resistance):
+        lines.append(resistance)
+        return {"f": 0.0, "current": 0.0, "vreg": state["vreg"]}
+
+    reading, state, moved, count = converge(solve, run, 100.0)
+    assert lines == [0.0] and reading["vreg"] == 0.01 and count == 1 and np.isnan(moved)
+
+
+def test_regulated_output_with_a_wild_load_line_still_fails():
+    def solve(load):
+        return {"vreg": 0.3 if load == 100.0 else 0.1, "vref": 0.5}
+
+    with pytest.raises(BenchError, match="load line"):
+        converge(solve, Ring(), 100.0)
+
+
+def test_only_the_pilot_meas_errors_are_expected():
+    log = ("Error: measure  pilot_first  when(WHEN) : out of interval\n"
+           "Error: measure  pilot_last  when(WHEN) : out of interval\n"
+           "Error: measure  charge_first  when(WHEN) : out of interval\n"
+           "Error: no such vector pilot_current\n")
+    left = re.sub(common.PILOT_MISSED, "", log, flags=re.MULTILINE)
+    assert left.splitlines() == ["Error: measure  charge_first  when(WHEN) : out of interval",
+                                 "Error: no such vector pilot_current"]
