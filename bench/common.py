@@ -220,7 +220,7 @@ def _run_state(corner, folder, name, body, control):
     return state
 
 
-def _nodesets(state):
+def nodesets(state):
     return "".join(f".nodeset v({node})={value:.6g}\n" for node, value in sorted(state.items())
                    if not node.endswith("_src") and node != "vdd_pad"
                    and not node.startswith(("en", "fbyp", "chg", "band")))
@@ -255,7 +255,7 @@ def supply_state(corner, folder, name, band, load, extra=""):
         if warm is None:
             raise BenchError(f"{name}: no operating point for the supply blocks even at 25 C, see "
                              f"{folder / (name + '_warm.log')}")
-        state = _run_state(corner, folder, f"{name}_cold", f"{_nodesets(warm)}{body}", "op\nprint all")
+        state = _run_state(corner, folder, f"{name}_cold", f"{nodesets(warm)}{body}", "op\nprint all")
         if state is None:
             state = settled_state(corner, folder, name, body, warm)
     _LAST_STATE[key] = state
@@ -273,7 +273,7 @@ def nearby_state(corner, folder, name, band, load, near, extra=""):
     depending on where it started, so these points are solved to a reltol of 1e-6 (within 0.5 uV).
     """
     body = f"{SUPPLY}\n{supply_circuit(corner, band, load)}{extra}.option reltol=1e-6\n"
-    state = _run_state(corner, folder, name, f"{_nodesets(near)}{body}", "op\nprint all")
+    state = _run_state(corner, folder, name, f"{nodesets(near)}{body}", "op\nprint all")
     if state is None:
         return supply_state(corner, folder, name, band, load, extra)
     _LAST_STATE[(corner.temp, extra)] = state
@@ -305,7 +305,7 @@ def settled_state(corner, folder, name, body, start_state, polish=True):
             raise BenchError(f"{name}: the supply blocks did not settle, see {folder / (label + '.log')}")
         moved = max(abs(state.pop("vreg_before") - state["vreg"]), abs(state.pop("vref_before") - state["vref"]))
         if polish:
-            exact = _run_state(corner, folder, f"{label}_op", f"{_nodesets(state)}{body}", "op\nprint all")
+            exact = _run_state(corner, folder, f"{label}_op", f"{nodesets(state)}{body}", "op\nprint all")
             if exact is not None:
                 return exact
         if moved < 0.2e-3:

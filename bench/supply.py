@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 from analysis import edges, jitter, power, waves  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, SUPPLY, BenchError, Corner, code_sources, figure,  # noqa: E402
-                          initial, level_source, oscillator_deck, run_ngspice, supply_state)
+                          SOURCE_LOAD, level_source, nodesets, oscillator_deck, run_ngspice, supply_state)
 
 TARGET = 5.0e9
 FI_MID = 2048
@@ -30,6 +30,8 @@ SETTLE = 5e-9
 PERIODS = 1
 DRIFT_LIMIT = 0.5e-3
 SETTLED = 1e-3
+# the small-signal deck's operating point against the settled state
+POINT_TOLERANCE = 0.2e-3
 NOISE_POINTS = {"10k": 1e4, "1m": 1e6, "40m": 4e7}
 # loads that the ring draws over its bands, for the loop's phase margin
 GRID = [(0.35, 2e-3), (0.35, 5e-3), (0.60, 2e-3), (0.60, 5e-3)]
@@ -50,8 +52,7 @@ def supply_blocks(corner, band, load, bypass, enable=None, schedule=None):
     bits = code_sources("band", 4, schedule if schedule else [(0.0, band)], vdd)
     return f"""{en}{level_source('fbyp', vdd if bypass else 0.0)}{level_source('chg', 0.0)}{bits}
 Xbias vdd 0 en ibldo iblad ibchg bias
-Xsource vdd 0 ibchg chg vs1 chgsrc
-Cvs1 vs1 0 {{100f*cscale}}
+{SOURCE_LOAD}
 Xladder vdd 0 iblad band3 band2 band1 band0 fbyp vref refladder
 Xldo vdd 0 ibldo en vref vreg ldo
 Rring vreg 0 {load:.6g}
@@ -125,13 +126,19 @@ def regulator_ac(corner, found, state):
     """Rejection and VREG noise with bias and ladder, VREF filter in, at the 5 GHz preset."""
     load = found["vref"] / found["current"]
     body = f"{supply_with('ac 1')}\n{supply_blocks(corner, found['band'], load, bypass=False)}"
-    # The operating point search fails at -40 C, so it starts from the settled state.
-    guess = initial(state, skip=("en", "fbyp", "chg", "band", "vs1", "xsource.", "xladder.fbypn"))
+    # Where Newton fails, ngspice falls back on its transient operating point, which leaves VREF charging
+    # through the filter's 10 MOhm (63 mV low at tt and 0.27 V low at ff -40 C), so the deck checks its point.
+    guess = "".join(line for line in nodesets(state).splitlines(keepends=True) if "xladder.fbypn" not in line)
     text = f"""* Cupvane regulator small-signal at {corner.name}, {corner.temp:g} C, band {found['band']}
 {corner.includes()}{body}
-{guess.replace('.ic ', '.nodeset ')}
+{guess}
 .option sparse
 .control
+op
+let point_vreg = v(vreg)
+let point_vref = v(vref)
+echo point vreg = $&point_vreg
+echo point vref = $&point_vref
 noise v(vreg) vsupply dec 20 1k 100meg
 setplot noise1
 wrdata noise.txt onoise_spectrum
@@ -142,6 +149,13 @@ wrdata rejection.txt rejection
 .end
 """
     log = run_deck(corner, "regulator_ac", text)
+    point = dict(re.findall(r"^point (vreg|vref) = (\S+)$", log.read_text(), re.MULTILINE))
+    if "Transient op" in log.read_text():
+        raise BenchError(f"regulator_ac: an operating point needed ngspice's transient fallback, see {log}")
+    for node in ("vreg", "vref"):
+        if node not in point or not abs(float(point[node]) - state[node]) < POINT_TOLERANCE:
+            raise BenchError(f"regulator_ac: {node} at {point.get(node, 'no value')} V against the settled "
+                             f"{state[node]:.6f} V, see {log}")
     rejection = spectrum(corner.folder / "rejection.txt", ["rejection"])
     noise = spectrum(corner.folder / "noise.txt", ["onoise_spectrum"])
     return {"frequency": rejection["frequency"], "rejection": rejection["rejection"],

@@ -372,6 +372,36 @@ VREG. Against the same deck run to 30 ns the reading is 0.03 to 0.47 MHz low, an
 deck is 6 to 7 uV pp. A band run now takes 3.4 to 4.8 CPU minutes, and at ss 125 C band 13 reads above
 band 12 with K_VREG at +11.5 GHz/V.
 
+### A dead supply stopped the band bench
+
+Seen: in a clean-clone CI run the regulator fault (error-amplifier inputs swapped) was not caught. The band
+bench exited at five of six corner runs, with "the supply's load line at VREG 0.0000 V has a slope of 633
+ohm" or an ngspice error from the pilot window's `meas`, and signoff counts a row with no value as not
+caught.
+
+Cause: the new ring meter steps VREG along the regulator's load line, and a collapsed regulator has none.
+A ring that does not run leaves the pilot window's `meas` without an edge, which ngspice reports as an
+error line although the deck allows for it.
+
+Fix: where VREG lies below half of VREF, the ring is read at the VREG that the supply holds, without the
+step, and a missing pilot edge is an expected line of that deck, after which the bench checks that VREG
+stayed put. A dead supply now reads 0 GHz.
+
+### Small-signal figures from a fallback operating point
+
+Seen: the supply bench read -89.5 dB at 50 MHz and 0.6 nV/rtHz at 1 MHz at ff -40 C, below the regulator's
+own noise, and at tt its .ac deck stood at VREG 0.413 V where the settled state was 0.475 V.
+
+Cause: the deck's chgsrc output had its capacitor but not the 1 MOhm that the other supply decks give it,
+so VS1 had no DC path and Newton failed. ngspice's transient operating point then took over, and with the
+VREF filter at 30 us it left VREF charging, 63 mV low at tt and 0.27 V low at ff -40 C. With the old 1 us
+filter the same fallback had landed close enough to hide the fault.
+
+Fix: the deck uses the shared chgsrc load with its resistor and every node of the settled state as a
+nodeset. It prints its operating point and fails unless VREG and VREF lie within 0.2 mV of the settled
+state and no operating point needed the fallback. At tt it then read -48.3 dB and 4.6 nV/rtHz at 1 MHz,
+and at ff -40 C -47.9 dB and 3.8 nV/rtHz.
+
 ### Output buffer self-bias drifted through the first nanoseconds
 
 Seen: started from zero, CLK_OUT's period crept by up to 7 ps over the first 2 to 4 ns while the ring's own
