@@ -247,3 +247,22 @@ def test_only_the_pilot_meas_errors_are_expected():
     left = re.sub(common.PILOT_MISSED, "", log, flags=re.MULTILINE)
     assert left.splitlines() == ["Error: measure  charge_first  when(WHEN) : out of interval",
                                  "Error: no such vector pilot_current"]
+
+
+@pytest.mark.parametrize("last, stands", [(30e-6, True), (60e-6, False)])
+def test_slow_convergence_stands_only_within_a_megahertz(last, stands):
+    # Each re-solve moves VREG by a shrinking amount, never within the tolerance, and ends at last.
+    moves = iter([800e-6, 400e-6, 200e-6, last])
+
+    def solve(load):
+        return {"vreg": 0.5, "vref": 0.5}
+
+    def run(state, current, resistance):
+        return {"f": 5e9, "current": 5e-3, "vreg": 0.5 - next(moves)}
+
+    if stands:
+        reading, state, moved, count = converge(solve, run, 100.0)
+        assert count == common.PASSES and moved == pytest.approx(last)
+    else:
+        with pytest.raises(BenchError, match="did not settle"):
+            converge(solve, run, 100.0)

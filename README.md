@@ -24,85 +24,73 @@ subcircuit under `netlist/`, and the loop filter is synthesisable SystemVerilog 
 
 ## Results
 
-Every figure below, except the lock rows, comes from the clean-clone CI run of commit b4e29e4 (`signoff run signoff/cupvane.toml`,
-one run of each bench at each corner, and the band rows at -40 and 125 C), from the transistor
-schematics unless the source says model. No layout exists yet.
+Every figure below comes from the clean-clone CI run named in the Simulation cost document
+(`signoff run signoff/cupvane.toml`, one run of each bench at each corner, and the band rows at -40 and
+125 C), from the transistor schematics unless the source says model. No layout exists yet.
 
 | Row | Limit | Figure | Run | Source | Status |
 |---|---|---|---|---|---|
-| band_low | at most 4.0 GHz at every corner, -40 and 125 C | worst 3.18 GHz (ff_m40c at 125 C) | band bench | transistors | met |
-| band_high | at least 5.0 GHz, same | worst 6.35 GHz (ss_125c at 125 C) | band bench | transistors | met |
-| band_overlap | at least 3% across 4.0 to 5.0 GHz, same | worst 5.54% (ff_m40c at -40 C), then 5.75% (tt_25c at -40 C) | band bench | transistors | met |
+| band_low | at most 4.0 GHz at every corner, -40 and 125 C | worst 3.19 GHz (ff_m40c at 125 C) | band bench | transistors | met |
+| band_high | at least 5.0 GHz, same | worst 6.30 GHz (ss_125c at 125 C) | band bench | transistors | met |
+| band_overlap | at least 3% across 4.0 to 5.0 GHz, same | worst 5.64% (ff_m40c at -40 C), then 5.77% (tt_25c at -40 C) | band bench | transistors | met |
 | jitter | at most 5 ps rms, 10 kHz to 40 MHz | none | loop model, not built | model | pending |
 | jitter_stretch | 4 ps rms (stretch) | none | loop model, not built | model | not measured |
 | shaping_stretch | 2 dB lower in band with shaping (stretch) | none | loop model, not built | model | not measured |
-| power | at most 18 mW at tt | 3.98 mW | loop bench, transistor run at tt_25c | transistors | met |
-| ref_spur | at most -35 dBc | tt -77.3, ss -47.9, ff -68.2 dBc (worst of f_ref, f_ref/2 and f_ref/5) | loop bench, transistor run | transistors | met |
-| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 13.6 ps pp | loop bench, lock run at tt_25c (see below) | transistor detector, behavioural oscillator and divider | met |
-| lock | the same at every corner | tt 13.6, ss 12.4, ff 11.3 ps pp | loop bench, lock run (see below) | same | met |
-| lock_frequency | at most 100 ppm | tt 21.9, ss 20.7, ff 19.9 ppm | loop bench, lock run (see below) | same | met |
-| lock_start | at least 50 ps at the start | tt 61.0, ss 61.7, ff 61.8 ps | loop bench, lock run | same | met |
+| power | at most 18 mW at tt | 3.98 mW (ss 3.78, ff 4.08) | loop bench, transistor run | transistors | met |
+| ref_spur | at most -35 dBc | tt -68.5, ss -62.8, ff -71.1 dBc (worst of f_ref, f_ref/2 and f_ref/5) | loop bench, transistor run | transistors | met |
+| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 11.5 ps pp | loop bench, lock run at tt_25c | transistor detector, behavioural oscillator and divider | met |
+| lock | the same at every corner | tt 11.5, ss 12.5, ff 13.6 ps pp | loop bench, lock run | same | met |
+| lock_frequency | at most 100 ppm | tt 26.6, ss 12.0, ff 18.1 ppm | loop bench, lock run | same | met |
+| lock_start | at least 50 ps at the start | tt 61.1, ss 61.6, ff 61.8 ps | loop bench, lock run | same | met |
 | step_agreement | at most 20% | none | loop model, not built | model | pending |
-| supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | tt 0.16, ss 0.17, ff 0.82 ps pp | supply bench | transistors | met |
+| supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | tt 0.23, ss 0.16, ff 0.73 ps pp | supply bench | transistors | met |
 | static_phase_error | at most 8 ps after trim, over mismatch | none | detector bench, not built | transistors | pending |
 | lock_time | at most 8 us from reset | none | loop model, not built | model | pending |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | none | logic bench and reset test, not built | RTL | pending |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | none | ORFS flow, not built | layout | pending |
-| supply_rejection (project row) | VREG/VDD at most -38.8 dB at 50 MHz | tt -48.1, ss -40.7, ff -47.5 dB | supply bench, .ac | transistors | met |
+| supply_rejection (project row) | VREG/VDD at most -38.8 dB at 50 MHz | tt -48.3, ss -40.6, ff -47.9 dB | supply bench, .ac | transistors | met |
 | pulse_margin (project row) | at least 30% | tt 73.3, ss 44.6, ff 85.2% | pulse generator deck | transistors | met |
-| drift_margin (project row, second review case 2) | at least 0%: fine range left after band search at its worst residue, less the drift of the held code from -40 to 125 C | tt +4.20%, ss -2.28%, ff -3.87% | hold bench | transistors | pending |
+| drift_margin (project row, second review case 2) | at least 0%: fine range left after band search at its worst residue, less the drift of the held code from -40 to 125 C | tt +4.22%, ss -2.23%, ff -3.62% | hold bench | transistors | pending |
 
-Presets found by the loop bench: band 8, FI 1540, TRIM 65 at tt; band 10, FI 2305, TRIM 64 at ss; band 6,
-FI 2446, TRIM 68 at ff. The band bench reads K_VREG between 13.5 and 26.1 GHz/V near 5 GHz and a fine LSB
-of 0.23 to 0.30 MHz, and the loop bench reads FP's gain as 0.63 to 0.66 MHz a code on a fixed VREG. At
-ss 125 C the regulator runs short of headroom at the top taps, and band 13 reads below band 12, so the
-band bench prints a K_VREG of -3.3 GHz/V there (listed as open). The hold bench runs band search's choice
-at -40 and at 125 C: a held code moves +1.5% at tt, -8.5% at ss and +11.2% at ff over the temperature
-range, against a fine range of about 20%, so the drift margin misses at ss and ff (second review, case 2,
-in the design review).
+Presets found by the loop bench: band 8, FI 1555, TRIM 65 at tt; band 10, FI 2307, TRIM 64 at ss; band 6,
+FI 2453, TRIM 68 at ff. The band bench reads K_VREG between 11.5 and 26.1 GHz/V near 5 GHz and a fine LSB
+of 0.23 to 0.30 MHz, and the loop bench reads FP's gain as 0.63 to 0.67 MHz a code on a fixed VREG. At
+ss 125 C the regulator runs short of headroom at the top taps, and VREG sits 3.3 mV below VREF at band 13
+and 20 mV below at the top of band 15 (listed as open). The hold bench runs band search's choice at -40
+and at 125 C: a held code moves +1.4% at tt, -8.6% at ss and +11.2% at ff over the temperature range,
+against a fine range of about 20%, so the drift margin misses at ss and ff (second review, case 2, in the
+design review).
 
 The regulator, on the supply bench at the 5 GHz presets, gives 67 to 68 degrees of phase margin, starts
-in 252 ns (tt), 405 ns (ss) and 155 ns (ff), and settles a band step in 97, 165 and 69 ns. Its own VREG
-noise is 1.0 to 7.4 nV/rtHz from 10 kHz to 40 MHz at tt, but with bias and ladder in it reads 1706, 46
-and 1.1 nV/rtHz at 10 kHz, 1 MHz and 40 MHz, so the bias block, not the regulator, now sets the noise
-that the jitter row will see (listed as open). The periodic jitter figure comes from one 50 MHz tone
-period after 5 ns of settling, the most the bench's CPU cap allows.
-
-The lock rows come from lock runs made after the CI run with the 4x gear held for 80 cycles instead of
-48, the bench's only change since (`bench/loop.py`'s `lock_run` driven at each corner with the CI run's
-presets, 26 to 32 CPU minutes a run). In the CI run's lock runs the detector decided "early" in every one
-of the final 64 cycles at every corner: the loop was still unwinding the integrator that the 4x gear had
-built up, with the time error at -5 to -12 ps at tt and -24 to -40 ps at ss, and those figures (8.1,
-15.4 and 9.7 ps pp) described the tail of acquisition, not lock. With 80 cycles in the 4x gear the loop
-dithers about -2.2 ps (tt), -7.5 ps (ss) and -1.0 ps (ff) at the end, and the bench now leaves the lock
-figures out when the final 64 decisions all go one way.
+in 268 ns (tt), 410 ns (ss) and 191 ns (ff), and settles a band step in 73, 133 and 51 ns. The VREF
+filter's corner is 30 us, so with bias and ladder in VREG noise is 4.6 nV/rtHz at 1 MHz and 1.1 at 40 MHz
+(tt), close to the regulator's own 3.4 and 1.0. Below 1 MHz the bias core's flicker noise still sets it,
+822 nV/rtHz at 10 kHz at tt, and how much of that the loop suppresses waits for the model's noise budget
+(listed as open). The periodic jitter figure comes from one 50 MHz tone period after 5 ns of settling.
 
 The loop rows come from the two-run form that the specification allows, because the whole transistor
-loop would take about ten hours a corner here (see the Simulation cost document). Presets come first.
+loop would take 6 to 10 hours a corner here (see the Simulation cost document). Presets come first.
 Then three runs go on side by side. The lock run starts 61 ps off with the detector, bias and supply on
 transistors and a behavioural oscillator and divider fitted at that corner (`model/dco.va`), goes
-through acquisition in the 4x gear and ends with the 64 cycles that lock, lock_frequency and lock_start
-read. The step run starts in lock, takes a +20 ps step on REF and keeps 110 cycles for the step
-comparison that the loop model will make. The transistor run holds every block on transistors for ten
-cycles, started in lock from a prepared state (see the failure notes, "The transistor run started off
-lock"), and gives power and the reference spur. The oscillator, supply and dividers start from snapshot
-runs, and the detector from a run of its own over two reference cycles, so that its flops, DAC ladder and
-current mirror start where they stand 1.5 ns before a REF edge. REF's first edge is placed 10 ps ahead of
-DIV, outside the +-5 ps shaping range, so the first decisions are judged. The run fails unless VREG moves
-less than 0.1 mV at its start, the count is 20 in every cycle, the time error stays within 20 ps pp, at
-least one decision falls outside +-5 ps, every such decision has the right sign, and the time error ends
-nearer zero than it started. At tt, from the CI run's presets, the time error fell from 10.1 to 6.6 ps
-over the ten cycles and all ten decisions were judged late, and the run took 32.2 CPU minutes with its
-state preparation, against the bench's 30-minute cap (listed as open).
+through acquisition in the 4x gear for 80 cycles and ends with the 64 cycles that lock, lock_frequency
+and lock_start read. In those 64 cycles its decisions go both ways at every corner, and the bench leaves
+the lock figures out if they do not. The step run starts in lock, takes a +20 ps step on REF and keeps 110
+cycles for the step comparison that the loop model will make. The transistor run holds every block on
+transistors for ten cycles, started in lock from a prepared state (see the failure notes, "The transistor
+run started off lock" and "The transistor run's detector started cold"), and gives power and the
+reference spur. The oscillator, supply and dividers start from snapshot runs, and the detector from a run
+of its own over two reference cycles. REF's first edge is placed 10 ps ahead of DIV, outside the +-5 ps
+shaping range, so the first decisions are judged. The run fails unless VREG moves less than 0.1 mV at its
+start, the count is 20 in every cycle, the time error stays within 20 ps pp, at least one decision falls
+outside +-5 ps, every such decision has the right sign, and the time error ends nearer zero than it
+started. In the CI run the time error fell from 10.0 to 6.3 ps at tt, 9.1 to 7.2 ps at ss and 9.8 to 7.2
+ps at ff, and all ten decisions at each corner were judged and right.
 
-In the CI run the detector still started from 0 V, because the snapshots hold none of its nets. Its REF
-flop came up set, so the first window began 37 ps early and VS1 stood 59 mV above VDD/2 before SHR at tt.
-C2 carried a fifth of that into the following compares, which is why the decisions ran 1111100000 at tt
-with the time error within 2 ps of zero. From the prepared state the same deck reads VS1 2.3 mV below the
-comparator's reference at a time error of +0.1 ps. The settling runs' detector, run alone at zero time
-error, reads VS1 9.3 mV above its reference on average. Of the 11.6 mV between the two, 5.8 mV comes
-from the settling deck's 20 ps step limit and 4.2 mV from the behavioural DIV's slower edge, so the
-settling runs still lock about 6 ps earlier than the transistor detector would (listed as open).
+The two halves of the two-run form do not yet agree on the lock point. The settling runs' detector, run
+alone at zero time error, reads VS1 9.3 mV above its reference on average, where the transistor run's
+reads 2.3 mV below. Of the 11.6 mV between the two, 5.8 mV comes from the settling deck's 20 ps step limit
+and 4.2 mV from the behavioural DIV's slower edge, so the settling runs lock about 6 ps earlier than the
+transistor detector would (listed as open).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until every row is met,
 `signoff/pending` lists what is open with its figure or reason, and the run ends in `SIGNOFF OPEN`.
@@ -111,7 +99,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until every
 
 | Command | What it does |
 |---|---|
-| `make demo` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the rows still open (about 35 minutes on an idle machine) |
+| `make demo` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the rows still open (about 25 minutes on an idle machine) |
 | `make test` | what CI runs: builds from source, checks the limited transistor model against the kit's and the junction areas of every device, runs the loop filter's unit test, the d_cosim check, the behavioural loop, pytest, and `signoff run` on every configuration in `signoff/` |
 | `make behavioural` | the behavioural loop alone (seconds), held to the lock rows' limits |
 
