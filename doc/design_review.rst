@@ -164,10 +164,12 @@ plan added UP-1 to UP-5. The column "Here" says whether the repairs of this roun
    * - LR-5
      - CI took 86 to 97 of 120 minutes with half the benches.
      - serious
-     - Cold supply states settled at a 1 ns step after the bias start-up was mended, shorter ring runs,
-       the settling run split into lock and step runs side by side, a phase-integrating oscillator,
+     - Cold supply states settled at a 1 ns step after the bias start-up was mended, ring readings on an
+       ideal VREG at the regulator's operating point, the supply tone at 2 ps steps, the settling run split
+       into lock and step runs side by side, a phase-integrating oscillator, the loop bench started first,
        limits by count. chgtol stays at 1e-16 because 3e-16 flipped a decision at tt.
-     - The Simulation cost document, with the clean-clone CI wall time.
+     - The Simulation cost document: every bench within its cap, and the final clean-clone CI in 45
+       minutes.
      - yes
    * - LR-6
      - C2 is never reset, so shaping is (1 - 0.8 z^-1), about 14 dB in band.

@@ -22,40 +22,43 @@ change of the maximum step from 20 to 20.1 ps does, so it was not taken. A 4 ps 
 iterations over 41 cycles and moved VS2 by 0.3 mV on average with every decision kept.
 
 CPU time depends on the machine's load as well as on the run. The same lock run took 17.9 CPU minutes in
-the CI run below and 30.7 on the same machine while three other jobs ran beside it, although both made
-the same steps. Comparisons of numerics are therefore made by iteration count.
+the CI run of commit bd37609 and 30.7 on the same machine while three other jobs ran beside it, although
+both made the same steps. Comparisons of numerics are therefore made by iteration count.
 
 ## Benches
 
-The figures below are CPU minutes from the clean-clone CI run of commit bd37609, printed by each bench from
-its ngspice processes (the supply bench's from the final run named below). signoff ran the benches eight
-at a time with the loop bench's three corners first, so between 9 and 14 ngspice processes shared the 8
-cores for most of the run.
+The figures below are CPU minutes from the final clean-clone CI run (commit c8e8efb), printed by each
+bench from its ngspice processes. signoff ran the benches eight at a time with the loop bench's three
+corners first, so between 9 and 14 ngspice processes shared the 8 cores for most of the run.
 
 | Bench | Cap a run | tt_25c | ss_125c | ff_m40c | What it runs |
 |---|---|---|---|---|---|
-| band, -40 C | 8 | 3.1 (14 ring runs) | 3.3 (16) | 3.2 (15) | 5 ns ring runs on an ideal VREG at the regulator's operating point, both fine ends of the bands near 4 to 5 GHz and the end bands |
-| band, 125 C | 8 | 3.6 (19) | 3.9 (22) | 3.8 (20) | the same |
-| hold | 8 | 1.0 | 1.8 | 1.4 | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
-| supply | 8 | 3.5 | 3.5 | 3.3 | presets on a fixed VREG, .ac and .noise of the regulator, start-up and band step, one 50 MHz tone period at 2 ps steps |
-| loop presets | 7 | 2.3 | 3.0 | 1.6 | about 8 ring readings, two fixed-VREG runs for FP's gain, the trim run |
-| loop, lock run | 30 | 17.9 | 15.7 | 19.4 | 121 reference cycles, detector and bias on transistors |
-| loop, step run | 30 | 18.2 | 15.6 | 19.3 | 121 reference cycles, the same |
-| loop, transistor run | 30 | 19.3 | 14.4 | 24.2 | state preparation (snapshots, the detector alone) and 10 cycles of pll.sp, CPU time of every process |
+| band, -40 C | 8 | 2.0 (14 ring runs) | 2.3 (16) | 2.2 (15) | 5 ns ring runs on an ideal VREG at the regulator's operating point, both fine ends of the bands near 4 to 5 GHz and the end bands |
+| band, 125 C | 8 | 2.6 (19) | 3.0 (22) | 2.8 (20) | the same |
+| hold | 8 | 1.2 | 2.0 | 1.8 | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
+| supply | 8 | 3.6 | 4.2 | 3.5 | presets on a fixed VREG, .ac and .noise of the regulator, start-up and band step, one 50 MHz tone period at 2 ps steps |
+| loop presets | 7 | 1.4 | 2.0 | 1.8 | about 8 ring readings, two fixed-VREG runs for FP's gain, the trim run |
+| loop, lock run | 30 | 21.6 | 19.5 | 22.8 | 121 reference cycles, detector and bias on transistors |
+| loop, step run | 30 | 21.5 | 19.4 | 22.7 | 121 reference cycles, the same |
+| loop, transistor run | 30 | 22.4 | 17.2 | 27.5 | state preparation (snapshots, the detector alone) and 10 cycles of pll.sp, CPU time of every process |
 | pulsegen | | about 1 | about 1 | about 1 | the timing deck |
+| fault stage | 12 | | | | the band bench at every corner with the regulator fault: 9.6 minutes of wall time |
 
-Every bench now keeps its cap. The band bench took 8.8 to 19.7 CPU minutes a run before its ring
-readings moved onto an ideal VREG at the regulator's operating point (see the failure notes, "The f
-against VREG line misread on the stiff regulator"), and the supply bench's tone run took half its time
-at 1 ps steps, which read 0.160 ps pp at tt against 0.206 ps at 2 ps.
+Every bench keeps its cap. The band bench took 8.8 to 19.7 CPU minutes a run before its ring readings
+moved onto an ideal VREG at the regulator's operating point (see the failure notes, "The f against VREG
+line misread on the stiff regulator"), and the supply bench's tone run took half its time at 1 ps steps,
+which read 0.160 ps pp at tt against 0.206 ps at 2 ps. The lock and step runs took 15.6 to 19.4 CPU
+minutes in an earlier CI run of the same benches, so the spread between runs is about 20%.
 
 ## CI
 
-The clean-clone CI run of commit bd37609 on this machine, started with an empty HOME, took 1977 s for the
-spec stage and 2359 s in all (39 minutes), against the bar of 75. Its fault stage failed, because the
-regulator fault stopped the band bench instead of giving 0 GHz (see the failure notes, "A dead supply
-stopped the band bench"), and its supply bench read the small-signal figures at tt and ff from a wrong
-operating point (same notes, "Small-signal figures from a fallback operating point"). Both were mended
-before the final run below.
+The final clean-clone CI run of commit c8e8efb on this machine, started with an empty HOME, took 2134 s for
+the spec stage, 573 s for the fault stage and 2724 s in all (45 minutes), against the bar of 75. It ended
+in `SIGNOFF OPEN` with only pending rows failing. The spec stage is set by the loop bench at ff_m40c,
+whose transistor run ended about 35 minutes in.
 
-The final clean-clone CI run is given in the README with its commit and wall time.
+An earlier clean-clone run of commit bd37609 took 2359 s. Its fault stage failed, because the regulator
+fault stopped the band bench instead of giving 0 GHz (see the failure notes, "A dead supply stopped the
+band bench"), and its supply bench read the small-signal figures at tt and ff from a wrong operating point
+(same notes, "Small-signal figures from a fallback operating point"). Both were mended before the final
+run.
