@@ -139,7 +139,7 @@ plan added UP-1 to UP-5. The column "Here" says whether the repairs of this roun
      - blocking
      - 150 uA a side at l = 84 nm, and the VREF filter's corner moved from 1 us to 30 us because the bias
        core's flicker noise came through the ladder. With bias and ladder in, VREG noise is 4.5 nV/rtHz at
-       1 MHz (tt) and 9.1 (ss), but 0.8 to 1.1 uV/rtHz at 10 kHz.
+       1 MHz (tt) and 9.1 (ss), but 0.8 to 1.1 uV/rtHz at 10 kHz (final CI run, supply bench).
      - Supply bench prints the noise with and without bias and ladder. The jitter row waits for the
        model. Noise below 1 MHz is open (``vreg_noise_bias`` in the pending list).
      - partly

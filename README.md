@@ -74,7 +74,9 @@ Then three runs go on side by side. The lock run starts 61 ps off with the detec
 transistors and a behavioural oscillator and divider fitted at that corner (`model/dco.va`), goes
 through acquisition in the 4x gear for 80 cycles and ends with the 64 cycles that lock, lock_frequency
 and lock_start read. In those 64 cycles its decisions go both ways at every corner, and the bench leaves
-the lock figures out if they do not. The step run starts in lock, takes a +20 ps step on REF and keeps 110
+the lock figures out if they do not. The 4x gear ends at cycle 80 of 120, so the first 23 of the 64
+cycles are still in the 4x gear (FP 0 and 7) and only the last 41 in the 1x gear, and the lock figures
+do not yet come from the 1x gear alone (listed as open). The step run starts in lock, takes a +20 ps step on REF and keeps 110
 cycles for the step comparison that the loop model will make. The transistor run holds every block on
 transistors for ten cycles, started in lock from a prepared state (see the failure notes, "The transistor
 run started off lock" and "The transistor run's detector started cold"), and gives power and the
@@ -86,8 +88,9 @@ outside +-5 ps, every such decision has the right sign, and the time error ends 
 started. In the CI run the time error fell from 10.0 to 6.3 ps at tt, 9.1 to 7.2 ps at ss and 9.8 to 7.2
 ps at ff, and all ten decisions at each corner were judged and right.
 
-The two halves of the two-run form do not yet agree on the lock point. The settling runs' detector, run
-alone at zero time error, reads VS1 9.3 mV above its reference on average, where the transistor run's
+The two halves of the two-run form do not yet agree on the lock point. In short decks made while the
+transistor run was repaired (tt, transistors, detector alone with the CI run's presets), the settling
+runs' detector at zero time error reads VS1 9.3 mV above its reference on average, where the transistor run's
 reads 2.3 mV below. Of the 11.6 mV between the two, 5.8 mV comes from the settling deck's 20 ps step limit
 and 4.2 mV from the behavioural DIV's slower edge, so the settling runs lock about 6 ps earlier than the
 transistor detector would (listed as open).

@@ -305,7 +305,8 @@ then Npa, the OTA loads and the ladder's current output). It moves IBLAD and so 
 filter's 1 us corner (159 kHz) passed it from there on.
 
 Fix: the filter resistor went from 250 kOhm to 10 MOhm and its capacitor from 4 to 3 pF, a 30 us corner.
-The supply bench (transistors) then read 823, 4.5 and 1.05 nV/rtHz at tt and 1124, 9.1 and 0.93 at ss.
+In the final CI run the supply bench (transistors) read 822, 4.6 and 1.15 nV/rtHz at tt, 1124, 9.1 and 0.93 at ss
+and 808, 3.8 and 1.29 at ff. The old filter in the same tt deck reads 1706, 46 and 1.1.
 Opening the bypass leaves 43 uV on VREF (ladder alone, tt), which decays with the filter. Below 1 MHz the
 bias still sets the noise (listed as open).
 

@@ -46,8 +46,9 @@ corners first, so between 9 and 14 ngspice processes shared the 8 cores for most
 
 Every bench keeps its cap. The band bench took 8.8 to 19.7 CPU minutes a run before its ring readings
 moved onto an ideal VREG at the regulator's operating point (see the failure notes, "The f against VREG
-line misread on the stiff regulator"), and the supply bench's tone run took half its time at 1 ps steps,
-which read 0.160 ps pp at tt against 0.206 ps at 2 ps. The lock and step runs took 15.6 to 19.4 CPU
+line misread on the stiff regulator"), and the supply bench's tone run took half its time at 1 ps steps.
+The tone deck of an earlier CI run at tt, rerun at both steps on transistors, read 0.160 ps pp at 1 ps
+and 0.206 ps at 2 ps. The lock and step runs took 15.6 to 19.4 CPU
 minutes in an earlier CI run of the same benches, so the spread between runs is about 20%.
 
 ## CI
