@@ -449,11 +449,13 @@ Ndivp div_in clk_div vdd vdd pmos_rvt nfin=8
 Ndivn div_in clk_div 0 0 nmos_rvt nfin=8
 """
 BUFFER_NODES = ("vdd", "clk_out", "clk_div", "div_in")
+BUFFER_SHIFT = 0.44
+CHARGE_SCALE = 10e-12
+
+
 # A ring that does not run leaves the pilot window's meas without an edge. ngspice reports it as an
 # error, the step is then skipped, and check_step confirms that VREG stayed put.
 PILOT_MISSED = r"^Error: measure\s+pilot_(first|last)\s+when\(WHEN\) : out of interval\n"
-BUFFER_SHIFT = 0.44
-CHARGE_SCALE = 10e-12
 
 
 def ring_deck(corner, title, fine, proportional, state, line, times, stop, step, output):

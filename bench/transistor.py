@@ -263,8 +263,6 @@ def prepare(corner, found, trim):
 
 
 DIV_EDGE = 15e-12  # div8to10's output edge, about 9 ps from 20 to 80% at tt
-# The detector rests at the saved instant, so the settling deck's step is fine for its state
-DETECTOR_STEP = 20e-12
 
 
 def detector_state(corner, trim, values, lead, high):
@@ -289,7 +287,8 @@ def detector_state(corner, trim, values, lead, high):
     points = [(time, level) for time, level in points if time < at + 0.2e-9]
     levels = " ".join(f"{time:.9e} {level:.4f}" for time, level in points)
     nets = " ".join(bus("trim", 7) + bus("nsu", 4) + bus("nsd", 4))
-    from bench.loop import ref_pwl  # loop.py imports this module
+    # The detector rests at the saved instant, so the settling deck's step is fine for its state
+    from bench.loop import DETECTOR_STEP, ref_pwl  # loop.py imports this module
     text = f"""* Cupvane detector state at {corner.name}
 {corner.includes()}.include {ROOT / 'netlist' / 'vbbpd.sp'}
 Vsupply vdd 0 {values['vdd']:.7g}
