@@ -12,7 +12,9 @@ PYTHON    := python3
 
 IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
 
-RTL_SOURCES    := rtl/pi_filter.sv
+RTL_SOURCES    := rtl/regs.sv rtl/pi_filter.sv rtl/centring.sv rtl/lock_det.sv rtl/band_search.sv \
+                  rtl/seq.sv rtl/cupvane_ctrl.sv
+CTRL_COSIM     := model/cosim/ctrl_cosim.sv
 LOGIC_COSIM    := model/cosim/logic_cosim.sv
 BEHAVIOURAL    := model/loop_behavioural.sv model/dco_div.sv model/detector_model.sv \
                   model/reference_source.sv
@@ -27,12 +29,12 @@ DCO_OSDI  := build/osdi/dco.osdi
 SIGNOFF   := signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl osdi osdi-check junction-check rtl-test cosim-check behavioural pytest signoff test demo clean
+.PHONY: all rtl osdi osdi-check junction-check rtl-test synth-check-test cosim-check behavioural pytest signoff test demo clean
 
 all: rtl osdi
 
-rtl: $(RTL_BUILD)/pi_filter.lint $(RTL_BUILD)/pi_filter.synth.log \
-     $(RTL_BUILD)/logic_cosim.vvp $(RTL_BUILD)/loop_behavioural.vvp
+rtl: $(RTL_BUILD)/cupvane_ctrl.lint $(RTL_BUILD)/cupvane_ctrl.synth.log \
+     $(RTL_BUILD)/logic_cosim.vvp $(RTL_BUILD)/ctrl_cosim.vvp $(RTL_BUILD)/loop_behavioural.vvp
 
 $(RTL_BUILD):
 	mkdir -p $@
@@ -60,18 +62,30 @@ osdi-check: $(OSDI)
 junction-check:
 	$(PYTHON) netlist/junctions.py
 
-$(RTL_BUILD)/pi_filter.lint: $(RTL_SOURCES) | $(RTL_BUILD)
-	$(VERILATOR) --lint-only -Wall $(RTL_SOURCES)
+$(RTL_BUILD)/cupvane_ctrl.lint: $(RTL_SOURCES) | $(RTL_BUILD)
+	$(VERILATOR) --lint-only -Wall --top-module cupvane_ctrl $(RTL_SOURCES)
 	touch $@
 
-# The synthesis check fails on any latch and on any flop without a constant reset value.
-$(RTL_BUILD)/pi_filter.synth.log: $(RTL_SOURCES) | $(RTL_BUILD)
-	$(YOSYS) -q -l $@.tmp -p 'read_slang $(RTL_SOURCES); synth -top pi_filter; stat; select -assert-none t:$$_DLATCH* t:$$_ALDFF* t:$$_DFFSR*'
+# The synthesis check fails on any latch and on any flop other than one with an asynchronous reset to a
+# constant ($$_DFF_PN0_ and the like); synth flattens, so every module under the top is covered.
+SYNTH_CHECK = select -assert-none t:$$_*DFF* t:$$_*DLATCH* t:$$_SR_* %u %u \
+              t:$$_DFF_PN0_ t:$$_DFF_PN1_ t:$$_DFFE_PN0P_ t:$$_DFFE_PN1P_ %u %u %u %d
+
+$(RTL_BUILD)/cupvane_ctrl.synth.log: $(RTL_SOURCES) | $(RTL_BUILD)
+	$(YOSYS) -q -l $@.tmp -p 'read_slang $(RTL_SOURCES); synth -top cupvane_ctrl; stat; $(SYNTH_CHECK)'
 	mv $@.tmp $@
+
+# The same check must reject flops without reset and a latch.
+synth-check-test: | $(RTL_BUILD)
+	! $(YOSYS) -q -l $(RTL_BUILD)/synth_check_test.log -p 'read_slang tests/cases/synth_unreset.sv; synth -top synth_unreset; $(SYNTH_CHECK)'
+	grep -q 'Assertion failed' $(RTL_BUILD)/synth_check_test.log
 
 # The wrapper is compiled first so that its timescale also applies to the RTL.
 $(RTL_BUILD)/logic_cosim.vvp: $(LOGIC_COSIM) $(RTL_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s logic_cosim -o $@ $(LOGIC_COSIM) $(RTL_SOURCES)
+
+$(RTL_BUILD)/ctrl_cosim.vvp: $(CTRL_COSIM) $(RTL_SOURCES) | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s ctrl_cosim -o $@ $(CTRL_COSIM) $(RTL_SOURCES)
 
 $(RTL_BUILD)/loop_behavioural.vvp: $(BEHAVIOURAL) $(RTL_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s loop_behavioural -o $@ $(BEHAVIOURAL) $(RTL_SOURCES)
@@ -79,7 +93,7 @@ $(RTL_BUILD)/loop_behavioural.vvp: $(BEHAVIOURAL) $(RTL_SOURCES) | $(RTL_BUILD)
 $(RTL_BUILD)/pi_filter_tb.vvp: tb/pi_filter_tb.sv $(RTL_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s pi_filter_tb -o $@ tb/pi_filter_tb.sv $(RTL_SOURCES)
 
-rtl-test: $(RTL_BUILD)/pi_filter_tb.vvp
+rtl-test: $(RTL_BUILD)/pi_filter_tb.vvp synth-check-test
 	$(VVP) -n $<
 
 # The decks name the .vvp files relative to the project root.

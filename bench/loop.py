@@ -65,7 +65,7 @@ def presets(corner):
             print(f"preset run: band {band} FI {fine} FP {proportional} -> {row['f'] / 1e9:.5f} GHz")
         return seen[key]
 
-    # The proportional codes 3 and 4 alternate in lock, so FP = 4 sits half an FP step above the mean.
+    # The proportional codes 4 and 5 alternate in lock, so FP = 4 sits half an FP step below the mean.
     band = 7
     for _ in range(16):
         frequency = at(band, FI_MID, 4)["f"]
@@ -88,7 +88,7 @@ def presets(corner):
     k_fp = proportional_gain(corner, band, FI_MID, at(band, FI_MID, 4)["vreg"])
     if k_fp <= 0:
         raise BenchError(f"proportional gain has the wrong sign: {k_fp:g} Hz a code")
-    goal = TARGET + 0.5 * k_fp
+    goal = TARGET - 0.5 * k_fp
     fine = int(round(FI_MID + (goal - middle) / k_fi))
     for _ in range(2):
         if not 0 <= fine <= 4095:
@@ -98,7 +98,7 @@ def presets(corner):
         slope, intercept = np.polyfit(points[:, 0], points[:, 1], 1)
         fine = int(round((goal - intercept) / slope))
     f_4 = float(intercept + slope * fine)
-    error = f_4 - 0.5 * k_fp - TARGET
+    error = f_4 + 0.5 * k_fp - TARGET
     row = seen[(band, FI_MID, 4)]
     if abs(error) > 5e6:
         raise BenchError(f"no preset within 5 MHz of 5.0 GHz (band {band}, FI {fine}, {error / 1e6:+.2f} MHz)")

@@ -205,7 +205,7 @@ def prepare(corner, found, trim):
     a time, until FI gives N x 250 MHz at the VREG that the regulator really holds.
     """
     band = found["band"]
-    goal = TARGET + 0.5 * found["k_fp"]  # FP rests at 4 in reset and averages 3.5 in the 1x gear
+    goal = TARGET - 0.5 * found["k_fp"]  # FP rests at 4 in reset and averages 4.5 in the 1x gear
     first = supply_state(corner, corner.folder, "transistor_op0", band, found["vref"] / found["current"])
     free = free_run(corner, band, found["fi"], first["vreg"])
     current = -power.window_average(free.time, free.data["vring#branch"], *free.window)
@@ -378,7 +378,7 @@ def run(corner, found, trim):
     """
     vdd = corner.vdd
     state = prepare(corner, found, trim)
-    goal = TARGET + 0.5 * found["k_fp"]
+    goal = TARGET - 0.5 * found["k_fp"]
 
     # first part of the run
     rising = [state["first_div"] - REF_EDGE / 2 - OFFSET]

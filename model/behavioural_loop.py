@@ -97,7 +97,7 @@ def check_start(codes, preset, closed):
 def run(args, folder):
     """Run the loop once; return the paired cycles, the filter codes at each REF edge and the start check."""
     release = 5e-9
-    f_zero = TARGET + args.error - 3.5 * args.k_fp
+    f_zero = TARGET + args.error - 4.5 * args.k_fp
     # In reset the filter holds FP at 4, so the DCO runs there until the loop closes.
     f_reset = f_zero + 4 * args.k_fp
     div_first = (math.floor(f_reset * release) + N) / f_reset

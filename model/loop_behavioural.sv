@@ -38,18 +38,35 @@ module loop_behavioural;
     );
 
     // The logic clocks on REF rising and so reads the decision of the cycle before.
+    // The filter loads the preset synchronously while rst_n is low, and the
+    // oscillator sees the preset and FP 4 until then, as in the cosim wrapper.
+    reg         power_on_n = 1'b0;
+    wire [11:0] fi_filter;
+    wire [2:0]  fp_filter;
+    wire        sat;
+
+    initial #1 power_on_n = 1'b1;
+
     pi_filter filter (
         .clk       (ref_clk),
-        .rst_n     (rst_n),
+        .rst_n     (power_on_n),
+        .run       (rst_n),
+        .load      (!rst_n),
         .dec       (dec),
         .gear      (gear),
         .ns_en     (1'b1),
+        .ki_slow   (8'd3),
+        .ki_fast   (8'd27),
         .fi_preset (fi_preset),
-        .fi        (fi),
-        .fp        (fp),
+        .fi        (fi_filter),
+        .fp        (fp_filter),
         .nsu       (nsu),
-        .nsd       (nsd)
+        .nsd       (nsd),
+        .sat       (sat)
     );
+
+    assign fi = rst_n ? fi_filter : fi_preset;
+    assign fp = rst_n ? fp_filter : 3'd4;
 
     dco_div oscillator (
         .fi       (fi),

@@ -1,40 +1,48 @@
 // Loop filter of the bang-bang PLL. Every CLKREF edge takes one detector
-// decision and steps a saturating 12.6 fixed-point integrator by +-ki. The
-// proportional section switches FP between a fast and a slow code whose mean
-// is 3.5 in both gears, so a gear change never moves the mean frequency. A
-// first-order sigma-delta dithers the integrator fraction onto FI, and the
-// NSU/NSD bits return the decision just taken to the detector DAC.
+// decision, steps a saturating 12.6 fixed-point integrator by +-ki and sets FP
+// to one of the gear's two codes. A first-order sigma-delta dithers the
+// integrator fraction onto FI, and the NS bits return the decision just taken
+// to the detector DAC. With run low the integrator holds and FP rests at 4.
+//
+// Gains, from the measured fine bank (FI 0.23 to 0.31 MHz a code, FP 0.65 to
+// 0.69 MHz a code). At 1x FP toggles 4 and 5, which moves the one-unit plate
+// only, so KP = 0.5 FP code = 0.33 MHz a decision, 0.27 ps a cycle at 5 GHz,
+// and g = 0.27 ps / tau_fb (2 ps) = 0.13. With one cycle of latency the damping
+// is about 0.5 sqrt(g / r) for r = KI/KP. ki = 3 (3/64 FI LSB, 11 to 15 kHz a
+// cycle) gives r = 1/32 to 1/22 and a damping of 1.03 to 0.87. The fast gear
+// uses codes 3 and 6 (KP x3, same mean 4.5, so a gear change does not move the
+// mean frequency) and ki = 27 (KI x9), which keeps the damping and triples the
+// bandwidth.
 module pi_filter #(
-    parameter logic [2:0]  fast1   = 3'd4,
-    parameter logic [2:0]  slow1   = 3'd3,
-    parameter logic [2:0]  fast4   = 3'd7,
-    parameter logic [2:0]  slow4   = 3'd0,
-    parameter logic [17:0] ki1     = 18'd4,
-    parameter logic [17:0] ki4     = 18'd16,
-    parameter logic [3:0]  ns_code = 4'b1100
+    parameter logic [2:0] FAST_HIGH = 3'd6,
+    parameter logic [2:0] FAST_LOW  = 3'd3,
+    parameter logic [2:0] SLOW_HIGH = 3'd5,
+    parameter logic [2:0] SLOW_LOW  = 3'd4,
+    parameter logic [3:0] NS_CODE   = 4'b1100
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        run,
+    input  logic        load,
     input  logic        dec,
     input  logic        gear,
     input  logic        ns_en,
+    input  logic [7:0]  ki_slow,
+    input  logic [7:0]  ki_fast,
     input  logic [11:0] fi_preset,
     output logic [11:0] fi,
     output logic [2:0]  fp,
     output logic [3:0]  nsu,
-    output logic [3:0]  nsd
+    output logic [3:0]  nsd,
+    output logic        sat
 );
 
     localparam logic [17:0] ACC_MAX = '1;
+    localparam logic [17:0] ACC_MID = 18'h20000;
 
-    logic        loaded;
-    logic [17:0] acc_q;
     logic [17:0] acc;
     logic [5:0]  frac_acc;
-    logic [11:0] fi_q;
 
-    logic [2:0]  fast;
-    logic [2:0]  slow;
     logic [17:0] ki;
     logic [18:0] acc_up;
     logic [18:0] acc_down;
@@ -44,14 +52,7 @@ module pi_filter #(
     logic [11:0] fi_next;
 
     // gear select
-    assign fast = gear ? fast4 : fast1;
-    assign slow = gear ? slow4 : slow1;
-    assign ki = gear ? ki4 : ki1;
-
-    // The integrator reads as the preset until the first edge after reset, so
-    // every flop has a constant reset value and FI sits at fi_preset in reset.
-    assign acc = loaded ? acc_q : {fi_preset, 6'd0};
-    assign fi  = loaded ? fi_q : fi_preset;
+    assign ki = {10'd0, gear ? ki_fast : ki_slow};
 
     // saturating integrator
     assign acc_up   = {1'b0, acc} + {1'b0, ki};
@@ -65,23 +66,37 @@ module pi_filter #(
     assign fi_sum   = {1'b0, acc_next[17:6]} + {12'd0, frac_sum[6]};
     assign fi_next  = fi_sum[12] ? 12'hfff : fi_sum[11:0];
 
+    assign sat = (acc == '0) || (acc == ACC_MAX);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            loaded   <= 1'b0;
-            acc_q    <= '0;
+            acc      <= ACC_MID;
             frac_acc <= '0;
-            fi_q     <= '0;
-            fp       <= fast1;
+            fi       <= 12'd2048;
+            fp       <= SLOW_LOW;
             nsu      <= '0;
             nsd      <= '0;
-        end else begin
-            loaded   <= 1'b1;
-            acc_q    <= acc_next;
+        end else if (load) begin
+            acc      <= {fi_preset, 6'd0};
+            frac_acc <= '0;
+            fi       <= fi_preset;
+            fp       <= SLOW_LOW;
+            nsu      <= '0;
+            nsd      <= '0;
+        end else if (run) begin
+            acc      <= acc_next;
             frac_acc <= frac_sum[5:0];
-            fi_q     <= fi_next;
-            fp       <= dec ? fast : slow;
-            nsu      <= (ns_en && !dec) ? ns_code : 4'd0;
-            nsd      <= (ns_en && dec) ? ns_code : 4'd0;
+            fi       <= fi_next;
+            if (gear)
+                fp <= dec ? FAST_HIGH : FAST_LOW;
+            else
+                fp <= dec ? SLOW_HIGH : SLOW_LOW;
+            nsu      <= (ns_en && !dec) ? NS_CODE : 4'd0;
+            nsd      <= (ns_en && dec) ? NS_CODE : 4'd0;
+        end else begin
+            fp       <= SLOW_LOW;
+            nsu      <= '0;
+            nsd      <= '0;
         end
     end
 

@@ -10,6 +10,9 @@ module pi_filter_tb;
     logic        dec = 1'b0;
     logic        gear = 1'b0;
     logic        ns_en = 1'b0;
+    logic        run = 1'b1;
+    logic        load = 1'b0;
+    logic        sat;
     logic [11:0] fi_preset = 12'd0;
     logic [11:0] fi;
     logic [2:0]  fp;
@@ -23,14 +26,19 @@ module pi_filter_tb;
     pi_filter dut (
         .clk       (clk),
         .rst_n     (rst_n),
+        .run       (run),
+        .load      (load),
         .dec       (dec),
         .gear      (gear),
         .ns_en     (ns_en),
+        .ki_slow   (8'd3),
+        .ki_fast   (8'd27),
         .fi_preset (fi_preset),
         .fi        (fi),
         .fp        (fp),
         .nsu       (nsu),
-        .nsd       (nsd)
+        .nsd       (nsd),
+        .sat       (sat)
     );
 
     always #2 clk = ~clk;
@@ -53,12 +61,13 @@ module pi_filter_tb;
         #0.1;
     endtask
 
+    // synchronous load on one edge
     task automatic restart(input int preset);
-        rst_n = 1'b0;
         fi_preset = 12'(preset);
-        #0.5;
-        rst_n = 1'b1;
-        #0.5;
+        load = 1'b1;
+        @(posedge clk);
+        #0.1;
+        load = 1'b0;
     endtask
 
     task automatic integrator_steps(input bit fast, input int ki);
@@ -111,46 +120,67 @@ module pi_filter_tb;
     endtask
 
     initial begin
-        // preset loading
-        fi_preset = 12'd1234;
+        // reset and load
         rst_n = 1'b0;
+        fi_preset = 12'd1234;
         #1;
-        check(fi == 12'd1234 && dut.acc == 1234 * 64, "preset loaded during reset");
-        check(fp == 4 && nsu == 0 && nsd == 0, "fp at its 1x fast code and NS bits cleared in reset");
-        check(!$isunknown({fi, fp, nsu, nsd}), "no unknown output in reset");
-        fi_preset = 12'd3000;
-        #1;
-        check(fi == 12'd3000, "fi follows the preset while reset is held");
+        check(fi == 12'd2048 && dut.acc == 2048 * 64, "reset holds FI at mid-scale, whatever the preset");
+        check(fp == 4 && nsu == 0 && nsd == 0 && !sat, "FP at 4 and NS bits cleared in reset");
+        check(!$isunknown({fi, fp, nsu, nsd, sat}), "no unknown output in reset");
         repeat (3) @(posedge clk);
         #0.1;
-        check(fi == 12'd3000 && dut.acc == 3000 * 64, "reset holds the preset across clock edges");
+        check(fi == 12'd2048, "reset ignores clock edges");
         rst_n = 1'b1;
+        #0.5;
+        fi_preset = 12'd3000;
+        load = 1'b1;
+        #1;
+        check(fi == 12'd2048, "load waits for the clock edge");
+        @(posedge clk);
+        #0.1;
+        check(fi == 12'd3000 && dut.acc == 3000 * 64 && fp == 4, "load takes the preset on the edge");
+        dec = 1'b1;
+        repeat (2) @(posedge clk);
+        #0.1;
+        check(fi == 12'd3000 && dut.acc == 3000 * 64, "load holds against decisions");
+        load = 1'b0;
+
+        // run low holds
+        restart(2000);
+        run = 1'b0;
+        repeat (4) step(1'b1);
+        check(dut.acc == 2000 * 64 && fi == 12'd2000 && fp == 4, "integrator holds and FP rests at 4 with run low");
+        ns_en = 1'b1;
+        step(1'b0);
+        check(nsu == 0 && nsd == 0, "no NS bits with run low");
+        ns_en = 1'b0;
+        run = 1'b1;
 
         restart(2047);
         step(1'b0);
-        check(!$isunknown({fi, fp, nsu, nsd}), "no unknown output after reset");
+        check(!$isunknown({fi, fp, nsu, nsd, sat}), "no unknown output after load");
 
         // integrator steps
-        integrator_steps(1'b0, 4);
-        integrator_steps(1'b1, 16);
+        integrator_steps(1'b0, 3);
+        integrator_steps(1'b1, 27);
 
         // proportional path
-        proportional(1'b0, 4, 3);
-        proportional(1'b1, 7, 0);
+        proportional(1'b0, 5, 4);
+        proportional(1'b1, 6, 3);
 
         // saturation at the top
         gear = 1'b1;
         restart(4094);
-        repeat (9) step(1'b1);
-        check(dut.acc == ACC_MAX && fi == 12'd4095, "integrator stops at the top");
+        repeat (6) step(1'b1);
+        check(dut.acc == ACC_MAX && fi == 12'd4095 && sat, "integrator stops at the top and flags it");
         repeat (2) step(1'b1);
         check(dut.acc == ACC_MAX && fi == 12'd4095, "no wrap past the top");
         step(1'b0);
-        check(dut.acc == ACC_MAX - 16, "leaves the top by one step");
+        check(dut.acc == ACC_MAX - 27 && !sat, "leaves the top by one step and clears the flag");
 
         gear = 1'b0;
         restart(4095);
-        repeat (20) begin
+        repeat (25) begin
             step(1'b1);
             check(fi == 12'd4095, "fi stays at 4095 while the fraction saturates");
         end
@@ -159,12 +189,12 @@ module pi_filter_tb;
         // saturation at the bottom
         gear = 1'b1;
         restart(1);
-        repeat (5) step(1'b0);
-        check(dut.acc == 0 && fi == 0, "integrator stops at zero");
+        repeat (4) step(1'b0);
+        check(dut.acc == 0 && fi == 0 && sat, "integrator stops at zero and flags it");
         step(1'b0);
         check(dut.acc == 0 && fi == 0, "no wrap below zero");
         step(1'b1);
-        check(dut.acc == 16, "leaves zero by one step");
+        check(dut.acc == 27 && !sat, "leaves zero by one step");
 
         gear = 1'b0;
         restart(0);
@@ -189,10 +219,10 @@ module pi_filter_tb;
         @(negedge clk);
         dec = 1'b1;
         #1;
-        check(nsu == 4'b1100 && fp == 3, "outputs hold until the next clock edge");
+        check(nsu == 4'b1100 && fp == 4, "outputs hold until the next clock edge");
         @(posedge clk);
         #0.1;
-        check(nsd == 4'b1100 && fp == 4, "outputs update on the clock edge");
+        check(nsd == 4'b1100 && fp == 5, "outputs update on the clock edge");
         ns_en = 1'b0;
         step(1'b1);
         check(nsu == 0 && nsd == 0, "NS bits off with ns_en low (late DIV)");
