@@ -218,7 +218,6 @@ module band_search #(
                         if (neighbour || (search_bit == 2'd0 && below && band == 4'd15)) begin
                             // the nearer of the last two, settled again only if it is not this band
                             band  <= nearer ? band : best_band;
-                            fbyp  <= 1'b0;
                             state <= SETTLE_FREQ;
                             timer <= (nearer || band == best_band) ? 8'(LATENCY) : 8'(SETTLE);
                         end else begin
@@ -236,9 +235,11 @@ module band_search #(
                     end
                 end
 
+                // the VREF filter goes in once the band has settled, before the first count
                 SETTLE_FREQ: begin
                     timer <= timer - 8'd1;
                     if (timer == 8'd1) begin
+                        fbyp  <= 1'b0;
                         state <= COUNT_FREQ;
                         timer <= 8'd128;
                         total <= '0;
