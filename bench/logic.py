@@ -35,8 +35,15 @@ def read_case_log(text):
         raise LogicError(f"case {name} made no checks")
     if failures != len(FAIL_LINE.findall(text)):
         raise LogicError(f"case {name} counts {failures} failures but lists {len(FAIL_LINE.findall(text))}")
-    lock_us = float(lock)
-    return name, checks, failures, (lock_us if lock_us >= 0 else None)
+    if lock == "none":
+        return name, checks, failures, None
+    try:
+        lock_us = float(lock)
+    except ValueError:
+        raise LogicError(f"case {name}: lock time '{lock}'") from None
+    if lock_us <= 0:
+        raise LogicError(f"case {name}: lock time {lock_us}")
+    return name, checks, failures, lock_us
 
 
 def read_reset_log(text):

@@ -646,8 +646,8 @@ module logic_bench;
         check(losses >= expect_losses_min && losses <= expect_losses_max, $sformatf("%0d losses of lock", losses));
         if (expect_lock != 0)
             check(first_lock >= 0.0, "never locked");
-        $display("case %s: complete, checks %0d, failures %0d, lock_us %0.3f", case_name, checks, failures,
-                 first_lock / 1e6);
+        $display("case %s: complete, checks %0d, failures %0d, lock_us %s", case_name, checks, failures,
+                 first_lock < 0.0 ? "none" : $sformatf("%0.3f", first_lock / 1e6));
         $finish;
     end
 
