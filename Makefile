@@ -97,9 +97,11 @@ rtl-test: $(RTL_BUILD)/pi_filter_tb.vvp synth-check-test
 	$(VVP) -n $<
 
 # The decks name the .vvp files relative to the project root.
-cosim-check: $(RTL_BUILD)/logic_cosim.vvp
+cosim-check: $(RTL_BUILD)/logic_cosim.vvp $(RTL_BUILD)/ctrl_cosim.vvp
 	$(NGSPICE) -b model/cosim/check_logic.sp > $(RTL_BUILD)/check_logic.log 2>&1
 	$(PYTHON) model/cosim/check_cosim.py $(RTL_BUILD)/check_logic.log
+	$(NGSPICE) -b model/cosim/check_ctrl.sp > $(RTL_BUILD)/check_ctrl.log 2>&1
+	$(PYTHON) model/cosim/check_cosim.py --ctrl $(RTL_BUILD)/check_ctrl.log
 
 behavioural: $(RTL_BUILD)/loop_behavioural.vvp
 	$(PYTHON) model/behavioural_loop.py

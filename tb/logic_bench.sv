@@ -387,6 +387,7 @@ module logic_bench;
     real   trim_change = -1.0;
     int    trim_last = 64;
     logic  cal_last = 1'b0;
+    logic  fbyp_last = 1'b1;
     int    band_last = 8;
     real   band_change = -1.0;
     int    first_band = -1;
@@ -440,6 +441,11 @@ module logic_bench;
             trim_last = int'(trim);
         end
         cal_last = cal;
+
+        if (!fbyp && fbyp_last)
+            $display("%s: cycle %0d (%0.3f us from reset release): VREF filter in, band %0d, frequency lock starts",
+                     case_name, cycle, ($realtime - t_release) / 1e6, band);
+        fbyp_last = fbyp;
 
         // band steps only with the VREF filter bypassed, 150 ns apart at least
         if (int'(band) != band_last) begin

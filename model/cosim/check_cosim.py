@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Compare the check_logic.sp log with an independent copy of the filter."""
+"""Compare the check_logic.sp log with an independent copy of the filter, and check check_ctrl.sp's log."""
 import re
 import sys
 
@@ -115,6 +115,78 @@ def check_outputs(text):
     return failures
 
 
+# check_ctrl.sp: cupvane_ctrl's 50 outputs, most significant first
+CTRL_FIELDS = [("en", 1), ("band", 4), ("fbyp", 1), ("fi", 12), ("fp", 3), ("nsu", 4), ("nsd", 4), ("trim", 7),
+               ("cal", 1), ("sel", 2), ("div_rstn", 1), ("locked", 1), ("cal_fail", 1), ("reg_rdata", 8)]
+CTRL_RESET = {"en": 0, "band": 8, "fbyp": 1, "fi": 2048, "fp": 4, "nsu": 0, "nsd": 0, "trim": 64, "cal": 0,
+              "sel": 2, "div_rstn": 0, "locked": 0, "cal_fail": 0, "reg_rdata": 20}
+CTRL_STOP = 540e-9
+CTRL_EN = T_CLK0 + 7 * T_REF          # third CLKREF edge after rst_n rises at 20 ns
+CTRL_SEARCH = CTRL_EN + 124 * T_REF   # divider out of reset as band search starts
+CTRL_CAL = CTRL_EN + 125 * T_REF      # centring 0.5 us after en
+
+
+def ctrl_rows(text):
+    """(time, {field: value}) of every output change in the check_ctrl.sp log."""
+    rows = []
+    width = sum(bits for _, bits in CTRL_FIELDS)
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == width + 1 and re.match(r"^\d\.\d+e[-+]\d+$", fields[0]):
+            bits = "".join(field[0] for field in fields[1:])
+            if set(bits) - {"0", "1"}:
+                rows.append((float(fields[0]), None))
+                continue
+            values, at = {}, 0
+            for name, size in CTRL_FIELDS:
+                values[name] = int(bits[at:at + size], 2)
+                at += size
+            rows.append((float(fields[0]), values))
+    return rows
+
+
+def first_change(rows, name, level):
+    for time, values in rows:
+        if values is not None and values[name] == level:
+            return time
+    return None
+
+
+def check_ctrl(text):
+    """Reset state, en, the divider release and CAL of cupvane_ctrl through the ctrl_cosim wrapper."""
+    failures = 0
+    if re.search(r"^Error", text, re.M):
+        print("ngspice reported errors")
+        failures += 1
+    reached = re.findall(r"^reached = (\S+)", text, re.M)
+    if not reached or float(reached[-1]) < CTRL_STOP * (1 - 1e-9):
+        print(f"the transient did not reach {CTRL_STOP * 1e9:.0f} ns: {reached}")
+        failures += 1
+    rows = ctrl_rows(text)
+    if len(rows) < 3:
+        print(f"check_ctrl: {len(rows)} output rows in the log")
+        return failures + 1
+    for time, values in rows[1:]:
+        if values is None:
+            print(f"unknown output at {time * 1e9:.3f} ns")
+            failures += 1
+    in_reset = [values for time, values in rows[1:] if time < CTRL_EN - 1e-9]
+    if not in_reset or any(values != CTRL_RESET for values in in_reset):
+        print(f"reset state: {in_reset}")
+        failures += 1
+    for name, level, expected in (("en", 1, CTRL_EN), ("div_rstn", 1, CTRL_SEARCH), ("cal", 1, CTRL_CAL)):
+        time = first_change(rows, name, level)
+        print(f"{name} rises at {time * 1e9 if time else float('nan'):.3f} ns, expected {expected * 1e9:.3f} ns")
+        if time is None or not 0 <= time - expected <= LATENCY_MAX:
+            failures += 1
+    for time, values in rows[1:]:
+        if values is not None and (values["band"] != 8 or values["fbyp"] != 1):
+            print(f"band {values['band']} fbyp {values['fbyp']} at {time * 1e9:.3f} ns in soft start")
+            failures += 1
+    print("check_ctrl: " + ("PASS" if failures == 0 else f"{failures} failures"))
+    return 1 if failures else 0
+
+
 def main(path):
     text = open(path).read()
     failures = 0
@@ -133,4 +205,6 @@ def main(path):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "--ctrl":
+        sys.exit(check_ctrl(open(sys.argv[2]).read()))
     sys.exit(main(sys.argv[1]))

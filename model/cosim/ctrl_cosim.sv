@@ -1,5 +1,9 @@
 // d_cosim wrapper of cupvane_ctrl for the ngspice loop model (Icarus, ivlng).
-// The first node of each d_cosim vector is its most significant bit.
+// The first node of each d_cosim vector is its most significant bit. The
+// d_cosim instance has one input list of 17 nodes and one output list of 50.
+// ivlng carries at most 32 bits a port (a wider port hangs ngspice), so the
+// output vector leaves as two ports, outputs[49:32] then outputs[31:0], which
+// ivlng lays out one after the other in the same order.
 //
 // inputs[16:0]
 //   16 clk_ref, 15 clk_count, 14 rst_n, 13 dec, 12 reg_we,
@@ -13,7 +17,8 @@
 
 module ctrl_cosim (
     input  wire [16:0] inputs,
-    output wire [49:0] outputs
+    output wire [49:32] outputs_upper,
+    output wire [31:0]  outputs_lower
 );
 
     wire        en;
@@ -55,6 +60,7 @@ module ctrl_cosim (
         .cal_fail  (cal_fail)
     );
 
-    assign outputs = {en, band, fbyp, fi, fp, nsu, nsd, trim, cal, sel, div_rstn, locked, cal_fail, reg_rdata};
+    assign {outputs_upper, outputs_lower} = {en, band, fbyp, fi, fp, nsu, nsd, trim, cal, sel, div_rstn, locked,
+                                             cal_fail, reg_rdata};
 
 endmodule
