@@ -56,7 +56,7 @@ module loop_behavioural;
         .gear      (gear),
         .ns_en     (1'b1),
         .ki_slow   (8'd3),
-        .ki_fast   (8'd27),
+        .ki_fast   (8'd9),
         .fi_preset (fi_preset),
         .fi        (fi_filter),
         .fp        (fp_filter),

@@ -5,8 +5,9 @@
 // the neighbour's count, and keeps the band whose count is nearest. Frequency
 // lock then counts 128 cycles against 128 M and moves FI by the error times
 // the slope of the last two counts (at first the nominal FREQ_GAIN), until a
-// count is within one; that last error is corrected too, so the count's own
-// quantisation is the residue.
+// count is within one (within two from the third count on, when the slope has
+// been measured). That last error is corrected too, so the residue is about
+// the count's own quantisation.
 module band_search #(
     parameter int SETTLE    = 40,
     parameter int LATENCY   = 3,
@@ -107,7 +108,9 @@ module band_search #(
     assign below      = !error[12] && error != '0;
     assign nearer     = error_abs < best_error;
 
-    // frequency lock: last count and FI, slope of the last two counts
+    // frequency lock: last count and FI, slope of the last two counts. Each count
+    // reads within one of the truth, so a slope is only taken from counts at
+    // least 8 apart (25% at worst) and otherwise the last good one is kept.
     logic [11:0]        fi_last;
     logic [11:0]        total_last;
     logic [11:0]        freq_error;
@@ -117,8 +120,8 @@ module band_search #(
     logic               moved_up;
     logic               moved_down;
 
-    assign moved_up   = fi_value > fi_last && total_next >= total_last + 12'd2;
-    assign moved_down = fi_value < fi_last && total_next + 12'd2 <= total_last;
+    assign moved_up   = fi_value > fi_last && total_next >= total_last + 12'd8;
+    assign moved_down = fi_value < fi_last && total_next + 12'd8 <= total_last;
 
     // FI step = error x slope_fi / slope_count, rounded, by restoring division
     logic [11:0] slope_fi_abs;
@@ -305,7 +308,8 @@ module band_search #(
                 STEP_FI: begin
                     fi_value <= fi_clamped;
                     fi_load  <= 1'b1;
-                    if (freq_error <= 12'd1 || counts == 4'(MAX_COUNT)) begin
+                    if (freq_error <= 12'd1 || (counts >= 4'd3 && freq_error <= 12'd2)
+                        || counts == 4'(MAX_COUNT)) begin
                         done  <= 1'b1;
                         state <= IDLE;
                     end else begin

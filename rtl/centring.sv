@@ -2,7 +2,8 @@
 // successive approximation sets the 7 trim bits from the top. C2 keeps 0.8^k
 // of its earlier level, so after every trim change the first 26 decisions are
 // dropped and the next 32 are voted. A late majority means VS1 sits above the
-// comparator's threshold, so the trial bit is cleared. A result at either
+// comparator's threshold, so the trial bit is cleared. The top level holds NSD3
+// (half a trim LSB) during the search, so the result rounds to the nearest code. A result at either
 // trim end means the offset is outside the trim range, and cal_fail is raised.
 module centring #(
     parameter int DISCARD = 26,

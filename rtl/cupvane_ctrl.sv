@@ -169,6 +169,8 @@ module cupvane_ctrl (
     );
 
     // loop filter
+    logic [3:0] pi_nsd;
+
     pi_filter filter (
         .clk       (clk_ref),
         .rst_n     (rst_ref_n),
@@ -183,9 +185,13 @@ module cupvane_ctrl (
         .fi        (fi),
         .fp        (fp),
         .nsu       (nsu),
-        .nsd       (nsd),
+        .nsd       (pi_nsd),
         .sat       (sat)
     );
+
+    // In centring NSD3 lowers VS1 by half a trim LSB, so the search stops at the
+    // nearest trim code rather than at the one just below the lock point.
+    assign nsd = cal ? 4'b1000 : pi_nsd;
 
     // lock detection
     lock_det lock (
@@ -194,6 +200,7 @@ module cupvane_ctrl (
         .start  (lock_start),
         .step   (step),
         .m      (m),
+        .dec    (dec),
         .sat    (sat),
         .locked (locked),
         .fail   (lock_fail),

@@ -9,13 +9,20 @@
 // only, so KP = 0.5 FP code = 0.33 MHz a decision, 0.27 ps a cycle at 5 GHz,
 // and g = 0.27 ps / tau_fb (2 ps) = 0.13. With one cycle of latency the damping
 // is about 0.5 sqrt(g / r) for r = KI/KP. ki = 3 (3/64 FI LSB, 11 to 15 kHz a
-// cycle) gives r = 1/32 to 1/22 and a damping of 1.03 to 0.87. The fast gear
-// uses codes 3 and 6 (KP x3, same mean 4.5, so a gear change does not move the
-// mean frequency) and ki = 27 (KI x9), which keeps the damping and triples the
-// bandwidth.
+// cycle) gives r = 1/32 to 1/22 and a damping of 1.03 to 0.87.
+//
+// The fast gear acquires from up to a few hundred ps after the divider restart,
+// far outside the detector's linear range, so it works as a bang-bang loop. C2
+// keeps 0.8 of its charge, so a decision trails the window by about 4 cycles
+// and, with the logic's cycle, a slewing loop overshoots by KI x 5 at every
+// reversal. The phase converges when KP is several times that. Codes 2 and 7
+// (KP x5, same mean 4.5, so a gear change does not move the mean frequency)
+// with ki = 9 (KI x3) give KP = 1.65 MHz against KI x 5 = 0.19 MHz, a margin of
+// 8.7 where the 1x gear has 5.2. In the linear range the fast gear's damping
+// is 5/sqrt(3) times the 1x gear's, overdamped, and its bandwidth 5 times.
 module pi_filter #(
-    parameter logic [2:0] FAST_HIGH = 3'd6,
-    parameter logic [2:0] FAST_LOW  = 3'd3,
+    parameter logic [2:0] FAST_HIGH = 3'd7,
+    parameter logic [2:0] FAST_LOW  = 3'd2,
     parameter logic [2:0] SLOW_HIGH = 3'd5,
     parameter logic [2:0] SLOW_LOW  = 3'd4,
     parameter logic [3:0] NS_CODE   = 4'b1100

@@ -5,7 +5,7 @@
 // |---------|-----------|--------|-------|----------|
 // | 0x0     | N         | RW     | 20    | division ratio, 16, 18 or 20, read when band search starts |
 // | 0x1     | KI_SLOW   | RW     | 3     | integral step of the 1x gear, in 1/64 FI LSB |
-// | 0x2     | KI_FAST   | RW     | 27    | integral step of the fast gear, in 1/64 FI LSB |
+// | 0x2     | KI_FAST   | RW     | 9     | integral step of the fast gear, in 1/64 FI LSB |
 // | 0x3     | FREQ_GAIN | RW     | 116   | FI codes a 128-cycle count, in 1/8, for the first frequency step |
 // | 0x4     | CTRL      | RW     | 0x01  | bit 0 NS enable, bit 1 band override, bit 2 trim override |
 // | 0x5     | BAND_OVR  | RW     | 8     | band used when the band override is set |
@@ -64,7 +64,7 @@ module regs (
         if (!rst_n) begin
             n_value   <= 8'd20;
             ki_slow   <= 8'd3;
-            ki_fast   <= 8'd27;
+            ki_fast   <= 8'd9;
             freq_gain <= 8'd116;
             ctrl      <= 3'b001;
             band_ovr  <= 4'd8;

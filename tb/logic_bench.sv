@@ -72,7 +72,6 @@ module logic_bench;
     real   headroom = 55.0;      // ps
     real   pedestal = 44.0;      // mV
     real   trim_lsb = 5.5;       // mV
-    real   v_fb = 4.0;           // mV
     real   offset = 5.0;         // mV
     real   noise = 0.7;          // mV rms
     real   alpha = 0.8;
@@ -86,6 +85,11 @@ module logic_bench;
     real   drift_from_us = 0.0;
     real   drift_to_us = 0.0;
     real   drift_rate = 0.0;     // MHz/us
+
+    // register writes after reset
+    int         writes = 0;
+    logic [3:0] write_address [8];
+    logic [7:0] write_value [8];
 
     // expectations
     int    expect_lock = 1;
@@ -166,7 +170,6 @@ module logic_bench;
                 "headroom_ps":      headroom = value;
                 "pedestal_mv":      pedestal = value;
                 "trim_lsb_mv":      trim_lsb = value;
-                "v_fb_mv":          v_fb = value;
                 "offset_mv":        offset = value;
                 "noise_mv":         noise = value;
                 "alpha":            alpha = value;
@@ -178,6 +181,13 @@ module logic_bench;
                     kick_at_us[kicks] = value;
                     kick_cycles[kicks] = second;
                     kicks++;
+                end
+                "reg": begin
+                    if (count != 3 || writes == 8)
+                        $fatal(1, "%s:%0d: reg needs an address and a value", path, number);
+                    write_address[writes] = 4'(index);
+                    write_value[writes] = 8'(int'(second));
+                    writes++;
                 end
                 "drift_from_us":    drift_from_us = value;
                 "drift_to_us":      drift_to_us = value;
@@ -302,7 +312,7 @@ module logic_bench;
             window = -t_mid;
         if (window > headroom)
             window = headroom;
-        ns = (nsu != 0 ? v_fb : 0.0) - (nsd != 0 ? v_fb : 0.0);
+        ns = trim_lsb * (real'(nsu) - real'(nsd)) / 16.0;
         vs1 = k_spd * (window + t_mid) + pedestal + trim_lsb * (real'(trim) - 64.0) + ns;
         vs2 = (1.0 - alpha) * vs1 + alpha * vs2;
         if (t_en < 0.0 || $realtime - t_en < bias_ps)
@@ -365,6 +375,7 @@ module logic_bench;
 
     // clock
     real stop_ps;
+    bit  trace;
     initial begin
         forever begin
             #2000 clk_ref = 1'b1;
@@ -600,6 +611,7 @@ module logic_bench;
         if (!$value$plusargs("case=%s", path))
             $fatal(1, "no +case=FILE");
         read_case(path);
+        trace = $test$plusargs("trace");
         state = seed;
         m_ratio = n_ratio / 2;
         stop_ps = stop_us * 1e6;
@@ -611,18 +623,24 @@ module logic_bench;
         rst_n = 1'b1;
         t_release = $realtime;
 
-        // N in the first cycles; the register block leaves reset two edges after rst_n
-        if (n_ratio != 20)
-            fork
-                begin
-                    logic [7:0] value;
-                    repeat (3) @(posedge clk_ref);
-                    #500;
+        // N and other registers in the first cycles; the register block leaves reset two edges after rst_n
+        fork
+            begin
+                logic [7:0] value;
+                repeat (3) @(posedge clk_ref);
+                #500;
+                if (n_ratio != 20) begin
                     write_register(4'h0, 8'(n_ratio));
                     read_register(4'h0, value);
                     check(value == 8'(n_ratio), $sformatf("N reads %0d", value));
                 end
-            join_none
+                for (int i = 0; i < writes; i++) begin
+                    write_register(write_address[i], write_value[i]);
+                    read_register(write_address[i], value);
+                    check(value == write_value[i], $sformatf("register %0d reads %0d", write_address[i], value));
+                end
+            end
+        join_none
 
         while ($realtime < stop_ps) begin
             @(posedge clk_ref);
@@ -633,6 +651,9 @@ module logic_bench;
             lock_watch();
             open_watch();
             plant_edge();
+            if (trace)
+                $display("trace %0d te %0.2f fi %0d fp %0d dec %0d vs2 %0.2f f %0.3f band %0d trim %0d locked %0d",
+                         cycle, te, fi, fp, decision, vs2, f_now, band, trim, locked);
         end
 
         // end of case

@@ -32,7 +32,7 @@ module pi_filter_tb;
         .gear      (gear),
         .ns_en     (ns_en),
         .ki_slow   (8'd3),
-        .ki_fast   (8'd27),
+        .ki_fast   (8'd9),
         .fi_preset (fi_preset),
         .fi        (fi),
         .fp        (fp),
@@ -162,21 +162,21 @@ module pi_filter_tb;
 
         // integrator steps
         integrator_steps(1'b0, 3);
-        integrator_steps(1'b1, 27);
+        integrator_steps(1'b1, 9);
 
         // proportional path
         proportional(1'b0, 5, 4);
-        proportional(1'b1, 6, 3);
+        proportional(1'b1, 7, 2);
 
         // saturation at the top
         gear = 1'b1;
         restart(4094);
-        repeat (6) step(1'b1);
+        repeat (15) step(1'b1);
         check(dut.acc == ACC_MAX && fi == 12'd4095 && sat, "integrator stops at the top and flags it");
         repeat (2) step(1'b1);
         check(dut.acc == ACC_MAX && fi == 12'd4095, "no wrap past the top");
         step(1'b0);
-        check(dut.acc == ACC_MAX - 27 && !sat, "leaves the top by one step and clears the flag");
+        check(dut.acc == ACC_MAX - 9 && !sat, "leaves the top by one step and clears the flag");
 
         gear = 1'b0;
         restart(4095);
@@ -189,12 +189,12 @@ module pi_filter_tb;
         // saturation at the bottom
         gear = 1'b1;
         restart(1);
-        repeat (4) step(1'b0);
+        repeat (8) step(1'b0);
         check(dut.acc == 0 && fi == 0 && sat, "integrator stops at zero and flags it");
         step(1'b0);
         check(dut.acc == 0 && fi == 0, "no wrap below zero");
         step(1'b1);
-        check(dut.acc == 27 && !sat, "leaves zero by one step");
+        check(dut.acc == 9 && !sat, "leaves zero by one step");
 
         gear = 1'b0;
         restart(0);

@@ -8,7 +8,7 @@
 //   22:11 fi[11:0], 10:8 fp[2:0], 7:4 nsu[3:0], 3:0 nsd[3:0]
 //
 // The loop runs whenever rst_n is high, with the register block's reset gains
-// (ki 3 and 27). While rst_n is low pi_filter loads fi_preset on every CLKREF
+// (ki 3 and 9). While rst_n is low pi_filter loads fi_preset on every CLKREF
 // edge, and the outputs read the preset, FP 4 and no NS bits, which are also
 // the codes pi_filter holds after its first load. The benches start the
 // oscillator from these codes, so they must hold before the first edge too.
@@ -45,7 +45,7 @@ module logic_cosim (
         .gear      (gear),
         .ns_en     (ns_en),
         .ki_slow   (8'd3),
-        .ki_fast   (8'd27),
+        .ki_fast   (8'd9),
         .fi_preset (fi_preset),
         .fi        (fi),
         .fp        (fp),
