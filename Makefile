@@ -29,7 +29,7 @@ DCO_OSDI  := build/osdi/dco.osdi
 SIGNOFF   := signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl osdi osdi-check junction-check rtl-test synth-check-test cosim-check behavioural pytest signoff test demo clean
+.PHONY: all rtl osdi osdi-check junction-check rtl-test synth-check-test logic logic-sweep cosim-check behavioural pytest signoff test demo clean
 
 all: rtl osdi
 
@@ -102,6 +102,13 @@ cosim-check: $(RTL_BUILD)/logic_cosim.vvp $(RTL_BUILD)/ctrl_cosim.vvp
 	$(PYTHON) model/cosim/check_cosim.py $(RTL_BUILD)/check_logic.log
 	$(NGSPICE) -b model/cosim/check_ctrl.sp > $(RTL_BUILD)/check_ctrl.log 2>&1
 	$(PYTHON) model/cosim/check_cosim.py --ctrl $(RTL_BUILD)/check_ctrl.log
+
+# The logic bench as signoff runs it, and its cold starts on random plants
+logic:
+	$(PYTHON) bench/logic.py
+
+logic-sweep:
+	$(PYTHON) bench/logic_sweep.py
 
 behavioural: $(RTL_BUILD)/loop_behavioural.vvp
 	$(PYTHON) model/behavioural_loop.py
