@@ -77,7 +77,7 @@ $(RTL_BUILD)/cupvane_ctrl.synth.log: $(RTL_SOURCES) | $(RTL_BUILD)
 
 # The same check must reject flops without reset and a latch.
 synth-check-test: | $(RTL_BUILD)
-	! $(YOSYS) -q -l $(RTL_BUILD)/synth_check_test.log -p 'read_slang tests/cases/synth_unreset.sv; synth -top synth_unreset; $(SYNTH_CHECK)'
+	! $(YOSYS) -q -l $(RTL_BUILD)/synth_check_test.log -p 'read_slang tests/cases/synth_unreset.sv; synth -top synth_unreset; $(SYNTH_CHECK)' > /dev/null 2>&1
 	grep -q 'Assertion failed' $(RTL_BUILD)/synth_check_test.log
 
 # The wrapper is compiled first so that its timescale also applies to the RTL.

@@ -425,8 +425,6 @@ module logic_bench;
 
     task automatic watch();
         int state_now;
-        int slip;
-        real error_ppm;
         state_now = int'(reg_rdata >> 4);
         if (state_now != state_last) begin
             $display("%s: cycle %0d (%0.3f us from reset release): sequencer step %0d",
@@ -494,6 +492,7 @@ module logic_bench;
               $sformatf("band %0d kept where band %0d is nearer", band, best));
         if (first_band < 0)
             first_band = int'(band);
+        check(int'(sel) == m_ratio - 8, $sformatf("sel %0d at N = %0d", sel, n_ratio));
         cycle_release = cycle;
         phase_release = phase;
         slip_worst = 0;
