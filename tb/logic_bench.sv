@@ -662,7 +662,8 @@ module logic_bench;
                  case_name, final_trim, ideal, cal_fail, first_band, restarts, losses);
         check(cal_fail == expect_cal_fail[0], $sformatf("cal_fail %0d", cal_fail));
         if (expect_cal_fail == 0)
-            check(final_trim >= ideal - 1.0 && final_trim <= ideal + 1.0,
+            // half an LSB of residue and a little for comparator noise at the decision
+            check(final_trim >= ideal - 0.75 && final_trim <= ideal + 0.75,
                   $sformatf("trim %0d against an ideal %0.2f", final_trim, ideal));
         else
             check(restarts == 0 && lock_rises == 0 && open_changes == 0, "loop closed after cal_fail");
