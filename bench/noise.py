@@ -1,0 +1,426 @@
+#!/usr/bin/env python3
+"""Noise measurements of the jitter budget: ring ISF and device noise, VREG noise, detector noise."""
+
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from analysis import edges, waves  # noqa: E402
+from bench import supply  # noqa: E402
+from bench.common import (REACHED, BenchError, Corner, bus, code_bits, code_sources, cpu_seconds,  # noqa: E402
+                          figure, level_source, run_ngspice, supply_state)
+
+BOLTZMANN = 1.380649e-23
+NODES = ("r0", "r1", "r2")
+KICKS = 14  # a node
+BIAS_POINTS = 24  # a period
+KICK_CHARGE = 3e-15
+KICK_WIDTH = 2e-12
+KICK_SPACING = 3  # ring periods from one kick to the next
+WARM_UP = 1e-9
+GOLDEN = 0.6180339887
+ISF_STEP = 1e-12
+K_VREG_STEP = 4e-3
+NOISE_SWEEP = "dec 10 1k 10g"
+FLICKER_BELOW = 1e5  # the flicker coefficient is read from points below this frequency
+WHITE_ABOVE = 1e9
+
+
+def bank_load(netlist, fine, proportional):
+    """The fine bank's capacitor devices with their plates tied to the level the plate inverters hold.
+
+    A high bit drives its plate low. The plate inverters and the bank driver are static in lock, and
+    leaving them out of the kick run cuts its devices to a third.
+    """
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt finebank (.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"no finebank subcircuit in {netlist}")
+    bits = dict(zip(bus("fi", 12) + bus("fp", 3), code_bits(fine, 12) + code_bits(proportional, 3)))
+    lines = []
+    for line in match.group(2).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("N") or len(fields) < 5 or fields[2] != "X":
+            continue
+        plate = fields[1]
+        bit = plate.lower().replace("plate", "")
+        if fields[3] != plate or bit not in bits:
+            raise BenchError(f"finebank: unexpected capacitor device '{line.strip()}'")
+        level = "VSS" if bits[bit] else "VREG"
+        lines.append(" ".join([fields[0], level, "X", level] + fields[4:]).split("$")[0].rstrip())
+    if len(lines) != 15:
+        raise BenchError(f"finebank: found {len(lines)} capacitor devices, expected 15")
+    return ".subckt bankload VREG VSS X\n" + "\n".join(lines) + "\n.ends\n"
+
+
+def ring_deck(corner, found, title, kicks, stop, output, step):
+    """The ring with its banks' capacitors and the output buffer on an ideal VREG, with charge kicks.
+
+    kicks is a list of (time, node, charge), each a triangle of KICK_WIDTH.
+    """
+    vdd, vreg = corner.vdd, found["vreg"]
+    sources = []
+    for node in NODES:
+        points = ["0 0"]
+        for time, target, charge in kicks:
+            if target == node:
+                peak = 2 * charge / KICK_WIDTH
+                points.append(f"{time:.6e} 0 {time + KICK_WIDTH / 2:.6e} {peak:.6e} {time + KICK_WIDTH:.6e} 0")
+        sources.append(f"Ikick_{node} 0 {node} pwl({' '.join(points)})")
+    banks = "".join(f"Xload{index} vreg_ring 0 {node} bankload\n" for index, node in enumerate(NODES))
+    return f"""* Cupvane ring kicks ({title}) at {corner.name}, {corner.temp:g} C, FI {found['fi']}
+{corner.includes()}{bank_load(corner.netlist, found['fi'], supply.FP_MID)}
+Vdd vdd 0 {vdd:.4f}
+Vreg vreg_ring 0 {vreg:.6g}
+Xring vreg_ring 0 r0 r1 r2 ring
+{banks}Xbuffer vdd 0 r0 clk_out clk_div outbuf
+Cload clk_out 0 30f
+Ndivp div_in clk_div vdd vdd pmos_rvt nfin=8
+Ndivn div_in clk_div 0 0 nmos_rvt nfin=8
+{chr(10).join(sources)}
+.ic v(r0)=0 v(r1)={vreg:.6g} v(r2)=0
+.tran {step:g} {stop:.6e} 0 {step:g} uic
+.control
+run
+{REACHED}set numdgt=15
+wrdata {output} v(r0) v(r1) v(r2)
+rusage all
+.endc
+.end
+"""
+
+
+def kick_plan(period):
+    """Kick times, nodes and charges, the nodes in turn.
+
+    A node's phases step by the golden ratio of a period, so they spread over the cycle whatever the
+    ring's period turns out to be. Signs alternate so the ring stays near its unkicked phase.
+    """
+    kicks = []
+    for index in range(KICKS * len(NODES)):
+        node = NODES[index % len(NODES)]
+        phase = (0.5 + (index // len(NODES)) * GOLDEN) % 1.0
+        time = WARM_UP + (index * KICK_SPACING + phase) * period
+        kicks.append((time, node, KICK_CHARGE * (1 if index % 2 == 0 else -1)))
+    return kicks
+
+
+def kick_shifts(rising, kicks, spacing=KICK_SPACING):
+    """Phase (fraction of a period after R0 rises) and edge shift per charge (s/C) of every kick.
+
+    The ring runs on an ideal supply, so between kicks its period is constant. Each shift is the edge
+    spacing across the kick, from the last edge before it to the last edge before the next kick, less
+    whole periods. The period is the median spacing, which the kicks barely move. Also returns how far
+    the edges still move in the last period before the next kick, as a share of the largest shift.
+    """
+    rising = np.asarray(rising)
+    period = float(np.median(np.diff(rising[rising > kicks[0][0]])))
+    phases = {node: [] for node in NODES}
+    shifts = {node: [] for node in NODES}
+    unsettled = 0.0
+    largest = 1e-18
+    for index, (time, node, charge) in enumerate(kicks):
+        earlier = np.flatnonzero(rising < time)
+        if earlier.size == 0:
+            raise BenchError(f"no edge before the kick at {time:.4e} s")
+        before = earlier[-1]
+        if index + 1 < len(kicks):
+            after = np.flatnonzero(rising < kicks[index + 1][0])[-1]
+        else:
+            after = before + spacing
+        if after - before < 2 or after >= rising.size:
+            raise BenchError(f"fewer than two periods after the kick at {time:.4e} s")
+        shift = rising[after] - rising[before] - (after - before) * period
+        phases[node].append(((time - rising[before]) / period) % 1.0)
+        shifts[node].append(shift / charge)
+        unsettled = max(unsettled, abs(rising[after] - rising[after - 1] - period))
+        largest = max(largest, abs(shift))
+    return ({node: np.array(values) for node, values in phases.items()},
+            {node: np.array(values) for node, values in shifts.items()}, period, unsettled / largest)
+
+
+def isf(corner, found, step=None, name="isf"):
+    """Edge shift per kicked charge on each node over the cycle, from one run of the ring."""
+    step = ISF_STEP if step is None else step
+    period = 1.0 / found["f"]
+    kicks = kick_plan(period)
+    stop = kicks[-1][0] + (KICK_SPACING + 2) * period
+    run_ngspice(ring_deck(corner, found, name, kicks, stop, f"{name}.txt", step), corner.folder, name, stop)
+    data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(r0)", "v(r1)", "v(r2)"])
+    rising = edges.crossings(data["time"], data["v(r0)"], found["vreg"] / 2, "rising")
+    phases, shifts, measured, unsettled = kick_shifts(rising, kicks)
+    largest = max(float(np.max(np.abs(values))) for values in shifts.values()) * KICK_CHARGE
+    print(f"ISF run {name}: period {measured * 1e12:.3f} ps, {len(kicks)} kicks of {KICK_CHARGE * 1e15:g} fC, "
+          f"largest shift {largest * 1e12:.4f} ps, edges still moving by at most {unsettled * 100:.1f}% of it "
+          f"in the period before the next kick")
+    bias = bias_points(data, rising, measured)
+    return {"phases": phases, "shifts": shifts, "period": measured, "bias": bias, "unsettled": unsettled}
+
+
+def bias_points(data, rising, period):
+    """Node voltages at BIAS_POINTS phases of the last whole period, the phase counted from R0 rising."""
+    start = rising[-2]
+    if rising[-1] - start < 0.9 * period:
+        raise BenchError("the ISF run's last period is incomplete")
+    times = start + np.arange(BIAS_POINTS) / BIAS_POINTS * period
+    return {node: np.interp(times, data["time"], data[f"v({node})"]) for node in NODES}
+
+
+
+
+def sense_lines(node, name):
+    """A source holding node at a level and a noiseless sense of the current through it (1 V/A)."""
+    return f"V{name} {node} 0 0\nH{name} sense_{name} 0 V{name} 1\nR{name}_sense sense_{name} 0 1g\n"
+
+
+def noise_spectra(corner, name, body, runs):
+    """One deck of noise analyses; runs is a list of (label, setup lines, output, input source).
+
+    Returns {label: (frequency, onoise_spectrum, inoise_spectrum)}.
+    """
+    control = []
+    for index, (label, setup, output, source) in enumerate(runs):
+        control.append(f"{setup}noise {output} {source} {NOISE_SWEEP}\nsetplot noise{2 * index + 1}\n"
+                       f"wrdata {label}.txt onoise_spectrum inoise_spectrum\nsetplot const")
+    text = f"""* Cupvane {name} at {corner.name}, {corner.temp:g} C
+{corner.includes()}{body}
+Vnoise_in noise_in 0 dc 0 ac 1
+Rnoise_in noise_in 0 1k
+.option sparse
+.control
+{chr(10).join(control)}
+rusage all
+.endc
+.end
+"""
+    supply.run_deck(corner, name, text)
+    spectra = {}
+    for label, *_ in runs:
+        data = supply.spectrum(corner.folder / f"{label}.txt", ["onoise_spectrum", "inoise_spectrum"])
+        spectra[label] = (data["frequency"], data["onoise_spectrum"], data["inoise_spectrum"])
+    return spectra
+
+
+def white_and_flicker(frequency, density):
+    """Coefficients (A, B) of A/f + B for a one-sided density given as its square root.
+
+    A comes from the points below FLICKER_BELOW less the white level, and B from the median of the
+    points between FLICKER_BELOW and WHITE_ABOVE less A/f, so a roll-off at the top is left out.
+    """
+    power = np.asarray(density) ** 2
+    frequency = np.asarray(frequency)
+    middle = (frequency >= FLICKER_BELOW) & (frequency <= WHITE_ABOVE)
+    low = frequency < FLICKER_BELOW
+    if middle.sum() < 3 or low.sum() < 2 or not np.all(np.isfinite(power)):
+        raise BenchError("noise spectrum too short or not finite")
+    white = float(np.median(power[middle]))
+    for _ in range(3):
+        flicker = float(np.median(np.clip(power[low] - white, 0.0, None) * frequency[low]))
+        white = float(np.median(np.clip(power[middle] - flicker / frequency[middle], 0.0, None)))
+    return flicker, white
+
+
+def ring_noise(corner, found, bias):
+    """Short-circuit noise current into each ring node at each bias point of the cycle.
+
+    The ring's nodes are held at their voltages of that phase and the current through each holding
+    source is the node's noise current, thermal and flicker, which the .noise of every device gives.
+    """
+    body = (f"Vreg vreg 0 {found['vreg']:.6g}\nXring vreg 0 r0 r1 r2 ring\n"
+            + "".join(sense_lines(node, f"hold_{node}") for node in NODES))
+    runs = []
+    for point in range(BIAS_POINTS):
+        setup = "".join(f"alter vhold_{node} dc={bias[node][point]:.6f}\n" for node in NODES)
+        for node in NODES:
+            runs.append((f"ring_{point}_{node}", setup if node == NODES[0] else "", f"v(sense_hold_{node})",
+                         "vnoise_in"))
+    spectra = noise_spectra(corner, "ring_noise", body, runs)
+    flicker = {node: np.zeros(BIAS_POINTS) for node in NODES}
+    white = {node: np.zeros(BIAS_POINTS) for node in NODES}
+    for point in range(BIAS_POINTS):
+        for node in NODES:
+            frequency, density, _ = spectra[f"ring_{point}_{node}"]
+            flicker[node][point], white[node][point] = white_and_flicker(frequency, density)
+    return {"flicker": flicker, "white": white}
+
+
+def ring_gains(corner, found):
+    """Frequency at the preset and its slopes on VREG and FI, from short runs on a fixed VREG."""
+    vreg, fine = found["vreg"], found["fi"]
+    step = 512 if fine < 3584 else -512
+    at, _ = supply.ring_run(corner, "gain_preset", vreg, fine)
+    up, _ = supply.ring_run(corner, "gain_vreg", vreg + K_VREG_STEP, fine)
+    over, _ = supply.ring_run(corner, "gain_fi", vreg, fine + step)
+    if min(at, up, over) <= 0:
+        raise BenchError("the ring did not run in a gain run")
+    gains = {"f": at, "k_vreg": (up - at) / K_VREG_STEP, "k_fi": (over - at) / step}
+    print(f"ring gains: {at / 1e9:.4f} GHz at the preset, K_VREG {gains['k_vreg'] / 1e9:.2f} GHz/V, "
+          f"FI {gains['k_fi'] / 1e6:.4f} MHz a code")
+    return gains
+
+
+def vreg_noise(corner, found):
+    """VREG's noise density with bias, ladder and regulator, the VREF filter in, from the supply bench."""
+    state = supply_state(corner, corner.folder, "ac_op", found["band"], found["vref"] / found["current"])
+    small = supply.regulator_ac(corner, found, state)
+    return {"frequency": small["noise_frequency"], "density": small["noise"]}
+
+
+# The charge source's window in lock and the detector's capacitors, as the architecture sets them
+T_MID = 180e-12
+C_VS1 = 100e-15
+C_2 = 400e-15
+# The StrongARM integrates its input for about half of its 60 ps evaluation at ss, which sets the
+# comparator's noise bandwidth. This time is an assumption, not a measurement.
+T_INTEGRATE = 30e-12
+# P and Q are held this far below VDD, early in the integration while the latch's NMOS are still off
+INTEGRATING = 0.1
+
+
+def detector_noise(corner, found):
+    """Current noise of chgsrc in its window and the comparator's input noise, with bias on transistors.
+
+    The comparator is held in its integration phase: clock high, X and Y precharged at VDD and P and Q
+    early in their fall. The difference of the pair's currents is its output, and its noise referred to
+    VS2 through the pair's transconductance, over the bandwidth of an integration of T_INTEGRATE, is the
+    comparator's input noise.
+    """
+    state = supply_state(corner, corner.folder, "detector_op", found["band"], found["vref"] / found["current"])
+    vdd = corner.vdd
+    middle = 2e-3 / 1e-12 * T_MID / 2
+    guess = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in sorted(state.items())
+                    if node.startswith(("xbias.", "ibchg", "ibldo", "iblad")))
+    held = "".join(f"V{node} xcomp.{node} 0 {level:.4f}\n" for node, level in
+                   (("p", vdd - INTEGRATING), ("q", vdd - INTEGRATING), ("x", vdd), ("y", vdd)))
+    body = f"""Vdd vdd 0 {vdd:.4f}
+{level_source('en', vdd)}Xbias vdd 0 en ibldo iblad ibchg bias
+Rldo ibldo 0 {state['ibldo'] / 10e-6:.6g}
+Rladder iblad 0 {state['iblad'] / 11e-6:.6g}
+Vchg chg 0 {vdd:.4f}
+Xsource vdd 0 ibchg chg vs1 chgsrc
+{sense_lines('vs1', 'vs1').replace('0 0', f'0 {middle:.4f}', 1)}Vvs2 vs2 0 dc {vdd / 2:.4f} ac 1
+Vcmp cmp 0 {vdd:.4f}
+Xcomp vdd 0 vs2 cmp dec strongarm
+{held}Hp sense_p 0 Vp 1
+Hq sense_q sense_p Vq -1
+Rsense_q sense_q 0 1g
+{guess}"""
+    runs = [("source", "op\nprint i(vvs1) v(xcomp.vref) i(vp) i(vq)\n", "v(sense_vs1)", "vnoise_in"),
+            ("comparator", "", "v(sense_q)", "vvs2")]
+    spectra = noise_spectra(corner, "detector_noise", body, runs)
+    log = (corner.folder / "detector_noise.log").read_text()
+    printed = dict(re.findall(r"^(i\(vvs1\)|v\(xcomp.vref\)|i\(vp\)|i\(vq\)) = (\S+)", log, re.MULTILINE))
+    if len(printed) != 4:
+        raise BenchError("detector_noise: no operating point printed")
+    current = abs(float(printed["i(vvs1)"]))
+    frequency, density, _ = spectra["source"]
+    comparator_frequency, output, referred = spectra["comparator"]
+    band = (comparator_frequency >= 1e8) & (comparator_frequency <= 1e10)
+    comparator_density = float(np.median(referred[band]))
+    transconductance = float(np.median(output[band] / referred[band]))
+    cscale = float(re.search(r"cscale\s*=\s*(\S+)", corner.header.read_text()).group(1))
+    kt = BOLTZMANN * (corner.temp + 273.15)
+    result = {"current": current, "k_spd": current / (C_VS1 * cscale), "t_window": T_MID,
+              "source_frequency": frequency, "source_density": density,
+              "ktc_vs1": float(np.sqrt(kt / (C_VS1 * cscale))),
+              "ktc_vs2": float(np.sqrt(kt / ((C_VS1 + C_2) * cscale))),
+              "comparator": comparator_density * np.sqrt(1 / (2 * T_INTEGRATE)),
+              "comparator_density": comparator_density, "comparator_gm": transconductance,
+              "vref": float(printed["v(xcomp.vref)"])}
+    print(f"detector: source {current * 1e6:.1f} uA, K_SPD {result['k_spd'] * 1e-9:.3f} mV/ps, "
+          f"{density[0] * 1e9:.3f} nA/rtHz at {frequency[0]:g} Hz and {density[-1] * 1e12:.2f} pA/rtHz at "
+          f"{frequency[-1]:g} Hz; comparator pair {transconductance * 1e3:.2f} mS and "
+          f"{(float(printed['i(vp)']) + float(printed['i(vq)'])) * -1e6:.1f} uA, {comparator_density * 1e9:.2f} "
+          f"nV/rtHz, {result['comparator'] * 1e3:.3f} mV rms; kT/C {result['ktc_vs1'] * 1e3:.3f} mV on VS1, "
+          f"{result['ktc_vs2'] * 1e3:.3f} mV on VS2")
+    return result
+
+
+DRIVERS = {"r0": "r2", "r1": "r0", "r2": "r1"}  # the node whose level switches each node's driver
+
+
+def measure(corner, found=None):
+    """Every noise measurement of the budget at the corner, from the 5.0 GHz preset.
+
+    found is the preset (band, fi, vref, vreg, current) when the caller has measured it already.
+    """
+    if found is None:
+        found = supply.presets(corner)
+    found = dict(found)
+    print(f"preset: band {found['band']} FI {found['fi']}, VREG {found['vreg']:.4f} V, "
+          f"{found['current'] * 1e3:.2f} mA")
+    found.setdefault("f", 5.0e9)
+
+    def blocks():
+        return ring_gains(corner, found), vreg_noise(corner, found), detector_noise(corner, found)
+
+    # The ISF run is the long one, so the rest runs beside it one deck at a time.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        kicked = pool.submit(isf, corner, found)
+        others = pool.submit(blocks)
+        result, (ring_gain, vreg, detector) = kicked.result(), others.result()
+    devices = ring_noise(corner, found, result["bias"])
+    ring = {"phases": result["phases"], "shifts": result["shifts"], "bias": result["bias"],
+            "bias_phases": np.arange(BIAS_POINTS) / BIAS_POINTS, "white": devices["white"],
+            "flicker": devices["flicker"], "drivers": DRIVERS, "vreg": found["vreg"],
+            "period": result["period"], "unsettled": result["unsettled"]}
+    return {"corner": corner.name, "preset": found, "ring": ring, "vreg": vreg, "k_vreg": ring_gain["k_vreg"],
+            "k_fi": ring_gain["k_fi"], "f_preset": ring_gain["f"], "detector": detector}
+
+
+def main():
+    from model import noise_budget
+
+    corner = Corner()
+    before = cpu_seconds()
+    measured = measure(corner)
+    cpu = cpu_seconds() - before
+    loop = {"k_spd": measured["detector"]["k_spd"], "k_fi": measured["k_fi"]}
+    result = noise_budget.budget(measured, loop)
+    save(corner.folder / "noise_budget.json", measured, result, loop)
+    report(result)
+    figure("noise_k_vreg_ghz", measured["k_vreg"] / 1e9)
+    figure("noise_cpu_min", cpu / 60)
+
+
+def report(result):
+    for name, value in result["shares_ps"].items():
+        figure(f"jitter_{name}_ps", value)
+    for name in ("jitter_rms_ps", "shaping_gain_db", "te_rms_ps", "te_plain_ps", "ring_l1m_dbc", "dco_cycle_ps",
+                 "detector_cycle_ps"):
+        figure(name, result[name])
+    figure("ring_corner_mhz", result["ring_corner_hz"] / 1e6)
+    figure("bandwidth_mhz", result["bandwidth_hz"] / 1e6)
+    figure("plain_bandwidth_mhz", result["plain_bandwidth_hz"] / 1e6)
+    figure("dco_cycle_khz", result["dco_cycle_hz"] / 1e3)
+
+
+def plain(value):
+    if isinstance(value, dict):
+        return {key: plain(item) for key, item in value.items()}
+    if isinstance(value, (np.ndarray, list, tuple)):
+        return [plain(item) for item in value]
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
+def save(path, measured, result, loop):
+    """Measurements, loop parameters and spectra by source, for the plot and for a rerun of the budget."""
+    import json
+    keep = {key: result[key] for key in ("frequency", "sources", "total", "jitter_rms_ps", "shares_ps",
+                                         "shaping_gain_db", "te_rms_ps", "bandwidth_hz")}
+    path.write_text(json.dumps(plain({"measured": measured, "loop": loop, "result": keep}), indent=1))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

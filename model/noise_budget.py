@@ -1,0 +1,294 @@
+"""Jitter budget of the loop at 5.0 GHz from measured block noise and loop gains."""
+
+import math
+
+import numpy as np
+
+# Loop at N = 20 in the 1x gear. The k_ and v_ entries are the measured gains that the model bench
+# passes in, and these values only stand in when a figure has not been measured.
+LOOP = {
+    "n": 20,
+    "f_ref": 250e6,
+    "k_spd": 2.0e9,  # V/s
+    "v_fb": 4.08e-3,  # NS code 1100 at 0.34 mV an LSB
+    "alpha": 0.8,
+    "k_fi": 0.245e6,  # Hz per FI LSB
+    "k_fp": 0.69e6,  # Hz per FP code; the decision moves FP by one code (3 and 4)
+    "ki": 4,  # pi_filter's ki1, in 1/64 of an FI LSB a decision
+    "fraction_bits": 6,
+    "latency": 1,  # reference cycles from the decision to the new code, besides the phase's own cycle
+}
+
+# Stated assumptions for blocks without a noise measurement
+ASSUMED = {
+    "reference_dbc": -150.0,  # reference floor at 250 MHz
+    "divider_fs": 100.0,  # rms a DIV edge: div2, div8to10 and pulsegen together
+    "buffer_dbc": -155.0,  # floor of outbuf at CLK_OUT
+}
+
+BAND = (10e3, 40e6)
+GRID = (1e3, None, 60)  # from 1 kHz to f_ref/2, points a decade
+TE_LIMIT = 2e-12
+SOURCES = ("ring", "regulator", "detector", "quantization", "fi_dither", "reference", "dividers", "buffer")
+
+
+def grid(f_ref, points=GRID[2], start=GRID[0]):
+    top = f_ref / 2
+    count = int(math.ceil(points * math.log10(top / start))) + 1
+    return np.logspace(math.log10(start), math.log10(top), count)
+
+
+def integrate(frequency, density, low=None, high=None):
+    """Integral of a one-sided density over [low, high], trapezoidal in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must rise and match the density")
+    if not np.all(np.isfinite(density)):
+        raise ValueError("density is not finite")
+    low = frequency[0] if low is None else low
+    high = frequency[-1] if high is None else high
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or low >= high:
+        raise ValueError(f"[{low:g}, {high:g}] Hz lies outside the grid")
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate([[low], frequency[inside], [high]])
+    values = np.exp(np.interp(np.log(points), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    return float(np.trapezoid(values * points, np.log(points)))
+
+
+def jitter_rms(frequency, ssb, f0, band=BAND):
+    """rms jitter (s) of a single-sideband phase noise L(f) (linear, per Hz) over the band."""
+    return math.sqrt(2 * integrate(frequency, ssb, *band)) / (2 * math.pi * f0)
+
+
+def time_to_ssb(time_density, f0):
+    """L(f) of a one-sided time-error density (s^2/Hz) on a carrier f0."""
+    return (2 * math.pi * f0) ** 2 * np.asarray(time_density) / 2
+
+
+def white_time(sigma, f_ref):
+    """One-sided density (s^2/Hz) of white noise of sigma (s rms) a reference cycle."""
+    return 2 * sigma ** 2 / f_ref
+
+
+# Ring
+
+def periodic(phases, values, points):
+    """values at phases (fractions of a period), interpolated linearly onto points around the cycle."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.size < 4 or phases.shape != values.shape or not np.all(np.isfinite(values)):
+        raise ValueError("too few or garbled ISF points")
+    return np.interp(points, phases % 1.0, values, period=1.0)
+
+
+def ring_ssb(ring, frequency, f0):
+    """Ring phase noise from the ISF and the device noise at the cycle's bias points.
+
+    For node n with edge shift h_n (s/C) per charge at phase t, white current density S_n(t) and
+    flicker coefficient A_n(t) (A^2, density A/f), with means over the cycle,
+        L(f) = f0^2 sum_n mean(h_n^2 S_n) / (2 f^2) + f0^2 sum_segments mean(h_n sqrt(A_n))^2 / (2 f^3).
+    Flicker is a slow change of a device's current, so it moves the edges by the mean of h over the part
+    of the cycle where that device conducts. The two devices that drive a node are independent, so the
+    cycle is split where the driver's input crosses half the supply and each half is squared on its own.
+    Returns (white, flicker) as L(f) parts.
+    """
+    points = np.arange(len(ring["bias_phases"])) / len(ring["bias_phases"])
+    white_sum = 0.0
+    flicker_sum = 0.0
+    for node, driver in ring["drivers"].items():
+        shift = periodic(ring["phases"][node], ring["shifts"][node], points)
+        white = np.asarray(ring["white"][node], dtype=float)
+        flicker = np.asarray(ring["flicker"][node], dtype=float)
+        if np.any(white < 0) or np.any(flicker < 0) or white.size != points.size or flicker.size != points.size:
+            raise ValueError(f"garbled device noise on {node}")
+        white_sum += float(np.mean(shift ** 2 * white))
+        high = np.asarray(ring["bias"][driver]) > ring["vreg"] / 2
+        for part in (high, ~high):
+            flicker_sum += float(np.sum(shift[part] * np.sqrt(flicker[part])) / points.size) ** 2
+    frequency = np.asarray(frequency, dtype=float)
+    return f0 ** 2 * white_sum / (2 * frequency ** 2), f0 ** 2 * flicker_sum / (2 * frequency ** 3)
+
+
+def vreg_ssb(frequency, vreg_frequency, vreg_density, k_vreg):
+    """Phase noise of the ring from VREG noise (V/rtHz) through K_VREG (Hz/V)."""
+    density = np.exp(np.interp(np.log(frequency), np.log(vreg_frequency), np.log(vreg_density)))
+    return k_vreg ** 2 * density ** 2 / (2 * np.asarray(frequency) ** 2)
+
+
+def source_time(frequency, detector, f_ref):
+    """Time-error density of the charge source's current noise.
+
+    A current error held over the window moves the charge as a time error of T_w / I would, so below
+    f_ref / 2 the density is (T_w / I)^2 S_I(f). The current noise from f_ref / 2 up to the window's own
+    bandwidth 1 / (2 T_w) is sampled once a cycle and folds into white noise.
+    """
+    window = detector["t_window"] / detector["current"]
+    measured = np.asarray(detector["source_frequency"], dtype=float)
+    density = np.asarray(detector["source_density"], dtype=float) ** 2
+    if measured.size < 5 or measured.shape != density.shape or np.any(np.diff(measured) <= 0):
+        raise ValueError("garbled charge source spectrum")
+    top = 1 / (2 * detector["t_window"])
+    if measured[0] > frequency[0] or measured[-1] < top:
+        raise ValueError(f"the charge source spectrum must span {frequency[0]:g} to {top:g} Hz")
+    in_band = np.exp(np.interp(np.log(frequency), np.log(measured), np.log(density)))
+    folded = integrate(measured, density, f_ref / 2, top)
+    return window ** 2 * (in_band + white_time(math.sqrt(folded), f_ref))
+
+
+# Loop
+
+def gains(loop):
+    """Per-decision frequency steps and the constants of the discrete loop."""
+    f0 = loop["n"] * loop["f_ref"]
+    tau = loop["v_fb"] / loop["k_spd"]
+    kp = 0.5 * loop["k_fp"]
+    ki = loop["ki"] / 2 ** loop["fraction_bits"] * loop["k_fi"]
+    return {"f0": f0, "tau": tau, "kp": kp, "ki": ki, "c": 1 / (loop["f_ref"] * f0)}
+
+
+def open_loop(frequency, loop, detector):
+    """Open-loop gain in time error at the detector; detector is its gain in decisions per second.
+
+    A decision sets FP and steps the integrator at the next reference edge, and that frequency moves the
+    DIV edge over the cycle after it, so L(z) = D c (KP + KI / (1 - 1/z)) z^-(1 + latency) / (1 - 1/z),
+    with c = T_ref / f0 the time moved by 1 Hz over one cycle.
+    """
+    g = gains(loop)
+    z = np.exp(2j * np.pi * np.asarray(frequency) / loop["f_ref"])
+    integral = 1 - 1 / z
+    filt = g["kp"] + g["ki"] / integral
+    return detector * g["c"] * filt * z ** -(1 + loop["latency"]) / integral
+
+
+def bandwidth(frequency, closed):
+    """First frequency at which |closed| falls below 1/sqrt(2)."""
+    below = np.flatnonzero(np.abs(closed) < 1 / math.sqrt(2))
+    if below.size == 0:
+        raise ValueError("the loop's bandwidth lies above the grid")
+    return float(frequency[below[0]])
+
+
+def sources_at_output(frequency, loop, spectra, detector, quantization):
+    """Output L(f) of each source for one detector model.
+
+    spectra holds the DCO's free-running L(f) parts (ring, regulator, fi_dither), the time-error densities
+    at the detector's input (detector, reference, dividers) and the buffer's L(f). quantization is the
+    one-sided density of the decision's quantization error, and detector the decision gain D(f).
+    """
+    g = gains(loop)
+    gain = open_loop(frequency, loop, detector)
+    high = np.abs(1 / (1 + gain)) ** 2
+    low = np.abs(gain / (1 + gain)) ** 2
+    result = {}
+    for name in ("ring", "regulator", "fi_dither"):
+        result[name] = high * spectra[name]
+    for name in ("detector", "reference", "dividers"):
+        result[name] = low * time_to_ssb(spectra[name], g["f0"])
+    result["quantization"] = low * time_to_ssb(quantization / np.abs(detector) ** 2, g["f0"])
+    result["buffer"] = spectra["buffer"]
+    return result, gain
+
+
+def time_error(frequency, loop, spectra, detector, quantization, gain, own=True):
+    """Density (s^2/Hz) of the time error at the detector, DIV's edge against REF's.
+
+    With own set, the detector's own noise is added, which gives what the comparator decides on (the
+    bang-bang gain follows its rms). Without it, the result is the edges' own error, whose rms must stay
+    inside the detector's linear range.
+    """
+    g = gains(loop)
+    high = np.abs(1 / (1 + gain)) ** 2
+    low = np.abs(gain / (1 + gain)) ** 2
+    omega = (2 * math.pi * g["f0"]) ** 2 / 2
+    dco = sum(spectra[name] for name in ("ring", "regulator", "fi_dither")) / omega
+    edges = high * (dco + spectra["reference"] + spectra["dividers"])
+    if own:
+        return edges + high * spectra["detector"] + low * quantization / np.abs(detector) ** 2
+    return edges + low * (spectra["detector"] + quantization / np.abs(detector) ** 2)
+
+
+def budget(measured, loop=None, assumed=None, band=BAND):
+    """Jitter by source, total, shaping gain and the detector's time error at one corner.
+
+    measured holds the bench's measurements: ring (ISF and device noise), vreg (frequency, density),
+    k_vreg, and detector (k_spd, current, t_window, source_white, source_flicker, ktc_vs1, ktc_vs2,
+    comparator). loop overrides LOOP, assumed overrides ASSUMED.
+    """
+    loop = {**LOOP, **(loop or {})}
+    assumed = {**ASSUMED, **(assumed or {})}
+    for key, value in loop.items():
+        floor = 0 if key == "latency" else 1e-300
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < floor:
+            raise ValueError(f"loop parameter {key} = {value!r}")
+    if not 0 < loop["alpha"] < 1:
+        raise ValueError(f"alpha = {loop['alpha']} lies outside (0, 1)")
+    g = gains(loop)
+    f_ref, f0 = loop["f_ref"], g["f0"]
+    frequency = grid(f_ref)
+    z = np.exp(2j * np.pi * frequency / f_ref)
+
+    spectra = {}
+    white, flicker = ring_ssb(measured["ring"], frequency, f0)
+    spectra["ring"] = white + flicker
+    vreg = measured["vreg"]
+    spectra["regulator"] = vreg_ssb(frequency, vreg["frequency"], vreg["density"], measured["k_vreg"])
+    # first-order sigma-delta on FI's fraction: white time steps of c k_fi / sqrt(12) a cycle
+    spectra["fi_dither"] = time_to_ssb(white_time(g["c"] * loop["k_fi"] / math.sqrt(12), f_ref), f0)
+
+    # detector, referred to its input in time; VS2 and comparator noise pass C2's integrator in band
+    det = measured["detector"]
+    k_spd = loop["k_spd"]
+    alpha = loop["alpha"]
+    sampled = (det["ktc_vs1"] ** 2 + (det["ktc_vs2"] / (1 - alpha)) ** 2) / k_spd ** 2
+    comparator = det["comparator"] ** 2 / k_spd ** 2 * np.abs((1 - alpha / z) / (1 - alpha)) ** 2
+    spectra["detector"] = (white_time(math.sqrt(sampled), f_ref) + white_time(1.0, f_ref) * comparator
+                           + source_time(frequency, det, f_ref))
+    spectra["reference"] = 2 * 10 ** (assumed["reference_dbc"] / 10) / (2 * math.pi * f_ref) ** 2 * np.ones_like(frequency)
+    spectra["dividers"] = white_time(assumed["divider_fs"] * 1e-15, f_ref) * np.ones_like(frequency)
+    spectra["buffer"] = 10 ** (assumed["buffer_dbc"] / 10) * np.ones_like(frequency)
+
+    # shaped detector: mean decision dt / tau_fb, quantization shaped by C2's leak
+    shaped = 1 / g["tau"]
+    q_shaped = white_time(math.sqrt(1 / (1 + alpha ** 2)), f_ref) * np.abs(1 - alpha / z) ** 2
+    out, gain = sources_at_output(frequency, loop, spectra, shaped, q_shaped)
+    te = time_error(frequency, loop, spectra, shaped, q_shaped, gain, own=False)
+    te_rms = math.sqrt(integrate(frequency, te))
+    closed = gain / (1 + gain)
+    f_bw = bandwidth(frequency, closed)
+    total = sum(out.values())
+    shares = {name: jitter_rms(frequency, out[name], f0, band) for name in SOURCES}
+
+    # the same loop with NS off: a bang-bang detector whose gain follows its own input's rms
+    leak = (1 - alpha) / (1 - alpha / z)
+    q_plain = white_time(math.sqrt(1 - 2 / math.pi), f_ref) * np.ones_like(frequency)
+    sigma = math.sqrt(integrate(frequency, time_error(frequency, loop, spectra, shaped, q_shaped, gain)))
+    for _ in range(200):
+        plain = math.sqrt(2 / math.pi) / sigma * leak
+        plain_out, plain_gain = sources_at_output(frequency, loop, spectra, plain, q_plain)
+        plain_te = time_error(frequency, loop, spectra, plain, q_plain, plain_gain)
+        updated = math.sqrt(integrate(frequency, plain_te * np.abs(leak) ** 2))
+        if abs(updated - sigma) < 1e-4 * sigma:
+            break
+        sigma = math.sqrt(sigma * updated)
+    else:
+        raise ValueError("the bang-bang gain did not settle")
+    in_band = (band[0], f_bw)
+    shaped_in_band = integrate(frequency, total, *in_band)
+    plain_in_band = integrate(frequency, sum(plain_out.values()), *in_band)
+
+    dco = sum(spectra[name] for name in ("ring", "regulator", "fi_dither"))
+    increments = dco / ((2 * math.pi * f0) ** 2 / 2) * np.abs(1 - 1 / z) ** 2
+    cycle = math.sqrt(integrate(frequency, increments, frequency[0], f_ref / 2))
+    return {
+        "frequency": frequency, "sources": out, "total": total, "free": spectra,
+        "jitter_rms_ps": jitter_rms(frequency, total, f0, band) * 1e12,
+        "shares_ps": {name: value * 1e12 for name, value in shares.items()},
+        "shaping_gain_db": 10 * math.log10(plain_in_band / shaped_in_band),
+        "te_rms_ps": te_rms * 1e12, "te_plain_ps": sigma * 1e12, "bandwidth_hz": f_bw,
+        "plain_bandwidth_hz": bandwidth(frequency, plain_gain / (1 + plain_gain)),
+        "ring_l1m_dbc": 10 * math.log10(float(np.interp(1e6, frequency, spectra["ring"]))),
+        "ring_corner_hz": float(flicker[0] / white[0] * frequency[0]),
+        "dco_cycle_ps": cycle * 1e12, "dco_cycle_hz": cycle / g["c"],
+        "detector_cycle_ps": math.sqrt(integrate(frequency, spectra["detector"], frequency[0], f_ref / 2)) * 1e12,
+    }
