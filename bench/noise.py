@@ -171,8 +171,6 @@ def bias_points(data, rising, period):
     return {node: np.interp(times, data["time"], data[f"v({node})"]) for node in NODES}
 
 
-
-
 def sense_lines(node, name):
     """A source holding node at a level and a noiseless sense of the current through it (1 V/A)."""
     return f"V{name} {node} 0 0\nH{name} sense_{name} 0 V{name} 1\nR{name}_sense sense_{name} 0 1g\n"
@@ -344,20 +342,25 @@ Rsense_q sense_q 0 1g
 DRIVERS = {"r0": "r2", "r1": "r0", "r2": "r1"}  # the node whose level switches each node's driver
 
 
-def measure(corner, found=None):
+def measure(corner, found=None, gains=None):
     """Every noise measurement of the budget at the corner, from the 5.0 GHz preset.
 
-    found is the preset (band, fi, vref, vreg, current) when the caller has measured it already.
+    found is the preset (band, fi, vref, current, and vreg if known) when the caller has measured it,
+    and gains the ring's measured k_vreg and k_fi (Hz/V and Hz a code), which saves three ring runs.
     """
     if found is None:
         found = supply.presets(corner)
     found = dict(found)
+    if "vreg" not in found:
+        state = supply_state(corner, corner.folder, "preset_op", found["band"], found["vref"] / found["current"])
+        found["vreg"] = state["vreg"]
     print(f"preset: band {found['band']} FI {found['fi']}, VREG {found['vreg']:.4f} V, "
           f"{found['current'] * 1e3:.2f} mA")
-    found.setdefault("f", 5.0e9)
+    found.setdefault("f", 5.0e9)  # plans the kicks only; kick_shifts reads the ring's own period
 
     def blocks():
-        return ring_gains(corner, found), vreg_noise(corner, found), detector_noise(corner, found)
+        measured_gains = dict(gains) if gains else ring_gains(corner, found)
+        return measured_gains, vreg_noise(corner, found), detector_noise(corner, found)
 
     # The ISF run is the long one, so the rest runs beside it one deck at a time.
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -370,7 +373,7 @@ def measure(corner, found=None):
             "flicker": devices["flicker"], "drivers": DRIVERS, "vreg": found["vreg"],
             "period": result["period"], "unsettled": result["unsettled"]}
     return {"corner": corner.name, "preset": found, "ring": ring, "vreg": vreg, "k_vreg": ring_gain["k_vreg"],
-            "k_fi": ring_gain["k_fi"], "f_preset": ring_gain["f"], "detector": detector}
+            "k_fi": ring_gain["k_fi"], "f_preset": ring_gain.get("f"), "detector": detector}
 
 
 def main():
@@ -381,23 +384,28 @@ def main():
     measured = measure(corner)
     cpu = cpu_seconds() - before
     loop = {"k_spd": measured["detector"]["k_spd"], "k_fi": measured["k_fi"]}
+    save(corner.folder / "noise_budget.json", measured, None, loop)
     result = noise_budget.budget(measured, loop)
     save(corner.folder / "noise_budget.json", measured, result, loop)
     report(result)
     figure("noise_k_vreg_ghz", measured["k_vreg"] / 1e9)
+    vreg = measured["vreg"]
+    for label, point in supply.NOISE_POINTS.items():
+        figure(f"noise_vreg_{label}_nv", supply.at_frequency(vreg["frequency"], vreg["density"], point, True) * 1e9)
     figure("noise_cpu_min", cpu / 60)
 
 
 def report(result):
     for name, value in result["shares_ps"].items():
         figure(f"jitter_{name}_ps", value)
-    for name in ("jitter_rms_ps", "shaping_gain_db", "te_rms_ps", "te_plain_ps", "ring_l1m_dbc", "dco_cycle_ps",
-                 "detector_cycle_ps"):
+    for name in ("jitter_rms_ps", "shaping_gain_db", "te_rms_ps", "te_plain_ps", "ring_l1m_dbc",
+                 "detector_input_ps", "comparator_mv"):
         figure(name, result[name])
     figure("ring_corner_mhz", result["ring_corner_hz"] / 1e6)
     figure("bandwidth_mhz", result["bandwidth_hz"] / 1e6)
     figure("plain_bandwidth_mhz", result["plain_bandwidth_hz"] / 1e6)
     figure("dco_cycle_khz", result["dco_cycle_hz"] / 1e3)
+    figure("dco_white_khz", result["dco_white_hz"] / 1e3)
 
 
 def plain(value):
@@ -411,10 +419,15 @@ def plain(value):
 
 
 def save(path, measured, result, loop):
-    """Measurements, loop parameters and spectra by source, for the plot and for a rerun of the budget."""
+    """Measurements, loop parameters and spectra by source, for the plot and for a rerun of the budget.
+
+    The measurements are saved before the budget runs, so a budget that fails can be rerun from them.
+    """
     import json
-    keep = {key: result[key] for key in ("frequency", "sources", "total", "jitter_rms_ps", "shares_ps",
-                                         "shaping_gain_db", "te_rms_ps", "bandwidth_hz")}
+    keep = None
+    if result is not None:
+        keep = {key: result[key] for key in ("frequency", "sources", "total", "jitter_rms_ps", "shares_ps",
+                                             "shaping_gain_db", "te_rms_ps", "bandwidth_hz")}
     path.write_text(json.dumps(plain({"measured": measured, "loop": loop, "result": keep}), indent=1))
 
 

@@ -1,8 +1,12 @@
 """Jitter budget of the loop at 5.0 GHz from measured block noise and loop gains."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
+
+FILTER = Path(__file__).resolve().parent.parent / "rtl" / "pi_filter.sv"
 
 # Loop at N = 20 in the 1x gear. The k_ and v_ entries are the measured gains that the model bench
 # passes in, and these values only stand in when a figure has not been measured.
@@ -13,9 +17,7 @@ LOOP = {
     "v_fb": 4.08e-3,  # NS code 1100 at 0.34 mV an LSB
     "alpha": 0.8,
     "k_fi": 0.245e6,  # Hz per FI LSB
-    "k_fp": 0.69e6,  # Hz per FP code; the decision moves FP by one code (3 and 4)
-    "ki": 4,  # pi_filter's ki1, in 1/64 of an FI LSB a decision
-    "fraction_bits": 6,
+    "k_fp": 0.69e6,  # Hz per FP code
     "latency": 1,  # reference cycles from the decision to the new code, besides the phase's own cycle
 }
 
@@ -138,12 +140,39 @@ def source_time(frequency, detector, f_ref):
 
 # Loop
 
+def read_filter(path=FILTER):
+    """The 1x gear's integral step (in FI LSBs), FP's two codes and the FI fraction, from the RTL."""
+    text = Path(path).read_text()
+    values = {}
+    for name in ("fast1", "slow1", "ki1"):
+        match = re.search(rf"parameter\s+logic\s+\[(\d+):0\]\s+{name}\s*=\s*\d+'d(\d+)", text)
+        if not match:
+            raise ValueError(f"{path}: no parameter {name}")
+        values[name] = int(match.group(2))
+        if name == "ki1":
+            width = int(match.group(1)) + 1
+    fine = re.search(r"output\s+logic\s+\[(\d+):0\]\s+fi\b", text)
+    if not fine:
+        raise ValueError(f"{path}: no FI output")
+    fraction = width - int(fine.group(1)) - 1
+    if values["fast1"] <= values["slow1"] or values["ki1"] == 0 or fraction <= 0:
+        raise ValueError(f"{path}: 1x gear with FP {values['fast1']} and {values['slow1']}, ki {values['ki1']}")
+    return {"fp_step": values["fast1"] - values["slow1"], "ki": values["ki1"] / 2 ** fraction,
+            "fraction_bits": fraction}
+
+
 def gains(loop):
-    """Per-decision frequency steps and the constants of the discrete loop."""
+    """Per-decision frequency steps and the constants of the discrete loop.
+
+    A decision moves FP between the 1x gear's two codes, so the proportional step is half their distance
+    either side of the mean, and it steps the integrator by ki FI LSBs. Both come from the RTL unless
+    loop gives fp_step or ki.
+    """
+    gear = {**read_filter(), **{key: loop[key] for key in ("fp_step", "ki") if key in loop}}
     f0 = loop["n"] * loop["f_ref"]
     tau = loop["v_fb"] / loop["k_spd"]
-    kp = 0.5 * loop["k_fp"]
-    ki = loop["ki"] / 2 ** loop["fraction_bits"] * loop["k_fi"]
+    kp = 0.5 * gear["fp_step"] * loop["k_fp"]
+    ki = gear["ki"] * loop["k_fi"]
     return {"f0": f0, "tau": tau, "kp": kp, "ki": ki, "c": 1 / (loop["f_ref"] * f0)}
 
 
@@ -159,6 +188,23 @@ def open_loop(frequency, loop, detector):
     integral = 1 - 1 / z
     filt = g["kp"] + g["ki"] / integral
     return detector * g["c"] * filt * z ** -(1 + loop["latency"]) / integral
+
+
+def stable(loop, gain, leak=None):
+    """Whether the loop's poles lie inside the unit circle, for a detector gain D (decisions a second),
+    flat or through C2's leak (1 - alpha) / (1 - alpha/z) when leak is alpha.
+
+    In w = 1/z the loop closes on (1 - a w)(1 - w)^2 + D (1 - a) c (KP (1 - w) + KI) w^(1 + latency) = 0,
+    with a = 0 for a flat detector, and it is stable when every root in w lies outside the unit circle.
+    """
+    g = gains(loop)
+    a = 0.0 if leak is None else leak
+    delay = np.zeros(int(loop["latency"]) + 2)
+    delay[0] = 1.0  # w^(1 + latency), highest power first
+    delay = np.polymul(delay, gain * (1 - a) * g["c"] * np.array([-g["kp"], g["kp"] + g["ki"]]))
+    base = np.polymul([-a, 1.0], np.polymul([-1.0, 1.0], [-1.0, 1.0]))
+    roots = np.roots(np.polyadd(base, delay))
+    return bool(np.all(np.abs(roots) > 1.0))
 
 
 def bandwidth(frequency, closed):
@@ -259,36 +305,60 @@ def budget(measured, loop=None, assumed=None, band=BAND):
     total = sum(out.values())
     shares = {name: jitter_rms(frequency, out[name], f0, band) for name in SOURCES}
 
-    # the same loop with NS off: a bang-bang detector whose gain follows its own input's rms
+    if not stable(loop, shaped):
+        raise ValueError("the shaped loop is unstable with these gains")
+
+    # The same loop with NS off is a bang-bang detector behind C2's leak, whose gain sqrt(2/pi) / sigma
+    # follows the rms of its own input. sigma is the fixed point, found by bisection in log sigma.
     leak = (1 - alpha) / (1 - alpha / z)
     q_plain = white_time(math.sqrt(1 - 2 / math.pi), f_ref) * np.ones_like(frequency)
-    sigma = math.sqrt(integrate(frequency, time_error(frequency, loop, spectra, shaped, q_shaped, gain)))
-    for _ in range(200):
-        plain = math.sqrt(2 / math.pi) / sigma * leak
-        plain_out, plain_gain = sources_at_output(frequency, loop, spectra, plain, q_plain)
-        plain_te = time_error(frequency, loop, spectra, plain, q_plain, plain_gain)
-        updated = math.sqrt(integrate(frequency, plain_te * np.abs(leak) ** 2))
-        if abs(updated - sigma) < 1e-4 * sigma:
-            break
-        sigma = math.sqrt(sigma * updated)
-    else:
-        raise ValueError("the bang-bang gain did not settle")
+
+    def plain_loop(sigma):
+        detector = math.sqrt(2 / math.pi) / sigma
+        if not stable(loop, detector, alpha):
+            return None
+        result, curve = sources_at_output(frequency, loop, spectra, detector * leak, q_plain)
+        own = time_error(frequency, loop, spectra, detector * leak, q_plain, curve)
+        return result, curve, math.sqrt(integrate(frequency, own * np.abs(leak) ** 2))
+
+    low, high = math.log(1e-15), math.log(1e-9)
+    if plain_loop(math.exp(low)) is not None and plain_loop(math.exp(low))[2] < math.exp(low):
+        raise ValueError("the bang-bang loop's input stays below 1 fs")
+    top = plain_loop(math.exp(high))
+    if top is None:
+        raise ValueError("the bang-bang loop is unstable even for 1 ns at its input")
+    # Past 1 ns at its input a bang-bang loop only slews, so the comparison then stops at that gain.
+    bounded = top[2] > math.exp(high)
+    for _ in range(0 if bounded else 80):
+        middle = (low + high) / 2
+        trial = plain_loop(math.exp(middle))
+        if trial is None or trial[2] > math.exp(middle):
+            low = middle
+        else:
+            high = middle
+    sigma = math.exp(high)
+    plain_out, plain_gain, _ = plain_loop(sigma)
     in_band = (band[0], f_bw)
     shaped_in_band = integrate(frequency, total, *in_band)
     plain_in_band = integrate(frequency, sum(plain_out.values()), *in_band)
 
+    # sizes for a time-domain run: the DCO's rms frequency a cycle, all of it and the white FM that
+    # gives its L(f) at the loop's bandwidth, and the detector's input noise a cycle
     dco = sum(spectra[name] for name in ("ring", "regulator", "fi_dither"))
     increments = dco / ((2 * math.pi * f0) ** 2 / 2) * np.abs(1 - 1 / z) ** 2
-    cycle = math.sqrt(integrate(frequency, increments, frequency[0], f_ref / 2))
+    cycle = math.sqrt(integrate(frequency, increments))
+    at_bandwidth = float(np.exp(np.interp(math.log(f_bw), np.log(frequency), np.log(dco))))
+    white_fm = f_bw * math.sqrt(at_bandwidth / f_ref) / f0
+    detector_input = math.sqrt(sampled + integrate(frequency, source_time(frequency, det, f_ref)))
     return {
         "frequency": frequency, "sources": out, "total": total, "free": spectra,
         "jitter_rms_ps": jitter_rms(frequency, total, f0, band) * 1e12,
         "shares_ps": {name: value * 1e12 for name, value in shares.items()},
         "shaping_gain_db": 10 * math.log10(plain_in_band / shaped_in_band),
-        "te_rms_ps": te_rms * 1e12, "te_plain_ps": sigma * 1e12, "bandwidth_hz": f_bw,
+        "te_rms_ps": te_rms * 1e12, "te_plain_ps": sigma * 1e12, "plain_bounded": bounded, "bandwidth_hz": f_bw,
         "plain_bandwidth_hz": bandwidth(frequency, plain_gain / (1 + plain_gain)),
         "ring_l1m_dbc": 10 * math.log10(float(np.interp(1e6, frequency, spectra["ring"]))),
         "ring_corner_hz": float(flicker[0] / white[0] * frequency[0]),
-        "dco_cycle_ps": cycle * 1e12, "dco_cycle_hz": cycle / g["c"],
-        "detector_cycle_ps": math.sqrt(integrate(frequency, spectra["detector"], frequency[0], f_ref / 2)) * 1e12,
+        "dco_cycle_hz": cycle / g["c"], "dco_white_hz": white_fm / g["c"],
+        "detector_input_ps": detector_input * 1e12, "comparator_mv": det["comparator"] * 1e3,
     }

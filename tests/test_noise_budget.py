@@ -162,3 +162,51 @@ def test_budget_needs_every_input():
         nb.budget(measurement(), {"alpha": 1.2})
     with pytest.raises(ValueError):
         nb.budget(measurement(), {"k_spd": float("nan")})
+
+
+def test_filter_gains_from_the_rtl(tmp_path):
+    gear = nb.read_filter()
+    # pi_filter's 1x gear: FP 4 and 3, ki1 = 4 over a 6-bit fraction
+    assert gear == {"fp_step": 1, "ki": 4 / 64, "fraction_bits": 6}
+    loop = dict(nb.LOOP, k_fp=0.6e6, k_fi=0.24e6)
+    assert nb.gains(loop)["kp"] == pytest.approx(0.3e6)
+    assert nb.gains(loop)["ki"] == pytest.approx(15e3)
+    garbled = tmp_path / "pi_filter.sv"
+    garbled.write_text(nb.FILTER.read_text().replace("ki1     = 18'd4", "ki1 = 4"))
+    with pytest.raises(ValueError):
+        nb.read_filter(garbled)
+    with pytest.raises(OSError):
+        nb.read_filter(tmp_path / "missing.sv")
+
+
+def decays(loop, detector, leak=0.0, cycles=3000):
+    """The linear loop run cycle by cycle from a 1 ps error: does the error die away?"""
+    g = nb.gains(loop)
+    delay = 1 + int(loop["latency"])
+    error = [1e-12] * (delay + 1)
+    command = [0.0] * (delay + 1)
+    state = integral = 0.0
+    for _ in range(cycles):
+        error.append(error[-1] - g["c"] * command[-delay])
+        state = leak * state + (1 - leak) * error[-1]
+        decision = detector * state
+        integral += g["ki"] * decision
+        command.append(g["kp"] * decision + integral)
+    return abs(error[-1]) < 1e-15
+
+
+@pytest.mark.parametrize("leak", [None, 0.8])
+def test_stability_matches_the_loop_run_cycle_by_cycle(leak):
+    loop = dict(nb.LOOP)
+    gains = np.logspace(10, 13, 61)
+    verdicts = [nb.stable(loop, gain, leak) for gain in gains]
+    assert verdicts[0] and not verdicts[-1]
+    edge = gains[verdicts.index(False)]
+    for gain in (0.9 * edge, 1.1 * edge):
+        assert nb.stable(loop, gain, leak) == decays(loop, gain, leak or 0.0)
+    assert not nb.stable(loop, -1e11, leak)
+
+
+def test_budget_fails_on_an_unstable_loop():
+    with pytest.raises(ValueError):
+        nb.budget(measurement(), {"v_fb": 0.05e-3})
