@@ -12,8 +12,8 @@ import numpy as np  # noqa: E402
 
 from analysis import edges, waves  # noqa: E402
 from bench import supply  # noqa: E402
-from bench.common import (REACHED, BenchError, Corner, bus, code_bits, code_sources, cpu_seconds,  # noqa: E402
-                          figure, level_source, run_ngspice, supply_state)
+from bench.common import (REACHED, BenchError, Corner, bus, code_bits, cpu_seconds, figure,  # noqa: E402
+                          level_source, run_ngspice, supply_state)
 
 BOLTZMANN = 1.380649e-23
 NODES = ("r0", "r1", "r2")
@@ -396,6 +396,14 @@ def main():
 
 
 def report(result):
+    """Figures of the budget, as the model bench prints them."""
+    # ngspice's devices are silent in a transient, so every figure here is an estimate from sensitivities
+    # and small-signal noise, never a noisy simulation.
+    print("noise budget: model estimate from the ring's ISF, .noise at bias points and the loop's transfer "
+          "functions")
+    if result["plain_bounded"]:
+        print("noise budget: the loop without NS has no fixed point below 1 ns at its detector, so its gain is "
+              "taken there")
     for name, value in result["shares_ps"].items():
         figure(f"jitter_{name}_ps", value)
     for name in ("jitter_rms_ps", "shaping_gain_db", "te_rms_ps", "te_plain_ps", "ring_l1m_dbc",

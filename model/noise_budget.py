@@ -257,9 +257,10 @@ def time_error(frequency, loop, spectra, detector, quantization, gain, own=True)
 def budget(measured, loop=None, assumed=None, band=BAND):
     """Jitter by source, total, shaping gain and the detector's time error at one corner.
 
-    measured holds the bench's measurements: ring (ISF and device noise), vreg (frequency, density),
-    k_vreg, and detector (k_spd, current, t_window, source_white, source_flicker, ktc_vs1, ktc_vs2,
-    comparator). loop overrides LOOP, assumed overrides ASSUMED.
+    measured holds the bench's measurements: ring (ISF and device noise at the bias points), vreg
+    (frequency, density), k_vreg, and detector (current, t_window, source_frequency, source_density,
+    ktc_vs1, ktc_vs2, comparator). loop overrides LOOP and may carry k_vreg, and assumed overrides
+    ASSUMED.
     """
     loop = {**LOOP, **(loop or {})}
     assumed = {**ASSUMED, **(assumed or {})}
@@ -278,7 +279,8 @@ def budget(measured, loop=None, assumed=None, band=BAND):
     white, flicker = ring_ssb(measured["ring"], frequency, f0)
     spectra["ring"] = white + flicker
     vreg = measured["vreg"]
-    spectra["regulator"] = vreg_ssb(frequency, vreg["frequency"], vreg["density"], measured["k_vreg"])
+    k_vreg = loop.get("k_vreg", measured["k_vreg"])
+    spectra["regulator"] = vreg_ssb(frequency, vreg["frequency"], vreg["density"], k_vreg)
     # first-order sigma-delta on FI's fraction: white time steps of c k_fi / sqrt(12) a cycle
     spectra["fi_dither"] = time_to_ssb(white_time(g["c"] * loop["k_fi"] / math.sqrt(12), f_ref), f0)
 

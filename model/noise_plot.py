@@ -57,7 +57,7 @@ def main():
     axes[0][0].set_ylabel("L(f) at CLK_OUT (dBc/Hz)")
     figure.suptitle(f"Phase noise by source, model estimate ({args.name})", fontsize=9)
     figure.tight_layout()
-    figure.savefig(args.out, dpi=90)
+    figure.savefig(args.out, dpi=72)
     print(f"wrote {args.out}")
     return 0
 

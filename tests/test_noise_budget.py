@@ -210,3 +210,9 @@ def test_stability_matches_the_loop_run_cycle_by_cycle(leak):
 def test_budget_fails_on_an_unstable_loop():
     with pytest.raises(ValueError):
         nb.budget(measurement(), {"v_fb": 0.05e-3})
+
+
+def test_k_vreg_from_the_loop_overrides_the_bench():
+    doubled = nb.budget(measurement(), {"k_vreg": 40e9})
+    assert doubled["shares_ps"]["regulator"] == pytest.approx(2 * nb.budget(measurement())["shares_ps"]["regulator"],
+                                                              rel=1e-6)
