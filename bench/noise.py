@@ -273,9 +273,8 @@ def vreg_noise(corner, found):
 T_MID = 180e-12
 C_VS1 = 100e-15
 C_2 = 400e-15
-# The StrongARM integrates its input for about half of its 60 ps evaluation at ss, which sets the
-# comparator's noise bandwidth. This time is an assumption, not a measurement.
-T_INTEGRATE = 30e-12
+# The integration ends when X or Y has fallen this far, so the latch's NMOS conduct
+LATCH_ENTRY = 0.05
 # P and Q are held this far below VDD, early in the integration while the latch's NMOS are still off
 INTEGRATING = 0.1
 
@@ -285,8 +284,8 @@ def detector_noise(corner, found):
 
     The comparator is held in its integration phase: clock high, X and Y precharged at VDD and P and Q
     early in their fall. The difference of the pair's currents is its output, and its noise referred to
-    VS2 through the pair's transconductance, over the bandwidth of an integration of T_INTEGRATE, is the
-    comparator's input noise.
+    VS2 through the pair's transconductance, over the noise bandwidth 1 / (2 T) of an integration that
+    lasts the time T the comparator's own transient gives (integration_time), is its input noise.
     """
     state = supply_state(corner, corner.folder, "detector_op", found["band"], found["vref"] / found["current"])
     vdd = corner.vdd
@@ -322,21 +321,51 @@ Rsense_q sense_q 0 1g
     comparator_density = float(np.median(referred[band]))
     transconductance = float(np.median(output[band] / referred[band]))
     cscale = float(re.search(r"cscale\s*=\s*(\S+)", corner.header.read_text()).group(1))
+    integrate = integration_time(corner)
     kt = BOLTZMANN * (corner.temp + 273.15)
     result = {"current": current, "k_spd": current / (C_VS1 * cscale), "t_window": T_MID,
               "source_frequency": frequency, "source_density": density,
               "ktc_vs1": float(np.sqrt(kt / (C_VS1 * cscale))),
               "ktc_vs2": float(np.sqrt(kt / ((C_VS1 + C_2) * cscale))),
-              "comparator": comparator_density * np.sqrt(1 / (2 * T_INTEGRATE)),
+              "comparator": comparator_density * np.sqrt(1 / (2 * integrate)), "t_integrate": integrate,
               "comparator_density": comparator_density, "comparator_gm": transconductance,
               "vref": float(printed["v(xcomp.vref)"])}
     print(f"detector: source {current * 1e6:.1f} uA, K_SPD {result['k_spd'] * 1e-9:.3f} mV/ps, "
           f"{density[0] * 1e9:.3f} nA/rtHz at {frequency[0]:g} Hz and {density[-1] * 1e12:.2f} pA/rtHz at "
           f"{frequency[-1]:g} Hz; comparator pair {transconductance * 1e3:.2f} mS and "
           f"{(float(printed['i(vp)']) + float(printed['i(vq)'])) * -1e6:.1f} uA, {comparator_density * 1e9:.2f} "
-          f"nV/rtHz, {result['comparator'] * 1e3:.3f} mV rms; kT/C {result['ktc_vs1'] * 1e3:.3f} mV on VS1, "
+          f"nV/rtHz, {integrate * 1e12:.1f} ps of integration, {result['comparator'] * 1e3:.3f} mV rms; kT/C {result['ktc_vs1'] * 1e3:.3f} mV on VS1, "
           f"{result['ktc_vs2'] * 1e3:.3f} mV on VS2")
     return result
+
+
+def integration_time(corner):
+    """Time from the comparator's clock rising to X or Y falling by LATCH_ENTRY, inputs balanced."""
+    vdd, stop = corner.vdd, 150e-12
+    deck = f"""* Cupvane comparator integration at {corner.name}, {corner.temp:g} C
+{corner.includes()}
+Vdd vdd 0 {vdd:.4f}
+Vvs2 vs2 0 {vdd / 2:.4f}
+Vcmp cmp 0 pwl(0 0 20p 0 40p {vdd:.4f})
+Xcomp vdd 0 vs2 cmp dec strongarm
+.ic v(xcomp.vref)={vdd / 2:.4f}
+.tran 0.5p {stop:.4e} 0 0.5p
+.control
+run
+{REACHED}set numdgt=15
+wrdata integration.txt v(xcomp.clk) v(xcomp.x) v(xcomp.y)
+.endc
+.end
+"""
+    run_ngspice(deck, corner.folder, "integration", stop)
+    data = waves.read_wrdata(corner.folder / "integration.txt", ["v(xcomp.clk)", "v(xcomp.x)", "v(xcomp.y)"])
+    clock = edges.crossings(data["time"], data["v(xcomp.clk)"], vdd / 2, "rising")
+    falls = [edges.crossings(data["time"], data[f"v(xcomp.{node})"], vdd - LATCH_ENTRY, "falling")
+             for node in ("x", "y")]
+    if clock.size != 1 or any(fall.size == 0 for fall in falls):
+        raise BenchError("the comparator's integration run shows no clock edge or no latch entry, see "
+                         f"{corner.folder / 'integration.txt'}")
+    return min(float(fall[0]) for fall in falls) - float(clock[0])
 
 
 DRIVERS = {"r0": "r2", "r1": "r0", "r2": "r1"}  # the node whose level switches each node's driver
