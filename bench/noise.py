@@ -426,10 +426,15 @@ def main():
 
 def report(result):
     """Figures of the budget, as the model bench prints them."""
+    from model import noise_budget
+
     # ngspice's devices are silent in a transient, so every figure here is an estimate from sensitivities
     # and small-signal noise, never a noisy simulation.
     print("noise budget: model estimate from the ring's ISF, .noise at bias points and the loop's transfer "
           "functions")
+    if not result["te_linear"]:
+        print(f"noise budget: the time error at the detector, {result['te_rms_ps']:.2f} ps rms, exceeds its "
+              f"linear range of {noise_budget.TE_LIMIT * 1e12:g} ps, so the linear loop model is optimistic")
     if result["plain_bounded"]:
         print("noise budget: the loop without NS has no fixed point below 1 ns at its detector, so its gain is "
               "taken there")

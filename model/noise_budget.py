@@ -8,8 +8,8 @@ import numpy as np
 
 FILTER = Path(__file__).resolve().parent.parent / "rtl" / "pi_filter.sv"
 
-# Loop at N = 20 in the 1x gear. The k_ and v_ entries are the measured gains that the model bench
-# passes in, and these values only stand in when a figure has not been measured.
+# Loop at N = 20 in the 1x gear. The model bench passes its measured k_spd, v_fb, alpha, k_fi and k_fp,
+# and these values only stand in for a gain that has not been measured.
 LOOP = {
     "n": 20,
     "f_ref": 250e6,
@@ -29,12 +29,13 @@ ASSUMED = {
 }
 
 BAND = (10e3, 40e6)
-GRID = (1e3, None, 60)  # from 1 kHz to f_ref/2, points a decade
-TE_LIMIT = 2e-12
+GRID_START = 1e3
+GRID_POINTS = 60  # a decade, up to f_ref / 2
+TE_LIMIT = 2e-12  # the detector's linear range
 SOURCES = ("ring", "regulator", "detector", "quantization", "fi_dither", "reference", "dividers", "buffer")
 
 
-def grid(f_ref, points=GRID[2], start=GRID[0]):
+def grid(f_ref, points=GRID_POINTS, start=GRID_START):
     top = f_ref / 2
     count = int(math.ceil(points * math.log10(top / start))) + 1
     return np.logspace(math.log10(start), math.log10(top), count)
@@ -299,6 +300,8 @@ def budget(measured, loop=None, assumed=None, band=BAND):
     # shaped detector: mean decision dt / tau_fb, quantization shaped by C2's leak
     shaped = 1 / g["tau"]
     q_shaped = white_time(math.sqrt(1 / (1 + alpha ** 2)), f_ref) * np.abs(1 - alpha / z) ** 2
+    if not stable(loop, shaped):
+        raise ValueError("the shaped loop is unstable with these gains")
     out, gain = sources_at_output(frequency, loop, spectra, shaped, q_shaped)
     te = time_error(frequency, loop, spectra, shaped, q_shaped, gain, own=False)
     te_rms = math.sqrt(integrate(frequency, te))
@@ -306,9 +309,6 @@ def budget(measured, loop=None, assumed=None, band=BAND):
     f_bw = bandwidth(frequency, closed)
     total = sum(out.values())
     shares = {name: jitter_rms(frequency, out[name], f0, band) for name in SOURCES}
-
-    if not stable(loop, shaped):
-        raise ValueError("the shaped loop is unstable with these gains")
 
     # The same loop with NS off is a bang-bang detector behind C2's leak, whose gain sqrt(2/pi) / sigma
     # follows the rms of its own input. sigma is the fixed point, found by bisection in log sigma.
@@ -357,7 +357,7 @@ def budget(measured, loop=None, assumed=None, band=BAND):
         "jitter_rms_ps": jitter_rms(frequency, total, f0, band) * 1e12,
         "shares_ps": {name: value * 1e12 for name, value in shares.items()},
         "shaping_gain_db": 10 * math.log10(plain_in_band / shaped_in_band),
-        "te_rms_ps": te_rms * 1e12, "te_plain_ps": sigma * 1e12, "plain_bounded": bounded, "bandwidth_hz": f_bw,
+        "te_rms_ps": te_rms * 1e12, "te_linear": te_rms <= TE_LIMIT, "te_plain_ps": sigma * 1e12, "plain_bounded": bounded, "bandwidth_hz": f_bw,
         "plain_bandwidth_hz": bandwidth(frequency, plain_gain / (1 + plain_gain)),
         "ring_l1m_dbc": 10 * math.log10(float(np.interp(1e6, frequency, spectra["ring"]))),
         "ring_corner_hz": float(flicker[0] / white[0] * frequency[0]),
