@@ -676,6 +676,94 @@ A settle run with the .vvp under a folder named `Up` failed with "/tmp/cupvane/l
 
 `+t_div=50p` would read as 50 s through %g, so dco_div now stops with $fatal on any setting that is not a plain number. ngspice still exits with code 0 and DIV stays low, so a bench must search the log for "FATAL" and check that the transient reached its stop time.
 
+### A 50-bit d_cosim port hung ngspice
+
+Seen: the first deck of the logic top hung in ngspice at the first time step.
+
+Cause: Icarus's ngspice link (ivlng) carries at most 32 bits on one Verilog port, and ctrl_cosim had a 50-bit output.
+
+Fix: the wrapper splits its output into two Verilog ports in the same order, and the d_cosim line keeps one output list of 50 nodes.
+
+### Fast gear overshot after a slew
+
+Seen: in the logic bench's random plants (RTL around the discrete-time plant), the first fast gear (FP 3 and 6, ki 9) left 42 of 60 plants 20 to 1150 ps off in lock.
+
+Cause: C2 remembers 0.8 of its last level, so a slewing loop's decisions turn about four cycles late, and the fast gear's integrator overshoots.
+
+Fix: FP 2 and 7 with ki 9 in the fast gear, and lock also needs the fast gear settled (per 64 cycles the decisions balance within 12 and no run exceeds 16). None of 300 random plants fails now.
+
+### Frequency lock ended 0.1004% off
+
+Seen: one logic bench plant ended frequency lock just outside 0.1%, and another needed four counts.
+
+Cause: a secant slope taken from two counts only 2 apart was 45% off.
+
+Fix: the slope is taken only from counts at least 8 apart, from the third count an error of 2 is accepted, and the last correction is always applied.
+
+### Centring stopped a code below the lock point
+
+Seen: the trim search ended up to one LSB below the ideal code.
+
+Cause: a successive-approximation search keeps the code just below the threshold.
+
+Fix: during CAL the logic drives NSD = 1000 (half a trim LSB), so the search rounds to the nearest code. Trims now end within half an LSB.
+
+### Band change as the VREF filter opened
+
+Seen: the last band change of the search fell on the cycle that opened the VREF filter, so VREF would have settled with the filter's time constant.
+
+Fix: the filter opens only after the kept band has settled.
+
+### Every output unknown in the reset test
+
+Seen: the Icarus reset test read X on every output.
+
+Cause: rst_n started at 0, so the asynchronous reset never saw a falling edge.
+
+Fix: the test powers up with rst_n unknown, as ngspice's d_cosim start does.
+
+## Noise budget
+
+### Kick phases bunched in one part of the cycle
+
+Seen: the ring's charge kicks all fell between 0.86 and 0.19 of the cycle.
+
+Cause: the kicks were placed on a 200 ps grid while the ring ran at 200.9 ps.
+
+Fix: the kick phases step by the golden ratio and are read from the run itself.
+
+### A kick's shift read through the next kick
+
+Seen: one kick's phase shift was still "810% moving" when read.
+
+Cause: the fixed three-edge window after a kick sometimes ran past the next kick.
+
+Fix: each shift is read up to the last edge before the next kick.
+
+### Comparator noise of 18.9 mV
+
+Seen: `.noise` of the StrongARM gave 18.9 mV rms input-referred.
+
+Cause: the operating point was the latched state, with a gain of 0.034.
+
+Fix: the comparator is held in its integration phase and referred through the input pair's gm (1.98 mS at tt).
+
+### Bang-bang comparison did not converge
+
+Seen: the budget without shaping crashed for the VREF filter fault.
+
+Cause: the fixed-point iteration for the bang-bang gain diverged when the jitter was large.
+
+Fix: the gain is found by bisection with a 1 ns bound.
+
+### Stability check disagreed with a cycle-by-cycle run
+
+Seen: the loop's stability check passed a gain that a cycle-by-cycle run showed unstable.
+
+Cause: the characteristic polynomial had been built wrong.
+
+Fix: rebuilt, and a test compares it with a cycle-by-cycle run of the loop.
+
 ## Measurement code
 
 ### Small errors in the ring meter's own arithmetic
