@@ -23,7 +23,8 @@ covering run is not built yet.
      - Nearest-band choice with a neighbour count, a frequency-lock step, a divider restart on a
        REF edge, and a fine range of at least 14%.
      - Fine range: band bench (both fine ends of every band near 4 to 5 GHz). Band search,
-       frequency lock and the cold-start model are not built yet (pending).
+       frequency lock and the divider restart: logic bench cases ``logic_cold_n16``, ``n18`` and
+       ``n20`` on the RTL, and the model bench's cold starts at N = 16, 18 and 20 (``lock_time``).
    * - DR-2
      - RST ended 0.1 ns before the next REF edge. A 15% slower delay at ss ate into the next charge
        window, and at 1.32x there was no lock point.
@@ -38,15 +39,15 @@ covering run is not built yet.
      - serious
      - 11-bit C-2C with 7 trim bits of 5.5 mV over 4 NS bits, V_fb about 4 mV, 200 uA into 100 fF.
      - The loop bench measures the trim step at its corner (``trim_lsb_mv``), and the settling run
-       closes the loop through the NS bits. The detector bench (K_SPD, V_fb, tau_fb) and the model's
-       shaping row are not built yet (pending).
+       closes the loop through the NS bits. The model bench measures K_SPD, V_fb and alpha on the
+       detector at its corner and prints the shaping gain (``shaping_stretch``).
    * - DR-4
      - A 4-bit integrator fraction made the smallest KI step eight times KP/32, and the 2.5 MHz
        integer LSB kicked the phase by 2 ps a cycle.
      - serious
      - FI[11:0] with a 0.17 MHz LSB and a 6-bit sigma-delta fraction, FP as its own section.
-     - ``tb/pi_filter_tb.sv`` (integrator step at both gears, saturation, sigma-delta mean). Jitter
-       and step agreement rows are not built yet (pending).
+     - ``tb/pi_filter_tb.sv`` (integrator step at both gears, saturation, sigma-delta mean). The noise
+       budget in the model bench carries the FI dither as its own source (``jitter``).
    * - DR-5
      - The +20 ps step fell inside the final 64-cycle window, so a healthy loop read 23 ps pp.
      - blocking
@@ -63,13 +64,16 @@ covering run is not built yet.
      - Centring voted on a stale VS2 and missed the trim by up to 7.9 ps.
      - serious
      - 26 decisions discarded after each trim change, then 32 voted.
-     - Not built yet: centring logic and the detector bench (pending).
+     - Logic bench: every case checks the discard and vote counts and that the trim ends within half
+       an LSB of the plant's ideal code. The detector bench computes the trim per mismatch seed and
+       confirms it on the detector (``static_phase_error``).
    * - DR-8
      - Ladder noise forced a 1 us VREF filter whose settling broke the 8 us lock budget.
      - blocking
      - A bypass switch (FBYP) closed through soft start and band search.
-     - The switch is in ``refladder``. The noise budget and the cold-start model are not built yet
-       (pending).
+     - The switch is in ``refladder``. The model bench's cold starts run with it (``lock_time``), and its
+       noise budget takes VREG's noise with the 30 us filter (``jitter``). The fault
+       ``vref_filter_in_ff`` (3 fF for 3 pF) is caught on ``jitter``.
    * - DR-9
      - The CPU plan covered only the loop bench, and CI would have run 40 to 100 minutes.
      - serious
@@ -82,7 +86,8 @@ covering run is not built yet.
      - blocking
      - The frequency-lock step counts the 2.5 GHz div2 output over 128 REF cycles (0.08%), corrects
        FI by the measured error and repeats until within 0.1%.
-     - Not built yet: band search (pending, with the rule).
+     - Logic bench cases ``logic_r2_1_gain_low`` and ``logic_r2_1_gain_high`` (FI gain 15% off either
+       way): frequency lock ends within 0.1% in at most three counts.
    * - R2-2
      - The fine range left after band search must also absorb the drift of VREF and of the ring from
        -40 to 125 C, and a part that locks at one end can reach the end of FI at the other.
@@ -101,12 +106,15 @@ covering run is not built yet.
      - blocking
      - Lock needs the DIV-minus-REF count within 1 over 256 cycles, and a change of 2 or more later
        is loss of lock.
-     - Not built yet: lock detection (pending, with the rule).
+     - Logic bench cases ``logic_r2_3_slip`` (a slip after lock is loss of lock) and
+       ``logic_r2_3_count_off`` (a count one off over 256 cycles is not lock). The fault
+       ``gray_sync_binary`` is caught by the same bench.
    * - R2-4
      - Centring votes its top trim bit before the bias current has settled and ends four codes high.
      - serious
      - Centring starts after the 0.5 us bias settling time, and the cold-start model includes it.
-     - Not built yet: sequencer and centring (pending, with the rule).
+     - Logic bench case ``logic_r2_4_bias`` (bias settling late: centring waits), and the model bench's
+       cold starts, which include the measured bias and regulator start-up.
 
 Review of the first closed loop
 -------------------------------
