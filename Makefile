@@ -67,9 +67,10 @@ $(RTL_BUILD)/cupvane_ctrl.lint: $(RTL_SOURCES) | $(RTL_BUILD)
 	touch $@
 
 # The synthesis check fails on any latch and on any flop other than one with an asynchronous reset to a
-# constant ($$_DFF_PN0_ and the like); synth flattens, so every module under the top is covered.
+# constant ($$_DFF_PN0_ and the like, and the falling-edge $$_DFF_NN0_ of the divider release); synth flattens, so every module under the top is covered.
 SYNTH_CHECK = select -assert-none t:$$_*DFF* t:$$_*DLATCH* t:$$_SR_* %u %u \
-              t:$$_DFF_PN0_ t:$$_DFF_PN1_ t:$$_DFFE_PN0P_ t:$$_DFFE_PN1P_ %u %u %u %d
+              t:$$_DFF_PN0_ t:$$_DFF_PN1_ t:$$_DFFE_PN0P_ t:$$_DFFE_PN1P_ \
+              t:$$_DFF_NN0_ t:$$_DFF_NN1_ %u %u %u %u %u %d
 
 $(RTL_BUILD)/cupvane_ctrl.synth.log: $(RTL_SOURCES) | $(RTL_BUILD)
 	$(YOSYS) -q -l $@.tmp -p 'read_slang $(RTL_SOURCES); synth -top cupvane_ctrl; stat; $(SYNTH_CHECK)'

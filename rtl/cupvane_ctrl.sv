@@ -105,6 +105,7 @@ module cupvane_ctrl (
     logic       loss;
     logic       pi_run;
     logic       gear;
+    logic       div_release;
 
     seq sequencer (
         .clk            (clk_ref),
@@ -122,12 +123,24 @@ module cupvane_ctrl (
         .search_start   (search_start),
         .search_quick   (search_quick),
         .centring_start (centring_start),
-        .div_rstn       (div_rstn),
+        .div_rstn       (div_release),
         .lock_start     (lock_start),
         .pi_run         (pi_run),
         .gear           (gear),
         .state          (state)
     );
+
+    // divider release on CLKREF's falling edge
+    // The divider's first DIV edge comes ten div2 input cycles after its release, half a reference
+    // period at N = 20, so a release on the rising edge would put DIV half a period off REF. Released
+    // half a period earlier, DIV starts within the detector's reach: (5/M - 1/2) T_ref plus the
+    // divider's delay, 0 to 500 ps late for N = 20 down to 16.
+    always_ff @(negedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n)
+            div_rstn <= 1'b0;
+        else
+            div_rstn <= div_release;
+    end
 
     // band search and frequency lock
     logic        fi_load;

@@ -15,7 +15,9 @@ module lock_det #(
     parameter int SETTLE_LIMIT = 2048,
     parameter int BALANCE      = 12,
     parameter int RUN_LIMIT    = 16,
-    parameter int LATENCY      = 1
+    // The counter's synchroniser takes one cycle, and the divider leaves reset on CLKREF's falling edge,
+    // so the first cycle holds half a cycle of div2 edges. Both are skipped before d starts.
+    parameter int LATENCY      = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -301,7 +301,8 @@ module logic_bench;
 
         // detector
         if (div_rstn && cycle_release >= 0 && cycle > cycle_release)
-            te = (real'(cycle - cycle_release) - (phase - phase_release) / m_ratio) * T_REF + div_delay;
+            te = (real'(cycle - cycle_release) + 5.0 / m_ratio - (phase - phase_release) / m_ratio) * T_REF
+                 + div_delay;
         else
             te = 0.49 * T_REF;
         if (cal)
@@ -493,8 +494,11 @@ module logic_bench;
         if (first_band < 0)
             first_band = int'(band);
         check(int'(sel) == m_ratio - 8, $sformatf("sel %0d at N = %0d", sel, n_ratio));
+        // The divider left reset on CLKREF's falling edge, so div2 has run half a cycle already, and
+        // DIV's first edge comes five div2 cycles after the release whatever M is.
         cycle_release = cycle;
         phase_release = phase;
+        phase += f_now / 2.0 * (T_REF / 2.0) / 1e6;
         slip_worst = 0;
     endtask
 

@@ -122,7 +122,7 @@ CTRL_RESET = {"en": 0, "band": 8, "fbyp": 1, "fi": 2048, "fp": 4, "nsu": 0, "nsd
               "sel": 2, "div_rstn": 0, "locked": 0, "cal_fail": 0, "reg_rdata": 20}
 CTRL_STOP = 540e-9
 CTRL_EN = T_CLK0 + 7 * T_REF          # third CLKREF edge after rst_n rises at 20 ns
-CTRL_SEARCH = CTRL_EN + 124 * T_REF   # divider out of reset as band search starts
+CTRL_SEARCH = CTRL_EN + 124.5 * T_REF  # divider out of reset on the falling edge as band search starts
 CTRL_CAL = CTRL_EN + 125 * T_REF      # centring 0.5 us after en
 
 
