@@ -23,6 +23,7 @@ KIT_VA    := $(PDK_ROOT)/asap7/bsimcmg
 KIT_OSDI  := $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi
 OSDI      := build/osdi/bsimcmg_limited.osdi
 DCO_OSDI  := build/osdi/dco.osdi
+RING_OSDI := build/osdi/ring.osdi
 
 SIGNOFF   := signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -39,7 +40,7 @@ $(RTL_BUILD):
 
 # The kit's BSIM-CMG source with Newton voltage limiting added, for the command benches.
 # Without it ngspice runs into NaN iterates on lightly loaded nets at any step above 1 to 2 ps.
-osdi: $(OSDI) $(DCO_OSDI)
+osdi: $(OSDI) $(DCO_OSDI) $(RING_OSDI)
 
 $(OSDI): model/bsimcmg/limiting.patch
 	rm -rf build/osdi/src
@@ -52,6 +53,11 @@ $(OSDI): model/bsimcmg/limiting.patch
 $(DCO_OSDI): model/dco.va
 	mkdir -p build/osdi
 	$(OPENVAF) model/dco.va -o $@
+
+# Behavioural ring and dividers of the loop model
+$(RING_OSDI): model/ring.va
+	mkdir -p build/osdi
+	$(OPENVAF) model/ring.va -o $@
 
 osdi-check: $(OSDI)
 	$(PYTHON) model/bsimcmg/compare.py $(KIT_OSDI) $(abspath $(OSDI))

@@ -14,10 +14,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from analysis import edges, lock, power, waves  # noqa: E402
+from analysis import edges, lock, power, step, waves  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, ROOT, SUPPLY, BenchError, Corner, RingMeter, bus,  # noqa: E402
                           code_bits, code_sources, figure, initial, level_source, run_ngspice, supply_state)
 from bench.transistor import report, transistor_run  # noqa: E402
+from model import loop_model  # noqa: E402
 
 N = 20
 F_REF = 250e6
@@ -31,9 +32,12 @@ LOCK_CYCLES = 120
 START_ERROR = 60e-12
 
 # step run, in reference cycles, started in lock
+# A 20 ps step is slew-limited and tests the detector's gains only in its last 2 ps, where a gain twice too
+# large or small moves the response by about a tenth of the step. So a 4 ps step goes first, and there a
+# K_SPD or V_fb off by 2 moves the model's response by 26 to 51% of the step (tt presets).
 BEFORE_STEP = 10
 COMPARED = 110
-STEP = 20e-12
+STEPS = [(0, 4e-12), (40, 20e-12)]  # (cycle after the first step, size)
 
 # REF's 20 ps PWL edge crosses VDD/2 halfway, so its edges are placed this much ahead of where te counts them.
 REF_CROSSING = 10e-12
@@ -50,6 +54,7 @@ LATCH_OPTION = ".option chgtol=1e-16"
 DCO_OSDI = ROOT / "build" / "osdi" / "dco.osdi"
 
 RING_STEP = 4e-12
+HEADROOM = 55e-12  # the charge source's linear range beyond zero time error
 
 
 def presets(corner):
@@ -257,6 +262,105 @@ def trim_preset(corner, found):
     return {"trim": code, "trim_lsb": lsb, "vs1_tmid": at_64}
 
 
+# detector cycles of the gain run: DIV's time error (s), TRIM, NSU and NSD
+GAIN_CYCLES = [(0.0, 64, 0, 0), (0.0, 64, 0, 12), (20e-12, 72, 0, 0), (-300e-12, 64, 12, 0), (0.0, 64, 0, 0)]
+GAIN_SHIFT = (2.5e-9, 3.5e-9)  # DIV is moved to its next time error inside this part of the cycle
+
+
+def divider_shifts(rising, errors, vdd):
+    """V(fdco) (GHz) for dco.va that moves DIV to each cycle's time error between the cycles."""
+    points = [(0.0, N * F_REF / 1e9)]
+    for cycle in range(1, len(errors)):
+        move = errors[cycle] - errors[cycle - 1]
+        if move == 0:
+            continue
+        start, end = (rising[cycle - 1] + shift for shift in GAIN_SHIFT)
+        level = N * F_REF * (1 - move / (end - start - 20e-12)) / 1e9
+        points += [(start, N * F_REF / 1e9), (start + 20e-12, level), (end - 20e-12, level), (end, N * F_REF / 1e9)]
+    return "Vfdco fdco 0 pwl(" + " ".join(f"{t:.9e} {v:.9g}" for t, v in points) + ")\n"
+
+
+def detector_gains(corner, found, cycles=GAIN_CYCLES):
+    """K_SPD, T_mid, the DAC's steps and the sharing factor from a short run of the transistor detector.
+
+    DIV comes from dco.va, as in the settling runs, and is moved between cycles to set each cycle's time
+    error. VS1 is read 20 ps before DVC rises (window charge) and 20 ps before SHR rises (with the DAC
+    step), VS2 before SHR rises and 20 ps after SHR falls.
+    """
+    vdd = corner.vdd
+    rising = [1e-9 + n * T_REF for n in range(len(cycles))]
+    stop = rising[-1] + 2.5e-9
+    errors = [cycle[0] for cycle in cycles]
+    phase = (-F_REF * (rising[0] + REF_CROSSING + errors[0])) % 1.0
+    body = level_source("cal", 0.0) + ref_pwl(rising, stop, vdd)
+    body += code_sources("trim", 7, [(rising[n] - 1e-9, cycles[n][1]) for n in range(len(cycles))], vdd)
+    body += code_sources("nsu", 4, [(rising[n] - 1e-9, cycles[n][2]) for n in range(len(cycles))], vdd)
+    body += code_sources("nsd", 4, [(rising[n] - 1e-9, cycles[n][3]) for n in range(len(cycles))], vdd)
+    body += divider_shifts(rising, errors, vdd)
+    body += (f"Ndco fdco div dco_model\n.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} phase={phase:.15f} "
+             f"vdd={vdd:.4f} rout=100\n")
+    names = ["v(ref)", "v(ndco#dev)", "v(xdet.vs1)", "v(xdet.vs2)", "v(xdet.dvc)", "v(xdet.shr)"]
+    text = detector_deck(corner, found, "detector gains", body, stop, " ".join(names), "gains", osdi=[DCO_OSDI])
+    run_ngspice(text, corner.folder, "gains", stop)
+    data = waves.read_wrdata(corner.folder / "gains.txt", names)
+    return gains_from_record(data, rising, cycles, phase, vdd)
+
+
+def gains_from_record(data, rising, cycles, phase, vdd):
+    time = data["time"]
+    ref_edges = edges.crossings(time, data["v(ref)"], vdd / 2, "rising")
+    div = div_edges(time, data["v(ndco#dev)"], phase)
+    result = lock.time_error(ref_edges, div, time[-1], T_REF)
+    if result.te.size != len(cycles):
+        raise BenchError(f"detector gain run: {result.te.size} paired cycles against {len(cycles)}")
+    dvc = edges.crossings(time, data["v(xdet.dvc)"], vdd / 2, "rising")
+    shr_up = edges.crossings(time, data["v(xdet.shr)"], vdd / 2, "rising")
+    shr_down = edges.crossings(time, data["v(xdet.shr)"], vdd / 2, "falling")
+
+    def first(events, cycle):
+        inside = edges.window(events, rising[cycle], rising[cycle] + T_REF / 2)
+        if inside.size == 0:
+            raise BenchError(f"detector gain run: a phase is missing in cycle {cycle}")
+        return inside[0]
+
+    def at(name, moment):
+        return float(np.interp(moment, time, data[name]))
+
+    rows = []
+    for cycle in range(len(cycles)):
+        window = at("v(xdet.vs1)", first(dvc, cycle) - 20e-12)
+        shared = at("v(xdet.vs1)", first(shr_up, cycle) - 20e-12)
+        rows.append({"te": float(result.te[cycle]), "window": window, "step": shared - window, "vs1": shared,
+                     "vs2_before": at("v(xdet.vs2)", first(shr_up, cycle) - 20e-12),
+                     "vs2_after": at("v(xdet.vs2)", first(shr_down, cycle) + 20e-12)})
+    return gains_from_rows(rows, cycles)
+
+
+def gains_from_rows(rows, cycles=GAIN_CYCLES):
+    """The detector's model parameters from the readings of the gain run's cycles (GAIN_CYCLES' order)."""
+    if len(rows) != len(cycles) or [tuple(cycle[1:]) for cycle in cycles] != [tuple(c[1:]) for c in GAIN_CYCLES]:
+        raise BenchError("detector gain readings do not follow the gain run's cycles")
+    _, minus, trimmed, empty, _ = rows
+    k_spd = (trimmed["window"] - minus["window"]) / (trimmed["te"] - minus["te"])
+    if not k_spd > 0:
+        raise BenchError(f"detector gain run: K_SPD has the wrong sign ({k_spd * 1e-9:.3f} mV/ps)")
+    # NSD 1100 and NSU 1100 lie either side of the DAC's step at TRIM 64 with the NS bits off
+    v_fb = (empty["step"] - minus["step"]) / 2
+    middle = (empty["step"] + minus["step"]) / 2
+    trim_lsb = (trimmed["step"] - middle) / 8
+    t_mid = (minus["window"] - empty["window"]) / k_spd - minus["te"]
+    if not (v_fb > 0 and trim_lsb > 0 and t_mid > 0):
+        raise BenchError(f"detector gain run: V_fb {v_fb * 1e3:.3f} mV, trim LSB {trim_lsb * 1e3:.3f} mV, "
+                         f"T_mid {t_mid * 1e12:.1f} ps")
+    shares = [(row["vs2_after"] - row["vs1"]) / (row["vs2_before"] - row["vs1"]) for row in (trimmed, empty)
+              if abs(row["vs2_before"] - row["vs1"]) > 10e-3]
+    if len(shares) < 2 or not all(0 < share < 1 for share in shares):
+        raise BenchError(f"detector gain run: sharing factors {shares} are not between 0 and 1")
+    return {"k_spd": k_spd, "v_fb": v_fb, "trim_lsb_gain": trim_lsb, "t_mid": t_mid,
+            "alpha": float(np.mean(shares)),
+            "v_zero": minus["window"] - k_spd * minus["te"] + middle, "rows": rows}
+
+
 def cosim_model(name, vvp):
     """ngspice lowercases sim_args, so the .vvp sits in the run folder and is named relatively."""
     return f'.model {name} d_cosim simulation="ivlng" delay=1e-12 sim_args=["{vvp}"]\n'
@@ -418,12 +522,17 @@ def lock_run(corner, found, trim):
     return {"result": result, "table": table, "ppm": ppm, "edge_ppm": edge_ppm, "seconds": seconds}
 
 
+def step_delay(n):
+    """REF's delay at its edge n, counted from the first edge after the one that clocks the reset."""
+    return sum(size for cycle, size in STEPS if n >= BEFORE_STEP + cycle)
+
+
 def step_run(corner, found, trim):
-    """Started in lock in the 1x gear, then a +20 ps step on REF and the cycles compared after it."""
+    """Started in lock in the 1x gear, then the steps on REF and the cycles compared after them."""
     first_div = 6e-9
     first = first_div - REF_CROSSING
     cycles = BEFORE_STEP + COMPARED
-    rising = [first - T_REF] + [first + n * T_REF + (STEP if n >= BEFORE_STEP else 0.0) for n in range(cycles + 1)]
+    rising = [first - T_REF] + [first + n * T_REF + step_delay(n) for n in range(cycles + 1)]
     result, table, data, seconds = settling_run(corner, found, trim, "step", rising, [(0.0, 0)], first_div)
     stepped = rising[1 + BEFORE_STEP]
     cycle = np.round((result.ref - stepped) / T_REF).astype(int)
@@ -432,9 +541,62 @@ def step_run(corner, found, trim):
     return {"result": result, "table": table, "cycle": cycle, "seconds": seconds}
 
 
+def model_parameters(corner, found, gains):
+    """The loop model's parameters for runs at the preset band: the ring's frequency from the presets'
+    fit, as in the settling runs, and the detector from the gain run."""
+    f_zero = found["f_4"] - 4 * found["k_fp"]
+    flat = (f_zero - found["k_fi"] * (found["fi"] - FI_MID)) / 1e9
+    params = {"vdd": corner.vdd, "tau_bias": 50e-9, "tau_fast": 5e-9, "tau_filter": 30e-6, "tau_reg": 20e-9,
+              **{f"vtap{band}": found["vref"] for band in range(16)}, "vr0": 0.0,
+              **{f"vr{point}": 0.1 * point + 0.1 for point in range(1, 6)},
+              **{f"fr{point}": flat for point in range(1, 6)},
+              "k_fi": found["k_fi"] / 1e9, "k_fp": found["k_fp"] / 1e9,
+              "div_delay16": 0.0, "div_delay18": 0.0, "div_delay20": 0.0,
+              "k_spd": gains["k_spd"] * 1e-12, "t_mid": gains["t_mid"] * 1e12,
+              "t_top": (gains["t_mid"] + HEADROOM) * 1e12, "v_zero": gains["v_zero"],
+              "trim_lsb": gains["trim_lsb_gain"], "v_fb": gains["v_fb"], "alpha": gains["alpha"], "offset": 0.0}
+    return params
+
+
+def model_step_run(folder, params, found, trim):
+    """The loop model's run of the step run: same presets, REF edges, reset and steps."""
+    first = 6e-9 - REF_CROSSING
+    t_first = first - T_REF
+    cycles = BEFORE_STEP + COMPARED
+    settings = {"n": N, "band": found["band"], "trim": trim["trim"], "fi": found["fi"], "t_first": t_first,
+                "t_release": first + 3e-9, "t_stop": first + (cycles + 0.5) * T_REF,
+                "steps": [(t_first + (BEFORE_STEP + cycle) * T_REF + 2.5e-9, size) for cycle, size in STEPS]}
+    result = loop_model.step_run(folder, params, settings)
+    cycle = np.arange(result["te"].size) - (1 + BEFORE_STEP)
+    return {"cycle": cycle, "te": result["te"], "cpu": result["cpu"]}
+
+
+def compared_steps():
+    """(first cycle, last cycle, size) of every step's compared cycles."""
+    ends = [cycle - 1 for cycle, _ in STEPS[1:]] + [COMPARED - 1]
+    return [(cycle, end, size) for (cycle, size), end in zip(STEPS, ends)]
+
+
 def children_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def compare_step(corner, found, trim, gains, stepped):
+    """The loop model's run of the same steps, and step_mismatch_pct against the settling run."""
+    model = model_step_run(corner.folder / "step_model", model_parameters(corner, found, gains), found, trim)
+    result = stepped["result"]
+    common = np.intersect1d(stepped["cycle"], model["cycle"])
+    settled = result.te[np.isin(stepped["cycle"], common)]
+    modelled = model["te"][np.isin(model["cycle"], common)]
+    np.savetxt(corner.folder / "step_model_te.csv", np.column_stack([common, settled, modelled]),
+               header="cycle te_settling_s te_model_s", comments="", fmt=["%d", "%.6e", "%.6e"])
+    print("step model te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in modelled), flush=True)
+    worst, shares = step.step_mismatch(common, settled, modelled, compared_steps())
+    for (first, last, size), share in zip(compared_steps(), shares):
+        print(f"step comparison: {size * 1e12:+.0f} ps step, cycles {first} to {last}: {share:.1f}% of the step")
+    figure("step_mismatch_pct", worst)
+    figure("step_model_cpu_s", model["cpu"])
 
 
 def main():
@@ -445,7 +607,8 @@ def main():
     progress("presets")
     found = presets(corner)
     trim = trim_preset(corner, found)
-    (corner.folder / "presets.json").write_text(json.dumps({**found, **trim}, indent=1))
+    gains = detector_gains(corner.moved("gains"), found)
+    (corner.folder / "presets.json").write_text(json.dumps({**found, **trim, **gains}, indent=1))
     figure("preset_band", found["band"])
     figure("preset_fi", found["fi"])
     figure("preset_trim", trim["trim"])
@@ -453,6 +616,10 @@ def main():
     figure("k_fi_mhz", found["k_fi"] / 1e6)
     figure("k_fp_mhz", found["k_fp"] / 1e6)
     figure("trim_lsb_mv", trim["trim_lsb"] * 1e3)
+    figure("k_spd_mv_per_ps", gains["k_spd"] * 1e-9)
+    figure("v_fb_mv", gains["v_fb"] * 1e3)
+    figure("alpha", gains["alpha"])
+    figure("t_mid_ps", gains["t_mid"] * 1e12)
     figure("preset_cpu_min", children_seconds() / 60)
 
     # The three runs share nothing, so they go on side by side in their own folders.
@@ -499,6 +666,10 @@ def main():
         figure("step_before_pp_ps", np.ptp(before) * 1e12 if before.size else float("nan"))
         figure("step_compared", int(np.count_nonzero(stepped["cycle"] >= 0)))
         figure("step_cpu_min", stepped["seconds"] / 60)
+        try:
+            compare_step(corner, found, trim, gains, stepped)
+        except (BenchError, loop_model.ModelError, ValueError) as error:
+            failed.append(f"step comparison: {error}")
 
     # transistor run
     if "transistor" in done:
