@@ -29,11 +29,11 @@ Aregs [rst we addr3 addr2 addr1 addr0 data7 data6 data5 data4 data3 data2 data1 
 * cupvane_ctrl
 Actrl [d_clk d_count d_rst d_dec d_we d_addr3 d_addr2 d_addr1 d_addr0
 + d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0]
-+ [d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0
-+ d_en d_band3 d_band2 d_band1 d_band0 d_fbyp
++ [d_en d_band3 d_band2 d_band1 d_band0 d_fbyp
 + d_fi11 d_fi10 d_fi9 d_fi8 d_fi7 d_fi6 d_fi5 d_fi4 d_fi3 d_fi2 d_fi1 d_fi0 d_fp2 d_fp1 d_fp0
 + d_nsu3 d_nsu2 d_nsu1 d_nsu0 d_nsd3 d_nsd2 d_nsd1 d_nsd0
-+ d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_sel1 d_sel0 d_div_rstn d_locked d_cal_fail]
++ d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_sel1 d_sel0 d_div_rstn d_locked d_cal_fail
++ d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0]
 + ctrl
 .model ctrl d_cosim simulation="ivlng" delay=1e-12 sim_args=["ctrl_cosim.vvp"]
 Aout [d_en d_band3 d_band2 d_band1 d_band0 d_fbyp

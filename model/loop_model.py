@@ -234,6 +234,10 @@ def crossing_up(time, values, level):
     return float(time[rising[0] + 1])
 
 
+# pi_filter's FP codes in the 1x gear
+GEAR_CODES = (4, 5)
+
+
 def lock_summary(data, params, settings, final=64, limit_pp=20e-12):
     """Lock time and the state at the end of a cold start.
 
@@ -258,8 +262,8 @@ def lock_summary(data, params, settings, final=64, limit_pp=20e-12):
         problems.append(f"VREG {vreg:.4f} V and VREF {vref:.4f} V against band {band}'s tap {tap:.4f} V")
     fp = np.round(data["v(fpcode)"][end]).astype(int)
     codes = sorted(set(fp.tolist()))
-    if not set(codes) <= {3, 4}:
-        problems.append(f"FP takes {codes} over the final cycles, not the 1x gear's 3 and 4")
+    if not set(codes) <= set(GEAR_CODES):
+        problems.append(f"FP takes {codes} over the final cycles, not the 1x gear's {GEAR_CODES}")
     count = int((time[-1] - settings["t_first"] - 1e-9) / T_REF) + 1
     _, te = cycle_te(data, settings["t_first"], count)
     last = te[-final:]

@@ -5,7 +5,7 @@
 //   16 clk_ref, 15 clk_count, 14 rst_n, 13 dec, 12 reg_we,
 //   11:8 reg_addr[3:0], 7:0 reg_wdata[7:0]
 //
-// outputs[49:0]
+// outputs[49:0], as the ports outputs_high[49:25] and outputs_low[24:0]
 //   49 en, 48:45 band[3:0], 44 fbyp, 43:32 fi[11:0], 31:29 fp[2:0],
 //   28:25 nsu[3:0], 24:21 nsd[3:0], 20:14 trim[6:0], 13 cal, 12:11 sel[1:0],
 //   10 div_rstn, 9 locked, 8 cal_fail, 7:0 reg_rdata[7:0]
@@ -13,7 +13,8 @@
 
 module ctrl_cosim (
     input  wire [16:0] inputs,
-    output wire [49:0] outputs
+    output wire [49:25] outputs_high,
+    output wire [24:0]  outputs_low
 );
 
     wire        en;
@@ -55,6 +56,10 @@ module ctrl_cosim (
         .cal_fail  (cal_fail)
     );
 
-    assign outputs = {en, band, fbyp, fi, fp, nsu, nsd, trim, cal, sel, div_rstn, locked, cal_fail, reg_rdata};
+    // The Icarus shim of d_cosim stalls ngspice at the first time step when one port is wider than
+    // 32 bits, so the output vector is split in two ports. The deck's node list is the same, because
+    // d_cosim takes the ports in order, each from its most significant bit.
+    assign {outputs_high, outputs_low} = {en, band, fbyp, fi, fp, nsu, nsd, trim, cal, sel, div_rstn, locked,
+                                          cal_fail, reg_rdata};
 
 endmodule
