@@ -38,9 +38,14 @@ SWEEP_CODE = 3.5e-9
 SWEEP_READ = 1.0e-9  # each segment is read from this long after its start
 RING_STEP = 4e-12
 
+# noise run in lock at N = 20: white frequency noise held for a reference cycle, seeded
+NOISE_MHZ = 0.5
+NOISE_SEED = 1
+NOISE_CYCLES = 200
+
 # cold starts
 T_FIRST = 1e-9
-T_RELEASE = 5e-9
+T_RELEASE = 3e-9  # between REF edges
 COLD_STOP = 8.5e-6
 COLD_STEP = 40e-12
 N_REGISTER = 0x0
@@ -273,8 +278,9 @@ def model_parameters(vdd, supply, sweep, gains, delays, tau_bias):
 
 def cold_settings(n_div):
     return {"n": n_div, "t_first": T_FIRST, "t_release": T_RELEASE, "t_stop": COLD_STOP, "max_step": COLD_STEP,
-            # written in the middle of the second REF cycle after the release, so one CLKREF edge samples it
-            "reg_time": T_FIRST + 2 * T_REF + T_REF / 2, "reg_addr": N_REGISTER, "reg_value": n_div}
+            # written in the middle of the sixth REF cycle, after the reset synchroniser has let go, so that one
+            # CLKREF edge samples it
+            "reg_time": T_FIRST + 5 * T_REF + T_REF / 2, "reg_addr": N_REGISTER, "reg_value": n_div}
 
 
 def cold_start(folder, params, n_div):
@@ -283,6 +289,15 @@ def cold_start(folder, params, n_div):
     summary = loop_model.lock_summary(data, params, settings)
     summary["cpu"] = cpu
     return summary
+
+
+def noise_check(folder, params, summary):
+    """te statistics in lock at N = 20 with seeded frequency noise, from the cold start's final codes."""
+    quiet = dict(params, div_delay16=0.0, div_delay18=0.0, div_delay20=0.0)
+    settings = {"n": 20, "band": summary["band"], "trim": int(round(summary["trim"])), "fi": int(round(summary["fi_mean"])),
+                "t_first": T_FIRST, "t_release": T_FIRST + T_REF + 3e-9,
+                "t_stop": T_FIRST + (NOISE_CYCLES + 0.5) * T_REF, "max_step": COLD_STEP}
+    return loop_model.noise_run(folder, quiet, settings, NOISE_MHZ * 1e-3, NOISE_SEED)
 
 
 def main():
@@ -343,6 +358,12 @@ def main():
         for problem in summary["problems"]:
             print(f"cold start N = {n_div}: {problem}")
     counted = [summary for summary in summaries.values() if summary["counted"]]
+    if summaries[20]["counted"]:
+        noise = noise_check(corner.folder / "noise", params, summaries[20])
+        print(f"noise run: {NOISE_MHZ} MHz rms a cycle, seed {NOISE_SEED}: te {noise['rms_ps']:.2f} ps rms, "
+              f"{noise['peak_ps']:.2f} ps peak, {100 * noise['outside_2ps']:.1f}% of {noise['cycles']} cycles beyond 2 ps")
+        figure("noise_te_rms_ps", noise["rms_ps"])
+        figure("noise_outside_2ps_pct", 100 * noise["outside_2ps"])
     figure("model_locked_runs", len(counted))
     if len(counted) == len(DIVIDERS):
         figure("lock_time_us", max(summary["lock_time"] for summary in counted) * 1e6)

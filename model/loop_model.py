@@ -165,7 +165,7 @@ def step_text(settings, params):
     steps = settings.get("steps", [])
     points = [(0.0, 0.0)]
     for time, size in steps:
-        points += [(time, points[-1][1]), (time + 0.1e-9, size * 1e12)]
+        points += [(time, points[-1][1]), (time + 0.1e-9, points[-1][1] + size * 1e12)]
     text += "Vstep refdelay 0 pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")\n"
     text += noise_line(settings.get("noise_ghz", 0.0), settings.get("seed", 1))
     return text
@@ -270,10 +270,14 @@ def lock_summary(data, params, settings, final=64, limit_pp=20e-12):
     pp = float(np.ptp(last))
     if pp > limit_pp:
         problems.append(f"te moves {pp * 1e12:.1f} ps pp over the final {final} cycles")
+    n_div = float(data["v(nratio)"][-1]) if "v(nratio)" in data else float("nan")
+    if n_div != n_div or abs(n_div - settings["n"]) > 0.1:
+        problems.append(f"the dividers run at N = {n_div:.1f}, not {settings['n']}")
     fi = float(data["v(ficode)"][-1])
     if fi < 1 or fi > 4094:
         problems.append(f"FI ends at {fi:.0f}")
     lock_time = None if rise is None else rise - settings["t_release"]
     return {"lock_time": lock_time, "counted": not problems, "problems": problems, "band": band, "fi": fi,
+            "fi_mean": float(np.mean(data["v(ficode)"][end])),
             "trim": float(data["v(trimcode)"][-1]), "te_pp": pp, "te_mean": float(np.mean(last)),
             "vreg": vreg, "te": te}

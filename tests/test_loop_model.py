@@ -130,13 +130,13 @@ def params():
 def cold_record(lock_at=4e-6, pp=4e-12, codes=(4, 5), stop=6e-6):
     time = np.arange(0, stop, 0.2e-9)
     vdd = 0.7
-    settings = {"t_first": 1e-9, "t_release": 5e-9}
+    settings = {"t_first": 1e-9, "t_release": 5e-9, "n": 20}
     te_cycle = pp / 2 * np.sin(2 * np.pi * (time - 1e-9) / (8.25 * loop_model.T_REF))
     data = {"time": time, "v(held)": te_cycle * 1e12, "v(vreg)": np.full(time.size, 0.35 + 0.016 * 9),
             "v(vref)": np.full(time.size, 0.35 + 0.016 * 9), "v(bandcode)": np.full(time.size, 9.0),
             "v(fpcode)": np.where(np.arange(time.size) % 2, codes[0], codes[1]).astype(float),
             "v(ficode)": np.full(time.size, 1500.0), "v(trimcode)": np.full(time.size, 64.0),
-            "v(locked)": np.where(time > lock_at, vdd, 0.0)}
+            "v(locked)": np.where(time > lock_at, vdd, 0.0), "v(nratio)": np.full(time.size, 20.0)}
     return data, settings
 
 
@@ -147,12 +147,14 @@ def test_lock_summary_known_answer():
     assert summary["lock_time"] == pytest.approx(4e-6 - 5e-9, abs=0.3e-9)
 
 
-@pytest.mark.parametrize("damage", ["pp", "gear", "never", "supply"])
+@pytest.mark.parametrize("damage", ["pp", "gear", "never", "supply", "divider"])
 def test_lock_summary_refuses_a_false_lock(damage):
     data, settings = cold_record(pp=30e-12 if damage == "pp" else 4e-12, codes=(3, 6) if damage == "gear" else (4, 5),
                                  lock_at=7e-6 if damage == "never" else 4e-6)
     if damage == "supply":
         data["v(vreg)"] = data["v(vreg)"] - 0.01
+    if damage == "divider":
+        data["v(nratio)"] = data["v(nratio)"] - 2
     summary = loop_model.lock_summary(data, params(), settings)
     assert not summary["counted"]
     assert summary["problems"]
