@@ -22,7 +22,7 @@ Btap tap 0 V = v(bias) * pwl(v(bandcode), 0, {vtap0}, 1, {vtap1}, 2, {vtap2}, 3,
 + 5, {vtap5}, 6, {vtap6}, 7, {vtap7}, 8, {vtap8}, 9, {vtap9}, 10, {vtap10}, 11, {vtap11}, 12, {vtap12},
 + 13, {vtap13}, 14, {vtap14}, 15, {vtap15})
 Cvref vref 0 1p
-Bvref 0 vref I = 1p * (v(tap) - v(vref)) * (v(fbyp) / {vdd * tau_fast} + (1 - v(fbyp) / {vdd}) / {tau_filter})
+Bvref 0 vref I = 1p * (v(tap) - v(vref)) * (v(fbyp) / ({vdd} * {tau_fast}) + (1 - v(fbyp) / {vdd}) / {tau_filter})
 Cvreg vreg 0 1p
 Bvreg 0 vreg I = 1p * (v(vref) * v(en) / {vdd} - v(vreg)) / {tau_reg}
 
@@ -38,6 +38,8 @@ Nring fdco nratio div_rstn refdelay divdelay div half te ring_model
 * detector
 * te is sampled after DIV's edge, VS1 takes the window charge with the DAC step, shares with VS2, and
 * the comparator decides at REF's falling edge. The phases below only order these steps.
+* Note that a brace expression inside a B-source expression is pasted in as text with each parameter in
+* parentheses, so {a * b} in a divisor loses its grouping. Only single parameters are braced there.
 Vsample sample 0 pulse(0 1 {t_first + 0.25n} 10p 10p 0.2n {1 / f_ref})
 Vform form 0 pulse(0 1 {t_first + 0.5n} 10p 10p 0.2n {1 / f_ref})
 Vshare share 0 pulse(0 1 {t_first + 0.8n} 10p 10p 0.45n {1 / f_ref})
@@ -46,13 +48,13 @@ Cheld held 0 1p
 Bheld 0 held I = 1p * v(sample) * (v(te) - v(held)) / 10p
 Bwindow window 0 V = min(max((1 - v(cal) / {vdd}) * v(held) + {t_mid}, 0), {t_top})
 Btarget target 0 V = {v_zero} + {k_spd} * (v(window) - {t_mid}) + {trim_lsb} * (v(trimcode) - 64)
-+ + {v_fb / 12} * v(nscode)
++ + {v_fb} / 12 * v(nscode)
 Cvs1 vs1 0 {(1 - alpha) * 1p}
 Bvs1 0 vs1 I = 1p * v(form) * (v(target) - v(vs1)) / 10p
 Cvs2 vs2 0 {alpha * 1p}
 .ic v(vs2)={vdd / 2}
 Bshare vs1 vs2 I = 1p * v(share) * (v(vs1) - v(vs2)) / 10p
-Bcompare above 0 V = v(vs2) - {vdd / 2 + offset}
+Bcompare above 0 V = v(vs2) - ({vdd} / 2 + {offset})
 Aabove [above] [d_above] above_bridge
 .model above_bridge adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 Aclocks [ref compare half] [d_clk d_compare d_count] clock_bridge
