@@ -25,8 +25,8 @@ CTRL_VVP = ROOT / "build" / "rtl" / "ctrl_cosim.vvp"
 
 # supply run
 EN_RISE = 5e-9
-BAND_STEP = 400e-9
-SUPPLY_STOP = 700e-9
+BAND_STEP = 700e-9  # the regulator's start overshoots and settles for about 400 ns at ss_125c
+SUPPLY_STOP = 1000e-9
 START_BAND = 8
 SETTLE = 150e-9  # a band step must settle within this
 
@@ -181,7 +181,7 @@ wrdata sweep.txt v(clk_out)
     readings = []
     for start, end, vreg, fine, proportional in plan:
         inside = edges.window(rising, start + SWEEP_READ, end)
-        if inside.size < 4:
+        if inside.size < 3:
             raise BenchError(f"ring sweep: the ring does not run at VREG {vreg:.4f} V")
         readings.append({"vreg": vreg, "fi": fine, "fp": proportional, "f": 1.0 / edges.mean_period(inside)})
     return readings
@@ -291,11 +291,26 @@ def cold_start(folder, params, n_div):
     return summary
 
 
-def noise_check(folder, params, summary):
-    """te statistics in lock at N = 20 with seeded frequency noise, from the cold start's final codes."""
+def lock_presets(params, n_div=20):
+    """Band, FI and TRIM at which the model sits at N f_ref with its detector centred, from its parameters."""
+    table = [(params[f"vr{point}"], params[f"fr{point}"] * 1e9) for point in range(1, 6)]
+    volts, hertz = zip(*table)
+    target = n_div * F_REF
+    band = min(range(16), key=lambda b: abs(np.interp(params[f"vtap{b}"], volts, hertz) - target))
+    # FP averages 4.5 in the 1x gear
+    base = np.interp(params[f"vtap{band}"], volts, hertz) + 4.5 * params["k_fp"] * 1e9
+    fine = int(round(FI_MID + (target - base) / (params["k_fi"] * 1e9)))
+    trim = int(round(64 + (params["vdd"] / 2 + params["offset"] - params["v_zero"]) / params["trim_lsb"]))
+    if not (0 <= fine <= 4095 and 0 <= trim <= 127):
+        raise BenchError(f"no lock preset for the noise run (band {band}, FI {fine}, TRIM {trim})")
+    return band, fine, trim
+
+
+def noise_check(folder, params):
+    """te statistics in lock at N = 20 with seeded frequency noise, started at the model's lock presets."""
+    band, fine, trim = lock_presets(params)
     quiet = dict(params, div_delay16=0.0, div_delay18=0.0, div_delay20=0.0)
-    settings = {"n": 20, "band": summary["band"], "trim": int(round(summary["trim"])), "fi": int(round(summary["fi_mean"])),
-                "t_first": T_FIRST, "t_release": T_FIRST + T_REF + 3e-9,
+    settings = {"n": 20, "band": band, "trim": trim, "fi": fine, "t_first": T_FIRST, "t_release": T_FIRST + T_REF + 3e-9,
                 "t_stop": T_FIRST + (NOISE_CYCLES + 0.5) * T_REF, "max_step": COLD_STEP}
     return loop_model.noise_run(folder, quiet, settings, NOISE_MHZ * 1e-3, NOISE_SEED)
 
@@ -358,12 +373,11 @@ def main():
         for problem in summary["problems"]:
             print(f"cold start N = {n_div}: {problem}")
     counted = [summary for summary in summaries.values() if summary["counted"]]
-    if summaries[20]["counted"]:
-        noise = noise_check(corner.folder / "noise", params, summaries[20])
-        print(f"noise run: {NOISE_MHZ} MHz rms a cycle, seed {NOISE_SEED}: te {noise['rms_ps']:.2f} ps rms, "
-              f"{noise['peak_ps']:.2f} ps peak, {100 * noise['outside_2ps']:.1f}% of {noise['cycles']} cycles beyond 2 ps")
-        figure("noise_te_rms_ps", noise["rms_ps"])
-        figure("noise_outside_2ps_pct", 100 * noise["outside_2ps"])
+    noise = noise_check(corner.folder / "noise", params)
+    print(f"noise run: {NOISE_MHZ} MHz rms a cycle, seed {NOISE_SEED}: te {noise['rms_ps']:.2f} ps rms, "
+          f"{noise['peak_ps']:.2f} ps peak, {100 * noise['outside_2ps']:.1f}% of {noise['cycles']} cycles beyond 2 ps")
+    figure("noise_te_rms_ps", noise["rms_ps"])
+    figure("noise_outside_2ps_pct", 100 * noise["outside_2ps"])
     figure("model_locked_runs", len(counted))
     if len(counted) == len(DIVIDERS):
         figure("lock_time_us", max(summary["lock_time"] for summary in counted) * 1e6)

@@ -184,3 +184,15 @@ def test_read_table_fails_on_garbled_or_missing_columns(tmp_path):
         loop_model.read_table(path, ["v(held)"])
     with pytest.raises(loop_model.ModelError):
         loop_model.read_table(tmp_path / "missing.txt", ["v(held)"])
+
+
+def test_lock_presets_known_answer():
+    values = params()
+    values.update({f"vr{point}": 0.30 + 0.05 * point for point in range(1, 6)})
+    values.update({f"fr{point}": 3.0 + 0.5 * point for point in range(1, 6)})  # 5.0 GHz at 0.50 V
+    values.update({f"vtap{band}": 0.35 + 0.02 * band for band in range(16)})  # band 8 at 0.51 V: 5.1 GHz
+    values.update(k_fi=0.25e-3, k_fp=0.6e-3, v_zero=0.340, trim_lsb=5e-3, offset=0.0, vdd=0.7)
+    band, fine, trim = bench_model.lock_presets(values)
+    assert band == 7  # 0.49 V: 4.9 GHz, nearer than band 8's 5.1 GHz
+    assert fine == round(2048 + (5.0e9 - 4.9e9 - 4.5 * 0.6e6) / 0.25e6)
+    assert trim == 66
