@@ -32,7 +32,7 @@ SETTLE = 150e-9  # a band step must settle within this
 
 # ring sweep on an ideal VREG: VREG at these bands' taps, then FI and FP steps at the middle band
 SWEEP_BANDS = (0, 4, 8, 12, 15)
-SWEEP_WARM = 3e-9
+SWEEP_WARM = 2e-9
 SWEEP_LEVEL = 2.5e-9
 SWEEP_CODE = 3.5e-9
 SWEEP_READ = 1.0e-9  # each segment is read from this long after its start
@@ -47,7 +47,8 @@ NOISE_CYCLES = 200
 T_FIRST = 1e-9
 T_RELEASE = 3e-9  # between REF edges
 COLD_STOP = 8.5e-6
-COLD_STEP = 40e-12
+# div2's output has at least two points in each half period up to 5 GHz at this step
+COLD_STEP = 50e-12
 N_REGISTER = 0x0
 VREF_FILTER = 30e-6  # the ladder's filter with the bypass open
 VREF_BYPASSED = 2e-9
@@ -71,7 +72,7 @@ Xbias vdd 0 en ibldo iblad ibchg bias
 Xladder vdd 0 iblad band3 band2 band1 band0 fbyp vref refladder
 Xldo vdd 0 ibldo en vref vreg ldo
 Rring vreg 0 {load:.6g}
-.tran 0.1n {SUPPLY_STOP:.6e} 0 0.2n uic
+.tran 0.1n {SUPPLY_STOP:.6e} 0 0.5n uic
 .control
 run
 {REACHED}set numdgt=12
