@@ -340,15 +340,19 @@ def gains_from_rows(rows, cycles=GAIN_CYCLES):
     """The detector's model parameters from the readings of the gain run's cycles (GAIN_CYCLES' order)."""
     if len(rows) != len(cycles) or [tuple(cycle[1:]) for cycle in cycles] != [tuple(c[1:]) for c in GAIN_CYCLES]:
         raise BenchError("detector gain readings do not follow the gain run's cycles")
-    _, minus, trimmed, empty, _ = rows
-    k_spd = (trimmed["window"] - minus["window"]) / (trimmed["te"] - minus["te"])
+    _, minus, trimmed, empty, last = rows
+    # The window charge at zero time error moved by up to 15 mV from one cycle to the next at ff_m40c, so
+    # the two cycles at zero are averaged.
+    zero_te = (minus["te"] + last["te"]) / 2
+    zero = (minus["window"] + last["window"]) / 2
+    k_spd = (trimmed["window"] - zero) / (trimmed["te"] - zero_te)
     if not k_spd > 0:
         raise BenchError(f"detector gain run: K_SPD has the wrong sign ({k_spd * 1e-9:.3f} mV/ps)")
     # NSD 1100 and NSU 1100 lie either side of the DAC's step at TRIM 64 with the NS bits off
     v_fb = (empty["step"] - minus["step"]) / 2
     middle = (empty["step"] + minus["step"]) / 2
     trim_lsb = (trimmed["step"] - middle) / 8
-    t_mid = (minus["window"] - empty["window"]) / k_spd - minus["te"]
+    t_mid = (zero - empty["window"]) / k_spd - zero_te
     if not (v_fb > 0 and trim_lsb > 0 and t_mid > 0):
         raise BenchError(f"detector gain run: V_fb {v_fb * 1e3:.3f} mV, trim LSB {trim_lsb * 1e3:.3f} mV, "
                          f"T_mid {t_mid * 1e12:.1f} ps")
@@ -358,7 +362,7 @@ def gains_from_rows(rows, cycles=GAIN_CYCLES):
         raise BenchError(f"detector gain run: sharing factors {shares} are not between 0 and 1")
     return {"k_spd": k_spd, "v_fb": v_fb, "trim_lsb_gain": trim_lsb, "t_mid": t_mid,
             "alpha": float(np.mean(shares)),
-            "v_zero": minus["window"] - k_spd * minus["te"] + middle, "rows": rows}
+            "v_zero": zero - k_spd * zero_te + middle, "rows": rows}
 
 
 def cosim_model(name, vvp):
