@@ -30,7 +30,7 @@ RING_OSDI := build/osdi/ring.osdi
 SIGNOFF   := signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl osdi osdi-check junction-check rtl-test synth-check-test cosim-check behavioural pytest signoff test demo clean
+.PHONY: all rtl osdi osdi-check junction-check rtl-test synth-check-test cosim-check behavioural pytest signoff test demo clean model-run
 
 all: rtl osdi
 
@@ -109,6 +109,10 @@ cosim-check: $(RTL_BUILD)/logic_cosim.vvp
 
 behavioural: $(RTL_BUILD)/loop_behavioural.vvp
 	$(PYTHON) model/behavioural_loop.py
+
+# A cold start of the loop model at N = 20 with the tt_25c parameters, written to build/model
+model-run: rtl osdi
+	$(PYTHON) bench/model.py --by-hand
 
 pytest:
 	$(PYTHON) -m pytest -q tests

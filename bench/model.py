@@ -388,8 +388,20 @@ def main():
     figure("model_cpu_min", cpu_seconds() / 60)
 
 
+def by_hand(n_div=20):
+    """A cold start in build/model with the committed tt_25c parameters, for a look at its waveforms."""
+    params = json.loads((ROOT / "model" / "params_tt.json").read_text())
+    folder = ROOT / "build" / "model"
+    summary = cold_start(folder, params, n_div)
+    summary.pop("te")
+    print(f"cold start at N = {n_div} in {folder}: {summary}")
+
+
 if __name__ == "__main__":
     try:
+        if sys.argv[1:] == ["--by-hand"]:
+            by_hand()
+            sys.exit(0)
         main()
     except (BenchError, loop_model.ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
