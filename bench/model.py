@@ -15,7 +15,8 @@ from analysis import edges, waves  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, ROOT, SOURCE_LOAD, SUPPLY, BenchError, Corner, code_sources,  # noqa: E402
                           cpu_seconds, figure, level_source, run_ngspice)
 from bench.loop import detector_gains, HEADROOM  # noqa: E402
-from model import loop_model  # noqa: E402
+from bench import noise  # noqa: E402
+from model import loop_model, noise_budget  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
@@ -209,8 +210,9 @@ def sweep_figures(readings):
 def divider_run(corner):
     """div2 and div8to10 at N f_ref for N = 16, 18, 20, released from reset between clock edges.
 
-    Returns the delay from the release to DIV's first rising edge, folded into half a reference period
-    either way, which is where the restarted DIV sits against the REF edge that released it.
+    Returns where the restarted DIV sits against REF: the delay from the release to DIV's first rising
+    edge, plus the half period from REF's edge to the release, folded into half a reference period
+    either way.
     """
     vdd = corner.vdd
     release = 3.0e-9
@@ -256,7 +258,8 @@ def divider_delays(data, vdd):
         period = rising[1] - rising[0]
         if abs(period - T_REF) > 2e-12:
             raise BenchError(f"divider run: DIV at N = {n_div} runs at {period * 1e9:.4f} ns, not {T_REF * 1e9:g} ns")
-        delay = rising[0] - released[0]
+        # The logic releases the divider on CLKREF's falling edge, half a period after REF's edge.
+        delay = rising[0] - released[0] + T_REF / 2
         delays[n_div] = (delay + T_REF / 2) % T_REF - T_REF / 2
     return delays
 
@@ -374,6 +377,18 @@ def main():
         for problem in summary["problems"]:
             print(f"cold start N = {n_div}: {problem}")
     counted = [summary for summary in summaries.values() if summary["counted"]]
+
+    # noise budget at the 5.0 GHz preset
+    band, fine, _ = lock_presets(params)
+    found = {"band": band, "fi": fine, "vref": supply["taps"][band],
+             "current": 3.7e-3 * (supply["taps"][band] / 0.46) ** 3}
+    measured = noise.measure(corner.moved("noise_budget"), found,
+                             gains={"k_vreg": sweep["k_vreg"], "k_fi": sweep["k_fi"]})
+    loop = {"k_spd": gains["k_spd"], "v_fb": gains["v_fb"], "alpha": gains["alpha"], "k_fi": sweep["k_fi"],
+            "k_fp": sweep["k_fp"]}
+    result = noise_budget.budget(measured, loop)
+    noise.save(corner.folder / "noise_budget.json", measured, result, loop)
+    noise.report(result)
     noise = noise_check(corner.folder / "noise", params)
     print(f"noise run: {NOISE_MHZ} MHz rms a cycle, seed {NOISE_SEED}: te {noise['rms_ps']:.2f} ps rms, "
           f"{noise['peak_ps']:.2f} ps peak, {100 * noise['outside_2ps']:.1f}% of {noise['cycles']} cycles beyond 2 ps")

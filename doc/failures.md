@@ -722,6 +722,47 @@ Cause: rst_n started at 0, so the asynchronous reset never saw a falling edge.
 
 Fix: the test powers up with rst_n unknown, as ngspice's d_cosim start does.
 
+## Loop model
+
+### DIV restarted half a period off REF
+
+Seen: in the model bench (model, every corner), no cold start held lock. `locked` rose at 4.8 to 5.4 us
+and fell again at N = 18 and 20, with te wrapping over the whole period, and at N = 16 te kept moving
+by 0.3 ns.
+
+Cause: div8to10's first DIV edge comes ten div2 input cycles after its release, 2.11, 2.44 and 2.62 ns
+at N = 20, 18 and 16 (tt, divider run of the model bench). The logic released the divider on CLKREF's
+rising edge, so DIV restarted 1.4 to 1.9 ns early against the next REF edge, outside the detector's
+window. The logic bench's plant had assumed a first edge a whole reference period after the release.
+
+Fix: the logic releases the divider on CLKREF's falling edge, so DIV starts 0.1 to 0.6 ns late, where
+the detector's decision has the right sign. Lock detection skips the first half cycle of div2 edges, and
+the logic bench's plant and the model take the divider's real restart phase.
+
+### Braces inside B-source expressions
+
+Seen: VREF stayed at 0 V in the model's regulator.
+
+Cause: `{a * b}` inside a B-source expression is pasted in as `(a) * (b)`, which broke a divisor.
+
+Fix: only single parameters go inside B-source expressions.
+
+### Step sizes did not add up in the model
+
+Seen: the first model run of the step comparison gave 21.4%.
+
+Cause: the model's second REF step set REF's delay instead of adding to it.
+
+Fix: the steps add up, as on the settling run's REF.
+
+### Detector gain read differently from run to run
+
+Seen: at ff, K_SPD read 3.35 mV/ps in one run and 2.64 in another (model bench, detector-alone cycles).
+
+Cause: the window charge at zero time error moved by up to 15 mV from cycle to cycle.
+
+Fix: the two cycles at zero time error are averaged. K_SPD still carries about 10% of uncertainty at ff.
+
 ## Noise budget
 
 ### Kick phases bunched in one part of the cycle
