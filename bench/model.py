@@ -389,11 +389,11 @@ def main():
     result = noise_budget.budget(measured, loop)
     noise.save(corner.folder / "noise_budget.json", measured, result, loop)
     noise.report(result)
-    noise = noise_check(corner.folder / "noise", params)
-    print(f"noise run: {NOISE_MHZ} MHz rms a cycle, seed {NOISE_SEED}: te {noise['rms_ps']:.2f} ps rms, "
-          f"{noise['peak_ps']:.2f} ps peak, {100 * noise['outside_2ps']:.1f}% of {noise['cycles']} cycles beyond 2 ps")
-    figure("noise_te_rms_ps", noise["rms_ps"])
-    figure("noise_outside_2ps_pct", 100 * noise["outside_2ps"])
+    noisy = noise_check(corner.folder / "noise", params)
+    print(f"noise run: {NOISE_MHZ} MHz rms a cycle, seed {NOISE_SEED}: te {noisy['rms_ps']:.2f} ps rms, "
+          f"{noisy['peak_ps']:.2f} ps peak, {100 * noisy['outside_2ps']:.1f}% of {noisy['cycles']} cycles beyond 2 ps")
+    figure("noise_te_rms_ps", noisy["rms_ps"])
+    figure("noise_outside_2ps_pct", 100 * noisy["outside_2ps"])
     figure("model_locked_runs", len(counted))
     if len(counted) == len(DIVIDERS):
         figure("lock_time_us", max(summary["lock_time"] for summary in counted) * 1e6)
