@@ -1,0 +1,504 @@
+#!/usr/bin/env python3
+"""Detector bench: static phase error after trim over threshold mismatch seeds, on transistors."""
+
+import re
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from analysis import detector, edges, waves  # noqa: E402
+from bench.common import (REACHED, ROOT, SUPPLY, BenchError, Corner, bus, code_sources, cpu_seconds,  # noqa: E402
+                          figure, initial, level_source, run_ngspice, supply_state)
+from bench.loop import pwl_levels, ref_pwl  # noqa: E402
+
+T_REF = 4e-9
+SEEDS = range(1, 11)
+# Threshold mismatch goes on every device of the detector and of the divider that makes DIV. Bias stays
+# nominal, because it is no part of the detector and a bias core started off its operating point takes
+# hundreds of nanoseconds to settle.
+MISMATCHED = ("pulsegen", "chgsrc", "cdac", "strongarm", "div8to10")
+PARALLEL = 2
+
+# REF's 20 ps PWL edge crosses VDD/2 halfway
+REF_CROSSING = 10e-12
+FIRST_REF = 1e-9
+CHANGE = 0.9e-9  # codes and modes change this long before a REF edge, after the last cycle's RST
+NOMINAL_CODE = 64
+LSB_SPAN = 8
+TRIALS = (-6e-12, 0.0, 6e-12)
+DIRECTIONS = (1, -1, 1)  # NSU after an early decision, NSD after a late one
+NS_CODE = 0b1100
+
+# The T_mid delay and the window's end are set by slow RC ramps into squaring inverters. At a 20 ps step
+# limit the window's end moved by 2 ps from cycle to cycle in CAL mode, against 0.1 ps at 5 ps, so the
+# step is held at 5 ps from each REF edge through the charge window by breakpoints, and 20 ps elsewhere.
+STEP = 20e-12
+GRID = 5e-12
+GRID_SPAN = (-10e-12, 500e-12)
+LATCH_OPTION = ".option chgtol=1e-16"
+
+# Divider clock at 2.5 GHz through 100 ohm. A tanh of a sine gives edges of about 20 ps with no corner
+# points, because every corner of a pulse source is a breakpoint that resets the step of the whole deck
+# and made DIV's three edges cost more than the rest of the detector run. CK rests low until CK_START and
+# RSTN is released before it starts.
+CK_PERIOD = 400e-12
+CK_SHARPNESS = 4.0
+RELEASE_LEAD = 100e-12
+
+# comparator ramp, one compare a nanosecond
+COMPARE_PERIOD = 1e-9
+RAMP = (24e-3, 0.8e-3)  # half span, step a compare
+RAMP_RESISTANCE = 10e3
+
+PROBES = ["v(ref)", "v(div)", "v(cal)", "v(dec)", "v(xdet.chg)", "v(xdet.xsource.chgb)", "v(xdet.dvc)", "v(xdet.shr)", "v(xdet.cmp)",
+          "v(xdet.vs1)", "v(xdet.vs2)", "v(xdet.xcomp.vref)"]
+
+PRINT = threading.Lock()
+
+
+def say(text):
+    with PRINT:
+        print(text, flush=True)
+
+
+def model_file(header):
+    for line in header.read_text().splitlines():
+        match = re.match(r"(?i)^\.include\s+(\S+\.pm)\s*$", line.strip())
+        if match:
+            return Path(match.group(1))
+    raise BenchError(f"no model file included by {header}")
+
+
+class Seed:
+    """One mismatch draw: its netlist and its own run folder."""
+
+    def __init__(self, corner, text, lengths, seed):
+        self.seed = seed
+        self.name = f"seed{seed}" if seed else "nominal"
+        self.corner = corner.moved(self.name)
+        if seed:
+            text, drawn = detector.with_mismatch(text, MISMATCHED, lengths, seed)
+            self.devices = len(drawn)
+        else:
+            self.devices = 0
+        path = self.corner.folder / "cells.spice"
+        path.write_text(text)
+        self.corner.netlist = path
+
+
+def grid_source(rising):
+    """Breakpoints every GRID through each charge window."""
+    points, level = [(0.0, 0.0)], 0.0
+    for time in rising:
+        at = time + GRID_SPAN[0]
+        while at < time + GRID_SPAN[1]:
+            level = 1.0 - level
+            points.append((at, level))
+            at += GRID
+    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return f"Vgrid grid 0 pwl({text})\nRgrid grid 0 1k\n"
+
+
+def divider_lines(vdd, start):
+    wave = f"0.5*(1 + tanh({CK_SHARPNESS:g}*sin(2*pi*(time - {start:.6e})/{CK_PERIOD:g} - pi/2)))"
+    return f"""Bck ck_src 0 V = time < {start:.6e} ? 0 : {vdd:.4f}*({wave} - {0.5 * (1 - np.tanh(CK_SHARPNESS)):.6f})/{np.tanh(CK_SHARPNESS):.6f}
+Rck ck_src ck 100
+Vrstn rstn_src 0 pwl(0 0 {start - RELEASE_LEAD:.6e} 0 {start - RELEASE_LEAD + 20e-12:.6e} {vdd:.4f})
+Rrstn rstn_src rstn 1k
+{level_source('sel1', vdd)}{level_source('sel0', 0.0)}Xdivider vdd 0 ck rstn sel1 sel0 div div8to10
+"""
+
+
+def divider_edges(corner, count):
+    """DIV's rising edges after CK starts at 1 ns, from div8to10 alone with pulsegen's DIV inverter as load."""
+    vdd = corner.vdd
+    start = 1e-9
+    stop = start + (count + 1.5) * T_REF
+    deck = f"""* Cupvane divider edges at {corner.name}
+{corner.includes()}{SUPPLY}.ic v(vdd)={vdd:.4f}
+{divider_lines(vdd, start)}Nloadp divb div vdd vdd pmos_rvt nfin=8
+Nloadn divb div 0 0 nmos_rvt nfin=8
+Cdivb divb 0 {{cwire}}
+.tran 2p {stop:.6e} 0 5p uic
+.control
+run
+{REACHED}set numdgt=15
+wrdata divider.txt v(div)
+.endc
+.end
+"""
+    run_ngspice(deck, corner.folder, "divider", stop)
+    data = waves.read_wrdata(corner.folder / "divider.txt", ["v(div)"])
+    rising = edges.window(edges.crossings(data["time"], data["v(div)"], vdd / 2, "rising"), start)
+    if rising.size < count or np.any(np.abs(np.diff(rising[:count]) - T_REF) > 2e-12):
+        raise BenchError(f"div8to10 gave no steady DIV at 250 MHz: edges at {np.round(rising * 1e9, 4)} ns")
+    return rising[:count] - start
+
+
+def comparator_ramp(seed, name, center, half, step):
+    """Input differences and decisions of the comparator alone as VS2 ramps through its threshold.
+
+    VS2 carries C2 and is driven through 10 kohm, so it holds its kick as in the detector, and both sides
+    are read at each compare from the waveform. Returns the inputs, decisions and kicks on VS2.
+    """
+    corner = seed.corner
+    vdd = corner.vdd
+    count = int(round(2 * half / step))
+    lead = 3  # compares before the ramp, left out
+    start = lead * COMPARE_PERIOD
+    low, high = vdd / 2 + center - half, vdd / 2 + center + half
+    points = [(0.0, low), (start, low), (start + count * COMPARE_PERIOD, high)]
+    stop = points[-1][0] + 0.5e-9
+    text = " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+    deck = f"""* Cupvane comparator offset at {corner.name}, {seed.name}
+{corner.includes()}{SUPPLY}
+Xcomp vdd 0 vs2 cmp dec strongarm
+Vvs2 vs2_src 0 pwl({text})
+Rvs2 vs2_src vs2 {RAMP_RESISTANCE:g}
+C2 vs2 0 {{400f*cscale}}
+Vcmp cmp_src 0 pulse(0 {vdd:.4f} 0.3n 20p 20p 0.48n {COMPARE_PERIOD:g})
+Rcmp cmp_src cmp 200
+Cdec dec 0 1f
+.ic v(vdd)={vdd:.4f} v(vs2)={low:.6f} v(xcomp.vref)={vdd / 2:.6f}
+{LATCH_OPTION}
+.tran 2p {stop:.6e} 0 10p uic
+.control
+run
+{REACHED}set numdgt=15
+wrdata {name}.txt v(vs2) v(xcomp.vref) v(cmp) v(dec)
+.endc
+.end
+"""
+    run_ngspice(deck, corner.folder, name, stop)
+    data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(vs2)", "v(xcomp.vref)", "v(cmp)", "v(dec)"])
+    time = data["time"]
+    compares = edges.window(edges.crossings(time, data["v(cmp)"], vdd / 2, "rising"), start, stop - 0.4e-9)
+    inputs = np.interp(compares - 5e-12, time, data["v(vs2)"] - data["v(xcomp.vref)"])
+    decisions = (np.interp(compares + 0.3e-9, time, data["v(dec)"]) > vdd / 2).astype(int)
+    reference = np.interp(compares, time, data["v(xcomp.vref)"])
+    if np.max(np.abs(reference - vdd / 2)) > 3e-3:
+        raise BenchError(f"{seed.name}: the comparator's reference left VDD/2 by "
+                         f"{np.max(np.abs(reference - vdd / 2)) * 1e3:.2f} mV in {name}")
+    # The kick is VS2's move over a compare and the precharge after it. The source's pull over that time is
+    # about the same for both decisions near the threshold, and only their difference is used.
+    vs2 = data["v(vs2)"]
+    kicks = np.interp(compares + 0.9 * COMPARE_PERIOD, time, vs2) - np.interp(compares - 5e-12, time, vs2)
+    return inputs, decisions, kicks
+
+
+def comparator_offset(seed):
+    """Offset of the comparator alone (VS2 less the reference where the decision flips on a rising ramp),
+    the ramp's step there, and the mean kick on VS2 after early and after late decisions."""
+    try:
+        inputs, decisions, kicks = comparator_ramp(seed, "comparator", 0.0, *RAMP)
+        offset, gap = detector.comparator_offset(inputs, decisions)
+    except ValueError as error:
+        raise BenchError(f"{seed.name}: {error}") from None
+    near = np.abs(inputs - offset) < 5e-3
+    kick = {way: float(np.mean(kicks[near & (decisions == way)])) for way in (0, 1)
+            if np.any(near & (decisions == way))}
+    if len(kick) != 2:
+        raise BenchError(f"{seed.name}: no kick of both decisions within 5 mV of the threshold")
+    return offset, gap, kick
+
+
+def detector_run(seed, state, name, rising, cal, trims, shaping, divider=None):
+    """vbbpd on transistors from the supply's operating point: REF edges at rising, CAL, TRIM and the NS
+    bits as (time, value) schedules, and DIV from div8to10 released at divider (or held low)."""
+    corner = seed.corner
+    vdd = corner.vdd
+    stop = rising[-1] + 2.6e-9
+    nsu = [(time, NS_CODE if way > 0 else 0) for time, way in shaping]
+    nsd = [(time, NS_CODE if way < 0 else 0) for time, way in shaping]
+    body = pwl_levels("cal", cal, vdd).replace("Vcal cal 0", "Vcal cal_src 0") + "Rcal cal_src cal 1k\n"
+    body += code_sources("trim", 7, trims, vdd) + code_sources("nsu", 4, nsu, vdd) + code_sources("nsd", 4, nsd, vdd)
+    body += ref_pwl(rising, stop, vdd)
+    body += divider_lines(vdd, divider) if divider is not None else level_source("div", 0.0)
+    nets = " ".join(bus("trim", 7) + bus("nsu", 4) + bus("nsd", 4))
+    deck = f"""* Cupvane detector {name} at {corner.name}, {seed.name}
+{corner.includes()}.include {ROOT / 'netlist' / 'vbbpd.sp'}
+{SUPPLY}
+{level_source('en', vdd)}Xbias vdd 0 en ibldo iblad ibchg bias
+Rldo ibldo 0 {state['ibldo'] / 10e-6:.6g}
+Rladder iblad 0 {state['iblad'] / 11e-6:.6g}
+{body}
+Xdet vdd 0 ibchg ref div cal clkref dec {nets} vbbpd
+Cclkref clkref 0 1f
+{initial(state, skip=('en', 'fbyp', 'chg', 'band', 'vs1', 'xsource.', 'xladder.', 'xldo.', 'vref', 'vreg'))}.ic v(xdet.vs2)={vdd / 2:.4f} v(xdet.xcomp.vref)={vdd / 2:.4f}
+{grid_source(rising)}{LATCH_OPTION}
+.tran 2p {stop:.6e} 0 {STEP:g} uic
+.control
+run
+{REACHED}set numdgt=15
+wrdata {name}.txt {' '.join(PROBES)}
+.endc
+.end
+"""
+    run_ngspice(deck, corner.folder, name, stop)
+    return cycles(corner, waves.read_wrdata(corner.folder / f"{name}.txt", PROBES), rising, name)
+
+
+def cycles(corner, data, rising, name):
+    """Per-cycle readings of a detector run, each cycle from its REF edge."""
+    vdd = corner.vdd
+    time = data["time"]
+
+    def crossings(probe, edge):
+        return edges.crossings(time, data[probe], vdd / 2, edge)
+
+    ref = crossings("v(ref)", "rising")
+    div = crossings("v(div)", "rising")
+    charge_on, charge_off = crossings("v(xdet.chg)", "rising"), crossings("v(xdet.chg)", "falling")
+    dvc, sharing, compares = crossings("v(xdet.dvc)", "rising"), crossings("v(xdet.shr)", "rising"), crossings("v(xdet.cmp)", "rising")
+    rows = []
+    for index, start in enumerate(rising):
+        def one(values, label, after=start):
+            inside = edges.window(values, after, start + T_REF - 0.5e-9)
+            if inside.size != 1:
+                raise BenchError(f"{corner.folder.name} {name}: {inside.size} {label} edges in cycle {index}")
+            return float(inside[0])
+        row = {"ref": one(ref, "REF")}
+        row["on"] = one(charge_on, "CHG rising", row["ref"] - 50e-12)
+        row["off"] = one(charge_off, "CHG falling", row["on"])
+        row["dvc"], row["shr"], row["cmp"] = one(dvc, "DVC"), one(sharing, "SHR"), one(compares, "CMP")
+        if not row["on"] < row["off"] < row["dvc"] < row["shr"] < row["cmp"]:
+            raise BenchError(f"{corner.folder.name} {name}: phases out of order in cycle {index}")
+        near = edges.window(div, start - 0.2e-9, start + 0.3e-9)
+        row["div"] = float(near[0]) if near.size == 1 else None
+        row["cal"] = float(np.interp(row["cmp"], time, data["v(cal)"])) > vdd / 2
+        row["a"] = float(np.interp(row["shr"] - 20e-12, time, data["v(xdet.vs2)"]))
+        row["s"] = float(np.interp(row["shr"] - 20e-12, time, data["v(xdet.vs1)"]))
+        row["held"] = float(np.interp(row["dvc"] - 20e-12, time, data["v(xdet.vs1)"]))
+        row["b"] = float(np.interp(row["cmp"] - 20e-12, time, data["v(xdet.vs2)"]))
+        row["vref"] = float(np.interp(row["cmp"] - 20e-12, time, data["v(xdet.xcomp.vref)"]))
+        row["dec"] = int(np.interp(row["cmp"] + 0.4e-9, time, data["v(dec)"]) > vdd / 2)
+        gate = edges.window(crossings("v(xdet.xsource.chgb)", "falling"), row["on"], row["off"])
+        if gate.size != 1:
+            raise BenchError(f"{corner.folder.name} {name}: the charge switch turned on {gate.size} times in cycle {index}")
+        row["pedestal"], row["slope"] = detector.pedestal(time, data["v(xdet.vs1)"], float(gate[0]), row["off"])
+        rows.append(row)
+    for row, following in zip(rows, rows[1:]):
+        row["kick"] = following["a"] - row["b"]
+    return rows
+
+
+def check_run(seed, rows, cal, offset, name):
+    """The run is in the state its figures assume: CAL as scheduled, the comparator's reference at VDD/2,
+    and every decision taken more than a millivolt from the threshold on the right side."""
+    vdd = seed.corner.vdd
+    for index, (row, wanted) in enumerate(zip(rows, cal)):
+        if row["cal"] != wanted:
+            raise BenchError(f"{seed.name} {name}: CAL is {'high' if row['cal'] else 'low'} in cycle {index}")
+        if abs(row["vref"] - vdd / 2) > 3e-3:
+            raise BenchError(f"{seed.name} {name}: the comparator's reference is {row['vref']:.4f} V in cycle {index}")
+        margin = row["b"] - row["vref"] - offset
+        if index and abs(margin) > 1e-3 and row["dec"] != int(margin > 0):
+            raise BenchError(f"{seed.name} {name}: cycle {index} decided {row['dec']} with VS2 {margin * 1e3:+.2f} mV "
+                             f"from the threshold that the comparator alone gave")
+
+
+def sharing(seed, rows, comparator_kick, alpha=None):
+    """alpha, q and the kicks after early and late decisions, from the cycles of one run after its first.
+
+    alpha is fitted where it is not given. A seed takes the nominal alpha, which the ideal capacitors set,
+    and fits only q, because its few cycles span too little of VS2 - VS1 to fit both. VS2's move from one
+    compare to the next sharing is the comparator's kick for the decision taken (from the comparator alone,
+    because a run seldom holds both decisions) plus a droop that is the same for both, taken from the run.
+    """
+    used = rows[1:]
+    before, source, after = (np.array([r[key] for r in used]) for key in ("a", "s", "b"))
+    if alpha is None:
+        try:
+            alpha, q, residual = detector.share_fit(before, source, after)
+        except ValueError as error:
+            raise BenchError(f"{seed.name}: {error}") from None
+    else:
+        steps = after - (1 - alpha) * source - alpha * before
+        q = float(np.mean(steps))
+        residual = float(np.max(np.abs(steps - q)))
+    if not 0.6 < alpha < 0.95 or residual > 1e-3:
+        raise BenchError(f"{seed.name}: charge sharing gives alpha {alpha:.3f} with a residual of "
+                         f"{residual * 1e3:.2f} mV")
+    droop = [r["kick"] - comparator_kick[r["dec"]] for r in rows if "kick" in r]
+    if not droop:
+        raise BenchError(f"{seed.name}: no kick measured")
+    droop = float(np.mean(droop))
+    return {"alpha": alpha, "q": q, "early": droop + comparator_kick[0], "late": droop + comparator_kick[1],
+            "droop": droop, "residual": residual}
+
+
+def nominal_calibration(seed, state):
+    """Trim step, charge sharing and pedestal of the nominal detector in CAL mode at codes 64, 64, 72 and 56."""
+    codes = [NOMINAL_CODE, NOMINAL_CODE, NOMINAL_CODE + LSB_SPAN, NOMINAL_CODE - LSB_SPAN]
+    rising = [FIRST_REF + n * T_REF for n in range(len(codes))]
+    schedule = [(0.0, codes[0])] + [(time - CHANGE, code) for time, code in zip(rising[1:], codes[1:])]
+    rows = detector_run(seed, state, "calibration", rising, [(0.0, 1)], schedule, [(0.0, 0)])
+    lsb = (rows[2]["s"] - rows[3]["s"]) / (2 * LSB_SPAN)
+    if not lsb > 0:
+        raise BenchError(f"the trim step has the wrong sign ({lsb * 1e3:.3f} mV)")
+    return rows, lsb
+
+
+def predict(level, code, lsb, share, threshold):
+    """The largest code whose settled VS2 lies below the threshold, from one code's VS1 level."""
+    settled = detector.settled(level, share["alpha"], share["q"], share["early"])
+    return code + int(np.ceil((threshold - settled) / lsb)) - 1
+
+
+def seed_run(seed, state, calibration, div_edges):
+    """Offset, trim code and lock point of one mismatch seed."""
+    vdd = seed.corner.vdd
+    offset, gap, comparator_kick = comparator_offset(seed)
+    threshold = vdd / 2 + offset
+
+    # trim code from one CAL cycle at the nominal pick
+    start = calibration["code"]
+    rising = [FIRST_REF + n * T_REF for n in range(2)]
+    first = detector_run(seed, state, "cal_a", rising, [(0.0, 1)], [(0.0, start)], [(0.0, 0)])
+    check_run(seed, first, [True, True], offset, "cal_a")
+    alpha = calibration["share"]["alpha"]
+    guess = calibration["share"]
+    code = predict(first[1]["s"], start, calibration["lsb"], guess, threshold)
+
+    for attempt in range(2):
+        code = min(max(code, 1), 126)
+        rows, picked, position, share, levels = confirm(seed, state, code, offset, threshold, div_edges, alpha,
+                                                         comparator_kick, attempt)
+        if position == "inside":
+            break
+        # The search ends outside the three codes, so the next run centres on the code from the nearest end.
+        end = 2 if position == "above" else 0
+        code = code - 1 + end + int(np.ceil((threshold - levels[end]) / calibration["lsb"])) - 1
+    else:
+        raise BenchError(f"{seed.name}: the trim codes around {code} do not bracket the threshold")
+
+    cal_rows, trials = rows[1:4], rows[4:]
+    # The trials ran at code, so the picked code's step from it is added to their levels.
+    mean_kick = 0.5 * (share["early"] + share["late"])
+    moved = levels[picked - code + 1] - levels[1]
+    settled = [detector.settled(r["s"], share["alpha"], share["q"], mean_kick) + moved for r in trials]
+    offsets = [r["div"] - r["ref"] for r in trials]
+    try:
+        error, slope, step = detector.lock_point(offsets, settled, DIRECTIONS, threshold)
+    except ValueError as error:
+        raise BenchError(f"{seed.name}: {error}") from None
+    window = np.mean([r["off"] - r["on"] for r in cal_rows])
+    path = np.mean([(r["off"] - r["on"]) - (r["div"] - r["ref"]) - window for r in trials])
+    residue = (threshold - levels[picked - code + 1]) / slope
+    kick = share["alpha"] / (1 - share["alpha"]) * 0.5 * (share["late"] - share["early"]) / slope
+    say(f"{seed.name}: offset {offset * 1e3:+.2f} mV (ramp step {gap * 1e3:.2f}), code {picked}, residue "
+        f"{residue * 1e12:+.2f} ps, path {path * 1e12:+.2f} ps, kick term {kick * 1e12:+.2f} ps, NS step "
+        f"{-step / 2 * 1e3:.2f} mV, K_SPD {slope * 1e-9:.3f} mV/ps, q {share['q'] * 1e3:+.2f} mV "
+        f"(residual {share['residual'] * 1e3:.2f}), trials at "
+        + " ".join(f"{o * 1e12:+.2f}" for o in offsets) + f" ps -> lock point {error * 1e12:+.2f} ps")
+    return {"seed": seed.seed, "offset": offset, "code": picked, "residue": residue, "path": path, "kick": kick,
+            "error": error, "slope": slope, "ns_step": -step / 2,
+            "pedestal": float(np.mean([r["pedestal"] for r in cal_rows])), "droop": share["droop"],
+            "lsb": 0.5 * (levels[2] - levels[0])}
+
+
+def confirm(seed, state, code, offset, threshold, div_edges, alpha,
+                                                         comparator_kick, attempt):
+    """CAL cycles at code, code - 1, code, code + 1, then the three time-error trials in normal mode at the
+    code that the search picks.
+
+    The pick is known only after the run, so the trials run at code and the picked code's own level is
+    carried over as its offset from code in trim steps. DIV comes from div8to10, started so that its first
+    edge meets the first trial.
+    """
+    cal_rising = [FIRST_REF + n * T_REF for n in range(4)]
+    start = cal_rising[-1] + T_REF + REF_CROSSING - div_edges[0]
+    div = [edge + start for edge in div_edges]
+    trial_rising = [edge - error - REF_CROSSING for edge, error in zip(div, TRIALS)]
+    rising = cal_rising + trial_rising
+    trims = [(0.0, code)] + [(rising[n] - CHANGE, c) for n, c in ((1, code - 1), (2, code), (3, code + 1))]
+    shaping = [(0.0, 0)] + [(rising[4 + n] - CHANGE, way) for n, way in enumerate(DIRECTIONS)]
+    cal = [(0.0, 1), (rising[4] - CHANGE, 0)]
+    name = f"confirm{attempt}"
+    rows = detector_run(seed, state, name, rising, cal, trims, shaping, start)
+    check_run(seed, rows, [True] * 4 + [False] * 3, offset, name)
+    if any(r["div"] is None for r in rows[4:]):
+        raise BenchError(f"{seed.name} {name}: no DIV edge next to a trial's REF edge")
+    share = sharing(seed, rows, comparator_kick, alpha)
+    levels = [detector.settled(r["s"], share["alpha"], share["q"], share["early"]) for r in rows[1:4]]
+    try:
+        picked, position = detector.trim_pick([code - 1, code, code + 1], levels, threshold)
+    except ValueError as error:
+        raise BenchError(f"{seed.name}: {error}") from None
+    say(f"{seed.name} {name}: settled VS2 at codes {code - 1}..{code + 1} from the threshold "
+        + " ".join(f"{(level - threshold) * 1e3:+.2f}" for level in levels) + f" mV: {position}")
+    return rows, picked, position, share, levels
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    corner = Corner()
+    vdd = corner.vdd
+    text = corner.netlist.read_text()
+    try:
+        lengths = detector.model_lengths(model_file(corner.header).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"no device lengths: {error}") from None
+    say(f"mismatch: delvtrand of sigma {detector.SIGMA_VT * 1e3:g} mV / sqrt(nfin m l / 20 nm) on every device "
+        f"of {', '.join(MISMATCHED)}, seeds {SEEDS.start} to {SEEDS.stop - 1}")
+
+    # supply operating point for bias, ladder and regulator
+    state = supply_state(corner, corner.folder, "supply_op", 8, 0.486 / 3.7e-3)
+
+    nominal = Seed(corner, text, lengths, 0)
+    div_edges = divider_edges(nominal.corner, 3)
+    offset, _, comparator_kick = comparator_offset(nominal)
+    rows, lsb = nominal_calibration(nominal, state)
+    share = sharing(nominal, rows, comparator_kick)
+    check_run(nominal, rows, [True] * len(rows), offset, "calibration")
+    code = predict(rows[1]["s"], NOMINAL_CODE, lsb, share, vdd / 2 + offset)
+    calibration = {"lsb": lsb, "share": share, "code": min(max(code, 2), 125)}
+    pedestal = rows[1]["pedestal"]
+    say(f"nominal: trim step {lsb * 1e3:.3f} mV, alpha {share['alpha']:.3f}, q {share['q'] * 1e3:+.2f} mV, "
+        f"offset {offset * 1e3:+.2f} mV, code {code}, CAL window {(rows[1]['off'] - rows[1]['on']) * 1e12:.2f} ps, "
+        f"pedestal {pedestal * 1e3:.1f} mV, early ramp {rows[1]['slope'] * 1e-9:.3f} mV/ps, kicks "
+        f"{comparator_kick[0] * 1e3:+.3f} (early) {comparator_kick[1] * 1e3:+.3f} (late) mV, droop {share['droop'] * 1e3:+.3f} mV")
+
+    seeds = [Seed(corner, text, lengths, number) for number in SEEDS]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        futures = [pool.submit(seed_run, seed, state, calibration, div_edges) for seed in seeds]
+    results = []
+    for future in futures:
+        results.append(future.result())  # a failed seed fails the bench
+
+    errors = [r["error"] for r in results]
+    total, worst, spread = detector.static_error(errors)
+    figure("static_error_ps", total * 1e12)
+    figure("worst_seed_ps", worst * 1e12)
+    figure("mean_3sigma_ps", spread * 1e12)
+    figure("mean_error_ps", float(np.mean(errors)) * 1e12)
+    figure("sigma_error_ps", float(np.std(errors, ddof=1)) * 1e12)
+    figure("residue_max_ps", max(abs(r["residue"]) for r in results) * 1e12)
+    figure("div_path_ps", float(np.mean([r["path"] for r in results])) * 1e12)
+    figure("path_sigma_ps", float(np.std([r["path"] for r in results], ddof=1)) * 1e12)
+    figure("kick_term_ps", float(np.mean([r["kick"] for r in results])) * 1e12)
+    figure("kick_term_max_ps", max(abs(r["kick"]) for r in results) * 1e12)
+    figure("droop_mv", float(np.mean([r["droop"] for r in results])) * 1e3)
+    figure("trim_lsb_seeds_mv", float(np.mean([r["lsb"] for r in results])) * 1e3)
+    figure("offset_sigma_mv", float(np.std([r["offset"] for r in results], ddof=1)) * 1e3)
+    figure("k_spd_mv_ps", float(np.mean([r["slope"] for r in results])) * 1e-9)
+    figure("ns_step_mv", float(np.mean([r["ns_step"] for r in results])) * 1e3)
+    figure("trim_lsb_mv", lsb * 1e3)
+    figure("pedestal_mv", pedestal * 1e3)
+    figure("pedestal_codes", pedestal / lsb)
+    figure("pedestal_seeds_mv", float(np.mean([r["pedestal"] for r in results])) * 1e3)
+    figure("seeds", len(results))
+    figure("detector_cpu_min", cpu_seconds() / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"detector bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
