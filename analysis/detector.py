@@ -116,23 +116,40 @@ def settled(source, alpha, q, kick):
     return source + (q + alpha * kick) / (1.0 - alpha)
 
 
-def trim_pick(codes, levels, threshold):
-    """The code that a successive-approximation search with unanimous votes ends on: the largest code whose
-    settled VS2 lies below the threshold. codes must be consecutive and rising and the levels rising with
-    them; the pick must lie inside the codes given and not on the last one."""
+def trim_pick(codes, levels, threshold, lsb, bits=7):
+    """The code that a successive-approximation search with unanimous votes ends on, from the settled VS2
+    of three consecutive codes.
+
+    The search sets each bit from the MSB down where the trial code's VS2 lies below the threshold. Trials
+    on the three codes use their levels, and any other trial the nearest of them moved by lsb a code, so
+    a step that falls or nearly vanishes between the three codes is judged as the search would judge it.
+    Returns (code, "inside") when the search ends on the first or middle code, and (None, "below") or
+    (None, "above") when it ends under or over them.
+    """
     codes = [int(code) for code in codes]
     levels = np.asarray(levels, dtype=float)
-    if len(codes) != levels.size or len(codes) < 2 or np.any(np.diff(codes) != 1):
-        raise ValueError("trim pick needs consecutive rising codes with one level each")
-    if np.any(np.diff(levels) <= 0):
-        raise ValueError("trim pick: VS2 does not rise with the trim code")
-    below = levels < threshold
-    if not below[0]:
-        return None, "below"  # the crossing lies under the first code
-    if below[-1]:
+    if len(codes) != 3 or levels.size != 3 or np.any(np.diff(codes) != 1) or not np.all(np.isfinite(levels)):
+        raise ValueError("trim pick needs three consecutive rising codes with one level each")
+    if not lsb > 0:
+        raise ValueError(f"trim pick needs a positive trim step, not {lsb}")
+    known = dict(zip(codes, levels))
+
+    def level(code):
+        if code in known:
+            return known[code]
+        nearest = min(codes, key=lambda other: abs(other - code))
+        return known[nearest] + (code - nearest) * lsb
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if level(trial) < threshold:
+            code = trial
+    if code < codes[0]:
+        return None, "below"
+    if code > codes[1]:
         return None, "above"
-    index = int(np.flatnonzero(below)[-1])
-    return codes[index], "inside"
+    return code, "inside"
 
 
 def lock_point(times, levels, directions, threshold):
@@ -160,6 +177,22 @@ def lock_point(times, levels, directions, threshold):
     step = levels[downs[0]] - (levels[first] + slope * (times[downs[0]] - times[first]))
     zero = times[first] + (threshold - levels[first] - step / 2) / slope
     return float(zero), float(slope), float(step)
+
+
+def error_range(times, levels, directions, code_level, step_below, step_above, shift=0.0):
+    """Lock point with the trim residue left open, from the trials' VS1 levels.
+
+    levels are VS1 after the DAC step in the trials and code_level VS1 at the picked code in CAL mode, both
+    raw, so the charge sharing's pedestal, the comparator's offset and the kick, which CAL and normal mode
+    share, drop out. shift is VS2's extra offset in normal mode (the kick asymmetry). The residue lies
+    between minus the step below the code and the step above it, which covers the code and the one
+    beneath it, so the range does not rest on the sharing model's choice between the two. Returns (low,
+    centre, high) time errors.
+    """
+    if step_below < 0 or step_above < 0:
+        raise ValueError("trim steps must not be negative")
+    centre, slope, _ = lock_point(times, levels, directions, code_level - shift)
+    return centre - step_below / slope, centre, centre + step_above / slope
 
 
 def static_error(errors):

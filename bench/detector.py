@@ -52,10 +52,11 @@ RELEASE_LEAD = 100e-12
 
 # comparator ramp, one compare a nanosecond
 COMPARE_PERIOD = 1e-9
-RAMP = (24e-3, 0.8e-3)  # half span, step a compare
+RAMP = (20e-3, 1e-3)  # half span, step a compare
 RAMP_RESISTANCE = 10e3
 
-PROBES = ["v(ref)", "v(div)", "v(cal)", "v(dec)", "v(xdet.chg)", "v(xdet.xsource.chgb)", "v(xdet.dvc)", "v(xdet.shr)", "v(xdet.cmp)",
+PROBES = ["v(ref)", "v(div)", "v(cal)", "v(dec)", "v(xdet.chg)", "v(xdet.xsource.chgb)", "v(xdet.dvc)", "v(xdet.shr)",
+          "v(xdet.cmp)", "v(xdet.rst)",
           "v(xdet.vs1)", "v(xdet.vs2)", "v(xdet.xcomp.vref)"]
 
 PRINT = threading.Lock()
@@ -91,12 +92,12 @@ class Seed:
         self.corner.netlist = path
 
 
-def grid_source(rising):
-    """Breakpoints every GRID through each charge window."""
+def grid_source(rising, end):
+    """Breakpoints every GRID through each charge window, up to end after each REF edge."""
     points, level = [(0.0, 0.0)], 0.0
     for time in rising:
         at = time + GRID_SPAN[0]
-        while at < time + GRID_SPAN[1]:
+        while at < time + end:
             level = 1.0 - level
             points.append((at, level))
             at += GRID
@@ -118,13 +119,13 @@ def divider_edges(corner, count):
     """DIV's rising edges after CK starts at 1 ns, from div8to10 alone with pulsegen's DIV inverter as load."""
     vdd = corner.vdd
     start = 1e-9
-    stop = start + (count + 1.5) * T_REF
+    stop = start + (count + 0.5) * T_REF + 0.5e-9
     deck = f"""* Cupvane divider edges at {corner.name}
 {corner.includes()}{SUPPLY}.ic v(vdd)={vdd:.4f}
 {divider_lines(vdd, start)}Nloadp divb div vdd vdd pmos_rvt nfin=8
 Nloadn divb div 0 0 nmos_rvt nfin=8
 Cdivb divb 0 {{cwire}}
-.tran 2p {stop:.6e} 0 5p uic
+.tran 2p {stop:.6e} 0 10p uic
 .control
 run
 {REACHED}set numdgt=15
@@ -207,19 +208,29 @@ def comparator_offset(seed):
     return offset, gap, kick
 
 
-def detector_run(seed, state, name, rising, cal, trims, shaping, divider=None):
+def detector_run(seed, state, name, rising, cal, trims, shaping, divider=None, grid_end=GRID_SPAN[1], choice=None):
     """vbbpd on transistors from the supply's operating point: REF edges at rising, CAL, TRIM and the NS
-    bits as (time, value) schedules, and DIV from div8to10 released at divider (or held low)."""
+    bits as (time, value) schedules, and DIV from div8to10 started at divider (or held low).
+
+    With choice, TRIM comes from DC sources that the run's own control script sets at pauses (trim_choice).
+    """
     corner = seed.corner
     vdd = corner.vdd
     stop = rising[-1] + 2.6e-9
     nsu = [(time, NS_CODE if way > 0 else 0) for time, way in shaping]
     nsd = [(time, NS_CODE if way < 0 else 0) for time, way in shaping]
     body = pwl_levels("cal", cal, vdd).replace("Vcal cal 0", "Vcal cal_src 0") + "Rcal cal_src cal 1k\n"
-    body += code_sources("trim", 7, trims, vdd) + code_sources("nsu", 4, nsu, vdd) + code_sources("nsd", 4, nsd, vdd)
+    if choice is None:
+        body += code_sources("trim", 7, trims, vdd)
+        control = "run\n"
+    else:
+        body += "".join(level_source(node, 0.0) for node in bus("trim", 7))
+        control = trim_choice(vdd, rising, choice)
+    body += code_sources("nsu", 4, nsu, vdd) + code_sources("nsd", 4, nsd, vdd)
     body += ref_pwl(rising, stop, vdd)
     body += divider_lines(vdd, divider) if divider is not None else level_source("div", 0.0)
     nets = " ".join(bus("trim", 7) + bus("nsu", 4) + bus("nsd", 4))
+    probes = PROBES + [f"v({node})" for node in bus("trim", 7)]
     deck = f"""* Cupvane detector {name} at {corner.name}, {seed.name}
 {corner.includes()}.include {ROOT / 'netlist' / 'vbbpd.sp'}
 {SUPPLY}
@@ -230,17 +241,66 @@ Rladder iblad 0 {state['iblad'] / 11e-6:.6g}
 Xdet vdd 0 ibchg ref div cal clkref dec {nets} vbbpd
 Cclkref clkref 0 1f
 {initial(state, skip=('en', 'fbyp', 'chg', 'band', 'vs1', 'xsource.', 'xladder.', 'xldo.', 'vref', 'vreg'))}.ic v(xdet.vs2)={vdd / 2:.4f} v(xdet.xcomp.vref)={vdd / 2:.4f}
-{grid_source(rising)}{LATCH_OPTION}
+{grid_source(rising, grid_end)}{LATCH_OPTION}
 .tran 2p {stop:.6e} 0 {STEP:g} uic
 .control
-run
-{REACHED}set numdgt=15
-wrdata {name}.txt {' '.join(PROBES)}
+{control}{REACHED}set numdgt=15
+wrdata {name}.txt {' '.join(probes)}
 .endc
 .end
 """
     run_ngspice(deck, corner.folder, name, stop)
-    return cycles(corner, waves.read_wrdata(corner.folder / f"{name}.txt", PROBES), rising, name)
+    data = waves.read_wrdata(corner.folder / f"{name}.txt", probes)
+    rows = cycles(corner, data, rising, name)
+    for row in rows:
+        bits = [np.interp(row["cmp"], data["time"], data[f"v({node})"]) > vdd / 2 for node in bus("trim", 7)]
+        row["code"] = int(sum(int(bit) << (6 - n) for n, bit in enumerate(bits)))
+    return rows
+
+
+def trim_choice(vdd, rising, choice):
+    """Control script that sets TRIM before cycles 1 to 6 of a confirm run.
+
+    Cycles 0 and 1 run at choice["guess"]. With choice["fixed"] the code is that one, and otherwise it is
+    computed in the run from VS1 in cycle 1, 20 ps before SHR, as in predict. Cycle 2 runs at code, cycles
+    3, 4 and 5 at code - 1, code and code + 1 for the search, and the trials from cycle 6 on at code.
+
+    TRIM changes in the middle of the previous cycle's RST (choice["reset"] after its REF edge). Changed
+    after RST, the plate drivers' gates kicked the floating ladder nodes, and VS1 after the DAC step then
+    depended on the code before (at tt, code 71 read 2.1 mV apart after codes 70 and 72). The search
+    discards its first decisions after each change, so that memory is no part of the trim, and cycle 2
+    still takes the jump from the guess.
+    """
+    def set_code(expression):
+        lines = [f"let trial = {expression}"]
+        for n, node in zip(range(6, -1, -1), bus("trim", 7)):
+            lines.append(f"let volts = {vdd:.4f}*(floor(trial/{1 << n}) - 2*floor(trial/{2 << n}))")
+            lines.append(f"alter v{node}src dc = $&volts")
+        return "\n".join(lines) + "\n"
+
+    def pause(cycle):
+        return f"stop when time > {rising[cycle - 1] + choice['reset']:.6e}\n"
+
+    text = set_code(str(choice["guess"])) + pause(2) + "run\n"
+    if "fixed" in choice:
+        text += f"let code = {choice['fixed']}\n"
+    else:
+        text += f"""meas tran sharing when v(xdet.shr)={vdd / 2:.4f} rise=1 from={rising[1]:.6e}
+let sample = sharing - 20e-12
+meas tran level find v(xdet.vs1) at=$&sample
+let code = {choice['guess']} + ceil(({choice['threshold']:.6e} - {choice['pedestal']:.6e} - level)/{choice['lsb']:.6e}) - 1
+if code < 2
+  let code = 2
+end
+if code > 125
+  let code = 125
+end
+"""
+    steps = (0, -1, 0, 1, 0)
+    for cycle, step in zip(range(2, 7), steps):
+        text += set_code(f"code + {step}") + "delete all\n"
+        text += (pause(cycle + 1) if cycle < 6 else "") + "resume\n"
+    return text
 
 
 def cycles(corner, data, rising, name):
@@ -255,6 +315,7 @@ def cycles(corner, data, rising, name):
     div = crossings("v(div)", "rising")
     charge_on, charge_off = crossings("v(xdet.chg)", "rising"), crossings("v(xdet.chg)", "falling")
     dvc, sharing, compares = crossings("v(xdet.dvc)", "rising"), crossings("v(xdet.shr)", "rising"), crossings("v(xdet.cmp)", "rising")
+    reset_on, reset_off = crossings("v(xdet.rst)", "rising"), crossings("v(xdet.rst)", "falling")
     rows = []
     for index, start in enumerate(rising):
         def one(values, label, after=start):
@@ -266,6 +327,9 @@ def cycles(corner, data, rising, name):
         row["on"] = one(charge_on, "CHG rising", row["ref"] - 50e-12)
         row["off"] = one(charge_off, "CHG falling", row["on"])
         row["dvc"], row["shr"], row["cmp"] = one(dvc, "DVC"), one(sharing, "SHR"), one(compares, "CMP")
+        # The run may stop before the last cycle's RST ends.
+        began, ended = (edges.window(values, row["cmp"], start + T_REF - 0.5e-9) for values in (reset_on, reset_off))
+        row["rst"] = (float(began[0]), float(ended[0])) if began.size == 1 and ended.size == 1 else None
         if not row["on"] < row["off"] < row["dvc"] < row["shr"] < row["cmp"]:
             raise BenchError(f"{corner.folder.name} {name}: phases out of order in cycle {index}")
         near = edges.window(div, start - 0.2e-9, start + 0.3e-9)
@@ -338,6 +402,8 @@ def nominal_calibration(seed, state):
     rising = [FIRST_REF + n * T_REF for n in range(len(codes))]
     schedule = [(0.0, codes[0])] + [(time - CHANGE, code) for time, code in zip(rising[1:], codes[1:])]
     rows = detector_run(seed, state, "calibration", rising, [(0.0, 1)], schedule, [(0.0, 0)])
+    if [r["code"] for r in rows] != codes:
+        raise BenchError(f"the calibration run took the codes {[r['code'] for r in rows]}")
     lsb = (rows[2]["s"] - rows[3]["s"]) / (2 * LSB_SPAN)
     if not lsb > 0:
         raise BenchError(f"the trim step has the wrong sign ({lsb * 1e3:.3f} mV)")
@@ -355,79 +421,99 @@ def seed_run(seed, state, calibration, div_edges):
     vdd = seed.corner.vdd
     offset, gap, comparator_kick = comparator_offset(seed)
     threshold = vdd / 2 + offset
+    nominal = calibration["share"]
+    early = nominal["droop"] + comparator_kick[0]
+    choice = {"guess": calibration["code"], "threshold": threshold, "lsb": calibration["lsb"],
+              "reset": calibration["reset"],
+              "pedestal": (nominal["q"] + nominal["alpha"] * early) / (1 - nominal["alpha"])}
 
-    # trim code from one CAL cycle at the nominal pick
-    start = calibration["code"]
-    rising = [FIRST_REF + n * T_REF for n in range(2)]
-    first = detector_run(seed, state, "cal_a", rising, [(0.0, 1)], [(0.0, start)], [(0.0, 0)])
-    check_run(seed, first, [True, True], offset, "cal_a")
-    alpha = calibration["share"]["alpha"]
-    guess = calibration["share"]
-    code = predict(first[1]["s"], start, calibration["lsb"], guess, threshold)
-
+    positions = []
     for attempt in range(2):
-        code = min(max(code, 1), 126)
-        rows, picked, position, share, levels = confirm(seed, state, code, offset, threshold, div_edges, alpha,
-                                                         comparator_kick, attempt)
+        rows, picked, position, share, levels = confirm(seed, state, choice, offset, threshold, div_edges, calibration,
+                                                comparator_kick, attempt)
+        code = rows[2]["code"]
+        positions.append(position)
         if position == "inside":
             break
-        # The search ends outside the three codes, so the next run centres on the code from the nearest end.
+        # The sharing model's pedestal moves by a few millivolts from run to run, so two runs can put the
+        # crossing on either side of the code where their ranges meet. That code is then taken, and the
+        # error range below spans a step on each side of it.
+        if attempt and positions[0] != position:
+            picked = code + 1 if position == "above" else code - 1
+            break
+        # The search ends outside the three codes, so the next run takes its code from the nearest end.
         end = 2 if position == "above" else 0
-        code = code - 1 + end + int(np.ceil((threshold - levels[end]) / calibration["lsb"])) - 1
+        fixed = code - 1 + end + int(np.ceil((threshold - levels[end]) / calibration["lsb"])) - 1
+        choice = {**choice, "guess": min(max(fixed, 2), 125), "fixed": min(max(fixed, 2), 125)}
     else:
         raise BenchError(f"{seed.name}: the trim codes around {code} do not bracket the threshold")
 
-    cal_rows, trials = rows[1:4], rows[4:]
     # The trials ran at code, so the picked code's step from it is added to their levels.
+    trials = rows[6:]
+    raw = [r["s"] for r in rows[3:6]]
+    steps = [raw[1] - raw[0], raw[2] - raw[1]]
+    lsb = calibration["lsb"]
+    index = picked - code + 1
+    code_level = raw[index] if 0 <= index <= 2 else raw[2] + lsb if index > 2 else raw[0] - lsb
+    below = steps[index - 1] if 1 <= index <= 2 else lsb
+    above = steps[index] if 0 <= index <= 1 else lsb
+    moved = code_level - raw[1]
     mean_kick = 0.5 * (share["early"] + share["late"])
-    moved = levels[picked - code + 1] - levels[1]
     settled = [detector.settled(r["s"], share["alpha"], share["q"], mean_kick) + moved for r in trials]
     offsets = [r["div"] - r["ref"] for r in trials]
+    shift = share["alpha"] / (1 - share["alpha"]) * 0.5 * (share["late"] - share["early"])
     try:
         error, slope, step = detector.lock_point(offsets, settled, DIRECTIONS, threshold)
+        low, centre, high = detector.error_range(offsets, [r["s"] + moved for r in trials], DIRECTIONS, code_level,
+                                                 max(below, 0.0), max(above, 0.0), shift)
     except ValueError as error:
         raise BenchError(f"{seed.name}: {error}") from None
-    window = np.mean([r["off"] - r["on"] for r in cal_rows])
+    window = np.mean([r["off"] - r["on"] for r in rows[3:6]])
     path = np.mean([(r["off"] - r["on"]) - (r["div"] - r["ref"]) - window for r in trials])
-    residue = (threshold - levels[picked - code + 1]) / slope
-    kick = share["alpha"] / (1 - share["alpha"]) * 0.5 * (share["late"] - share["early"]) / slope
+    residue = error - centre
+    kick = shift / slope
     say(f"{seed.name}: offset {offset * 1e3:+.2f} mV (ramp step {gap * 1e3:.2f}), code {picked}, residue "
         f"{residue * 1e12:+.2f} ps, path {path * 1e12:+.2f} ps, kick term {kick * 1e12:+.2f} ps, NS step "
         f"{-step / 2 * 1e3:.2f} mV, K_SPD {slope * 1e-9:.3f} mV/ps, q {share['q'] * 1e3:+.2f} mV "
         f"(residual {share['residual'] * 1e3:.2f}), trials at "
-        + " ".join(f"{o * 1e12:+.2f}" for o in offsets) + f" ps -> lock point {error * 1e12:+.2f} ps")
+        + " ".join(f"{o * 1e12:+.2f}" for o in offsets) + f" ps -> lock point {error * 1e12:+.2f} ps, "
+        f"{low * 1e12:+.2f} to {high * 1e12:+.2f} ps over the residue (CAL steps {steps[0] * 1e3:.2f} "
+        f"{steps[1] * 1e3:.2f} mV)")
     return {"seed": seed.seed, "offset": offset, "code": picked, "residue": residue, "path": path, "kick": kick,
-            "error": error, "slope": slope, "ns_step": -step / 2,
-            "pedestal": float(np.mean([r["pedestal"] for r in cal_rows])), "droop": share["droop"],
+            "error": error, "bound": max(abs(low), abs(high)), "centre": centre, "slope": slope, "ns_step": -step / 2,
+            "pedestal": float(np.mean([r["pedestal"] for r in rows[3:6]])), "droop": share["droop"],
             "lsb": 0.5 * (levels[2] - levels[0])}
 
 
-def confirm(seed, state, code, offset, threshold, div_edges, alpha,
-                                                         comparator_kick, attempt):
-    """CAL cycles at code, code - 1, code, code + 1, then the three time-error trials in normal mode at the
-    code that the search picks.
+def confirm(seed, state, choice, offset, threshold, div_edges, calibration, comparator_kick, attempt):
+    """Two CAL cycles at the guessed code, CAL cycles at code, code - 1, code and code + 1, then the three
+    time-error trials in normal mode at code, all in one run that picks code itself (trim_choice).
 
-    The pick is known only after the run, so the trials run at code and the picked code's own level is
-    carried over as its offset from code in trim steps. DIV comes from div8to10, started so that its first
-    edge meets the first trial.
+    DIV comes from div8to10, started so that its first edge meets the first trial.
     """
-    cal_rising = [FIRST_REF + n * T_REF for n in range(4)]
-    start = cal_rising[-1] + T_REF + REF_CROSSING - div_edges[0]
-    div = [edge + start for edge in div_edges]
+    cal_rising = [FIRST_REF + n * T_REF for n in range(6)]
+    # DIV's first edge after the release comes a period ahead of the trials, because at tt it left the
+    # window 0.9 ps shorter against the time error than the edges after it.
+    start = cal_rising[-1] + T_REF + REF_CROSSING - div_edges[1]
+    div = [edge + start for edge in div_edges[1:]]
     trial_rising = [edge - error - REF_CROSSING for edge, error in zip(div, TRIALS)]
     rising = cal_rising + trial_rising
-    trims = [(0.0, code)] + [(rising[n] - CHANGE, c) for n, c in ((1, code - 1), (2, code), (3, code + 1))]
-    shaping = [(0.0, 0)] + [(rising[4 + n] - CHANGE, way) for n, way in enumerate(DIRECTIONS)]
-    cal = [(0.0, 1), (rising[4] - CHANGE, 0)]
+    # The logic updates the NS bits on CLKREF, which follows REF, so they change at the trial's REF edge.
+    shaping = [(0.0, 0)] + [(rising[6 + n], way) for n, way in enumerate(DIRECTIONS)]
+    cal = [(0.0, 1), (rising[6] - CHANGE, 0)]
     name = f"confirm{attempt}"
-    rows = detector_run(seed, state, name, rising, cal, trims, shaping, start)
-    check_run(seed, rows, [True] * 4 + [False] * 3, offset, name)
-    if any(r["div"] is None for r in rows[4:]):
+    rows = detector_run(seed, state, name, rising, cal, None, shaping, start, calibration["grid"], choice)
+    check_run(seed, rows, [True] * 6 + [False] * 3, offset, name)
+    if any(r["div"] is None for r in rows[6:]):
         raise BenchError(f"{seed.name} {name}: no DIV edge next to a trial's REF edge")
-    share = sharing(seed, rows, comparator_kick, alpha)
-    levels = [detector.settled(r["s"], share["alpha"], share["q"], share["early"]) for r in rows[1:4]]
+    code = rows[2]["code"]
+    codes = [r["code"] for r in rows]
+    if codes[:2] != [choice["guess"]] * 2 or codes[2:] != [code, code - 1, code, code + 1] + [code] * 3:
+        raise BenchError(f"{seed.name} {name}: the run took the codes {codes}")
+    share = sharing(seed, rows, comparator_kick, calibration["share"]["alpha"])
+    levels = [detector.settled(r["s"], share["alpha"], share["q"], share["early"]) for r in rows[3:6]]
     try:
-        picked, position = detector.trim_pick([code - 1, code, code + 1], levels, threshold)
+        picked, position = detector.trim_pick([code - 1, code, code + 1], levels, threshold, calibration["lsb"])
     except ValueError as error:
         raise BenchError(f"{seed.name}: {error}") from None
     say(f"{seed.name} {name}: settled VS2 at codes {code - 1}..{code + 1} from the threshold "
@@ -451,13 +537,21 @@ def main():
     state = supply_state(corner, corner.folder, "supply_op", 8, 0.486 / 3.7e-3)
 
     nominal = Seed(corner, text, lengths, 0)
-    div_edges = divider_edges(nominal.corner, 3)
+    div_edges = divider_edges(nominal.corner, 4)
     offset, _, comparator_kick = comparator_offset(nominal)
     rows, lsb = nominal_calibration(nominal, state)
     share = sharing(nominal, rows, comparator_kick)
     check_run(nominal, rows, [True] * len(rows), offset, "calibration")
     code = predict(rows[1]["s"], NOMINAL_CODE, lsb, share, vdd / 2 + offset)
-    calibration = {"lsb": lsb, "share": share, "code": min(max(code, 2), 125)}
+    # The grid runs to 50 ps past the longest nominal window, which leaves room for the +6 ps trial.
+    grid_end = max(r["off"] - r["ref"] for r in rows[1:]) + 50e-12
+    resets = [r for r in rows[1:] if r["rst"] is not None]
+    if not resets:
+        raise BenchError("no whole RST pulse in the calibration run")
+    reset = float(np.mean([0.5 * (r["rst"][0] + r["rst"][1]) - r["ref"] for r in resets])) + REF_CROSSING
+    calibration = {"lsb": lsb, "share": share, "code": min(max(code, 2), 125), "grid": grid_end, "reset": reset}
+    say(f"nominal: RST from {np.mean([r['rst'][0] - r['ref'] for r in resets]) * 1e9:.3f} to "
+        f"{np.mean([r['rst'][1] - r['ref'] for r in resets]) * 1e9:.3f} ns after REF; TRIM changes at {reset * 1e9:.3f} ns")
     pedestal = rows[1]["pedestal"]
     say(f"nominal: trim step {lsb * 1e3:.3f} mV, alpha {share['alpha']:.3f}, q {share['q'] * 1e3:+.2f} mV, "
         f"offset {offset * 1e3:+.2f} mV, code {code}, CAL window {(rows[1]['off'] - rows[1]['on']) * 1e12:.2f} ps, "
@@ -471,9 +565,12 @@ def main():
     for future in futures:
         results.append(future.result())  # a failed seed fails the bench
 
+    # The figure takes the larger of the statistic of the model's lock points and the worst seed's range.
     errors = [r["error"] for r in results]
     total, worst, spread = detector.static_error(errors)
-    figure("static_error_ps", total * 1e12)
+    bound = max(r["bound"] for r in results)
+    figure("static_error_ps", max(total, bound) * 1e12)
+    figure("worst_range_ps", bound * 1e12)
     figure("worst_seed_ps", worst * 1e12)
     figure("mean_3sigma_ps", spread * 1e12)
     figure("mean_error_ps", float(np.mean(errors)) * 1e12)
