@@ -29,7 +29,7 @@ REF_CROSSING = 10e-12
 FIRST_REF = 1e-9
 CHANGE = 0.9e-9  # codes and modes change this long before a REF edge, after the last cycle's RST
 NOMINAL_CODE = 64
-LSB_SPAN = 8
+LSB_SPAN = 32
 TRIALS = (-6e-12, 0.0, 6e-12)
 DIRECTIONS = (1, -1, 1)  # NSU after an early decision, NSD after a late one
 NS_CODE = 0b1100
@@ -366,7 +366,7 @@ def check_run(seed, rows, cal, offset, name):
                              f"from the threshold that the comparator alone gave")
 
 
-def sharing(seed, rows, comparator_kick, alpha=None):
+def sharing(seed, rows, comparator_kick, alpha=None, limit=1e-3):
     """alpha, q and the kicks after early and late decisions, from the cycles of one run after its first.
 
     alpha is fitted where it is not given. A seed takes the nominal alpha, which the ideal capacitors set,
@@ -385,7 +385,7 @@ def sharing(seed, rows, comparator_kick, alpha=None):
         steps = after - (1 - alpha) * source - alpha * before
         q = float(np.mean(steps))
         residual = float(np.max(np.abs(steps - q)))
-    if not 0.6 < alpha < 0.95 or residual > 1e-3:
+    if not 0.6 < alpha < 0.95 or residual > limit:
         raise BenchError(f"{seed.name}: charge sharing gives alpha {alpha:.3f} with a residual of "
                          f"{residual * 1e3:.2f} mV")
     droop = [r["kick"] - comparator_kick[r["dec"]] for r in rows if "kick" in r]
@@ -397,14 +397,20 @@ def sharing(seed, rows, comparator_kick, alpha=None):
 
 
 def nominal_calibration(seed, state):
-    """Trim step, charge sharing and pedestal of the nominal detector in CAL mode at codes 64, 64, 72 and 56."""
-    codes = [NOMINAL_CODE, NOMINAL_CODE, NOMINAL_CODE + LSB_SPAN, NOMINAL_CODE - LSB_SPAN]
+    """Trim step, charge sharing, pedestal and phases of the nominal detector in CAL mode.
+
+    The step is the mean over codes 32 to 96, because the ladder's steps differ by up to a step at its
+    major transitions and the guess in trim_choice reaches over tens of codes. Each code runs twice, and
+    the second cycle is read, because TRIM changes here after RST and VS1 keeps part of the code before.
+    """
+    codes = [NOMINAL_CODE, NOMINAL_CODE, NOMINAL_CODE + LSB_SPAN, NOMINAL_CODE + LSB_SPAN,
+             NOMINAL_CODE - LSB_SPAN, NOMINAL_CODE - LSB_SPAN]
     rising = [FIRST_REF + n * T_REF for n in range(len(codes))]
     schedule = [(0.0, codes[0])] + [(time - CHANGE, code) for time, code in zip(rising[1:], codes[1:])]
     rows = detector_run(seed, state, "calibration", rising, [(0.0, 1)], schedule, [(0.0, 0)])
     if [r["code"] for r in rows] != codes:
         raise BenchError(f"the calibration run took the codes {[r['code'] for r in rows]}")
-    lsb = (rows[2]["s"] - rows[3]["s"]) / (2 * LSB_SPAN)
+    lsb = (rows[3]["s"] - rows[5]["s"]) / (2 * LSB_SPAN)
     if not lsb > 0:
         raise BenchError(f"the trim step has the wrong sign ({lsb * 1e3:.3f} mV)")
     return rows, lsb
@@ -540,7 +546,9 @@ def main():
     div_edges = divider_edges(nominal.corner, 4)
     offset, _, comparator_kick = comparator_offset(nominal)
     rows, lsb = nominal_calibration(nominal, state)
-    share = sharing(nominal, rows, comparator_kick)
+    # The nominal run spans 0.2 V of VS1, over which alpha moves with the junction capacitances, so its fit
+    # is looser. It serves only the guess and the seeds' alpha.
+    share = sharing(nominal, rows, comparator_kick, limit=2e-3)
     check_run(nominal, rows, [True] * len(rows), offset, "calibration")
     code = predict(rows[1]["s"], NOMINAL_CODE, lsb, share, vdd / 2 + offset)
     # The grid runs to 50 ps past the longest nominal window, which leaves room for the +6 ps trial.
@@ -586,6 +594,8 @@ def main():
     figure("k_spd_mv_ps", float(np.mean([r["slope"] for r in results])) * 1e-9)
     figure("ns_step_mv", float(np.mean([r["ns_step"] for r in results])) * 1e3)
     figure("trim_lsb_mv", lsb * 1e3)
+    figure("trim_code_min", min(r["code"] for r in results))
+    figure("trim_code_max", max(r["code"] for r in results))
     figure("pedestal_mv", pedestal * 1e3)
     figure("pedestal_codes", pedestal / lsb)
     figure("pedestal_seeds_mv", float(np.mean([r["pedestal"] for r in results])) * 1e3)
@@ -596,6 +606,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, ValueError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)
         sys.exit(1)
