@@ -123,8 +123,8 @@ def trim_pick(codes, levels, threshold, lsb, bits=7):
     The search sets each bit from the MSB down where the trial code's VS2 lies below the threshold. Trials
     on the three codes use their levels, and any other trial the nearest of them moved by lsb a code, so
     a step that falls or nearly vanishes between the three codes is judged as the search would judge it.
-    Returns (code, "inside") when the search ends on the first or middle code, and (None, "below") or
-    (None, "above") when it ends under or over them.
+    Returns (code, "inside") when the search ends on one of the three codes, and (None, "below") or
+    (None, "above") when it ends under or over them. On the last code the step above it is not measured.
     """
     codes = [int(code) for code in codes]
     levels = np.asarray(levels, dtype=float)
@@ -147,7 +147,7 @@ def trim_pick(codes, levels, threshold, lsb, bits=7):
             code = trial
     if code < codes[0]:
         return None, "below"
-    if code > codes[1]:
+    if code > codes[2]:
         return None, "above"
     return code, "inside"
 

@@ -461,6 +461,7 @@ def seed_run(seed, state, calibration, div_edges):
     lsb = calibration["lsb"]
     index = picked - code + 1
     code_level = raw[index] if 0 <= index <= 2 else raw[2] + lsb if index > 2 else raw[0] - lsb
+    # The step above the last code is not measured, so it is taken as the mean step.
     below = steps[index - 1] if 1 <= index <= 2 else lsb
     above = steps[index] if 0 <= index <= 1 else lsb
     moved = code_level - raw[1]

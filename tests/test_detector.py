@@ -120,7 +120,8 @@ def test_settled_known_answer():
     ([0.340, 0.345, 0.351], (11, "inside")),
     ([0.346, 0.351, 0.356], (10, "inside")),
     ([0.351, 0.356, 0.361], (None, "below")),
-    ([0.330, 0.335, 0.340], (None, "above")),
+    ([0.336, 0.341, 0.347], (12, "inside")),
+    ([0.330, 0.335, 0.3449], (None, "above")),
 ])
 def test_trim_pick(levels, expected):
     assert detector.trim_pick([10, 11, 12], levels, 0.350, 5e-3) == expected
