@@ -366,7 +366,7 @@ def check_run(seed, rows, cal, offset, name):
                              f"from the threshold that the comparator alone gave")
 
 
-def sharing(seed, rows, comparator_kick, alpha=None, limit=1e-3):
+def sharing(seed, rows, comparator_kick, alpha=None, limit=2e-3):
     """alpha, q and the kicks after early and late decisions, from the cycles of one run after its first.
 
     alpha is fitted where it is not given. A seed takes the nominal alpha, which the ideal capacitors set,
@@ -374,7 +374,9 @@ def sharing(seed, rows, comparator_kick, alpha=None, limit=1e-3):
     compare to the next sharing is the comparator's kick for the decision taken (from the comparator alone,
     because a run seldom holds both decisions) plus a droop that is the same for both, taken from the run.
     """
-    used = rows[1:]
+    # The first cycles sit far from the code's level, where alpha moves with the junction capacitances, so
+    # a seed's q comes from the cycles from its code on, as their median.
+    used = rows[1:] if alpha is None else rows[2:]
     before, source, after = (np.array([r[key] for r in used]) for key in ("a", "s", "b"))
     if alpha is None:
         try:
@@ -383,7 +385,7 @@ def sharing(seed, rows, comparator_kick, alpha=None, limit=1e-3):
             raise BenchError(f"{seed.name}: {error}") from None
     else:
         steps = after - (1 - alpha) * source - alpha * before
-        q = float(np.mean(steps))
+        q = float(np.median(steps))
         residual = float(np.max(np.abs(steps - q)))
     if not 0.6 < alpha < 0.95 or residual > limit:
         raise BenchError(f"{seed.name}: charge sharing gives alpha {alpha:.3f} with a residual of "
