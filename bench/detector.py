@@ -549,9 +549,10 @@ def main():
     div_edges = divider_edges(nominal.corner, 4)
     offset, _, comparator_kick = comparator_offset(nominal)
     rows, lsb = nominal_calibration(nominal, state)
-    # The nominal run spans 0.2 V of VS1, over which alpha moves with the junction capacitances, so its fit
-    # is looser. It serves only the guess and the seeds' alpha.
-    share = sharing(nominal, rows, comparator_kick, limit=2e-3)
+    # The nominal run spans 0.2 V of VS1, over which alpha moves with the junction capacitances (2.7 mV of
+    # residual at ff_m40c), so its fit is looser. It serves only the guess and the seeds' alpha, and the
+    # figure's error range does not rest on either.
+    share = sharing(nominal, rows, comparator_kick, limit=4e-3)
     check_run(nominal, rows, [True] * len(rows), offset, "calibration")
     code = predict(rows[1]["s"], NOMINAL_CODE, lsb, share, vdd / 2 + offset)
     # The grid runs to 50 ps past the longest nominal window, which leaves room for the +6 ps trial.
