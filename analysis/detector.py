@@ -210,7 +210,7 @@ def pedestal(time, vs1, switch_on, charge_off):
     charge switch's gate crosses VDD/2, taken back to that instant, less VS1 just before it. Returns
     (pedestal, early slope)."""
     time, vs1 = np.asarray(time, dtype=float), np.asarray(vs1, dtype=float)
-    if not charge_off - switch_on > 130e-12:
+    if not charge_off - switch_on > 115e-12:
         raise ValueError(f"charge window of {(charge_off - switch_on) * 1e12:.1f} ps is too short for a slope")
     inside = (time >= switch_on + 50e-12) & (time <= switch_on + 110e-12)
     if np.count_nonzero(inside) < 5:

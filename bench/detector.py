@@ -344,7 +344,9 @@ def cycles(corner, data, rising, name):
         gate = edges.window(crossings("v(xdet.xsource.chgb)", "falling"), row["on"], row["off"])
         if gate.size != 1:
             raise BenchError(f"{corner.folder.name} {name}: the charge switch turned on {gate.size} times in cycle {index}")
-        row["pedestal"], row["slope"] = detector.pedestal(time, data["v(xdet.vs1)"], float(gate[0]), row["off"])
+        # The pedestal is read in CAL mode only, because a trial's window can be too short for the fit at ff.
+        row["pedestal"], row["slope"] = (detector.pedestal(time, data["v(xdet.vs1)"], float(gate[0]), row["off"])
+                                         if row["cal"] else (None, None))
         rows.append(row)
     for row, following in zip(rows, rows[1:]):
         row["kick"] = following["a"] - row["b"]
