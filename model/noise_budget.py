@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 FILTER = Path(__file__).resolve().parent.parent / "rtl" / "pi_filter.sv"
+REGISTERS = Path(__file__).resolve().parent.parent / "rtl" / "regs.sv"
 
 # Loop at N = 20 in the 1x gear. The model bench passes its measured k_spd, v_fb, alpha, k_fi and k_fp,
 # and these values only stand in for a gain that has not been measured.
@@ -141,24 +142,31 @@ def source_time(frequency, detector, f_ref):
 
 # Loop
 
-def read_filter(path=FILTER):
-    """The 1x gear's integral step (in FI LSBs), FP's two codes and the FI fraction, from the RTL."""
+def read_filter(path=FILTER, registers=REGISTERS):
+    """The 1x gear's integral step (in FI LSBs), FP's two codes and the FI fraction, from the RTL.
+
+    The two codes are pi_filter's SLOW_HIGH and SLOW_LOW, and the integral step is the KI_SLOW register's
+    reset value over the integrator's fraction.
+    """
     text = Path(path).read_text()
     values = {}
-    for name in ("fast1", "slow1", "ki1"):
-        match = re.search(rf"parameter\s+logic\s+\[(\d+):0\]\s+{name}\s*=\s*\d+'d(\d+)", text)
+    for name in ("SLOW_HIGH", "SLOW_LOW"):
+        match = re.search(rf"parameter\s+logic\s+\[\d+:0\]\s+{name}\s*=\s*\d+'d(\d+)", text)
         if not match:
             raise ValueError(f"{path}: no parameter {name}")
-        values[name] = int(match.group(2))
-        if name == "ki1":
-            width = int(match.group(1)) + 1
+        values[name] = int(match.group(1))
+    accumulator = re.search(r"logic\s+\[(\d+):0\]\s+acc;", text)
     fine = re.search(r"output\s+logic\s+\[(\d+):0\]\s+fi\b", text)
-    if not fine:
-        raise ValueError(f"{path}: no FI output")
-    fraction = width - int(fine.group(1)) - 1
-    if values["fast1"] <= values["slow1"] or values["ki1"] == 0 or fraction <= 0:
-        raise ValueError(f"{path}: 1x gear with FP {values['fast1']} and {values['slow1']}, ki {values['ki1']}")
-    return {"fp_step": values["fast1"] - values["slow1"], "ki": values["ki1"] / 2 ** fraction,
+    if not accumulator or not fine:
+        raise ValueError(f"{path}: no integrator or no FI output")
+    fraction = int(accumulator.group(1)) - int(fine.group(1))
+    step = re.search(r"ki_slow\s*<=\s*8'd(\d+);", Path(registers).read_text())
+    if not step:
+        raise ValueError(f"{registers}: no reset value of ki_slow")
+    ki = int(step.group(1))
+    if values["SLOW_HIGH"] <= values["SLOW_LOW"] or ki == 0 or fraction <= 0:
+        raise ValueError(f"{path}: 1x gear with FP {values['SLOW_HIGH']} and {values['SLOW_LOW']}, ki {ki}")
+    return {"fp_step": values["SLOW_HIGH"] - values["SLOW_LOW"], "ki": ki / 2 ** fraction,
             "fraction_bits": fraction}
 
 

@@ -96,11 +96,12 @@ def divider_record(delay, n_divs=bench_model.DIVIDERS):
     return data
 
 
-def test_divider_delay_is_folded_into_half_a_period():
+def test_divider_delay_counts_from_the_falling_edge_release_and_is_folded():
+    # released half a period (2 ns) after REF's edge, so DIV sits at delay + 2 ns, folded to +-2 ns
     delays = bench_model.divider_delays(divider_record({16: 2.05e-9, 18: 1.0e-9, 20: 4.07e-9}), 0.7)
-    assert delays[16] == pytest.approx(2.05e-9 - 4e-9, abs=2e-12)
-    assert delays[18] == pytest.approx(1.0e-9, abs=2e-12)
-    assert delays[20] == pytest.approx(0.07e-9, abs=2e-12)
+    assert delays[16] == pytest.approx(0.05e-9, abs=2e-12)
+    assert delays[18] == pytest.approx(-1.0e-9, abs=2e-12)
+    assert delays[20] == pytest.approx(2.07e-9 - 4e-9, abs=2e-12)
 
 
 def test_sweep_figures_known_answer():

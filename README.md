@@ -171,11 +171,11 @@ edges from the phase itself, so no step size moves them.
 | Folder | Contents |
 |---|---|
 | `netlist/` | one leaf block a file, the parents `vbbpd.sp` and `pll.sp`, and `junctions.py`, which writes and checks the junction areas |
-| `rtl/` | the loop filter |
-| `model/` | the settling runs' Verilog-A oscillator, the behavioural loop, the d_cosim wrapper, the limited BSIM-CMG patch |
+| `rtl/` | the logic: `cupvane_ctrl` with the sequencer, band search, centring, loop filter, lock detection and registers |
+| `model/` | the loop model (Verilog-A ring, behavioural regulator and detector, decks), the noise budget, the settling runs' Verilog-A oscillator, the d_cosim wrappers, the older Icarus behavioural loop, the limited BSIM-CMG patch |
 | `analysis/` | measurement code shared by benches and model (edges, lock window, spur, power, periodic jitter) |
-| `bench/` | the band, hold, supply and loop bench scripts (the loop's transistor run in `transistor.py`), the pulse generator deck and the demo |
-| `tb/` | the loop filter's unit testbench |
+| `bench/` | the band, hold, supply, loop, model, detector and logic bench scripts (the loop's transistor run in `transistor.py`, the noise measurements in `noise.py`), the pulse generator deck and the demo |
+| `tb/` | the loop filter's unit testbench, the logic bench and the reset test |
 | `signoff/` | the configuration, the copy of the locked limits, `pending` |
-| `tests/` | pytest for `analysis/` and the benches' helpers, and the planted faults |
+| `tests/` | pytest for `analysis/`, the benches' helpers and the noise budget, the logic bench's plants (`cases/`) and the planted faults |
 | `doc/` | design review, failures, simulation cost, plots |
