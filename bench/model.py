@@ -386,6 +386,7 @@ def main():
                              gains={"k_vreg": sweep["k_vreg"], "k_fi": sweep["k_fi"]})
     loop = {"k_spd": gains["k_spd"], "v_fb": gains["v_fb"], "alpha": gains["alpha"], "k_fi": sweep["k_fi"],
             "k_fp": sweep["k_fp"]}
+    noise.save(corner.folder / "noise_budget.json", measured, None, loop)
     result = noise_budget.budget(measured, loop)
     noise.save(corner.folder / "noise_budget.json", measured, result, loop)
     noise.report(result)
