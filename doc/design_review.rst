@@ -189,8 +189,10 @@ plan added UP-1 to UP-5. The column "Here" says whether the repairs of this roun
      - In CAL mode the DIV path's own delay stays outside the trim, 8.4 ps in all against 8.
      - serious
      - Drive DIV through div8to10's output stage in the detector bench.
-     - Detector bench (not built yet).
-     - no
+     - Detector bench: comparator offset, path skews, the trim computed and confirmed at c-1, c and c+1,
+       three time-error trials a seed. It still takes about 30 CPU minutes a corner against its 15
+       (listed as open).
+     - yes
    * - LR-8
      - pi_filter: preset through the asynchronous reset, no saturation flag, FP toggling all three bits,
        gear gains off the measured gains.
@@ -232,8 +234,10 @@ plan added UP-1 to UP-5. The column "Here" says whether the repairs of this roun
      - The detector bench's centring search would not fit its CPU cap.
      - serious
      - Offsets and skews on small blocks, trim computed and confirmed.
-     - Detector bench (not built yet).
-     - no
+     - Detector bench: comparator offset, path skews, the trim computed and confirmed at c-1, c and c+1,
+       three time-error trials a seed. It still takes about 30 CPU minutes a corner against its 15
+       (listed as open).
+     - yes
    * - UP-4
      - -34 dB at 50 MHz was derived at 15 GHz/V.
      - serious
@@ -245,4 +249,69 @@ plan added UP-1 to UP-5. The column "Here" says whether the repairs of this roun
      - serious
      - Areas and perimeters from the fin and gate pitch on every device, checked by ``make test``.
      - Every transistor figure; the band bench's shift is in the README.
+     - yes
+
+Review of the logic and the loop model
+--------------------------------------
+
+The logic, the loop model, the noise budget and the detector bench were built side by side, and each
+found faults in the others' assumptions. The column "Here" says whether this round mends the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 24 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Here
+   * - LM-1
+     - div8to10's first DIV edge comes ten div2 input cycles after its release (2.11 ns at N = 20, tt).
+       Released on CLKREF's rising edge, DIV restarted 1.4 to 1.9 ns early, outside the detector's
+       window, and no cold start of the model held lock.
+     - blocking
+     - The divider is released on CLKREF's falling edge, so DIV starts 0.1 to 0.6 ns late, and lock
+       detection skips the first half cycle of div2 edges.
+     - Model bench cold starts (``lock_time``), logic bench plants with the divider's real restart phase,
+       the d_cosim check of the release time.
+     - yes
+   * - LM-2
+     - At 1x, FP toggled between 4 and 3, which switches all three plates of the bank.
+     - serious
+     - FP toggles 4 and 5 (one plate). The presets aim FP = 4 half a step below the mean.
+     - ``tb/pi_filter_tb.sv`` and the loop bench.
+     - yes
+   * - LM-3
+     - With the measured gains KI/KP was 1/17 to 1/24 at 1x, and the acquisition gear raised KP 7 times
+       and KI 4 times.
+     - serious
+     - ki 3 at 1x (KI/KP 1/22 to 1/32). The fast gear uses FP 2 and 7 with ki 9, and lock also needs
+       the fast gear settled.
+     - Logic bench (14 cases), ``make logic-sweep`` (300 random plants), loop bench lock rows.
+     - yes
+   * - LM-4
+     - The logic drives NSD3 (half a trim LSB) during CAL so that centring rounds to the nearest code, but
+       cdac's enable NAND blocks the DAC step while CAL is high, so on transistors the search keeps the
+       code below the lock point (a residue of 0 to 1 LSB, not half an LSB either way).
+     - serious
+     - Not mended yet. The detector bench counts the one-sided residue in its figure.
+     - Detector bench (``static_phase_error``), listed as open.
+     - no
+   * - LM-5
+     - The C-2C DAC is not monotonic at code 71 to 72 on some seeds (a step of about 0 mV at tt and -3 mV
+       at ff), so a search can end two codes off there.
+     - serious
+     - Not mended yet (cdac sizing).
+     - Detector bench seeds, listed as open.
+     - no
+   * - LM-6
+     - A 20 ps phase step is slew-limited, so the step comparison could not see a 2x error of K_SPD or
+       V_fb.
+     - serious
+     - The step run takes a +4 ps step at cycle 0 and a +20 ps step at cycle 40, and both are compared.
+       With K_SPD or V_fb off by 2 the model differs by 25 to 89% from the right model, but a halved V_fb
+       gave only 18.5% against the settling run.
+     - Loop bench ``step_agreement``, ``tests/test_step_sensitivity.py``.
      - yes
