@@ -96,6 +96,10 @@ reads 2.3 mV below. Of the 11.6 mV between the two, 5.8 mV comes from the settli
 and 4.2 mV from the behavioural DIV's slower edge, so the settling runs lock about 6 ps earlier than the
 transistor detector would (listed as open).
 
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until every row is met,
+`signoff/pending` lists what is open with its figure or reason, and the run ends in `SIGNOFF OPEN`.
+
+
 ## Logic, loop model and noise budget
 
 The logic (`rtl/`, top `cupvane_ctrl`) takes the loop from reset to lock by itself. After a 0.5 us soft
@@ -135,10 +139,6 @@ through the loop's transfer functions. ngspice's devices are silent in transient
 noise are estimates.
 
 ![Phase noise by source](doc/phase_noise.png)
-
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until every row is met,
-`signoff/pending` lists what is open with its figure or reason, and the run ends in `SIGNOFF OPEN`.
-
 ## Use
 
 | Command | What it does |
