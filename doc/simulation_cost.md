@@ -42,6 +42,9 @@ corners first, so between 9 and 14 ngspice processes shared the 8 cores for most
 | loop, step run | 30 | 21.5 | 19.4 | 22.7 | 121 reference cycles, the same |
 | loop, transistor run | 30 | 22.4 | 17.2 | 27.5 | state preparation (snapshots, the detector alone) and 10 cycles of pll.sp, CPU time of every process |
 | pulsegen | | about 1 | about 1 | about 1 | the timing deck |
+| model | 8 | @MT | @MS | @MF | supply start-up and band step, one ring sweep on an ideal VREG, the divider restart, five detector cycles, three cold starts of the loop model side by side, the noise measurements (ISF transient, .noise at 24 bias points, regulator and detector .noise) and one noisy model run |
+| detector | 15 | @DT | @DS | @DF | comparator offset, nominal calibration, then ten mismatch seeds two at a time, each with its CAL cycles and three time-error trials |
+| logic | 2 | @LG | | | Verilator build and 14 plants, the Icarus reset test (no corners) |
 | fault stage | 12 | | | | the band bench at every corner with the regulator fault: 9.6 minutes of wall time |
 
 Every bench keeps its cap. The band bench took 8.8 to 19.7 CPU minutes a run before its ring readings
