@@ -33,9 +33,9 @@ Every figure below comes from the clean-clone CI run named in the Simulation cos
 | band_low | at most 4.0 GHz at every corner, -40 and 125 C | worst 3.19 GHz (ff_m40c at 125 C) | band bench | transistors | met |
 | band_high | at least 5.0 GHz, same | worst 6.30 GHz (ss_125c at 125 C) | band bench | transistors | met |
 | band_overlap | at least 3% across 4.0 to 5.0 GHz, same | worst 5.64% (ff_m40c at -40 C), then 5.77% (tt_25c at -40 C) | band bench | transistors | met |
-| jitter | at most 5 ps rms, 10 kHz to 40 MHz | tt @TTJ, ss @SSJ, ff @FFJ ps rms | model bench, noise budget | model estimate from transistor sensitivities and device noise | met |
+| jitter | at most 5 ps rms, 10 kHz to 40 MHz | tt 1.66, ss 2.41, ff 1.46 ps rms | model bench, noise budget | model estimate from transistor sensitivities and device noise | met |
 | jitter_stretch | 4 ps rms (stretch) | the same | model bench, noise budget | model estimate | met |
-| shaping_stretch | 2 dB lower in band with shaping (stretch) | tt @TTS, ss @SSS, ff @FFS dB | model bench, noise budget | model estimate | met |
+| shaping_stretch | 2 dB lower in band with shaping (stretch) | tt 5.3, ss 6.1, ff 5.4 dB | model bench, noise budget | model estimate | met |
 | power | at most 18 mW at tt | 3.98 mW (ss 3.78, ff 4.08) | loop bench, transistor run | transistors | met |
 | ref_spur | at most -35 dBc | tt -68.5, ss -62.8, ff -71.1 dBc (worst of f_ref, f_ref/2 and f_ref/5) | loop bench, transistor run | transistors | met |
 | lock_tt | at most 20 ps pp over the last 64 cycles, tt | 11.5 ps pp | loop bench, lock run at tt_25c | transistor detector, behavioural oscillator and divider | met |
@@ -45,7 +45,7 @@ Every figure below comes from the clean-clone CI run named in the Simulation cos
 | step_agreement | at most 20% | @STEP | loop bench, step run against the model's run of the same steps | transistor detector and model | pending |
 | supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | tt 0.23, ss 0.16, ff 0.73 ps pp | supply bench | transistors | met |
 | static_phase_error | at most 8 ps after trim, over mismatch | @SPE | detector bench, 10 delvtrand seeds a corner | transistors | pending |
-| lock_time | at most 8 us from reset, worst of N = 16, 18, 20 | tt @TTL, ss @SSL, ff @FFL us | model bench, cold starts | model | met |
+| lock_time | at most 8 us from reset, worst of N = 16, 18, 20 | tt 6.67, ss 6.78, ff 5.91 us | model bench, cold starts | model | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | 0 failures, 14 cases, 0 unknowns | logic bench (Verilator) and reset test (Icarus) | RTL | met |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | none | ORFS flow, not built | layout | pending |
 | supply_rejection (project row) | VREG/VDD at most -38.8 dB at 50 MHz | tt -48.3, ss -40.6, ff -47.9 dB | supply bench, .ac | transistors | met |
@@ -138,7 +138,30 @@ held in its integration phase, and quantization through (1 - 0.8 z^-1), and it r
 through the loop's transfer functions. ngspice's devices are silent in transient, so jitter and phase
 noise are estimates.
 
-![Phase noise by source](doc/phase_noise.png)
+![Phase noise by source, model estimate from the model bench of the final clean-clone CI run (`model/noise_plot.py`)](doc/phase_noise.png)
+
+In the final CI run the budget gives, in ps rms from 10 kHz to 40 MHz at 5.0 GHz (model estimate):
+
+| Source | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| ring (thermal and flicker through its ISF) | 0.45 | 0.59 | 0.40 |
+| regulator, ladder and bias through K_VREG | 1.54 | 2.30 | 1.31 |
+| detector (charge source, kT/C, comparator) | 0.42 | 0.41 | 0.44 |
+| shaped quantization | 0.15 | 0.13 | 0.18 |
+| reference (assumed -150 dBc/Hz), dividers, buffer, FI dither | 0.11 | 0.09 | 0.13 |
+| total | 1.66 | 2.41 | 1.46 |
+
+The regulator path is the largest source at every corner. Its noise peaks near the loop's bandwidth
+(8.5, 5.2 and 13 MHz at tt, ss and ff from the measured gains), where the bias core's flicker tail on VREG
+is no longer suppressed. The budget also gives the time error left at the detector: 1.72, 2.45 and 1.53
+ps rms. At ss that is beyond the detector's linear range of about 2 ps, so the linear estimate there is
+optimistic (listed as open). The model bench's seeded noisy run in lock, with 0.5 MHz rms of white
+frequency noise a cycle, keeps every cycle within 2 ps, but it leaves out the regulator's slow wander.
+
+The cold starts of the model lock 5.2 to 6.8 us after reset (worst N = 16 at tt, 18 at ss and ff). The
+parameters come from the same run: K_VREG 21.1, 13.2 and 29.6 GHz/V, K_SPD 2.31, 1.68 and 2.87 mV/ps,
+V_fb 4.7 to 5.0 mV, alpha 0.82 to 0.83, and DIV restarting 91 to 127 ps late at N = 20.
+
 ## Use
 
 | Command | What it does |
