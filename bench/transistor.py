@@ -34,7 +34,9 @@ STEP_OPTION = ".option chgtol=1e-16"
 FREE_RUN = 10e-9
 LINK = 7e-9
 SAVED = 5.5e-9
-LINKS = 4
+# At ff_m40c the supply still moved by 0.3 MHz worth from one link to the next after four links, when the
+# goal sat between two FI codes, so the search gets six.
+LINKS = 6
 REF_EDGE = 20e-12
 
 # Nets of the snapshot decks that the run drives from its own sources, or that the detector owns there

@@ -36,15 +36,15 @@ Every figure below comes from the clean-clone CI run named in the Simulation cos
 | jitter | at most 5 ps rms, 10 kHz to 40 MHz | tt 1.66, ss 2.41, ff 1.46 ps rms | model bench, noise budget | model estimate from transistor sensitivities and device noise | met |
 | jitter_stretch | 4 ps rms (stretch) | the same | model bench, noise budget | model estimate | met |
 | shaping_stretch | 2 dB lower in band with shaping (stretch) | tt 5.3, ss 6.1, ff 5.4 dB | model bench, noise budget | model estimate | met |
-| power | at most 18 mW at tt | 3.98 mW (ss 3.78, ff 4.08) | loop bench, transistor run | transistors | met |
-| ref_spur | at most -35 dBc | tt -68.5, ss -62.8, ff -71.1 dBc (worst of f_ref, f_ref/2 and f_ref/5) | loop bench, transistor run | transistors | met |
-| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 11.5 ps pp | loop bench, lock run at tt_25c | transistor detector, behavioural oscillator and divider | met |
-| lock | the same at every corner | tt 11.5, ss 12.5, ff 13.6 ps pp | loop bench, lock run | same | met |
-| lock_frequency | at most 100 ppm | tt 26.6, ss 12.0, ff 18.1 ppm | loop bench, lock run | same | met |
-| lock_start | at least 50 ps at the start | tt 61.1, ss 61.6, ff 61.8 ps | loop bench, lock run | same | met |
-| step_agreement | at most 20% | @STEP | loop bench, step run against the model's run of the same steps | transistor detector and model | pending |
+| power | at most 18 mW at tt | 3.98 mW (ss 3.78) | loop bench, transistor run | transistors | met |
+| ref_spur | at most -35 dBc | tt -50.2, ss -50.6 dBc (worst of f_ref, f_ref/2 and f_ref/5), ff none (see below) | loop bench, transistor run | transistors | met at tt and ss |
+| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 9.28 ps pp | loop bench, lock run at tt_25c | transistor detector, behavioural oscillator and divider | met |
+| lock | the same at every corner | tt 9.28, ss 13.2 ps pp; ff 8.90 printed, but the bench then failed (see below) | loop bench, lock run | same | met at tt and ss |
+| lock_frequency | at most 100 ppm | tt 19.8, ss 35.8 ppm; ff 22.2 printed | loop bench, lock run | same | met at tt and ss |
+| lock_start | at least 50 ps at the start | tt 60.5, ss 61.0 ps; ff 61.2 printed | loop bench, lock run | same | met at tt and ss |
+| step_agreement | at most 20% | tt 22.8, ss 122.9, ff 57.8% (the +20 ps step alone: 5.4, 12.8 and 1.5%) | loop bench, step run against the model's run of the same steps | transistor detector and model | pending |
 | supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | tt 0.23, ss 0.16, ff 0.73 ps pp | supply bench | transistors | met |
-| static_phase_error | at most 8 ps after trim, over mismatch | @SPE | detector bench, 10 delvtrand seeds a corner | transistors | pending |
+| static_phase_error | at most 8 ps after trim, over mismatch | tt 6.57 ps (10 seeds), ss 8.28 ps (10 seeds), ff none (the bench stopped on seed 7's charge-sharing fit) | detector bench, 10 delvtrand seeds a corner | transistors | pending |
 | lock_time | at most 8 us from reset, worst of N = 16, 18, 20 | tt 6.67, ss 6.78, ff 5.91 us | model bench, cold starts | model | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | 0 failures, 14 cases, 0 unknowns | logic bench (Verilator) and reset test (Icarus) | RTL | met |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | none | ORFS flow, not built | layout | pending |
@@ -72,10 +72,10 @@ The loop rows come from the two-run form that the specification allows, because 
 loop would take 6 to 10 hours a corner here (see the Simulation cost document). Presets come first.
 Then three runs go on side by side. The lock run starts 61 ps off with the detector, bias and supply on
 transistors and a behavioural oscillator and divider fitted at that corner (`model/dco.va`), goes
-through acquisition in the 4x gear for 80 cycles and ends with the 64 cycles that lock, lock_frequency
+through acquisition in the fast gear for 80 cycles and ends with the 64 cycles that lock, lock_frequency
 and lock_start read. In those 64 cycles its decisions go both ways at every corner, and the bench leaves
-the lock figures out if they do not. The 4x gear ends at cycle 80 of 120, so the first 23 of the 64
-cycles are still in the 4x gear (FP 0 and 7) and only the last 41 in the 1x gear, and the lock figures
+the lock figures out if they do not. The fast gear ends at cycle 80 of 120, so the first 23 of the 64
+cycles are still in the fast gear (FP 2 and 7) and only the last 41 in the 1x gear, and the lock figures
 do not yet come from the 1x gear alone (listed as open). The step run starts in lock, takes a +4 ps step on REF at cycle 0 and a
 +20 ps step at cycle 40, and the loop model runs the same steps from the same presets for the step
 comparison. The transistor run holds every block on
@@ -86,8 +86,12 @@ of its own over two reference cycles. REF's first edge is placed 10 ps ahead of 
 shaping range, so the first decisions are judged. The run fails unless VREG moves less than 0.1 mV at its
 start, the count is 20 in every cycle, the time error stays within 20 ps pp, at least one decision falls
 outside +-5 ps, every such decision has the right sign, and the time error ends nearer zero than it
-started. In the CI run the time error fell from 10.0 to 6.3 ps at tt, 9.1 to 7.2 ps at ss and 9.8 to 7.2
-ps at ff, and all ten decisions at each corner were judged and right.
+started. In the final CI run the time error fell from 10.0 to 6.2 ps at tt and 9.1 to 7.8 ps at ss, and all ten
+decisions at each corner were judged and right. At ff the run's preparation did not bring the oscillator
+within one FI code of its goal in four links (+0.292 MHz against a code of 0.251 MHz, the supply still
+settling from link to link), so the loop bench failed at ff after its lock and step runs had printed
+their figures, and signoff took no figure from it. The search now gets six links. That change came after
+the CI run and has not been through CI.
 
 The two halves of the two-run form do not yet agree on the lock point. In short decks made while the
 transistor run was repaired (tt, transistors, detector alone with the CI run's presets), the settling

@@ -650,6 +650,18 @@ Cause: without `set num_threads=1` ngspice ran the OSDI model on OpenMP threads.
 
 Fix: every deck sets `num_threads=1`.
 
+### Transistor run's preparation ran out of links at ff
+
+Seen: in the final CI run the loop bench failed at ff_m40c after its lock and step runs had printed their
+figures. The transistor run's state preparation read FI 2450, 2453, 2451 and 2450 as -0.78, +0.63, +0.38
+and +0.29 MHz from its goal, and stopped after four links because +0.29 MHz is more than one FI code
+(0.25 MHz).
+
+Cause: with FP toggling 4 and 5 the goal moved by one FP step and fell between two FI codes, while the
+supply still moved by about 0.3 MHz worth from one link to the next.
+
+Fix: the search gets six links. Not yet through CI.
+
 ## Logic and co-simulation
 
 ### Preset load simulated differently from its synthesis

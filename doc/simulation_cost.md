@@ -27,27 +27,29 @@ both made the same steps. Comparisons of numerics are therefore made by iteratio
 
 ## Benches
 
-The figures below are CPU minutes from the final clean-clone CI run (commit c8e8efb), printed by each
-bench from its ngspice processes. signoff ran the benches eight at a time with the loop bench's three
-corners first, so between 9 and 14 ngspice processes shared the 8 cores for most of the run.
+The figures below are CPU minutes from the final clean-clone CI run (commit 7da741e), printed by each
+bench from its ngspice processes. With the model and detector benches added, signoff's eight jobs ran
+between 12 and 16 ngspice processes on the 8 cores for most of the spec stage, and every run's CPU time
+grew with it: the band runs took 6.0 to 8.3 CPU minutes against 2.0 to 3.0 in the previous CI run of
+the same decks, so the caps below are not held in this run.
 
 | Bench | Cap a run | tt_25c | ss_125c | ff_m40c | What it runs |
 |---|---|---|---|---|---|
-| band, -40 C | 8 | 2.0 (14 ring runs) | 2.3 (16) | 2.2 (15) | 5 ns ring runs on an ideal VREG at the regulator's operating point, both fine ends of the bands near 4 to 5 GHz and the end bands |
-| band, 125 C | 8 | 2.6 (19) | 3.0 (22) | 2.8 (20) | the same |
-| hold | 8 | 1.2 | 2.0 | 1.8 | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
-| supply | 8 | 3.6 | 4.2 | 3.5 | presets on a fixed VREG, .ac and .noise of the regulator, start-up and band step, one 50 MHz tone period at 2 ps steps |
-| loop presets | 7 | 1.4 | 2.0 | 1.8 | about 8 ring readings, two fixed-VREG runs for FP's gain, the trim run |
-| loop, lock run | 30 | 21.6 | 19.5 | 22.8 | 121 reference cycles, detector and bias on transistors |
-| loop, step run | 30 | 21.5 | 19.4 | 22.7 | 121 reference cycles, the same |
-| loop, transistor run | 30 | 22.4 | 17.2 | 27.5 | state preparation (snapshots, the detector alone) and 10 cycles of pll.sp, CPU time of every process |
+| band, -40 C | 8 | 6.0 (13 ring runs) | 6.5 (15) | 6.4 (13) | 5 ns ring runs on an ideal VREG at the regulator's operating point, both fine ends of the bands near 4 to 5 GHz and the end bands |
+| band, 125 C | 8 | 7.5 (19) | 8.3 (21) | 7.8 (19) | the same |
+| hold | 8 | 3.3 | 5.3 | 4.2 | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
+| supply | 8 | 4.9 | 5.4 | 4.6 | presets on a fixed VREG, .ac and .noise of the regulator, start-up and band step, one 50 MHz tone period at 2 ps steps |
+| loop presets | 7 | 2.6 | 3.3 | 3.2 | about 8 ring readings, two fixed-VREG runs for FP's gain, the trim run |
+| loop, lock run | 30 | 27.7 | 24.6 | 29.7 | 121 reference cycles, detector and bias on transistors |
+| loop, step run | 30 | 28.1 | 24.5 | 30.1 | 121 reference cycles, the same |
+| loop, transistor run | 30 | 27.9 | 21.4 | failed in its preparation | state preparation (snapshots, the detector alone) and 10 cycles of pll.sp, CPU time of every process |
 | pulsegen | | about 1 | about 1 | about 1 | the timing deck |
-| model | 8 | @MT | @MS | @MF | supply start-up and band step, one ring sweep on an ideal VREG, the divider restart, five detector cycles, three cold starts of the loop model side by side, the noise measurements (ISF transient, .noise at 24 bias points, regulator and detector .noise) and one noisy model run |
-| detector | 15 | @DT | @DS | @DF | comparator offset, nominal calibration, then ten mismatch seeds two at a time, each with its CAL cycles and three time-error trials |
-| logic | 2 | @LG | | | Verilator build and 14 plants, the Icarus reset test (no corners) |
-| fault stage | 12 | | | | the band bench at every corner with the regulator fault: 9.6 minutes of wall time |
+| model | 8 | 7.7 | 7.5 | 8.1 | supply start-up and band step, one ring sweep on an ideal VREG, the divider restart, five detector cycles, three cold starts of the loop model side by side, the noise measurements (ISF transient, .noise at 24 bias points, regulator and detector .noise) and one noisy model run |
+| detector | 15 | 29.0 | 35.1 | stopped at seed 7 | comparator offset, nominal calibration, then ten mismatch seeds two at a time, each with its CAL cycles and three time-error trials |
+| logic | 2 | 0.4 | | | Verilator build and 14 plants, the Icarus reset test (no corners) |
+| fault stage | 12 | | | | the band bench with the regulator fault, the model bench with the VREF filter fault and the logic bench with the synchroniser fault, every corner: @FSTAGE |
 
-Every bench keeps its cap. The band bench took 8.8 to 19.7 CPU minutes a run before its ring readings
+In the previous CI run (commit c8e8efb, fewer benches) every bench kept its cap. The band bench took 8.8 to 19.7 CPU minutes a run before its ring readings
 moved onto an ideal VREG at the regulator's operating point (see the failure notes, "The f against VREG
 line misread on the stiff regulator"), and the supply bench's tone run took half its time at 1 ps steps.
 The tone deck of an earlier CI run at tt, rerun at both steps on transistors, read 0.160 ps pp at 1 ps
