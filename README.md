@@ -90,8 +90,9 @@ started. In the final CI run the time error fell from 10.0 to 6.2 ps at tt and 9
 decisions at each corner were judged and right. At ff the run's preparation did not bring the oscillator
 within one FI code of its goal in four links (+0.292 MHz against a code of 0.251 MHz, the supply still
 settling from link to link), so the loop bench failed at ff after its lock and step runs had printed
-their figures, and signoff took no figure from it. The search now gets six links. That change came after
-the CI run and has not been through CI.
+their figures, and signoff took no figure from it. The search now gets six links. Rerun alone from the CI run's presets, the
+preparation at ff reached +0.035 MHz at FI 2449. That change came after the CI run and has not been
+through CI.
 
 The two halves of the two-run form do not yet agree on the lock point. In short decks made while the
 transistor run was repaired (tt, transistors, detector alone with the CI run's presets), the settling

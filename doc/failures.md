@@ -660,7 +660,7 @@ and +0.29 MHz from its goal, and stopped after four links because +0.29 MHz is m
 Cause: with FP toggling 4 and 5 the goal moved by one FP step and fell between two FI codes, while the
 supply still moved by about 0.3 MHz worth from one link to the next.
 
-Fix: the search gets six links. Not yet through CI.
+Fix: the search gets six links. Rerun alone from the CI run's presets at ff (transistors, the preparation only), it reached +0.035 MHz at FI 2449 in four links, because the third link's error rounded the other way. The change has not been through CI.
 
 ## Logic and co-simulation
 
