@@ -47,7 +47,7 @@ the same decks, so the caps below are not held in this run.
 | model | 8 | 7.7 | 7.5 | 8.1 | supply start-up and band step, one ring sweep on an ideal VREG, the divider restart, five detector cycles, three cold starts of the loop model side by side, the noise measurements (ISF transient, .noise at 24 bias points, regulator and detector .noise) and one noisy model run |
 | detector | 15 | 29.0 | 35.1 | stopped at seed 7 | comparator offset, nominal calibration, then ten mismatch seeds two at a time, each with its CAL cycles and three time-error trials |
 | logic | 2 | 0.4 | | | Verilator build and 14 plants, the Icarus reset test (no corners) |
-| fault stage | 12 | | | | the band bench with the regulator fault, the model bench with the VREF filter fault and the logic bench with the synchroniser fault, every corner: @FSTAGE |
+| fault stage | 12 | | | | the band bench with the regulator fault, the model bench with the VREF filter fault and the logic bench with the synchroniser fault, every corner: 935 s (15.6 minutes) of wall time, over the stage's 12 |
 
 In the previous CI run (commit c8e8efb, fewer benches) every bench kept its cap. The band bench took 8.8 to 19.7 CPU minutes a run before its ring readings
 moved onto an ideal VREG at the regulator's operating point (see the failure notes, "The f against VREG
@@ -58,13 +58,11 @@ minutes in an earlier CI run of the same benches, so the spread between runs is 
 
 ## CI
 
-The final clean-clone CI run of commit c8e8efb on this machine, started with an empty HOME, took 2134 s for
-the spec stage, 573 s for the fault stage and 2724 s in all (45 minutes), against the bar of 75. It ended
-in `SIGNOFF OPEN` with only pending rows failing. The spec stage is set by the loop bench at ff_m40c,
-whose transistor run ended about 35 minutes in.
-
-An earlier clean-clone run of commit bd37609 took 2359 s. Its fault stage failed, because the regulator
-fault stopped the band bench instead of giving 0 GHz (see the failure notes, "A dead supply stopped the
-band bench"), and its supply bench read the small-signal figures at tt and ff from a wrong operating point
-(same notes, "Small-signal figures from a fallback operating point"). Both were mended before the final
-run.
+The final clean-clone CI run of commit 7da741e on this machine, started with an empty HOME, took 3272 s
+for the spec stage, 935 s for the fault stage and about 4290 s in all (71.5 minutes), against the bar of
+75. It ended in `SIGNOFF FAIL`: the loop bench failed at ff_m40c in its transistor run's preparation (see
+the failure notes, "Transistor run's preparation ran out of links at ff"), so lock, lock_frequency,
+lock_start and ref_spur had no value there. The three faults were caught. The spec stage is set by the
+loop bench, whose three runs a corner shared the cores with the model and detector benches and ended
+about 54 minutes in. The detector bench alone holds about 100 CPU minutes of the stage at twice its cap,
+so bringing it to its cap is what brings CI back well inside the bar.
