@@ -66,3 +66,6 @@ lock_start and ref_spur had no value there. The three faults were caught. The sp
 loop bench, whose three runs a corner shared the cores with the model and detector benches and ended
 about 54 minutes in. The detector bench alone holds about 100 CPU minutes of the stage at twice its cap,
 so bringing it to its cap is what brings CI back well inside the bar.
+
+The previous clean-clone CI run (commit c8e8efb), before the model, detector and logic benches, took
+2724 s (45 minutes) and ended in `SIGNOFF OPEN` with only pending rows failing.
