@@ -183,8 +183,9 @@ plan added UP-1 to UP-5. The column "Here" says whether the repairs of this roun
      - C2 is never reset, so shaping is (1 - 0.8 z^-1), about 14 dB in band.
      - serious
      - The model must use the circuit's own form.
-     - Model's shaping row (not built yet).
-     - no
+     - The noise budget shapes quantization by (1 - alpha z^-1) with alpha measured on the detector
+       (0.82 to 0.83), ``shaping_stretch`` 5.3 to 6.1 dB in the final CI run.
+     - yes
    * - LR-7
      - In CAL mode the DIV path's own delay stays outside the trim, 8.4 ps in all against 8.
      - serious
@@ -198,8 +199,9 @@ plan added UP-1 to UP-5. The column "Here" says whether the repairs of this roun
        gear gains off the measured gains.
      - serious
      - Synchronous load, flags, one-plate coding, gains from the measured K.
-     - Logic bench (not built yet).
-     - no
+     - ``tb/pi_filter_tb.sv``, the logic bench and the synthesis check, which now fails on any flop
+       without a constant reset (LM-2, LM-3).
+     - yes
    * - LR-9
      - Checks that could not fail: ``make behavioural``, the d_cosim check with gear and ns_en tied,
        ``lock_frequency`` with an exact REF, extra DIV edges, four unit tests.
@@ -237,7 +239,7 @@ plan added UP-1 to UP-5. The column "Here" says whether the repairs of this roun
      - Detector bench: comparator offset, path skews, the trim computed and confirmed at c-1, c and c+1,
        three time-error trials a seed. It still takes about 30 CPU minutes a corner against its 15
        (listed as open).
-     - yes
+     - no
    * - UP-4
      - -34 dB at 50 MHz was derived at 15 GHz/V.
      - serious
