@@ -102,7 +102,9 @@ and 4.2 mV from the behavioural DIV's slower edge, so the settling runs lock abo
 transistor detector would (listed as open).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until every row is met,
-`signoff/pending` lists what is open with its figure or reason, and the run ends in `SIGNOFF OPEN`.
+`signoff/pending` lists what is open with its figure or reason, and the run ends in `SIGNOFF OPEN`. The
+final CI run of this round ended in `SIGNOFF FAIL`, because the loop bench failed at ff_m40c in its
+transistor run's preparation (mended since, not yet through CI).
 
 
 ## Logic, loop model and noise budget
