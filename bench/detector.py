@@ -12,9 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from analysis import detector, edges, waves  # noqa: E402
-from bench.common import (REACHED, ROOT, SUPPLY, BenchError, Corner, bus, code_sources, cpu_seconds,  # noqa: E402
-                          figure, initial, level_source, run_ngspice, supply_state)
-from bench.loop import pwl_levels, ref_pwl  # noqa: E402
+from bench.common import (REACHED, SUPPLY, BenchError, Corner, bus, code_sources, cpu_seconds,  # noqa: E402
+                          figure, level_source, run_ngspice, supply_state)
+from bench.loop import detector_lines, pwl_levels, ref_pwl  # noqa: E402
 
 T_REF = 4e-9
 SEEDS = range(1, 11)
@@ -229,19 +229,9 @@ def detector_run(seed, state, name, rising, cal, trims, shaping, divider=None, g
     body += code_sources("nsu", 4, nsu, vdd) + code_sources("nsd", 4, nsd, vdd)
     body += ref_pwl(rising, stop, vdd)
     body += divider_lines(vdd, divider) if divider is not None else level_source("div", 0.0)
-    nets = " ".join(bus("trim", 7) + bus("nsu", 4) + bus("nsd", 4))
     probes = PROBES + [f"v({node})" for node in bus("trim", 7)]
     deck = f"""* Cupvane detector {name} at {corner.name}, {seed.name}
-{corner.includes()}.include {ROOT / 'netlist' / 'vbbpd.sp'}
-{SUPPLY}
-{level_source('en', vdd)}Xbias vdd 0 en ibldo iblad ibchg bias
-Rldo ibldo 0 {state['ibldo'] / 10e-6:.6g}
-Rladder iblad 0 {state['iblad'] / 11e-6:.6g}
-{body}
-Xdet vdd 0 ibchg ref div cal clkref dec {nets} vbbpd
-Cclkref clkref 0 1f
-{initial(state, skip=('en', 'fbyp', 'chg', 'band', 'vs1', 'xsource.', 'xladder.', 'xldo.', 'vref', 'vreg'))}.ic v(xdet.vs2)={vdd / 2:.4f} v(xdet.xcomp.vref)={vdd / 2:.4f}
-{grid_source(rising, grid_end)}{LATCH_OPTION}
+{detector_lines(corner, state, body)}{grid_source(rising, grid_end)}{LATCH_OPTION}
 .tran 2p {stop:.6e} 0 {STEP:g} uic
 .control
 {control}{REACHED}set numdgt=15

@@ -178,6 +178,28 @@ def pwl_levels(name, changes, vdd):
     return f"V{name} {name} 0 pwl({' '.join(f'{t:.9e} {v:.4f}' for t, v in points)})\n"
 
 
+def detector_lines(corner, state, body):
+    """Bias and vbbpd on transistors at the supply's operating point, with body's sources between them.
+
+    The ladder and regulator play no part here, so resistors that hold IBLAD and IBLDO at their operating
+    point voltages with about the nominal currents stand in for them, to save simulation time.
+    """
+    vdd = corner.vdd
+    nets = " ".join(bus("trim", 7) + bus("nsu", 4) + bus("nsd", 4))
+    # The comparator's reference divider has a 10 ns time constant and would start at 0 V, so it is
+    # started at VDD/2 like VS2.
+    return f"""{corner.includes()}.include {ROOT / 'netlist' / 'vbbpd.sp'}
+{SUPPLY}
+{level_source('en', vdd)}Xbias vdd 0 en ibldo iblad ibchg bias
+Rldo ibldo 0 {state['ibldo'] / 10e-6:.6g}
+Rladder iblad 0 {state['iblad'] / 11e-6:.6g}
+{body}
+Xdet vdd 0 ibchg ref div cal clkref dec {nets} vbbpd
+Cclkref clkref 0 1f
+{initial(state, skip=('en', 'fbyp', 'chg', 'band', 'vs1', 'xsource.', 'xladder.', 'xldo.', 'vref', 'vreg'))}.ic v(xdet.vs2)={vdd / 2:.4f} v(xdet.xcomp.vref)={vdd / 2:.4f}
+"""
+
+
 def detector_deck(corner, found, title, body, stop, probes, output, osdi=()):
     """Bias and the detector on transistors, started from the supply's operating point.
 
@@ -185,22 +207,10 @@ def detector_deck(corner, found, title, body, stop, probes, output, osdi=()):
     point voltages with about the nominal currents stand in for them, to save simulation time.
     """
     state = supply_state(corner, corner.folder, f"{output}_op", found["band"], found["vref"] / found["current"])
-    vdd = corner.vdd
     loads = "".join(f"pre_osdi {path}\n" for path in osdi)
     (corner.folder / "cpu.sh").write_text(CPU_SCRIPT)
-    # The comparator's reference divider has a 10 ns time constant and would start at 0 V, so it is
-    # started at VDD/2 like VS2.
     return f"""* Cupvane {title} at {corner.name}
-{corner.includes()}.include {ROOT / 'netlist' / 'vbbpd.sp'}
-{SUPPLY}
-{level_source('en', vdd)}Xbias vdd 0 en ibldo iblad ibchg bias
-Rldo ibldo 0 {state['ibldo'] / 10e-6:.6g}
-Rladder iblad 0 {state['iblad'] / 11e-6:.6g}
-{body}
-Xdet vdd 0 ibchg ref div cal clkref dec {' '.join(bus('trim', 7))} {' '.join(bus('nsu', 4))} {' '.join(bus('nsd', 4))} vbbpd
-Cclkref clkref 0 1f
-{initial(state, skip=('en', 'fbyp', 'chg', 'band', 'vs1', 'xsource.', 'xladder.', 'xldo.', 'vref', 'vreg'))}.ic v(xdet.vs2)={vdd / 2:.4f} v(xdet.xcomp.vref)={vdd / 2:.4f}
-{LATCH_OPTION}
+{detector_lines(corner, state, body)}{LATCH_OPTION}
 .tran 2p {stop:.6e} 0 {DETECTOR_STEP:g} uic
 .control
 {loads}run

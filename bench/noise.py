@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 from analysis import edges, waves  # noqa: E402
 from bench import supply  # noqa: E402
-from bench.common import (REACHED, BenchError, Corner, bus, code_bits, cpu_seconds, figure,  # noqa: E402
+from bench.common import (REACHED, BenchError, bus, code_bits, figure,  # noqa: E402
                           level_source, run_ngspice, supply_state)
 
 BOLTZMANN = 1.380649e-23
@@ -25,7 +25,6 @@ KICK_SPACING = 3  # ring periods from one kick to the next
 WARM_UP = 1e-9
 GOLDEN = 0.6180339887
 ISF_STEP = 1e-12
-K_VREG_STEP = 4e-3
 NOISE_SWEEP = "dec 10 1k 10g"
 FLICKER_BELOW = 1e5  # the flicker coefficient is read from points below this frequency
 WHITE_ABOVE = 1e9
@@ -247,24 +246,8 @@ def ring_noise(corner, found, bias):
     return {"flicker": flicker, "white": white}
 
 
-def ring_gains(corner, found):
-    """Frequency at the preset and its slopes on VREG and FI, from short runs on a fixed VREG."""
-    vreg, fine = found["vreg"], found["fi"]
-    step = 512 if fine < 3584 else -512
-    at, _ = supply.ring_run(corner, "gain_preset", vreg, fine)
-    up, _ = supply.ring_run(corner, "gain_vreg", vreg + K_VREG_STEP, fine)
-    over, _ = supply.ring_run(corner, "gain_fi", vreg, fine + step)
-    if min(at, up, over) <= 0:
-        raise BenchError("the ring did not run in a gain run")
-    gains = {"f": at, "k_vreg": (up - at) / K_VREG_STEP, "k_fi": (over - at) / step}
-    print(f"ring gains: {at / 1e9:.4f} GHz at the preset, K_VREG {gains['k_vreg'] / 1e9:.2f} GHz/V, "
-          f"FI {gains['k_fi'] / 1e6:.4f} MHz a code")
-    return gains
-
-
-def vreg_noise(corner, found):
+def vreg_noise(corner, found, state):
     """VREG's noise density with bias, ladder and regulator, the VREF filter in, from the supply bench."""
-    state = supply_state(corner, corner.folder, "ac_op", found["band"], found["vref"] / found["current"])
     small = supply.regulator_ac(corner, found, state)
     return {"frequency": small["noise_frequency"], "density": small["noise"]}
 
@@ -279,7 +262,7 @@ LATCH_ENTRY = 0.05
 INTEGRATING = 0.1
 
 
-def detector_noise(corner, found):
+def detector_noise(corner, found, state):
     """Current noise of chgsrc in its window and the comparator's input noise, with bias on transistors.
 
     The comparator is held in its integration phase: clock high, X and Y precharged at VDD and P and Q
@@ -287,7 +270,6 @@ def detector_noise(corner, found):
     VS2 through the pair's transconductance, over the noise bandwidth 1 / (2 T) of an integration that
     lasts the time T the comparator's own transient gives (integration_time), is its input noise.
     """
-    state = supply_state(corner, corner.folder, "detector_op", found["band"], found["vref"] / found["current"])
     vdd = corner.vdd
     middle = 2e-3 / 1e-12 * T_MID / 2
     guess = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in sorted(state.items())
@@ -371,57 +353,34 @@ wrdata integration.txt v(xcomp.clk) v(xcomp.x) v(xcomp.y)
 DRIVERS = {"r0": "r2", "r1": "r0", "r2": "r1"}  # the node whose level switches each node's driver
 
 
-def measure(corner, found=None, gains=None):
+def measure(corner, found, gains):
     """Every noise measurement of the budget at the corner, from the 5.0 GHz preset.
 
-    found is the preset (band, fi, vref, current, and vreg if known) when the caller has measured it,
-    and gains the ring's measured k_vreg and k_fi (Hz/V and Hz a code), which saves three ring runs.
+    found is the caller's preset (band, fi, vref, current, and vreg if known), and gains the ring's
+    measured k_vreg and k_fi (Hz/V and Hz a code).
     """
-    if found is None:
-        found = supply.presets(corner)
     found = dict(found)
-    if "vreg" not in found:
-        state = supply_state(corner, corner.folder, "preset_op", found["band"], found["vref"] / found["current"])
-        found["vreg"] = state["vreg"]
+    state = supply_state(corner, corner.folder, "preset_op", found["band"], found["vref"] / found["current"])
+    found.setdefault("vreg", state["vreg"])
     print(f"preset: band {found['band']} FI {found['fi']}, VREG {found['vreg']:.4f} V, "
           f"{found['current'] * 1e3:.2f} mA")
     found.setdefault("f", 5.0e9)  # plans the kicks only; kick_shifts reads the ring's own period
 
     def blocks():
-        measured_gains = dict(gains) if gains else ring_gains(corner, found)
-        return measured_gains, vreg_noise(corner, found), detector_noise(corner, found)
+        return vreg_noise(corner, found, state), detector_noise(corner, found, state)
 
     # The ISF run is the long one, so the rest runs beside it one deck at a time.
     with ThreadPoolExecutor(max_workers=2) as pool:
         kicked = pool.submit(isf, corner, found)
         others = pool.submit(blocks)
-        result, (ring_gain, vreg, detector) = kicked.result(), others.result()
+        result, (vreg, detector) = kicked.result(), others.result()
     devices = ring_noise(corner, found, result["bias"])
     ring = {"phases": result["phases"], "shifts": result["shifts"], "bias": result["bias"],
             "bias_phases": np.arange(BIAS_POINTS) / BIAS_POINTS, "white": devices["white"],
             "flicker": devices["flicker"], "drivers": DRIVERS, "vreg": found["vreg"],
             "period": result["period"], "unsettled": result["unsettled"]}
-    return {"corner": corner.name, "preset": found, "ring": ring, "vreg": vreg, "k_vreg": ring_gain["k_vreg"],
-            "k_fi": ring_gain["k_fi"], "f_preset": ring_gain.get("f"), "detector": detector}
-
-
-def main():
-    from model import noise_budget
-
-    corner = Corner()
-    before = cpu_seconds()
-    measured = measure(corner)
-    cpu = cpu_seconds() - before
-    loop = {"k_spd": measured["detector"]["k_spd"], "k_fi": measured["k_fi"]}
-    save(corner.folder / "noise_budget.json", measured, None, loop)
-    result = noise_budget.budget(measured, loop)
-    save(corner.folder / "noise_budget.json", measured, result, loop)
-    report(result)
-    figure("noise_k_vreg_ghz", measured["k_vreg"] / 1e9)
-    vreg = measured["vreg"]
-    for label, point in supply.NOISE_POINTS.items():
-        figure(f"noise_vreg_{label}_nv", supply.at_frequency(vreg["frequency"], vreg["density"], point, True) * 1e9)
-    figure("noise_cpu_min", cpu / 60)
+    return {"corner": corner.name, "preset": found, "ring": ring, "vreg": vreg, "k_vreg": gains["k_vreg"],
+            "k_fi": gains["k_fi"], "detector": detector}
 
 
 def report(result):
@@ -472,10 +431,3 @@ def save(path, measured, result, loop):
                                              "shaping_gain_db", "te_rms_ps", "bandwidth_hz")}
     path.write_text(json.dumps(plain({"measured": measured, "loop": loop, "result": keep}), indent=1))
 
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"noise bench failed: {error}", file=sys.stderr)
-        sys.exit(1)

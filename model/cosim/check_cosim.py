@@ -152,16 +152,22 @@ def first_change(rows, name, level):
     return None
 
 
-def check_ctrl(text):
-    """Reset state, en, the divider release and CAL of cupvane_ctrl through the ctrl_cosim wrapper."""
+def run_failures(text, stop):
+    """1 for ngspice errors in the log and 1 for a transient that stopped short of stop."""
     failures = 0
     if re.search(r"^Error", text, re.M):
         print("ngspice reported errors")
         failures += 1
     reached = re.findall(r"^reached = (\S+)", text, re.M)
-    if not reached or float(reached[-1]) < CTRL_STOP * (1 - 1e-9):
-        print(f"the transient did not reach {CTRL_STOP * 1e9:.0f} ns: {reached}")
+    if not reached or float(reached[-1]) < stop * (1 - 1e-9):
+        print(f"the transient did not reach {stop * 1e9:.0f} ns: {reached}")
         failures += 1
+    return failures
+
+
+def check_ctrl(text):
+    """Reset state, en, the divider release and CAL of cupvane_ctrl through the ctrl_cosim wrapper."""
+    failures = run_failures(text, CTRL_STOP)
     rows = ctrl_rows(text)
     if len(rows) < 3:
         print(f"check_ctrl: {len(rows)} output rows in the log")
@@ -189,14 +195,7 @@ def check_ctrl(text):
 
 def main(path):
     text = open(path).read()
-    failures = 0
-    if re.search(r"^Error", text, re.M):
-        print("ngspice reported errors")
-        failures += 1
-    reached = re.findall(r"^reached = (\S+)", text, re.M)
-    if not reached or float(reached[-1]) < T_STOP * (1 - 1e-9):
-        print(f"the transient did not reach {T_STOP * 1e9:.0f} ns: {reached}")
-        failures += 1
+    failures = run_failures(text, T_STOP)
     failures += check_stimulus()
     failures += check_outputs(text)
     failures += check_latency(text)
