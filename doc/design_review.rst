@@ -270,7 +270,8 @@ found faults in the others' assumptions. The column "Here" says whether this rou
      - Covered by
      - Here
    * - LM-1
-     - div8to10's first DIV edge comes ten div2 input cycles after its release (2.11 ns at N = 20, tt).
+     - div8to10's first DIV edge comes ten div2 input cycles after its release (2.11 ns at N = 20, tt,
+       model bench divider run on transistors).
        Released on CLKREF's rising edge, DIV restarted 1.4 to 1.9 ns early, outside the detector's
        window, and no cold start of the model held lock.
      - blocking

@@ -76,7 +76,9 @@ through acquisition in the fast gear for 80 cycles and ends with the 64 cycles t
 and lock_start read. In those 64 cycles its decisions go both ways at every corner, and the bench leaves
 the lock figures out if they do not. The fast gear ends at cycle 80 of 120, so the first 23 of the 64
 cycles are still in the fast gear (FP 2 and 7) and only the last 41 in the 1x gear, and the lock figures
-do not yet come from the 1x gear alone (listed as open). The step run starts in lock, takes a +4 ps step on REF at cycle 0 and a
+do not yet come from the 1x gear alone (listed as open). In the final CI run only 13 (tt) and 8 (ss) of the
+64 decisions were late, and the time error was still moving by about 0.1 ps a cycle at the end, so the
+window holds the end of acquisition rather than a settled dither. The step run starts in lock, takes a +4 ps step on REF at cycle 0 and a
 +20 ps step at cycle 40, and the loop model runs the same steps from the same presets for the step
 comparison. The transistor run holds every block on
 transistors for ten cycles, started in lock from a prepared state (see the failure notes, "The transistor

@@ -690,7 +690,7 @@ A settle run with the .vvp under a folder named `Up` failed with "/tmp/cupvane/l
 
 ### A 50-bit d_cosim port hung ngspice
 
-Seen: the first deck of the logic top hung in ngspice at the first time step.
+Seen: the first deck of the logic top (the d_cosim check of ctrl_cosim) hung in ngspice at the first time step.
 
 Cause: Icarus's ngspice link (ivlng) carries at most 32 bits on one Verilog port, and ctrl_cosim had a 50-bit output.
 
@@ -761,7 +761,7 @@ Fix: only single parameters go inside B-source expressions.
 
 ### Step sizes did not add up in the model
 
-Seen: the first model run of the step comparison gave 21.4%.
+Seen: the first model run of the step comparison (loop bench at tt, model against the settling run) gave 21.4%.
 
 Cause: the model's second REF step set REF's delay instead of adding to it.
 
@@ -825,7 +825,7 @@ does not rest on the fit.
 
 ### Kick phases bunched in one part of the cycle
 
-Seen: the ring's charge kicks all fell between 0.86 and 0.19 of the cycle.
+Seen: the ring's charge kicks all fell between 0.86 and 0.19 of the cycle (noise bench ISF run at tt, transistors).
 
 Cause: the kicks were placed on a 200 ps grid while the ring ran at 200.9 ps.
 
@@ -841,7 +841,7 @@ Fix: each shift is read up to the last edge before the next kick.
 
 ### Comparator noise of 18.9 mV
 
-Seen: `.noise` of the StrongARM gave 18.9 mV rms input-referred.
+Seen: `.noise` of the StrongARM gave 18.9 mV rms input-referred (noise bench at tt, transistors).
 
 Cause: the operating point was the latched state, with a gain of 0.034.
 
