@@ -34,7 +34,8 @@ START_ERROR = 60e-12
 # step run, in reference cycles, started in lock
 # A 20 ps step is slew-limited and tests the detector's gains only in its last 2 ps, where a gain twice too
 # large or small moves the response by about a tenth of the step. So a 4 ps step goes first, and there a
-# K_SPD or V_fb off by 2 moves the model's response by 26 to 51% of the step (tt presets).
+# K_SPD or V_fb off by 2 moves the model's response by 26 to 89% of the step (tt presets, against the
+# right model in tests/test_step_sensitivity.py).
 BEFORE_STEP = 10
 COMPARED = 110
 STEPS = [(0, 4e-12), (40, 20e-12)]  # (cycle after the first step, size)
