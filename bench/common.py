@@ -433,6 +433,11 @@ def converge(solve, run, load, tolerance=VREG_TOLERANCE, passes=PASSES):
 RING_EXPONENT = 3.0
 
 
+def ring_current(vreg):
+    """The ring's estimated current on a VREG: 3.7 mA at 0.46 V, scaled as VREG cubed."""
+    return 3.7e-3 * (vreg / 0.46) ** RING_EXPONENT
+
+
 def line_step(vreg, current, resistance, measured):
     """VREG where the supply's load line through (vreg, current) meets the ring's current, from the
     current measured at vreg."""
@@ -555,7 +560,7 @@ class RingMeter:
     def estimate(self, band):
         """The ring's current at a band: that of the nearest band measured, scaled as the tap cubed."""
         if not self.currents:
-            return 3.7e-3 * (self.tap(band) / 0.46) ** RING_EXPONENT
+            return ring_current(self.tap(band))
         nearest = min(self.currents, key=lambda other: (abs(other - band), other))
         return self.currents[nearest] * (self.tap(band) / self.tap(nearest)) ** RING_EXPONENT
 

@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 from analysis import edges, waves  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, ROOT, SOURCE_LOAD, SUPPLY, BenchError, Corner, code_sources,  # noqa: E402
-                          cpu_seconds, figure, level_source, run_ngspice)
+                          cpu_seconds, figure, level_source, ring_current, run_ngspice)
 from bench.loop import detector_gains, HEADROOM  # noqa: E402
 from bench import noise  # noqa: E402
 from model import loop_model, noise_budget  # noqa: E402
@@ -327,14 +327,14 @@ def main():
             raise BenchError(f"{path} does not exist (make all builds it)")
 
     # block measurements
-    load = 0.486 / (3.7e-3 * (0.486 / 0.46) ** 3)
+    load = 0.486 / ring_current(0.486)
     supply = supply_figures(supply_run(corner, load))
     print("taps (V): " + " ".join(f"{tap:.4f}" for tap in supply["taps"]))
     sweep = sweep_figures(ring_sweep(corner, supply["taps"]))
     print("F(VREG) at FI 2048, FP 0: " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in sweep["table"]))
     delays = divider_run(corner)
     band = min(range(16), key=lambda b: abs(np.interp(supply["taps"][b], *zip(*sweep["table"])) - 5e9))
-    found = {"band": band, "vref": supply["taps"][band], "current": 3.7e-3 * (supply["taps"][band] / 0.46) ** 3}
+    found = {"band": band, "vref": supply["taps"][band], "current": ring_current(supply["taps"][band])}
     gains = detector_gains(corner.moved("gains"), found)
     tau_bias = fit_bias(supply["startup"], supply["tau_reg"])
     params = model_parameters(corner.vdd, supply, sweep, gains, delays, tau_bias)
@@ -379,10 +379,9 @@ def main():
     counted = [summary for summary in summaries.values() if summary["counted"]]
 
     # noise budget at the 5.0 GHz preset
-    band, fine, _ = lock_presets(params)
-    found = {"band": band, "fi": fine, "vref": supply["taps"][band],
-             "current": 3.7e-3 * (supply["taps"][band] / 0.46) ** 3}
-    measured = noise.measure(corner.moved("noise_budget"), found,
+    # lock_presets picks the same band as found, from the same sweep
+    _, fine, _ = lock_presets(params)
+    measured = noise.measure(corner.moved("noise_budget"), dict(found, fi=fine),
                              gains={"k_vreg": sweep["k_vreg"], "k_fi": sweep["k_fi"]})
     loop = {"k_spd": gains["k_spd"], "v_fb": gains["v_fb"], "alpha": gains["alpha"], "k_fi": sweep["k_fi"],
             "k_fp": sweep["k_fp"]}
