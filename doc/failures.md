@@ -775,6 +775,17 @@ Cause: the window charge at zero time error moved by up to 15 mV from cycle to c
 
 Fix: the two cycles at zero time error are averaged. K_SPD still carries about 10% of uncertainty at ff.
 
+### Noise budget stopped on the new loop filter
+
+Seen: the first model bench run with the noise budget (tt) stopped with "pi_filter.sv: no parameter fast1",
+and before that on a local name that hid the noise module.
+
+Cause: the budget read the 1x gear's codes from parameters that the mended pi_filter no longer has, and
+the model bench called its noisy run's result `noise`.
+
+Fix: the budget reads SLOW_HIGH and SLOW_LOW from pi_filter and the 1x integral step from KI_SLOW's reset
+value, and the result has its own name.
+
 ## Detector bench
 
 ### CAL window's end moved 2 ps from cycle to cycle
@@ -820,6 +831,18 @@ Cause: alpha moves with the junction capacitances over the span of VS2, which th
 
 Fix: a seed's fit takes the same 4 mV bound. The figure's error range comes from the raw VS1 levels and
 does not rest on the fit.
+
+### Lock declared with the count two off after the falling-edge release
+
+Seen: after the divider's release moved to CLKREF's falling edge, the logic bench's case r2_3_count_off
+locked with DIV two cycles off (te -8000 ps), and the synthesis check rejected the new flop.
+
+Cause: the first counted REF cycle now held half a cycle of div2 edges, which moved lock detection's count
+by five div2 edges and let the two-cycle slip through its window. The synthesis check listed only
+rising-edge flops with an asynchronous reset.
+
+Fix: lock detection skips that first cycle (LATENCY 2), which passes all 14 cases. The check also allows
+the falling-edge flop with a constant reset ($_DFF_NN0_), and no other kind.
 
 ## Noise budget
 
