@@ -3,7 +3,9 @@
 
 import json
 import math
+import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,8 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from analysis import edges, waves  # noqa: E402
-from bench.common import (OSCILLATOR, REACHED, ROOT, SOURCE_LOAD, SUPPLY, BenchError, Corner, code_sources,  # noqa: E402
-                          cpu_seconds, figure, level_source, ring_current, run_ngspice)
+from bench.common import (OSCILLATOR, REACHED, RING_EXPONENT, ROOT, SOURCE_LOAD, SUPPLY, BenchError, Corner,  # noqa: E402
+                          code_sources, cpu_seconds, figure, level_source, ring_current, run_ngspice)
 from bench.loop import detector_gains, HEADROOM  # noqa: E402
 from bench import noise  # noqa: E402
 from model import loop_model, noise_budget  # noqa: E402
@@ -39,10 +41,10 @@ SWEEP_CODE = 3.5e-9
 SWEEP_READ = 1.0e-9  # each segment is read from this long after its start
 RING_STEP = 4e-12
 
-# noise run in lock at N = 20: white frequency noise held for a reference cycle, seeded
-NOISE_MHZ = 0.5
-NOISE_SEED = 1
-NOISE_CYCLES = 200
+# ngspice check of the time-domain runs: the first cycles of their noise at N = 20, started at the lock
+# presets, compared after the settling cycles
+CHECK_CYCLES = 2000
+CHECK_SETTLE = 200
 
 # cold starts
 T_FIRST = 1e-9
@@ -51,7 +53,6 @@ COLD_STOP = 8.5e-6
 # div2's output has at least two points in each half period up to 5 GHz at this step
 COLD_STEP = 50e-12
 N_REGISTER = 0x0
-VREF_FILTER = 30e-6  # the ladder's filter with the bypass open
 VREF_BYPASSED = 2e-9
 
 
@@ -173,19 +174,23 @@ def ring_sweep(corner, taps):
 .control
 run
 {REACHED}set numdgt=15
-wrdata sweep.txt v(clk_out)
+wrdata sweep.txt v(clk_out) i(vreg)
 .endc
 .end
 """
     run_ngspice(deck, corner.folder, "sweep", stop)
-    data = waves.read_wrdata(corner.folder / "sweep.txt", ["v(clk_out)"])
+    data = waves.read_wrdata(corner.folder / "sweep.txt", ["v(clk_out)", "i(vreg)"])
     rising = edges.crossings(data["time"], data["v(clk_out)"], vdd / 2, "rising")
     readings = []
     for start, end, vreg, fine, proportional in plan:
         inside = edges.window(rising, start + SWEEP_READ, end)
         if inside.size < 3:
             raise BenchError(f"ring sweep: the ring does not run at VREG {vreg:.4f} V")
-        readings.append({"vreg": vreg, "fi": fine, "fp": proportional, "f": 1.0 / edges.mean_period(inside)})
+        # the mean over whole periods, from the supply into the ring, its driver and its banks
+        whole = (data["time"] >= inside[0]) & (data["time"] <= inside[-1])
+        current = -np.trapezoid(data["i(vreg)"][whole], data["time"][whole]) / (inside[-1] - inside[0])
+        readings.append({"vreg": vreg, "fi": fine, "fp": proportional, "f": 1.0 / edges.mean_period(inside),
+                         "current": float(current)})
     return readings
 
 
@@ -194,6 +199,9 @@ def sweep_figures(readings):
     levels = readings[1:1 + len(SWEEP_BANDS)]
     up, down, base, seven, again = readings[1 + len(SWEEP_BANDS):]
     table = [(row["vreg"], row["f"]) for row in levels]
+    if not all(row["current"] > 0 for row in levels):
+        raise BenchError("ring sweep: the ring draws no current at some VREG: " +
+                         ", ".join(f"{row['vreg']:.4f} V {row['current'] * 1e3:.3f} mA" for row in levels))
     if not all(b[0] > a[0] and b[1] > a[1] for a, b in zip(table, table[1:])):
         raise BenchError("ring sweep: the frequency does not rise with VREG: " +
                          ", ".join(f"{v:.4f} V {f / 1e9:.3f} GHz" for v, f in table))
@@ -204,7 +212,14 @@ def sweep_figures(readings):
     pairs = list(zip(table, table[1:]))
     lower, upper = min(pairs, key=lambda pair: abs((pair[0][1] + pair[1][1]) / 2 - 5e9))
     k_vreg = (upper[1] - lower[1]) / (upper[0] - lower[0])
-    return {"table": table, "k_fi": k_fi, "k_fp": k_fp, "k_vreg": k_vreg}
+    return {"table": table, "k_fi": k_fi, "k_fp": k_fp, "k_vreg": k_vreg,
+            "currents": [(row["vreg"], row["current"]) for row in levels]}
+
+
+def sweep_current(sweep, vreg):
+    """The ring's current at vreg, from the nearest level of the sweep scaled by the cube law."""
+    level, current = min(sweep["currents"], key=lambda pair: abs(pair[0] - vreg))
+    return current * (vreg / level) ** RING_EXPONENT
 
 
 def divider_run(corner):
@@ -264,9 +279,25 @@ def divider_delays(data, vdd):
     return delays
 
 
-def model_parameters(vdd, supply, sweep, gains, delays, tau_bias):
+def vref_filter(corner):
+    """The ladder's VREF filter time constant with the bypass open, Rfilt Cfilt at the corner's scales."""
+    text = corner.netlist.read_text()
+    header = corner.header.read_text()
+    values = {}
+    for name, scale in (("Rfilt", "rscale"), ("Cfilt", "cscale")):
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.eE+-]+)(meg|[kpfnu]?)\*{scale}\}}", text,
+                          re.MULTILINE | re.IGNORECASE)
+        factor = re.search(rf"\b{scale}\s*=\s*([0-9.eE+-]+)", header)
+        if not match or not factor:
+            raise BenchError(f"no {name} with {scale} in the netlist, or no {scale} in the header")
+        unit = {"meg": 1e6, "k": 1e3, "p": 1e-12, "f": 1e-15, "n": 1e-9, "u": 1e-6, "": 1.0}[match.group(2).lower()]
+        values[name] = float(match.group(1)) * unit * float(factor.group(1))
+    return values["Rfilt"] * values["Cfilt"]
+
+
+def model_parameters(vdd, supply, sweep, gains, delays, tau_bias, tau_filter):
     table = sweep["table"]
-    params = {"vdd": vdd, "tau_bias": tau_bias, "tau_fast": VREF_BYPASSED, "tau_filter": VREF_FILTER,
+    params = {"vdd": vdd, "tau_bias": tau_bias, "tau_fast": VREF_BYPASSED, "tau_filter": tau_filter,
               "tau_reg": supply["tau_reg"], **{f"vtap{band}": supply["taps"][band] for band in range(16)},
               "vr0": 0.0, "k_fi": sweep["k_fi"] / 1e9, "k_fp": sweep["k_fp"] / 1e9,
               "k_spd": gains["k_spd"] * 1e-12, "t_mid": gains["t_mid"] * 1e12,
@@ -310,13 +341,40 @@ def lock_presets(params, n_div=20):
     return band, fine, trim
 
 
-def noise_check(folder, params):
-    """te statistics in lock at N = 20 with seeded frequency noise, started at the model's lock presets."""
+def noise_check(folder, params, result, loop):
+    """The loop's cycle equations and the ngspice model on the same CHECK_CYCLES of the long runs' noise.
+
+    Both start at the model's lock presets with FI moved by the DCO's own mean frequency over the first
+    cycles, and both read the DIV time error without the error added at the detector. Returns the rms of
+    that error and its jitter over the band, each from both.
+    """
     band, fine, trim = lock_presets(params)
+    loop = {**noise_budget.LOOP, **loop}
+    drift, added = noise_budget.noise_sequences(result, loop, noise_budget.WARM_UP + noise_budget.CYCLES)
+    drift, added = drift[:CHECK_CYCLES + 1], added[:CHECK_CYCLES + 1]
+    c = 1 / (F_REF * loop["n"] * F_REF)
+    fine += int(round(float(np.mean(drift[:256])) / (c * params["k_fi"] * 1e9)))
     quiet = dict(params, div_delay16=0.0, div_delay18=0.0, div_delay20=0.0)
     settings = {"n": 20, "band": band, "trim": trim, "fi": fine, "t_first": T_FIRST, "t_release": T_FIRST + T_REF + 3e-9,
-                "t_stop": T_FIRST + (NOISE_CYCLES + 0.5) * T_REF, "max_step": COLD_STEP}
-    return loop_model.noise_run(folder, quiet, settings, NOISE_MHZ * 1e-3, NOISE_SEED)
+                "t_stop": T_FIRST + (CHECK_CYCLES + 0.5) * T_REF, "max_step": COLD_STEP}
+    spice = loop_model.noise_run(folder, quiet, settings, -drift / c, added)
+    count = spice["te"].size
+
+    volts, hertz = zip(*[(params[f"vr{point}"], params[f"fr{point}"] * 1e9) for point in range(1, 6)])
+    preset = (np.interp(params[f"vtap{band}"], volts, hertz) + params["k_fi"] * 1e9 * (fine - FI_MID)
+              + 4.5 * params["k_fp"] * 1e9)
+    lock_point = (params["vdd"] / 2 + params["offset"] - params["v_zero"]
+                  - params["trim_lsb"] * (trim - 64)) / params["k_spd"] * 1e-12
+    # pi_filter leaves reset between REF edges 1 and 2
+    equations = noise_budget.loop_run(loop, drift[:count], added[:count], lock_point=lock_point,
+                                      f_offset=preset - loop["n"] * F_REF, fi_start=fine, run_from=2)
+    figures = {"cycles": count - CHECK_SETTLE, "cpu": spice["cpu"]}
+    for name, error in (("equations", equations["out"]), ("spice", spice["te"] - added[:count])):
+        kept = error[CHECK_SETTLE:]
+        figures[f"{name}_rms_ps"] = float(np.std(kept)) * 1e12
+        figures[f"{name}_mean_ps"] = float(np.mean(kept)) * 1e12
+        figures[f"{name}_jitter_ps"] = math.sqrt(noise_budget.band_power(kept, F_REF, *noise_budget.BAND)) * 1e12
+    return figures
 
 
 def main():
@@ -336,8 +394,10 @@ def main():
     band = min(range(16), key=lambda b: abs(np.interp(supply["taps"][b], *zip(*sweep["table"])) - 5e9))
     found = {"band": band, "vref": supply["taps"][band], "current": ring_current(supply["taps"][band])}
     gains = detector_gains(corner.moved("gains"), found)
+    found["current"] = sweep_current(sweep, found["vref"])
     tau_bias = fit_bias(supply["startup"], supply["tau_reg"])
-    params = model_parameters(corner.vdd, supply, sweep, gains, delays, tau_bias)
+    tau_filter = vref_filter(corner)
+    params = model_parameters(corner.vdd, supply, sweep, gains, delays, tau_bias, tau_filter)
     (corner.folder / "model_parameters.json").write_text(json.dumps(params, indent=1))
     measured_cpu = cpu_seconds()
 
@@ -350,6 +410,8 @@ def main():
     figure("trim_lsb_mv", gains["trim_lsb_gain"] * 1e3)
     figure("t_mid_ps", gains["t_mid"] * 1e12)
     figure("div_delay_ps", delays[20] * 1e12)
+    figure("vref_filter_us", tau_filter * 1e6)
+    figure("ring_current_ma", found["current"] * 1e3)
     figure("startup_ns", supply["startup"] * 1e9)
     figure("tau_reg_ns", supply["tau_reg"] * 1e9)
     figure("band_step_error_mv", supply["settle_error"] * 1e3)
@@ -381,26 +443,35 @@ def main():
     # noise budget at the 5.0 GHz preset
     # lock_presets picks the same band as found, from the same sweep
     _, fine, _ = lock_presets(params)
-    measured = noise.measure(corner.moved("noise_budget"), dict(found, fi=fine),
+    measured = noise.measure(corner.moved("noise_budget"), dict(found, fi=fine, t_mid=gains["t_mid"]),
                              gains={"k_vreg": sweep["k_vreg"], "k_fi": sweep["k_fi"]})
     loop = {"k_spd": gains["k_spd"], "v_fb": gains["v_fb"], "alpha": gains["alpha"], "k_fi": sweep["k_fi"],
             "k_fp": sweep["k_fp"]}
     noise.save(corner.folder / "noise_budget.json", measured, None, loop)
     result = noise_budget.budget(measured, loop)
-    noise.save(corner.folder / "noise_budget.json", measured, result, loop)
-    noise.report(result)
-    noisy = noise_check(corner.folder / "noise", params)
-    print(f"noise run: {NOISE_MHZ} MHz rms a cycle, seed {NOISE_SEED}: te {noisy['rms_ps']:.2f} ps rms, "
-          f"{noisy['peak_ps']:.2f} ps peak, {100 * noisy['outside_2ps']:.1f}% of {noisy['cycles']} cycles beyond 2 ps")
-    figure("noise_te_rms_ps", noisy["rms_ps"])
-    figure("noise_outside_2ps_pct", 100 * noisy["outside_2ps"])
+    before = time.process_time()
+    runs = noise_budget.time_domain_figures(result, loop)
+    runs_cpu = time.process_time() - before
+    noise.save(corner.folder / "noise_budget.json", measured, result, loop, runs)
+    noise.report(result, runs)
+    figure("time_domain_cpu_s", runs_cpu)
+    check = noise_check(corner.folder / "noise", params, result, loop)
+    print(f"noise check: {check['cycles']} cycles of the same noise after {CHECK_SETTLE} settling cycles, DIV's "
+          f"time error {check['equations_rms_ps']:.2f} ps rms (cycle equations) and {check['spice_rms_ps']:.2f} "
+          f"(ngspice model), means {check['equations_mean_ps']:+.2f} and {check['spice_mean_ps']:+.2f} ps, "
+          f"jitter {check['equations_jitter_ps']:.2f} and {check['spice_jitter_ps']:.2f} ps, "
+          f"{check['cpu']:.1f} CPU-s in ngspice")
+    figure("check_equations_jitter_ps", check["equations_jitter_ps"])
+    figure("check_spice_jitter_ps", check["spice_jitter_ps"])
+    figure("check_difference_pct", 100 * abs(check["spice_jitter_ps"] / check["equations_jitter_ps"] - 1))
+    figure("check_spice_cpu_s", check["cpu"])
     figure("model_locked_runs", len(counted))
     if len(counted) == len(DIVIDERS):
         figure("lock_time_us", max(summary["lock_time"] for summary in counted) * 1e6)
     else:
         print("model bench: not every cold start reached a qualified lock, so lock_time_us is not printed",
               file=sys.stderr)
-    figure("model_cpu_min", cpu_seconds() / 60)
+    figure("model_cpu_min", (cpu_seconds() + time.process_time()) / 60)
 
 
 def by_hand(n_div=20):

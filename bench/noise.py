@@ -252,8 +252,7 @@ def vreg_noise(corner, found, state):
     return {"frequency": small["noise_frequency"], "density": small["noise"]}
 
 
-# The charge source's window in lock and the detector's capacitors, as the architecture sets them
-T_MID = 180e-12
+# The detector's capacitors, as the architecture sets them
 C_VS1 = 100e-15
 C_2 = 400e-15
 # The integration ends when X or Y has fallen this far, so the latch's NMOS conduct
@@ -265,13 +264,16 @@ INTEGRATING = 0.1
 def detector_noise(corner, found, state):
     """Current noise of chgsrc in its window and the comparator's input noise, with bias on transistors.
 
+    The window in lock is found["t_mid"], the detector gain run's own T_mid.
+
     The comparator is held in its integration phase: clock high, X and Y precharged at VDD and P and Q
     early in their fall. The difference of the pair's currents is its output, and its noise referred to
     VS2 through the pair's transconductance, over the noise bandwidth 1 / (2 T) of an integration that
     lasts the time T the comparator's own transient gives (integration_time), is its input noise.
     """
     vdd = corner.vdd
-    middle = 2e-3 / 1e-12 * T_MID / 2
+    window = found["t_mid"]
+    middle = 2e-3 / 1e-12 * window / 2
     guess = "".join(f".nodeset v({node})={value:.6g}\n" for node, value in sorted(state.items())
                     if node.startswith(("xbias.", "ibchg", "ibldo", "iblad")))
     held = "".join(f"V{node} xcomp.{node} 0 {level:.4f}\n" for node, level in
@@ -305,7 +307,7 @@ Rsense_q sense_q 0 1g
     cscale = float(re.search(r"cscale\s*=\s*(\S+)", corner.header.read_text()).group(1))
     integrate = integration_time(corner)
     kt = BOLTZMANN * (corner.temp + 273.15)
-    result = {"current": current, "k_spd": current / (C_VS1 * cscale), "t_window": T_MID,
+    result = {"current": current, "k_spd": current / (C_VS1 * cscale), "t_window": window,
               "source_frequency": frequency, "source_density": density,
               "ktc_vs1": float(np.sqrt(kt / (C_VS1 * cscale))),
               "ktc_vs2": float(np.sqrt(kt / ((C_VS1 + C_2) * cscale))),
@@ -383,28 +385,42 @@ def measure(corner, found, gains):
             "k_fi": gains["k_fi"], "detector": detector}
 
 
-def report(result):
-    """Figures of the budget, as the model bench prints them."""
-    from model import noise_budget
-
+def report(result, runs):
+    """Figures of the budget and of the time-domain runs, as the model bench prints them."""
     # ngspice's devices are silent in a transient, so every figure here is an estimate from sensitivities
     # and small-signal noise, never a noisy simulation.
     print("noise budget: model estimate from the ring's ISF, .noise at bias points and the loop's transfer "
-          "functions")
-    if not result["te_linear"]:
-        print(f"noise budget: the time error at the detector, {result['te_rms_ps']:.2f} ps rms, exceeds its "
-              f"linear range of {noise_budget.TE_LIMIT * 1e12:g} ps, so the linear loop model is optimistic")
-    if result["plain_bounded"]:
-        print("noise budget: the loop without NS has no fixed point below 1 ns at its detector, so its gain is "
-              "taken there")
+          "functions, with the comparator's gain solved against the rms of its own input")
+    tau = result["tau_fb_ps"]
+    nominal, raised, plain = runs["nominal"], runs["raised"], runs["plain"]
+    print(f"time-domain runs: {nominal['cycles']} cycles of the loop's cycle equations on the budget's spectra: "
+          f"{nominal['jitter_rms_ps']:.2f} ps rms, {raised['jitter_rms_ps']:.2f} ps with the ring and regulator "
+          f"noise x{runs['scale']:g}, {plain['jitter_rms_ps']:.2f} ps with NS off")
+    print(f"time-domain runs: the time error at the detector is {nominal['te_rms_ps'] / tau:.2f} tau_fb rms "
+          f"(tau_fb {tau:.2f} ps) and VS2 {nominal['comparator_input_ps'] / tau:.2f} tau_fb rms, so the sign "
+          f"decision gives {nominal['detector_gain_ratio']:.2f} / tau_fb in band, not 1 / tau_fb")
     for name, value in result["shares_ps"].items():
         figure(f"jitter_{name}_ps", value)
-    for name in ("jitter_rms_ps", "shaping_gain_db", "te_rms_ps", "te_plain_ps", "ring_l1m_dbc",
-                 "detector_input_ps", "comparator_mv"):
+    figure("budget_jitter_ps", result["jitter_rms_ps"])
+    figure("budget_shaping_db", result["shaping_gain_db"])
+    figure("budget_bandwidth_mhz", result["bandwidth_hz"] / 1e6)
+    figure("budget_comparator_input_ps", result["comparator_input_ps"])
+    figure("jitter_rms_ps", nominal["jitter_rms_ps"])
+    figure("jitter_noise20_rms_ps", raised["jitter_rms_ps"])
+    figure("jitter_plain_ps", plain["jitter_rms_ps"])
+    figure("shaping_gain_db", runs["shaping_gain_db"])
+    figure("te_rms_ps", nominal["te_rms_ps"])
+    figure("tau_fb_ps", tau)
+    figure("te_rms_tau", nominal["te_rms_ps"] / tau)
+    figure("comparator_input_ps", nominal["comparator_input_ps"])
+    figure("detector_gain_ratio", nominal["detector_gain_ratio"])
+    figure("detector_gain_noise20_ratio", raised["detector_gain_ratio"])
+    figure("bandwidth_mhz", nominal["bandwidth_hz"] / 1e6)
+    figure("bandwidth_noise20_mhz", raised["bandwidth_hz"] / 1e6)
+    figure("plain_bandwidth_mhz", plain["bandwidth_hz"] / 1e6)
+    for name in ("ring_l1m_dbc", "detector_input_ps", "comparator_mv"):
         figure(name, result[name])
     figure("ring_corner_mhz", result["ring_corner_hz"] / 1e6)
-    figure("bandwidth_mhz", result["bandwidth_hz"] / 1e6)
-    figure("plain_bandwidth_mhz", result["plain_bandwidth_hz"] / 1e6)
     figure("dco_cycle_khz", result["dco_cycle_hz"] / 1e3)
     figure("dco_white_khz", result["dco_white_hz"] / 1e3)
 
@@ -419,7 +435,7 @@ def plain(value):
     return value
 
 
-def save(path, measured, result, loop):
+def save(path, measured, result, loop, runs=None):
     """Measurements, loop parameters and spectra by source, for the plot and for a rerun of the budget.
 
     The measurements are saved before the budget runs, so a budget that fails can be rerun from them.
@@ -429,5 +445,6 @@ def save(path, measured, result, loop):
     if result is not None:
         keep = {key: result[key] for key in ("frequency", "sources", "total", "jitter_rms_ps", "shares_ps",
                                              "shaping_gain_db", "te_rms_ps", "bandwidth_hz")}
-    path.write_text(json.dumps(plain({"measured": measured, "loop": loop, "result": keep}), indent=1))
+    path.write_text(json.dumps(plain({"measured": measured, "loop": loop, "result": keep, "time_domain": runs}),
+                               indent=1))
 

@@ -181,21 +181,40 @@ def step_run(folder, params, settings, title="step run"):
     return {"ref": ref, "te": te, "cpu": cpu, "data": data}
 
 
-def noise_run(folder, params, settings, sigma_ghz, seed, skip=32):
-    """te statistics of a run in lock with seeded white frequency noise of sigma_ghz rms a reference cycle.
+def noise_text(settings, params, frequency, delay):
+    """run.inc of a noise run: step_text's codes and timing, with frequency (Hz) added to the DCO over each
+    reference cycle and delay (s) added to REF's edge as the detector sees it, held from 1 ns before the
+    edge's sample."""
+    count = int((settings["t_stop"] - settings["t_first"] - 1e-9) / T_REF) + 1
+    frequency = np.asarray(frequency, dtype=float)
+    delay = np.asarray(delay, dtype=float)
+    if frequency.size < count or delay.size < count:
+        raise ModelError(f"noise run: {min(frequency.size, delay.size)} noise values for {count} cycles")
+    edges = settings["t_first"] + np.arange(count) * T_REF
+    text = step_text(dict(settings, steps=[], noise_ghz=0.0), params)
+    drive = {"Vnoise fnoise": ("fnoise", edges, frequency[:count] * 1e-9),
+             "Vstep refdelay": ("refdelay", edges - 1e-9, -delay[:count] * 1e12)}
+    for prefix, (node, times, values) in drive.items():
+        points = [f"0 {values[0]:.9g}"]
+        for time, before, after in zip(times[1:], values[:-1], values[1:]):
+            points.append(f"{time:.9e} {before:.9g} {time + 1e-12:.9e} {after:.9g}")
+        line = f"{prefix.split()[0]} {node} 0 pwl({' '.join(points)})"
+        text, found = re.subn(rf"^{prefix} .*$", lambda _: line, text, flags=re.MULTILINE)
+        if found != 1:
+            raise ModelError(f"noise run: step_text gave {found} lines for {prefix}")
+    return text
 
-    The first cycles after the filter's reset are skipped. Returns rms, peak and the share of cycles
-    with |te| above 2 ps (the detector's linear range).
-    """
-    run_settings = dict(settings, noise_ghz=sigma_ghz, seed=seed, steps=[])
-    result = step_run(folder, params, run_settings, title=f"noise run, {sigma_ghz * 1e3:.3f} MHz rms, seed {seed}")
-    te = result["te"][skip:]
-    if te.size < 16:
-        raise ModelError(f"noise run: only {te.size} cycles after the first {skip}")
-    return {"rms_ps": float(np.std(te) * 1e12), "mean_ps": float(np.mean(te) * 1e12),
-            "peak_ps": float(np.max(np.abs(te - np.mean(te))) * 1e12),
-            "outside_2ps": float(np.mean(np.abs(te - np.mean(te)) > 2e-12)), "cycles": int(te.size),
-            "cpu": result["cpu"]}
+
+def noise_run(folder, params, settings, frequency, delay):
+    """A run in lock driven cycle by cycle (noise_text). Returns the REF times, te of every cycle (the
+    delay included) and the CPU seconds."""
+    text = noise_text(settings, params, frequency, delay)
+    prepare(folder, params, "noise run, driven cycle by cycle", ROOT / "build" / "rtl" / "logic_cosim.vvp", text)
+    cpu = run(folder, "step.sp", settings["t_stop"])
+    data = read_table(Path(folder) / "step_model.txt", ["v(held)", "v(ficode)", "v(fpcode)"])
+    count = int((settings["t_stop"] - settings["t_first"] - 1e-9) / T_REF) + 1
+    ref, te = cycle_te(data, settings["t_first"], count)
+    return {"ref": ref, "te": te, "cpu": cpu, "data": data}
 
 
 def cold_start_text(settings, params):

@@ -32,7 +32,6 @@ ASSUMED = {
 BAND = (10e3, 40e6)
 GRID_START = 1e3
 GRID_POINTS = 60  # a decade, up to f_ref / 2
-TE_LIMIT = 2e-12  # the detector's linear range
 SOURCES = ("ring", "regulator", "detector", "quantization", "fi_dither", "reference", "dividers", "buffer")
 
 
@@ -263,6 +262,63 @@ def time_error(frequency, loop, spectra, detector, quantization, gain, own=True)
     return edges + low * (spectra["detector"] + quantization / np.abs(detector) ** 2)
 
 
+def solve_detector(frequency, loop, spectra, tau, sigma=None):
+    """The comparator's gain against the rms of its own input, with NS (tau = tau_fb) or without (tau = 0).
+
+    C2 leaks VS1 into VS2 through G = (1 - alpha) / (1 - alpha/z), and with NS the previous decision's DAC
+    step takes tau from VS1. The sign is linearised as d = K v + q, with K = sqrt(2/pi) / sigma_v and q
+    white of variance 1 - 2/pi, so time error reaches the decision through K G / (1 + K G tau/z) and q
+    through 1 / (1 + K G tau/z). sigma_v is the fixed point, found by bisection in log sigma, of the
+    loop's own v with every source in, q's path round the loop included. A given sigma (a time-domain
+    run's own) is taken as it is.
+    """
+    g = gains(loop)
+    alpha = loop["alpha"]
+    w = np.exp(-2j * np.pi * np.asarray(frequency) / loop["f_ref"])
+    leak = (1 - alpha) / (1 - alpha * w)
+    per_decision = open_loop(frequency, loop, 1.0)
+    omega = (2 * math.pi * g["f0"]) ** 2 / 2
+    inputs = (sum(spectra[name] for name in ("ring", "regulator", "fi_dither")) / omega
+              + spectra["detector"] + spectra["reference"] + spectra["dividers"])
+    q_density = white_time(math.sqrt(1 - 2 / math.pi), loop["f_ref"])
+
+    def linear(gain):
+        pole = alpha - gain * (1 - alpha) * tau
+        if not (abs(pole) < 1 and stable(loop, gain * (1 - alpha) / (1 - pole), pole)):
+            return None
+        shaping = 1 / (1 + gain * leak * tau * w)
+        transfer = gain * leak * shaping
+        closed = 1 + per_decision * transfer
+        density = (np.abs(leak * shaping / closed) ** 2 * inputs
+                   + np.abs(leak * shaping * (per_decision * shaping / closed + tau * w)) ** 2 * q_density)
+        return transfer, shaping, math.sqrt(integrate(frequency, density))
+
+    def gain_of(sigma):
+        return math.sqrt(2 / math.pi) / sigma
+
+    low, high = math.log(1e-15), math.log(1e-9)
+    top = linear(gain_of(math.exp(high)))
+    if top is None or top[2] > math.exp(high):
+        raise ValueError("the comparator's input has no fixed point below 1 ns")
+    if sigma is not None:
+        low = high = math.log(sigma)
+    for _ in range(0 if sigma is not None else 80):
+        middle = (low + high) / 2
+        trial = linear(gain_of(math.exp(middle)))
+        if trial is None or trial[2] > math.exp(middle):
+            low = middle
+        else:
+            high = middle
+    sigma = math.exp(high)
+    gain = gain_of(sigma)
+    solved = linear(gain)
+    if solved is None:
+        raise ValueError(f"the loop is unstable with {sigma * 1e12:.3f} ps at the comparator")
+    transfer, shaping, _ = solved
+    return {"sigma": sigma, "gain": gain, "transfer": transfer, "quantization": q_density * np.abs(shaping) ** 2,
+            "in_band": gain / (1 + gain * tau)}
+
+
 def budget(measured, loop=None, assumed=None, band=BAND):
     """Jitter by source, total, shaping gain and the detector's time error at one corner.
 
@@ -305,49 +361,17 @@ def budget(measured, loop=None, assumed=None, band=BAND):
     spectra["dividers"] = white_time(assumed["divider_fs"] * 1e-15, f_ref) * np.ones_like(frequency)
     spectra["buffer"] = 10 ** (assumed["buffer_dbc"] / 10) * np.ones_like(frequency)
 
-    # shaped detector: mean decision dt / tau_fb, quantization shaped by C2's leak
-    shaped = 1 / g["tau"]
-    q_shaped = white_time(math.sqrt(1 / (1 + alpha ** 2)), f_ref) * np.abs(1 - alpha / z) ** 2
-    if not stable(loop, shaped):
-        raise ValueError("the shaped loop is unstable with these gains")
-    out, gain = sources_at_output(frequency, loop, spectra, shaped, q_shaped)
-    te = time_error(frequency, loop, spectra, shaped, q_shaped, gain, own=False)
+    # The comparator is a sign decision whose gain sqrt(2/pi) / sigma follows the rms of its own input, with
+    # NS behind the previous decision's DAC step and without it.
+    shaped = solve_detector(frequency, loop, spectra, g["tau"])
+    plain = solve_detector(frequency, loop, spectra, 0.0)
+    out, gain = sources_at_output(frequency, loop, spectra, shaped["transfer"], shaped["quantization"])
+    te = time_error(frequency, loop, spectra, shaped["transfer"], shaped["quantization"], gain, own=False)
     te_rms = math.sqrt(integrate(frequency, te))
-    closed = gain / (1 + gain)
-    f_bw = bandwidth(frequency, closed)
+    f_bw = bandwidth(frequency, gain / (1 + gain))
     total = sum(out.values())
     shares = {name: jitter_rms(frequency, out[name], f0, band) for name in SOURCES}
-
-    # The same loop with NS off is a bang-bang detector behind C2's leak, whose gain sqrt(2/pi) / sigma
-    # follows the rms of its own input. sigma is the fixed point, found by bisection in log sigma.
-    leak = (1 - alpha) / (1 - alpha / z)
-    q_plain = white_time(math.sqrt(1 - 2 / math.pi), f_ref) * np.ones_like(frequency)
-
-    def plain_loop(sigma):
-        detector = math.sqrt(2 / math.pi) / sigma
-        if not stable(loop, detector, alpha):
-            return None
-        result, curve = sources_at_output(frequency, loop, spectra, detector * leak, q_plain)
-        own = time_error(frequency, loop, spectra, detector * leak, q_plain, curve)
-        return result, curve, math.sqrt(integrate(frequency, own * np.abs(leak) ** 2))
-
-    low, high = math.log(1e-15), math.log(1e-9)
-    if plain_loop(math.exp(low)) is not None and plain_loop(math.exp(low))[2] < math.exp(low):
-        raise ValueError("the bang-bang loop's input stays below 1 fs")
-    top = plain_loop(math.exp(high))
-    if top is None:
-        raise ValueError("the bang-bang loop is unstable even for 1 ns at its input")
-    # Past 1 ns at its input a bang-bang loop only slews, so the comparison then stops at that gain.
-    bounded = top[2] > math.exp(high)
-    for _ in range(0 if bounded else 80):
-        middle = (low + high) / 2
-        trial = plain_loop(math.exp(middle))
-        if trial is None or trial[2] > math.exp(middle):
-            low = middle
-        else:
-            high = middle
-    sigma = math.exp(high)
-    plain_out, plain_gain, _ = plain_loop(sigma)
+    plain_out, plain_gain = sources_at_output(frequency, loop, spectra, plain["transfer"], plain["quantization"])
     in_band = (band[0], f_bw)
     shaped_in_band = integrate(frequency, total, *in_band)
     plain_in_band = integrate(frequency, sum(plain_out.values()), *in_band)
@@ -365,10 +389,184 @@ def budget(measured, loop=None, assumed=None, band=BAND):
         "jitter_rms_ps": jitter_rms(frequency, total, f0, band) * 1e12,
         "shares_ps": {name: value * 1e12 for name, value in shares.items()},
         "shaping_gain_db": 10 * math.log10(plain_in_band / shaped_in_band),
-        "te_rms_ps": te_rms * 1e12, "te_linear": te_rms <= TE_LIMIT, "te_plain_ps": sigma * 1e12, "plain_bounded": bounded, "bandwidth_hz": f_bw,
+        "te_rms_ps": te_rms * 1e12, "tau_fb_ps": g["tau"] * 1e12,
+        "comparator_input_ps": shaped["sigma"] * 1e12, "comparator_gain": shaped["gain"],
+        "detector_gain_ratio": shaped["in_band"] * g["tau"],
+        "te_plain_ps": plain["sigma"] * 1e12, "bandwidth_hz": f_bw,
         "plain_bandwidth_hz": bandwidth(frequency, plain_gain / (1 + plain_gain)),
         "ring_l1m_dbc": 10 * math.log10(float(np.interp(1e6, frequency, spectra["ring"]))),
         "ring_corner_hz": float(flicker[0] / white[0] * frequency[0]),
         "dco_cycle_hz": cycle / g["c"], "dco_white_hz": white_fm / g["c"],
         "detector_input_ps": detector_input * 1e12, "comparator_mv": det["comparator"] * 1e3,
     }
+
+
+# Time-domain loop
+
+CYCLES = 2 ** 18
+WARM_UP = 2 ** 12
+SEED = 1
+RAISED = 1.2  # ring and regulator noise, in rms, for the margin figure
+
+
+def synthesize(frequency, density, count, f_ref, rng):
+    """A real sequence of count samples at f_ref with the one-sided density given on the grid.
+
+    Each FFT bin takes a complex Gaussian sized by the density there (log-interpolated, held below the
+    grid), so the sequence is periodic over count samples and its DC bin is empty.
+    """
+    bins = np.arange(1, count // 2 + 1) * f_ref / count
+    values = np.exp(np.interp(np.log(bins), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    spectrum = np.zeros(count // 2 + 1, dtype=complex)
+    spectrum[1:] = (np.sqrt(count * f_ref * values / 2)
+                    * (rng.standard_normal(bins.size) + 1j * rng.standard_normal(bins.size)) / math.sqrt(2))
+    return np.fft.irfft(spectrum, count)
+
+
+def noise_sequences(result, loop, count, seed=SEED):
+    """Per-cycle noise of the budget's own spectra: the DCO's free-running time step (ring and regulator)
+    and the time error added at the detector's input (detector, reference, dividers), in seconds."""
+    loop = {**LOOP, **loop}
+    frequency, spectra = result["frequency"], result["free"]
+    f0 = loop["n"] * loop["f_ref"]
+    w = np.exp(-2j * np.pi * frequency / loop["f_ref"])
+    steps = (spectra["ring"] + spectra["regulator"]) / ((2 * math.pi * f0) ** 2 / 2) * np.abs(1 - w) ** 2
+    inputs = spectra["detector"] + spectra["reference"] + spectra["dividers"]
+    drift = synthesize(frequency, steps, count, loop["f_ref"], np.random.default_rng([seed, 1]))
+    added = synthesize(frequency, inputs, count, loop["f_ref"], np.random.default_rng([seed, 2]))
+    return drift, added
+
+
+def filter_codes():
+    """The 1x gear's FP codes and KI_SLOW's reset value, from the RTL."""
+    text = FILTER.read_text()
+    codes = [int(re.search(rf"parameter\s+logic\s+\[\d+:0\]\s+{name}\s*=\s*\d+'d(\d+)", text).group(1))
+             for name in ("SLOW_HIGH", "SLOW_LOW")]
+    gear = read_filter()
+    return {"high": codes[0], "low": codes[1], "ki": round(gear["ki"] * 2 ** gear["fraction_bits"]),
+            "fraction_bits": gear["fraction_bits"]}
+
+
+def loop_run(loop, drift, added, ns=True, codes=None, lock_point=0.0, f_offset=0.0, fi_start=2048, run_from=0,
+             preload=0.0):
+    """The loop cycle by cycle: DCO, sign decision behind C2's leak and the NS step, and pi_filter's 1x gear.
+
+    drift is the DCO's own time step over each reference cycle and added the error added at the
+    detector's input. te > 0 is DIV late. A decision at cycle k sets FP, the integrator and the NS bits at
+    REF edge k + 1, and that frequency moves DIV over cycle k + 1. The integrator is pi_filter's, 12.6
+    fixed point with its sigma-delta onto FI, and the filter runs from REF edge run_from on. f_offset is
+    the DCO's error at the starting codes with FP at its mean, and lock_point the time error at which
+    VS1 sits at the comparator's threshold. preload (FI LSBs) starts the integrator that far off the
+    starting code. Returns the DIV time error (DCO alone), te, VS2 (s), the decisions and FI of every
+    cycle.
+    """
+    loop = {**LOOP, **loop}
+    codes = {**filter_codes(), **(codes or {})}
+    f0 = loop["n"] * loop["f_ref"]
+    c = 1 / (loop["f_ref"] * f0)
+    tau = loop["v_fb"] / loop["k_spd"]
+    alpha = loop["alpha"]
+    fine, proportional = c * loop["k_fi"], c * loop["k_fp"]
+    middle = (codes["high"] + codes["low"]) / 2
+    bits = codes["fraction_bits"]
+    mask, top = (1 << bits) - 1, (1 << (12 + bits)) - 1
+    step = int(codes["ki"])
+    offset = c * f_offset
+
+    drift = np.asarray(drift, dtype=float).tolist()
+    added = np.asarray(added, dtype=float).tolist()
+    count = len(drift)
+    outs, tes, held, decisions, codes_fi = [0.0] * count, [0.0] * count, [0.0] * count, [False] * count, [0] * count
+    acc = min(max((fi_start << bits) + round(preload * (1 << bits)), 0), top)
+    fraction, fi, fp = 0, acc >> bits, codes["low"]
+    out = vs2 = feedback = 0.0
+    for k in range(count):
+        te = out + added[k]
+        vs2 = alpha * vs2 + (1 - alpha) * (te - lock_point + feedback)
+        dec = vs2 > 0.0
+        outs[k], tes[k], held[k], decisions[k], codes_fi[k] = out, te, vs2, dec, fi
+        out += drift[k] - fine * (fi - fi_start) - proportional * (fp - middle) - offset
+        if k + 1 < run_from:
+            continue
+        acc = min(acc + step, top) if dec else max(acc - step, 0)
+        total = fraction + (acc & mask)
+        fi = min((acc >> bits) + (total >> bits), 4095)
+        fraction = total & mask
+        fp = codes["high"] if dec else codes["low"]
+        if ns:
+            feedback = -tau if dec else tau
+    return {"out": np.array(outs), "te": np.array(tes), "vs2": np.array(held), "decisions": np.array(decisions),
+            "fi": np.array(codes_fi)}
+
+
+def periodogram(sequence, f_ref):
+    """One-sided density (s^2/Hz) of a sequence a reference cycle, Hann window, and its bin width."""
+    values = np.asarray(sequence, dtype=float)
+    window = np.hanning(values.size)
+    spectrum = np.fft.rfft((values - values.mean()) * window)
+    density = 2 * np.abs(spectrum) ** 2 / (f_ref * np.sum(window ** 2))
+    return np.arange(density.size) * f_ref / values.size, density
+
+
+def band_power(sequence, f_ref, low, high):
+    frequency, density = periodogram(sequence, f_ref)
+    inside = (frequency >= low) & (frequency <= high)
+    if inside.sum() < 2:
+        raise ValueError(f"no bins between {low:g} and {high:g} Hz in {len(sequence)} cycles")
+    return float(np.sum(density[inside]) * (frequency[1] - frequency[0]))
+
+
+def gear_override(codes):
+    """fp_step and ki for gains() from a time-domain run's codes, if it has its own."""
+    if not codes:
+        return {}
+    merged = {**filter_codes(), **codes}
+    return {"fp_step": merged["high"] - merged["low"], "ki": merged["ki"] / 2 ** merged["fraction_bits"]}
+
+
+def time_domain(result, loop, cycles=CYCLES, warm_up=WARM_UP, seed=SEED, scale=1.0, ns=True, codes=None,
+                band=BAND, in_band=None):
+    """Jitter of a long run of the loop's cycle equations on the budget's spectra, the DCO's noise scaled
+    by scale in rms. The buffer's share, which the loop does not see, adds in quadrature.
+
+    The bandwidth is the describing function's at the rms that the run's comparator saw, and in_band
+    the top of the band whose noise the shaping figure compares (that bandwidth if not given).
+    """
+    loop = {**LOOP, **loop}
+    drift, added = noise_sequences(result, loop, warm_up + cycles, seed)
+    # The synthesized DCO starts wherever its slowest bins put it, up to MHz off, and the 1x gear's
+    # integrator would take some 10,000 cycles to slew there, so it starts at the DCO's mean over the
+    # first cycles.
+    c = 1 / (loop["f_ref"] * loop["n"] * loop["f_ref"])
+    run = loop_run(loop, scale * drift, added, ns=ns, codes=codes,
+                   preload=scale * float(np.mean(drift[:256])) / (c * loop["k_fi"]))
+    out, te, vs2 = run["out"][warm_up:], run["te"][warm_up:], run["vs2"][warm_up:]
+    decisions = np.where(run["decisions"][warm_up:], 1.0, -1.0)
+    f_ref = loop["f_ref"]
+    loop_jitter = math.sqrt(band_power(out, f_ref, *band))
+    buffer = result["shares_ps"]["buffer"] * 1e-12
+    spread = vs2 - vs2.mean()
+    tau = loop["v_fb"] / loop["k_spd"] if ns else 0.0
+    scaled = dict(result["free"], ring=scale ** 2 * result["free"]["ring"],
+                  regulator=scale ** 2 * result["free"]["regulator"])
+    fitted = solve_detector(result["frequency"], {**loop, **gear_override(codes)}, scaled, tau,
+                            sigma=float(np.std(vs2)))
+    gain = open_loop(result["frequency"], {**loop, **gear_override(codes)}, fitted["transfer"])
+    f_bw = bandwidth(result["frequency"], gain / (1 + gain))
+    return {"jitter_rms_ps": math.hypot(loop_jitter, buffer) * 1e12, "te_rms_ps": float(np.std(out)) * 1e12,
+            "comparator_input_ps": float(np.std(vs2)) * 1e12,
+            "detector_gain_ratio": fitted["in_band"] * loop["v_fb"] / loop["k_spd"],
+            # Bussgang's gain of the sign on its own input, in decisions a second
+            "comparator_gain": float(np.mean(decisions * spread) / np.mean(spread ** 2)),
+            "bandwidth_hz": f_bw,
+            "in_band": band_power(out, f_ref, band[0], in_band or f_bw), "cycles": cycles}
+
+
+def time_domain_figures(result, loop, codes=None, seed=SEED):
+    """NS on at the budget's noise and with the ring and regulator raised by RAISED, and NS off for the
+    shaping figure over the same band, all on the same noise sequences."""
+    nominal = time_domain(result, loop, codes=codes, seed=seed, in_band=result["bandwidth_hz"])
+    raised = time_domain(result, loop, scale=RAISED, codes=codes, seed=seed)
+    plain = time_domain(result, loop, ns=False, codes=codes, seed=seed, in_band=result["bandwidth_hz"])
+    return {"nominal": nominal, "raised": raised, "plain": plain, "scale": RAISED,
+            "shaping_gain_db": 10 * math.log10(plain["in_band"] / nominal["in_band"])}

@@ -113,11 +113,19 @@ def test_sweep_figures_known_answer():
              {"vreg": 0.47, "fi": 2048, "fp": 0, "f": 4.9e9 + 1e6},
              {"vreg": 0.47, "fi": 2048, "fp": 7, "f": 4.9e9 + 7 * 0.66e6 + 2e6},
              {"vreg": 0.47, "fi": 2048, "fp": 0, "f": 4.9e9 + 3e6}]
+    for row in rows:
+        row["current"] = 3.7e-3 * (row["vreg"] / 0.46) ** 3
     figures = bench_model.sweep_figures(rows)
     assert figures["k_fi"] == pytest.approx(0.25e6, rel=1e-9)
     assert figures["k_fp"] == pytest.approx(0.66e6, rel=1e-9)
     assert figures["k_vreg"] == pytest.approx(25e9, rel=1e-9)
+    # the current at 0.46 V comes from the nearest level, 0.47 V, by the cube law
+    assert bench_model.sweep_current(figures, 0.46) == pytest.approx(3.7e-3, rel=1e-9)
     rows[3]["f"] = 3e9
+    with pytest.raises(BenchError):
+        bench_model.sweep_figures(rows)
+    rows[3]["f"] = 4.9e9 + 25e9 * (0.41 - 0.47)
+    rows[2]["current"] = 0.0
     with pytest.raises(BenchError):
         bench_model.sweep_figures(rows)
 

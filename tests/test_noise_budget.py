@@ -147,10 +147,14 @@ def test_budget_adds_its_sources_and_shapes():
     assert set(shares) == set(nb.SOURCES)
     assert result["jitter_rms_ps"] == pytest.approx(math.sqrt(sum(v ** 2 for v in shares.values())), rel=1e-6)
     assert result["shaping_gain_db"] > 0
-    # quieter VREG, less jitter
+    # a tenth of the VREG noise leaves less than a tenth of its jitter, because the comparator's gain
+    # rises as its input gets quieter and the loop tracks more of it
     quiet = measurement()
     quiet["vreg"]["density"] = quiet["vreg"]["density"] / 10
-    assert nb.budget(quiet)["shares_ps"]["regulator"] == pytest.approx(shares["regulator"] / 10, rel=1e-6)
+    calm = nb.budget(quiet)
+    assert calm["shares_ps"]["regulator"] < shares["regulator"] / 10
+    assert calm["comparator_input_ps"] < result["comparator_input_ps"]
+    assert calm["detector_gain_ratio"] > result["detector_gain_ratio"]
 
 
 def test_budget_needs_every_input():
@@ -207,12 +211,22 @@ def test_stability_matches_the_loop_run_cycle_by_cycle(leak):
     assert not nb.stable(loop, -1e11, leak)
 
 
-def test_budget_fails_on_an_unstable_loop():
+def test_budget_fails_without_a_fixed_point():
+    # a loop this noisy slews; no comparator gain keeps its input below 1 ns
     with pytest.raises(ValueError):
-        nb.budget(measurement(), {"v_fb": 0.05e-3})
+        nb.budget(measurement(), {"k_vreg": 1e16})
+
+
+def test_comparator_gain_follows_its_input():
+    result = nb.budget(measurement())
+    assert result["comparator_gain"] * result["comparator_input_ps"] * 1e-12 == pytest.approx(math.sqrt(2 / math.pi))
+    # with NS the decision sees the time error through K / (1 + K tau_fb), below 1 / tau_fb
+    assert 0 < result["detector_gain_ratio"] < 1
 
 
 def test_k_vreg_from_the_loop_overrides_the_bench():
     doubled = nb.budget(measurement(), {"k_vreg": 40e9})
-    assert doubled["shares_ps"]["regulator"] == pytest.approx(2 * nb.budget(measurement())["shares_ps"]["regulator"],
-                                                              rel=1e-6)
+    measured = measurement()
+    measured["k_vreg"] = 40e9
+    assert doubled["shares_ps"]["regulator"] == pytest.approx(nb.budget(measured)["shares_ps"]["regulator"], rel=1e-9)
+    assert doubled["shares_ps"]["regulator"] > nb.budget(measurement())["shares_ps"]["regulator"]
