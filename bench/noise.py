@@ -391,6 +391,8 @@ def report(result, runs):
     # and small-signal noise, never a noisy simulation.
     print("noise budget: model estimate from the ring's ISF, .noise at bias points and the loop's transfer "
           "functions, with the comparator's gain solved against the rms of its own input")
+    if result["bounded"]:
+        print("noise budget: the comparator's input has no fixed point below 1 ns, so its gain is taken there")
     tau = result["tau_fb_ps"]
     nominal, raised, plain = runs["nominal"], runs["raised"], runs["plain"]
     print(f"time-domain runs: {nominal['cycles']} cycles of the loop's cycle equations on the budget's spectra: "

@@ -270,7 +270,7 @@ def solve_detector(frequency, loop, spectra, tau, sigma=None):
     white of variance 1 - 2/pi, so time error reaches the decision through K G / (1 + K G tau/z) and q
     through 1 / (1 + K G tau/z). sigma_v is the fixed point, found by bisection in log sigma, of the
     loop's own v with every source in, q's path round the loop included. A given sigma (a time-domain
-    run's own) is taken as it is.
+    run's own) is taken as it is, and without a fixed point below 1 ns the gain is taken at 1 ns.
     """
     g = gains(loop)
     alpha = loop["alpha"]
@@ -298,11 +298,14 @@ def solve_detector(frequency, loop, spectra, tau, sigma=None):
 
     low, high = math.log(1e-15), math.log(1e-9)
     top = linear(gain_of(math.exp(high)))
-    if top is None or top[2] > math.exp(high):
-        raise ValueError("the comparator's input has no fixed point below 1 ns")
-    if sigma is not None:
+    if top is None:
+        raise ValueError("the loop is unstable even for 1 ns at the comparator")
+    # Past 1 ns at its input the loop only slews, and the gain is then taken there.
+    given = sigma is not None
+    bounded = top[2] > math.exp(high) and not given
+    if given:
         low = high = math.log(sigma)
-    for _ in range(0 if sigma is not None else 80):
+    for _ in range(0 if given or bounded else 80):
         middle = (low + high) / 2
         trial = linear(gain_of(math.exp(middle)))
         if trial is None or trial[2] > math.exp(middle):
@@ -316,7 +319,7 @@ def solve_detector(frequency, loop, spectra, tau, sigma=None):
         raise ValueError(f"the loop is unstable with {sigma * 1e12:.3f} ps at the comparator")
     transfer, shaping, _ = solved
     return {"sigma": sigma, "gain": gain, "transfer": transfer, "quantization": q_density * np.abs(shaping) ** 2,
-            "in_band": gain / (1 + gain * tau)}
+            "in_band": gain / (1 + gain * tau), "bounded": bounded}
 
 
 def budget(measured, loop=None, assumed=None, band=BAND):
@@ -392,7 +395,7 @@ def budget(measured, loop=None, assumed=None, band=BAND):
         "te_rms_ps": te_rms * 1e12, "tau_fb_ps": g["tau"] * 1e12,
         "comparator_input_ps": shaped["sigma"] * 1e12, "comparator_gain": shaped["gain"],
         "detector_gain_ratio": shaped["in_band"] * g["tau"],
-        "te_plain_ps": plain["sigma"] * 1e12, "bandwidth_hz": f_bw,
+        "te_plain_ps": plain["sigma"] * 1e12, "bounded": shaped["bounded"] or plain["bounded"], "bandwidth_hz": f_bw,
         "plain_bandwidth_hz": bandwidth(frequency, plain_gain / (1 + plain_gain)),
         "ring_l1m_dbc": 10 * math.log10(float(np.interp(1e6, frequency, spectra["ring"]))),
         "ring_corner_hz": float(flicker[0] / white[0] * frequency[0]),

@@ -30,7 +30,7 @@ def read(path):
         raise SystemExit(f"{path}: unreadable noise budget ({error})")
     if frequency.size < 10 or any(values.shape != frequency.shape for values in [total, *sources.values()]):
         raise SystemExit(f"{path}: spectra do not match the frequency grid")
-    return data["measured"].get("corner", Path(path).parent.name), frequency, sources, total, result
+    return data["measured"].get("corner", Path(path).parent.name), frequency, sources, total, result, data.get("time_domain")
 
 
 def main():
@@ -41,7 +41,7 @@ def main():
     args = parser.parse_args()
     figure, axes = plt.subplots(1, len(args.runs), figsize=(4.2 * len(args.runs), 3.6), sharey=True, squeeze=False)
     for axis, path in zip(axes[0], args.runs):
-        corner, frequency, sources, total, result = read(path)
+        corner, frequency, sources, total, result, runs = read(path)
         shown = (frequency >= 10e3) & (frequency <= 100e6)
         for name, values in sources.items():
             axis.semilogx(frequency[shown], 10 * np.log10(values[shown]), lw=1,
@@ -49,7 +49,12 @@ def main():
         axis.semilogx(frequency[shown], 10 * np.log10(total[shown]), "k", lw=2,
                       label=f"total {result['jitter_rms_ps']:.2f} ps")
         axis.axvline(40e6, color="grey", lw=0.5)
-        axis.set_title(f"{corner}, shaping {result['shaping_gain_db']:.1f} dB", fontsize=9)
+        if runs:
+            title = (f"{corner}, time domain {runs['nominal']['jitter_rms_ps']:.2f} ps, "
+                     f"shaping {runs['shaping_gain_db']:.1f} dB")
+        else:
+            title = f"{corner}, shaping {result['shaping_gain_db']:.1f} dB"
+        axis.set_title(title, fontsize=9)
         axis.set_xlabel("offset from 5.0 GHz (Hz)")
         axis.set_ylim(-180, -80)
         axis.grid(True, which="both", lw=0.3)

@@ -211,10 +211,14 @@ def test_stability_matches_the_loop_run_cycle_by_cycle(leak):
     assert not nb.stable(loop, -1e11, leak)
 
 
-def test_budget_fails_without_a_fixed_point():
-    # a loop this noisy slews; no comparator gain keeps its input below 1 ns
-    with pytest.raises(ValueError):
-        nb.budget(measurement(), {"k_vreg": 1e16})
+def test_budget_takes_the_gain_at_1ns_without_a_fixed_point():
+    # a loop this noisy slews; no comparator gain keeps its input below 1 ns, and the budget still gives
+    # a figure, so that a fault this large is caught on the jitter row
+    assert not nb.budget(measurement())["bounded"]
+    noisy = nb.budget(measurement(), {"k_vreg": 1e16})
+    assert noisy["bounded"]
+    assert noisy["comparator_input_ps"] == pytest.approx(1000.0)
+    assert noisy["jitter_rms_ps"] > 5.0
 
 
 def test_comparator_gain_follows_its_input():
