@@ -567,9 +567,9 @@ def time_domain(result, loop, cycles=CYCLES, warm_up=WARM_UP, seed=SEED, scale=1
 
 def time_domain_figures(result, loop, codes=None, seed=SEED):
     """NS on at the budget's noise and with the ring and regulator raised by RAISED, and NS off for the
-    shaping figure over the same band, all on the same noise sequences."""
-    nominal = time_domain(result, loop, codes=codes, seed=seed, in_band=result["bandwidth_hz"])
+    shaping figure over the NS run's own band, all on the same noise sequences."""
+    nominal = time_domain(result, loop, codes=codes, seed=seed)
     raised = time_domain(result, loop, scale=RAISED, codes=codes, seed=seed)
-    plain = time_domain(result, loop, ns=False, codes=codes, seed=seed, in_band=result["bandwidth_hz"])
+    plain = time_domain(result, loop, ns=False, codes=codes, seed=seed, in_band=nominal["bandwidth_hz"])
     return {"nominal": nominal, "raised": raised, "plain": plain, "scale": RAISED,
             "shaping_gain_db": 10 * math.log10(plain["in_band"] / nominal["in_band"])}
