@@ -392,9 +392,8 @@ def main():
     print("F(VREG) at FI 2048, FP 0: " + ", ".join(f"{v:.4f} V {f / 1e9:.4f} GHz" for v, f in sweep["table"]))
     delays = divider_run(corner)
     band = min(range(16), key=lambda b: abs(np.interp(supply["taps"][b], *zip(*sweep["table"])) - 5e9))
-    found = {"band": band, "vref": supply["taps"][band], "current": ring_current(supply["taps"][band])}
+    found = {"band": band, "vref": supply["taps"][band], "current": sweep_current(sweep, supply["taps"][band])}
     gains = detector_gains(corner.moved("gains"), found)
-    found["current"] = sweep_current(sweep, found["vref"])
     tau_bias = fit_bias(supply["startup"], supply["tau_reg"])
     tau_filter = vref_filter(corner)
     params = model_parameters(corner.vdd, supply, sweep, gains, delays, tau_bias, tau_filter)
