@@ -248,8 +248,7 @@ def time_error(frequency, loop, spectra, detector, quantization, gain, own=True)
     """Density (s^2/Hz) of the time error at the detector, DIV's edge against REF's.
 
     With own set, the detector's own noise is added, which gives what the comparator decides on (the
-    bang-bang gain follows its rms). Without it, the result is the edges' own error, whose rms must stay
-    inside the detector's linear range.
+    bang-bang gain follows its rms). Without it, the result is the edges' own error.
     """
     g = gains(loop)
     high = np.abs(1 / (1 + gain)) ** 2

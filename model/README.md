@@ -9,7 +9,7 @@ transistor loop needs hours, so it gives the lock time and the loop's behaviour 
 | Block | Model | Parameters (measured by bench/model.py) |
 |---|---|---|
 | bias | first-order start after EN | `tau_bias`, fitted to the transistor start-up time |
-| refladder | the selected tap's voltage through a first-order filter, fast while FBYP is high | `vtap0` to `vtap15` (DC solution), `tau_fast`, `tau_filter` (30 us) |
+| refladder | the selected tap's voltage through a first-order filter, fast while FBYP is high | `vtap0` to `vtap15` (DC solution), `tau_fast`, `tau_filter` (Rfilt Cfilt at the corner's scales, 21.6 to 39.6 us) |
 | ldo | VREG follows VREF with one time constant | `tau_reg`, from a band step |
 | ring | f = F(VREG) + K_FI (FI − 2048) + K_FP FP, F piecewise linear | `vr1`..`vr5`, `fr1`..`fr5` (ring on an ideal VREG), `k_fi`, `k_fp` |
 | dividers | DIV and div2's output from the oscillator's phase, restarted in phase by div_rstn | `div_delay16`, `div_delay18`, `div_delay20` |
@@ -34,5 +34,7 @@ logic's .vvp. To run a cold start by hand with the parameters of the tt_25c mode
 `make model-run` and look at build/model/cold_start.txt.
 
 The frequency noise option adds a Gaussian frequency error held for one reference cycle (trrandom,
-seeded by `.option seed`), because trnoise cannot be seeded. `loop_model.noise_run` runs the model in lock
-with a given rms and returns the statistics of te.
+seeded by `.option seed`), because trnoise cannot be seeded. `loop_model.noise_run` instead drives
+step.sp cycle by cycle with a given sequence: a frequency error on the ring and a delay on REF as the
+detector sees it. The model bench feeds it the first 2000 cycles of the noise that the noise budget's
+time-domain runs use, and compares the two (see the noise budget in `noise_budget.py`).
