@@ -920,13 +920,13 @@ A DIV train delayed by 2.1 ns against a 4 ns REF did not raise a missing cycle. 
 
 Seen: the noise budget printed 1.70, 2.42 and 1.60 ps rms at tt, ss and ff with the detector's gain taken as 1 / tau_fb, while its own time error at the detector was 0.8 to 0.9 tau_fb rms. The loop's cycle equations (pi_filter's 1x gear, the sign decision behind C2's leak, the NS step) on the budget's own spectra gave 2.38 ps at tt and 4.13 ps at ss over 2^18 cycles (model bench at tt_25c and ss_125c before the change, its saved budget rerun in Python).
 
-Cause: a sign decision's gain is sqrt(2/pi) over the rms of its own input. With NS the previous decision's step of tau_fb stands behind it, so in band the time error reaches the decision through K / (1 + K tau_fb), which is 1 / tau_fb only while K tau_fb is large. Here it is 0.59 / tau_fb at tt, 0.41 at ss and 0.64 at ff, and the bandwidth falls to 5.4, 2.8 and 6.8 MHz. The old linear-range check compared the time error with a fixed 2 ps and so never said this. The old shaping figure (5.1 to 6.1 dB) compared two loops of different gain, not the shaped quantization, which is a small part of the in-band noise.
+Cause: a sign decision's gain is sqrt(2/pi) over the rms of its own input. With NS the previous decision's step of tau_fb stands behind it, so in band the time error reaches the decision through K / (1 + K tau_fb), which is 1 / tau_fb only while K tau_fb is large. Here it is 0.58 / tau_fb at tt, 0.41 at ss and 0.68 at ff, and the bandwidth falls to 5.4, 2.8 and 6.0 MHz. The old linear-range check compared the time error with a fixed 2 ps and so never said this. The old shaping figure (5.1 to 6.1 dB) compared two loops of different gain, not the shaped quantization, which is a small part of the in-band noise.
 
-Fix: the budget solves the comparator's gain against the rms of its own input, with and without NS, and prints that estimate as `budget_jitter_ps`. `jitter_rms_ps` and `shaping_gain_db` now come from 2^18 cycles of the loop's cycle equations on the budget's spectra, NS on and off on the same noise (about 0.5 CPU-s a run). The ngspice model (`model/step.sp`) runs the first 2000 cycles of the same noise, and in the model bench at tt, ss and ff it read 0.7, 0.3 and 0.6% from the cycle equations' jitter over those cycles. The synthesized DCO starts up to about 10 MHz off, where the 1x gear's integrator needs some 10,000 cycles to slew, so the integrator starts at the DCO's mean over the first 256 cycles.
+Fix: the budget solves the comparator's gain against the rms of its own input, with and without NS, and prints that estimate as `budget_jitter_ps`. `jitter_rms_ps` and `shaping_gain_db` now come from 2^18 cycles of the loop's cycle equations on the budget's spectra, NS on and off on the same noise (about 0.5 CPU-s a run). The ngspice model (`model/step.sp`) runs the first 2000 cycles of the same noise, and in the model bench at tt, ss and ff it read 0.5, 0.1 and 5.9% from the cycle equations' jitter over those cycles. The synthesized DCO starts up to about 10 MHz off, where the 1x gear's integrator needs some 10,000 cycles to slew, so the integrator starts at the DCO's mean over the first 256 cycles.
 
 ### The jitter with 20% more ring and regulator noise misses at ss
 
-Seen: with the ring's and regulator's noise raised by 20% in rms, the cycle equations give 3.27 ps at tt, 6.80 ps at ss and 2.85 ps at ff against the specification's 5 ps (model bench at each corner, `jitter_noise20_rms_ps`). At ss the nominal figure is 4.62 ps. Seeds 1 to 6 on the ss budget of an earlier run scattered by about 0.3 ps nominal and 0.6 ps raised.
+Seen: with the ring's and regulator's noise raised by 20% in rms, the cycle equations give 3.28 ps at tt, 6.80 ps at ss and 2.93 ps at ff against the specification's 5 ps (model bench at each corner, `jitter_noise20_rms_ps`). At ss the nominal figure is 4.62 ps. Seeds 1 to 6 on the ss budget of an earlier run scattered by about 0.3 ps nominal and 0.6 ps raised.
 
 Cause: the more noise the comparator sees, the lower its gain and the loop's bandwidth (at ss 0.41 / tau_fb and 2.8 MHz nominal, 0.29 / tau_fb and 2.2 MHz raised), so the regulator's noise near 1 to 5 MHz passes through. The bench now reads the ring's current from its own sweep (4.02 mA at ss) where an estimate gave 5.15 mA, and at the lighter load the regulator's share rose from 3.53 to 3.98 ps at ss.
 
