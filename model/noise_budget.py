@@ -502,7 +502,7 @@ def loop_run(loop, drift, added, ns=True, codes=None, lock_point=0.0, f_offset=0
 
 
 def periodogram(sequence, f_ref):
-    """One-sided density (s^2/Hz) of a sequence a reference cycle, Hann window, and its bin width."""
+    """Frequencies and one-sided density (s^2/Hz) of a sequence a reference cycle, Hann window."""
     values = np.asarray(sequence, dtype=float)
     window = np.hanning(values.size)
     spectrum = np.fft.rfft((values - values.mean()) * window)
@@ -542,7 +542,7 @@ def time_domain(result, loop, cycles=CYCLES, warm_up=WARM_UP, seed=SEED, scale=1
     c = 1 / (loop["f_ref"] * loop["n"] * loop["f_ref"])
     run = loop_run(loop, scale * drift, added, ns=ns, codes=codes,
                    preload=scale * float(np.mean(drift[:256])) / (c * loop["k_fi"]))
-    out, te, vs2 = run["out"][warm_up:], run["te"][warm_up:], run["vs2"][warm_up:]
+    out, vs2 = run["out"][warm_up:], run["vs2"][warm_up:]
     decisions = np.where(run["decisions"][warm_up:], 1.0, -1.0)
     f_ref = loop["f_ref"]
     loop_jitter = math.sqrt(band_power(out, f_ref, *band))
