@@ -352,6 +352,7 @@ wrdata integration.txt v(xcomp.clk) v(xcomp.x) v(xcomp.y)
     return min(float(fall[0]) for fall in falls) - float(clock[0])
 
 
+SLIPPING_PS = 2000.0  # half a reference period, where the detector's time error wraps
 DRIVERS = {"r0": "r2", "r1": "r0", "r2": "r1"}  # the node whose level switches each node's driver
 
 
@@ -395,6 +396,12 @@ def report(result, runs):
         print("noise budget: the comparator's input has no fixed point below 1 ns, so its gain is taken there")
     tau = result["tau_fb_ps"]
     nominal, raised, plain = runs["nominal"], runs["raised"], runs["plain"]
+    # The cycle equations do not wrap te, so a loop that slips cycles still gives a (large) figure.
+    for name, run in (("nominal", nominal), ("raised", raised), ("NS off", plain)):
+        figure(f"te_peak_{name.replace(' ', '_').lower()}_ps", run["te_peak_ps"])
+        if run["te_peak_ps"] > SLIPPING_PS:
+            print(f"time-domain run {name}: the time error reaches {run['te_peak_ps']:.0f} ps, beyond half a "
+                  f"reference period, so that loop slips cycles and its jitter is no phase noise figure")
     print(f"time-domain runs: {nominal['cycles']} cycles of the loop's cycle equations on the budget's spectra: "
           f"{nominal['jitter_rms_ps']:.2f} ps rms, {raised['jitter_rms_ps']:.2f} ps with the ring and regulator "
           f"noise x{runs['scale']:g}, {plain['jitter_rms_ps']:.2f} ps with NS off")

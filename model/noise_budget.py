@@ -556,6 +556,7 @@ def time_domain(result, loop, cycles=CYCLES, warm_up=WARM_UP, seed=SEED, scale=1
     gain = open_loop(result["frequency"], {**loop, **gear_override(codes)}, fitted["transfer"])
     f_bw = bandwidth(result["frequency"], gain / (1 + gain))
     return {"jitter_rms_ps": math.hypot(loop_jitter, buffer) * 1e12, "te_rms_ps": float(np.std(out)) * 1e12,
+            "te_peak_ps": float(np.max(np.abs(out))) * 1e12,
             "comparator_input_ps": float(np.std(vs2)) * 1e12,
             "detector_gain_ratio": fitted["in_band"] * loop["v_fb"] / loop["k_spd"],
             # Bussgang's gain of the sign on its own input, in decisions a second
