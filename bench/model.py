@@ -445,7 +445,7 @@ def main():
     measured = noise.measure(corner.moved("noise_budget"), dict(found, fi=fine, t_mid=gains["t_mid"]),
                              gains={"k_vreg": sweep["k_vreg"], "k_fi": sweep["k_fi"]})
     loop = {"k_spd": gains["k_spd"], "v_fb": gains["v_fb"], "alpha": gains["alpha"], "k_fi": sweep["k_fi"],
-            "k_fp": sweep["k_fp"]}
+            "k_fp": sweep["k_fp"], "t_mid": gains["t_mid"], "headroom": HEADROOM}
     noise.save(corner.folder / "noise_budget.json", measured, None, loop)
     result = noise_budget.budget(measured, loop)
     before = time.process_time()

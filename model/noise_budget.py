@@ -458,8 +458,9 @@ def loop_run(loop, drift, added, ns=True, codes=None, lock_point=0.0, f_offset=0
     REF edge k + 1, and that frequency moves DIV over cycle k + 1. The integrator is pi_filter's, 12.6
     fixed point with its sigma-delta onto FI, and the filter runs from REF edge run_from on. f_offset is
     the DCO's error at the starting codes with FP at its mean, and lock_point the time error at which
-    VS1 sits at the comparator's threshold. preload (FI LSBs) starts the integrator that far off the
-    starting code. Returns the DIV time error (DCO alone), te, VS2 (s), the decisions and FI of every
+    VS1 sits at the comparator's threshold. If loop gives t_mid and headroom, the charge window clamps te
+    to [-t_mid, headroom] as the detector model does. preload (FI LSBs) starts the integrator that far
+    off the starting code. Returns the DIV time error (DCO alone), te, VS2 (s), the decisions and FI of every
     cycle.
     """
     loop = {**LOOP, **loop}
@@ -474,6 +475,7 @@ def loop_run(loop, drift, added, ns=True, codes=None, lock_point=0.0, f_offset=0
     mask, top = (1 << bits) - 1, (1 << (12 + bits)) - 1
     step = int(codes["ki"])
     offset = c * f_offset
+    low, high = -loop.get("t_mid", math.inf), loop.get("headroom", math.inf)
 
     drift = np.asarray(drift, dtype=float).tolist()
     added = np.asarray(added, dtype=float).tolist()
@@ -484,7 +486,7 @@ def loop_run(loop, drift, added, ns=True, codes=None, lock_point=0.0, f_offset=0
     out = vs2 = feedback = 0.0
     for k in range(count):
         te = out + added[k]
-        vs2 = alpha * vs2 + (1 - alpha) * (te - lock_point + feedback)
+        vs2 = alpha * vs2 + (1 - alpha) * (min(max(te, low), high) - lock_point + feedback)
         dec = vs2 > 0.0
         outs[k], tes[k], held[k], decisions[k], codes_fi[k] = out, te, vs2, dec, fi
         out += drift[k] - fine * (fi - fi_start) - proportional * (fp - middle) - offset

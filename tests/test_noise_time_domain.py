@@ -117,3 +117,16 @@ def test_vref_filter_from_the_netlist(tmp_path):
     Corner.netlist.write_text("Rfilt MUX VREF 10meg\nCfilt VREF VSS {3p*cscale}\n")
     with pytest.raises(BenchError):
         bench_model.vref_filter(Corner)
+
+
+def test_charge_window_clamps_what_the_comparator_sees():
+    # held 20 ps late with a 5 ps window above zero, VS2 settles at 5 ps, not 20
+    late = np.full(300, 20e-12)
+    quiet = np.zeros(300)
+    # the filter held in reset with FP at its mean, so the DCO stays where it is
+    held = {"high": 4, "low": 4}
+    open_run = nb.loop_run(LOOP, quiet, late, ns=False, codes=held, run_from=10 ** 6)
+    clamped = nb.loop_run(dict(LOOP, t_mid=150e-12, headroom=5e-12), quiet, late, ns=False, codes=held,
+                          run_from=10 ** 6)
+    assert open_run["vs2"][-1] == pytest.approx(20e-12, rel=1e-6)
+    assert clamped["vs2"][-1] == pytest.approx(5e-12, rel=1e-6)
