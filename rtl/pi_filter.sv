@@ -5,26 +5,27 @@
 // to the detector DAC. With run low the integrator holds and FP rests at 4.
 //
 // Gains, from the measured fine bank (FI 0.23 to 0.31 MHz a code, FP 0.65 to
-// 0.69 MHz a code). At 1x FP toggles 4 and 5, which moves the one-unit plate
-// only, so KP = 0.5 FP code = 0.33 MHz a decision, 0.27 ps a cycle at 5 GHz,
-// and g = 0.27 ps / tau_fb (2 ps) = 0.13. With one cycle of latency the damping
-// is about 0.5 sqrt(g / r) for r = KI/KP. ki = 3 (3/64 FI LSB, 11 to 15 kHz a
-// cycle) gives r = 1/32 to 1/22 and a damping of 1.03 to 0.87.
+// 0.69 MHz a code). At 1x FP toggles 3 and 6, so KP = 1.5 FP codes = 1.0 MHz a
+// decision, 0.8 ps a cycle at 5 GHz. The pair keeps the mean at 4.5 and
+// switches the FP2 and FP0 plates. We first used 4 and 5 (KP = 0.33 MHz), but
+// the sign decision's gain falls as the noise at its input grows, and at
+// ss_125c the loop's bandwidth fell to about 2.8 MHz, where the regulator's
+// noise was no longer suppressed. ki = 3 (3/64 FI LSB, 11 to 15 kHz a cycle)
+// keeps the loop overdamped.
 //
 // The fast gear acquires from up to a few hundred ps after the divider restart,
 // far outside the detector's linear range, so it works as a bang-bang loop. C2
 // keeps 0.8 of its charge, so a decision trails the window by about 4 cycles
 // and, with the logic's cycle, a slewing loop overshoots by KI x 5 at every
 // reversal. The phase converges when KP is several times that. Codes 2 and 7
-// (KP x5, same mean 4.5, so a gear change does not move the mean frequency)
-// with ki = 9 (KI x3) give KP = 1.65 MHz against KI x 5 = 0.19 MHz, a margin of
-// 8.7 where the 1x gear has 5.2. In the linear range the fast gear's damping
-// is 5/sqrt(3) times the 1x gear's, overdamped, and its bandwidth 5 times.
+// (same mean 4.5, so a gear change does not move the mean frequency) with
+// ki = 9 give KP = 1.65 MHz against KI x 5 = 0.19 MHz, a margin of 8.7.
 module pi_filter #(
     parameter logic [2:0] FAST_HIGH = 3'd7,
     parameter logic [2:0] FAST_LOW  = 3'd2,
-    parameter logic [2:0] SLOW_HIGH = 3'd5,
-    parameter logic [2:0] SLOW_LOW  = 3'd4,
+    parameter logic [2:0] SLOW_HIGH = 3'd6,
+    parameter logic [2:0] SLOW_LOW  = 3'd3,
+    parameter logic [2:0] REST      = 3'd4,
     parameter logic [3:0] NS_CODE   = 4'b1100
 ) (
     input  logic        clk,
@@ -80,14 +81,14 @@ module pi_filter #(
             acc      <= ACC_MID;
             frac_acc <= '0;
             fi       <= 12'd2048;
-            fp       <= SLOW_LOW;
+            fp       <= REST;
             nsu      <= '0;
             nsd      <= '0;
         end else if (load) begin
             acc      <= {fi_preset, 6'd0};
             frac_acc <= '0;
             fi       <= fi_preset;
-            fp       <= SLOW_LOW;
+            fp       <= REST;
             nsu      <= '0;
             nsd      <= '0;
         end else if (run) begin
@@ -101,7 +102,7 @@ module pi_filter #(
             nsu      <= (ns_en && !dec) ? NS_CODE : 4'd0;
             nsd      <= (ns_en && dec) ? NS_CODE : 4'd0;
         end else begin
-            fp       <= SLOW_LOW;
+            fp       <= REST;
             nsu      <= '0;
             nsd      <= '0;
         end
