@@ -71,7 +71,7 @@ def presets(corner):
             print(f"preset run: band {band} FI {fine} FP {proportional} -> {row['f'] / 1e9:.5f} GHz")
         return seen[key]
 
-    # The proportional codes 4 and 5 alternate in lock, so FP = 4 sits half an FP step below the mean.
+    # The proportional codes 3 and 6 alternate in lock, and FP rests at 4, half an FP step below their mean.
     band = 7
     for _ in range(16):
         frequency = at(band, FI_MID, 4)["f"]

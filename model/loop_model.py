@@ -254,7 +254,7 @@ def crossing_up(time, values, level):
 
 
 # pi_filter's FP codes in the 1x gear
-GEAR_CODES = (4, 5)
+GEAR_CODES = (3, 6)
 
 
 def lock_summary(data, params, settings, final=64, limit_pp=20e-12):

@@ -136,7 +136,7 @@ def params():
     return values
 
 
-def cold_record(lock_at=4e-6, pp=4e-12, codes=(4, 5), stop=6e-6):
+def cold_record(lock_at=4e-6, pp=4e-12, codes=(3, 6), stop=6e-6):
     time = np.arange(0, stop, 0.2e-9)
     vdd = 0.7
     settings = {"t_first": 1e-9, "t_release": 5e-9, "n": 20}
@@ -158,7 +158,7 @@ def test_lock_summary_known_answer():
 
 @pytest.mark.parametrize("damage", ["pp", "gear", "never", "supply", "divider"])
 def test_lock_summary_refuses_a_false_lock(damage):
-    data, settings = cold_record(pp=30e-12 if damage == "pp" else 4e-12, codes=(3, 6) if damage == "gear" else (4, 5),
+    data, settings = cold_record(pp=30e-12 if damage == "pp" else 4e-12, codes=(2, 7) if damage == "gear" else (3, 6),
                                  lock_at=7e-6 if damage == "never" else 4e-6)
     if damage == "supply":
         data["v(vreg)"] = data["v(vreg)"] - 0.01

@@ -36,7 +36,7 @@ def test_integration_rejects_a_band_off_the_grid_and_garbled_values():
 
 def first_order(gain):
     """Loop parameters whose open loop is gain z^-1 / (1 - z^-1): no latency, a negligible integral path."""
-    loop = dict(nb.LOOP, latency=0, ki=1e-12, k_spd=1.0, v_fb=1.0)
+    loop = dict(nb.LOOP, latency=0, ki=1e-12, k_spd=1.0, v_fb=1.0, fp_step=1)
     loop["k_fp"] = 2 * gain / nb.gains(loop)["c"]
     return loop
 
@@ -170,13 +170,13 @@ def test_budget_needs_every_input():
 
 def test_filter_gains_from_the_rtl(tmp_path):
     gear = nb.read_filter()
-    # pi_filter's 1x gear: FP 5 and 4, KI_SLOW's reset value 3 over a 6-bit fraction
-    assert gear == {"fp_step": 1, "ki": 3 / 64, "fraction_bits": 6}
+    # pi_filter's 1x gear: FP 6 and 3, KI_SLOW's reset value 3 over a 6-bit fraction
+    assert gear == {"fp_step": 3, "ki": 3 / 64, "fraction_bits": 6}
     loop = dict(nb.LOOP, k_fp=0.6e6, k_fi=0.24e6)
-    assert nb.gains(loop)["kp"] == pytest.approx(0.3e6)
+    assert nb.gains(loop)["kp"] == pytest.approx(0.9e6)
     assert nb.gains(loop)["ki"] == pytest.approx(11.25e3)
     garbled = tmp_path / "pi_filter.sv"
-    garbled.write_text(nb.FILTER.read_text().replace("SLOW_LOW  = 3'd4", "SLOW_LOW = 4"))
+    garbled.write_text(nb.FILTER.read_text().replace("SLOW_LOW  = 3'd3", "SLOW_LOW = 3"))
     with pytest.raises(ValueError):
         nb.read_filter(garbled)
     with pytest.raises(OSError):
@@ -201,7 +201,7 @@ def decays(loop, detector, leak=0.0, cycles=3000):
 
 @pytest.mark.parametrize("leak", [None, 0.8])
 def test_stability_matches_the_loop_run_cycle_by_cycle(leak):
-    loop = dict(nb.LOOP)
+    loop = dict(nb.LOOP, fp_step=1)
     gains = np.logspace(10, 13, 61)
     verdicts = [nb.stable(loop, gain, leak) for gain in gains]
     assert verdicts[0] and not verdicts[-1]
