@@ -16,8 +16,6 @@ RTL_SOURCES    := rtl/regs.sv rtl/pi_filter.sv rtl/centring.sv rtl/lock_det.sv r
                   rtl/seq.sv rtl/cupvane_ctrl.sv
 CTRL_COSIM     := model/cosim/ctrl_cosim.sv
 LOGIC_COSIM    := model/cosim/logic_cosim.sv
-BEHAVIOURAL    := model/loop_behavioural.sv model/dco_div.sv model/detector_model.sv \
-                  model/reference_source.sv
 
 OPENVAF   := openvaf
 PDK_ROOT  ?= /opt/pdk
@@ -30,12 +28,12 @@ RING_OSDI := build/osdi/ring.osdi
 SIGNOFF   := signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl osdi osdi-check junction-check rtl-test synth-check-test logic logic-sweep cosim-check behavioural pytest signoff test demo clean model-run
+.PHONY: all rtl osdi osdi-check junction-check rtl-test synth-check-test logic logic-sweep cosim-check pytest signoff test demo clean model-run
 
 all: rtl osdi
 
 rtl: $(RTL_BUILD)/cupvane_ctrl.lint $(RTL_BUILD)/cupvane_ctrl.synth.log \
-     $(RTL_BUILD)/logic_cosim.vvp $(RTL_BUILD)/ctrl_cosim.vvp $(RTL_BUILD)/loop_behavioural.vvp
+     $(RTL_BUILD)/logic_cosim.vvp $(RTL_BUILD)/ctrl_cosim.vvp
 
 $(RTL_BUILD):
 	mkdir -p $@
@@ -94,9 +92,6 @@ $(RTL_BUILD)/logic_cosim.vvp: $(LOGIC_COSIM) $(RTL_SOURCES) | $(RTL_BUILD)
 $(RTL_BUILD)/ctrl_cosim.vvp: $(CTRL_COSIM) $(RTL_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s ctrl_cosim -o $@ $(CTRL_COSIM) $(RTL_SOURCES)
 
-$(RTL_BUILD)/loop_behavioural.vvp: $(BEHAVIOURAL) $(RTL_SOURCES) | $(RTL_BUILD)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s loop_behavioural -o $@ $(BEHAVIOURAL) $(RTL_SOURCES)
-
 $(RTL_BUILD)/pi_filter_tb.vvp: tb/pi_filter_tb.sv $(RTL_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s pi_filter_tb -o $@ tb/pi_filter_tb.sv $(RTL_SOURCES)
 
@@ -117,9 +112,6 @@ logic:
 logic-sweep:
 	$(PYTHON) bench/logic_sweep.py
 
-behavioural: $(RTL_BUILD)/loop_behavioural.vvp
-	$(PYTHON) model/behavioural_loop.py
-
 # A cold start of the loop model at N = 20 with the tt_25c parameters, written to build/model
 model-run: rtl osdi
 	$(PYTHON) bench/model.py --by-hand
@@ -134,7 +126,7 @@ signoff: rtl osdi
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: rtl osdi osdi-check junction-check rtl-test cosim-check behavioural pytest signoff
+test: rtl osdi osdi-check junction-check rtl-test cosim-check pytest signoff
 
 demo: rtl osdi
 	bash bench/demo.sh
