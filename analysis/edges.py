@@ -1,4 +1,4 @@
-"""Threshold crossings and clock frequency from sampled waveforms."""
+"""Threshold crossings and clock periods from sampled waveforms."""
 
 import numpy as np
 
@@ -76,9 +76,3 @@ def mean_period(edges):
     if edges.size < 2:
         raise ValueError(f"need at least two edges for a period, found {edges.size}")
     return (edges[-1] - edges[0]) / (edges.size - 1)
-
-
-def clock_frequency(time, values, threshold, start=None, stop=None, hysteresis=0.0):
-    """Frequency of a clock in [start, stop] from its rising edges."""
-    edges = window(crossings(time, values, threshold, "rising", hysteresis), start, stop)
-    return 1.0 / mean_period(edges)

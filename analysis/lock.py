@@ -127,24 +127,3 @@ def start_error(result):
     if result.te.size == 0:
         raise ValueError("no paired cycles")
     return float(result.te[0])
-
-
-def is_settled(values, limit_pp, cycles=LOCK_CYCLES):
-    """True when the final cycles of values stay within limit_pp peak to peak."""
-    values = np.asarray(values, dtype=float)
-    if values.size < cycles:
-        return False
-    return peak_to_peak(values[-cycles:]) <= limit_pp
-
-
-def first_settled(values, limit_pp, cycles=LOCK_CYCLES):
-    """Index of the first cycle from which every later window of cycles stays within limit_pp, or None."""
-    values = np.asarray(values, dtype=float)
-    if values.size < cycles:
-        return None
-    windows = np.lib.stride_tricks.sliding_window_view(values, cycles)
-    good = windows.max(axis=1) - windows.min(axis=1) <= limit_pp
-    if not good[-1]:
-        return None
-    bad = np.flatnonzero(~good)
-    return 0 if bad.size == 0 else int(bad[-1] + 1)

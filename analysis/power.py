@@ -34,16 +34,3 @@ def supply_power(time, source_current, voltage, start=None, stop=None):
     source_current = np.asarray(source_current, dtype=float)
     voltage = np.broadcast_to(np.asarray(voltage, dtype=float), source_current.shape)
     return window_average(time, -voltage * source_current, start, stop)
-
-
-def total_power(waves, supplies, start=None, stop=None):
-    """Sum of supply_power over several sources.
-
-    supplies maps a current vector name such as 'i(vdd)' to its voltage, which is a
-    number or the name of a voltage vector such as 'v(vdd)'.
-    """
-    total = 0.0
-    for current, voltage in supplies.items():
-        level = waves[voltage.lower()] if isinstance(voltage, str) else voltage
-        total += supply_power(waves["time"], waves[current.lower()], level, start, stop)
-    return total

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from analysis.edges import clock_frequency, crossings, mean_period
+from analysis.edges import crossings, mean_period
 from conftest import jittered_grid, square
 
 F_OUT = 5e9
@@ -54,13 +54,6 @@ def test_hysteresis_removes_chatter():
 def test_unknown_edge_rejected():
     with pytest.raises(ValueError, match="rising"):
         crossings([0, 1], [0, 1], 0.5, "up")
-
-
-def test_clock_frequency_uses_whole_periods():
-    time = jittered_grid(10e-9, 1e-12)
-    values = sine_clock(time)
-    frequency = clock_frequency(time, values, 0.35, start=1.03e-9, stop=9.91e-9)
-    assert frequency == pytest.approx(F_OUT, rel=1e-7)
 
 
 def test_mean_period_needs_two_edges():

@@ -2,8 +2,7 @@ import numpy as np
 import pytest
 
 from analysis.edges import crossings
-from analysis.lock import (first_settled, frequency_error, is_settled, lock_window, start_error,
-                           time_error)
+from analysis.lock import frequency_error, lock_window, start_error, time_error
 from conftest import jittered_grid, square
 
 T_REF = 4e-9
@@ -115,15 +114,6 @@ def test_frequency_error_sign(ppm):
     assert measured.f_out == pytest.approx(N_DIV / T_REF * (1 + ppm * 1e-6))
 
     assert frequency_error(result, N_DIV).ppm == pytest.approx(ppm, abs=1e-6)
-
-
-def test_settled_helpers():
-    te = np.concatenate((np.full(50, 60e-12), np.tile([2e-12, -2e-12], 50)))
-    assert is_settled(te, 5e-12)
-    assert not is_settled(te, 3e-12)
-    assert not is_settled(te[:60], 5e-12)
-    assert first_settled(te, 5e-12) == 50
-    assert first_settled(te, 3e-12) is None
 
 
 @pytest.mark.parametrize("place", [0.3, 0.5, -0.45])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from analysis.power import supply_power, total_power, window_average
+from analysis.power import supply_power, window_average
 from conftest import jittered_grid
 
 
@@ -22,18 +22,6 @@ def test_window_off_grid():
     current = np.where(time < 2.8e-9, 0.0, -1e-3)
     average = window_average(time, -current, 2e-9, 9e-9)
     assert average == pytest.approx((0.25e-9 * 1e-3 + 6e-9 * 1e-3) / 7e-9, rel=1e-12)
-
-
-def test_voltage_waveform_and_several_supplies():
-    time = jittered_grid(10e-9, 5e-12)
-    waves = {
-        "time": time,
-        "i(vdd)": np.full(time.size, -1e-3),
-        "v(vdd)": 0.7 + 0.1 * np.sin(2 * np.pi * 1e9 * time),
-        "i(vdda)": np.full(time.size, -3e-3),
-    }
-    total = total_power(waves, {"i(vdd)": "v(vdd)", "I(VDDA)": 0.7}, start=0.0, stop=10e-9)
-    assert total == pytest.approx(0.7e-3 + 2.1e-3, rel=1e-5)
 
 
 @pytest.mark.parametrize("start, stop", [(5e-9, 5e-9), (6e-9, 5e-9), (-1e-9, 5e-9), (0.0, 11e-9)])

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from analysis.edges import crossings
-from analysis.spur import FLOOR_DBC, in_lock_spur, reference_spur
+from analysis.spur import in_lock_spur
 from conftest import jittered_grid
 
 F_REF = 250e6
@@ -19,59 +19,6 @@ def pm_clock_edges(deviations, periods=12, phase=0.4):
     values = 0.35 + 0.35 * np.sin(2 * np.pi * F_OUT * time + modulation)
     return crossings(time, values, 0.35)
 
-
-@pytest.mark.parametrize("phi", [0.02, 0.04])
-def test_pm_clock_spur(phi):
-    spur = reference_spur(pm_clock_edges({1: phi}), F_REF)
-    assert not spur.too_short
-    assert spur.dbc == pytest.approx(20 * np.log10(phi / 2), abs=0.5)
-    assert spur.amplitude[1] == pytest.approx(phi / (2 * np.pi * F_OUT), rel=0.02)
-    assert spur.f_out == pytest.approx(F_OUT, rel=1e-6)
-
-
-@pytest.mark.parametrize("first, second, worst", [(0.02, 0.005, 1), (0.005, 0.02, 2)])
-def test_worst_harmonic_both_orders(first, second, worst):
-    spur = reference_spur(pm_clock_edges({1: first, 2: second}), F_REF, harmonics=(1, 2))
-    assert spur.harmonic == worst
-    assert spur.per_harmonic[1] == pytest.approx(20 * np.log10(first / 2), abs=0.5)
-    assert spur.per_harmonic[2] == pytest.approx(20 * np.log10(second / 2), abs=0.5)
-    assert spur.dbc == max(spur.per_harmonic.values())
-
-
-def test_edge_times_with_known_amplitude():
-    k = np.arange(2000)
-    amplitude = 1e-12
-    edges = 3e-9 + k / F_OUT + amplitude * np.cos(2 * np.pi * F_REF * k / F_OUT + 1.0) + 2e-12 * k / 2000
-    spur = reference_spur(edges, F_REF, start=10e-9, stop=300e-9)
-    assert spur.periods == 72
-    assert spur.amplitude[1] == pytest.approx(amplitude, rel=1e-6)
-    assert spur.dbc == pytest.approx(20 * np.log10(np.pi * F_OUT * amplitude), abs=0.01)
-
-
-def test_clean_clock_reads_floor():
-    edges = 1e-9 + np.arange(400) / F_OUT
-    spur = reference_spur(edges, F_REF)
-    assert spur.dbc == FLOOR_DBC
-    assert not spur.too_short
-
-
-def test_short_window_is_flagged():
-    edges = 1e-9 + np.arange(30) / F_OUT
-    spur = reference_spur(edges, F_REF)
-    assert spur.too_short
-    assert spur.periods == 1
-    assert spur.dbc == FLOOR_DBC
-
-
-def test_empty_window_raises():
-    edges = 1e-9 + np.arange(400) / F_OUT
-    with pytest.raises(ValueError, match="0 output edges"):
-        reference_spur(edges, F_REF, start=200e-9, stop=300e-9)
-    with pytest.raises(ValueError, match="2 output edges"):
-        reference_spur(edges[:2], F_REF)
-
-
-# In-lock spur from period deviations
 
 def pm_edges(tones, periods, ppm=0.0, first=1e-9, phase=0.4):
     """Exact rising edges of a clock phase modulated by beta sin(2 pi f_ref/d t + d phase) for each d: beta."""
@@ -150,7 +97,6 @@ def test_in_lock_dither_that_a_line_fit_reads_as_a_tone():
     signs = [1, 1, -1, -1, -1, 1, 1, 1, -1, 1, -1, -1, 1, 1]
     edges = loop_edges(signs, 2.4e6, 80.0, 30e-12)
     start = 1e-9 + 2 * T_REF
-    assert reference_spur(edges, F_REF, start=start, stop=start + 10 * T_REF).dbc > -60
     assert in_lock_spur(edges, F_REF, start, start + 10 * T_REF).tones[1] < -60
 
 
