@@ -3,14 +3,12 @@
 import shutil
 import subprocess
 
-import pytest
-
 from bench.logic import RESET_TB, RTL, read_reset_log
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
 
 def reset_figures(folder, sources):
+    # A missing simulator fails the test, because the logic bench needs it too
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
     vvp = folder / "reset.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "ctrl_reset_tb", "-o", str(vvp), str(RESET_TB)]
                    + [str(path) for path in sources], check=True, capture_output=True)
