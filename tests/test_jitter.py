@@ -78,3 +78,67 @@ def test_garbled_edges_fail():
     edges[50] = np.nan
     with pytest.raises(ValueError):
         periodic_jitter(edges, F_TONE, 10e-9, 2)
+
+
+# VREG settling through the tone run's window
+
+K_VREG = 30e9  # above the largest K_VREG read near 5 GHz (29.6 GHz/V, model bench at ff)
+SETTLE = 5e-9
+
+
+def settling_edges(tone_pp, tau, phase, sign, drift=None):
+    """Edges of a 5 GHz clock whose VREG settles exponentially from the window's start, with and without a
+    tone of tone_pp. The settling is sized so that the supply bench reads drift (its limit by default)."""
+    from bench import supply
+
+    drift = supply.DRIFT_LIMIT if drift is None else drift
+    period = 1 / F_TONE
+    time = np.linspace(SETTLE, SETTLE + period, 2001)
+    reading = supply.tone_fit(time, np.exp(-(time - SETTLE) / tau))["slope"] * period
+    step = sign * drift / abs(reading)
+    ideal = np.arange(int((SETTLE + period + 1e-9) * F_OUT) + 1) / F_OUT
+    # the ring runs fast by K_VREG times VREG's offset, so its edges come early by the integral
+    offset = step * tau * np.exp(SETTLE / tau) * (1 - np.exp(-ideal / tau))
+    quiet = ideal - K_VREG / F_OUT * offset
+    return quiet + tone_pp / 2 * np.sin(2 * np.pi * F_TONE * quiet + phase), quiet
+
+
+PHASES = np.linspace(0, 2 * np.pi, 12, endpoint=False)
+
+
+def test_settling_misreads_a_one_period_fit():
+    # This is why the supply bench runs a quiet reference. At its drift limit the fit alone reads a
+    # 1.00 ps pp tone as 0.91 to 2.80 ps pp.
+    readings = [periodic_jitter(settling_edges(1e-12, 10e-9, phase, sign)[0], F_TONE, SETTLE, 1).pp
+                for phase in PHASES for sign in (1, -1)]
+    assert max(readings) > 2.5e-12
+    assert min(readings) < 0.95e-12
+
+
+@pytest.mark.parametrize("tau", [3e-9, 10e-9, 30e-9])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_is_removed_by_the_quiet_reference(tau, sign):
+    for phase in PHASES:
+        toned, quiet = settling_edges(1e-12, tau, phase, sign)
+        result = periodic_jitter(toned, F_TONE, SETTLE, 1, reference=quiet)
+        assert result.pp == pytest.approx(1e-12, abs=0.005e-12)
+        assert result.tone == pytest.approx(0.5e-12, abs=0.003e-12)
+        assert result.drift > 5e-12
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, -2.0])
+def test_tone_phase_is_read(phase):
+    toned, quiet = settling_edges(1e-12, 10e-9, phase, 1)
+    result = periodic_jitter(toned, F_TONE, SETTLE, 1, reference=quiet)
+    expected = phase + 2 * np.pi * F_TONE * SETTLE
+    assert np.cos(result.phase - expected) == pytest.approx(1.0, abs=1e-4)
+
+
+def test_reference_that_does_not_pair_fails():
+    toned, quiet = settling_edges(1e-12, 10e-9, 0.0, 1)
+    with pytest.raises(ValueError, match="pair"):
+        periodic_jitter(toned, F_TONE, SETTLE, 1, reference=np.delete(quiet, 60))
+    with pytest.raises(ValueError, match="pair"):
+        periodic_jitter(toned, F_TONE, SETTLE, 1, reference=quiet + 0.5 / F_OUT)
+    with pytest.raises(ValueError, match="reference"):
+        periodic_jitter(toned, F_TONE, SETTLE, 1, reference=quiet[::-1])
