@@ -388,21 +388,44 @@ def tone_fit(time, values):
     return {"mean": solution[0], "slope": solution[1], "amplitude": float(np.hypot(*solution[2:]))}
 
 
-def tone_run(corner, found):
-    """The regulated ring at the preset with 20 mV pp at 50 MHz on the supply, 2 ps steps."""
+# The tone runs. "all" is the chip as drawn, one supply for regulator and buffer. In "ring" the
+# buffer and div2's input run on a quiet supply of their own, so the edges carry the ring's term
+# alone, and in "buffer" only that own supply carries the tone. "quiet" has no tone and gives the
+# drift that the other three share, because all four start from the same state.
+TONED = {"all": ("core", "buffer"), "ring": ("core",), "buffer": ("buffer",), "quiet": ()}
+BUFFER_LOADS = ("Xbuffer vdd 0 r0 clk_out clk_div outbuf\n", "Ndivp div_in clk_div vdd vdd pmos_rvt nfin=8\n")
+
+
+def tone_deck(corner, found, state, running, case):
+    """The regulated ring at the preset with 20 mV pp at 50 MHz on the supplies of the case, 2 ps steps."""
     vdd = corner.vdd
-    state = supply_state(corner, corner.folder, "tone_op", found["band"], found["vref"] / found["current"])
+    name = "tone" if case == "all" else f"tone_{case}"
     stop = SETTLE + PERIODS / TONE + 0.3e-9
-    text = oscillator_deck(corner, "supply tone run", [0.0], [(found["band"], found["fi"], FP_MID)], stop,
-                           RING_STEP, "v(clk_out) v(vreg) v(vdd)", "tone.txt", state)
+    text = oscillator_deck(corner, f"supply tone run ({case})", [0.0], [(found["band"], found["fi"], FP_MID)],
+                           stop, RING_STEP, "v(clk_out) v(vreg) v(vdd)", f"{name}.txt", state)
     ring_start = f".ic v(r0)=0 v(r1)={state['vreg']:.6g} v(r2)=0 v(vreg_ring)={state['vreg']:.6g}\n"
     if ring_start not in text:
         raise BenchError("the oscillator deck no longer starts the ring the way this bench edits")
-    running = snapshot(corner, state["vreg"], found["fi"])
     text = text.replace(ring_start, f".ic v(vreg_ring)={state['vreg']:.6g}\n"
                         + "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(running.items())))
-    tone = supply_with(f"sin({{vdd}} {TONE_PP / 2:g} {TONE:g})")
-    text = text.replace(SUPPLY, tone)
+    tone = f"sin({{vdd}} {TONE_PP / 2:g} {TONE:g})"
+    toned = TONED[case]
+    if SUPPLY not in text:
+        raise BenchError("the oscillator deck no longer has the supply this bench edits")
+    core = supply_with(tone) if "core" in toned else SUPPLY
+    if len(toned) == 1:
+        if any(line not in text for line in BUFFER_LOADS):
+            raise BenchError("the oscillator deck no longer has the buffer lines this bench moves")
+        for line in BUFFER_LOADS:
+            text = text.replace(line, re.sub(r"\bvdd\b", "vdd_buffer", line))
+        own = (f"Vbuffer buffer_pad 0 {{vdd}}{' ' + tone if 'buffer' in toned else ''}\n"
+               f"Rbuffer buffer_pad vdd_buffer 0.2\nCbuffer vdd_buffer 0 {{1n*cscale}}\n")
+        core += own
+        probes = f"wrdata {name}.txt v(clk_out) v(vreg) v(vdd)\n"
+        if probes not in text:
+            raise BenchError("the oscillator deck no longer writes the probes this bench reads")
+        text = text.replace(probes, probes.replace("v(vdd)", "v(vdd) v(vdd_buffer)"))
+    text = text.replace(SUPPLY, core)
     # With uic the devices' internal drain and source nodes, which .ic cannot name, start at 0 V and
     # pull AMP by 0.14 V at the first step, and VREG then drifts by 1.5 mV over the window. Without
     # uic the .ic nodes are held while ngspice solves the rest, internal nodes included. The ring
@@ -410,8 +433,8 @@ def tone_run(corner, found):
     # places over the first 10 ps.
     step_line = f"{RING_STEP:g} {stop:.6e} 0 {RING_STEP:g} uic\n"
     link = "Vring vreg vreg_ring 0\n"
-    if tone not in text or step_line not in text or link not in text:
-        raise BenchError("the oscillator deck no longer has the supply, ring or transient line this bench edits")
+    if step_line not in text or link not in text:
+        raise BenchError("the oscillator deck no longer has the ring or transient line this bench edits")
     text = text.replace(step_line, step_line.replace(" uic", ""))
     ramp = "min(1, max(0, time / 10p))"
     text = text.replace(link, f"Bring vreg vreg_ring I = v(vreg, vreg_ring) * (1e-9 + 1e3 * {ramp})\n"
@@ -422,27 +445,46 @@ def tone_run(corner, found):
         raise BenchError("the oscillator deck no longer sets FBYP the way this bench edits")
     text = text.replace(bypass, level_source("fbyp", 0.0))
     text = re.sub(r"^\.ic v\(xladder\.fbypn\)=.*\n", "", text, flags=re.MULTILINE)
-    run_ngspice(text, corner.folder, "tone", stop)
-    data = waves.read_wrdata(corner.folder / "tone.txt", ["v(clk_out)", "v(vreg)", "v(vdd)"])
-    time = data["time"]
-    rising = edges.crossings(time, data["v(clk_out)"], vdd / 2, "rising")
+    return name, text, stop
+
+
+def tone_runs(corner, found):
+    """The four tone runs, each checked for a settled VREG, with CLK_OUT's rising edges."""
+    state = supply_state(corner, corner.folder, "tone_op", found["band"], found["vref"] / found["current"])
+    running = snapshot(corner, state["vreg"], found["fi"])
     period = PERIODS / TONE
-    inside = (time >= SETTLE) & (time <= SETTLE + period)
-    vreg = tone_fit(time[inside], data["v(vreg)"][inside])
-    supply = tone_fit(time[inside], data["v(vdd)"][inside])
-    drift = vreg["slope"] * period
-    ripple = vreg["amplitude"] / supply["amplitude"]
-    print(f"tone run: VREG {vreg['mean']:.5f} V (operating point {state['vreg']:.5f} V), drift "
-          f"{drift * 1e3:+.3f} mV over the window, tone {2e3 * vreg['amplitude']:.4f} mV pp against VDD "
-          f"{2e3 * supply['amplitude']:.2f} mV pp")
-    if abs(drift) > DRIFT_LIMIT:
-        raise BenchError(f"VREG drifts by {drift * 1e3:.3f} mV over the tone periods, so the supply was not "
-                         f"settled with the ring running, see tone.txt")
+    runs = {}
+    for case in ("quiet", "all", "ring", "buffer"):
+        name, text, stop = tone_deck(corner, found, state, running, case)
+        run_ngspice(text, corner.folder, name, stop)
+        source = "v(vdd_buffer)" if case == "buffer" else "v(vdd)"
+        data = waves.read_wrdata(corner.folder / f"{name}.txt", ["v(clk_out)", "v(vreg)", source])
+        time = data["time"]
+        inside = (time >= SETTLE) & (time <= SETTLE + period)
+        vreg = tone_fit(time[inside], data["v(vreg)"][inside])
+        supply = tone_fit(time[inside], data[source][inside])
+        drift = vreg["slope"] * period
+        print(f"tone run {case}: VREG {vreg['mean']:.5f} V (operating point {state['vreg']:.5f} V), drift "
+              f"{drift * 1e3:+.4f} mV over the window, tone {2e3 * vreg['amplitude']:.4f} mV pp against "
+              f"{source} {2e3 * supply['amplitude']:.2f} mV pp")
+        if abs(drift) > DRIFT_LIMIT:
+            raise BenchError(f"VREG drifts by {drift * 1e3:.3f} mV over the tone periods in {name}, so the "
+                             f"supply was not settled with the ring running, see {name}.txt")
+        rising = edges.crossings(time, data["v(clk_out)"], corner.vdd / 2, "rising")
+        runs[case] = {"edges": rising, "drift": drift, "ripple": vreg["amplitude"] / supply["amplitude"]}
+    return runs
+
+
+def periodic(runs, case):
+    """Periodic jitter of one tone run against the quiet run's edges."""
     try:
-        result = jitter.periodic_jitter(rising, TONE, SETTLE, PERIODS)
+        result = jitter.periodic_jitter(runs[case]["edges"], TONE, SETTLE, PERIODS,
+                                        reference=runs["quiet"]["edges"])
     except ValueError as error:
-        raise BenchError(f"tone run: {error}") from None
-    return result, drift, ripple, supply
+        raise BenchError(f"tone run {case}: {error}") from None
+    print(f"tone run {case}: {result.pp * 1e12:.4f} ps pp, fundamental {2 * result.tone * 1e12:.4f} ps pp at "
+          f"{np.degrees(result.phase):+.0f} deg, {result.drift * 1e12:.3f} ps pp of drift taken out")
+    return result
 
 
 def main():
@@ -476,13 +518,20 @@ def main():
     figure("band_step_ns", step * 1e9)
     figure("band_step_mv", size * 1e3)
 
-    result, drift, ripple, supply = tone_run(corner, found)
+    runs = tone_runs(corner, found)
+    result = periodic(runs, "all")
     figure("f_clk_ghz", 1e-9 / result.period)
-    figure("vreg_drift_mv", drift * 1e3)
-    figure("vreg_tone_db", 20 * np.log10(ripple))
+    figure("vreg_drift_mv", runs["all"]["drift"] * 1e3)
+    figure("vreg_tone_db", 20 * np.log10(runs["all"]["ripple"]))
     figure("tone_edges", result.edges)
     figure("pj_pp_ps", result.pp * 1e12)
     figure("pj_tone_ps", 2 * result.tone * 1e12)
+    # The ring's and the buffer's terms are time errors at the same 50 MHz, so they add as phasors,
+    # not as peak-to-peak values. The buffer's term has come out 180 to 206 degrees from the ring's
+    # at every corner, so the buffer's delay cancels much of the ring's term and pj_pp_ps is smaller
+    # than either.
+    figure("pj_ring_pp_ps", periodic(runs, "ring").pp * 1e12)
+    figure("pj_buffer_pp_ps", periodic(runs, "buffer").pp * 1e12)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_min", (used.ru_utime + used.ru_stime) / 60)
 
