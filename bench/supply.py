@@ -527,7 +527,7 @@ def main():
     figure("pj_pp_ps", result.pp * 1e12)
     figure("pj_tone_ps", 2 * result.tone * 1e12)
     # The ring's and the buffer's terms are time errors at the same 50 MHz, so they add as phasors,
-    # not as peak-to-peak values. The buffer's term has come out 180 to 206 degrees from the ring's
+    # not as peak-to-peak values. The buffer's term has come out 154 to 180 degrees from the ring's
     # at every corner, so the buffer's delay cancels much of the ring's term and pj_pp_ps is smaller
     # than either.
     figure("pj_ring_pp_ps", periodic(runs, "ring").pp * 1e12)

@@ -913,3 +913,51 @@ Fix: the events start without being waited for, and the stop is an absolute dela
 ### Nearest-edge pairing hides a DIV more than half a period late
 
 A DIV train delayed by 2.1 ns against a 4 ns REF did not raise a missing cycle. Every REF edge paired with the DIV edge of the cycle before, so te read -1.9 ns. This is how nearest-edge pairing works: a DIV at the right rate always finds a partner, and only a wrong rate or a gap in DIV shows up as missing cycles. A te near plus or minus 2 ns in a loop run therefore means a cycle slip, not a valid figure. The test now checks the -1.9 ns reading, and a half-rate DIV checks the missing-cycle error.
+
+## The tone run's fit took VREG's settling for part of the tone
+
+Seen: the supply bench reads periodic jitter over one 50 MHz period, 5 ns after the tone run starts. A
+test case of VREG settling exponentially (tau = 10 ns) by as much as the bench's 0.5 mV drift limit allows,
+at 30 GHz/V, made the fit read a 1.00 ps pp tone as 0.91 to 2.80 ps pp, depending on the tone's phase.
+In the bench's own runs VREG still moved by 0.003 (tt), 0.055 (ss) and -0.011 mV (ff) over the window
+with the tone on, and by 0.026, 0.107 and 0.007 mV without it.
+
+Cause: over a single tone period a polynomial and a sine are far from independent, so any drift that is
+not a polynomial of the fit's order ends up partly in the tone terms. A cubic does not help. On the
+same runs it moved the ss reading from 0.16 to 0.24 ps and the ff reading from 0.74 to 1.00 ps.
+
+Fix: the bench now also runs the same deck without the tone, from the same state. Each edge of a tone
+run has the nearest edge of that quiet run taken off before the fit, which removes the drift whatever
+its shape, and the test case then reads within 0.001 ps of 1.00 ps at tau = 3, 10 and 30 ns. What the
+quiet run cannot remove is the regulator's own response to the tone starting at time zero. To see how
+much that leaves, we ran the bench's tone and quiet decks for 85 ns instead of 25 ns at tt and ss
+(transistors, decks of the supply bench's runs below) and read single periods starting later:
+
+| Window start | tt, fit alone | tt, with quiet run | ss, fit alone | ss, with quiet run |
+|---|---|---|---|---|
+| 5 ns (the bench) | 0.234 | 0.322 | 0.157 | 0.079 |
+| 25 ns | 0.273 | 0.301 | 0.098 | 0.076 |
+| 45 ns | 0.276 | 0.277 | 0.100 | 0.100 |
+| 65 ns | 0.268 | 0.261 | 0.082 | 0.105 |
+
+So the bench's 0.08 ps at ss now matches the later periods, where the fit alone read twice that, and at
+tt both readings lie within about 0.06 ps of the later ones. At this size the one-period figure is good to
+about 0.05 ps, which is small against the specification's 6 ps. The quiet run costs about 1.3 CPU
+minutes a corner.
+
+## supply_pj's ring and buffer terms
+
+The supply bench now also runs the tone with the output buffer and div2's input on a quiet supply of
+their own (the ring's term), and with the tone on that supply alone (the buffer's term). In the runs
+`signoff sim signoff/cupvane.toml supply --corner C` of this change (transistors), in ps pp:
+
+| Corner | pj_pp_ps | pj_ring_pp_ps | pj_buffer_pp_ps | ring's phase | buffer's phase |
+|---|---|---|---|---|---|
+| tt_25c | 0.322 | 0.948 | 1.130 | +117 deg | -79 deg |
+| ss_125c | 0.079 | 1.605 | 1.449 | +99 deg | -81 deg |
+| ff_m40c | 0.731 | 1.377 | 0.946 | +129 deg | -77 deg |
+
+The buffer's term lies 154 to 180 degrees from the ring's, so the two largely cancel. Added as phasors
+they give 0.35, 0.13 and 0.66 ps pp, close to the whole deck's 0.32, 0.08 and 0.73 ps. The margin of
+supply_pj at ss therefore rests on that cancellation, but the ring's term alone, 1.6 ps pp, is also
+well inside the specification's 6 ps.
