@@ -3,6 +3,7 @@ import pytest
 
 from analysis.edges import crossings
 from analysis.jitter import periodic_jitter
+from bench import supply
 from conftest import jittered_grid
 
 F_OUT = 5e9
@@ -86,16 +87,13 @@ K_VREG = 30e9  # above the largest K_VREG read near 5 GHz (29.6 GHz/V, model ben
 SETTLE = 5e-9
 
 
-def settling_edges(tone_pp, tau, phase, sign, drift=None):
+def settling_edges(tone_pp, tau, phase, sign):
     """Edges of a 5 GHz clock whose VREG settles exponentially from the window's start, with and without a
-    tone of tone_pp. The settling is sized so that the supply bench reads drift (its limit by default)."""
-    from bench import supply
-
-    drift = supply.DRIFT_LIMIT if drift is None else drift
+    tone of tone_pp. The settling is sized so that the supply bench reads exactly its drift limit."""
     period = 1 / F_TONE
     time = np.linspace(SETTLE, SETTLE + period, 2001)
     reading = supply.tone_fit(time, np.exp(-(time - SETTLE) / tau))["slope"] * period
-    step = sign * drift / abs(reading)
+    step = sign * supply.DRIFT_LIMIT / abs(reading)
     ideal = np.arange(int((SETTLE + period + 1e-9) * F_OUT) + 1) / F_OUT
     # the ring runs fast by K_VREG times VREG's offset, so its edges come early by the integral
     offset = step * tau * np.exp(SETTLE / tau) * (1 - np.exp(-ideal / tau))
