@@ -930,20 +930,25 @@ Fix: the bench now also runs the same deck without the tone, from the same state
 run has the nearest edge of that quiet run taken off before the fit, which removes the drift whatever
 its shape, and the test case then reads within 0.001 ps of 1.00 ps at tau = 3, 10 and 30 ns. What the
 quiet run cannot remove is the regulator's own response to the tone starting at time zero. To see how
-much that leaves, we ran the bench's tone and quiet decks for 85 ns instead of 25 ns at tt and ss
-(transistors, decks of the supply bench's runs below) and read single periods starting later:
+much that leaves, we ran the bench's tone and quiet decks for 85 ns instead of 25 ns at every corner
+(transistors, decks of the supply bench's runs below) and read single periods starting later, and
+three periods from 25 ns, in ps pp:
 
-| Window start | tt, fit alone | tt, with quiet run | ss, fit alone | ss, with quiet run |
-|---|---|---|---|---|
-| 5 ns (the bench) | 0.234 | 0.322 | 0.157 | 0.079 |
-| 25 ns | 0.273 | 0.301 | 0.098 | 0.076 |
-| 45 ns | 0.276 | 0.277 | 0.100 | 0.100 |
-| 65 ns | 0.268 | 0.261 | 0.082 | 0.105 |
+| Window | tt alone | tt with quiet run | ss alone | ss with quiet run | ff alone | ff with quiet run |
+|---|---|---|---|---|---|---|
+| 5 ns, one period (the bench) | 0.234 | 0.322 | 0.157 | 0.079 | 0.735 | 0.731 |
+| 25 ns, one period | 0.273 | 0.301 | 0.098 | 0.076 | 0.817 | 0.709 |
+| 45 ns, one period | 0.276 | 0.277 | 0.100 | 0.100 | 0.775 | 0.801 |
+| 65 ns, one period | 0.268 | 0.261 | 0.082 | 0.105 | 0.738 | 0.782 |
+| 25 ns, three periods | 0.288 | 0.271 | 0.348 | 0.303 | 0.814 | 0.837 |
 
-So the bench's 0.08 ps at ss now matches the later periods, where the fit alone read twice that, and at
-tt both readings lie within about 0.06 ps of the later ones. At this size the one-period figure is good to
-about 0.05 ps, which is small against the specification's 6 ps. The quiet run costs about 1.3 CPU
-minutes a corner.
+The three-period reading at ss is high in both columns, with a fundamental of only 0.03 and 0.11 ps.
+Over 60 ns a quadratic no longer follows the regulator's slow answer to the tone's start (its crossover
+is 5.4 MHz at ss), which the quiet run does not hold. Over single periods the polynomial takes it up.
+The bench's 0.08 ps at ss now matches the later single periods, where the fit alone read twice that.
+At tt and ff both one-period readings lie within about 0.1 ps of the later ones, so at this size the
+figure is good to about 0.1 ps, small against the specification's 6 ps. The quiet run costs about 1.3
+CPU minutes a corner.
 
 ## supply_pj's ring and buffer terms
 
