@@ -931,3 +931,55 @@ Seen: with the ring's and regulator's noise raised by 20% in rms, the cycle equa
 Cause: the more noise the comparator sees, the lower its gain and the loop's bandwidth (at ss 0.41 / tau_fb and 2.8 MHz nominal, 0.29 / tau_fb and 2.2 MHz raised), so the regulator's noise near 1 to 5 MHz passes through. The bench now reads the ring's current from its own sweep (4.02 mA at ss) where an estimate gave 5.15 mA, and at the lighter load the regulator's share rose from 3.53 to 3.98 ps at ss.
 
 Fix: not made in this round, because the 1x gear's codes stay as they are. In the cycle equations alone, the FP pairs that keep the mean at 4.5 give at ss: 4/5 (now) 4.62 and 6.80 ps, 3/6 (KP x 3) 1.69 and 2.09 ps, 2/7 (KP x 5, the fast gear's) 1.47 and 1.65 ps (`model/gear_study.py` on the bench's saved budget). KP x 1.5 is no pair of codes on the binary bank and would give 2.97 and 4.19 ps. The row stands open in the pending list.
+## The tone run's fit took VREG's settling for part of the tone
+
+Seen: the supply bench reads periodic jitter over one 50 MHz period, 5 ns after the tone run starts. A
+test case of VREG settling exponentially (tau = 10 ns) by as much as the bench's 0.5 mV drift limit allows,
+at 30 GHz/V, made the fit read a 1.00 ps pp tone as 0.91 to 2.80 ps pp, depending on the tone's phase.
+In the bench's own runs VREG still moved by 0.003 (tt), 0.055 (ss) and -0.011 mV (ff) over the window
+with the tone on, and by 0.026, 0.107 and 0.007 mV without it.
+
+Cause: over a single tone period a polynomial and a sine are far from independent, so any drift that is
+not a polynomial of the fit's order ends up partly in the tone terms. A cubic does not help. On the
+same runs it moved the ss reading from 0.16 to 0.24 ps and the ff reading from 0.74 to 1.00 ps.
+
+Fix: the bench now also runs the same deck without the tone, from the same state. Each edge of a tone
+run has the nearest edge of that quiet run taken off before the fit, which removes the drift whatever
+its shape, and the test case then reads within 0.001 ps of 1.00 ps at tau = 3, 10 and 30 ns. What the
+quiet run cannot remove is the regulator's own response to the tone starting at time zero. To see how
+much that leaves, we ran the bench's tone and quiet decks for 85 ns instead of 25 ns at every corner
+(transistors, decks of the supply bench's runs below) and read single periods starting later, and
+three periods from 25 ns, in ps pp:
+
+| Window | tt alone | tt with quiet run | ss alone | ss with quiet run | ff alone | ff with quiet run |
+|---|---|---|---|---|---|---|
+| 5 ns, one period (the bench) | 0.234 | 0.322 | 0.157 | 0.079 | 0.735 | 0.731 |
+| 25 ns, one period | 0.273 | 0.301 | 0.098 | 0.076 | 0.817 | 0.709 |
+| 45 ns, one period | 0.276 | 0.277 | 0.100 | 0.100 | 0.775 | 0.801 |
+| 65 ns, one period | 0.268 | 0.261 | 0.082 | 0.105 | 0.738 | 0.782 |
+| 25 ns, three periods | 0.288 | 0.271 | 0.348 | 0.303 | 0.814 | 0.837 |
+
+The three-period reading at ss is high in both columns, with a fundamental of only 0.03 and 0.11 ps.
+Over 60 ns a quadratic no longer follows the regulator's slow answer to the tone's start (its crossover
+is 5.4 MHz at ss), which the quiet run does not hold. Over single periods the polynomial takes it up.
+The bench's 0.08 ps at ss now matches the later single periods, where the fit alone read twice that.
+At tt and ff both one-period readings lie within about 0.1 ps of the later ones, so at this size the
+figure is good to about 0.1 ps, small against the specification's 6 ps. The quiet run costs about 1.3
+CPU minutes a corner.
+
+## supply_pj's ring and buffer terms
+
+The supply bench now also runs the tone with the output buffer and div2's input on a quiet supply of
+their own (the ring's term), and with the tone on that supply alone (the buffer's term). In the runs
+`signoff sim signoff/cupvane.toml supply --corner C` of this change (transistors), in ps pp:
+
+| Corner | pj_pp_ps | pj_ring_pp_ps | pj_buffer_pp_ps | ring's phase | buffer's phase |
+|---|---|---|---|---|---|
+| tt_25c | 0.322 | 0.948 | 1.130 | +117 deg | -79 deg |
+| ss_125c | 0.079 | 1.605 | 1.449 | +99 deg | -81 deg |
+| ff_m40c | 0.731 | 1.377 | 0.946 | +129 deg | -77 deg |
+
+The buffer's term lies 154 to 180 degrees from the ring's, so the two largely cancel. Added as phasors
+they give 0.35, 0.13 and 0.66 ps pp, close to the whole deck's 0.32, 0.08 and 0.73 ps. The margin of
+supply_pj at ss therefore rests on that cancellation, but the ring's term alone, 1.6 ps pp, is also
+well inside the specification's 6 ps.
