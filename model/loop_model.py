@@ -279,11 +279,14 @@ def lock_summary(data, params, settings, final=64, limit_pp=20e-12):
     vref = float(data["v(vref)"][-1])
     if abs(vreg - tap) > 2e-3 or abs(vref - tap) > 2e-3:
         problems.append(f"VREG {vreg:.4f} V and VREF {vref:.4f} V against band {band}'s tap {tap:.4f} V")
-    fp = np.round(data["v(fpcode)"][end]).astype(int)
+    # FP is read once a cycle, 2 ns after REF, because 3 and 6 differ in two bits and their edges pass
+    # through other codes.
+    count = int((time[-1] - settings["t_first"] - 1e-9) / T_REF) + 1
+    mid_cycle = settings["t_first"] + np.arange(count - final, count) * T_REF + 2e-9
+    fp = np.round(np.interp(mid_cycle, time, data["v(fpcode)"])).astype(int)
     codes = sorted(set(fp.tolist()))
     if not set(codes) <= set(GEAR_CODES):
         problems.append(f"FP takes {codes} over the final cycles, not the 1x gear's {GEAR_CODES}")
-    count = int((time[-1] - settings["t_first"] - 1e-9) / T_REF) + 1
     _, te = cycle_te(data, settings["t_first"], count)
     last = te[-final:]
     pp = float(np.ptp(last))
