@@ -13,6 +13,7 @@ FI_TOP = 4095
 LOW = 4.0e9
 HIGH = 5.0e9
 TARGET = 5.0e9
+ASTRAY = 0.05  # VREG this far from VREF is not regulated
 
 
 class Bands:
@@ -66,23 +67,56 @@ def walk(bands, start):
 
 
 def overlap(bands):
-    """Least overlap of adjacent bands whose joint range meets 4.0 to 5.0 GHz, in percent; None if no pair does.
+    """Least overlap of adjacent bands across 4.0 to 5.0 GHz, in percent; None if nothing was measured there.
 
     A pair counts when the top of the lower band and the bottom of the upper one are measured. The ends
     that walk leaves out are those that cannot exclude a pair: the bottom of band low lies below its top,
-    which is below 4.0 GHz, and the top of band high lies above its bottom, which is above 5.0 GHz.
+    which is below 4.0 GHz, and the top of band high lies above its bottom, which is above 5.0 GHz. A part
+    of the span that no band holds counts as well (holes).
     """
-    worst = None
+    shares = holes(bands)
     for band in range(15):
         top, next_bottom = bands.known(band, True), bands.known(band + 1, False)
-        if top is None or next_bottom is None:
+        if top is None or next_bottom is None or next_bottom <= 0.0:
             continue
         bottom, next_top = bands.known(band, False), bands.known(band + 1, True)
         if (next_top is not None and next_top < LOW) or (bottom is not None and bottom > HIGH):
             continue
-        share = 100.0 * (top - next_bottom) / next_bottom
-        worst = share if worst is None else min(worst, share)
-    return worst
+        shares.append(100.0 * (top - next_bottom) / next_bottom)
+    return min(shares) if shares else None
+
+
+def holes(bands):
+    """Overlap in percent at every part of 4.0 to 5.0 GHz that no measured band holds.
+
+    A hole between two bands reads as their pair would, the top below less the bottom above over the
+    bottom above. A hole with no running band beyond it on one side reads -100%, as with a band whose
+    ring does not run. With the regulator latched at a rail every band runs at VDD's frequency or not at
+    all, so the span is left bare whichever rail it is.
+    """
+    ranges = []
+    for band in range(16):
+        ends = [f for f in (bands.known(band, False), bands.known(band, True)) if f is not None]
+        if ends and max(ends) > 0.0:
+            ranges.append((min(ends), max(ends)))
+    gaps = []
+    reach = LOW
+    for bottom, top in sorted(ranges):
+        if bottom > reach and reach < HIGH:
+            gaps.append((reach, bottom))
+        reach = max(reach, top)
+    if reach < HIGH:
+        gaps.append((reach, float("inf")))
+
+    shares = []
+    for start, stop in gaps:
+        below = [top for bottom, top in ranges if top <= start]
+        above = [bottom for bottom, top in ranges if bottom >= stop]
+        if not below or not above:
+            shares.append(-100.0)
+        else:
+            shares.append(100.0 * (max(below) - min(above)) / min(above))
+    return shares
 
 
 def main():
@@ -92,13 +126,13 @@ def main():
     low, high = walk(bands, 7)
     f_low = bands.known(0, False)
     f_high = bands.known(15, True)
-    if f_low == 0.0 or f_high == 0.0:
-        # A stopped ring reads 0 Hz. The overlap is then undefined and is left unprinted.
-        figure("f_high_ghz", f_high / 1e9)
-        figure("tap_bottom_v", bands.ends[(0, False)]["vref"])
-        figure("tap_top_v", bands.ends[(15, True)]["vref"])
-        print("band bench: the ring does not run at an end band", file=sys.stderr)
-        return
+    stopped = sorted({row["band"] for row in bands.ends.values() if row["f"] <= 0.0})
+    if stopped:
+        print("band bench: the ring does not run at band " + ", ".join(map(str, stopped)), file=sys.stderr)
+    astray = sorted({row["band"] for row in bands.ends.values() if abs(row["vreg"] - row["vref"]) > ASTRAY})
+    if astray:
+        print(f"band bench: VREG lies more than {ASTRAY * 1e3:.0f} mV from VREF at band "
+              + ", ".join(map(str, astray)), file=sys.stderr)
     rows = sorted(bands.ends.values(), key=lambda row: (row["band"], row["fi"]))
     (corner.folder / "bands.json").write_text(json.dumps(rows, indent=1))
 
@@ -131,7 +165,11 @@ def main():
     lower, upper = sorted((band, neighbour))
     rise = bands.end(upper, False) - bands.end(lower, False)
     step = bands.ends[(upper, False)]["vreg"] - bands.ends[(lower, False)]["vreg"]
-    figure("kvreg_ghz_per_v", rise / step / 1e9)
+    if step > 1e-3:
+        figure("kvreg_ghz_per_v", rise / step / 1e9)
+    else:
+        print(f"band bench: VREG moved {step * 1e3:.2f} mV from band {lower} to {upper}, so kvreg_ghz_per_v "
+              "is not printed", file=sys.stderr)
     figure("runs", meter.count)
     cpu = sum(row["cpu_s"] for row in bands.ends.values())
     print(f"band bench: {meter.count} runs, {cpu:.0f} CPU-s in ngspice ({cpu / 60:.1f} CPU-min)")

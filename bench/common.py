@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from analysis import edges, power, waves
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -619,6 +621,19 @@ class RingMeter:
                 "passes": count, "cpu_s": cpu_seconds() - before}
 
 
+def pilot_current(time, source_current, first, last):
+    """The ring's mean current from first to last, integrated the way the deck's charge capacitor does it.
+
+    The deck reads its trapezoidal charge at the two edges by linear interpolation. An average of the
+    linearly interpolated current differs from that at the window's partial steps, by 0.1% at 13 mA and
+    9 GHz (VREG at VDD), so the record is integrated the same way.
+    """
+    time = np.asarray(time, dtype=float)
+    source_current = np.asarray(source_current, dtype=float)
+    charge = np.concatenate(([0.0], np.cumsum((source_current[1:] + source_current[:-1]) / 2 * np.diff(time))))
+    return -float(np.interp(last, time, charge) - np.interp(first, time, charge)) / (last - first)
+
+
 def check_step(data, printed, vreg, line, log):
     """The VREG step that a ring run made, against its printed pilot window and current.
 
@@ -635,7 +650,7 @@ def check_step(data, printed, vreg, line, log):
     inside = edges.window(rising, first - 1e-12, last + 1e-12)
     if inside.size < 2 or abs(inside[0] - first) > 1e-12 or abs(inside[-1] - last) > 1e-12:
         raise BenchError(f"the pilot window {first:.4e} to {last:.4e} s does not fall on R0's edges, see {log}")
-    current = -power.window_average(time, data["i(vring)"], first, last)
+    current = pilot_current(time, data["i(vring)"], first, last)
     step = line_step(vreg, *line, printed["pilot_current"])
     if abs(current - printed["pilot_current"]) > 1e-3 * current or abs(after - step) > 1e-8 + 1e-5 * abs(step - vreg):
         raise BenchError(f"VREG stepped to {after:.7f} V for a pilot current of {printed['pilot_current'] * 1e3:.4f} "

@@ -78,10 +78,33 @@ def test_a_gap_reads_negative():
     assert band.overlap(bands) == pytest.approx(-3.0)
 
 
-def test_no_pair_in_range_gives_none():
+def test_range_above_the_span_reads_a_bare_span():
     bottoms, tops = geometric(1.06, 1.12, first=6.0e9)
     meter, bands, low, high = walked(bottoms, tops)
-    assert band.overlap(bands) is None
+    assert band.overlap(bands) == pytest.approx(-100.0)
+
+
+def test_range_that_starts_inside_the_span():
+    # band 0 starts at 4.5 GHz: no band below it holds 4.0 to 4.5 GHz
+    bottoms, tops = geometric(1.06, 1.12, first=4.5e9)
+    meter, bands, low, high = walked(bottoms, tops)
+    assert band.overlap(bands) == pytest.approx(-100.0)
+
+
+def test_hole_between_bands_reads_as_the_pair():
+    bottoms, tops = geometric(1.06, 1.12)
+    tops[8] = bottoms[9] * 0.97
+    meter, bands, low, high = walked(bottoms, tops)
+    # band 7 still reaches 4.21 GHz, so only 4.21 to 4.22 GHz is bare
+    assert band.holes(bands) == [pytest.approx(100.0 * (tops[7] - bottoms[9]) / bottoms[9])]
+    assert -0.5 < band.holes(bands)[0] < 0.0
+    assert band.overlap(bands) == pytest.approx(-3.0)
+
+
+def test_covered_span_has_no_holes():
+    for step, span in ((1.06, 1.12), (1.07, 1.10)):
+        meter, bands, low, high = walked(*geometric(step, span))
+        assert band.holes(bands) == []
 
 
 def test_load_estimate_takes_the_nearest_band():

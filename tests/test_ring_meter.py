@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from analysis import power
+from analysis import edges, power
 from bench import common
 from bench.common import BenchError, RingMeter, check_step, converge, line_step
 from conftest import jittered_grid, square
@@ -266,3 +266,50 @@ def test_slow_convergence_stands_only_within_a_megahertz(last, stands):
     else:
         with pytest.raises(BenchError, match="did not settle"):
             converge(solve, run, 100.0)
+
+
+def spiky_record(period=110e-12, current=13.2e-3, vreg=0.667, stop=2e-9):
+    """A ring at 9 GHz on VDD's rail: its current comes in a 12 ps spike at each edge of R0."""
+    time = jittered_grid(stop, 4e-12, seed=3)
+    rising = np.arange(0.31e-9, stop, period)
+    phase = np.mod(time - rising[0], period / 2)
+    spike = np.where(phase < 12e-12, np.sin(np.pi * phase / 12e-12), 0.0)
+    source = -current * spike / np.mean(spike)
+    return {"time": time, "v(clk_out)": square(time, rising, rising + period / 2),
+            "v(r0)": square(time, rising, rising + period / 2, high=vreg), "i(vring)": source,
+            "v(vreg_ring)": np.full(time.shape, vreg), "rising": rising}
+
+
+def deck_charge(time, source_current, at):
+    """What the deck's capacitor holds at a time: trapezoidal steps, read between points by a straight line."""
+    charge = [0.0]
+    for index in range(1, len(time)):
+        charge.append(charge[-1] - (source_current[index] + source_current[index - 1]) / 2
+                      * (time[index] - time[index - 1]))
+    return np.interp(at, time, charge)
+
+
+def test_pilot_current_is_read_the_way_the_deck_reads_it():
+    data = spiky_record()
+    time, source = data["time"], data["i(vring)"]
+    first, last = data["rising"][2], data["rising"][10]
+    printed = (deck_charge(time, source, last) - deck_charge(time, source, first)) / (last - first)
+    assert common.pilot_current(time, source, first, last) == pytest.approx(printed, rel=1e-9)
+    # the old reading by an average of the interpolated current
+    averaged = -power.window_average(time, source, first, last)
+    assert abs(averaged / printed - 1.0) > 1e-3
+
+
+def test_check_step_on_the_vdd_rail():
+    """No move on the load line (a collapsed or latched regulator is read where it stands)."""
+    data = spiky_record()
+    time, source = data["time"], data["i(vring)"]
+    rising = edges.crossings(time, data["v(r0)"], 0.667 / 2, "rising")
+    inside = edges.window(rising, 0.5e-9, 1.5e-9)
+    first, last = inside[0], inside[-1]
+    printed = {"pilot_first": first, "pilot_last": last,
+               "pilot_current": (deck_charge(time, source, last) - deck_charge(time, source, first)) / (last - first)}
+    check_step(data, printed, 0.667, (13.0e-3, 0.0), "log")
+    printed["pilot_current"] *= 1.002
+    with pytest.raises(BenchError, match="pilot current"):
+        check_step(data, printed, 0.667, (13.0e-3, 0.0), "log")
