@@ -143,8 +143,8 @@ def main():
     figure("f_high_ghz", f_high / 1e9)
     least = overlap(bands)
     if least is None:
-        print("band bench: no pair of adjacent bands reaches 4.0 to 5.0 GHz, so overlap_pct is not printed",
-              file=sys.stderr)
+        print("band bench: no pair of adjacent bands meets 4.0 to 5.0 GHz and no part of it is bare, so "
+              "overlap_pct is not printed", file=sys.stderr)
     else:
         figure("overlap_pct", least)
     figure("tap_bottom_v", bands.ends[(0, False)]["vref"])
@@ -155,7 +155,7 @@ def main():
     if not holding:
         print("band bench: no measured band holds 5.0 GHz, so band_5ghz, fi_lsb_mhz and kvreg_ghz_per_v are "
               "not printed", file=sys.stderr)
-        figure("runs", meter.count)
+        finish(bands, meter)
         return
     band = max(holding)
     bottom, top = bands.span(band)
@@ -170,6 +170,10 @@ def main():
     else:
         print(f"band bench: VREG moved {step * 1e3:.2f} mV from band {lower} to {upper}, so kvreg_ghz_per_v "
               "is not printed", file=sys.stderr)
+    finish(bands, meter)
+
+
+def finish(bands, meter):
     figure("runs", meter.count)
     cpu = sum(row["cpu_s"] for row in bands.ends.values())
     print(f"band bench: {meter.count} runs, {cpu:.0f} CPU-s in ngspice ({cpu / 60:.1f} CPU-min)")
