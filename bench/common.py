@@ -392,6 +392,10 @@ LINE_LIMIT = 100.0
 COLLAPSED = 0.5  # VREG below this share of VREF is no regulated output
 
 
+def collapsed(state):
+    return state["vreg"] < COLLAPSED * state["vref"]
+
+
 def converge(solve, run, load, tolerance=VREG_TOLERANCE, passes=PASSES):
     """Ring reading at the VREG that the supply holds for the ring's own current.
 
@@ -409,7 +413,7 @@ def converge(solve, run, load, tolerance=VREG_TOLERANCE, passes=PASSES):
         other = solve(load / (1 + LINE_STEP))
         resistance = (state["vreg"] - other["vreg"]) / (other["vreg"] * (1 + LINE_STEP) / load - current)
         if not abs(resistance) < LINE_LIMIT:
-            if state["vreg"] < COLLAPSED * state["vref"]:
+            if collapsed(state):
                 # A regulator whose output has collapsed has no load line, so the ring is read where it stands.
                 return run(state, current, 0.0), state, float("nan"), count
             raise BenchError(f"the supply's load line at VREG {state['vreg']:.4f} V has a slope of "
@@ -604,7 +608,15 @@ class RingMeter:
             near = states[-1] if states else self.states.get(band)
             if near is None:
                 near = supply_state(corner, corner.folder, f"{label}_first", band, load, BUFFER_START)
-            state = nearby_state(corner, corner.folder, label, band, load, near, BUFFER_START)
+                state = near if collapsed(near) else None
+            elif collapsed(near):
+                state = supply_state(corner, corner.folder, label, band, load, BUFFER_START)
+            else:
+                state = None
+            # A collapsed regulator is read where it stands, so its settled point serves. Newton at
+            # nearby_state's tight tolerance from such a point ran into NaN at -40 C after about 19 CPU-s.
+            if state is None:
+                state = nearby_state(corner, corner.folder, label, band, load, near, BUFFER_START)
             states.append(state)
             return state
 

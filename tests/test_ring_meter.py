@@ -313,3 +313,38 @@ def test_check_step_on_the_vdd_rail():
     printed["pilot_current"] *= 1.002
     with pytest.raises(BenchError, match="pilot current"):
         check_step(data, printed, 0.667, (13.0e-3, 0.0), "log")
+
+
+def bare_meter(monkeypatch, supply, reading):
+    meter = RingMeter.__new__(RingMeter)
+    meter.corner = type("Corner", (), {"folder": "."})()
+    meter.prefix, meter.count, meter.readings, meter.currents, meter.states = "band", 0, 0, {}, {}
+    solves = []
+
+    def supply_state(corner, folder, name, band, load, extra=""):
+        solves.append(("settled", name))
+        return dict(supply)
+
+    def nearby_state(corner, folder, name, band, load, near, extra=""):
+        solves.append(("tight", name))
+        return dict(supply)
+
+    monkeypatch.setattr(common, "supply_state", supply_state)
+    monkeypatch.setattr(common, "nearby_state", nearby_state)
+    monkeypatch.setattr(meter, "ring", lambda *args, **keywords: None)
+    monkeypatch.setattr(meter, "reading", lambda data: dict(reading))
+    return meter, solves
+
+
+def test_collapsed_regulator_takes_the_settled_point(monkeypatch):
+    meter, solves = bare_meter(monkeypatch, {"vreg": 2e-5, "vref": 0.45}, {"f": 0.0, "current": 0.0, "vreg": 2e-5})
+    row = meter.measure(7, 0, 0)
+    assert row["f"] == 0.0 and row["passes"] == 1
+    assert [kind for kind, name in solves] == ["settled", "settled"]
+    assert meter.states == {}
+
+
+def test_regulated_point_is_solved_tight(monkeypatch):
+    meter, solves = bare_meter(monkeypatch, {"vreg": 0.45, "vref": 0.45}, {"f": 5e9, "current": 0.0, "vreg": 0.45})
+    meter.measure(7, 0, 0)
+    assert [kind for kind, name in solves] == ["settled", "tight", "tight"]
