@@ -410,12 +410,12 @@ def converge(solve, run, load, tolerance=VREG_TOLERANCE, passes=PASSES):
     moves = []
     for count in range(1, passes + 1):
         current = state["vreg"] / load
+        if collapsed(state):
+            # A regulator whose output has collapsed has no load line, so the ring is read where it stands.
+            return run(state, current, 0.0), state, float("nan"), count
         other = solve(load / (1 + LINE_STEP))
         resistance = (state["vreg"] - other["vreg"]) / (other["vreg"] * (1 + LINE_STEP) / load - current)
         if not abs(resistance) < LINE_LIMIT:
-            if collapsed(state):
-                # A regulator whose output has collapsed has no load line, so the ring is read where it stands.
-                return run(state, current, 0.0), state, float("nan"), count
             raise BenchError(f"the supply's load line at VREG {state['vreg']:.4f} V has a slope of "
                              f"{resistance:.4g} ohm")
         reading = run(state, current, resistance)
@@ -479,8 +479,6 @@ def ring_deck(corner, title, fine, proportional, state, line, times, stop, step,
     """
     vdd = corner.vdd
     vreg = state["vreg"]
-    current, resistance = line
-    pilot, switch = times
     # The buffer's operating point holds its input at ground, while the running ring's R0 averages 0.45
     # of VREG and the self-bias settles a few millivolts above its DC level, so the coupling capacitor
     # starts charged to 0.44 of VREG. Started at the ground level, the self-bias settled with a 1.1 ns
@@ -505,7 +503,23 @@ Ccharge ring_charge 0 {CHARGE_SCALE:g}
 .tran {step:g} {stop:.6e} 0 {step:g} uic
 .control
 set numdgt=15
-stop when time > {switch:.6e}
+{pilot_step(vreg, line, times) if line[1] != 0.0 else "run"}
+{REACHED}wrdata {output} v(clk_out) i(vring) v(r0) v(vreg_ring)
+.endc
+.end
+"""
+
+
+def pilot_step(vreg, line, times):
+    """Control lines that read the ring's current over the pilot window and step VREG along the line.
+
+    A line of zero resistance asks for no step, and its deck leaves the pilot out. A collapsed VREG of a
+    few microvolts still crosses VREG/2 in R0's numerical noise, and the pilot then read a window of
+    0.03 ps (ff_m40c, -40 C, regulator latched at 0 V).
+    """
+    current, resistance = line
+    pilot, switch = times
+    return f"""stop when time > {switch:.6e}
 run
 let pilot_first = 0
 let pilot_last = 0
@@ -522,11 +536,7 @@ if pilot_first > 0
   end
 end
 delete all
-resume
-{REACHED}wrdata {output} v(clk_out) i(vring) v(r0) v(vreg_ring)
-.endc
-.end
-"""
+resume"""
 
 
 class RingMeter:

@@ -340,7 +340,7 @@ def test_collapsed_regulator_takes_the_settled_point(monkeypatch):
     meter, solves = bare_meter(monkeypatch, {"vreg": 2e-5, "vref": 0.45}, {"f": 0.0, "current": 0.0, "vreg": 2e-5})
     row = meter.measure(7, 0, 0)
     assert row["f"] == 0.0 and row["passes"] == 1
-    assert [kind for kind, name in solves] == ["settled", "settled"]
+    assert [kind for kind, name in solves] == ["settled"]
     assert meter.states == {}
 
 
@@ -348,3 +348,33 @@ def test_regulated_point_is_solved_tight(monkeypatch):
     meter, solves = bare_meter(monkeypatch, {"vreg": 0.45, "vref": 0.45}, {"f": 5e9, "current": 0.0, "vreg": 0.45})
     meter.measure(7, 0, 0)
     assert [kind for kind, name in solves] == ["settled", "tight", "tight"]
+
+
+def test_collapsed_regulator_with_a_tame_load_line_is_read_where_it_stands():
+    """Settled points a few microvolts apart can give any slope, so the slope is not asked for."""
+    solved, lines = [], []
+
+    def solve(load):
+        solved.append(load)
+        return {"vreg": 2.2e-5 if len(solved) == 1 else 1.5e-5, "vref": 0.578}
+
+    def run(state, current, resistance):
+        lines.append(resistance)
+        return {"f": 0.0, "current": 0.0, "vreg": state["vreg"]}
+
+    reading, state, moved, count = converge(solve, run, 40.0)
+    assert lines == [0.0] and solved == [40.0] and count == 1
+
+
+def test_deck_without_a_line_has_no_pilot():
+    class Corner:
+        vdd, name, temp = 0.735, "ff_m40c", -40.0
+
+        def includes(self):
+            return ""
+
+    state = {"vreg": 2.2e-5, "vdd": 0.735, "clk_out": 0.0}
+    stands = common.ring_deck(Corner(), "t", 0, 0, state, (5e-7, 0.0), (0.5e-9, 1.5e-9), 5e-9, 4e-12, "o.txt")
+    steps = common.ring_deck(Corner(), "t", 0, 0, state, (5e-7, 2.0), (0.5e-9, 1.5e-9), 5e-9, 4e-12, "o.txt")
+    assert "pilot" not in stands and "alter vring" not in stands and "\nrun\n" in stands
+    assert "meas tran pilot_first" in steps and "alter vring dc = $&vreg_move" in steps
