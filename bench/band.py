@@ -7,13 +7,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench.common import BenchError, Corner, RingMeter, figure  # noqa: E402
+from bench.common import ASTRAY, BenchError, Corner, RingMeter, figure  # noqa: E402
 
 FI_TOP = 4095
 LOW = 4.0e9
 HIGH = 5.0e9
 TARGET = 5.0e9
-ASTRAY = 0.05  # VREG this far from VREF is not regulated
 
 
 class Bands:

@@ -390,6 +390,7 @@ ACCEPTED = 40e-6
 LINE_STEP = 0.03
 LINE_LIMIT = 100.0
 COLLAPSED = 0.5  # VREG below this share of VREF is no regulated output
+ASTRAY = 0.05  # VREG this far from VREF is not regulated
 
 
 def collapsed(state):
@@ -580,6 +581,20 @@ class RingMeter:
         nearest = min(self.currents, key=lambda other: (abs(other - band), other))
         return self.currents[nearest] * (self.tap(band) / self.tap(nearest)) ** RING_EXPONENT
 
+    def load(self, band):
+        """Resistance that stands for the ring at a band, from the tap and the estimated current.
+
+        Where the nearest band measured had VREG astray from VREF (a latched regulator), VREG does not
+        follow the tap, so that band's own load is taken. Scaled by the tap, it was 20 to 50% off on
+        VDD's rail and took three or four ring runs a reading.
+        """
+        if self.currents:
+            nearest = min(self.currents, key=lambda other: (abs(other - band), other))
+            state = self.states[nearest]
+            if abs(state["vreg"] - state["vref"]) > ASTRAY:
+                return state["vreg"] / self.currents[nearest]
+        return self.tap(band) / self.estimate(band)
+
     def ring(self, fine, proportional, state, line, name, stop=None):
         """One ring run; its record (time, v(clk_out), i(vring), v(r0), v(vreg_ring)) with the rising
         edges of CLK_OUT, after checking the step that the run made on VREG."""
@@ -634,7 +649,7 @@ class RingMeter:
             runs.append(f"{name}_run{len(runs)}")
             return self.reading(self.ring(fine, proportional, state, (current, resistance), runs[-1]))
 
-        reading, state, moved, count = converge(solve, run, self.tap(band) / self.estimate(band))
+        reading, state, moved, count = converge(solve, run, self.load(band))
         if reading["current"] > 0.0:
             self.currents[band] = reading["current"]
             self.states[band] = state

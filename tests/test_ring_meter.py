@@ -378,3 +378,16 @@ def test_deck_without_a_line_has_no_pilot():
     steps = common.ring_deck(Corner(), "t", 0, 0, state, (5e-7, 2.0), (0.5e-9, 1.5e-9), 5e-9, 4e-12, "o.txt")
     assert "pilot" not in stands and "alter vring" not in stands and "\nrun\n" in stands
     assert "meas tran pilot_first" in steps and "alter vring dc = $&vreg_move" in steps
+
+
+def test_load_follows_the_tap_only_where_vreg_follows_vref():
+    meter = RingMeter.__new__(RingMeter)
+    meter.currents, meter.states = {}, {}
+    assert meter.load(7) == pytest.approx(meter.tap(7) / meter.estimate(7))
+    meter.currents = {7: 3.6e-3}
+    meter.states = {7: {"vreg": 0.4547, "vref": 0.4541}}
+    assert meter.load(6) == pytest.approx(meter.tap(6) / (3.6e-3 * (meter.tap(6) / meter.tap(7)) ** 3))
+    meter.currents = {7: 15.6e-3}
+    meter.states = {7: {"vreg": 0.669, "vref": 0.4494}}
+    assert meter.load(6) == pytest.approx(0.669 / 15.6e-3)
+    assert meter.load(15) == pytest.approx(0.669 / 15.6e-3)
