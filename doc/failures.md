@@ -913,3 +913,52 @@ Fix: the events start without being waited for, and the stop is an absolute dela
 ### Nearest-edge pairing hides a DIV more than half a period late
 
 A DIV train delayed by 2.1 ns against a 4 ns REF did not raise a missing cycle. Every REF edge paired with the DIV edge of the cycle before, so te read -1.9 ns. This is how nearest-edge pairing works: a DIV at the right rate always finds a partner, and only a wrong rate or a gap in DIV shows up as missing cycles. A te near plus or minus 2 ns in a loop run therefore means a cycle slip, not a valid figure. The test now checks the -1.9 ns reading, and a half-rate DIV checks the missing-cycle error.
+
+## The regulator fault was caught on one rail only
+
+Seen: in the clean-clone CI run the fault stage counted `ldo_inputs_swapped` as not caught. With the error
+amplifier's inputs swapped the regulator latches, band by band, at one rail or the other. At ff_m40c, -40 C
+band 7 went to VDD (VREG 0.667 V, 9.08 GHz, 15.5 mA), the band bench stopped on its pilot-current check
+("VREG stepped to 0.6748844 V for a pilot current of 13.1900 mA, while the record gives 13.2048 mA"), and
+band_high had no value there. Where band 15 went to 0 V, band_high read 0 GHz and the fault was caught, so
+the catch depended on which rail a solve happened to find.
+
+Cause: there were three. The pilot check compared the deck's charge (trapezoids, read at the window's
+edges by a straight line) with an average of the record's current interpolated at the edges. The two
+differ at the partial steps at each end, by up to 70 ppm on the regulated ring at tt and by 0.11% with
+the ring at 9 GHz and 13 mA on VDD's rail, against the check's 0.1%. With VREG collapsed to a few
+microvolts, R0's numerical noise still crosses VREG/2, and the pilot read a window of 0.03 ps and stopped
+the bench. And band_high fails only at 0 V: on VDD's rail the ring runs at 5.5 to 11.3 GHz.
+
+Fix: the check now integrates the record the way the deck does, which agrees with the printed current
+within 1 ppm on every ring run of the tt band bench. A collapsed regulator is read where it stands, with
+no pilot and no load line, and the band bench prints its figures at any VREG. The overlap now also counts
+every part of 4.0 to 5.0 GHz that no band holds, as the pair of bands around it would read, or as -100%
+where no running band lies beyond it on one side. A latched regulator leaves every band at VDD's
+frequency or stopped, so the span is bare on either rail, and the fault now names band_overlap.
+
+Two test set-ups hold the latched regulator at one rail (`tests/faults/ldo_latch_vdd.patch` and
+`ldo_latch_zero.patch`, 100 ohm from AMP to VSS or to VDD, applied on top of the fault in a copy).
+`signoff sim` of the band bench on such copies (transistors, every corner, both temperatures):
+
+| Rail | Corner | f_low (GHz), -40 / 125 C | f_high (GHz), -40 / 125 C | overlap_pct |
+|---|---|---|---|---|
+| VDD | tt_25c | 8.00 / 6.52 | 9.68 / 7.99 | -100 at both |
+| VDD | ss_125c | 6.76 / 5.52 | 8.07 / 6.68 | -100 at both |
+| VDD | ff_m40c | 9.13 / 7.46 | 11.24 / 9.30 | -100 at both |
+| 0 V | every corner | 0 / 0 | 0 / 0 | -100 at both |
+
+band_high is met on VDD's rail and band_low at 0 V, so neither of them catches both. The fault alone,
+unforced, split its bands between the rails at tt (both temperatures) and at ff, -40 C, put every band
+it measured at 0 V at ss and at ff, 125 C, and read overlap_pct -100 at every corner and temperature. At ff, -40 C it gave band 7 at VDD (9.08 GHz, VREG
+0.667 V, 15.5 mA) as in CI, now with figures. The ring meter solves the supply by Newton, which could
+also land on the latch's unstable balanced point and read a regulating supply there. None of these
+runs did.
+
+At 0 V and -40 C the tight Newton solve from a collapsed state ran into NaN after about 19 CPU-s, twice
+a reading, and the bench took 546 CPU-s (tt, forced). A collapsed state now takes its settled point, and
+the same run took 48 CPU-s.
+
+On VDD's rail the load that the meter scaled from the nearest band by the tap was 20 to 50% off, and a
+reading took three or four ring runs. Next to a band whose VREG strayed from VREF the meter now takes
+that band's own load, and the forced VDD run at tt took 51 ring runs and 286 CPU-s against 86 and 397.
