@@ -631,15 +631,15 @@ class RingMeter:
         def solve(load):
             label = f"{name}_op{len(states)}"
             near = states[-1] if states else self.states.get(band)
-            if near is None:
-                near = supply_state(corner, corner.folder, f"{label}_first", band, load, BUFFER_START)
-                state = near if collapsed(near) else None
-            elif collapsed(near):
-                state = supply_state(corner, corner.folder, label, band, load, BUFFER_START)
-            else:
-                state = None
             # A collapsed regulator is read where it stands, so its settled point serves. Newton at
             # nearby_state's tight tolerance from such a point ran into NaN at -40 C after about 19 CPU-s.
+            state = None
+            if near is None:
+                near = supply_state(corner, corner.folder, f"{label}_first", band, load, BUFFER_START)
+                if collapsed(near):
+                    state = near
+            elif collapsed(near):
+                state = supply_state(corner, corner.folder, label, band, load, BUFFER_START)
             if state is None:
                 state = nearby_state(corner, corner.folder, label, band, load, near, BUFFER_START)
             states.append(state)
