@@ -95,8 +95,8 @@ def holes(bands):
     """
     ranges = []
     for band in range(16):
-        ends = [f for f in (bands.known(band, False), bands.known(band, True)) if f is not None]
-        if ends and max(ends) > 0.0:
+        ends = [f for f in (bands.known(band, False), bands.known(band, True)) if f is not None and f > 0.0]
+        if ends:
             ranges.append((min(ends), max(ends)))
     gaps = []
     reach = LOW

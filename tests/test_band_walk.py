@@ -116,3 +116,11 @@ def test_load_estimate_takes_the_nearest_band():
     assert meter.estimate(3) == pytest.approx(2.4e-3)
     assert meter.estimate(4) == pytest.approx(2.4e-3 * (0.418 / 0.401) ** 3)
     assert meter.estimate(9) == pytest.approx(5.0e-3 * (0.503 / 0.52) ** 3)
+
+
+def test_a_stopped_end_holds_nothing():
+    bottoms, tops = geometric(1.06, 1.12)
+    bottoms[9] = 0.0  # the ring runs at the top of band 9 only
+    meter, bands, low, high = walked(bottoms, tops)
+    # band 9 holds 4.73 GHz alone, which band 10 holds too, so 4.46 to 4.48 GHz is bare
+    assert band.holes(bands) == [pytest.approx(100.0 * (tops[8] - bottoms[10]) / bottoms[10])]
