@@ -948,12 +948,14 @@ Two test set-ups hold the latched regulator at one rail (`tests/faults/ldo_latch
 | VDD | ff_m40c | 9.13 / 7.46 | 11.24 / 9.30 | -100 at both |
 | 0 V | every corner | 0 / 0 | 0 / 0 | -100 at both |
 
-band_high is met on VDD's rail and band_low at 0 V, so neither of them catches both. The fault alone,
-unforced, split its bands between the rails at tt (both temperatures) and at ff, -40 C, put every band
-it measured at 0 V at ss and at ff, 125 C, and read overlap_pct -100 at every corner and temperature. At ff, -40 C it gave band 7 at VDD (9.08 GHz, VREG
-0.667 V, 15.5 mA) as in CI, now with figures. The ring meter solves the supply by Newton, which could
-also land on the latch's unstable balanced point and read a regulating supply there. None of these
-runs did.
+band_high is met on VDD's rail and band_low at 0 V, so neither of them catches both. In every run of
+the fault alone, unforced, that gave figures, overlap_pct read -100 at every corner and temperature,
+while the rails it fell to changed from run to run (the first run at ff, -40 C stopped on the 0.03 ps
+pilot window above). At ff, -40 C band 7 went to VDD (9.08 GHz, VREG 0.667 V,
+15.5 mA) as in CI, and the top of band 15 went to 0 V in one run and to VDD (11.04 GHz) in the next,
+after a change that moved only the load of the first supply solve. The ring meter solves the supply by
+Newton, which could also land on the latch's unstable balanced point and read a regulating supply
+there. None of these runs did.
 
 At 0 V and -40 C the tight Newton solve from a collapsed state ran into NaN after about 19 CPU-s, twice
 a reading, and the bench took 546 CPU-s (tt, forced). A collapsed state now takes its settled point, and
