@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from analysis import edges, power, waves
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -388,6 +390,11 @@ ACCEPTED = 40e-6
 LINE_STEP = 0.03
 LINE_LIMIT = 100.0
 COLLAPSED = 0.5  # VREG below this share of VREF is no regulated output
+ASTRAY = 0.05  # VREG this far from VREF is not regulated
+
+
+def collapsed(state):
+    return state["vreg"] < COLLAPSED * state["vref"]
 
 
 def converge(solve, run, load, tolerance=VREG_TOLERANCE, passes=PASSES):
@@ -404,12 +411,12 @@ def converge(solve, run, load, tolerance=VREG_TOLERANCE, passes=PASSES):
     moves = []
     for count in range(1, passes + 1):
         current = state["vreg"] / load
+        if collapsed(state):
+            # A regulator whose output has collapsed has no load line, so the ring is read where it stands.
+            return run(state, current, 0.0), state, float("nan"), count
         other = solve(load / (1 + LINE_STEP))
         resistance = (state["vreg"] - other["vreg"]) / (other["vreg"] * (1 + LINE_STEP) / load - current)
         if not abs(resistance) < LINE_LIMIT:
-            if state["vreg"] < COLLAPSED * state["vref"]:
-                # A regulator whose output has collapsed has no load line, so the ring is read where it stands.
-                return run(state, current, 0.0), state, float("nan"), count
             raise BenchError(f"the supply's load line at VREG {state['vreg']:.4f} V has a slope of "
                              f"{resistance:.4g} ohm")
         reading = run(state, current, resistance)
@@ -473,8 +480,6 @@ def ring_deck(corner, title, fine, proportional, state, line, times, stop, step,
     """
     vdd = corner.vdd
     vreg = state["vreg"]
-    current, resistance = line
-    pilot, switch = times
     # The buffer's operating point holds its input at ground, while the running ring's R0 averages 0.45
     # of VREG and the self-bias settles a few millivolts above its DC level, so the coupling capacitor
     # starts charged to 0.44 of VREG. Started at the ground level, the self-bias settled with a 1.1 ns
@@ -499,7 +504,23 @@ Ccharge ring_charge 0 {CHARGE_SCALE:g}
 .tran {step:g} {stop:.6e} 0 {step:g} uic
 .control
 set numdgt=15
-stop when time > {switch:.6e}
+{pilot_step(vreg, line, times) if line[1] != 0.0 else "run"}
+{REACHED}wrdata {output} v(clk_out) i(vring) v(r0) v(vreg_ring)
+.endc
+.end
+"""
+
+
+def pilot_step(vreg, line, times):
+    """Control lines that read the ring's current over the pilot window and step VREG along the line.
+
+    A line of zero resistance asks for no step, and its deck leaves the pilot out. A collapsed VREG of a
+    few microvolts still crosses VREG/2 in R0's numerical noise, and the pilot then read a window of
+    0.03 ps (ff_m40c, -40 C, regulator latched at 0 V).
+    """
+    current, resistance = line
+    pilot, switch = times
+    return f"""stop when time > {switch:.6e}
 run
 let pilot_first = 0
 let pilot_last = 0
@@ -516,11 +537,7 @@ if pilot_first > 0
   end
 end
 delete all
-resume
-{REACHED}wrdata {output} v(clk_out) i(vring) v(r0) v(vreg_ring)
-.endc
-.end
-"""
+resume"""
 
 
 class RingMeter:
@@ -564,6 +581,20 @@ class RingMeter:
         nearest = min(self.currents, key=lambda other: (abs(other - band), other))
         return self.currents[nearest] * (self.tap(band) / self.tap(nearest)) ** RING_EXPONENT
 
+    def load(self, band):
+        """Resistance that stands for the ring at a band, from the tap and the estimated current.
+
+        Where the nearest band measured had VREG astray from VREF (a latched regulator), VREG does not
+        follow the tap, so that band's own load is taken. Scaled by the tap, it was 20 to 50% off on
+        VDD's rail and took three or four ring runs a reading.
+        """
+        if self.currents:
+            nearest = min(self.currents, key=lambda other: (abs(other - band), other))
+            state = self.states[nearest]
+            if abs(state["vreg"] - state["vref"]) > ASTRAY:
+                return state["vreg"] / self.currents[nearest]
+        return self.tap(band) / self.estimate(band)
+
     def ring(self, fine, proportional, state, line, name, stop=None):
         """One ring run; its record (time, v(clk_out), i(vring), v(r0), v(vreg_ring)) with the rising
         edges of CLK_OUT, after checking the step that the run made on VREG."""
@@ -600,9 +631,17 @@ class RingMeter:
         def solve(load):
             label = f"{name}_op{len(states)}"
             near = states[-1] if states else self.states.get(band)
+            # A collapsed regulator is read where it stands, so its settled point serves. Newton at
+            # nearby_state's tight tolerance from such a point ran into NaN at -40 C after about 19 CPU-s.
+            state = None
             if near is None:
                 near = supply_state(corner, corner.folder, f"{label}_first", band, load, BUFFER_START)
-            state = nearby_state(corner, corner.folder, label, band, load, near, BUFFER_START)
+                if collapsed(near):
+                    state = near
+            elif collapsed(near):
+                state = supply_state(corner, corner.folder, label, band, load, BUFFER_START)
+            if state is None:
+                state = nearby_state(corner, corner.folder, label, band, load, near, BUFFER_START)
             states.append(state)
             return state
 
@@ -610,13 +649,26 @@ class RingMeter:
             runs.append(f"{name}_run{len(runs)}")
             return self.reading(self.ring(fine, proportional, state, (current, resistance), runs[-1]))
 
-        reading, state, moved, count = converge(solve, run, self.tap(band) / self.estimate(band))
+        reading, state, moved, count = converge(solve, run, self.load(band))
         if reading["current"] > 0.0:
             self.currents[band] = reading["current"]
             self.states[band] = state
         return {"band": band, "fi": fine, "fp": proportional, "f": reading["f"], "vreg": reading["vreg"],
                 "vref": state["vref"], "current": reading["current"], "moved_uv": moved * 1e6,
                 "passes": count, "cpu_s": cpu_seconds() - before}
+
+
+def pilot_current(time, source_current, first, last):
+    """The ring's mean current from first to last, integrated the way the deck's charge capacitor does it.
+
+    The deck reads its trapezoidal charge at the two edges by linear interpolation. An average of the
+    linearly interpolated current differs from that at the window's partial steps, by 0.1% at 13 mA and
+    9 GHz (VREG at VDD), so the record is integrated the same way.
+    """
+    time = np.asarray(time, dtype=float)
+    source_current = np.asarray(source_current, dtype=float)
+    charge = np.concatenate(([0.0], np.cumsum((source_current[1:] + source_current[:-1]) / 2 * np.diff(time))))
+    return -float(np.interp(last, time, charge) - np.interp(first, time, charge)) / (last - first)
 
 
 def check_step(data, printed, vreg, line, log):
@@ -635,7 +687,7 @@ def check_step(data, printed, vreg, line, log):
     inside = edges.window(rising, first - 1e-12, last + 1e-12)
     if inside.size < 2 or abs(inside[0] - first) > 1e-12 or abs(inside[-1] - last) > 1e-12:
         raise BenchError(f"the pilot window {first:.4e} to {last:.4e} s does not fall on R0's edges, see {log}")
-    current = -power.window_average(time, data["i(vring)"], first, last)
+    current = pilot_current(time, data["i(vring)"], first, last)
     step = line_step(vreg, *line, printed["pilot_current"])
     if abs(current - printed["pilot_current"]) > 1e-3 * current or abs(after - step) > 1e-8 + 1e-5 * abs(step - vreg):
         raise BenchError(f"VREG stepped to {after:.7f} V for a pilot current of {printed['pilot_current'] * 1e3:.4f} "

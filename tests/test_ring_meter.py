@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from analysis import power
+from analysis import edges, power
 from bench import common
 from bench.common import BenchError, RingMeter, check_step, converge, line_step
 from conftest import jittered_grid, square
@@ -266,3 +266,128 @@ def test_slow_convergence_stands_only_within_a_megahertz(last, stands):
     else:
         with pytest.raises(BenchError, match="did not settle"):
             converge(solve, run, 100.0)
+
+
+def spiky_record(period=110e-12, current=13.2e-3, vreg=0.667, stop=2e-9):
+    """A ring at 9 GHz on VDD's rail: its current comes in a 12 ps spike at each edge of R0."""
+    time = jittered_grid(stop, 4e-12, seed=3)
+    rising = np.arange(0.31e-9, stop, period)
+    phase = np.mod(time - rising[0], period / 2)
+    spike = np.where(phase < 12e-12, np.sin(np.pi * phase / 12e-12), 0.0)
+    source = -current * spike / np.mean(spike)
+    return {"time": time, "v(clk_out)": square(time, rising, rising + period / 2),
+            "v(r0)": square(time, rising, rising + period / 2, high=vreg), "i(vring)": source,
+            "v(vreg_ring)": np.full(time.shape, vreg), "rising": rising}
+
+
+def deck_charge(time, source_current, at):
+    """What the deck's capacitor holds at a time: trapezoidal steps, read between points by a straight line."""
+    charge = [0.0]
+    for index in range(1, len(time)):
+        charge.append(charge[-1] - (source_current[index] + source_current[index - 1]) / 2
+                      * (time[index] - time[index - 1]))
+    return np.interp(at, time, charge)
+
+
+def test_pilot_current_is_read_the_way_the_deck_reads_it():
+    data = spiky_record()
+    time, source = data["time"], data["i(vring)"]
+    first, last = data["rising"][2], data["rising"][10]
+    printed = (deck_charge(time, source, last) - deck_charge(time, source, first)) / (last - first)
+    assert common.pilot_current(time, source, first, last) == pytest.approx(printed, rel=1e-9)
+    # the old reading by an average of the interpolated current
+    averaged = -power.window_average(time, source, first, last)
+    assert abs(averaged / printed - 1.0) > 1e-3
+
+
+def test_check_step_on_the_vdd_rail():
+    """No move on the load line (a collapsed or latched regulator is read where it stands)."""
+    data = spiky_record()
+    time, source = data["time"], data["i(vring)"]
+    rising = edges.crossings(time, data["v(r0)"], 0.667 / 2, "rising")
+    inside = edges.window(rising, 0.5e-9, 1.5e-9)
+    first, last = inside[0], inside[-1]
+    printed = {"pilot_first": first, "pilot_last": last,
+               "pilot_current": (deck_charge(time, source, last) - deck_charge(time, source, first)) / (last - first)}
+    check_step(data, printed, 0.667, (13.0e-3, 0.0), "log")
+    printed["pilot_current"] *= 1.002
+    with pytest.raises(BenchError, match="pilot current"):
+        check_step(data, printed, 0.667, (13.0e-3, 0.0), "log")
+
+
+def bare_meter(monkeypatch, supply, reading):
+    meter = RingMeter.__new__(RingMeter)
+    meter.corner = type("Corner", (), {"folder": "."})()
+    meter.prefix, meter.count, meter.readings, meter.currents, meter.states = "band", 0, 0, {}, {}
+    solves = []
+
+    def supply_state(corner, folder, name, band, load, extra=""):
+        solves.append(("settled", name))
+        return dict(supply)
+
+    def nearby_state(corner, folder, name, band, load, near, extra=""):
+        solves.append(("tight", name))
+        return dict(supply)
+
+    monkeypatch.setattr(common, "supply_state", supply_state)
+    monkeypatch.setattr(common, "nearby_state", nearby_state)
+    monkeypatch.setattr(meter, "ring", lambda *args, **keywords: None)
+    monkeypatch.setattr(meter, "reading", lambda data: dict(reading))
+    return meter, solves
+
+
+def test_collapsed_regulator_takes_the_settled_point(monkeypatch):
+    meter, solves = bare_meter(monkeypatch, {"vreg": 2e-5, "vref": 0.45}, {"f": 0.0, "current": 0.0, "vreg": 2e-5})
+    row = meter.measure(7, 0, 0)
+    assert row["f"] == 0.0 and row["passes"] == 1
+    assert [kind for kind, name in solves] == ["settled"]
+    assert meter.states == {}
+
+
+def test_regulated_point_is_solved_tight(monkeypatch):
+    meter, solves = bare_meter(monkeypatch, {"vreg": 0.45, "vref": 0.45}, {"f": 5e9, "current": 0.0, "vreg": 0.45})
+    meter.measure(7, 0, 0)
+    assert [kind for kind, name in solves] == ["settled", "tight", "tight"]
+
+
+def test_collapsed_regulator_with_a_tame_load_line_is_read_where_it_stands():
+    """Settled points a few microvolts apart can give any slope, so the slope is not asked for."""
+    solved, lines = [], []
+
+    def solve(load):
+        solved.append(load)
+        return {"vreg": 2.2e-5 if len(solved) == 1 else 1.5e-5, "vref": 0.578}
+
+    def run(state, current, resistance):
+        lines.append(resistance)
+        return {"f": 0.0, "current": 0.0, "vreg": state["vreg"]}
+
+    reading, state, moved, count = converge(solve, run, 40.0)
+    assert lines == [0.0] and solved == [40.0] and count == 1
+
+
+def test_deck_without_a_line_has_no_pilot():
+    class Corner:
+        vdd, name, temp = 0.735, "ff_m40c", -40.0
+
+        def includes(self):
+            return ""
+
+    state = {"vreg": 2.2e-5, "vdd": 0.735, "clk_out": 0.0}
+    stands = common.ring_deck(Corner(), "t", 0, 0, state, (5e-7, 0.0), (0.5e-9, 1.5e-9), 5e-9, 4e-12, "o.txt")
+    steps = common.ring_deck(Corner(), "t", 0, 0, state, (5e-7, 2.0), (0.5e-9, 1.5e-9), 5e-9, 4e-12, "o.txt")
+    assert "pilot" not in stands and "alter vring" not in stands and "\nrun\n" in stands
+    assert "meas tran pilot_first" in steps and "alter vring dc = $&vreg_move" in steps
+
+
+def test_load_follows_the_tap_only_where_vreg_follows_vref():
+    meter = RingMeter.__new__(RingMeter)
+    meter.currents, meter.states = {}, {}
+    assert meter.load(7) == pytest.approx(meter.tap(7) / meter.estimate(7))
+    meter.currents = {7: 3.6e-3}
+    meter.states = {7: {"vreg": 0.4547, "vref": 0.4541}}
+    assert meter.load(6) == pytest.approx(meter.tap(6) / (3.6e-3 * (meter.tap(6) / meter.tap(7)) ** 3))
+    meter.currents = {7: 15.6e-3}
+    meter.states = {7: {"vreg": 0.669, "vref": 0.4494}}
+    assert meter.load(6) == pytest.approx(0.669 / 15.6e-3)
+    assert meter.load(15) == pytest.approx(0.669 / 15.6e-3)
