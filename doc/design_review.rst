@@ -200,7 +200,7 @@ plan added UP-1 to UP-5. The column "Here" says whether the repairs of this roun
      - serious
      - Synchronous load, flags, one-plate coding, gains from the measured K.
      - ``tb/pi_filter_tb.sv``, the logic bench and the synthesis check, which now fails on any flop
-       without a constant reset (LM-2, LM-3).
+       without a constant reset (LL-2, LL-3).
      - yes
    * - LR-9
      - Checks that could not fail: ``make behavioural``, the d_cosim check with gear and ns_en tied,
@@ -269,7 +269,7 @@ found faults in the others' assumptions. The column "Here" says whether this rou
      - Fix, or reason for none
      - Covered by
      - Here
-   * - LM-1
+   * - LL-1
      - div8to10's first DIV edge comes ten div2 input cycles after its release (2.11 ns at N = 20, tt,
        model bench divider run on transistors).
        Released on CLKREF's rising edge, DIV restarted 1.4 to 1.9 ns early, outside the detector's
@@ -280,13 +280,13 @@ found faults in the others' assumptions. The column "Here" says whether this rou
      - Model bench cold starts (``lock_time``), logic bench plants with the divider's real restart phase,
        the d_cosim check of the release time.
      - yes
-   * - LM-2
+   * - LL-2
      - At 1x, FP toggled between 4 and 3, which switches all three plates of the bank.
      - serious
      - FP toggles 4 and 5 (one plate). The presets aim FP = 4 half a step below the mean.
      - ``tb/pi_filter_tb.sv`` and the loop bench.
      - yes
-   * - LM-3
+   * - LL-3
      - With the measured gains KI/KP was 1/17 to 1/24 at 1x, and the acquisition gear raised KP 7 times
        and KI 4 times.
      - serious
@@ -294,7 +294,7 @@ found faults in the others' assumptions. The column "Here" says whether this rou
        the fast gear settled.
      - Logic bench (14 cases), ``make logic-sweep`` (300 random plants), loop bench lock rows.
      - yes
-   * - LM-4
+   * - LL-4
      - The logic drives NSD3 (half a trim LSB) during CAL so that centring rounds to the nearest code, but
        cdac's enable NAND blocks the DAC step while CAL is high, so on transistors the search keeps the
        code below the lock point (a residue of 0 to 1 LSB, not half an LSB either way).
@@ -302,14 +302,14 @@ found faults in the others' assumptions. The column "Here" says whether this rou
      - Not mended yet. The detector bench counts the one-sided residue in its figure.
      - Detector bench (``static_phase_error``), listed as open.
      - no
-   * - LM-5
+   * - LL-5
      - The C-2C DAC is not monotonic at code 71 to 72 on some seeds (a step of about 0 mV at tt and -3 mV
        at ff), so a search can end two codes off there.
      - serious
      - Not mended yet (cdac sizing).
      - Detector bench seeds, listed as open.
      - no
-   * - LM-6
+   * - LL-6
      - A 20 ps phase step is slew-limited, so the step comparison could not see a 2x error of K_SPD or
        V_fb.
      - serious
