@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import re
 import resource
 import sys
 import threading
@@ -31,13 +32,16 @@ ACQUIRE = 80
 LOCK_CYCLES = 120
 START_ERROR = 60e-12
 
-# step run, in reference cycles, started in lock
+# step run, in reference cycles, started near its own lock point
 # A 20 ps step is slew-limited and tests the detector's gains only in its last 2 ps, where a gain twice too
-# large or small moves the response by about a tenth of the step. So a 4 ps step goes first, and there a
-# K_SPD or V_fb off by 2 moves the model's response by 26 to 89% of the step (tt presets, against the
-# right model in tests/test_step_sensitivity.py).
-BEFORE_STEP = 10
-COMPARED = 110
+# large or small moves the response by about a tenth of the step. So a 4 ps step goes first. The cycles
+# before it dither about the lock point, and their mean is what each response is taken from.
+# The settling deck's detector starts with VS2 and its reference at VDD/2, and its window charge moves
+# with the deck's time points, so the threshold run's lock point was 7 ps off at tt. The run therefore
+# settles for PRELUDE cycles in the 1x gear before its base cycles.
+PRELUDE = 40
+BEFORE_STEP = 20
+COMPARED = 100
 STEPS = [(0, 4e-12), (40, 20e-12)]  # (cycle after the first step, size)
 
 # REF's 20 ps PWL edge crosses VDD/2 halfway, so its edges are placed this much ahead of where te counts them.
@@ -539,26 +543,140 @@ def lock_run(corner, found, trim):
 
 def step_delay(n):
     """REF's delay at its edge n, counted from the first edge after the one that clocks the reset."""
-    return sum(size for cycle, size in STEPS if n >= BEFORE_STEP + cycle)
+    return sum(size for cycle, size in STEPS if n >= PRELUDE + BEFORE_STEP + cycle)
 
 
-def step_run(corner, found, trim):
-    """Started in lock in the 1x gear, then the steps on REF and the cycles compared after them."""
+# threshold run: VS2 is led across VDD/2 +- THRESHOLD_SPAN in THRESHOLD_STEP a cycle
+THRESHOLD_SPAN = 8e-3
+THRESHOLD_STEP = 0.75e-3
+# At the detector decks' 20 ps maximum step, VS1 at tt read 2 to 7 mV off its line from cycle to cycle and
+# about 8 mV high, so the lock point came out 6 ps early. At 5 ps it lies on its line within 0.3 mV.
+THRESHOLD_MAX_STEP = 5e-12
+
+
+def threshold_schedule(gains, trim, vdd):
+    """DIV's time error in each cycle of the threshold run, from the gain run's model of the detector.
+
+    VS2 moves only 1 - alpha of the way to VS1 at each sharing, so VS1 is placed beyond where VS2 should
+    go next by the ratio of the two. The first cycle sits at VDD/2 while the detector warms up.
+    """
+    share = 1 - gains["alpha"]
+    zero = gains["v_zero"] + gains["trim_lsb_gain"] * (trim["trim"] - 64)
+    targets = np.arange(-THRESHOLD_SPAN, THRESHOLD_SPAN + THRESHOLD_STEP / 2, THRESHOLD_STEP)
+    levels, held = [0.0], 0.0
+    for target in targets:
+        levels.append(held + (target - held) / share)
+        held = target
+    return [(vdd / 2 + level - zero) / gains["k_spd"] for level in levels]
+
+
+def threshold_run(corner, found, trim, gains):
+    """VS2 at which the settling deck's comparator turns, and the time error that puts VS1 there.
+
+    The detector deck of the gain run with TRIM at its preset and the NS bits off leads VS2 through
+    THRESHOLD_SPAN either side of VDD/2. The comparator's offset lies midway between the highest VS2 - VREF
+    decided early and the lowest decided late, and the lock point is where a line through VS1 against the
+    time error crosses VREF plus that offset.
+    """
+    vdd = corner.vdd
+    errors = threshold_schedule(gains, trim, vdd)
+    rising = [1e-9 + n * T_REF for n in range(len(errors))]
+    stop = rising[-1] + 2.5e-9
+    phase = (-F_REF * (rising[0] + REF_CROSSING + errors[0])) % 1.0
+    body = level_source("cal", 0.0) + ref_pwl(rising, stop, vdd)
+    body += code_sources("trim", 7, [(0.0, trim["trim"])], vdd)
+    body += "".join(level_source(name, 0.0) for name in bus("nsu", 4) + bus("nsd", 4))
+    body += divider_shifts(rising, errors, vdd)
+    body += (f"Ndco fdco div dco_model\n.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} phase={phase:.15f} "
+             f"vdd={vdd:.4f} rout=100\n")
+    names = ["v(ref)", "v(ndco#dev)", "v(dec)", "v(xdet.vs1)", "v(xdet.vs2)", "v(xdet.shr)", "v(xdet.cmp)",
+             "v(xdet.xcomp.vref)"]
+    progress(f"threshold run started: {len(errors)} cycles")
+    text = detector_deck(corner, found, "comparator threshold", body, stop, " ".join(names), "threshold",
+                         osdi=[DCO_OSDI])
+    text, count = re.subn(r"^(\.tran \S+ \S+ \S+) \S+", rf"\g<1> {THRESHOLD_MAX_STEP:g}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"threshold run: {count} .tran lines in the detector deck, so its step cannot be set")
+    run_ngspice(text, corner.folder, "threshold", stop)
+    seconds = cpu_seconds(corner.folder, "threshold")
+    data = waves.read_wrdata(corner.folder / "threshold.txt", names)
+    return threshold_from_record(data, rising, phase, vdd, seconds)
+
+
+def threshold_from_record(data, rising, phase, vdd, seconds):
+    time = data["time"]
+    ref_edges = edges.crossings(time, data["v(ref)"], vdd / 2, "rising")
+    result = lock.time_error(ref_edges, div_edges(time, data["v(ndco#dev)"], phase), time[-1], T_REF)
+    if result.te.size != len(rising):
+        raise BenchError(f"threshold run: {result.te.size} paired cycles against {len(rising)}")
+    shares = edges.crossings(time, data["v(xdet.shr)"], vdd / 2, "rising")
+    compares = edges.crossings(time, data["v(xdet.cmp)"], vdd / 2, "rising")
+    rows = []
+    for cycle, start in enumerate(rising):
+        share = edges.window(shares, start, start + T_REF / 2)
+        compare = edges.window(compares, start, start + T_REF)
+        if share.size == 0 or compare.size == 0:
+            raise BenchError(f"threshold run: no sharing or compare in cycle {cycle}")
+        rows.append((float(result.te[cycle]),
+                     float(np.interp(share[0] - 20e-12, time, data["v(xdet.vs1)"])),
+                     float(np.interp(compare[0], time, data["v(xdet.vs2)"])),
+                     float(np.interp(compare[0], time, data["v(xdet.xcomp.vref)"])),
+                     int(np.interp(compare[0] + 1e-9, time, data["v(dec)"]) > vdd / 2)))
+    te, vs1, vs2, vref, dec = (np.array(column) for column in zip(*rows))
+    # The comparator's reference is still settling from VDD/2 over the first cycles, so VS2 is taken
+    # against it, and the offset found is added to its final level. The first cycle starts the detector
+    # cold and is left out.
+    above = vs2[1:] - vref[1:]
+    late, early = above[dec[1:] == 1], above[dec[1:] == 0]
+    if late.size < 3 or early.size < 3:
+        raise BenchError(f"threshold run: {early.size} early and {late.size} late decisions over VS2 - VREF "
+                         f"{np.min(above) * 1e3:+.1f} to {np.max(above) * 1e3:+.1f} mV, so the comparator did "
+                         "not turn inside the run")
+    offset = (np.max(early) + np.min(late)) / 2
+    gap = np.min(late) - np.max(early)
+    threshold = vref[-1] + offset
+    near = np.abs(vs1 - threshold) < 25e-3
+    near[0] = False
+    if np.count_nonzero(near) < 4:
+        raise BenchError("threshold run: fewer than 4 cycles with VS1 within 25 mV of the threshold")
+    slope, intercept = np.polyfit(te[near], vs1[near], 1)
+    if not slope > 0:
+        raise BenchError(f"threshold run: VS1 falls with the time error ({slope * 1e-9:.3f} mV/ps)")
+    for row in rows:
+        progress(f"threshold run: te {row[0] * 1e12:+7.2f} ps VS1 {row[1] * 1e3:7.2f} mV VS2 {row[2] * 1e3:7.2f} mV "
+                 f"VREF {row[3] * 1e3:7.2f} mV DEC {row[4]}")
+    return {"threshold": float(threshold), "offset": float(offset), "gap": float(gap), "vref": float(vref[-1]),
+            "lock_point": float((threshold - intercept) / slope), "slope": float(slope), "seconds": seconds}
+
+
+def step_run(corner, found, trim, lock_point):
+    """Started at the lock point in the 1x gear, then the steps on REF and the cycles compared after them."""
     first_div = 6e-9
-    first = first_div - REF_CROSSING
-    cycles = BEFORE_STEP + COMPARED
+    first = first_div - lock_point - REF_CROSSING
+    cycles = PRELUDE + BEFORE_STEP + COMPARED
     rising = [first - T_REF] + [first + n * T_REF + step_delay(n) for n in range(cycles + 1)]
     result, table, data, seconds = settling_run(corner, found, trim, "step", rising, [(0.0, 0)], first_div)
-    stepped = rising[1 + BEFORE_STEP]
+    stepped = rising[1 + PRELUDE + BEFORE_STEP]
     cycle = np.round((result.ref - stepped) / T_REF).astype(int)
     np.savetxt(corner.folder / "step_te.csv", np.column_stack([cycle, result.ref, result.te]),
                header="cycle ref_s te_s", comments="", fmt=["%d", "%.12e", "%.6e"])
-    return {"result": result, "table": table, "cycle": cycle, "seconds": seconds}
+    return {"result": result, "table": table, "cycle": cycle, "seconds": seconds, "start": lock_point}
 
 
-def model_parameters(corner, found, gains):
+def threshold_and_step_run(corner, found, trim, gains):
+    """The threshold run, then the step run from the lock point that it finds."""
+    threshold = threshold_run(corner, found, trim, gains)
+    progress(f"threshold run: VS2 turns the comparator at {threshold['threshold'] * 1e3:.2f} mV, VREF "
+             f"{threshold['vref'] * 1e3:.2f} mV plus {threshold['offset'] * 1e3:+.2f} mV (gap "
+             f"{threshold['gap'] * 1e3:+.2f} mV), VDD/2 {corner.vdd / 2 * 1e3:.2f} mV, lock point "
+             f"{threshold['lock_point'] * 1e12:+.2f} ps, {threshold['seconds'] / 60:.1f} CPU minutes")
+    return {**step_run(corner, found, trim, threshold["lock_point"]), "threshold": threshold}
+
+
+def model_parameters(corner, found, gains, threshold=None):
     """The loop model's parameters for runs at the preset band: the ring's frequency from the presets'
-    fit, as in the settling runs, and the detector from the gain run."""
+    fit, as in the settling runs, the detector from the gain run and the comparator's threshold (V, VDD/2
+    when None) from the threshold run."""
     f_zero = found["f_4"] - 4 * found["k_fp"]
     flat = (f_zero - found["k_fi"] * (found["fi"] - FI_MID)) / 1e9
     params = {"vdd": corner.vdd, "tau_bias": 50e-9, "tau_fast": 5e-9, "tau_filter": 30e-6, "tau_reg": 20e-9,
@@ -569,27 +687,77 @@ def model_parameters(corner, found, gains):
               "div_delay16": 0.0, "div_delay18": 0.0, "div_delay20": 0.0,
               "k_spd": gains["k_spd"] * 1e-12, "t_mid": gains["t_mid"] * 1e12,
               "t_top": (gains["t_mid"] + HEADROOM) * 1e12, "v_zero": gains["v_zero"],
-              "trim_lsb": gains["trim_lsb_gain"], "v_fb": gains["v_fb"], "alpha": gains["alpha"], "offset": 0.0}
+              "trim_lsb": gains["trim_lsb_gain"], "v_fb": gains["v_fb"], "alpha": gains["alpha"],
+              "offset": 0.0 if threshold is None else threshold - corner.vdd / 2}
     return params
 
 
+def model_lock_point(params, trim):
+    """The time error (s) at which the model's VS1 with the NS bits off sits at its comparator's threshold."""
+    level = params["vdd"] / 2 + params["offset"] - params["v_zero"] - params["trim_lsb"] * (trim["trim"] - 64)
+    return level / params["k_spd"] * 1e-12
+
+
 def model_step_run(folder, params, found, trim):
-    """The loop model's run of the step run: same presets, REF edges, reset and steps."""
+    """The loop model's run of the step run: same presets, reset and steps, started at its own lock point."""
     first = 6e-9 - REF_CROSSING
     t_first = first - T_REF
-    cycles = BEFORE_STEP + COMPARED
+    cycles = PRELUDE + BEFORE_STEP + COMPARED
+    start = model_lock_point(params, trim)
     settings = {"n": N, "band": found["band"], "trim": trim["trim"], "fi": found["fi"], "t_first": t_first,
-                "t_release": first + 3e-9, "t_stop": first + (cycles + 0.5) * T_REF,
-                "steps": [(t_first + (BEFORE_STEP + cycle) * T_REF + 2.5e-9, size) for cycle, size in STEPS]}
+                "t_release": first + 3e-9, "t_stop": first + (cycles + 0.5) * T_REF, "te_start": start,
+                "steps": [(t_first + (PRELUDE + BEFORE_STEP + cycle) * T_REF + 2.5e-9, size) for cycle, size in STEPS]}
     result = loop_model.step_run(folder, params, settings)
-    cycle = np.arange(result["te"].size) - (1 + BEFORE_STEP)
-    return {"cycle": cycle, "te": result["te"], "cpu": result["cpu"]}
+    cycle = np.arange(result["te"].size) - (1 + PRELUDE + BEFORE_STEP)
+    return {"cycle": cycle, "te": result["te"], "cpu": result["cpu"], "start": start}
 
 
 def compared_steps():
     """(first cycle, last cycle, size) of every step's compared cycles."""
     ends = [cycle - 1 for cycle, _ in STEPS[1:]] + [COMPARED - 1]
     return [(cycle, end, size) for (cycle, size), end in zip(STEPS, ends)]
+
+
+def step_decisions(stepped):
+    """The step run's decisions on the time errors of its base cycles."""
+    result, table = stepped["result"], stepped["table"]
+    base = result.ref[(stepped["cycle"] < 0) & (stepped["cycle"] >= -step.BASE_CYCLES)]
+    taken = []
+    for ref in base:
+        compare = edges.window(table["compare_s"], ref, ref + T_REF)
+        if compare.size:
+            taken.append(int(table["dec"][np.searchsorted(table["compare_s"], compare[0])]))
+    return taken
+
+
+def step_figures(corner, found, trim, gains, stepped):
+    """The threshold and step runs' figures, then the step comparison."""
+    result = stepped["result"]
+    threshold = stepped["threshold"]
+    base = (stepped["cycle"] < 0) & (stepped["cycle"] >= -step.BASE_CYCLES)
+    before = result.te[base]
+    decisions = step_decisions(stepped)
+    print("step run te (ps): " + " ".join(f"{te * 1e12:.2f}" for te in result.te), flush=True)
+    print("step run DEC over the base cycles: " + "".join(str(int(late)) for late in decisions), flush=True)
+    figure("step_threshold_mv", (threshold["threshold"] - corner.vdd / 2) * 1e3)
+    figure("step_comparator_offset_mv", threshold["offset"] * 1e3)
+    figure("step_threshold_gap_mv", threshold["gap"] * 1e3)
+    figure("step_lock_point_ps", stepped["start"] * 1e12)
+    figure("step_threshold_cpu_min", threshold["seconds"] / 60)
+    figure("step_start_ps", result.te[0] * 1e12)
+    figure("step_before_mean_ps", np.mean(before) * 1e12 if before.size else float("nan"))
+    figure("step_before_pp_ps", np.ptp(before) * 1e12 if before.size else float("nan"))
+    halves = np.array_split(before, 2)
+    figure("step_before_drift_ps", (np.mean(halves[1]) - np.mean(halves[0])) * 1e12)
+    figure("step_before_late", int(np.sum(decisions)))
+    figure("step_compared", int(np.count_nonzero(stepped["cycle"] >= 0)))
+    figure("step_cpu_min", stepped["seconds"] / 60)
+    # As in the lock run, decisions all one way mean the loop is still slewing, and the responses would not
+    # start from a lock point.
+    if len(decisions) != step.BASE_CYCLES or not 0 < sum(decisions) < len(decisions):
+        raise BenchError(f"the step run's detector decided {sum(decisions)} of {len(decisions)} base cycles late, "
+                         "so the run is not in lock before its first step and step_mismatch_pct is not printed")
+    compare_step(corner, found, trim, gains, stepped)
 
 
 def children_seconds():
@@ -599,14 +767,21 @@ def children_seconds():
 
 def compare_step(corner, found, trim, gains, stepped):
     """The loop model's run of the same steps, and step_mismatch_pct against the settling run."""
-    model = model_step_run(corner.folder / "step_model", model_parameters(corner, found, gains), found, trim)
+    params = model_parameters(corner, found, gains, stepped["threshold"]["threshold"])
+    model = model_step_run(corner.folder / "step_model", params, found, trim)
     result = stepped["result"]
     common = np.intersect1d(stepped["cycle"], model["cycle"])
     settled = result.te[np.isin(stepped["cycle"], common)]
     modelled = model["te"][np.isin(model["cycle"], common)]
     np.savetxt(corner.folder / "step_model_te.csv", np.column_stack([common, settled, modelled]),
                header="cycle te_settling_s te_model_s", comments="", fmt=["%d", "%.6e", "%.6e"])
-    print("step model te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in modelled), flush=True)
+    print("step model te (ps): " + " ".join(f"{te * 1e12:.2f}" for te in modelled), flush=True)
+    base = (common < STEPS[0][0]) & (common >= STEPS[0][0] - step.BASE_CYCLES)
+    print(f"step model: offset {params['offset'] * 1e3:+.2f} mV, started at {model['start'] * 1e12:+.2f} ps, "
+          f"base cycles {np.mean(modelled[base]) * 1e12:+.2f} ps mean and {np.ptp(modelled[base]) * 1e12:.2f} ps pp",
+          flush=True)
+    figure("step_model_offset_mv", params["offset"] * 1e3)
+    figure("step_model_start_ps", model["start"] * 1e12)
     worst, shares = step.step_mismatch(common, settled, modelled, compared_steps())
     for (first, last, size), share in zip(compared_steps(), shares):
         print(f"step comparison: {size * 1e12:+.0f} ps step, cycles {first} to {last}: {share:.1f}% of the step")
@@ -641,7 +816,7 @@ def main():
     with ThreadPoolExecutor(3) as pool:
         futures = {
             "lock": pool.submit(lock_run, corner.moved("lock"), found, trim),
-            "step": pool.submit(step_run, corner.moved("step"), found, trim),
+            "step": pool.submit(threshold_and_step_run, corner.moved("step"), found, trim, gains),
             "transistor": pool.submit(transistor_run, corner.moved("transistor"), found, trim),
         }
     done, failed = {}, []
@@ -673,16 +848,8 @@ def main():
 
     # step run, kept for the loop model's step comparison
     if "step" in done:
-        stepped = done["step"]
-        result = stepped["result"]
-        before = result.te[stepped["cycle"] < 0]
-        print("step run te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in result.te), flush=True)
-        figure("step_start_ps", result.te[0] * 1e12)
-        figure("step_before_pp_ps", np.ptp(before) * 1e12 if before.size else float("nan"))
-        figure("step_compared", int(np.count_nonzero(stepped["cycle"] >= 0)))
-        figure("step_cpu_min", stepped["seconds"] / 60)
         try:
-            compare_step(corner, found, trim, gains, stepped)
+            step_figures(corner, found, trim, gains, done["step"])
         except (BenchError, loop_model.ModelError, ValueError) as error:
             failed.append(f"step comparison: {error}")
 

@@ -52,7 +52,8 @@ Btarget target 0 V = {v_zero} + {k_spd} * (v(window) - {t_mid}) + {trim_lsb} * (
 Cvs1 vs1 0 {(1 - alpha) * 1p}
 Bvs1 0 vs1 I = 1p * v(form) * (v(target) - v(vs1)) / 10p
 Cvs2 vs2 0 {alpha * 1p}
-.ic v(vs2)={vdd / 2}
+* VS2 starts at the comparator's threshold, so that a run started at its lock point stays there.
+.ic v(vs2)={vdd / 2 + offset}
 Bshare vs1 vs2 I = 1p * v(share) * (v(vs1) - v(vs2)) / 10p
 Bcompare above 0 V = v(vs2) - ({vdd} / 2 + {offset})
 Aabove [above] [d_above] above_bridge

@@ -139,7 +139,7 @@ def cycle_te(data, t_first, count, read_at=0.6e-9):
 
 
 def step_text(settings, params):
-    """run.inc of a step run: fixed codes, REF's delay with the step, noise and timing."""
+    """run.inc of a step run: fixed codes, REF's delay with the start and the steps, noise and timing."""
     vdd = params["vdd"]
     n_div = settings["n"]
     sel = (n_div - 16) // 2
@@ -163,7 +163,9 @@ def step_text(settings, params):
             points.append((0.0, vdd * level))
     text += "Vgear gear 0 pwl(" + " ".join(f"{t:.9e} {v:.4f}" for t, v in points) + ")\n"
     steps = settings.get("steps", [])
-    points = [(0.0, 0.0)]
+    # REF's delay starts at minus the time error that the run starts from, so DIV is released that far late.
+    start = -settings.get("te_start", 0.0) * 1e12
+    points = [(0.0, start)]
     for time, size in steps:
         points += [(time, points[-1][1]), (time + 0.1e-9, points[-1][1] + size * 1e12)]
     text += "Vstep refdelay 0 pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")\n"
