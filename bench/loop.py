@@ -36,10 +36,11 @@ START_ERROR = 60e-12
 # A 20 ps step is slew-limited and tests the detector's gains only in its last 2 ps, where a gain twice too
 # large or small moves the response by about a tenth of the step. So a 4 ps step goes first. The cycles
 # before it dither about the lock point, and their mean is what each response is taken from.
-# The settling deck's detector starts with VS2 and its reference at VDD/2, and its window charge moves
-# with the deck's time points, so the threshold run's lock point was 7 ps off at tt. The run therefore
-# settles for PRELUDE cycles in the 1x gear before its base cycles.
-PRELUDE = 40
+# The settling deck's detector starts with VS2 and its reference at VDD/2, which take about ten cycles to
+# settle, and its window charge moves with the deck's time points, so its lock point lies up to about a
+# picosecond from the threshold run's. The run therefore settles for PRELUDE cycles in the 1x gear before
+# its base cycles.
+PRELUDE = 20
 BEFORE_STEP = 20
 COMPARED = 100
 STEPS = [(0, 4e-12), (40, 20e-12)]  # (cycle after the first step, size)
