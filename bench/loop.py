@@ -551,7 +551,7 @@ def step_delay(n):
 THRESHOLD_SPAN = 12e-3
 THRESHOLD_STEP = 1e-3
 # At the detector decks' 20 ps maximum step, VS1 at tt read 2 to 7 mV off its line from cycle to cycle and
-# about 8 mV high, so the lock point came out 6 ps early. At 5 ps it lies on its line within 0.3 mV.
+# about 8 mV high, so the lock point came out 6 ps too early. At 5 ps it lies on its line within 0.3 mV.
 THRESHOLD_MAX_STEP = 5e-12
 
 

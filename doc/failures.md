@@ -913,3 +913,44 @@ Fix: the events start without being waited for, and the stop is an absolute dela
 ### Nearest-edge pairing hides a DIV more than half a period late
 
 A DIV train delayed by 2.1 ns against a 4 ns REF did not raise a missing cycle. Every REF edge paired with the DIV edge of the cycle before, so te read -1.9 ns. This is how nearest-edge pairing works: a DIV at the right rate always finds a partner, and only a wrong rate or a gap in DIV shows up as missing cycles. A te near plus or minus 2 ns in a loop run therefore means a cycle slip, not a valid figure. The test now checks the -1.9 ns reading, and a half-rate DIV checks the missing-cycle error.
+
+## Step comparison scored the walk to the lock point
+
+Seen: in the final CI run step_mismatch_pct read 43.2, 122.9 and 39.5% at tt, ss and ff, all from the +4 ps
+step, while the +20 ps step agreed within 3.9, 12.8 and 3.3%. Both runs started at 0 ps and walked to
+their own lock points while the small step was compared (settling run to -1.3, -7.0 and -0.2 ps, model to
+-3.2, -3.9 and -2.5 ps), and the five base cycles lay on that walk. Two identical models started 0.4 ps
+apart already scored 12 to 26%.
+
+Cause: neither run started at its lock point. The model's comparator sat at VDD/2 with VS2 started there,
+while the settling deck's turns at its reference (0.7 to 0.9 mV above VDD/2) plus its own offset, and the
+window charge at a given time error differs between the model and the deck by several millivolts.
+
+Fix: a threshold run (the gain run's deck with the NS bits off, 26 cycles) leads VS2 across its reference
+and gives the comparator's offset and the time error at which VS1 meets the threshold. The model gets the
+threshold less VDD/2 as its offset, with VS2 started there, and starts at its own lock point. The step run
+starts at the threshold run's lock point and settles for 20 cycles in the 1x gear. Each response is taken
+from the mean of its own 20 base cycles, and the largest difference cycle by cycle over each step is kept,
+because four-cycle means let a halved tau_fb pass. In the loop bench on this change (`signoff sim` of the
+loop bench at each corner, settling run against the model) step_mismatch_pct read 17.0% at tt, 16.4% at
+ss and 14.9% at ff, set by the +4 ps step at every corner (the +20 ps step: 1.0, 5.9 and 7.3%). The
+settling run's base decisions went both ways at every corner (10, 11 and 9 of 20 late), with its base
+mean moving by +0.05, -0.39 and +0.24 ps from the first ten cycles to the last ten. With the presets and
+threshold of the tt run, the model runs of tests/test_step_sensitivity.py read 0.0% for a 6 ps lock-point
+shift, and 38.4% and 26.9% for tau_fb doubled and halved.
+
+Note that the pointwise difference keeps the two runs' dither. Each dithers by 0.4 to 1.1 ps pp in lock,
+and at tt most of the +4 ps step's share comes from single cycles where the two dithers are out of phase,
+so agreement within 20% leaves little room.
+
+### The threshold run at the detector decks' 20 ps step
+
+Seen: at tt the first threshold run put the lock point at -7.5 ps, and a step run started there walked
+from -7.0 to -1.4 ps over its 20 base cycles with nearly every decision early (step run driven by hand
+with the loop bench's tt presets, no settling cycles).
+
+Cause: at a 20 ps maximum step VS1 read 2 to 7 mV off its line from cycle to cycle and about 8 mV high at
+tt, because the time points fall differently inside the charge window from deck to deck.
+
+Fix: the threshold run uses a 5 ps maximum step, where VS1 lies within 0.3 mV of its line. It then put the
+lock point at -1.8 ps at tt, -6.3 ps at ss and -1.2 ps at ff.
