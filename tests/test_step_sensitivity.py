@@ -53,7 +53,7 @@ def test_model_dithers_about_its_lock_point_before_the_step(runs):
         halves = np.split(base, 2)
         assert abs(np.mean(base) - run["start"]) < 1e-12
         assert abs(np.mean(halves[1]) - np.mean(halves[0])) < 0.3e-12
-        assert np.ptp(base) < 1.5e-12
+        assert np.ptp(base) < 3e-12  # a few of the 1x gear's proportional steps (0.8 ps a cycle at tt)
 
 
 def test_lock_point_shift_alone_agrees(runs):
