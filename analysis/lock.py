@@ -122,6 +122,14 @@ def frequency_error(result, n_div, f_ref=None, cycles=LOCK_CYCLES):
     return FrequencyError(ppm=ppm, magnitude=abs(ppm), sign=int(np.sign(ppm)), f_out=f_out, f_ref=f_ref)
 
 
+def window_trend(result, quarter, cycles=LOCK_CYCLES):
+    """Mean te over the first and over the last quarter cycles of the final window (s)."""
+    te = result.te[_final(result, cycles)]
+    if not 0 < quarter <= cycles // 2:
+        raise ValueError(f"a quarter of {quarter} cycles does not fit a window of {cycles}")
+    return float(np.mean(te[:quarter])), float(np.mean(te[-quarter:]))
+
+
 def start_error(result):
     """te at the first paired cycle (s)."""
     if result.te.size == 0:

@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import re
 import resource
 import sys
 import threading
@@ -17,7 +18,8 @@ import numpy as np  # noqa: E402
 from analysis import edges, lock, power, step, waves  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, ROOT, SUPPLY, BenchError, Corner, RingMeter, bus,  # noqa: E402
                           code_bits, code_sources, figure, initial, level_source, run_ngspice, supply_state)
-from bench.transistor import report, transistor_run  # noqa: E402
+from bench.transistor import (HOLD, detector_alone, report, sampled_levels, start_lines,  # noqa: E402
+                              transistor_run)
 from model import loop_model  # noqa: E402
 
 N = 20
@@ -27,9 +29,12 @@ TARGET = N * F_REF
 FI_MID = 2048
 
 # lock run, in reference cycles
-ACQUIRE = 80
-LOCK_CYCLES = 120
+ACQUIRE = 70
+LOCK_CYCLES = 200
 START_ERROR = 60e-12
+# The window counts as settled when the means of its first and last QUARTER cycles lie within SETTLED.
+QUARTER = 16
+SETTLED = 1e-12
 
 # step run, in reference cycles, started in lock
 # A 20 ps step is slew-limited and tests the detector's gains only in its last 2 ps, where a gain twice too
@@ -56,6 +61,14 @@ DCO_OSDI = ROOT / "build" / "osdi" / "dco.osdi"
 
 RING_STEP = 4e-12
 HEADROOM = 55e-12  # the charge source's linear range beyond zero time error
+
+# Charge window of the settling decks, from REF's PWL edge: the step is held to WINDOW_STEP there by
+# breakpoints, and keeps DETECTOR_STEP for the rest of the cycle.
+WINDOW_STEP = 4e-12
+WINDOW_BEFORE = 20e-12
+WINDOW_AFTER = 100e-12  # beyond T_mid, for time errors up to about 60 ps
+DCO_EDGE = 0.008  # dco.va's edge width on SA4, about 10 ps from 12 to 88%
+STAGE_SPREAD = 2e-12
 
 
 def presets(corner):
@@ -201,7 +214,7 @@ Cclkref clkref 0 1f
 """
 
 
-def detector_deck(corner, found, title, body, stop, probes, output, osdi=()):
+def detector_deck(corner, found, title, body, stop, probes, output, osdi=(), step=DETECTOR_STEP):
     """Bias and the detector on transistors, started from the supply's operating point.
 
     The ladder and regulator play no part here, so resistors that hold IBLAD and IBLDO at their operating
@@ -212,7 +225,7 @@ def detector_deck(corner, found, title, body, stop, probes, output, osdi=()):
     (corner.folder / "cpu.sh").write_text(CPU_SCRIPT)
     return f"""* Cupvane {title} at {corner.name}
 {detector_lines(corner, state, body)}{LATCH_OPTION}
-.tran 2p {stop:.6e} 0 {DETECTOR_STEP:g} uic
+.tran 2p {stop:.6e} 0 {step:g} uic
 .control
 {loads}run
 {REACHED}set numdgt=15
@@ -240,6 +253,92 @@ def cpu_seconds(folder, output):
     except (OSError, IndexError, ValueError):
         raise BenchError(f"no CPU time in {path}") from None
     return ticks / os.sysconf("SC_CLK_TCK")
+
+
+def divider_stage():
+    """div8to10's output inverter and its wire load as the netlist draws them, from SA4 to DIV."""
+    nodes = {"DIV": "div", "SA4": "sa4", "VDD": "vdd", "VSS": "0"}
+    lines = []
+    for line in (ROOT / "netlist" / "div8to10.sp").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words[:1] in (["Nop"], ["Non"], ["Cdiv"]):
+            lines.append(" ".join([f"{words[0]}_stage"] + [nodes.get(word, word) for word in words[1:]]))
+    if len(lines) != 3:
+        raise BenchError(f"div8to10's output stage (Nop, Non, Cdiv) not found whole: {lines}")
+    return "\n".join(lines) + "\n"
+
+
+def stage_divider(vdd, div, high, edge=12e-12):
+    """SA4 as a PWL source falling at the given times, through div8to10's output stage to DIV."""
+    points = [(0.0, vdd)]
+    for time in div:
+        points += [(time - edge / 2, vdd), (time + edge / 2, 0.0), (time + high - edge / 2, 0.0),
+                   (time + high + edge / 2, vdd)]
+    levels = " ".join(f"{time:.9e} {level:.4f}" for time, level in points)
+    return f"Vsa4 sa4 0 pwl({levels})\n{divider_stage()}"
+
+
+def prepared_detector(corner, found, trim, lead, offset):
+    """The settling decks' detector state, from a run of the detector alone with DIV offset behind REF, and
+    what that run reads of the DIV path.
+
+    Returns the .ic lines (every net held for the transistor run's HOLD), the output stage's delay from
+    SA4's fall to DIV's rise, and the charge window's end after DIV's rise (CHG falling).
+    """
+    supply = supply_state(corner, corner.folder, "prepare_op", found["band"], found["vref"] / found["current"])
+    values, div, data = detector_alone(corner, corner.folder, trim, corner.vdd, supply["ibchg"], lead,
+                                       T_REF / 2, offset, stage_divider, whole=True)
+    time, vdd = data["time"], corner.vdd
+    rising = edges.crossings(time, data["div"], vdd / 2, "rising")
+    falling = edges.crossings(time, data["xdet.chg"], vdd / 2, "falling")
+    step = edges.crossings(time, data["xdet.dvc"], vdd / 2, "rising")
+    sharing = edges.crossings(time, data["xdet.shr"], vdd / 2, "rising")
+    delays, windows, phases = [], [], []
+    for moment in div:
+        drawn = edges.window(rising, moment, moment + 50e-12)
+        if drawn.size != 1:
+            raise BenchError(f"the detector's own run has {drawn.size} DIV edges after SA4 falls at "
+                             f"{moment * 1e9:.3f} ns")
+        ended = edges.window(falling, drawn[0], drawn[0] + T_REF / 2)
+        if ended.size == 0:
+            raise BenchError(f"CHG did not fall after the DIV edge at {drawn[0] * 1e9:.3f} ns")
+        delays.append(drawn[0] - moment)
+        windows.append(ended[0] - drawn[0])
+        ref = moment - offset - REF_CROSSING
+        stepped, shared = edges.window(step, ref, ref + T_REF / 2), edges.window(sharing, ref, ref + T_REF / 2)
+        if stepped.size == 0 or shared.size == 0:
+            raise BenchError(f"no DVC or SHR edge after the REF edge at {ref * 1e9:.3f} ns in the detector's own run")
+        phases.append((stepped[0] - ref, shared[0] - ref))
+    nets = {name: value for name, value in values.items()
+            if (name.startswith("xdet.") or name in ("clkref", "dec")) and name not in ("xdet.vs2", "xdet.xcomp.vref")}
+    if "xdet.vs1" not in nets or "xdet.xpulse.qr" not in nets:
+        raise BenchError("the detector's own run saved no xdet.vs1 or xdet.xpulse.qr")
+    # The bias's internal nodes start at 0 V as well, and their kick left IBCHG 9 mV high and still
+    # falling two cycles later, which put the first window's charge 30 mV low at tt. So the bias is held too.
+    held = {name: value for name, value in supply.items() if name.startswith(("xbias.", "ib"))}
+    lines = start_lines({**held, **nets}) + f"Vhold hold 0 pwl(0 100 {HOLD:.6g} 100 {HOLD + 5e-12:.6g} 0)\n"
+    window = float(np.mean(windows))
+    dvc, shr = np.mean(phases, axis=0)
+    # The DAC step's part runs from DVC to SHR, with room for the step run's 24 ps of steps on REF.
+    zones = [(-WINDOW_BEFORE, REF_CROSSING + window + WINDOW_AFTER), (dvc - 10e-12, shr + 30e-12)]
+    return {"lines": lines, "delay": float(np.mean(delays)), "window": window, "zones": zones}
+
+
+def window_grid(first, zones):
+    """Breakpoints every WINDOW_STEP across the given parts of every cycle, from the REF edge first on.
+
+    ngspice cuts its step at each breakpoint, so the detector's edges there are stepped as finely as in a
+    run at WINDOW_STEP throughout, where the rest of the cycle keeps DETECTOR_STEP.
+    """
+    start = first + zones[0][0]
+    points = [(0.0, 0.0)]
+    for begin, end in zones:
+        for time in np.arange(begin - zones[0][0], end - zones[0][0] + WINDOW_STEP / 2, WINDOW_STEP):
+            if time > points[-1][0] + WINDOW_STEP / 2:
+                points.append((float(time), float(len(points) % 2)))
+    points.append((T_REF, 0.0))
+    text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    return f"Vgrid grid 0 pwl({text}) r=0 td={start:.9e}\nRgrid grid 0 1k\n"
 
 
 def trim_preset(corner, found):
@@ -409,21 +508,23 @@ Alogic [{digital}] [{' '.join(fine + shaping)}] filter
     return text, fine, shaping
 
 
-def dco_block(vdd, found, first_div):
-    """Behavioural oscillator and dividers (model/dco.va) driven by FI and FP through this corner's gains.
+def dco_block(vdd, found, first_div, delay):
+    """Behavioural oscillator and dividers (model/dco.va) driven by FI and FP through this corner's gains,
+    ending in div8to10's own output stage.
 
-    V(fdco) is the commanded output frequency in GHz. The DIV phase is set so that the first DIV edge
-    falls at first_div while the filter holds its reset codes (FI preset, FP 4). Returns the deck text and
+    V(fdco) is the commanded output frequency in GHz. dco.va drives SA4, the stage's input, which falls
+    when the divider's phase is whole, and the phase is set so that the first DIV edge falls at first_div
+    (delay after SA4) while the filter holds its reset codes (FI preset, FP 4). Returns the deck text and
     that phase.
     """
     f_zero = found["f_4"] - 4 * found["k_fp"]
     code = " + ".join(f"{1 << n}*v(fi{n})" for n in range(12))
     fp_code = "4*v(fp2) + 2*v(fp1) + v(fp0)"
-    phase = (-found["f_4"] / N * first_div) % 1.0
+    phase = (-found["f_4"] / N * (first_div - delay)) % 1.0
     text = f"""Bfreq fdco 0 V = ({f_zero:.6e} + {found['k_fi']:.6e}*(({code})/{vdd:.4f} - {found['fi']}) + {found['k_fp']:.6e}*({fp_code})/{vdd:.4f})/1e9
-Ndco fdco div dco_model
-.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} phase={phase:.15f} vdd={vdd:.4f} rout=100
-"""
+Ndco fdco sa4 dco_model
+.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} phase={(phase + 0.5) % 1.0:.15f} vdd={vdd:.4f} rout=100 width={DCO_EDGE:g}
+{divider_stage()}"""
     return text, phase
 
 
@@ -462,36 +563,48 @@ def settling_run(corner, found, trim, name, rising, gear, first_div):
     """
     vdd = corner.vdd
     stop = rising[-1] + 0.5 * T_REF
+
+    # detector's start
+    # The first REF edge pairs with the DIV edge a period before first_div.
+    offset = (first_div - rising[0] - REF_CROSSING + T_REF / 2) % T_REF - T_REF / 2
+    prepared = prepared_detector(corner, found, trim, rising[0], offset)
+
     logic, fine, shaping = logic_block(corner, "clkref", "dec", "rst_a", "gear_a", found["fi"])
-    oscillator, phase = dco_block(vdd, found, first_div)
+    oscillator, phase = dco_block(vdd, found, first_div, prepared["delay"])
     body = f"""{level_source('cal', 0.0)}{code_sources('trim', 7, [(0.0, trim['trim'])], vdd)}{ref_pwl(rising, stop, vdd)}
 * logic
 {pwl_levels('rst_a', [(0.0, 0), (rising[1] + 3e-9, 1)], vdd)}{pwl_levels('gear_a', gear, vdd)}{logic}{drive(shaping, bus('nsu', 4) + bus('nsd', 4))}Afine [{' '.join(fine)}] [{' '.join(f'fi{n}' for n in reversed(range(12)))} fp2 fp1 fp0] dac_out
 
 * oscillator and dividers
-{oscillator}"""
+{oscillator}
+* detector's start and step
+{prepared['lines']}{window_grid(rising[0], prepared['zones'])}"""
     codes = bus("fi", 12) + bus("fp", 3)
     names = ["v(ref)", "v(div)", "v(dec)", "v(fdco)", "v(ndco#dev)", "v(xdet.cmp)", "v(xdet.vs2)",
-             "v(xdet.xcomp.vref)"] + [f"v({code})" for code in codes]
-    progress(f"{name} run started: {len(rising) - 1} reference cycles, {stop * 1e9:.1f} ns")
+             "v(xdet.xcomp.vref)", "v(xdet.vs1)", "v(xdet.shr)"] + [f"v({code})" for code in codes]
+    progress(f"{name} run started: {len(rising) - 1} reference cycles, {stop * 1e9:.1f} ns, output stage "
+             f"{prepared['delay'] * 1e12:.1f} ps, charge window ends {prepared['window'] * 1e12:.1f} ps after DIV")
     text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(names), name, osdi=[DCO_OSDI])
     run_ngspice(text, corner.folder, name, stop)
     seconds = cpu_seconds(corner.folder, name)
     data = waves.read_wrdata(corner.folder / f"{name}.txt", names)
     time = data["time"]
 
+    # DIV at the detector, against the phase behind it
+    # The detector sees the stage's output, so te counts from there, as in the transistor run. The
+    # stage's delay from the phase must stay put, or the stage or the step has gone wrong, and its mean is
+    # added to the phase's edges, which no step size moves.
     ref_edges = edges.crossings(time, data["v(ref)"], vdd / 2, "rising")
-    div = div_edges(time, data["v(ndco#dev)"], phase)
-    result = lock.time_error(ref_edges, div, time[-1], T_REF)
-
-    # the DIV wave against its phase
-    # The wave starts at 0 V, so its first nanosecond is left out.
     drawn = edges.window(edges.crossings(time, data["v(div)"], vdd / 2, "rising"), 1e-9)
-    phased = edges.window(div, 1e-9)
-    if drawn.size != phased.size or drawn.size == 0 or np.max(np.abs(drawn - phased)) > 5e-12:
-        raise BenchError(f"{name}: the DIV wave's {drawn.size} edges do not follow the oscillator's phase "
-                         f"({phased.size} edges)")
-    drift = float(np.max(np.abs(drawn - phased)))
+    phased = edges.window(div_edges(time, data["v(ndco#dev)"], phase), 1e-9 - prepared["delay"])
+    if drawn.size != phased.size or drawn.size == 0:
+        raise BenchError(f"{name}: the DIV wave has {drawn.size} edges against {phased.size} of the "
+                         f"oscillator's phase")
+    delays = drawn - phased
+    if np.ptp(delays) > STAGE_SPREAD:
+        raise BenchError(f"{name}: the output stage's delay spans {delays.min() * 1e12:.2f} to "
+                         f"{delays.max() * 1e12:.2f} ps")
+    result = lock.time_error(ref_edges, phased + np.mean(delays), time[-1], T_REF)
 
     # every compare
     # CMP rises from 0 V at the start as well, which is no compare.
@@ -507,8 +620,17 @@ def settling_run(corner, found, trim, name, rising, gear, first_div):
     np.savetxt(corner.folder / f"{name}_compares.csv", np.column_stack(list(table.values())),
                header=" ".join(table), comments="", fmt="%.12g")
     progress(f"{name} run done: {result.te.size} paired cycles, {compares.size} compares, "
-             f"{seconds / 60:.1f} CPU minutes, DIV wave within {drift * 1e12:.2f} ps of its phase")
+             f"{seconds / 60:.1f} CPU minutes, {iterations(corner.folder, name)} iterations, output stage "
+             f"{delays.mean() * 1e12:.2f} ps ({np.ptp(delays) * 1e12:.2f} ps pp)")
     return result, table, data, seconds
+
+
+def iterations(folder, name):
+    """Newton iterations of a run, from the rusage lines of its log."""
+    found = re.findall(r"^Transient iterations\s*=\s*(\d+)", (folder / f"{name}.log").read_text(), re.MULTILINE)
+    if not found:
+        raise BenchError(f"no iteration count in {folder / (name + '.log')}")
+    return int(found[-1])
 
 
 def lock_run(corner, found, trim):
@@ -521,7 +643,7 @@ def lock_run(corner, found, trim):
     np.savetxt(corner.folder / "lock_te.csv", np.column_stack([result.ref, result.te]), header="ref_s te_s",
                comments="")
 
-    # Frequency error from the oscillator's own input: the mean of V(fdco) over the final cycles.
+    # Frequency error from the oscillator's own input: the mean of V(fdco) over the window.
     # The oscillator's phase is the integral of that input, so this mean is N*f_ref plus N times the
     # change of the DIV time error over the window divided by its length (256 ns). Like the figure
     # from DIV edges, it therefore cannot exceed lock_pp / 256 ns, 78 ppm at the 20 ps limit, and it
@@ -534,7 +656,104 @@ def lock_run(corner, found, trim):
     ppm = (commanded - TARGET) / TARGET * 1e6
     progress(f"lock run: commanded {commanded / 1e9:.9f} GHz over the final {lock.LOCK_CYCLES} cycles "
              f"({ppm:+.3f} ppm), from DIV edges {edge_ppm:+.3f} ppm")
-    return {"result": result, "table": table, "ppm": ppm, "edge_ppm": edge_ppm, "seconds": seconds}
+    return {"result": result, "table": table, "ppm": ppm, "edge_ppm": edge_ppm, "seconds": seconds,
+            "iterations": iterations(corner.folder, "lock")}
+
+
+def lock_window(locked):
+    """The final window's gear, decisions and trend, and whether the loop has settled into the 1x gear there.
+
+    The window is settled when every compare in it finds FP at 4 or 5, its decisions go both ways, and the
+    means of its first and last QUARTER cycles lie within SETTLED of each other.
+    """
+    result, table = locked["result"], locked["table"]
+    te = result.te[-lock.LOCK_CYCLES:]
+    inside = (table["compare_s"] >= result.ref[-lock.LOCK_CYCLES]) & (table["compare_s"] < result.ref[-1] + T_REF)
+    codes, late = table["fp"][inside], table["dec"][inside]
+    first, last = lock.window_trend(result, QUARTER)
+    slow = len(codes) == lock.LOCK_CYCLES and bool(np.all(np.isin(codes, (4, 5))))
+    both = 0 < int(np.sum(late)) < len(late)
+    return {"te": te, "fp": codes, "dec": late, "first": first, "last": last, "slow": slow, "both": both,
+            "settled": slow and both and abs(last - first) <= SETTLED}
+
+
+def lock_point(corner, found, trim, gains, checked):
+    """The settling decks' lock point less the transistor run's, from the transistor run's own cycles.
+
+    Every cycle of the transistor run after its first, with its time error and NS codes, goes through the
+    settling decks' detector and DIV path. At the same time error a detector that reads VS1 higher against
+    its reference locks earlier, by the difference over K_SPD. The replay's DIV lands within a fraction of
+    a picosecond of the asked time error, and K_SPD takes up what is left.
+    """
+    cycles = [(te, nsu, nsd) for te, (nsu, nsd) in zip(checked["te"], checked["shaping"])]
+    replayed = replay_run(corner, found, trim, cycles, "replay")
+    k_spd = gains["k_spd"]
+    moved = replayed["vs1"] - k_spd * (replayed["te"] - np.asarray(checked["te"]))
+    shifts = -(moved - np.asarray(checked["vs1"]))[1:] / k_spd
+    progress("lock point: replay te (ps) " + " ".join(f"{te * 1e12:.2f}" for te in replayed["te"]))
+    progress("lock point: replay VS1 before SHR from the reference (mV) "
+             + " ".join(f"{v * 1e3:.1f}" for v in replayed["vs1"]))
+    progress("lock point: shift a cycle (ps) " + " ".join(f"{shift * 1e12:+.2f}" for shift in shifts))
+    return {"difference": float(np.mean(shifts)), "shifts": shifts, "replay": replayed}
+
+
+def transistor_and_lock_point(corner, found, trim, gains):
+    """The transistor run, then the replay of its cycles through the settling decks' detector."""
+    checked = transistor_run(corner.moved("transistor"), found, trim)
+    try:
+        point = lock_point(corner.moved("replay"), found, trim, gains, checked)
+    except (BenchError, ValueError) as error:
+        point = {"error": str(error)}
+    return {**checked, "lock_point": point}
+
+
+def replay_run(corner, found, trim, cycles, name, step=DETECTOR_STEP, zones=None):
+    """The settling decks' detector, DIV path and start, open loop over given cycles.
+
+    cycles holds each cycle's time error at DIV (s) and its NSU and NSD codes. DIV is moved between the
+    cycles as in the gain run. Returns each cycle's te, VS1 before SHR and VS2 at CMP (both from the
+    comparator's reference), DEC, and the run's iterations.
+    """
+    vdd = corner.vdd
+    rising = [1e-9 + n * T_REF for n in range(len(cycles))]
+    stop = rising[-1] + 2.5e-9
+    prepared = prepared_detector(corner, found, trim, rising[0], cycles[0][0])
+    errors = [te - prepared["delay"] for te, _, _ in cycles]
+    phase = (-F_REF * (rising[0] + REF_CROSSING + errors[0])) % 1.0
+    body = level_source("cal", 0.0) + ref_pwl(rising, stop, vdd)
+    body += code_sources("trim", 7, [(0.0, trim["trim"])], vdd)
+    body += code_sources("nsu", 4, [(rising[n] - 1e-9, cycles[n][1]) for n in range(len(cycles))], vdd)
+    body += code_sources("nsd", 4, [(rising[n] - 1e-9, cycles[n][2]) for n in range(len(cycles))], vdd)
+    body += divider_shifts(rising, errors, vdd)
+    body += (f"Ndco fdco sa4 dco_model\n.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} "
+             f"phase={(phase + 0.5) % 1.0:.15f} vdd={vdd:.4f} rout=100 width={DCO_EDGE:g}\n{divider_stage()}")
+    body += prepared["lines"]
+    if zones != "none":
+        body += window_grid(rising[0], prepared["zones"] if zones is None else zones(prepared["zones"]))
+    names = ["v(ref)", "v(div)", "v(dec)", "v(xdet.vs1)", "v(xdet.vs2)", "v(xdet.shr)", "v(xdet.cmp)",
+             "v(xdet.xcomp.vref)"]
+    text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(names), name, osdi=[DCO_OSDI], step=step)
+    run_ngspice(text, corner.folder, name, stop)
+    return replay_record(corner, name, len(cycles), rising[0] - T_REF / 8)
+
+
+def replay_record(corner, name, count, start):
+    """The readings of a replay run's record, DIV's edges taken from start on."""
+    vdd = corner.vdd
+    names = ["v(ref)", "v(div)", "v(dec)", "v(xdet.vs1)", "v(xdet.vs2)", "v(xdet.shr)", "v(xdet.cmp)",
+             "v(xdet.xcomp.vref)"]
+    data = waves.read_wrdata(corner.folder / f"{name}.txt", names)
+    time = data["time"]
+    # DIV starts at 0 V and the stage lifts it at once, which is no edge.
+    result = lock.time_error(edges.crossings(time, data["v(ref)"], vdd / 2, "rising"),
+                             edges.window(edges.crossings(time, data["v(div)"], vdd / 2, "rising"), start),
+                             time[-1], T_REF)
+    if result.te.size != count:
+        raise BenchError(f"{name}: {result.te.size} paired cycles against {count}")
+    levels = sampled_levels(time, data, result.ref, vdd, "xdet")
+    decisions = np.array([np.interp(start + 3.5e-9, time, data["v(dec)"]) > vdd / 2 for start in result.ref])
+    return {"te": result.te, "vs1": levels["vs1"], "vs2": levels["vs2"], "dec": decisions,
+            "iterations": iterations(corner.folder, name), "seconds": cpu_seconds(corner.folder, name)}
 
 
 def step_delay(n):
@@ -614,6 +833,37 @@ def compare_step(corner, found, trim, gains, stepped):
     figure("step_model_cpu_s", model["cpu"])
 
 
+def report_lock(locked):
+    """The lock run's record, and its figures when the window is a settled one in the 1x gear."""
+    result = locked["result"]
+    window = lock_window(locked)
+    print("lock run te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in result.te), flush=True)
+    print("lock run DEC over the window: " + "".join(str(int(late)) for late in window["dec"]), flush=True)
+    print("lock run FP over the window: " + "".join(str(int(code)) for code in window["fp"]), flush=True)
+    print(f"lock run window: te mean {window['first'] * 1e12:+.2f} ps over its first {QUARTER} cycles, "
+          f"{window['last'] * 1e12:+.2f} ps over its last {QUARTER}", flush=True)
+    # A window read before the 1x gear has settled describes the tail of acquisition, so then no lock
+    # figure is printed and the lock rows fail.
+    if window["settled"]:
+        figure("lock_pp_ps", lock.lock_window(result) * 1e12)
+        figure("freq_error_ppm", abs(locked["ppm"]))
+        figure("start_error_ps", lock.start_error(result) * 1e12)
+    else:
+        print(f"loop bench: the lock run's final {lock.LOCK_CYCLES} cycles are not a settled window of the "
+              f"1x gear (FP 4 and 5 throughout: {window['slow']}, decisions both ways: {window['both']}, "
+              f"first and last {QUARTER}-cycle means {(window['last'] - window['first']) * 1e12:+.2f} ps "
+              f"apart against {SETTLED * 1e12:g}), so lock_pp_ps, freq_error_ppm and start_error_ps are "
+              "not printed", file=sys.stderr, flush=True)
+    figure("lock_window_drift_ps", (window["last"] - window["first"]) * 1e12)
+    figure("lock_cpu_min", locked["seconds"] / 60)
+    figure("lock_iterations", locked["iterations"])
+
+
+def report_lock_point(point):
+    figure("lock_point_diff_ps", point["difference"] * 1e12)
+    figure("replay_cpu_min", point["replay"]["seconds"] / 60)
+
+
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     corner = Corner()
@@ -642,7 +892,7 @@ def main():
         futures = {
             "lock": pool.submit(lock_run, corner.moved("lock"), found, trim),
             "step": pool.submit(step_run, corner.moved("step"), found, trim),
-            "transistor": pool.submit(transistor_run, corner.moved("transistor"), found, trim),
+            "transistor": pool.submit(transistor_and_lock_point, corner, found, trim, gains),
         }
     done, failed = {}, []
     for name, future in futures.items():
@@ -654,22 +904,7 @@ def main():
 
     # lock run
     if "lock" in done:
-        locked = done["lock"]
-        result = locked["result"]
-        final = locked["table"]["dec"][-lock.LOCK_CYCLES:]
-        print("lock run te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in result.te), flush=True)
-        print("lock run DEC over the final cycles: " + "".join(str(int(late)) for late in final), flush=True)
-        # A loop in lock dithers about its lock point. Decisions all one way mean it is still slewing, and
-        # a window read then describes the tail of acquisition, so the lock figures are left out.
-        if len(final) == lock.LOCK_CYCLES and 0 < int(np.sum(final)) < len(final):
-            figure("lock_pp_ps", lock.lock_window(result) * 1e12)
-            figure("freq_error_ppm", abs(locked["ppm"]))
-        else:
-            print("loop bench: the lock run's detector decided one way in every one of its final "
-                  f"{lock.LOCK_CYCLES} cycles, so the loop is not in lock there and lock_pp_ps and "
-                  "freq_error_ppm are not printed", file=sys.stderr, flush=True)
-        figure("start_error_ps", lock.start_error(result) * 1e12)
-        figure("lock_cpu_min", locked["seconds"] / 60)
+        report_lock(done["lock"])
 
     # step run, kept for the loop model's step comparison
     if "step" in done:
@@ -686,8 +921,13 @@ def main():
         except (BenchError, loop_model.ModelError, ValueError) as error:
             failed.append(f"step comparison: {error}")
 
-    # transistor run
+    # transistor run, and the lock point against the settling decks'
     if "transistor" in done:
+        point = done["transistor"]["lock_point"]
+        if "error" in point:
+            failed.append(f"lock point: {point['error']}")
+        else:
+            report_lock_point(point)
         try:
             report(done["transistor"])
         except BenchError as error:

@@ -26,6 +26,7 @@ SHAPED = 5e-12
 OFFSET = 10e-12
 VREG_MOVE = 0.1e-3
 DIVISORS = (1, 2, 5)
+NS_CODE = 0b1100  # pi_filter's NSU and NSD when driven, so NSU3 and NSD3 tell the codes
 
 # chgtol as in the settling run, for the StrongARM's latch nodes
 STEP_OPTION = ".option chgtol=1e-16"
@@ -278,28 +279,39 @@ def detector_state(corner, trim, values, lead, high):
     REF edge as the run starts before its first. VS2 and the comparator's reference start at VDD/2 as
     before.
     """
-    vdd = corner.vdd
-    rising = [1e-9 + n * T_REF for n in range(3)]
-    at = rising[-1] - lead
-    div = [time + REF_EDGE / 2 + OFFSET for time in rising]
+    saved, _, _ = detector_alone(corner, corner.folder, trim, values["vdd"], values["ibchg"], lead, high, OFFSET)
+    return start_lines(detector_nets(saved))
+
+
+def pwl_divider(vdd, div, high):
+    """DIV as a PWL source with div8to10's edge, rising at the given times."""
     points = [(0.0, 0.0)]
     for time in div:
         points += [(time - DIV_EDGE / 2, 0.0), (time + DIV_EDGE / 2, vdd),
                    (time + high - DIV_EDGE / 2, vdd), (time + high + DIV_EDGE / 2, 0.0)]
-    points = [(time, level) for time, level in points if time < at + 0.2e-9]
     levels = " ".join(f"{time:.9e} {level:.4f}" for time, level in points)
+    return f"Vdiv div 0 pwl({levels})\n"
+
+
+def detector_alone(corner, folder, trim, supply, bias, lead, high, offset, divider=pwl_divider, whole=False):
+    """The detector alone for two reference cycles with DIV offset behind REF, and its nets lead before the
+    third REF edge. Returns those values, the DIV rising times handed to divider, and the record, which
+    holds only the last 0.2 ns unless whole is set."""
+    vdd = corner.vdd
+    rising = [1e-9 + n * T_REF for n in range(3)]
+    at = rising[-1] - lead
+    div = [time + REF_EDGE / 2 + offset for time in rising if time + REF_EDGE / 2 + offset < at + 0.2e-9]
     nets = " ".join(bus("trim", 7) + bus("nsu", 4) + bus("nsd", 4))
     # The detector rests at the saved instant, so the settling deck's step is fine for its state
     from bench.loop import DETECTOR_STEP, ref_pwl  # loop.py imports this module
     text = f"""* Cupvane detector state at {corner.name}
 {corner.includes()}.include {ROOT / 'netlist' / 'vbbpd.sp'}
-Vsupply vdd 0 {values['vdd']:.7g}
-Vibchg ibchg 0 {values['ibchg']:.7g}
-{level_source('cal', 0.0)}{code_sources('trim', 7, [(0.0, trim['trim'])], vdd)}{''.join(level_source(name, 0.0) for name in bus('nsu', 4) + bus('nsd', 4))}{ref_pwl(rising, at + 0.2e-9, vdd)}Vdiv div 0 pwl({levels})
-Xdet vdd 0 ibchg ref div cal clkref dec {nets} vbbpd
-.ic v(xdet.vs2)={values['vdd'] / 2:.7g} v(xdet.xcomp.vref)={values['vdd'] / 2:.7g}
+Vsupply vdd 0 {supply:.7g}
+Vibchg ibchg 0 {bias:.7g}
+{level_source('cal', 0.0)}{code_sources('trim', 7, [(0.0, trim['trim'])], vdd)}{''.join(level_source(name, 0.0) for name in bus('nsu', 4) + bus('nsd', 4))}{ref_pwl(rising, at + 0.2e-9, vdd)}{divider(vdd, div, high)}Xdet vdd 0 ibchg ref div cal clkref dec {nets} vbbpd
+.ic v(xdet.vs2)={supply / 2:.7g} v(xdet.xcomp.vref)={supply / 2:.7g}
 {STEP_OPTION}
-.tran 2p {at + 0.1e-9:.6e} {at - 0.1e-9:.6e} {DETECTOR_STEP:g} uic
+.tran 2p {at + 0.1e-9:.6e} {0.0 if whole else at - 0.1e-9:.6e} {DETECTOR_STEP:g} uic
 .control
 run
 {REACHED}set numdgt=15
@@ -308,10 +320,10 @@ rusage all
 .endc
 .end
 """
-    run_ngspice(text, corner.folder, "detector", at + 0.1e-9)
-    data = read_all(corner.folder / "detector.txt")
+    run_ngspice(text, folder, "detector", at + 0.1e-9)
+    data = read_all(folder / "detector.txt")
     index = int(np.argmin(np.abs(data["time"] - at)))
-    return start_lines(detector_nets({name: float(vector[index]) for name, vector in data.items()}))
+    return {name: float(vector[index]) for name, vector in data.items()}, div, data
 
 
 def detector_nets(values):
@@ -419,6 +431,8 @@ def run(corner, found, trim):
     decisions = [float(np.interp(r + 3.5e-9, time, data["v(dec)"])) > vdd / 2 for r in result.ref]
     window = (ref_edges[0], ref_edges[CYCLES]) if ref_edges.size > CYCLES else None
     sampled = sampled_levels(time, data, result.ref, vdd)
+    shaping = [(NS_CODE if np.interp(moment, time, data["v(nsu3)"]) > vdd / 2 else 0,
+                NS_CODE if np.interp(moment, time, data["v(nsd3)"]) > vdd / 2 else 0) for moment in sampled["share"]]
 
     # supply at the start and over the run
     first = whole_periods(out_edges, 0.1e-9, ref_edges[0])
@@ -434,6 +448,7 @@ def run(corner, found, trim):
         **judged_signs(result.te, decisions),
         "vs1": sampled["vs1"],
         "vs2": sampled["vs2"],
+        "shaping": shaping,
         "vreg_move": vreg_start - state["vreg"],
         "vreg_drift": vreg_end - vreg_start,
         "window": window,
@@ -448,12 +463,14 @@ def judged_signs(te, decisions):
     return {"judged": len(judged), "agree": sum(1 for error, late in judged if late == (error > 0))}
 
 
-def sampled_levels(time, data, ref, vdd):
+def sampled_levels(time, data, ref, vdd, instance="xpll"):
     """VS1 20 ps before SHR rises and VS2 20 ps before CMP rises in each cycle, both from the comparator's
     reference at that compare."""
+    if instance != "xpll":
+        data = {name.replace(f"v({instance}.", "v(xpll.", 1): vector for name, vector in data.items()}
     sharing = edges.crossings(time, data["v(xpll.shr)"], vdd / 2, "rising")
     compares = edges.crossings(time, data["v(xpll.cmp)"], vdd / 2, "rising")
-    vs1, vs2 = [], []
+    vs1, vs2, shares = [], [], []
     for start in ref:
         share = edges.window(sharing, start, start + T_REF / 2)
         compare = edges.window(compares, start, start + T_REF)
@@ -462,7 +479,8 @@ def sampled_levels(time, data, ref, vdd):
         reference = float(np.interp(compare[0] - 20e-12, time, data["v(xpll.xcomp.vref)"]))
         vs1.append(float(np.interp(share[0] - 20e-12, time, data["v(xpll.vs1)"])) - reference)
         vs2.append(float(np.interp(compare[0] - 20e-12, time, data["v(xpll.vs2)"])) - reference)
-    return {"vs1": np.array(vs1), "vs2": np.array(vs2)}
+        shares.append(share[0] - 20e-12)
+    return {"vs1": np.array(vs1), "vs2": np.array(vs2), "share": np.array(shares)}
 
 
 def report(checked):

@@ -3,7 +3,7 @@ import pytest
 
 from analysis.edges import crossings
 from analysis.lock import (first_settled, frequency_error, is_settled, lock_window, start_error,
-                           time_error)
+                           time_error, window_trend)
 from conftest import jittered_grid, square
 
 T_REF = 4e-9
@@ -195,3 +195,20 @@ def test_frequency_error_spans_exactly_the_lock_window():
     assert measured.ppm == pytest.approx(-10.0, abs=0.01)
     assert measured.sign == -1
     assert lock_window(result) == pytest.approx(delta, abs=1e-18)
+
+
+def test_window_trend_reads_the_final_window_only():
+    ref = ref_edges(150)
+    te = np.concatenate((np.full(86, 40e-12), np.linspace(-4e-12, -2e-12, 64)))
+    first, last = window_trend(time_error(ref, ref + te, 700e-9), 16)
+    assert first == pytest.approx(np.mean(te[86:102]), abs=1e-18)
+    assert last == pytest.approx(np.mean(te[-16:]), abs=1e-18)
+    assert last - first == pytest.approx(1.5e-12, abs=0.05e-12)
+
+
+def test_window_trend_refuses_a_quarter_that_does_not_fit():
+    ref = ref_edges(80)
+    with pytest.raises(ValueError):
+        window_trend(time_error(ref, ref, 400e-9), 33)
+    with pytest.raises(ValueError, match="need 64"):
+        window_trend(time_error(ref[:60], ref[:60], 400e-9), 16)

@@ -1,0 +1,102 @@
+"""The loop bench's settled-window test, its charge-window breakpoints and its DIV output stage."""
+
+import re
+
+import numpy as np
+import pytest
+
+from analysis.lock import time_error
+from bench.common import BenchError
+from bench.loop import (LOCK_CYCLES, T_REF, WINDOW_STEP, divider_stage, lock_point, lock_window,
+                        window_grid)
+
+
+def locked(te, codes, late):
+    ref = 1e-9 + T_REF * np.arange(len(te))
+    compares = ref + 1.6e-9
+    table = {"compare_s": compares, "fp": np.asarray(codes), "dec": np.asarray(late)}
+    return {"result": time_error(ref, ref + np.asarray(te), ref[-1] + T_REF), "table": table}
+
+
+def dither(count, centre=-3e-12):
+    late = np.tile([1, 0, 0, 1], count // 4 + 1)[:count]
+    return centre + np.where(late, 1e-12, -1e-12), late, np.where(late, 4, 5)
+
+
+def test_settled_window_in_the_slow_gear():
+    te, late, codes = dither(LOCK_CYCLES)
+    window = lock_window(locked(te, codes, late))
+    assert window["settled"] and window["slow"] and window["both"]
+    assert len(window["fp"]) == 64 and set(window["fp"]) == {4, 5}
+    assert window["last"] - window["first"] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_fast_gear_inside_the_window_is_not_settled():
+    te, late, codes = dither(LOCK_CYCLES)
+    codes[-64] = 7
+    window = lock_window(locked(te, codes, late))
+    assert not window["slow"] and not window["settled"]
+
+
+def test_drifting_window_is_not_settled():
+    te, late, codes = dither(LOCK_CYCLES)
+    te = te + np.concatenate((np.zeros(LOCK_CYCLES - 64), np.linspace(-1.5e-12, 0, 64)))
+    window = lock_window(locked(te, codes, late))
+    assert window["slow"] and window["both"]
+    assert window["last"] - window["first"] > 1e-12
+    assert not window["settled"]
+
+
+def test_decisions_all_one_way_are_not_settled():
+    te, late, codes = dither(LOCK_CYCLES)
+    late[-64:] = 1
+    window = lock_window(locked(te, codes, late))
+    assert not window["both"] and not window["settled"]
+
+
+def test_grid_repeats_every_reference_period_with_the_window_step():
+    text = window_grid(2e-9, [(-20e-12, 200e-12), (500e-12, 640e-12)])
+    points = [float(value) for value in re.search(r"pwl\(([^)]*)\)", text).group(1).split()]
+    times = np.array(points[0::2])
+    assert "r=0" in text and "td=1.980000000e-09" in text
+    assert times[-1] == pytest.approx(T_REF)
+    assert np.all(np.diff(times) > 0)
+    steps = np.diff(times[1:-1])
+    assert np.max(steps[steps < 100e-12]) == pytest.approx(WINDOW_STEP, rel=1e-6)
+    # from td: the first part starts at 0, the second 520 ps later and ends 660 ps after td
+    assert times[1] == pytest.approx(WINDOW_STEP, rel=1e-6)
+    assert times[1:-1].max() == pytest.approx(660e-12, abs=WINDOW_STEP / 2)
+    assert np.any(np.isclose(times, 520e-12, atol=WINDOW_STEP / 2))
+    levels = points[1::2]
+    assert set(levels) <= {0.0, 1.0}
+
+
+def test_output_stage_is_the_dividers_own():
+    text = divider_stage()
+    lines = text.splitlines()
+    assert [line.split()[0] for line in lines] == ["Nop_stage", "Non_stage", "Cdiv_stage"]
+    assert lines[0].split()[1:5] == ["div", "sa4", "vdd", "vdd"]
+    assert lines[1].split()[1:5] == ["div", "sa4", "0", "0"]
+    assert "pmos_rvt nfin=3" in lines[0] and "nmos_rvt nfin=2" in lines[1]
+    assert "$" not in text
+
+
+def test_lock_point_sign_and_te_correction(monkeypatch):
+    k_spd = 2.2e9
+    te = np.array([10.0, 9.0, 8.0, 7.0]) * 1e-12
+    checked = {"te": te, "vs1": k_spd * te - 2e-3, "shaping": [(12, 0)] * 4}
+    replayed = {"te": te + 0.3e-12, "vs1": k_spd * (te + 0.3e-12) - 2e-3 + 4.4e-3, "vs2": te, "dec": te > 0,
+                "iterations": 1, "seconds": 1.0}
+    monkeypatch.setattr("bench.loop.replay_run", lambda *args, **kwargs: replayed)
+    point = lock_point(None, {}, {"trim": 65}, {"k_spd": k_spd}, checked)
+    # VS1 4.4 mV higher at the same te: the settling deck locks 2 ps earlier
+    assert point["difference"] == pytest.approx(-2e-12, abs=1e-16)
+    assert len(point["shifts"]) == 3
+
+
+def test_missing_output_stage_fails(monkeypatch, tmp_path):
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "div8to10.sp").write_text("* no stage\nNop DIV SA4 VDD VDD pmos_rvt nfin=3\n")
+    monkeypatch.setattr("bench.loop.ROOT", tmp_path)
+    with pytest.raises(BenchError):
+        divider_stage()
