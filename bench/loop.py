@@ -51,7 +51,9 @@ DETECTOR_STEP = 20e-12
 # The StrongARM's latch nodes hold far less charge than ngspice's default chgtol (1e-14 C), so the step
 # control never sees their regeneration. At ff -40 C that stopped the detector runs. 3e-16 runs about a
 # third faster, but over 40 cycles at tt it moved VS2 at the compares by up to 0.26 mV and flipped a
-# decision taken 17 uV from the threshold, so it is not used.
+# decision taken 17 uV from the threshold, so it is not used. On the deck with div8to10's output stage and
+# the window step it saved 18% of the iterations over 40 cycles in lock at tt, and flipped the decisions
+# taken 39 and 23 uV from the threshold.
 # Note that VS2 at the compares moves by up to about a tenth of a millivolt with any change to the step
 # sequence. A maximum step of 19.9 or 20.1 ps instead of 20 ps moved it by up to 0.055 mV at tt and 0.12 mV
 # at ff over 41 cycles of the step run, with every decision kept. Holding 1e-16 only while the detector forms

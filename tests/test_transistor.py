@@ -92,8 +92,16 @@ def test_sampled_levels():
     levels = sampled_levels(time, data, ref, 0.7)
     np.testing.assert_allclose(levels["vs1"], [0.33 + 0.02 * 0.98 - 0.35, 0.37 - 0.01 * 0.98 - 0.35], atol=2e-5)
     np.testing.assert_allclose(levels["vs2"], [0.006, -0.003], atol=1e-6)
+    np.testing.assert_allclose(levels["share"], [1.48e-9, 5.48e-9], atol=2e-12)
     with pytest.raises(BenchError, match="no SHR or CMP"):
         sampled_levels(time, {**data, "v(xpll.shr)": np.zeros_like(time)}, ref, 0.7)
+
+    # the settling decks' detector is instance xdet
+    renamed = {name.replace("v(xpll.", "v(xdet."): vector for name, vector in data.items()}
+    again = sampled_levels(time, renamed, ref, 0.7, "xdet")
+    np.testing.assert_allclose(again["vs1"], levels["vs1"], atol=1e-12)
+    with pytest.raises(KeyError):
+        sampled_levels(time, renamed, ref, 0.7)
 
 
 def test_read_all(tmp_path):

@@ -913,3 +913,37 @@ Fix: the events start without being waited for, and the stop is an absolute dela
 ### Nearest-edge pairing hides a DIV more than half a period late
 
 A DIV train delayed by 2.1 ns against a 4 ns REF did not raise a missing cycle. Every REF edge paired with the DIV edge of the cycle before, so te read -1.9 ns. This is how nearest-edge pairing works: a DIV at the right rate always finds a partner, and only a wrong rate or a gap in DIV shows up as missing cycles. A te near plus or minus 2 ns in a loop run therefore means a cycle slip, not a valid figure. The test now checks the -1.9 ns reading, and a half-rate DIV checks the missing-cycle error.
+
+## The settling decks locked earlier than the transistor detector
+
+Seen: in the last round the settling decks' detector read VS1 9.3 mV above its reference at zero time error
+where the transistor run's read 2.3 mV below. Replaying twelve cycles of given time error and NS codes
+through the settling deck's detector (tt, with div8to10's output stage driving DIV, replay runs by hand
+from the loop bench's functions and the tt presets) at a 20 ps maximum step read VS1 7.5 mV higher on
+average than the same cycles at 2 ps, at equal time error. Read from the DIV wave at 20 ps, the time error
+itself was off by up to 3.7 ps.
+
+Cause: the step. Between REF's edge and the end of the charge window the pulse generator's T_mid delay
+line and the DIV flop run at the step that ngspice picks, and at 20 ps their edges land late. The DAC's
+step from DVC to SHR moves too. The last round put another 4.2 mV on the behavioural DIV's slower edge
+(about 25 ps from 12 to 88%).
+
+Fix: the settling decks take DIV from div8to10's own output inverter and wire load, driven by dco.va on
+SA4, and a repeating PWL source puts a breakpoint every 4 ps from 20 ps before REF's edge to 100 ps past
+the charge window's end, and from DVC to 30 ps past SHR. The rest of the cycle keeps 20 ps. Against the
+same replay at 2 ps throughout, VS1 moved by at most 0.38 mV at tt and 1.04 mV at ff (0.92 mV at equal
+time error). 2 ps in the same parts at ff still left 0.96 mV, and adding the reset phase did not help, so
+the rest comes from elsewhere in the cycle and was not found. The grid costs 1.75 times the iterations of
+the replay without it.
+
+## The bias kicked IBCHG at the start of a settling run
+
+Seen: with the detector started from its own run, the first cycle of a replay at tt read VS1 37 mV lower
+than the same cycle with the bias held, and IBCHG stood at 0.365 V at the start and 0.357 V two cycles
+later against 0.356 V at its operating point.
+
+Cause: the bias's BSIM-CMG internal nodes start at 0 V under uic, and their charge moves IBCHG when the
+run starts, as it moved VREG in the transistor run.
+
+Fix: the bias's nets and IBLDO, IBLAD and IBCHG are held at their operating point for the first 20 ps,
+like the detector's, through the transistor run's hold conductances.
