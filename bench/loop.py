@@ -64,11 +64,12 @@ DCO_OSDI = ROOT / "build" / "osdi" / "dco.osdi"
 RING_STEP = 4e-12
 HEADROOM = 55e-12  # the charge source's linear range beyond zero time error
 
-# Charge window of the settling decks, from REF's PWL edge: the step is held to WINDOW_STEP there by
-# breakpoints, and keeps DETECTOR_STEP for the rest of the cycle.
+# The settling decks hold their step to WINDOW_STEP by breakpoints from WINDOW_BEFORE ahead of REF's PWL
+# edge to WINDOW_AFTER past the charge window's end, and over the DAC step, and keep DETECTOR_STEP for the
+# rest of the cycle.
 WINDOW_STEP = 4e-12
 WINDOW_BEFORE = 20e-12
-WINDOW_AFTER = 100e-12  # beyond T_mid, for time errors up to about 60 ps
+WINDOW_AFTER = 100e-12  # for time errors up to 100 ps
 DCO_EDGE = 0.008  # dco.va's edge width on SA4, about 10 ps from 12 to 88%
 STAGE_SPREAD = 2e-12
 
@@ -316,7 +317,7 @@ def prepared_detector(corner, found, trim, lead, offset):
     if "xdet.vs1" not in nets or "xdet.xpulse.qr" not in nets:
         raise BenchError("the detector's own run saved no xdet.vs1 or xdet.xpulse.qr")
     # The bias's internal nodes start at 0 V as well, and their kick left IBCHG 9 mV high and still
-    # falling two cycles later, which put the first window's charge 30 mV low at tt. So the bias is held too.
+    # falling two cycles later, which put the first cycle's VS1 37 mV low at tt. So the bias is held too.
     held = {name: value for name, value in supply.items() if name.startswith(("xbias.", "ib"))}
     lines = start_lines({**held, **nets}) + f"Vhold hold 0 pwl(0 100 {HOLD:.6g} 100 {HOLD + 5e-12:.6g} 0)\n"
     window = float(np.mean(windows))
