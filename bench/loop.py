@@ -324,6 +324,10 @@ def prepared_detector(corner, found, trim, lead, offset):
     dvc, shr = np.mean(phases, axis=0)
     # The DAC step's part runs from DVC to SHR, with room for the step run's 24 ps of steps on REF.
     zones = [(-WINDOW_BEFORE, REF_CROSSING + window + WINDOW_AFTER), (dvc - 10e-12, shr + 30e-12)]
+    # The ring's current through the supply's 0.2 ohm lowers VDD by about 0.8 mV in the transistor run,
+    # and leaving it out put the settling decks' lock point 0.1 to 0.16 ps later (tt and ss), so a resistor
+    # draws it here.
+    lines += f"Rring_current vdd 0 {corner.vdd / found['current']:.6g}\n"
     return {"lines": lines, "delay": float(np.mean(delays)), "window": window, "zones": zones}
 
 
