@@ -933,8 +933,9 @@ SA4, and a repeating PWL source puts a breakpoint every 4 ps from 20 ps before R
 the charge window's end, and from DVC to 30 ps past SHR. The rest of the cycle keeps 20 ps. Against the
 same replay at 2 ps throughout, VS1 moved by at most 0.38 mV at tt and 1.04 mV at ff (0.92 mV at equal
 time error). 2 ps in the same parts at ff still left 0.96 mV, and adding the reset phase did not help, so
-the rest comes from elsewhere in the cycle and was not found. The grid costs 1.75 times the iterations of
-the replay without it.
+the rest comes from elsewhere in the cycle and was not found. The grid costs 1.85 times the iterations of
+the replay without it at tt, and in the closed-loop lock run, where the logic's events already cut the
+step, 4007 iterations a cycle against 3044 before (tt).
 
 ## The bias kicked IBCHG at the start of a settling run
 
