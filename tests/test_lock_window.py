@@ -112,3 +112,23 @@ def test_dco_drives_sa4_half_a_cycle_from_the_div_phase():
     model = float(re.search(r"phase=([0-9.]+)", text).group(1))
     assert model == pytest.approx((phase + 0.5) % 1.0, abs=1e-12)
     assert "Ndco fdco sa4 dco_model" in text and "Nop_stage div sa4" in text
+
+
+def test_report_prints_lock_figures_only_for_a_settled_window(capsys):
+    from bench.loop import report_lock
+
+    te, late, codes = dither(LOCK_CYCLES)
+    te = np.concatenate(([60e-12], te[1:]))
+    run = {**locked(te, codes, late), "ppm": 1.2, "seconds": 1500.0, "iterations": 800000}
+    report_lock(run)
+    printed = capsys.readouterr()
+    assert "lock_pp_ps = 2" in printed.out and "freq_error_ppm = 1.2" in printed.out
+    assert "start_error_ps = 60" in printed.out
+
+    late[-64:] = 0
+    report_lock({**locked(te, codes, late), "ppm": 1.2, "seconds": 1500.0, "iterations": 800000})
+    printed = capsys.readouterr()
+    for name in ("lock_pp_ps", "freq_error_ppm", "start_error_ps"):
+        assert f"{name} =" not in printed.out
+    assert "not a settled window" in printed.err
+    assert "lock_cpu_min = 25" in printed.out
