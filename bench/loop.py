@@ -30,7 +30,10 @@ FI_MID = 2048
 
 # lock run, in reference cycles
 ACQUIRE = 70
-LOCK_CYCLES = 200
+LOCK_CYCLES = 160
+# Acquisition reads no figure, and the charge-window breakpoints cost a third more iterations a cycle, so
+# the lock run takes them from ten cycles before the fast gear ends.
+GRID_FROM = ACQUIRE - 10
 START_ERROR = 60e-12
 # The window counts as settled when the means of its first and last QUARTER cycles lie within SETTLED.
 QUARTER = 16
@@ -40,11 +43,9 @@ SETTLED = 1e-12
 # A 20 ps step is slew-limited and tests the detector's gains only in its last 2 ps, where a gain twice too
 # large or small moves the response by about a tenth of the step. So a 4 ps step goes first. The cycles
 # before it dither about the lock point, and their mean is what each response is taken from.
-# The settling deck's detector starts with VS2 and its reference at VDD/2, which take about ten cycles to
-# settle, and its window charge moves with the deck's time points, so its lock point lies up to about a
-# picosecond from the threshold run's. The run therefore settles for PRELUDE cycles in the 1x gear before
-# its base cycles.
-PRELUDE = 20
+# The threshold run's lock point lies up to about a picosecond from the settling deck's own, so the run
+# settles for PRELUDE cycles in the 1x gear before its base cycles.
+PRELUDE = 6
 BEFORE_STEP = 20
 COMPARED = 100
 STEPS = [(0, 4e-12), (40, 20e-12)]  # (cycle after the first step, size)
@@ -566,7 +567,7 @@ def progress(text):
         print(text, flush=True)
 
 
-def settling_run(corner, found, trim, name, rising, gear, first_div):
+def settling_run(corner, found, trim, name, rising, gear, first_div, grid_from=0):
     """Detector on transistors, oscillator and dividers behavioural, logic through d_cosim.
 
     Returns the paired cycles, a table of every compare (FI, FP, DEC, VS2 and the comparator's reference),
@@ -589,7 +590,7 @@ def settling_run(corner, found, trim, name, rising, gear, first_div):
 * oscillator and dividers
 {oscillator}
 * detector's start and step
-{prepared['lines']}{window_grid(rising[0], prepared['zones'])}"""
+{prepared['lines']}{window_grid(rising[0] + grid_from * T_REF, prepared['zones'])}"""
     codes = bus("fi", 12) + bus("fp", 3)
     names = ["v(ref)", "v(div)", "v(dec)", "v(fdco)", "v(ndco#dev)", "v(xdet.cmp)", "v(xdet.vs2)",
              "v(xdet.xcomp.vref)", "v(xdet.vs1)", "v(xdet.shr)"] + [f"v({code})" for code in codes]
@@ -650,7 +651,8 @@ def lock_run(corner, found, trim):
     first = first_div - START_ERROR - REF_CROSSING
     rising = [first - T_REF] + [first + n * T_REF for n in range(LOCK_CYCLES + 1)]
     gear = [(0.0, 1), (first + ACQUIRE * T_REF + 3e-9, 0)]
-    result, table, data, seconds = settling_run(corner, found, trim, "lock", rising, gear, first_div)
+    result, table, data, seconds = settling_run(corner, found, trim, "lock", rising, gear, first_div,
+                                                grid_from=GRID_FROM)
     np.savetxt(corner.folder / "lock_te.csv", np.column_stack([result.ref, result.te]), header="ref_s te_s",
                comments="")
 

@@ -930,7 +930,8 @@ Seen: with the ring's and regulator's noise raised by 20% in rms, the cycle equa
 
 Cause: the more noise the comparator sees, the lower its gain and the loop's bandwidth (at ss 0.41 / tau_fb and 2.8 MHz nominal, 0.29 / tau_fb and 2.2 MHz raised), so the regulator's noise near 1 to 5 MHz passes through. The bench now reads the ring's current from its own sweep (4.02 mA at ss) where an estimate gave 5.15 mA, and at the lighter load the regulator's share rose from 3.53 to 3.98 ps at ss.
 
-Fix: not made in this round, because the 1x gear's codes stay as they are. In the cycle equations alone, the FP pairs that keep the mean at 4.5 give at ss: 4/5 (now) 4.62 and 6.80 ps, 3/6 (KP x 3) 1.69 and 2.09 ps, 2/7 (KP x 5, the fast gear's) 1.47 and 1.65 ps (`model/gear_study.py` on the bench's saved budget). KP x 1.5 is no pair of codes on the binary bank and would give 2.97 and 4.19 ps. The row stands open in the pending list.
+Fix: the 1x gear now toggles FP 3 and 6 (KP x 3, the same mean of 4.5, the FP2 and FP0 plates), and FP rests at 4 while the loop is open, so the presets keep their goal. In the cycle equations alone, the FP pairs that keep the mean at 4.5 gave at ss: 4/5 4.62 and 6.80 ps, 3/6 1.69 and 2.09 ps, 2/7 (the fast gear's) 1.47 and 1.65 ps (`model/gear_study.py` on the bench's saved budget). KP x 1.5 is no pair of codes on the binary bank and would give 2.97 and 4.19 ps. We took 3/6 rather than 2/7 because at tt and ff it is the lower of the two and it leaves the fast gear a larger step than the 1x gear. The model bench at ss_125c with the new codes read 1.69 ps, 2.09 ps with the noise raised, and the ngspice model agreed within 0.4%; its three cold starts locked at 5.87, 6.78 and 5.25 us.
+
 ## The tone run's fit took VREG's settling for part of the tone
 
 Seen: the supply bench reads periodic jitter over one 50 MHz period, 5 ns after the tone run starts. A
