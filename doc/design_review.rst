@@ -318,3 +318,82 @@ found faults in the others' assumptions. The column "Here" says whether this rou
        gave only 18.5% against the settling run.
      - Loop bench ``step_agreement``, ``tests/test_step_sensitivity.py``.
      - yes
+
+Review of the logic, the model and the detector bench
+-----------------------------------------------------
+
+After the logic, the loop model and the detector bench landed, a clean clone's CI run and a fresh clone's
+``make demo`` were read with short runs of their own, and the plan was read again after the third round
+(PR-1 to PR-5). The rows below are the findings that this round repairs. LM-6 to LM-11 and LM-13 belong
+to the detector and logic repairs, the devices and regulator round and the flow, and stay open there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 24 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Here
+   * - LM-1
+     - With the regulator's inputs swapped the regulator latches to either rail, band by band, and which
+       rail is rounding. At ff_m40c -40 C band 7 went to VDD, the band bench stopped on its pilot-current
+       check, ``band_high`` got no value and the fault counted as not caught.
+     - blocking
+     - The band bench gives its figures at any VREG (a ring that does not run covers no part of 4.0 to
+       5.0 GHz, a gap with no running band beyond it reads -100%), and the pilot current is read as the
+       deck integrates it. The fault is aimed at ``band_overlap``, which read -100% at every corner and
+       both temperatures with VREG forced to VDD and to 0 V on patched copies
+       (``tests/faults/ldo_latch_vdd.patch``, ``ldo_latch_zero.patch``).
+     - Fault stage of the final clean-clone CI run, ``tests/test_band_rails.py``.
+     - yes
+   * - LM-2
+     - The lock figures came from a window that was still acquiring (the fast gear ended at cycle 80 of
+       120), and lock_frequency cannot fail while lock passes.
+     - blocking
+     - The lock run goes on for 90 cycles after the fast gear and prints its figures only when every
+       compare of the final 64 cycles finds the 1x gear's codes, the decisions go both ways and the means
+       of the window's first and last 16 cycles lie within 1 ps. The README says what the frequency
+       figure can and cannot see.
+     - Loop bench lock run (``lock``, ``lock_tt``, ``lock_frequency``, ``lock_start``),
+       ``tests/test_lock_window.py``.
+     - yes
+   * - LM-3
+     - The step comparison could not pass even where model and circuit agree, because both runs walked to
+       different lock points while the +4 ps step was compared.
+     - blocking
+     - A threshold run measures the settling deck's comparator threshold and lock point. The model takes
+       the threshold as its offset, each run starts at its own lock point, and each response is taken from
+       the mean of its own 20 base cycles, with the pointwise maximum kept. Model runs show a 6 ps shift
+       scoring 0% and tau_fb x 2 and x 1/2 scoring 44 and 43%. After the 1x gear moved to FP 3 and 6
+       (LM-4) the settling run's dither of about 1.8 ps pp, out of phase with the model's, sets most of
+       the +4 ps step's figure, so the row stands open.
+     - Loop bench ``step_agreement``, ``tests/test_step_sensitivity.py``; open in the pending list.
+     - partly
+   * - LM-4
+     - The noise budget took the detector's gain as 1 / tau_fb while its input was 0.8 to 0.9 tau_fb rms.
+       With the real sign decision the jitter at ss was 4.1 ps and 5.8 ps with 20% more ring and regulator
+       noise, because the bandwidth fell to about 3 MHz.
+     - serious
+     - Jitter from 2^18 cycles of the loop's cycle equations on the budget's own spectra, checked against
+       the ngspice model over 2000 cycles of the same noise. The 1x gear toggles FP 3 and 6 (KP x 3, the
+       same mean), which restores the bandwidth under the real detector gain.
+     - Model bench (``jitter``, project rows ``jitter_noise20`` and ``jitter_model_check``).
+     - yes
+   * - LM-5
+     - The printed shaping gain compared two loops of different gain, not the shaped quantization.
+     - serious
+     - Shaping from two long runs of the cycle equations, NS on and NS off, on the same noise.
+     - Model bench (``shaping_stretch``).
+     - yes
+   * - LM-12
+     - The 50 MHz supply tone figure at ss held only because the output buffer's own delay cancels 75 to
+       90% of the ring's term. The regulator's headroom at ss is not repaired here.
+     - serious
+     - The supply bench prints the ring's term (buffer on a quiet supply) and the buffer's own term beside
+       ``pj_pp_ps``, each against a quiet run that takes VREG's drift off. Headroom at ss belongs to the
+       devices and regulator round.
+     - Supply bench (``supply_pj``, figures ``pj_ring_pp_ps`` and ``pj_buffer_pp_ps``).
+     - partly

@@ -56,7 +56,8 @@ if __name__ == "__main__":
     if not runs:
         sys.exit("no band bench run under build/signoff")
     tuning(runs, ROOT / "doc" / "band_ranges.png")
-    settle = sorted(build.glob("*/spec/loop/tt_25c/settle_te.csv"))
-    if settle:
-        lock_transient(settle[-1], ROOT / "doc" / "lock_transient.png",
-                       "Settling run at tt_25c: transistor detector, behavioural oscillator")
+    locked = sorted(build.glob("*/spec/loop/tt_25c/lock/lock_te.csv"))
+    if not locked:
+        sys.exit("no lock run of the loop bench at tt_25c under build/signoff")
+    lock_transient(locked[-1], ROOT / "doc" / "lock_transient.png",
+                   "Lock run, tt_25c, final CI run (transistor detector)")

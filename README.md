@@ -26,34 +26,38 @@ subcircuit under `netlist/`, and the logic is synthesisable SystemVerilog under 
 
 Every figure below comes from the clean-clone CI run named in the Simulation cost document
 (`signoff run signoff/cupvane.toml`, one run of each bench at each corner, and the band rows at -40 and
-125 C), from the transistor schematics unless the source says model. No layout exists yet.
+125 C), from the transistor schematics unless the source says model. No layout exists yet. That run ended
+in `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`.
 
 | Row | Limit | Figure | Run | Source | Status |
 |---|---|---|---|---|---|
 | band_low | at most 4.0 GHz at every corner, -40 and 125 C | worst 3.19 GHz (ff_m40c at 125 C) | band bench | transistors | met |
 | band_high | at least 5.0 GHz, same | worst 6.30 GHz (ss_125c at 125 C) | band bench | transistors | met |
 | band_overlap | at least 3% across 4.0 to 5.0 GHz, same | worst 5.64% (ff_m40c at -40 C), then 5.77% (tt_25c at -40 C) | band bench | transistors | met |
-| jitter | at most 5 ps rms, 10 kHz to 40 MHz | tt 1.66, ss 2.41, ff 1.46 ps rms | model bench, noise budget | model estimate from transistor sensitivities and device noise | met |
-| jitter_stretch | 4 ps rms (stretch) | the same | model bench, noise budget | model estimate | met |
-| shaping_stretch | 2 dB lower in band with shaping (stretch) | tt 5.3, ss 6.1, ff 5.4 dB | model bench, noise budget | model estimate | met |
-| power | at most 18 mW at tt | 3.98 mW (ss 3.78) | loop bench, transistor run | transistors | met |
-| ref_spur | at most -35 dBc | tt -50.2, ss -50.6 dBc (worst of f_ref, f_ref/2 and f_ref/5), ff none (see below) | loop bench, transistor run | transistors | met at tt and ss |
-| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 9.28 ps pp | loop bench, lock run at tt_25c | transistor detector, behavioural oscillator and divider | met |
-| lock | the same at every corner | tt 9.28, ss 13.2 ps pp; ff 8.90 printed, but the bench then failed (see below) | loop bench, lock run | same | met at tt and ss |
-| lock_frequency | at most 100 ppm | tt 19.8, ss 35.8 ppm; ff 22.2 printed | loop bench, lock run | same | met at tt and ss |
-| lock_start | at least 50 ps at the start | tt 60.5, ss 61.0 ps; ff 61.2 printed | loop bench, lock run | same | met at tt and ss |
-| step_agreement | at most 20% | tt 22.8, ss 122.9, ff 57.8% (the +20 ps step alone: 5.4, 12.8 and 1.5%) | loop bench, step run against the model's run of the same steps | transistor detector and model | pending |
-| supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | tt 0.23, ss 0.16, ff 0.73 ps pp | supply bench | transistors | met |
-| static_phase_error | at most 8 ps after trim, over mismatch | tt 6.57 ps (10 seeds), ss 8.28 ps (10 seeds), ff none (the bench stopped on seed 7's charge-sharing fit) | detector bench, 10 delvtrand seeds a corner | transistors | pending |
+| jitter | at most 5 ps rms, 10 kHz to 40 MHz | tt 1.29, ss 1.69, ff 1.36 ps rms | model bench, 2^18 cycles of the loop's cycle equations on the noise budget's spectra | model estimate from transistor sensitivities and device noise | met |
+| jitter_stretch | 4 ps rms (stretch) | the same | same | model estimate | met |
+| shaping_stretch | 2 dB lower in band with shaping (stretch) | tt 6.15, ss 2.26, ff 6.74 dB | model bench, NS on against NS off on the same noise | model estimate | met |
+| power | at most 18 mW at tt | 3.98 mW (ss 3.78, ff 4.08) | loop bench, transistor run | transistors | met |
+| ref_spur | at most -35 dBc | tt -45.3, ss -45.4, ff -45.9 dBc (worst of f_ref, f_ref/2 and f_ref/5) | loop bench, transistor run | transistors | met |
+| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 2.00 ps pp | loop bench, lock run at tt_25c | transistor detector and bias, behavioural oscillator and divider with div8to10's transistor output stage | met |
+| lock | the same at every corner | tt 2.00, ss 1.75, ff 1.99 ps pp | loop bench, lock run | same | met |
+| lock_frequency | at most 100 ppm | tt 3.8, ss 0.63, ff 2.5 ppm | loop bench, lock run | same | met |
+| lock_start | at least 50 ps at the start | tt 61.1, ss 61.7, ff 61.5 ps | loop bench, lock run | same | met |
+| step_agreement | at most 20% | tt 34.6, ss 25.7, ff 40.0% (the +20 ps step alone: 5.4, 10.7 and 9.8%) | loop bench, step run against the model's run of the same steps | transistor detector and model | pending |
+| supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | tt 0.32, ss 0.079, ff 0.73 ps pp (ring's term 0.95, 1.60, 1.38; buffer's own term 1.13, 1.45, 0.95) | supply bench | transistors | met |
+| static_phase_error | at most 8 ps after trim, over mismatch | tt 6.54, ss 5.93 ps (10 seeds each), ff none (the bench stopped on seed 7's charge-sharing fit, 4.54 mV against its 4 mV bound) | detector bench, 10 delvtrand seeds a corner | transistors | pending |
 | lock_time | at most 8 us from reset, worst of N = 16, 18, 20 | tt 6.67, ss 6.78, ff 5.91 us | model bench, cold starts | model | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | 0 failures, 14 cases, 0 unknowns | logic bench (Verilator) and reset test (Icarus) | RTL | met |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | none | ORFS flow, not built | layout | pending |
 | supply_rejection (project row) | VREG/VDD at most -38.8 dB at 50 MHz | tt -48.3, ss -40.6, ff -47.9 dB | supply bench, .ac | transistors | met |
 | pulse_margin (project row) | at least 30% | tt 73.3, ss 44.6, ff 85.2% | pulse generator deck | transistors | met |
 | drift_margin (project row, second review case 2) | at least 0%: fine range left after band search at its worst residue, less the drift of the held code from -40 to 125 C | tt +4.22%, ss -2.23%, ff -3.62% | hold bench | transistors | pending |
+| jitter_noise20 (project row) | the jitter limit, 5 ps, with the ring's and regulator's noise raised by 20% in rms | tt 1.53, ss 2.09, ff 1.60 ps rms | model bench, cycle equations | model estimate | met |
+| jitter_model_check (project row) | at most 10% between the ngspice loop model and the cycle equations on the same noise | tt 3.7, ss 0.4, ff 4.1% | model bench, 2000 cycles | model | met |
+| lock_point (project row) | the settling runs' lock point within 1 ps of the transistor run's | tt +0.50, ss +0.86, ff +0.53 ps | loop bench, the transistor run's cycles replayed through the settling deck | transistor detector | met |
 
-Presets found by the loop bench: band 8, FI 1555, TRIM 65 at tt; band 10, FI 2307, TRIM 64 at ss; band 6,
-FI 2453, TRIM 68 at ff. The band bench reads K_VREG between 11.5 and 26.1 GHz/V near 5 GHz and a fine LSB
+Presets found by the loop bench: band 8, FI 1552, TRIM 65 at tt; band 10, FI 2304, TRIM 64 at ss; band 6,
+FI 2450, TRIM 68 at ff. The band bench reads K_VREG between 11.5 and 26.1 GHz/V near 5 GHz and a fine LSB
 of 0.23 to 0.30 MHz, and the loop bench reads FP's gain as 0.63 to 0.67 MHz a code on a fixed VREG. At
 ss 125 C the regulator runs short of headroom at the top taps, and VREG sits 3.3 mV below VREF at band 13
 and 20 mV below at the top of band 15 (listed as open). The hold bench runs band search's choice at -40
@@ -61,52 +65,66 @@ and at 125 C: a held code moves +1.4% at tt, -8.6% at ss and +11.2% at ff over t
 against a fine range of about 20%, so the drift margin misses at ss and ff (second review, case 2, in the
 design review).
 
+The band bench gives its figures for any VREG. A band whose ring does not run covers no part of 4.0 to
+5.0 GHz, and a stretch of that range with no running band beyond it reads -100% of overlap. With the
+regulator's inputs swapped the regulator latches to either rail, and which one is rounding, so the fault
+is caught on `band_overlap`, which read -100% at every corner and temperature with VREG forced to VDD and
+to 0 V on patched copies (`tests/faults/ldo_latch_vdd.patch` and `ldo_latch_zero.patch`, band bench).
+
 The regulator, on the supply bench at the 5 GHz presets, gives 67 to 68 degrees of phase margin, starts
-in 268 ns (tt), 410 ns (ss) and 191 ns (ff), and settles a band step in 73, 133 and 51 ns. The VREF
-filter's corner is 30 us, so with bias and ladder in VREG noise is 4.6 nV/rtHz at 1 MHz and 1.1 at 40 MHz
-(tt), close to the regulator's own 3.4 and 1.0. Below 1 MHz the bias core's flicker noise still sets it,
-822 nV/rtHz at 10 kHz at tt. The loop suppresses most of it, and the noise budget below still finds the
-regulator path the largest source of jitter. The periodic jitter figure comes from one 50 MHz tone period after 5 ns of settling.
+in 268 ns (tt), 410 ns (ss) and 184 ns (ff), and settles a band step in 73, 133 and 51 ns. The VREF
+filter's time constant is 30 us at tt (21.6 us at ff, 39.6 us at ss), so with bias and ladder in VREG
+noise is 4.6 nV/rtHz at 1 MHz and 1.1 at 40 MHz (tt), close to the regulator's own 3.4 and 1.0. Below
+1 MHz the bias core's flicker noise still sets it, 822 nV/rtHz at 10 kHz at tt. These noise densities come
+from the supply bench's noise deck in the CI run of the previous round, whose decks this round did not change. The supply tone runs
+four times from one start state: the whole deck, the ring with the output buffer and div2's input on a
+quiet supply, the buffer alone on the tone, and no tone at all. The quiet run's edges take VREG's drift
+off the other three before the tone is fitted. The ring's and the buffer's terms lie 154 to 180 degrees
+apart, so at 50 MHz the buffer's own delay cancels most of the ring's term, and the total is far below
+either. At ss the regulator's rejection falls to about -23 dB at 5 MHz (design review, LM-12), which this
+50 MHz row does not see.
 
 The loop rows come from the two-run form that the specification allows, because the whole transistor
-loop would take 6 to 10 hours a corner here (see the Simulation cost document). Presets come first.
-Then three runs go on side by side. The lock run starts 61 ps off with the detector, bias and supply on
-transistors and a behavioural oscillator and divider fitted at that corner (`model/dco.va`), goes
-through acquisition in the fast gear for 80 cycles and ends with the 64 cycles that lock, lock_frequency
-and lock_start read. In those 64 cycles its decisions go both ways at every corner, and the bench leaves
-the lock figures out if they do not. The fast gear ends at cycle 80 of 120, so the first 23 of the 64
-cycles are still in the fast gear (FP 2 and 7) and only the last 41 in the 1x gear, and the lock figures
-do not yet come from the 1x gear alone (listed as open). In the final CI run only 13 (tt) and 8 (ss) of the
-64 decisions were late, and the time error was still moving by about 0.1 ps a cycle at the end, so the
-window holds the end of acquisition rather than a settled dither. The step run starts in lock, takes a +4 ps step on REF at cycle 0 and a
-+20 ps step at cycle 40, and the loop model runs the same steps from the same presets for the step
-comparison. The transistor run holds every block on
-transistors for ten cycles, started in lock from a prepared state (see the failure notes, "The transistor
-run started off lock" and "The transistor run's detector started cold"), and gives power and the
-reference spur. The oscillator, supply and dividers start from snapshot runs, and the detector from a run
-of its own over two reference cycles. REF's first edge is placed 10 ps ahead of DIV, outside the +-5 ps
-shaping range, so the first decisions are judged. The run fails unless VREG moves less than 0.1 mV at its
-start, the count is 20 in every cycle, the time error stays within 20 ps pp, at least one decision falls
-outside +-5 ps, every such decision has the right sign, and the time error ends nearer zero than it
-started. In the final CI run the time error fell from 10.0 to 6.2 ps at tt and 9.1 to 7.8 ps at ss, and all ten
-decisions at each corner were judged and right. At ff the run's preparation did not bring the oscillator
-within one FI code of its goal in four links (+0.292 MHz against a code of 0.251 MHz, the supply still
-settling from link to link), so the loop bench failed at ff after its lock and step runs had printed
-their figures, and signoff took no figure from it. The search now gets six links. Rerun alone from the CI run's presets, the
-preparation at ff reached +0.035 MHz at FI 2449. That change came after the CI run and has not been
-through CI.
+loop would take 6 to 10 hours a corner here (see the Simulation cost document). Presets come first. Then
+three chains go on side by side. The lock run starts 61 ps off with the detector, bias and supply on
+transistors and a behavioural oscillator fitted at that corner (`model/dco.va`). The oscillator's phase
+drives div8to10's own output inverter and wire load, the detector and bias start from a run of their own,
+and breakpoints hold the step to 4 ps from REF's edge to past the charge window's end and over the DAC
+step, so at equal time error the settling deck reads VS1 within 0.41 mV (tt) and 0.92 mV (ff) of a run at
+2 ps (1.04 mV at ff before the time errors are matched; replays by hand of 12 cycles, not CI). The run acquires
+in the fast gear until cycle 70 and ends at cycle 160. Its lock figures are printed only when every
+compare of the final 64 cycles finds the 1x gear's codes (FP 3 and 6), the decisions go both ways, and
+the means of the window's first and last 16 cycles lie within 1 ps. In the CI run every window was a
+dither of two or three cycles in the 1x gear, and those means moved by 0.35, 0.48 and 0.38 ps. The
+frequency error is the mean commanded frequency over the window. The oscillator's phase is the integral of
+that frequency, so the figure cannot exceed lock_pp divided by the window's 256 ns and cannot fail while
+lock passes, and it cannot see how far the fitted oscillator is from the transistor ring.
 
-The two halves of the two-run form do not yet agree on the lock point. In short decks made while the
-transistor run was repaired (tt, transistors, detector alone with the CI run's presets), the settling
-runs' detector at zero time error reads VS1 9.3 mV above its reference on average, where the transistor run's
-reads 2.3 mV below. Of the 11.6 mV between the two, 5.8 mV comes from the settling deck's 20 ps step limit
-and 4.2 mV from the behavioural DIV's slower edge, so the settling runs lock about 6 ps earlier than the
-transistor detector would (listed as open).
+The step chain first runs the threshold run, in which VS2 is led through 12 mV either side of the
+comparator's reference to find its threshold and the deck's lock point (-1.95 ps at tt). The step run
+starts at that lock point, settles for 6 cycles, takes 20 base cycles, a +4 ps step on REF and a +20 ps
+step 40 cycles later, and runs 60 cycles after it. The loop model runs the same steps with the measured
+threshold as its comparator offset, from its own lock point. Each response is taken from the mean of its
+own base cycles and the pointwise maximum of the difference is kept. The two responses agree within 0.2 to
+0.6 ps over the first six cycles after the +4 ps step, but the 1x gear's dither (1.3 to 1.9 ps pp in the
+settling run, 1.5 to 1.7 ps in the model) runs with a different pattern in the two, and it sets the 26 to
+40% (listed as open). With FP 4 and 5, before the gear change, the same definition read 15 to 17%.
+
+The transistor run holds every block on transistors for ten cycles, started in lock from a prepared state
+(see the failure notes, "The transistor run started off lock" and "The transistor run's detector started
+cold"), and gives power and the reference spur. The oscillator, supply and dividers start from snapshot
+runs, and the detector from a run of its own over two reference cycles. REF's first edge is placed 10 ps
+ahead of DIV, outside the +-5 ps shaping range, so the first decisions are judged. The run fails unless
+VREG moves less than 0.1 mV at its start, the count is 20 in every cycle, the time error stays within 20 ps
+pp, at least one decision falls outside +-5 ps, every such decision has the right sign, and the time error
+ends nearer zero than it started. Its cycles after the first, with their time errors and NS codes, are
+then replayed through the settling deck. At equal time error the settling deck reads VS1 lower, and over
+K_SPD that puts its lock point 0.50 (tt), 0.86 (ss) and 0.53 ps (ff) later than the transistor
+detector's (project row `lock_point`). The detector gain run and the threshold run still take DIV from
+the behavioural oscillator directly, not through the output stage (listed as open).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until every row is met,
-`signoff/pending` lists what is open with its figure or reason, and the run ends in `SIGNOFF OPEN`. The
-final CI run of this round ended in `SIGNOFF FAIL`, because the loop bench failed at ff_m40c in its
-transistor run's preparation (mended since, not yet through CI).
+`signoff/pending` lists what is open with its figure or reason, and the run ends in `SIGNOFF OPEN`.
 
 
 ## Logic, loop model and noise budget
@@ -117,9 +135,11 @@ and keeps the nearer of two neighbouring bands. Centring runs alongside it in CA
 discarded and 32 voted after each trim change). Frequency lock counts div2 over 128 cycles and corrects
 FI by a secant step until the error is within 0.1%. The divider is then restarted on CLKREF's falling
 edge, because its first DIV edge comes ten div2 input cycles after the release, and the loop closes in
-the fast gear while lock detection counts DIV against REF over 256 cycles. Lock hands over to the 1x
-gear. A count that later moves by 2 or more, or the integrator at either end, returns the loop to band
-search, and a centring search that ends at a trim end raises `cal_fail` and leaves the loop open.
+the fast gear (FP 2 and 7) while lock detection counts DIV against REF over 256 cycles. Lock hands over
+to the 1x gear (FP 3 and 6). Both pairs average 4.5, and FP rests at 4 while the loop is open, so a gear
+change does not move the mean frequency. A count that later moves by 2 or more, or the integrator at
+either end, returns the loop to band search, and a centring search that ends at a trim end raises
+`cal_fail` and leaves the loop open.
 
 | Register | Address | Reset | Content |
 |---|---|---|---|
@@ -138,46 +158,52 @@ recovery, early and late restarts). `make logic-sweep` runs 300 random plants ou
 The loop model (`model/`) runs in ngspice: a Verilog-A ring and dividers that integrate only the phase
 deviation, a behavioural bias, ladder, regulator and detector, and `cupvane_ctrl` through d_cosim. The
 model bench measures its parameters at its corner on transistors (ladder taps, regulator start-up and band
-step, the ring's frequency against VREG with K_FI and K_FP, the divider's restart delay, and K_SPD, V_fb
-and alpha from a few detector cycles) and then runs cold starts at N = 16, 18 and 20. The noise budget
-(`model/noise_budget.py`) takes the ring's phase noise from its impulse sensitivity function (42 charge
-kicks in one transient) and `.noise` at 24 bias points of the cycle, VREG's noise from the regulator's
-`.noise` with bias and ladder in, the detector's from `.noise` of the charge source and the comparator
-held in its integration phase, and quantization through (1 - 0.8 z^-1), and it refers them to the output
-through the loop's transfer functions. ngspice's devices are silent in transient, so jitter and phase
-noise are estimates.
+step, the ring's frequency and supply current against VREG with K_FI and K_FP, the divider's restart
+delay, and K_SPD, V_fb, alpha and T_mid from a few detector cycles) and then runs cold starts at N = 16, 18
+and 20. The noise budget (`model/noise_budget.py`) takes the ring's phase noise from its impulse
+sensitivity function (42 charge kicks in one transient) and `.noise` at 24 bias points of the cycle,
+VREG's noise from the regulator's `.noise` with bias and ladder in, and the detector's from `.noise` of the
+charge source and the comparator held in its integration phase. ngspice's devices are silent in
+transient, so jitter and phase noise are estimates.
+
+The comparator makes a sign decision, whose gain falls as the noise at its input grows, so the budget
+solves that gain against the rms of its own input. The jitter figure then comes from 2^18 cycles of the
+loop's cycle equations (pi_filter's integrator and sigma-delta, the sign decision behind C2's leak, the NS
+step and the charge window's clamp) driven by the budget's spectra, and the shaping figure from the same
+equations with NS on and off on the same noise. The ngspice model runs 2000 cycles of the same noise as a
+check. With FP 4 and 5 in the 1x gear the detector's gain fell to 0.41 / tau_fb at ss, the bandwidth to
+2.8 MHz, and the jitter to 4.62 ps nominal and 6.80 ps with the ring's and regulator's noise raised by
+20% (see the failure notes, "Jitter with the real detector"). FP 3 and 6 restore the bandwidth.
+
+In the final CI run the model bench gives, at 5.0 GHz (model estimate):
+
+| Figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| jitter, cycle equations, 10 kHz to 40 MHz (ps rms) | 1.29 | 1.69 | 1.36 |
+| the same with ring and regulator noise raised by 20% | 1.53 | 2.09 | 1.60 |
+| the same with NS off | 2.51 | 2.29 | 2.82 |
+| ngspice model on 1801 cycles of the same noise, cycle equations in brackets (ps rms) | 1.26 (1.31) | 1.71 (1.72) | 1.35 (1.41) |
+| time error at the detector (ps rms, and in tau_fb) | 1.38 (0.66) | 1.75 (0.64) | 1.49 (0.60) |
+| comparator gain in band, times tau_fb | 0.76 | 0.74 | 0.79 |
+| bandwidth (MHz) | 25.0 | 12.1 | 28.0 |
+| frequency-domain budget with the solved gain (ps rms): ring, regulator, detector, quantization | 0.34, 1.02, 0.56, 0.43 | 0.43, 1.44, 0.60, 0.37 | 0.36, 1.10, 0.56, 0.46 |
+
+The regulator path is still the largest source at every corner. The reference (assumed -150 dBc/Hz),
+dividers, buffer and FI dither add about 0.1 ps.
 
 ![Phase noise by source, model estimate from the model bench of the final clean-clone CI run (`model/noise_plot.py`)](doc/phase_noise.png)
 
-In the final CI run the budget gives, in ps rms from 10 kHz to 40 MHz at 5.0 GHz (model estimate):
-
-| Source | tt_25c | ss_125c | ff_m40c |
-|---|---|---|---|
-| ring (thermal and flicker through its ISF) | 0.45 | 0.59 | 0.40 |
-| regulator, ladder and bias through K_VREG | 1.54 | 2.30 | 1.31 |
-| detector (charge source, kT/C, comparator) | 0.42 | 0.41 | 0.44 |
-| shaped quantization | 0.15 | 0.13 | 0.18 |
-| reference (assumed -150 dBc/Hz), dividers, buffer, FI dither | 0.11 | 0.09 | 0.13 |
-| total | 1.66 | 2.41 | 1.46 |
-
-The regulator path is the largest source at every corner. Its noise peaks near the loop's bandwidth
-(8.5, 5.2 and 13 MHz at tt, ss and ff from the measured gains), where the bias core's flicker tail on VREG
-is no longer suppressed. The budget also gives the time error left at the detector: 1.72, 2.45 and 1.53
-ps rms. At ss that is beyond the detector's linear range of about 2 ps, so the linear estimate there is
-optimistic (listed as open). The model bench's seeded noisy run in lock, with 0.5 MHz rms of white
-frequency noise a cycle, keeps every cycle within 2 ps, but it leaves out the regulator's slow wander.
-
 The cold starts of the model lock 5.2 to 6.8 us after reset (worst N = 16 at tt, 18 at ss and ff). The
-parameters come from the same run: K_VREG 21.1, 13.2 and 29.6 GHz/V, K_SPD 2.31, 1.68 and 2.87 mV/ps,
-V_fb 4.7 to 5.0 mV, alpha 0.82 to 0.83, and DIV restarting 91 to 127 ps late at N = 20.
+parameters come from the same run: K_VREG 21.1, 13.2 and 29.6 GHz/V, K_SPD 2.24, 1.67 and 2.12 mV/ps,
+V_fb 4.5 to 5.3 mV, alpha 0.81 to 0.83, T_mid 157, 203 and 169 ps, and DIV restarting 91 to 127 ps late
+at N = 20.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make demo` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the rows still open (about 25 minutes on an idle machine) |
-| `make test` | what CI runs: builds from source, checks the limited transistor model against the kit's and the junction areas of every device, runs the loop filter's unit test, the d_cosim check, the behavioural loop, pytest, and `signoff run` on every configuration in `signoff/` |
-| `make behavioural` | the behavioural loop alone (seconds), held to the lock rows' limits |
+| `make test` | what CI runs: builds from source, checks the limited transistor model against the kit's and the junction areas of every device, runs the loop filter's unit test, the d_cosim check, pytest, and `signoff run` on every configuration in `signoff/` |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every row of
 the specification from the benches that this project provides. It also uses ngspice 45 with XSPICE
@@ -237,7 +263,7 @@ climbing with VREF millivolts low.
 The loop bench's settling runs use `model/dco.va` as their oscillator. It integrates only the phase
 deviation of f/N from 250 MHz, which stays bounded in lock and which the trapezoidal rule integrates
 exactly for a frequency that steps, and it forms DIV from the sine of that phase. The bench takes the DIV
-edges from the phase itself, so no step size moves them.
+edges from the phase itself, plus the output stage's mean delay, so no step size moves them.
 
 ## Layout of the repository
 
@@ -245,7 +271,7 @@ edges from the phase itself, so no step size moves them.
 |---|---|
 | `netlist/` | one leaf block a file, the parents `vbbpd.sp` and `pll.sp`, and `junctions.py`, which writes and checks the junction areas |
 | `rtl/` | the logic: `cupvane_ctrl` with the sequencer, band search, centring, loop filter, lock detection and registers |
-| `model/` | the loop model (Verilog-A ring, behavioural regulator and detector, decks), the noise budget, the settling runs' Verilog-A oscillator, the d_cosim wrappers, the older Icarus behavioural loop, the limited BSIM-CMG patch |
+| `model/` | the loop model (Verilog-A ring, behavioural regulator and detector, decks), the noise budget, the settling runs' Verilog-A oscillator, the d_cosim wrappers, the limited BSIM-CMG patch |
 | `analysis/` | measurement code shared by benches and model (edges, lock window, spur, power, periodic jitter) |
 | `bench/` | the band, hold, supply, loop, model, detector and logic bench scripts (the loop's transistor run in `transistor.py`, the noise measurements in `noise.py`), the pulse generator deck and the demo |
 | `tb/` | the loop filter's unit testbench, the logic bench and the reset test |

@@ -1074,6 +1074,24 @@ tt, because the time points fall differently inside the charge window from deck 
 
 Fix: the threshold run uses a 5 ps maximum step, where VS1 lies within 0.3 mV of its line. It then put the
 lock point at -1.8 ps at tt, -6.3 ps at ss and -1.2 ps at ff.
+
+### The 1x gear's dither fills the step comparison
+
+Seen: after the 1x gear moved to FP 3 and 6, step_mismatch_pct read 34.6% at tt, 25.7% at ss and 40.0% at
+ff, all from the +4 ps step (the +20 ps step: 5.4, 10.7 and 9.8%), in the clean-clone CI run with the
+output stage and window step in the settling decks. Over the first six cycles after the +4 ps step the two
+responses, each from its own base mean, lie within 0.2 ps of each other at tt, 0.63 ps at ss and 0.36 ps
+at ff (the CI run's step_model_te.csv). The largest differences fall later, at cycles 16, 38 and 8.
+
+Cause: KP three times larger makes the 1x gear's dither 1.3 to 1.9 ps pp in the settling run and 1.5 to
+1.7 ps pp in the model over cycles 10 to 39, and the two dither with different patterns, so over the 40
+cycles that the +4 ps step is compared the pointwise difference reaches 1.0 to 1.6 ps of a 4 ps step. The model runs of tests/test_step_sensitivity.py still score a 6 ps lock-point shift at 0.0% and
+tau_fb doubled and halved at 44.0% and 42.9%, so the comparison still sees a gain error.
+
+Fix: not found in this round, and the row stands open. This is the third recorded attempt at the row
+(the 4 and 20 ps steps from a shared zero, the same from each run's own lock point, and that again with
+the new gear). A first step large enough that the dither is a small share of it, while the detector still
+acts linearly over most of the response, is the next thing to try.
 ## The settling decks locked earlier than the transistor detector
 
 Seen: in the last round the settling decks' detector read VS1 9.3 mV above its reference at zero time error

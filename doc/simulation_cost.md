@@ -25,47 +25,51 @@ CPU time depends on the machine's load as well as on the run. The same lock run 
 the CI run of commit bd37609 and 30.7 on the same machine while three other jobs ran beside it, although
 both made the same steps. Comparisons of numerics are therefore made by iteration count.
 
+The settling decks now hold their step to 4 ps from REF's edge to past the charge window's end and over
+the DAC step, by breakpoints, so a cycle takes about 4,000 iterations where it took 3,044 at a 20 ps step
+throughout (tt). The lock run takes the breakpoints only from cycle 60, ten cycles before the fast gear
+ends, because acquisition reads no figure.
+
 ## Benches
 
-The figures below are CPU minutes from the final clean-clone CI run (commit 7da741e), printed by each
-bench from its ngspice processes. With the model and detector benches added, signoff's eight jobs ran
-between 12 and 16 ngspice processes on the 8 cores for most of the spec stage, and every run's CPU time
-grew with it: the band runs took 6.0 to 8.3 CPU minutes against 2.0 to 3.0 in the previous CI run of
-the same decks, so the caps below are not held in this run.
+The figures below are CPU minutes from the final clean-clone CI run of this round (commit 39b60af), on an
+otherwise idle 8-core machine, printed by each bench from its own processes. signoff's jobs ran up to 17
+ngspice processes on the 8 cores for most of the spec stage. The same lock run at tt took 2.15 ms an
+iteration alone and 2.43 ms in CI, so the load added about a tenth.
 
 | Bench | Cap a run | tt_25c | ss_125c | ff_m40c | What it runs |
 |---|---|---|---|---|---|
-| band, -40 C | 8 | 6.0 (13 ring runs) | 6.5 (15) | 6.4 (13) | 5 ns ring runs on an ideal VREG at the regulator's operating point, both fine ends of the bands near 4 to 5 GHz and the end bands |
-| band, 125 C | 8 | 7.5 (19) | 8.3 (21) | 7.8 (19) | the same |
-| hold | 8 | 3.3 | 5.3 | 4.2 | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
-| supply | 8 | 4.9 | 5.4 | 4.6 | presets on a fixed VREG, .ac and .noise of the regulator, start-up and band step, one 50 MHz tone period at 2 ps steps |
-| loop presets | 7 | 2.6 | 3.3 | 3.2 | about 8 ring readings, two fixed-VREG runs for FP's gain, the trim run |
-| loop, lock run | 30 | 27.7 | 24.6 | 29.7 | 121 reference cycles, detector and bias on transistors |
-| loop, step run | 30 | 28.1 | 24.5 | 30.1 | 121 reference cycles, the same |
-| loop, transistor run | 30 | 27.9 | 21.4 | failed in its preparation | state preparation (snapshots, the detector alone) and 10 cycles of pll.sp, CPU time of every process |
+| band, -40 C | 8 | 1.3 | 1.5 | 1.3 | ring runs on an ideal VREG at the regulator's operating point (ngspice time of the ring runs only) |
+| band, 125 C | 8 | 1.7 | 1.9 | 1.8 | the same |
+| hold | 8 | 0.7 | 1.2 | 1.0 | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C (ring runs only) |
+| supply | 8 | 8.7 | 9.6 | 8.1 | presets, .ac and .noise of the regulator, start-up and band step, and four tone runs (whole deck, ring alone, buffer alone, quiet) |
+| loop presets | 7 | 1.3 | 1.7 | 1.5 | ring readings, FP's gain, the trim run, the detector gain run |
+| loop, lock run | 30 | 23.8 | 22.4 | 24.5 | 160 reference cycles (589k, 568k and 622k iterations) |
+| loop, threshold and step runs | 30 | 23.9 | 23.7 | 24.4 | the threshold run (2.7 to 2.8) and 127 cycles of the step run |
+| loop, transistor run and replay | 30 | 17.1 | 13.5 | 22.0 | state preparation, 10 cycles of pll.sp, the replay of its cycles through the settling deck (0.9 to 1.1) |
 | pulsegen | | about 1 | about 1 | about 1 | the timing deck |
-| model | 8 | 7.7 | 7.5 | 8.1 | supply start-up and band step, one ring sweep on an ideal VREG, the divider restart, five detector cycles, three cold starts of the loop model side by side, the noise measurements (ISF transient, .noise at 24 bias points, regulator and detector .noise) and one noisy model run |
-| detector | 15 | 29.0 | 35.1 | stopped at seed 7 | comparator offset, nominal calibration, then ten mismatch seeds two at a time, each with its CAL cycles and three time-error trials |
-| logic | 2 | 0.4 | | | Verilator build and 14 plants, the Icarus reset test (no corners) |
-| fault stage | 12 | | | | the band bench with the regulator fault, the model bench with the VREF filter fault and the logic bench with the synchroniser fault, every corner: 935 s (15.6 minutes) of wall time, over the stage's 12 |
+| model | 8 | 4.7 | 4.6 | 4.9 | block measurements (1.5 to 1.9), three cold starts, the noise measurements, the 2^18-cycle runs (3 CPU-s) and the 2000-cycle ngspice check (48 to 61 CPU-s) |
+| detector | 15 | 16.3 | 19.2 | stopped at seed 7 | comparator offset, nominal calibration, ten mismatch seeds |
+| logic | 2 | under 1 | | | Verilator build and 14 plants, the Icarus reset test (no corners) |
+| fault stage | | | | | the band bench with the regulator fault, the model bench with the VREF filter fault and the logic bench with the synchroniser fault, every corner: 370 s of wall time |
 
-In the previous CI run (commit c8e8efb, fewer benches) every bench kept its cap. The band bench took 8.8 to 19.7 CPU minutes a run before its ring readings
-moved onto an ideal VREG at the regulator's operating point (see the failure notes, "The f against VREG
-line misread on the stiff regulator"), and the supply bench's tone run took half its time at 1 ps steps.
-The tone deck of an earlier CI run at tt, rerun at both steps on transistors, read 0.160 ps pp at 1 ps
-and 0.206 ps at 2 ps. The lock and step runs took 15.6 to 19.4 CPU
-minutes in an earlier CI run of the same benches, so the spread between runs is about 20%.
+The loop bench holds about 200 of the run's CPU minutes. Against the previous round's loop bench (105 CPU
+minutes on an idle machine) the lock run grew from 121 to 160 cycles and from 3,044 to about 4,000
+iterations a cycle in its last 100, the step chain gained the threshold run and the window step, and the
+transistor run gained the replay. The supply bench's four tone runs take 8 to 10 CPU minutes where one took
+about 2.
 
 ## CI
 
-The final clean-clone CI run of commit 7da741e on this machine, started with an empty HOME, took 3272 s
-for the spec stage, 935 s for the fault stage and about 4290 s in all (71.5 minutes), against the bar of
-75. It ended in `SIGNOFF FAIL`: the loop bench failed at ff_m40c in its transistor run's preparation (see
-the failure notes, "Transistor run's preparation ran out of links at ff"), so lock, lock_frequency,
-lock_start and ref_spur had no value there. The three faults were caught. The spec stage is set by the
-loop bench, whose three runs a corner shared the cores with the model and detector benches and ended
-about 54 minutes in. The detector bench alone holds about 100 CPU minutes of the stage at twice its cap,
-so bringing it to its cap is what brings CI back well inside the bar.
+The final clean-clone CI run of commit 39b60af, started with an empty HOME on an otherwise idle machine,
+took 2466 s for the spec stage, 370 s for the fault stage and 2864 s in all (48 minutes), against the bar
+of 75. `.ci/run` printed 335.0 CPU minutes (user and system, children included), against the bar of 250
+and the aim of 200, so the CPU bar is missed by a third (listed as open). It ended in `SIGNOFF OPEN`, with
+the three faults caught. The spec stage is set by the loop bench, whose three chains a corner shared the
+cores with the detector, supply and model benches and ended about 41 minutes in.
 
-The previous clean-clone CI run (commit c8e8efb), before the model, detector and logic benches, took
-2724 s (45 minutes) and ended in `SIGNOFF OPEN` with only pending rows failing.
+On a machine with 2 cores the same run would need at least 168 minutes of wall time, over CI's 120. The
+savings still open are, by size: the lock run's length (the 1x gear reached its dither by cycle 75 at tt
+and ff and by cycle 81 at ss, so about 150 cycles would do), the window step outside the cycles whose figures are read, fewer runs a seed in the
+detector bench, and the supply bench's four tone runs. chgtol at 3e-16 was measured on the new deck and
+left out, because it flipped two decisions taken 23 and 39 uV from the threshold.
