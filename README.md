@@ -202,7 +202,7 @@ at N = 20.
 
 | Command | What it does |
 |---|---|
-| `make demo` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the rows still open (about 25 minutes on an idle machine) |
+| `make demo` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the rows still open (about 35 minutes on an idle machine) |
 | `make test` | what CI runs: builds from source, checks the limited transistor model against the kit's and the junction areas of every device, runs the loop filter's unit test, the d_cosim check, pytest, and `signoff run` on every configuration in `signoff/` |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every row of

@@ -13,7 +13,7 @@ transistor loop needs hours, so it gives the lock time and the loop's behaviour 
 | ldo | VREG follows VREF with one time constant | `tau_reg`, from a band step |
 | ring | f = F(VREG) + K_FI (FI − 2048) + K_FP FP, F piecewise linear | `vr1`..`vr5`, `fr1`..`fr5` (ring on an ideal VREG), `k_fi`, `k_fp` |
 | dividers | DIV and div2's output from the oscillator's phase, restarted in phase by div_rstn | `div_delay16`, `div_delay18`, `div_delay20` |
-| detector | VS1 = v_zero + K_SPD (te), clamped to the window, plus the DAC step; VS2[k] = (1 − α) VS1 + α VS2[k−1]; decision against VDD/2 at REF's falling edge | `k_spd`, `t_mid`, `t_top`, `v_zero`, `trim_lsb`, `v_fb`, `alpha`, `offset` |
+| detector | VS1 = v_zero + K_SPD (te), clamped to the window, plus the DAC step; VS2[k] = (1 − α) VS1 + α VS2[k−1]; decision against VDD/2 + offset at REF's falling edge (offset 0 in cold starts, the settling deck's measured threshold in the step comparison) | `k_spd`, `t_mid`, `t_top`, `v_zero`, `trim_lsb`, `v_fb`, `alpha`, `offset` |
 
 The ring (ring.va) integrates only the bounded phase deviation, as dco.va does for the settling runs, and
 takes f_ref·t from the time. It also gives the time error te of DIV against REF directly from the two
