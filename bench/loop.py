@@ -720,7 +720,11 @@ def transistor_and_lock_point(corner, found, trim, gains):
     return {**checked, "lock_point": point}
 
 
-def replay_run(corner, found, trim, cycles, name, step=DETECTOR_STEP, zones=None):
+REPLAY_PROBES = ["v(ref)", "v(div)", "v(dec)", "v(xdet.vs1)", "v(xdet.vs2)", "v(xdet.shr)", "v(xdet.cmp)",
+                 "v(xdet.xcomp.vref)"]
+
+
+def replay_run(corner, found, trim, cycles, name):
     """The settling decks' detector, DIV path and start, open loop over given cycles.
 
     cycles holds each cycle's time error at DIV (s) and its NSU and NSD codes. DIV is moved between the
@@ -740,12 +744,8 @@ def replay_run(corner, found, trim, cycles, name, step=DETECTOR_STEP, zones=None
     body += divider_shifts(rising, errors, vdd)
     body += (f"Ndco fdco sa4 dco_model\n.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} "
              f"phase={(phase + 0.5) % 1.0:.15f} vdd={vdd:.4f} rout=100 width={DCO_EDGE:g}\n{divider_stage()}")
-    body += prepared["lines"]
-    if zones != "none":
-        body += window_grid(rising[0], prepared["zones"] if zones is None else zones(prepared["zones"]))
-    names = ["v(ref)", "v(div)", "v(dec)", "v(xdet.vs1)", "v(xdet.vs2)", "v(xdet.shr)", "v(xdet.cmp)",
-             "v(xdet.xcomp.vref)"]
-    text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(names), name, osdi=[DCO_OSDI], step=step)
+    body += prepared["lines"] + window_grid(rising[0], prepared["zones"])
+    text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(REPLAY_PROBES), name, osdi=[DCO_OSDI])
     run_ngspice(text, corner.folder, name, stop)
     return replay_record(corner, name, len(cycles), rising[0] - T_REF / 8)
 
@@ -753,9 +753,7 @@ def replay_run(corner, found, trim, cycles, name, step=DETECTOR_STEP, zones=None
 def replay_record(corner, name, count, start):
     """The readings of a replay run's record, DIV's edges taken from start on."""
     vdd = corner.vdd
-    names = ["v(ref)", "v(div)", "v(dec)", "v(xdet.vs1)", "v(xdet.vs2)", "v(xdet.shr)", "v(xdet.cmp)",
-             "v(xdet.xcomp.vref)"]
-    data = waves.read_wrdata(corner.folder / f"{name}.txt", names)
+    data = waves.read_wrdata(corner.folder / f"{name}.txt", REPLAY_PROBES)
     time = data["time"]
     # DIV starts at 0 V and the stage lifts it at once, which is no edge.
     result = lock.time_error(edges.crossings(time, data["v(ref)"], vdd / 2, "rising"),
@@ -821,10 +819,7 @@ def threshold_run(corner, found, trim, gains):
              "v(xdet.xcomp.vref)"]
     progress(f"threshold run started: {len(errors)} cycles")
     text = detector_deck(corner, found, "comparator threshold", body, stop, " ".join(names), "threshold",
-                         osdi=[DCO_OSDI])
-    text, count = re.subn(r"^(\.tran \S+ \S+ \S+) \S+", rf"\g<1> {THRESHOLD_MAX_STEP:g}", text, flags=re.MULTILINE)
-    if count != 1:
-        raise BenchError(f"threshold run: {count} .tran lines in the detector deck, so its step cannot be set")
+                         osdi=[DCO_OSDI], step=THRESHOLD_MAX_STEP)
     run_ngspice(text, corner.folder, "threshold", stop)
     seconds = cpu_seconds(corner.folder, "threshold")
     data = waves.read_wrdata(corner.folder / "threshold.txt", names)

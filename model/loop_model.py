@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.noise_budget import filter_parameters
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 RING_OSDI = ROOT / "build" / "osdi" / "ring.osdi"
@@ -256,7 +258,7 @@ def crossing_up(time, values, level):
 
 
 # pi_filter's FP codes in the 1x gear
-GEAR_CODES = (3, 6)
+GEAR_CODES = tuple(filter_parameters()[key] for key in ("low", "high"))
 
 
 def lock_summary(data, params, settings, final=64, limit_pp=20e-12):

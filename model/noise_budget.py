@@ -141,15 +141,11 @@ def source_time(frequency, detector, f_ref):
 
 # Loop
 
-def read_filter(path=FILTER, registers=REGISTERS):
-    """The 1x gear's integral step (in FI LSBs), FP's two codes and the FI fraction, from the RTL.
-
-    The two codes are pi_filter's SLOW_HIGH and SLOW_LOW, and the integral step is the KI_SLOW register's
-    reset value over the integrator's fraction.
-    """
+def filter_parameters(path=FILTER, registers=REGISTERS):
+    """pi_filter's 1x gear codes, its rest code, the FI fraction and KI_SLOW's reset value, from the RTL."""
     text = Path(path).read_text()
     values = {}
-    for name in ("SLOW_HIGH", "SLOW_LOW"):
+    for name in ("SLOW_HIGH", "SLOW_LOW", "REST"):
         match = re.search(rf"parameter\s+logic\s+\[\d+:0\]\s+{name}\s*=\s*\d+'d(\d+)", text)
         if not match:
             raise ValueError(f"{path}: no parameter {name}")
@@ -165,8 +161,15 @@ def read_filter(path=FILTER, registers=REGISTERS):
     ki = int(step.group(1))
     if values["SLOW_HIGH"] <= values["SLOW_LOW"] or ki == 0 or fraction <= 0:
         raise ValueError(f"{path}: 1x gear with FP {values['SLOW_HIGH']} and {values['SLOW_LOW']}, ki {ki}")
-    return {"fp_step": values["SLOW_HIGH"] - values["SLOW_LOW"], "ki": ki / 2 ** fraction,
+    return {"high": values["SLOW_HIGH"], "low": values["SLOW_LOW"], "rest": values["REST"], "ki": ki,
             "fraction_bits": fraction}
+
+
+def read_filter(path=FILTER, registers=REGISTERS):
+    """The 1x gear's integral step (in FI LSBs), FP's step between its two codes and the FI fraction."""
+    codes = filter_parameters(path, registers)
+    return {"fp_step": codes["high"] - codes["low"], "ki": codes["ki"] / 2 ** codes["fraction_bits"],
+            "fraction_bits": codes["fraction_bits"]}
 
 
 def gains(loop):
@@ -439,16 +442,6 @@ def noise_sequences(result, loop, count, seed=SEED):
     return drift, added
 
 
-def filter_codes():
-    """The 1x gear's FP codes and KI_SLOW's reset value, from the RTL."""
-    text = FILTER.read_text()
-    codes = [int(re.search(rf"parameter\s+logic\s+\[\d+:0\]\s+{name}\s*=\s*\d+'d(\d+)", text).group(1))
-             for name in ("SLOW_HIGH", "SLOW_LOW")]
-    gear = read_filter()
-    return {"high": codes[0], "low": codes[1], "ki": round(gear["ki"] * 2 ** gear["fraction_bits"]),
-            "fraction_bits": gear["fraction_bits"]}
-
-
 def loop_run(loop, drift, added, ns=True, codes=None, lock_point=0.0, f_offset=0.0, fi_start=2048, run_from=0,
              preload=0.0):
     """The loop cycle by cycle: DCO, sign decision behind C2's leak and the NS step, and pi_filter's 1x gear.
@@ -464,7 +457,7 @@ def loop_run(loop, drift, added, ns=True, codes=None, lock_point=0.0, f_offset=0
     cycle.
     """
     loop = {**LOOP, **loop}
-    codes = {**filter_codes(), **(codes or {})}
+    codes = {**filter_parameters(), **(codes or {})}
     f0 = loop["n"] * loop["f_ref"]
     c = 1 / (loop["f_ref"] * f0)
     tau = loop["v_fb"] / loop["k_spd"]
@@ -482,7 +475,7 @@ def loop_run(loop, drift, added, ns=True, codes=None, lock_point=0.0, f_offset=0
     count = len(drift)
     outs, tes, held, decisions, codes_fi = [0.0] * count, [0.0] * count, [0.0] * count, [False] * count, [0] * count
     acc = min(max((fi_start << bits) + round(preload * (1 << bits)), 0), top)
-    fraction, fi, fp = 0, acc >> bits, codes["low"]
+    fraction, fi, fp = 0, acc >> bits, codes["rest"]
     out = vs2 = feedback = 0.0
     for k in range(count):
         te = out + added[k]
@@ -524,7 +517,7 @@ def gear_override(codes):
     """fp_step and ki for gains() from a time-domain run's codes, if it has its own."""
     if not codes:
         return {}
-    merged = {**filter_codes(), **codes}
+    merged = {**filter_parameters(), **codes}
     return {"fp_step": merged["high"] - merged["low"], "ki": merged["ki"] / 2 ** merged["fraction_bits"]}
 
 
