@@ -932,6 +932,21 @@ Cause: the more noise the comparator sees, the lower its gain and the loop's ban
 
 Fix: the 1x gear now toggles FP 3 and 6 (KP x 3, the same mean of 4.5, the FP2 and FP0 plates), and FP rests at 4 while the loop is open, so the presets keep their goal. In the cycle equations alone, the FP pairs that keep the mean at 4.5 gave at ss: 4/5 4.62 and 6.80 ps, 3/6 1.69 and 2.09 ps, 2/7 (the fast gear's) 1.47 and 1.65 ps (`model/gear_study.py` on the bench's saved budget). KP x 1.5 is no pair of codes on the binary bank and would give 2.97 and 4.19 ps. We took 3/6 rather than 2/7 because at tt and ff it is the lower of the two and it leaves the fast gear a larger step than the 1x gear. The model bench at ss_125c with the new codes read 1.69 ps, 2.09 ps with the noise raised, and the ngspice model agreed within 0.4%; its three cold starts locked at 5.87, 6.78 and 5.25 us.
 
+### FP 3 and 6 read as other codes
+
+Seen: with the new 1x gear, the model bench at ss_125c found no cold start in lock ("FP takes [3, 4, 5, 6]
+over the final cycles, not the 1x gear's (3, 6)"), although the time error dithered within 1.6 ps pp
+and VREG sat at its tap (model bench by hand, before the fix).
+
+Cause: the lock check read FP at every time point of the record. 3 and 6 differ in two bits, and the
+analog sum of the bits passes through 4 and 5 while the bridges' edges cross. FP 4 and 5 differ in one
+bit, so the old pair never showed it. In the same change the loop's cycle equations went on starting FP
+at the 1x gear's low code, which had been pi_filter's rest code 4 and was now 3.
+
+Fix: FP is read once a cycle, 2 ns after REF, and the three cold starts at ss then locked at 5.87, 6.78
+and 5.25 us. The loop model takes the 1x gear's codes, and the cycle equations the rest code, from
+pi_filter's parameters, so that the next change of codes reaches every check.
+
 ## The tone run's fit took VREG's settling for part of the tone
 
 Seen: the supply bench reads periodic jitter over one 50 MHz period, 5 ns after the tone run starts. A
