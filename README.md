@@ -34,9 +34,9 @@ in `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`.
 | band_low | at most 4.0 GHz at every corner, -40 and 125 C | worst 3.19 GHz (ff_m40c at 125 C) | band bench | transistors | met |
 | band_high | at least 5.0 GHz, same | worst 6.30 GHz (ss_125c at 125 C) | band bench | transistors | met |
 | band_overlap | at least 3% across 4.0 to 5.0 GHz, same | worst 5.64% (ff_m40c at -40 C), then 5.77% (tt_25c at -40 C) | band bench | transistors | met |
-| jitter | at most 5 ps rms, 10 kHz to 40 MHz | tt 1.29, ss 1.69, ff 1.36 ps rms | model bench, 2^18 cycles of the loop's cycle equations on the noise budget's spectra | model estimate from transistor sensitivities and device noise | met |
+| jitter | at most 5 ps rms, 10 kHz to 40 MHz | tt 1.30, ss 1.69, ff 1.36 ps rms | model bench, 2^18 cycles of the loop's cycle equations on the noise budget's spectra | model estimate from transistor sensitivities and device noise | met |
 | jitter_stretch | 4 ps rms (stretch) | the same | same | model estimate | met |
-| shaping_stretch | 2 dB lower in band with shaping (stretch) | tt 6.15, ss 2.26, ff 6.74 dB | model bench, NS on against NS off on the same noise | model estimate | met |
+| shaping_stretch | 2 dB lower in band with shaping (stretch) | tt 6.16, ss 2.27, ff 6.76 dB | model bench, NS on against NS off on the same noise | model estimate | met |
 | power | at most 18 mW at tt | 3.98 mW (ss 3.78, ff 4.08) | loop bench, transistor run | transistors | met |
 | ref_spur | at most -35 dBc | tt -45.3, ss -45.4, ff -45.9 dBc (worst of f_ref, f_ref/2 and f_ref/5) | loop bench, transistor run | transistors | met |
 | lock_tt | at most 20 ps pp over the last 64 cycles, tt | 2.00 ps pp | loop bench, lock run at tt_25c | transistor detector and bias, behavioural oscillator and divider with div8to10's transistor output stage | met |
@@ -52,8 +52,8 @@ in `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`.
 | supply_rejection (project row) | VREG/VDD at most -38.8 dB at 50 MHz | tt -48.3, ss -40.6, ff -47.9 dB | supply bench, .ac | transistors | met |
 | pulse_margin (project row) | at least 30% | tt 73.3, ss 44.6, ff 85.2% | pulse generator deck | transistors | met |
 | drift_margin (project row, second review case 2) | at least 0%: fine range left after band search at its worst residue, less the drift of the held code from -40 to 125 C | tt +4.22%, ss -2.23%, ff -3.62% | hold bench | transistors | pending |
-| jitter_noise20 (project row) | the jitter limit, 5 ps, with the ring's and regulator's noise raised by 20% in rms | tt 1.53, ss 2.09, ff 1.60 ps rms | model bench, cycle equations | model estimate | met |
-| jitter_model_check (project row) | at most 10% between the ngspice loop model and the cycle equations on the same noise | tt 3.7, ss 0.4, ff 4.1% | model bench, 2000 cycles | model | met |
+| jitter_noise20 (project row) | the jitter limit, 5 ps, with the ring's and regulator's noise raised by 20% in rms | tt 1.52, ss 2.09, ff 1.60 ps rms | model bench, cycle equations | model estimate | met |
+| jitter_model_check (project row) | at most 10% between the ngspice loop model and the cycle equations on the same noise | tt 2.4, ss 1.8, ff 2.2% | model bench, 2000 cycles | model | met |
 | lock_point (project row) | the settling runs' lock point within 1 ps of the transistor run's | tt +0.50, ss +0.86, ff +0.53 ps | loop bench, the transistor run's cycles replayed through the settling deck | transistor detector | met |
 
 Presets found by the loop bench: band 8, FI 1552, TRIM 65 at tt; band 10, FI 2304, TRIM 64 at ss; band 6,
@@ -179,10 +179,10 @@ In the final CI run the model bench gives, at 5.0 GHz (model estimate):
 
 | Figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| jitter, cycle equations, 10 kHz to 40 MHz (ps rms) | 1.29 | 1.69 | 1.36 |
-| the same with ring and regulator noise raised by 20% | 1.53 | 2.09 | 1.60 |
-| the same with NS off | 2.51 | 2.29 | 2.82 |
-| ngspice model on 1801 cycles of the same noise, cycle equations in brackets (ps rms) | 1.26 (1.31) | 1.71 (1.72) | 1.35 (1.41) |
+| jitter, cycle equations, 10 kHz to 40 MHz (ps rms) | 1.30 | 1.69 | 1.36 |
+| the same with ring and regulator noise raised by 20% | 1.52 | 2.09 | 1.60 |
+| the same with NS off | 2.52 | 2.29 | 2.84 |
+| ngspice model on 1801 cycles of the same noise, cycle equations in brackets (ps rms) | 1.26 (1.29) | 1.71 (1.75) | 1.35 (1.38) |
 | time error at the detector (ps rms, and in tau_fb) | 1.38 (0.66) | 1.75 (0.64) | 1.49 (0.60) |
 | comparator gain in band, times tau_fb | 0.76 | 0.74 | 0.79 |
 | bandwidth (MHz) | 25.0 | 12.1 | 28.0 |
