@@ -24,6 +24,8 @@ KIT_OSDI  := $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi
 OSDI      := build/osdi/bsimcmg_limited.osdi
 DCO_OSDI  := build/osdi/dco.osdi
 RING_OSDI := build/osdi/ring.osdi
+GUARD_OSDI := build/osdi/step_guard.osdi
+HOLD_OSDI := build/osdi/node_hold.osdi
 
 SIGNOFF   := signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -40,7 +42,7 @@ $(RTL_BUILD):
 
 # The kit's BSIM-CMG source with Newton voltage limiting added, for the command benches.
 # Without it ngspice runs into NaN iterates on lightly loaded nets at any step above 1 to 2 ps.
-osdi: $(OSDI) $(DCO_OSDI) $(RING_OSDI)
+osdi: $(OSDI) $(DCO_OSDI) $(RING_OSDI) $(GUARD_OSDI) $(HOLD_OSDI)
 
 $(OSDI): model/bsimcmg/limiting.patch
 	rm -rf build/osdi/src
@@ -53,6 +55,16 @@ $(OSDI): model/bsimcmg/limiting.patch
 $(DCO_OSDI): model/dco.va
 	mkdir -p build/osdi
 	$(OPENVAF) model/dco.va -o $@
+
+# Step guard of the settling decks and the detector bench: a fine step over the detector's windows
+$(GUARD_OSDI): model/step_guard.va
+	mkdir -p build/osdi
+	$(OPENVAF) model/step_guard.va -o $@
+
+# Node hold of the benches' saved starts
+$(HOLD_OSDI): model/node_hold.va
+	mkdir -p build/osdi
+	$(OPENVAF) model/node_hold.va -o $@
 
 # Behavioural ring and dividers of the loop model
 $(RING_OSDI): model/ring.va

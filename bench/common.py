@@ -13,6 +13,10 @@ from analysis import edges, power, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "osdi" / "bsimcmg_limited.osdi"
+# Two small devices that every command deck may use: the node hold of a saved start (model/node_hold.va) and
+# the step guard of a fine window step (model/step_guard.va).
+HOLD_OSDI = ROOT / "build" / "osdi" / "node_hold.osdi"
+GUARD_OSDI = ROOT / "build" / "osdi" / "step_guard.osdi"
 
 
 class BenchError(RuntimeError):
@@ -40,18 +44,23 @@ class Corner:
             raise BenchError(f"signoff environment variable {missing} is not set") from None
         except ValueError as error:
             raise BenchError(f"signoff environment is garbled: {error}") from None
-        for path in (self.header, self.netlist, OSDI):
+        for path in (self.header, self.netlist):
             if not path.is_file():
-                raise BenchError(f"{path} does not exist (make osdi builds the limited model)")
+                raise BenchError(f"{path} does not exist")
+        for path in (OSDI, HOLD_OSDI, GUARD_OSDI):
+            if not path.is_file():
+                raise BenchError(f"{path} does not exist (make osdi builds it)")
         self.own_temp = False
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(
-            f"set num_threads=1\nset ng_nomodcheck\nset wr_singlescale\nset wr_vecnames\nosdi {OSDI}\n")
+            f"set num_threads=1\nset ng_nomodcheck\nset wr_singlescale\nset wr_vecnames\nosdi {OSDI}\n"
+            f"osdi {HOLD_OSDI}\nosdi {GUARD_OSDI}\n")
 
     def includes(self):
         # A later .temp line overrides the one in signoff's header.
         temp = f".temp {self.temp:g}\n" if self.own_temp else ""
-        return f".include {self.header}\n.include {self.netlist}\n{temp}"
+        return (f".include {self.header}\n.include {self.netlist}\n{temp}"
+                ".model node_hold_model node_hold\n.model step_guard_model step_guard\n")
 
     def moved(self, name):
         """The same corner with its own run folder, for a second ngspice run going on at the same time."""

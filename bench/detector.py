@@ -36,11 +36,15 @@ NS_CODE = 0b1100
 
 # The T_mid delay and the window's end are set by slow RC ramps into squaring inverters. At a 20 ps step
 # limit the window's end moved by 2 ps from cycle to cycle in CAL mode, against 0.1 ps at 5 ps, so the
-# step is held at 5 ps from each REF edge through the charge window by breakpoints, and 20 ps elsewhere.
+# step is held at 5 ps from each REF edge through the charge window by the step guard, and 20 ps elsewhere.
 STEP = 20e-12
 GRID = 5e-12
 GRID_SPAN = (-10e-12, 500e-12)
+GATE_EDGE = 1e-12
+# chgtol for the StrongARM's latch nodes: 1e-16 where the comparator runs alone at a 10 ps step, 3e-16 in
+# the detector runs, whose windows the step guard holds at GRID, as in the loop bench's settling decks.
 LATCH_OPTION = ".option chgtol=1e-16"
+GUARDED_OPTION = ".option chgtol=3e-16"
 
 # Divider clock at 2.5 GHz through 100 ohm. A tanh of a sine gives edges of about 20 ps with no corner
 # points, because every corner of a pulse source is a breakpoint that resets the step of the whole deck
@@ -93,16 +97,14 @@ class Seed:
 
 
 def grid_source(rising, end):
-    """Breakpoints every GRID through each charge window, up to end after each REF edge."""
-    points, level = [(0.0, 0.0)], 0.0
+    """A gate that is high through each charge window, up to end after each REF edge, and the step guard that
+    holds the step to GRID while it is high, without breakpoints inside the window."""
+    points = [(0.0, 0.0)]
     for time in rising:
-        at = time + GRID_SPAN[0]
-        while at < time + end:
-            level = 1.0 - level
-            points.append((at, level))
-            at += GRID
+        begin = time + GRID_SPAN[0]
+        points += [(begin - GATE_EDGE, 0.0), (begin, 1.0), (time + end, 1.0), (time + end + GATE_EDGE, 0.0)]
     text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
-    return f"Vgrid grid 0 pwl({text})\nRgrid grid 0 1k\n"
+    return f"Vgrid grid 0 pwl({text})\nRgrid grid 0 1k\nNguard grid step_guard_model fine={GRID:g}\n"
 
 
 def divider_lines(vdd, start):
@@ -231,7 +233,7 @@ def detector_run(seed, state, name, rising, cal, trims, shaping, divider=None, g
     body += divider_lines(vdd, divider) if divider is not None else level_source("div", 0.0)
     probes = PROBES + [f"v({node})" for node in bus("trim", 7)]
     deck = f"""* Cupvane detector {name} at {corner.name}, {seed.name}
-{detector_lines(corner, state, body)}{grid_source(rising, grid_end)}{LATCH_OPTION}
+{detector_lines(corner, state, body)}{grid_source(rising, grid_end)}{GUARDED_OPTION}
 .tran 2p {stop:.6e} 0 {STEP:g} uic
 .control
 {control}{REACHED}set numdgt=15

@@ -31,9 +31,6 @@ FI_MID = 2048
 # lock run, in reference cycles
 ACQUIRE = 70
 LOCK_CYCLES = 160
-# Acquisition reads no figure, and the charge-window breakpoints cost a third more iterations a cycle, so
-# the lock run takes them from ten cycles before the fast gear ends.
-GRID_FROM = ACQUIRE - 10
 START_ERROR = 60e-12
 # The window counts as settled when the means of its first and last QUARTER cycles lie within SETTLED.
 QUARTER = 16
@@ -54,27 +51,30 @@ STEPS = [(0, 4e-12), (40, 20e-12)]  # (cycle after the first step, size)
 REF_CROSSING = 10e-12
 DETECTOR_STEP = 20e-12
 # The StrongARM's latch nodes hold far less charge than ngspice's default chgtol (1e-14 C), so the step
-# control never sees their regeneration. At ff -40 C that stopped the detector runs. 3e-16 runs about a
-# third faster, but over 40 cycles at tt it moved VS2 at the compares by up to 0.26 mV and flipped a
-# decision taken 17 uV from the threshold, so it is not used. On the deck with div8to10's output stage and
-# the window step it saved 18% of the iterations over 40 cycles in lock at tt, and flipped the decisions
-# taken 39 and 23 uV from the threshold.
-# Note that VS2 at the compares moves by up to about a tenth of a millivolt with any change to the step
-# sequence. A maximum step of 19.9 or 20.1 ps instead of 20 ps moved it by up to 0.055 mV at tt and 0.12 mV
-# at ff over 41 cycles of the step run, with every decision kept. Holding 1e-16 only while the detector forms
-# its result, and 1e-14 in between, saved 7 to 13% of the iterations and moved it by up to 0.12 mV.
+# control never sees their regeneration. At ff -40 C that stopped the detector runs, so the decks without a
+# window step (the gain, trim and threshold runs) keep 1e-16. The decks whose windows the step guard holds
+# at WINDOW_STEP (the settling and replay runs) take 3e-16. On 40 cycles of the step run at tt, against the
+# same run at a 2 ps step throughout, the guard with 3e-16 moved VS2 at the compares by at most 0.046 mV and
+# VS1 before SHR by at most 0.20 mV up to the first flipped decision, which was taken 23 uV from the
+# threshold, with 59% of the Newton iterations of 4 ps breakpoints with 1e-16 (97,044 against 165,362; the
+# breakpoint deck read 0.020 and 0.077 mV). Any change of the step sequence flips decisions taken within
+# some tens of microvolts: a maximum step of 19.9 or 20.1 ps instead of 20 ps moved VS2 by up to 0.055 mV at
+# tt and 0.12 mV at ff over 41 cycles. The criterion is the one for the window step, 1 mV on VS1 against a
+# 2 ps run.
 LATCH_OPTION = ".option chgtol=1e-16"
+GUARDED_OPTION = ".option chgtol=3e-16"
 DCO_OSDI = ROOT / "build" / "osdi" / "dco.osdi"
 
 RING_STEP = 4e-12
 HEADROOM = 55e-12  # the charge source's linear range beyond zero time error
 
-# The settling decks hold their step to WINDOW_STEP by breakpoints from WINDOW_BEFORE ahead of REF's PWL
+# The settling decks hold their step to WINDOW_STEP by the step guard from WINDOW_BEFORE ahead of REF's PWL
 # edge to WINDOW_AFTER past the charge window's end, and over the DAC step, and keep DETECTOR_STEP for the
 # rest of the cycle.
 WINDOW_STEP = 4e-12
 WINDOW_BEFORE = 20e-12
 WINDOW_AFTER = 100e-12  # for time errors up to 100 ps
+GATE_EDGE = 1e-12
 DCO_EDGE = 0.008  # dco.va's edge width on SA4, about 10 ps from 12 to 88%
 STAGE_SPREAD = 2e-12
 
@@ -222,7 +222,8 @@ Cclkref clkref 0 1f
 """
 
 
-def detector_deck(corner, found, title, body, stop, probes, output, osdi=(), step=DETECTOR_STEP):
+def detector_deck(corner, found, title, body, stop, probes, output, osdi=(), step=DETECTOR_STEP,
+                  option=LATCH_OPTION):
     """Bias and the detector on transistors, started from the supply's operating point.
 
     The ladder and regulator play no part here, so resistors that hold IBLAD and IBLDO at their operating
@@ -232,7 +233,7 @@ def detector_deck(corner, found, title, body, stop, probes, output, osdi=(), ste
     loads = "".join(f"pre_osdi {path}\n" for path in osdi)
     (corner.folder / "cpu.sh").write_text(CPU_SCRIPT)
     return f"""* Cupvane {title} at {corner.name}
-{detector_lines(corner, state, body)}{LATCH_OPTION}
+{detector_lines(corner, state, body)}{option}
 .tran 2p {stop:.6e} 0 {step:g} uic
 .control
 {loads}run
@@ -336,21 +337,27 @@ def prepared_detector(corner, found, trim, lead, offset):
     return {"lines": lines, "delay": float(np.mean(delays)), "window": window, "zones": zones}
 
 
-def window_grid(first, zones):
-    """Breakpoints every WINDOW_STEP across the given parts of every cycle, from the REF edge first on.
+def window_gate(first, zones):
+    """A gate that is high across the given parts of every cycle, from the REF edge first on, and the step
+    guard (model/step_guard.va) that holds the step to WINDOW_STEP while it is high.
 
-    ngspice cuts its step at each breakpoint, so the detector's edges there are stepped as finely as in a
-    run at WINDOW_STEP throughout, where the rest of the cycle keeps DETECTOR_STEP.
+    The guard bounds the step through OSDI's truncation call and places no breakpoints, so the detector's
+    edges there are stepped as finely as in a run at WINDOW_STEP throughout, with the trapezoidal rule,
+    while the rest of the cycle keeps DETECTOR_STEP. The gate's corners are its only breakpoints.
     """
-    start = first + zones[0][0]
+    start = first + zones[0][0] - GATE_EDGE
     points = [(0.0, 0.0)]
     for begin, end in zones:
-        for time in np.arange(begin - zones[0][0], end - zones[0][0] + WINDOW_STEP / 2, WINDOW_STEP):
-            if time > points[-1][0] + WINDOW_STEP / 2:
-                points.append((float(time), float(len(points) % 2)))
+        begin, end = begin - zones[0][0] + GATE_EDGE, end - zones[0][0] + GATE_EDGE
+        if begin > points[-1][0] + GATE_EDGE:
+            points.append((begin - GATE_EDGE, 0.0))
+        points += [(begin, 1.0), (end, 1.0), (end + GATE_EDGE, 0.0)]
+    if not all(later > earlier for (earlier, _), (later, _) in zip(points, points[1:])) or points[-1][0] >= T_REF:
+        raise BenchError(f"the window gate's zones overlap or leave the cycle: {zones}")
     points.append((T_REF, 0.0))
     text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
-    return f"Vgrid grid 0 pwl({text}) r=0 td={start:.9e}\nRgrid grid 0 1k\n"
+    return (f"Vgrid grid 0 pwl({text}) r=0 td={start:.9e}\nRgrid grid 0 1k\n"
+            f"Nguard grid step_guard_model fine={WINDOW_STEP:g}\n")
 
 
 def trim_preset(corner, found):
@@ -567,7 +574,7 @@ def progress(text):
         print(text, flush=True)
 
 
-def settling_run(corner, found, trim, name, rising, gear, first_div, grid_from=0):
+def settling_run(corner, found, trim, name, rising, gear, first_div):
     """Detector on transistors, oscillator and dividers behavioural, logic through d_cosim.
 
     Returns the paired cycles, a table of every compare (FI, FP, DEC, VS2 and the comparator's reference),
@@ -590,13 +597,14 @@ def settling_run(corner, found, trim, name, rising, gear, first_div, grid_from=0
 * oscillator and dividers
 {oscillator}
 * detector's start and step
-{prepared['lines']}{window_grid(rising[0] + grid_from * T_REF, prepared['zones'])}"""
+{prepared['lines']}{window_gate(rising[0], prepared['zones'])}"""
     codes = bus("fi", 12) + bus("fp", 3)
     names = ["v(ref)", "v(div)", "v(dec)", "v(fdco)", "v(ndco#dev)", "v(xdet.cmp)", "v(xdet.vs2)",
              "v(xdet.xcomp.vref)", "v(xdet.vs1)", "v(xdet.shr)"] + [f"v({code})" for code in codes]
     progress(f"{name} run started: {len(rising) - 1} reference cycles, {stop * 1e9:.1f} ns, output stage "
              f"{prepared['delay'] * 1e12:.1f} ps, charge window ends {prepared['window'] * 1e12:.1f} ps after DIV")
-    text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(names), name, osdi=[DCO_OSDI])
+    text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(names), name,
+                         osdi=[DCO_OSDI], option=GUARDED_OPTION)
     run_ngspice(text, corner.folder, name, stop)
     seconds = cpu_seconds(corner.folder, name)
     data = waves.read_wrdata(corner.folder / f"{name}.txt", names)
@@ -651,8 +659,7 @@ def lock_run(corner, found, trim):
     first = first_div - START_ERROR - REF_CROSSING
     rising = [first - T_REF] + [first + n * T_REF for n in range(LOCK_CYCLES + 1)]
     gear = [(0.0, 1), (first + ACQUIRE * T_REF + 3e-9, 0)]
-    result, table, data, seconds = settling_run(corner, found, trim, "lock", rising, gear, first_div,
-                                                grid_from=GRID_FROM)
+    result, table, data, seconds = settling_run(corner, found, trim, "lock", rising, gear, first_div)
     np.savetxt(corner.folder / "lock_te.csv", np.column_stack([result.ref, result.te]), header="ref_s te_s",
                comments="")
 
@@ -744,8 +751,9 @@ def replay_run(corner, found, trim, cycles, name):
     body += divider_shifts(rising, errors, vdd)
     body += (f"Ndco fdco sa4 dco_model\n.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} "
              f"phase={(phase + 0.5) % 1.0:.15f} vdd={vdd:.4f} rout=100 width={DCO_EDGE:g}\n{divider_stage()}")
-    body += prepared["lines"] + window_grid(rising[0], prepared["zones"])
-    text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(REPLAY_PROBES), name, osdi=[DCO_OSDI])
+    body += prepared["lines"] + window_gate(rising[0], prepared["zones"])
+    text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(REPLAY_PROBES), name,
+                         osdi=[DCO_OSDI], option=GUARDED_OPTION)
     run_ngspice(text, corner.folder, name, stop)
     return replay_record(corner, name, len(cycles), rising[0] - T_REF / 8)
 

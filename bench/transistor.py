@@ -71,7 +71,8 @@ def start_lines(values, rename=lambda node: node):
     VREG falls by 10 mV, which its integrator takes hundreds of nanoseconds to forget. So every saved
     net is tied to its value through 10 milliohms until the internal nodes have settled, and then let go.
     VREG is let go two ring periods later, at the ring phase it was saved at, because a ring restarting
-    on the bare output capacitor pulled it down by 0.7 mV.
+    on the bare output capacitor pulled it down by 0.7 mV. The tie is model/node_hold.va, which draws
+    V(hold) * (V(net) - saved) as a B source of that expression did, at a small part of its cost.
     """
     lines = []
     for node, value in sorted(values.items()):
@@ -80,7 +81,7 @@ def start_lines(values, rename=lambda node: node):
         name = rename(node)
         hold = "hold_vreg" if node == "vreg" else "hold"
         lines.append(f".ic v({name})={value:.7g}")
-        lines.append(f"Bhold_{name.replace('.', '_')} {name} 0 I = v({hold})*(v({name}) - {value:.7g})")
+        lines.append(f"Nhold_{name.replace('.', '_')} {name} {hold} node_hold_model v0={value:.7g}")
     return "\n".join(lines) + "\n"
 
 

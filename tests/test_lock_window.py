@@ -1,4 +1,4 @@
-"""The loop bench's settled-window test, its charge-window breakpoints and its DIV output stage."""
+"""The loop bench's settled-window test, its charge-window gate and its DIV output stage."""
 
 import re
 
@@ -7,8 +7,8 @@ import pytest
 
 from analysis.lock import time_error
 from bench.common import BenchError
-from bench.loop import (LOCK_CYCLES, T_REF, WINDOW_STEP, divider_stage, lock_point, lock_window,
-                        window_grid)
+from bench.loop import (GATE_EDGE, LOCK_CYCLES, T_REF, WINDOW_STEP, divider_stage, lock_point, lock_window,
+                        window_gate)
 
 
 def locked(te, codes, late):
@@ -54,21 +54,30 @@ def test_decisions_all_one_way_are_not_settled():
     assert not window["both"] and not window["settled"]
 
 
-def test_grid_repeats_every_reference_period_with_the_window_step():
-    text = window_grid(2e-9, [(-20e-12, 200e-12), (500e-12, 640e-12)])
+def gate_points(text):
     points = [float(value) for value in re.search(r"pwl\(([^)]*)\)", text).group(1).split()]
-    times = np.array(points[0::2])
-    assert "r=0" in text and "td=1.980000000e-09" in text
+    return np.array(points[0::2]), np.array(points[1::2])
+
+
+def test_gate_repeats_every_reference_period_high_across_the_zones():
+    text = window_gate(2e-9, [(-20e-12, 200e-12), (500e-12, 640e-12)])
+    times, levels = gate_points(text)
+    assert "r=0" in text and "td=1.979000000e-09" in text
     assert times[-1] == pytest.approx(T_REF)
     assert np.all(np.diff(times) > 0)
-    steps = np.diff(times[1:-1])
-    assert np.max(steps[steps < 100e-12]) == pytest.approx(WINDOW_STEP, rel=1e-6)
-    # from td: the first part starts at 0, the second 520 ps later and ends 660 ps after td
-    assert times[1] == pytest.approx(WINDOW_STEP, rel=1e-6)
-    assert times[1:-1].max() == pytest.approx(660e-12, abs=WINDOW_STEP / 2)
-    assert np.any(np.isclose(times, 520e-12, atol=WINDOW_STEP / 2))
-    levels = points[1::2]
     assert set(levels) <= {0.0, 1.0}
+    # from td: high from GATE_EDGE to 221 ps and from 521 to 661 ps, low elsewhere
+    high = times[levels == 1.0]
+    assert high == pytest.approx([GATE_EDGE, 221e-12, 521e-12, 661e-12], abs=1e-15)
+    assert levels[0] == 0.0 and levels[-1] == 0.0
+    assert re.search(rf"^Nguard grid step_guard_model fine={WINDOW_STEP:g}$", text, re.MULTILINE)
+
+
+def test_gate_refuses_zones_that_overlap_or_leave_the_cycle():
+    with pytest.raises(BenchError):
+        window_gate(2e-9, [(-20e-12, 200e-12), (150e-12, 640e-12)])
+    with pytest.raises(BenchError):
+        window_gate(2e-9, [(-20e-12, T_REF)])
 
 
 def test_output_stage_is_the_dividers_own():

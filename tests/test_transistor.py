@@ -36,8 +36,8 @@ def test_start_lines_rename_and_hold():
     text = start_lines({"vreg": 0.4748, "r0": 0.1, "clk_out": 0.7, "divb": 0.0, "fi3": 0.7, "vdd_pad": 0.7,
                         "n.xring.np0#di": 0.47, "rstn_src": 0.7, "hold": 0.0, "reached": 1e-8}, in_pll)
     assert ".ic v(xpll.vreg)=0.4748" in text
-    assert "Bhold_xpll_vreg xpll.vreg 0 I = v(hold_vreg)*(v(xpll.vreg) - 0.4748)" in text
-    assert "Bhold_xpll_r0 xpll.r0 0 I = v(hold)*(v(xpll.r0) - 0.1)" in text
+    assert "Nhold_xpll_vreg xpll.vreg hold_vreg node_hold_model v0=0.4748" in text
+    assert "Nhold_xpll_r0 xpll.r0 hold node_hold_model v0=0.1" in text
     assert ".ic v(clk_out)=0.7" in text
     assert ".ic v(xpll.xpulse.divb)=0" in text
     for skipped in ("fi3", "vdd_pad", "#", "rstn", "v(hold)=", "v(xpll.hold", "reached"):

@@ -1141,3 +1141,61 @@ run starts, as it moved VREG in the transistor run.
 
 Fix: the bias's nets and IBLDO, IBLAD and IBCHG are held at their operating point for the first 20 ps,
 like the detector's, through the transistor run's hold conductances.
+
+## Breakpoints every 4 ps cost four to five time points each
+
+Seen: the step run at tt took 1,235 accepted time points a reference cycle and 4,130 Newton iterations,
+where the 4 ps window step over about 550 ps of each cycle asks for some 140 points more than a 20 ps step
+throughout. Its lock and step runs were the largest part of CI's 330 CPU minutes.
+
+Cause: ngspice treats a breakpoint as a corner. At each one it cuts the integration order to one and the
+next step to a tenth of the gap to the next breakpoint, and then lets the step double, so each 4 ps of the
+window cost four to five points, stepped by backward Euler after every corner.
+
+Fix: model/step_guard.va, a device of one gate terminal that bounds the step with $bound_step while its
+gate is high. ngspice takes the bound through OSDI's truncation call, so the window is stepped at 4 ps by
+the trapezoidal rule, with the gate's four corners a cycle as its only breakpoints. The loop bench's
+settling and replay runs and the detector bench use it. On 40 cycles of the step run at tt, against the
+same run at a 2 ps step throughout, the guard (with chgtol at 3e-16, see below) kept VS2 at the compares
+within 0.046 mV and VS1 before SHR within 0.20 mV up to the first flipped decision (taken 23 uV from the
+threshold), where the breakpoints read 0.020 and 0.077 mV, with 59% of the iterations. This 2 ps check was
+made at tt only. The detector bench at tt took 8.7 CPU minutes against 14.4 with the same ten seeds and
+static_error_ps 6.35 against 6.54 ps; eight seeds kept their trim code and two moved by one code, each from
+a residue near a whole LSB.
+
+## A first gate with its corners out of order
+
+Seen: ngspice warned "voltage source vgrid has non-increasing PWL time points" in the first loop bench run
+with the step guard, whose step and lock runs then counted 161 and 177 time reversals between ngspice and
+Icarus, all about 15 ps after a REF edge, against none in the hand-made test deck.
+
+Cause: the gate put its ramp up 1 ps before a zone that starts at the PWL's time zero, so its second
+point lay after its third.
+
+Fix: the gate's times start one ramp before the first zone, and the bench refuses zones that overlap or
+leave the cycle; tests/test_lock_window.py holds both.
+
+## chgtol at 3e-16 moved the gain run at a 20 ps step
+
+Seen: with chgtol at 3e-16 on every detector deck, the loop bench's gain run at tt read T_mid 178.4 ps and
+K_SPD 1.97 mV/ps against 159.2 ps and 2.22 mV/ps at 1e-16, and the trim run a trim LSB of 6.30 against
+4.99 mV.
+
+Cause: those runs have no window step. At 20 ps the step control is all that places points on the
+StrongARM's and the pulse generator's edges, and chgtol is its bound for nets of a few femtofarads.
+
+Fix: decks without the step guard keep 1e-16. It also shows that the gain and trim runs' figures depend
+on their step: they are listed in signoff/pending (gain_run_div_edge) until they take the guard too.
+
+## B sources that held the start took a quarter of the run time
+
+Seen: the step run's deck has 186 B sources of the form V(hold) * (V(net) - saved), which hold a saved
+state for the first 20 ps, and the transistor run has 380. The same 40 cycles at tt took 263.5 s with them
+and 200.6 s with them deleted, at the same 97,000 iterations.
+
+Cause: ngspice evaluates a B source's parsed expression and its derivatives at every Newton iteration,
+long after the hold has been let go.
+
+Fix: model/node_hold.va draws the same current as a compiled device. The same 40 cycles took 192.4 s with
+it, and VS2 at the compares and VS1 before SHR stayed within 1.1 and 5.1 uV of the B-source run, with every
+decision kept. tests/test_osdi_devices.py runs both forms in ngspice.
