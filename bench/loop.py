@@ -75,7 +75,8 @@ WINDOW_STEP = 4e-12
 WINDOW_BEFORE = 20e-12
 WINDOW_AFTER = 100e-12  # for time errors up to 100 ps
 GATE_EDGE = 1e-12
-DCO_EDGE = 0.008  # dco.va's edge width on SA4, about 10 ps from 12 to 88%
+# dco.va's SA4 edge takes 2 atanh(0.6) / (2 pi) = 0.2206 of width / F_REF from 80 to 20%.
+DCO_EDGE_SHARE = 2 * np.arctanh(0.6) / (2 * np.pi)
 STAGE_SPREAD = 2e-12
 
 
@@ -262,6 +263,57 @@ def cpu_seconds(folder, output):
     except (OSError, IndexError, ValueError):
         raise BenchError(f"no CPU time in {path}") from None
     return ticks / os.sysconf("SC_CLK_TCK")
+
+
+def transitions(time, wave, vdd, start, direction):
+    """Times from 20 to 80% of VDD of each whole edge after start (80 to 20% for falling edges)."""
+    first, last = (0.2, 0.8) if direction == "rising" else (0.8, 0.2)
+    begins = edges.window(edges.crossings(time, wave, first * vdd, direction), start)
+    ends = edges.window(edges.crossings(time, wave, last * vdd, direction), start)
+    spans = [end - begins[begins < end][-1] for end in ends if np.any(begins < end)]
+    return np.array([span for span in spans if span < 100e-12])
+
+
+def divider_edge(corner):
+    """dco.va's edge width that gives SA4 div8to10's own falling edge at this corner, from a short run of
+    div8to10 alone with the pulse generator's DIV inverter as its load.
+
+    SA4 falls where DIV rises, and the detector times that edge. With one width for every corner the
+    settling decks' DIV rose in 10.4 ps (20 to 80%) at ss where the transistor run's rose in 13.2 ps, and
+    their lock point lay 1.0 ps from the transistor run's.
+    """
+    from bench.detector import divider_lines
+
+    vdd = corner.vdd
+    start = 1e-9
+    stop = start + 3.5 * T_REF
+    deck = f"""* Cupvane divider edge at {corner.name}
+{corner.includes()}{SUPPLY}.ic v(vdd)={vdd:.4f}
+{divider_lines(vdd, start)}Nloadp divb div vdd vdd pmos_rvt nfin=8
+Nloadn divb div 0 0 nmos_rvt nfin=8
+Cdivb divb 0 {{cwire}}
+{LATCH_OPTION}
+.tran 1p {stop:.6e} 0 1p uic
+.control
+run
+{REACHED}set numdgt=15
+wrdata divider_edge.txt v(xdivider.sa4) v(div)
+.endc
+.end
+"""
+    run_ngspice(deck, corner.folder, "divider_edge", stop)
+    data = waves.read_wrdata(corner.folder / "divider_edge.txt", ["v(xdivider.sa4)", "v(div)"])
+    time = data["time"]
+    falls = transitions(time, data["v(xdivider.sa4)"], vdd, start + T_REF, "falling")
+    rises = transitions(time, data["v(div)"], vdd, start + T_REF, "rising")
+    if falls.size < 2 or rises.size < 2:
+        raise BenchError(f"div8to10 alone gave {falls.size} SA4 and {rises.size} DIV edges after its first")
+    fall = float(np.median(falls))
+    rise = float(np.median(rises))
+    width = fall * F_REF / DCO_EDGE_SHARE
+    progress(f"divider edge: SA4 falls in {fall * 1e12:.2f} ps and DIV rises in {rise * 1e12:.2f} ps (20 to 80%), "
+             f"dco.va width {width:.5f}")
+    return {"dco_width": width, "sa4_fall": fall, "div_rise": rise}
 
 
 def divider_stage():
@@ -542,7 +594,7 @@ def dco_block(vdd, found, first_div, delay):
     phase = (-found["f_4"] / N * (first_div - delay)) % 1.0
     text = f"""Bfreq fdco 0 V = ({f_zero:.6e} + {found['k_fi']:.6e}*(({code})/{vdd:.4f} - {found['fi']}) + {found['k_fp']:.6e}*({fp_code})/{vdd:.4f})/1e9
 Ndco fdco sa4 dco_model
-.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} phase={(phase + 0.5) % 1.0:.15f} vdd={vdd:.4f} rout=100 width={DCO_EDGE:g}
+.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} phase={(phase + 0.5) % 1.0:.15f} vdd={vdd:.4f} rout=100 width={found['dco_width']:.6g}
 {divider_stage()}"""
     return text, phase
 
@@ -621,6 +673,7 @@ def settling_run(corner, found, trim, name, rising, gear, first_div):
         raise BenchError(f"{name}: the DIV wave has {drawn.size} edges against {phased.size} of the "
                          f"oscillator's phase")
     delays = drawn - phased
+    rise = np.median(transitions(time, data["v(div)"], vdd, 1e-9, "rising"))
     if np.ptp(delays) > STAGE_SPREAD:
         raise BenchError(f"{name}: the output stage's delay spans {delays.min() * 1e12:.2f} to "
                          f"{delays.max() * 1e12:.2f} ps")
@@ -641,7 +694,7 @@ def settling_run(corner, found, trim, name, rising, gear, first_div):
                header=" ".join(table), comments="", fmt="%.12g")
     progress(f"{name} run done: {result.te.size} paired cycles, {compares.size} compares, "
              f"{seconds / 60:.1f} CPU minutes, {iterations(corner.folder, name)} iterations, output stage "
-             f"{delays.mean() * 1e12:.2f} ps ({np.ptp(delays) * 1e12:.2f} ps pp)")
+             f"{delays.mean() * 1e12:.2f} ps ({np.ptp(delays) * 1e12:.2f} ps pp), DIV rises in {rise * 1e12:.2f} ps")
     return result, table, data, seconds
 
 
@@ -750,7 +803,8 @@ def replay_run(corner, found, trim, cycles, name):
     body += code_sources("nsd", 4, [(rising[n] - 1e-9, cycles[n][2]) for n in range(len(cycles))], vdd)
     body += divider_shifts(rising, errors, vdd)
     body += (f"Ndco fdco sa4 dco_model\n.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} "
-             f"phase={(phase + 0.5) % 1.0:.15f} vdd={vdd:.4f} rout=100 width={DCO_EDGE:g}\n{divider_stage()}")
+             f"phase={(phase + 0.5) % 1.0:.15f} vdd={vdd:.4f} rout=100 width={found['dco_width']:.6g}\n"
+             f"{divider_stage()}")
     body += prepared["lines"] + window_gate(rising[0], prepared["zones"])
     text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(REPLAY_PROBES), name,
                          osdi=[DCO_OSDI], option=GUARDED_OPTION)
@@ -1058,6 +1112,7 @@ def main():
         raise BenchError(f"{DCO_OSDI} does not exist (make osdi builds the oscillator model)")
     progress("presets")
     found = presets(corner)
+    found.update(divider_edge(corner.moved("divider")))
     trim = trim_preset(corner, found)
     gains = detector_gains(corner.moved("gains"), found)
     (corner.folder / "presets.json").write_text(json.dumps({**found, **trim, **gains}, indent=1))
@@ -1072,6 +1127,9 @@ def main():
     figure("v_fb_mv", gains["v_fb"] * 1e3)
     figure("alpha", gains["alpha"])
     figure("t_mid_ps", gains["t_mid"] * 1e12)
+    figure("sa4_fall_ps", found["sa4_fall"] * 1e12)
+    figure("div_rise_ps", found["div_rise"] * 1e12)
+    figure("dco_width", found["dco_width"])
     figure("preset_cpu_min", children_seconds() / 60)
 
     # The three runs share nothing, so they go on side by side in their own folders.

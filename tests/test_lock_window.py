@@ -114,13 +114,14 @@ def test_missing_output_stage_fails(monkeypatch, tmp_path):
 def test_dco_drives_sa4_half_a_cycle_from_the_div_phase():
     from bench.loop import F_REF, N, dco_block
 
-    found = {"f_4": N * F_REF, "k_fp": 0.67e6, "k_fi": 0.23e6, "fi": 1552}
+    found = {"f_4": N * F_REF, "k_fp": 0.67e6, "k_fi": 0.23e6, "fi": 1552, "dco_width": 0.0123}
     text, phase = dco_block(0.7, found, 6e-9, 8e-12)
     # SA4 falls, and DIV rises a stage delay later, where the returned phase is whole
     assert phase == pytest.approx((-F_REF * (6e-9 - 8e-12)) % 1.0, abs=1e-12)
     model = float(re.search(r"phase=([0-9.]+)", text).group(1))
     assert model == pytest.approx((phase + 0.5) % 1.0, abs=1e-12)
     assert "Ndco fdco sa4 dco_model" in text and "Nop_stage div sa4" in text
+    assert "width=0.0123" in text
 
 
 def test_report_prints_lock_figures_only_for_a_settled_window(capsys):
