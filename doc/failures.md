@@ -1199,3 +1199,21 @@ long after the hold has been let go.
 Fix: model/node_hold.va draws the same current as a compiled device. The same 40 cycles took 192.4 s with
 it, and VS2 at the compares and VS1 before SHR stayed within 1.1 and 5.1 uV of the B-source run, with every
 decision kept. tests/test_osdi_devices.py runs both forms in ngspice.
+
+## The settling decks' lock point left the 1 ps band at ss
+
+Seen: with the step guard the loop bench read lock_point_diff_ps 1.003 at ss_125c (0.53 at tt), against
+the project row's 1 ps. The per-cycle shifts rose from 0.48 to 1.24 ps over the replay, and a replay of
+the same cycles at a 2 ps step read VS1 within 0.1 mV of the guarded one, so the numerics were not the
+cause.
+
+Cause: dco.va drove SA4 with one edge width at every corner, which gave the settling decks' DIV a
+20 to 80% rise of 7.6 ps at tt and 10.4 ps at ss, where the transistor run's DIV rose in 8.8 and 13.2 ps.
+The pulse generator's DIV inverter switches at its own threshold, so a faster edge moved the window's end.
+
+Fix: the loop bench runs div8to10 alone at each corner (the pulse generator's DIV inverter as its load)
+and sets dco.va's width from SA4's 80 to 20% fall (8.4, 11.1 and 15.7 ps at ff, tt and ss). The settling
+decks' DIV then rose in 5.8, 8.2 and 12.4 ps, and lock_point_diff_ps read -0.01, 0.29 and 0.36 ps at ff,
+tt and ss (runs of the loop bench at each corner, before CI). The prepared detector state still takes a
+12 ps PWL edge on SA4, so the runs start 0.8 to 2.2 ps further from their lock point than asked
+(start_error_ps 62 to 65 ps against 61); that moves no figure read after acquisition.
