@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench: presets, settling run and transistor run of the closed loop at N = 20."""
 
+import functools
 import json
 import math
 import os
@@ -52,8 +53,8 @@ REF_CROSSING = 10e-12
 DETECTOR_STEP = 20e-12
 # The StrongARM's latch nodes hold far less charge than ngspice's default chgtol (1e-14 C), so the step
 # control never sees their regeneration. At ff -40 C that stopped the detector runs, so the decks without a
-# window step (the gain, trim and threshold runs) keep 1e-16. The decks whose windows the step guard holds
-# at WINDOW_STEP (the settling and replay runs) take 3e-16. On 40 cycles of the step run at tt, against the
+# window step (the trim run and the divider's edge) keep 1e-16. The decks whose windows the step guard holds
+# at WINDOW_STEP (the settling runs and the open-loop gain, threshold and replay runs) take 3e-16. On 40 cycles of the step run at tt, against the
 # same run at a 2 ps step throughout, the guard with 3e-16 moved VS2 at the compares by at most 0.046 mV and
 # VS1 before SHR by at most 0.20 mV up to the first flipped decision, which was taken 23 uV from the
 # threshold, with 59% of the Newton iterations of 4 ps breakpoints with 1e-16 (97,044 against 165,362; the
@@ -347,8 +348,10 @@ def prepared_detector(corner, found, trim, lead, offset):
     SA4's fall to DIV's rise, and the charge window's end after DIV's rise (CHG falling).
     """
     supply = supply_state(corner, corner.folder, "prepare_op", found["band"], found["vref"] / found["current"])
+    # SA4's PWL ramp falls from 80 to 20% in 0.6 of its length, as div8to10's own edge does at this corner.
+    divider = functools.partial(stage_divider, edge=found["sa4_fall"] / 0.6)
     values, div, data = detector_alone(corner, corner.folder, trim, corner.vdd, supply["ibchg"], lead,
-                                       T_REF / 2, offset, stage_divider, whole=True)
+                                       T_REF / 2, offset, divider, whole=True)
     time, vdd = data["time"], corner.vdd
     rising = edges.crossings(time, data["div"], vdd / 2, "rising")
     falling = edges.crossings(time, data["xdet.chg"], vdd / 2, "falling")
@@ -464,36 +467,20 @@ def divider_shifts(rising, errors, vdd):
 def detector_gains(corner, found, cycles=GAIN_CYCLES):
     """K_SPD, T_mid, the DAC's steps and the sharing factor from a short run of the transistor detector.
 
-    DIV comes from dco.va, as in the settling runs, and is moved between cycles to set each cycle's time
-    error. VS1 is read 20 ps before DVC rises (window charge) and 20 ps before SHR rises (with the DAC
+    The settling decks' detector and DIV path run open loop, DIV moved between cycles to set each cycle's
+    time error. VS1 is read 20 ps before DVC rises (window charge) and 20 ps before SHR rises (with the DAC
     step), VS2 before SHR rises and 20 ps after SHR falls.
     """
-    vdd = corner.vdd
-    rising = [1e-9 + n * T_REF for n in range(len(cycles))]
-    stop = rising[-1] + 2.5e-9
-    errors = [cycle[0] for cycle in cycles]
-    phase = (-F_REF * (rising[0] + REF_CROSSING + errors[0])) % 1.0
-    body = level_source("cal", 0.0) + ref_pwl(rising, stop, vdd)
-    body += code_sources("trim", 7, [(rising[n] - 1e-9, cycles[n][1]) for n in range(len(cycles))], vdd)
-    body += code_sources("nsu", 4, [(rising[n] - 1e-9, cycles[n][2]) for n in range(len(cycles))], vdd)
-    body += code_sources("nsd", 4, [(rising[n] - 1e-9, cycles[n][3]) for n in range(len(cycles))], vdd)
-    body += divider_shifts(rising, errors, vdd)
-    body += (f"Ndco fdco div dco_model\n.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} phase={phase:.15f} "
-             f"vdd={vdd:.4f} rout=100\n")
-    names = ["v(ref)", "v(ndco#dev)", "v(xdet.vs1)", "v(xdet.vs2)", "v(xdet.dvc)", "v(xdet.shr)"]
-    text = detector_deck(corner, found, "detector gains", body, stop, " ".join(names), "gains", osdi=[DCO_OSDI])
-    run_ngspice(text, corner.folder, "gains", stop)
+    names = ["v(ref)", "v(div)", "v(xdet.vs1)", "v(xdet.vs2)", "v(xdet.dvc)", "v(xdet.shr)"]
+    first = open_loop_run(corner, found, cycles, "gains", names)
     data = waves.read_wrdata(corner.folder / "gains.txt", names)
-    return gains_from_record(data, rising, cycles, phase, vdd)
+    rising = [first + n * T_REF for n in range(len(cycles))]
+    return gains_from_record(data, rising, cycles, corner.vdd)
 
 
-def gains_from_record(data, rising, cycles, phase, vdd):
+def gains_from_record(data, rising, cycles, vdd):
     time = data["time"]
-    ref_edges = edges.crossings(time, data["v(ref)"], vdd / 2, "rising")
-    div = div_edges(time, data["v(ndco#dev)"], phase)
-    result = lock.time_error(ref_edges, div, time[-1], T_REF)
-    if result.te.size != len(cycles):
-        raise BenchError(f"detector gain run: {result.te.size} paired cycles against {len(cycles)}")
+    result = drawn_time_error(time, data, vdd, rising[0] - T_REF / 8, len(cycles), "detector gain run")
     dvc = edges.crossings(time, data["v(xdet.dvc)"], vdd / 2, "rising")
     shr_up = edges.crossings(time, data["v(xdet.shr)"], vdd / 2, "rising")
     shr_down = edges.crossings(time, data["v(xdet.shr)"], vdd / 2, "falling")
@@ -784,32 +771,55 @@ REPLAY_PROBES = ["v(ref)", "v(div)", "v(dec)", "v(xdet.vs1)", "v(xdet.vs2)", "v(
                  "v(xdet.xcomp.vref)"]
 
 
-def replay_run(corner, found, trim, cycles, name):
-    """The settling decks' detector, DIV path and start, open loop over given cycles.
+def open_loop_run(corner, found, cycles, name, probes):
+    """The settling decks' detector, DIV path, start and step, open loop over given cycles.
 
-    cycles holds each cycle's time error at DIV (s) and its NSU and NSD codes. DIV is moved between the
-    cycles as in the gain run. Returns each cycle's te, VS1 before SHR and VS2 at CMP (both from the
-    comparator's reference), DEC, and the run's iterations.
+    cycles holds each cycle's time error at DIV (s) and its TRIM, NSU and NSD codes. DIV is moved between
+    the cycles by the oscillator's frequency, and the guarded part of each cycle reaches back to the
+    earliest DIV edge. Returns the first REF edge.
     """
     vdd = corner.vdd
     rising = [1e-9 + n * T_REF for n in range(len(cycles))]
     stop = rising[-1] + 2.5e-9
-    prepared = prepared_detector(corner, found, trim, rising[0], cycles[0][0])
-    errors = [te - prepared["delay"] for te, _, _ in cycles]
+    prepared = prepared_detector(corner, found, {"trim": cycles[0][1]}, rising[0], cycles[0][0])
+    errors = [cycle[0] - prepared["delay"] for cycle in cycles]
     phase = (-F_REF * (rising[0] + REF_CROSSING + errors[0])) % 1.0
+    zones = prepared["zones"]
+    earliest = REF_CROSSING + min(cycle[0] for cycle in cycles) - WINDOW_BEFORE
+    zones = [(min(zones[0][0], earliest), zones[0][1])] + zones[1:]
     body = level_source("cal", 0.0) + ref_pwl(rising, stop, vdd)
-    body += code_sources("trim", 7, [(0.0, trim["trim"])], vdd)
-    body += code_sources("nsu", 4, [(rising[n] - 1e-9, cycles[n][1]) for n in range(len(cycles))], vdd)
-    body += code_sources("nsd", 4, [(rising[n] - 1e-9, cycles[n][2]) for n in range(len(cycles))], vdd)
+    for bus_name, width, column in (("trim", 7, 1), ("nsu", 4, 2), ("nsd", 4, 3)):
+        body += code_sources(bus_name, width, [(rising[n] - 1e-9, cycles[n][column]) for n in range(len(cycles))],
+                             vdd)
     body += divider_shifts(rising, errors, vdd)
     body += (f"Ndco fdco sa4 dco_model\n.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} "
              f"phase={(phase + 0.5) % 1.0:.15f} vdd={vdd:.4f} rout=100 width={found['dco_width']:.6g}\n"
              f"{divider_stage()}")
-    body += prepared["lines"] + window_gate(rising[0], prepared["zones"])
-    text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(REPLAY_PROBES), name,
+    body += prepared["lines"] + window_gate(rising[0], zones)
+    text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(probes), name,
                          osdi=[DCO_OSDI], option=GUARDED_OPTION)
     run_ngspice(text, corner.folder, name, stop)
-    return replay_record(corner, name, len(cycles), rising[0] - T_REF / 8)
+    return rising[0]
+
+
+def drawn_time_error(time, data, vdd, start, count, name):
+    """Each cycle's time error from the REF and DIV waves at the detector, DIV's edges taken from start on."""
+    # DIV starts at 0 V and the stage lifts it at once, which is no edge.
+    result = lock.time_error(edges.crossings(time, data["v(ref)"], vdd / 2, "rising"),
+                             edges.window(edges.crossings(time, data["v(div)"], vdd / 2, "rising"), start),
+                             time[-1], T_REF)
+    if result.te.size != count:
+        raise BenchError(f"{name}: {result.te.size} paired cycles against {count}")
+    return result
+
+
+def replay_run(corner, found, trim, cycles, name):
+    """The settling decks' detector over given cycles of time error (s) and NSU and NSD codes, at the
+    preset TRIM. Returns each cycle's te, VS1 before SHR and VS2 at CMP (both from the comparator's
+    reference), DEC, and the run's iterations."""
+    first = open_loop_run(corner, found, [(te, trim["trim"], nsu, nsd) for te, nsu, nsd in cycles], name,
+                          REPLAY_PROBES)
+    return replay_record(corner, name, len(cycles), first - T_REF / 8)
 
 
 def replay_record(corner, name, count, start):
@@ -817,12 +827,7 @@ def replay_record(corner, name, count, start):
     vdd = corner.vdd
     data = waves.read_wrdata(corner.folder / f"{name}.txt", REPLAY_PROBES)
     time = data["time"]
-    # DIV starts at 0 V and the stage lifts it at once, which is no edge.
-    result = lock.time_error(edges.crossings(time, data["v(ref)"], vdd / 2, "rising"),
-                             edges.window(edges.crossings(time, data["v(div)"], vdd / 2, "rising"), start),
-                             time[-1], T_REF)
-    if result.te.size != count:
-        raise BenchError(f"{name}: {result.te.size} paired cycles against {count}")
+    result = drawn_time_error(time, data, vdd, start, count, name)
     levels = sampled_levels(time, data, result.ref, vdd, "xdet")
     decisions = np.array([np.interp(start + 3.5e-9, time, data["v(dec)"]) > vdd / 2 for start in result.ref])
     return {"te": result.te, "vs1": levels["vs1"], "vs2": levels["vs2"], "dec": decisions,
@@ -837,9 +842,6 @@ def step_delay(n):
 # threshold run: VS2 is led across VDD/2 +- THRESHOLD_SPAN in THRESHOLD_STEP a cycle
 THRESHOLD_SPAN = 12e-3
 THRESHOLD_STEP = 1e-3
-# At the detector decks' 20 ps maximum step, VS1 at tt read 2 to 7 mV off its line from cycle to cycle and
-# about 8 mV high, so the lock point came out 6 ps too early. At 5 ps it lies on its line within 0.3 mV.
-THRESHOLD_MAX_STEP = 5e-12
 
 
 def threshold_schedule(gains, trim, vdd):
@@ -861,39 +863,22 @@ def threshold_schedule(gains, trim, vdd):
 def threshold_run(corner, found, trim, gains):
     """VS2 at which the settling deck's comparator turns, and the time error that puts VS1 there.
 
-    The detector deck of the gain run with TRIM at its preset and the NS bits off leads VS2 through
-    THRESHOLD_SPAN either side of VDD/2. The comparator's offset lies midway between the highest VS2 - VREF
-    decided early and the lowest decided late, and the lock point is where a line through VS1 against the
-    time error crosses VREF plus that offset.
+    The settling decks' detector and DIV path with TRIM at its preset and the NS bits off leads VS2
+    through THRESHOLD_SPAN either side of VDD/2. The comparator's offset lies midway between the highest
+    VS2 - VREF decided early and the lowest decided late, and the lock point is where a line through VS1
+    against the time error crosses VREF plus that offset.
     """
-    vdd = corner.vdd
-    errors = threshold_schedule(gains, trim, vdd)
-    rising = [1e-9 + n * T_REF for n in range(len(errors))]
-    stop = rising[-1] + 2.5e-9
-    phase = (-F_REF * (rising[0] + REF_CROSSING + errors[0])) % 1.0
-    body = level_source("cal", 0.0) + ref_pwl(rising, stop, vdd)
-    body += code_sources("trim", 7, [(0.0, trim["trim"])], vdd)
-    body += "".join(level_source(name, 0.0) for name in bus("nsu", 4) + bus("nsd", 4))
-    body += divider_shifts(rising, errors, vdd)
-    body += (f"Ndco fdco div dco_model\n.model dco_model dco gain=1e9 n={N} f_ref={F_REF:.6e} phase={phase:.15f} "
-             f"vdd={vdd:.4f} rout=100\n")
-    names = ["v(ref)", "v(ndco#dev)", "v(dec)", "v(xdet.vs1)", "v(xdet.vs2)", "v(xdet.shr)", "v(xdet.cmp)",
-             "v(xdet.xcomp.vref)"]
+    errors = threshold_schedule(gains, trim, corner.vdd)
     progress(f"threshold run started: {len(errors)} cycles")
-    text = detector_deck(corner, found, "comparator threshold", body, stop, " ".join(names), "threshold",
-                         osdi=[DCO_OSDI], step=THRESHOLD_MAX_STEP)
-    run_ngspice(text, corner.folder, "threshold", stop)
-    seconds = cpu_seconds(corner.folder, "threshold")
-    data = waves.read_wrdata(corner.folder / "threshold.txt", names)
-    return threshold_from_record(data, rising, phase, vdd, seconds)
+    first = open_loop_run(corner, found, [(te, trim["trim"], 0, 0) for te in errors], "threshold", REPLAY_PROBES)
+    data = waves.read_wrdata(corner.folder / "threshold.txt", REPLAY_PROBES)
+    rising = [first + n * T_REF for n in range(len(errors))]
+    return threshold_from_record(data, rising, corner.vdd, cpu_seconds(corner.folder, "threshold"))
 
 
-def threshold_from_record(data, rising, phase, vdd, seconds):
+def threshold_from_record(data, rising, vdd, seconds):
     time = data["time"]
-    ref_edges = edges.crossings(time, data["v(ref)"], vdd / 2, "rising")
-    result = lock.time_error(ref_edges, div_edges(time, data["v(ndco#dev)"], phase), time[-1], T_REF)
-    if result.te.size != len(rising):
-        raise BenchError(f"threshold run: {result.te.size} paired cycles against {len(rising)}")
+    result = drawn_time_error(time, data, vdd, rising[0] - T_REF / 8, len(rising), "threshold run")
     shares = edges.crossings(time, data["v(xdet.shr)"], vdd / 2, "rising")
     compares = edges.crossings(time, data["v(xdet.cmp)"], vdd / 2, "rising")
     rows = []

@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 from analysis import edges, waves  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, RING_EXPONENT, ROOT, SOURCE_LOAD, SUPPLY, BenchError, Corner,  # noqa: E402
                           code_sources, cpu_seconds, figure, level_source, ring_current, run_ngspice)
-from bench.loop import detector_gains, HEADROOM  # noqa: E402
+from bench.loop import detector_gains, divider_edge, HEADROOM  # noqa: E402
 from bench import noise  # noqa: E402
 from model import loop_model, noise_budget  # noqa: E402
 
@@ -393,6 +393,7 @@ def main():
     delays = divider_run(corner)
     band = min(range(16), key=lambda b: abs(np.interp(supply["taps"][b], *zip(*sweep["table"])) - 5e9))
     found = {"band": band, "vref": supply["taps"][band], "current": sweep_current(sweep, supply["taps"][band])}
+    found.update(divider_edge(corner.moved("divider")))
     gains = detector_gains(corner.moved("gains"), found)
     tau_bias = fit_bias(supply["startup"], supply["tau_reg"])
     tau_filter = vref_filter(corner)

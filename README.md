@@ -88,10 +88,14 @@ The loop rows come from the two-run form that the specification allows, because 
 loop would take 6 to 10 hours a corner here (see the Simulation cost document). Presets come first. Then
 three chains go on side by side. The lock run starts 61 ps off with the detector, bias and supply on
 transistors and a behavioural oscillator fitted at that corner (`model/dco.va`). The oscillator's phase
-drives div8to10's own output inverter and wire load, the detector and bias start from a run of their own,
-and breakpoints hold the step to 4 ps from REF's edge to past the charge window's end and over the DAC
-step, so at equal time error the settling deck reads VS1 within 0.41 mV (tt) and 0.92 mV (ff) of a run at
-2 ps (1.04 mV at ff before the time errors are matched; replays by hand of 12 cycles, not CI). The run acquires
+drives div8to10's own output inverter and wire load, and the oscillator's edge is fitted at each corner
+so that the inverter's input falls as fast as it does in div8to10 run alone (80 to 20% in 8.4, 11.1 and
+15.7 ps at ff, tt and ss, printed as `sa4_fall_ps`). The detector and bias start from a run of their
+own. A small compiled device (`model/step_guard.va`) bounds the step to 4 ps from REF's edge to past the
+charge window's end and over the DAC step, and those decks run at chgtol 3e-16. Over 40 cycles of the
+step run at tt this deck read VS2 within 0.05 mV and VS1 within 0.20 mV of a run at a 2 ps step with
+chgtol 1e-16 up to the first decision that differed, one taken 23 uV from the threshold, with 59% of
+its iterations (a run by hand, not CI). The run acquires
 in the fast gear until cycle 70 and ends at cycle 160. Its lock figures are printed only when every
 compare of the final 64 cycles finds the 1x gear's codes (FP 3 and 6), the decisions go both ways, and
 the means of the window's first and last 16 cycles lie within 1 ps. In the CI run every window was a

@@ -1217,3 +1217,29 @@ decks' DIV then rose in 5.8, 8.2 and 12.4 ps, and lock_point_diff_ps read -0.01,
 tt and ss (runs of the loop bench at each corner, before CI). The prepared detector state still takes a
 12 ps PWL edge on SA4, so the runs start 0.8 to 2.2 ps further from their lock point than asked
 (start_error_ps 62 to 65 ps against 61); that moves no figure read after acquisition.
+
+## The threshold run's lock point lay 2 to 4 ps from the settling runs'
+
+Seen: in the clean-clone CI run of 4f0040b the threshold run put the settling deck's lock point at -1.95
+(tt), -5.88 (ss) and -1.21 ps (ff), while the step run, started there, dithered about +0.93, -5.42 and
++2.72 ps over its base cycles, and the lock run's window about +0.2, -6.3 and +2.3 ps. The step run's
+first cycle also landed 2.0 to 4.7 ps from the time error that it asked for.
+
+Cause: the threshold and gain runs drove the detector's DIV input from dco.va directly, at a 5 and a
+20 ps maximum step, where the settling runs take DIV through div8to10's output stage with the corner's own
+edge and the step guard. The prepared detector state was made with a 12 ps PWL edge on SA4, so the output
+stage's delay that placed the first DIV edge was 0.8 to 3.7 ps short.
+
+Fix: the gain, threshold and replay runs are one open-loop deck with the settling decks' detector, DIV
+path, prepared start, step guard and chgtol, and time errors read from DIV at the detector. The prepared
+state takes SA4's PWL edge from div8to10's own fall at the corner. The threshold run then put the lock
+point at +0.85 (tt), -5.55 (ss) and +2.35 ps (ff), and K_SPD read 2.02, 1.59 and 2.62 mV/ps where the
+direct DIV gave 2.22, 1.67 and 2.71 (runs of the loop bench at each corner, before CI).
+
+This was the fourth recorded attempt at step_agreement. With both runs now started at the same deck's
+lock point, step_mismatch_pct read 23.9% at tt and 23.1% at ss (32.8 and 36.9% before), but 59.0% at ff
+(46.5% before), all from the +4 ps step. At ff the settling run's VS2 falls 3.5 mV below its threshold
+after the step, where the model's falls 1.7 mV (at tt 1.3 against 2.0 mV), so the circuit's comparator
+turns three cycles later and its response overshoots by 2.2 ps. The model given the threshold run's slope
+near lock as K_SPD (2.99 against the gain run's 2.62 mV/ps) read 57.1%, so the gain alone does not
+explain it, and the row stays open.
