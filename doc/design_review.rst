@@ -367,9 +367,11 @@ to the detector and logic repairs, the devices and regulator round and the flow,
      - A threshold run measures the settling deck's comparator threshold and lock point. The model takes
        the threshold as its offset, each run starts at its own lock point, and each response is taken from
        the mean of its own 20 base cycles, with the pointwise maximum kept. Model runs show a 6 ps shift
-       scoring 0% and tau_fb x 2 and x 1/2 scoring 44 and 43%. After the 1x gear moved to FP 3 and 6
-       (LM-4) the settling run's dither of about 1.8 ps pp, out of phase with the model's, sets most of
-       the +4 ps step's figure, so the row stands open.
+       scoring 0% and tau_fb x 2 and x 1/2 scoring 44 and 43%. The gain and threshold runs share the
+       settling decks' detector, DIV path and start, so the threshold run's lock point is where the lock
+       run's window dithers. The +4 ps step then scored 23.9, 23.1 and 59.0% (tt, ss, ff). At tt and ss
+       the two runs' 1x-gear dither, out of phase, sets most of it, and at ff the settling run's VS2
+       falls twice as far as the model's after the step, so the row stands open.
      - Loop bench ``step_agreement``, ``tests/test_step_sensitivity.py``; open in the pending list.
      - partly
    * - LM-4
@@ -397,3 +399,10 @@ to the detector and logic repairs, the devices and regulator round and the flow,
        devices and regulator round.
      - Supply bench (``supply_pj``, figures ``pj_ring_pp_ps`` and ``pj_buffer_pp_ps``).
      - partly
+
+The same review found that CI cost 197 CPU minutes with half of this round's runs still to come, and the
+round's first clean-clone run took 330. The settling decks now bound their step in the charge window with
+a compiled step guard instead of breakpoints and run at chgtol 3e-16, and the saved start states are held
+by a compiled device instead of B sources. The final clean-clone CI run of commit 76423e4 took 35 minutes
+and 210.7 CPU minutes, inside the bars of 75 minutes and 250 CPU minutes (the Simulation cost document
+gives every bench's share).

@@ -34,27 +34,27 @@ in `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`.
 | band_low | at most 4.0 GHz at every corner, -40 and 125 C | worst 3.19 GHz (ff_m40c at 125 C) | band bench | transistors | met |
 | band_high | at least 5.0 GHz, same | worst 6.30 GHz (ss_125c at 125 C) | band bench | transistors | met |
 | band_overlap | at least 3% across 4.0 to 5.0 GHz, same | worst 5.64% (ff_m40c at -40 C), then 5.77% (tt_25c at -40 C) | band bench | transistors | met |
-| jitter | at most 5 ps rms, 10 kHz to 40 MHz | tt 1.30, ss 1.69, ff 1.36 ps rms | model bench, 2^18 cycles of the loop's cycle equations on the noise budget's spectra | model estimate from transistor sensitivities and device noise | met |
+| jitter | at most 5 ps rms, 10 kHz to 40 MHz | tt 1.33, ss 1.73, ff 1.29 ps rms | model bench, 2^18 cycles of the loop's cycle equations on the noise budget's spectra | model estimate from transistor sensitivities and device noise | met |
 | jitter_stretch | 4 ps rms (stretch) | the same | same | model estimate | met |
-| shaping_stretch | 2 dB lower in band with shaping (stretch) | tt 6.16, ss 2.27, ff 6.76 dB | model bench, NS on against NS off on the same noise | model estimate | met |
+| shaping_stretch | 2 dB lower in band with shaping (stretch) | tt 5.99, ss 2.07, ff 6.99 dB | model bench, NS on against NS off on the same noise | model estimate | met |
 | power | at most 18 mW at tt | 3.98 mW (ss 3.78, ff 4.08) | loop bench, transistor run | transistors | met |
-| ref_spur | at most -35 dBc | tt -45.3, ss -45.4, ff -45.9 dBc (worst of f_ref, f_ref/2 and f_ref/5) | loop bench, transistor run | transistors | met |
-| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 2.00 ps pp | loop bench, lock run at tt_25c | transistor detector and bias, behavioural oscillator and divider with div8to10's transistor output stage | met |
-| lock | the same at every corner | tt 2.00, ss 1.75, ff 1.99 ps pp | loop bench, lock run | same | met |
-| lock_frequency | at most 100 ppm | tt 3.8, ss 0.63, ff 2.5 ppm | loop bench, lock run | same | met |
-| lock_start | at least 50 ps at the start | tt 61.1, ss 61.7, ff 61.5 ps | loop bench, lock run | same | met |
-| step_agreement | at most 20% | tt 34.6, ss 25.7, ff 40.0% (the +20 ps step alone: 5.4, 10.7 and 9.8%) | loop bench, step run against the model's run of the same steps | transistor detector and model | pending |
+| ref_spur | at most -35 dBc | tt -45.3, ss -45.5, ff -45.9 dBc (worst of f_ref, f_ref/2 and f_ref/5) | loop bench, transistor run | transistors | met |
+| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 1.77 ps pp | loop bench, lock run at tt_25c | transistor detector and bias, behavioural oscillator and divider with div8to10's transistor output stage | met |
+| lock | the same at every corner | tt 1.77, ss 2.11, ff 1.88 ps pp | loop bench, lock run | same | met |
+| lock_frequency | at most 100 ppm | tt 0.46, ss 5.2, ff 2.5 ppm | loop bench, lock run | same | met |
+| lock_start | at least 50 ps at the start | tt 61.0, ss 61.3, ff 61.5 ps | loop bench, lock run | same | met |
+| step_agreement | at most 20% | tt 23.9, ss 23.1, ff 59.0% (the +20 ps step alone: 11.2, 5.8 and 12.7%) | loop bench, step run against the model's run of the same steps | transistor detector and model | pending |
 | supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | tt 0.32, ss 0.079, ff 0.73 ps pp (ring's term 0.95, 1.60, 1.38; buffer's own term 1.13, 1.45, 0.95) | supply bench | transistors | met |
-| static_phase_error | at most 8 ps after trim, over mismatch | tt 6.54, ss 5.93 ps (10 seeds each), ff none (the bench stopped on seed 7's charge-sharing fit, 4.54 mV against its 4 mV bound) | detector bench, 10 delvtrand seeds a corner | transistors | pending |
-| lock_time | at most 8 us from reset, worst of N = 16, 18, 20 | tt 6.67, ss 6.78, ff 5.91 us | model bench, cold starts | model | met |
+| static_phase_error | at most 8 ps after trim, over mismatch | tt 6.35, ss 6.13 ps (10 seeds each), ff none (the bench stopped on seed 7's charge-sharing fit, 4.92 mV against its 4 mV bound) | detector bench, 10 delvtrand seeds a corner | transistors | pending |
+| lock_time | at most 8 us from reset, worst of N = 16, 18, 20 | tt 6.67, ss 6.53, ff 5.91 us | model bench, cold starts | model | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | 0 failures, 14 cases, 0 unknowns | logic bench (Verilator) and reset test (Icarus) | RTL | met |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | none | ORFS flow, not built | layout | pending |
 | supply_rejection (project row) | VREG/VDD at most -38.8 dB at 50 MHz | tt -48.3, ss -40.6, ff -47.9 dB | supply bench, .ac | transistors | met |
 | pulse_margin (project row) | at least 30% | tt 73.3, ss 44.6, ff 85.2% | pulse generator deck | transistors | met |
 | drift_margin (project row, second review case 2) | at least 0%: fine range left after band search at its worst residue, less the drift of the held code from -40 to 125 C | tt +4.22%, ss -2.23%, ff -3.62% | hold bench | transistors | pending |
-| jitter_noise20 (project row) | the jitter limit, 5 ps, with the ring's and regulator's noise raised by 20% in rms | tt 1.52, ss 2.09, ff 1.60 ps rms | model bench, cycle equations | model estimate | met |
-| jitter_model_check (project row) | at most 10% between the ngspice loop model and the cycle equations on the same noise | tt 2.4, ss 1.8, ff 2.2% | model bench, 2000 cycles | model | met |
-| lock_point (project row) | the settling runs' lock point within 1 ps of the transistor run's | tt +0.50, ss +0.86, ff +0.53 ps | loop bench, the transistor run's cycles replayed through the settling deck | transistor detector | met |
+| jitter_noise20 (project row) | the jitter limit, 5 ps, with the ring's and regulator's noise raised by 20% in rms | tt 1.57, ss 2.13, ff 1.53 ps rms | model bench, cycle equations | model estimate | met |
+| jitter_model_check (project row) | at most 10% between the ngspice loop model and the cycle equations on the same noise | tt 2.2, ss 2.8, ff 1.5% | model bench, 2000 cycles | model | met |
+| lock_point (project row) | the settling runs' lock point within 1 ps of the transistor run's | tt +0.44, ss +0.52, ff +0.09 ps | loop bench, the transistor run's cycles replayed through the settling deck | transistor detector | met |
 
 Presets found by the loop bench: band 8, FI 1552, TRIM 65 at tt; band 10, FI 2304, TRIM 64 at ss; band 6,
 FI 2450, TRIM 68 at ff. The band bench reads K_VREG between 11.5 and 26.1 GHz/V near 5 GHz and a fine LSB
@@ -99,20 +99,26 @@ its iterations (a run by hand, not CI). The run acquires
 in the fast gear until cycle 70 and ends at cycle 160. Its lock figures are printed only when every
 compare of the final 64 cycles finds the 1x gear's codes (FP 3 and 6), the decisions go both ways, and
 the means of the window's first and last 16 cycles lie within 1 ps. In the CI run every window was a
-dither of two or three cycles in the 1x gear, and those means moved by 0.35, 0.48 and 0.38 ps. The
+dither of two or three cycles in the 1x gear, and those means moved by 0.38, 0.62 and 0.29 ps. The
 frequency error is the mean commanded frequency over the window. The oscillator's phase is the integral of
 that frequency, so the figure cannot exceed lock_pp divided by the window's 256 ns and cannot fail while
 lock passes, and it cannot see how far the fitted oscillator is from the transistor ring.
 
-The step chain first runs the threshold run, in which VS2 is led through 12 mV either side of the
-comparator's reference to find its threshold and the deck's lock point (-1.95 ps at tt). The step run
-starts at that lock point, settles for 6 cycles, takes 20 base cycles, a +4 ps step on REF and a +20 ps
-step 40 cycles later, and runs 60 cycles after it. The loop model runs the same steps with the measured
-threshold as its comparator offset, from its own lock point. Each response is taken from the mean of its
-own base cycles and the pointwise maximum of the difference is kept. The two responses agree within 0.2 to
-0.6 ps over the first six cycles after the +4 ps step, but the 1x gear's dither (1.3 to 1.9 ps pp in the
-settling run, 1.5 to 1.7 ps in the model) runs with a different pattern in the two, and it sets the 26 to
-40% (listed as open). With FP 4 and 5, before the gear change, the same definition read 15 to 17%.
+The detector gain run, the threshold run and the replay below are one open-loop deck with the settling
+decks' detector, DIV path, prepared start and step guard, in which the oscillator's frequency moves DIV to
+each cycle's time error between cycles, and time errors are read from DIV at the detector. The prepared
+start takes SA4's PWL edge from div8to10's own fall at the corner, so the gain run's DIV lands within
+0.5 ps of the time error asked for. The step chain first runs the threshold run, in which VS2 is led
+through 12 mV either side of the comparator's reference to find its threshold and the deck's lock point
+(+0.85, -5.55 and +2.35 ps at tt, ss and ff). The lock run's window dithers about that point. The step run
+starts there, settles for 6 cycles, takes 20 base cycles, a +4 ps step on REF and a +20 ps step 40 cycles
+later, and runs 60 cycles after it. The loop model runs the same steps with the measured threshold as its
+comparator offset, from its own lock point. Each response is taken from the mean of its own base cycles
+and the pointwise maximum of the difference is kept. At tt and ss the 1x gear's dither (1.5 to 1.7 ps pp
+in both runs' base cycles) runs with a different pattern in the two, and it sets the 23 to 24% (listed as
+open). At ff the settling run's VS2 falls 3.5 mV below its threshold after the +4 ps step, twice as far
+as the model's, so its comparator turns three cycles later and the response overshoots by 2.2 ps, which
+gives 59% (see the failure notes, "The threshold run's lock point lay 2 to 4 ps from the settling runs'").
 
 The transistor run holds every block on transistors for ten cycles, started in lock from a prepared state
 (see the failure notes, "The transistor run started off lock" and "The transistor run's detector started
@@ -123,9 +129,8 @@ VREG moves less than 0.1 mV at its start, the count is 20 in every cycle, the ti
 pp, at least one decision falls outside +-5 ps, every such decision has the right sign, and the time error
 ends nearer zero than it started. Its cycles after the first, with their time errors and NS codes, are
 then replayed through the settling deck. At equal time error the settling deck reads VS1 lower, and over
-K_SPD that puts its lock point 0.50 (tt), 0.86 (ss) and 0.53 ps (ff) later than the transistor
-detector's (project row `lock_point`). The detector gain run and the threshold run still take DIV from
-the behavioural oscillator directly, not through the output stage (listed as open).
+K_SPD that puts its lock point 0.44 (tt), 0.52 (ss) and 0.09 ps (ff) later than the transistor
+detector's (project row `lock_point`).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until every row is met,
 `signoff/pending` lists what is open with its figure or reason, and the run ends in `SIGNOFF OPEN`.
@@ -163,7 +168,8 @@ The loop model (`model/`) runs in ngspice: a Verilog-A ring and dividers that in
 deviation, a behavioural bias, ladder, regulator and detector, and `cupvane_ctrl` through d_cosim. The
 model bench measures its parameters at its corner on transistors (ladder taps, regulator start-up and band
 step, the ring's frequency and supply current against VREG with K_FI and K_FP, the divider's restart
-delay, and K_SPD, V_fb, alpha and T_mid from a few detector cycles) and then runs cold starts at N = 16, 18
+delay, and K_SPD, V_fb, alpha and T_mid from a few open-loop detector cycles with DIV through
+div8to10's output stage, as in the loop bench) and then runs cold starts at N = 16, 18
 and 20. The noise budget (`model/noise_budget.py`) takes the ring's phase noise from its impulse
 sensitivity function (42 charge kicks in one transient) and `.noise` at 24 bias points of the cycle,
 VREG's noise from the regulator's `.noise` with bias and ladder in, and the detector's from `.noise` of the
@@ -183,23 +189,23 @@ In the final CI run the model bench gives, at 5.0 GHz (model estimate):
 
 | Figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| jitter, cycle equations, 10 kHz to 40 MHz (ps rms) | 1.30 | 1.69 | 1.36 |
-| the same with ring and regulator noise raised by 20% | 1.52 | 2.09 | 1.60 |
-| the same with NS off | 2.52 | 2.29 | 2.84 |
-| ngspice model on 1801 cycles of the same noise, cycle equations in brackets (ps rms) | 1.26 (1.29) | 1.71 (1.75) | 1.35 (1.38) |
-| time error at the detector (ps rms, and in tau_fb) | 1.38 (0.66) | 1.75 (0.64) | 1.49 (0.60) |
-| comparator gain in band, times tau_fb | 0.76 | 0.74 | 0.79 |
-| bandwidth (MHz) | 25.0 | 12.1 | 28.0 |
-| frequency-domain budget with the solved gain (ps rms): ring, regulator, detector, quantization | 0.34, 1.02, 0.56, 0.43 | 0.43, 1.44, 0.60, 0.37 | 0.36, 1.10, 0.56, 0.46 |
+| jitter, cycle equations, 10 kHz to 40 MHz (ps rms) | 1.33 | 1.73 | 1.29 |
+| the same with ring and regulator noise raised by 20% | 1.57 | 2.13 | 1.53 |
+| the same with NS off | 2.51 | 2.31 | 2.82 |
+| ngspice model on 1801 cycles of the same noise, cycle equations in brackets (ps rms) | 1.30 (1.33) | 1.75 (1.80) | 1.29 (1.31) |
+| time error at the detector (ps rms, and in tau_fb) | 1.41 (0.63) | 1.79 (0.64) | 1.42 (0.70) |
+| comparator gain in band, times tau_fb | 0.77 | 0.74 | 0.77 |
+| bandwidth (MHz) | 23.1 | 11.6 | 33.9 |
+| frequency-domain budget with the solved gain (ps rms): ring, regulator, detector, quantization | 0.35, 1.06, 0.57, 0.42 | 0.44, 1.48, 0.62, 0.37 | 0.35, 1.00, 0.53, 0.52 |
 
 The regulator path is still the largest source at every corner. The reference (assumed -150 dBc/Hz),
 dividers, buffer and FI dither add about 0.1 ps.
 
 ![Phase noise by source, model estimate from the model bench of the final clean-clone CI run (`model/noise_plot.py`)](doc/phase_noise.png)
 
-The cold starts of the model lock 5.2 to 6.8 us after reset (worst N = 16 at tt, 18 at ss and ff). The
-parameters come from the same run: K_VREG 21.1, 13.2 and 29.6 GHz/V, K_SPD 2.24, 1.67 and 2.12 mV/ps,
-V_fb 4.5 to 5.3 mV, alpha 0.81 to 0.83, T_mid 157, 203 and 169 ps, and DIV restarting 91 to 127 ps late
+The cold starts of the model lock 5.2 to 6.7 us after reset (worst N = 16 at tt, 18 at ss and ff). The
+parameters come from the same run: K_VREG 21.1, 13.2 and 29.6 GHz/V, K_SPD 2.05, 1.59 and 2.57 mV/ps,
+V_fb 4.4 to 5.2 mV, alpha 0.82 to 0.83, T_mid 168, 215 and 133 ps, and DIV restarting 91 to 127 ps late
 at N = 20.
 
 ## Use

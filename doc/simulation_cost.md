@@ -25,55 +25,62 @@ CPU time depends on the machine's load as well as on the run. The same lock run 
 the CI run of commit bd37609 and 30.7 on the same machine while three other jobs ran beside it, although
 both made the same steps. Comparisons of numerics are therefore made by iteration count.
 
-The settling decks now hold their step to 4 ps from REF's edge to past the charge window's end and over
-the DAC step, by breakpoints, so a cycle takes about 4,000 iterations where it took 3,044 at a 20 ps step
-throughout (tt). The lock run takes the breakpoints only from cycle 60, ten cycles before the fast gear
-ends, because acquisition reads no figure.
+The settling decks hold their step to 4 ps from REF's edge to past the charge window's end and over the
+DAC step. Breakpoints did this at first, but ngspice drops to first order at every breakpoint and takes a
+tenth of the gap as its next step, so each 4 ps cost four to five time points. A small compiled device
+(`model/step_guard.va`) now bounds the step through OSDI's truncation call while a gate is high, and
+places no breakpoints. With chgtol at 3e-16 on those decks a step run cycle takes about 2,400 iterations
+at tt, against about 4,000 with breakpoints and chgtol 1e-16, and 40 cycles of the step run read VS2 within
+0.05 mV of a run at a 2 ps step up to the first decision that differed, one taken 23 uV from the
+threshold. The transistor run saved only 7% with 3e-16, so it keeps 1e-16.
+
+The settling and transistor runs start from saved states, which are held for their first 20 ps. B sources
+of the form V(hold) * (V(net) - saved) did this at first and took about a quarter of a settling run's
+time, because ngspice evaluates their expressions at every iteration long after the hold has been let go.
+A compiled device (`model/node_hold.va`) draws the same current, within a few microvolts of the B sources.
 
 ## Benches
 
-The figures below are CPU minutes from the final clean-clone CI run of this round (commit 4dfd95e), on an
-otherwise idle 8-core machine, printed by each bench from its own processes. signoff's jobs ran up to 17
-ngspice processes on the 8 cores for most of the spec stage. The same lock run at tt took 2.15 ms an
-iteration alone and 2.36 ms in CI, so the load added about a tenth.
+The figures below are CPU minutes from the final clean-clone CI run of this round (commit 76423e4), on an
+otherwise idle 8-core machine, printed by each bench from its own processes. The band and hold figures
+are the sums of their ring runs' CPU times.
 
 | Bench | Cap a run | tt_25c | ss_125c | ff_m40c | What it runs |
 |---|---|---|---|---|---|
-| band, -40 C | 8 | 1.5 | 1.6 | 1.4 | ring runs on an ideal VREG at the regulator's operating point (ngspice time of the ring runs only) |
-| band, 125 C | 8 | 1.8 | 2.1 | 1.9 | the same |
-| hold | 8 | 0.7 | 1.3 | 1.0 | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C (ring runs only) |
-| supply | 8 | 8.3 | 9.1 | 7.9 | presets, .ac and .noise of the regulator, start-up and band step, and four tone runs (whole deck, ring alone, buffer alone, quiet) |
-| loop presets | 7 | 1.3 | 1.7 | 1.4 | ring readings, FP's gain, the trim run, the detector gain run |
-| loop, lock run | 30 | 23.2 | 22.2 | 23.9 | 160 reference cycles (589k, 568k and 622k iterations) |
-| loop, threshold and step runs | 30 | 23.1 | 22.9 | 23.9 | the threshold run (2.3 to 2.6) and 127 cycles of the step run |
-| loop, transistor run and replay | 30 | 16.9 | 13.4 | 21.7 | state preparation, 10 cycles of pll.sp, the replay of its cycles through the settling deck (0.9 to 1.1) |
-| pulsegen | | about 1 | about 1 | about 1 | the timing deck |
-| model | 8 | 4.6 | 4.6 | 4.7 | block measurements, three cold starts, the noise measurements, the 2^18-cycle runs (3 CPU-s) and the 2000-cycle ngspice check (46 to 61 CPU-s) |
-| detector | 15 | 15.7 | 19.1 | stopped at seed 7 | comparator offset, nominal calibration, ten mismatch seeds |
+| band, -40 C | 8 | 2.5 | 2.6 | 2.7 | ring runs on an ideal VREG at the regulator's operating point |
+| band, 125 C | 8 | 3.0 | 3.2 | 3.2 | the same |
+| hold | 8 | 1.3 | 2.2 | 1.9 | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
+| supply | 8 | 6.2 | 6.8 | 6.1 | presets, .ac and .noise of the regulator, start-up and band step, and four tone runs (whole deck, ring alone, buffer alone, quiet) |
+| loop presets | 7 | 1.5 | 1.8 | 1.5 | ring readings, FP's gain, div8to10's edge, the trim run, the detector gain run |
+| loop, lock run | 30 | 11.8 | 10.6 | 13.1 | 160 reference cycles (384k, 344k and 430k iterations) |
+| loop, threshold and step runs | 30 | 10.6 | 9.8 | 11.7 | the threshold run (1.0 to 1.1) and 127 cycles of the step run |
+| loop, transistor run and replay | 30 | 12.1 | 9.6 | 15.6 | state preparation, 10 cycles of pll.sp, the replay of its cycles through the settling deck (0.4) |
+| model | 8 | 4.7 | 4.7 | 4.5 | block measurements, div8to10's edge, three cold starts, the noise measurements, the 2^18-cycle runs (2 CPU-s) and the 2000-cycle ngspice check (42 to 51 CPU-s) |
+| detector | 15 | 7.5 | 9.2 | not printed | comparator offset, nominal calibration, ten mismatch seeds; at ff the bench stopped on seed 7's charge-sharing fit before it printed its CPU time |
 | logic | 2 | under 1 | | | Verilator build and 14 plants, the Icarus reset test (no corners) |
-| fault stage | | | | | the band bench with the regulator fault, the model bench with the VREF filter fault and the logic bench with the synchroniser fault, every corner: 363 s of wall time |
+| fault stage | | | | | the band bench with the regulator fault, the model bench with the VREF filter fault and the logic bench with the synchroniser fault, every corner: 444 s of wall time |
 
-The loop bench holds about 196 of the run's CPU minutes. Against the previous round's loop bench (105 CPU
-minutes on an idle machine) the lock run grew from 121 to 160 cycles and from 3,044 to about 4,000
-iterations a cycle in its last 100, the step chain gained the threshold run and the window step, and the
-transistor run gained the replay. The supply bench's four tone runs take 8 to 9 CPU minutes where one took
-about 2.
+The loop bench holds about 110 of the run's CPU minutes, against about 196 in the run of commit 4dfd95e,
+before the step guard, the compiled holds and chgtol 3e-16 on the guarded decks. The lock run at tt took
+384k iterations against 589k.
 
 ## CI
 
-The final clean-clone CI run of commit 4dfd95e, started with an empty HOME on an otherwise idle machine,
-took 2423 s for the spec stage, 363 s for the fault stage and 2815 s in all (47 minutes), against the bar
-of 75. `.ci/run` printed 330.0 CPU minutes (user and system, children included), against the bar of 250
-and the aim of 200, so the CPU bar is missed by a third (listed as open). It ended in `SIGNOFF OPEN`, with
-the three faults caught. The spec stage is set by the loop bench, whose three chains a corner shared the
-cores with the detector, supply and model benches and ended about 40 minutes in. An earlier clean-clone
-run of commit 39b60af, before the review's small mends, took 2864 s and 335.0 CPU minutes with the same
-figures except the model bench's check of its ngspice run.
+The final clean-clone CI run of commit 76423e4, started with an empty HOME on an otherwise idle machine,
+took 1610 s for the spec stage, 444 s for the fault stage and 2081 s in all (35 minutes), against the bar
+of 75. `.ci/run` printed 210.7 CPU minutes (user and system, children included), inside the bar of 250
+and above the aim of 200. It ended in `SIGNOFF OPEN`, with the three faults caught.
 
-On a machine with 2 cores the same run would need at least 165 minutes of wall time, over CI's 120. The
-savings still open are, by size: the lock run's length (the 1x gear reached its dither by cycle 75 at tt
-and ff and by cycle 81 at ss, so about 150 cycles would do), the window step outside the cycles whose
-figures are read, fewer runs a seed in the detector bench, the supply bench's four tone runs, and a second
-solve of the supply's operating point that every settling run makes for its detector deck after
-preparing its detector. chgtol at 3e-16 was measured on the new deck and left out, because it flipped two
-decisions taken 23 and 39 uV from the threshold.
+The same machine gives different CPU times for the same work from one run to the next. A clean-clone run
+of commit 4f0040b, an hour earlier and also on an idle machine, printed 1725 s and 176.3 CPU minutes, and
+its lock run at tt took 9.9 CPU minutes for 383,944 iterations, where the run of 76423e4 took 11.8 for
+383,965. At that ratio of 1.19 the earlier run's 176.3 minutes would have read about 210, so nearly all
+of the difference is speed. The open-loop deck adds a prepared start to the gain runs of the loop and model
+benches, and its threshold run takes less than the old one at a 5 ps step, and the two about cancel. On a machine with 2
+cores the run would need at least 105 minutes of wall time, over CI's 75.
+
+The savings still open are, by size: the lock run's length (160 cycles, of which the figures read the
+last 64 after the fast gear ends at cycle 70), the window step outside the cycles
+whose figures are read, fewer runs a seed in the detector bench, the supply bench's four tone runs, and a
+second solve of the supply's operating point that every settling and open-loop run makes for its detector
+deck after preparing its detector.
