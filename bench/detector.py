@@ -117,26 +117,32 @@ Rrstn rstn_src rstn 1k
 """
 
 
-def divider_edges(corner, count):
-    """DIV's rising edges after CK starts at 1 ns, from div8to10 alone with pulsegen's DIV inverter as load."""
+def divider_alone(corner, start, stop, output, probes, steps=("2p", "10p"), option=""):
+    """div8to10 alone with pulsegen's DIV inverter as its load, CK starting at start; the record of probes."""
     vdd = corner.vdd
-    start = 1e-9
-    stop = start + (count + 0.5) * T_REF + 0.5e-9
-    deck = f"""* Cupvane divider edges at {corner.name}
+    deck = f"""* Cupvane {output} at {corner.name}
 {corner.includes()}{SUPPLY}.ic v(vdd)={vdd:.4f}
 {divider_lines(vdd, start)}Nloadp divb div vdd vdd pmos_rvt nfin=8
 Nloadn divb div 0 0 nmos_rvt nfin=8
 Cdivb divb 0 {{cwire}}
-.tran 2p {stop:.6e} 0 10p uic
+{option}.tran {steps[0]} {stop:.6e} 0 {steps[1]} uic
 .control
 run
 {REACHED}set numdgt=15
-wrdata divider.txt v(div)
+wrdata {output}.txt {' '.join(probes)}
 .endc
 .end
 """
-    run_ngspice(deck, corner.folder, "divider", stop)
-    data = waves.read_wrdata(corner.folder / "divider.txt", ["v(div)"])
+    run_ngspice(deck, corner.folder, output, stop)
+    return waves.read_wrdata(corner.folder / f"{output}.txt", probes)
+
+
+def divider_edges(corner, count):
+    """DIV's rising edges after CK starts at 1 ns, from div8to10 alone."""
+    vdd = corner.vdd
+    start = 1e-9
+    stop = start + (count + 0.5) * T_REF + 0.5e-9
+    data = divider_alone(corner, start, stop, "divider", ["v(div)"])
     rising = edges.window(edges.crossings(data["time"], data["v(div)"], vdd / 2, "rising"), start)
     if rising.size < count or np.any(np.abs(np.diff(rising[:count]) - T_REF) > 2e-12):
         raise BenchError(f"div8to10 gave no steady DIV at 250 MHz: edges at {np.round(rising * 1e9, 4)} ns")

@@ -54,14 +54,14 @@ DETECTOR_STEP = 20e-12
 # The StrongARM's latch nodes hold far less charge than ngspice's default chgtol (1e-14 C), so the step
 # control never sees their regeneration. At ff -40 C that stopped the detector runs, so the decks without a
 # window step (the trim run and the divider's edge) keep 1e-16. The decks whose windows the step guard holds
-# at WINDOW_STEP (the settling runs and the open-loop gain, threshold and replay runs) take 3e-16. On 40 cycles of the step run at tt, against the
-# same run at a 2 ps step throughout, the guard with 3e-16 moved VS2 at the compares by at most 0.046 mV and
-# VS1 before SHR by at most 0.20 mV up to the first flipped decision, which was taken 23 uV from the
-# threshold, with 59% of the Newton iterations of 4 ps breakpoints with 1e-16 (97,044 against 165,362; the
-# breakpoint deck read 0.020 and 0.077 mV). Any change of the step sequence flips decisions taken within
-# some tens of microvolts: a maximum step of 19.9 or 20.1 ps instead of 20 ps moved VS2 by up to 0.055 mV at
-# tt and 0.12 mV at ff over 41 cycles. The criterion is the one for the window step, 1 mV on VS1 against a
-# 2 ps run.
+# at WINDOW_STEP (the settling runs and the open-loop gain, threshold and replay runs) take 3e-16. On 40
+# cycles of the step run at tt, against the same run at a 2 ps step throughout, the guard with 3e-16 moved VS2
+# at the compares by at most 0.046 mV and VS1 before SHR by at most 0.20 mV up to the first flipped decision,
+# which was taken 23 uV from the threshold, with 59% of the Newton iterations of 4 ps breakpoints with 1e-16
+# (97,044 against 165,362; the breakpoint deck read 0.020 and 0.077 mV). Any change of the step sequence flips
+# decisions taken within some tens of microvolts: a maximum step of 19.9 or 20.1 ps instead of 20 ps moved VS2
+# by up to 0.055 mV at tt and 0.12 mV at ff over 41 cycles. The criterion is the one for the window step, 1 mV
+# on VS1 against a 2 ps run.
 LATCH_OPTION = ".option chgtol=1e-16"
 GUARDED_OPTION = ".option chgtol=3e-16"
 DCO_OSDI = ROOT / "build" / "osdi" / "dco.osdi"
@@ -224,19 +224,14 @@ Cclkref clkref 0 1f
 """
 
 
-def detector_deck(corner, found, title, body, stop, probes, output, osdi=(), step=DETECTOR_STEP,
-                  option=LATCH_OPTION):
-    """Bias and the detector on transistors, started from the supply's operating point.
-
-    The ladder and regulator play no part here, so resistors that hold IBLAD and IBLDO at their operating
-    point voltages with about the nominal currents stand in for them, to save simulation time.
-    """
+def detector_deck(corner, found, title, body, stop, probes, output, osdi=(), option=LATCH_OPTION):
+    """Bias and the detector on transistors (detector_lines), started from the supply's operating point."""
     state = supply_state(corner, corner.folder, f"{output}_op", found["band"], found["vref"] / found["current"])
     loads = "".join(f"pre_osdi {path}\n" for path in osdi)
     (corner.folder / "cpu.sh").write_text(CPU_SCRIPT)
     return f"""* Cupvane {title} at {corner.name}
 {detector_lines(corner, state, body)}{option}
-.tran 2p {stop:.6e} 0 {step:g} uic
+.tran 2p {stop:.6e} 0 {DETECTOR_STEP:g} uic
 .control
 {loads}run
 {REACHED}set numdgt=15
@@ -283,27 +278,13 @@ def divider_edge(corner):
     settling decks' DIV rose in 10.4 ps (20 to 80%) at ss where the transistor run's rose in 13.2 ps, and
     their lock point lay 1.0 ps from the transistor run's.
     """
-    from bench.detector import divider_lines
+    from bench.detector import divider_alone
 
     vdd = corner.vdd
     start = 1e-9
     stop = start + 3.5 * T_REF
-    deck = f"""* Cupvane divider edge at {corner.name}
-{corner.includes()}{SUPPLY}.ic v(vdd)={vdd:.4f}
-{divider_lines(vdd, start)}Nloadp divb div vdd vdd pmos_rvt nfin=8
-Nloadn divb div 0 0 nmos_rvt nfin=8
-Cdivb divb 0 {{cwire}}
-{LATCH_OPTION}
-.tran 1p {stop:.6e} 0 1p uic
-.control
-run
-{REACHED}set numdgt=15
-wrdata divider_edge.txt v(xdivider.sa4) v(div)
-.endc
-.end
-"""
-    run_ngspice(deck, corner.folder, "divider_edge", stop)
-    data = waves.read_wrdata(corner.folder / "divider_edge.txt", ["v(xdivider.sa4)", "v(div)"])
+    data = divider_alone(corner, start, stop, "divider_edge", ["v(xdivider.sa4)", "v(div)"], ("1p", "1p"),
+                         LATCH_OPTION + "\n")
     time = data["time"]
     falls = transitions(time, data["v(xdivider.sa4)"], vdd, start + T_REF, "falling")
     rises = transitions(time, data["v(div)"], vdd, start + T_REF, "rising")

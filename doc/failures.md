@@ -1238,8 +1238,10 @@ direct DIV gave 2.22, 1.67 and 2.71 (runs of the loop bench at each corner, befo
 
 This was the fourth recorded attempt at step_agreement. With both runs now started at the same deck's
 lock point, step_mismatch_pct read 23.9% at tt and 23.1% at ss (32.8 and 36.9% before), but 59.0% at ff
-(46.5% before), all from the +4 ps step. At ff the settling run's VS2 falls 3.5 mV below its threshold
-after the step, where the model's falls 1.7 mV (at tt 1.3 against 2.0 mV), so the circuit's comparator
+(46.5% before), all from the +4 ps step (clean-clone CI run of 76423e4, whose step records match the
+runs before it). At ff the settling run's VS2 falls 3.5 mV below its threshold after the step, where the
+model's falls 1.7 mV (at tt 1.3 against 2.0 mV; the circuit's VS2 read at its compares, the model's just
+before each REF edge), so the circuit's comparator
 turns three cycles later and its response overshoots by 2.2 ps. The model given the threshold run's slope
 near lock as K_SPD (2.99 against the gain run's 2.62 mV/ps) read 57.1%, so the gain alone does not
 explain it, and the row stays open.
