@@ -403,6 +403,6 @@ to the detector and logic repairs, the devices and regulator round and the flow,
 The same review found that CI cost 197 CPU minutes with half of this round's runs still to come, and the
 round's first clean-clone run took 330. The settling decks now bound their step in the charge window with
 a compiled step guard instead of breakpoints and run at chgtol 3e-16, and the saved start states are held
-by a compiled device instead of B sources. The final clean-clone CI run of commit 76423e4 took 35 minutes
-and 210.7 CPU minutes, inside the bars of 75 minutes and 250 CPU minutes (the Simulation cost document
+by a compiled device instead of B sources. The final clean-clone CI run of commit 616dc15 took 35 minutes
+and 202.1 CPU minutes, inside the bars of 75 minutes and 250 CPU minutes (the Simulation cost document
 gives every bench's share).

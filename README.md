@@ -76,7 +76,7 @@ in 268 ns (tt), 410 ns (ss) and 184 ns (ff), and settles a band step in 73, 133 
 filter's time constant is 30 us at tt (21.6 us at ff, 39.6 us at ss), so with bias and ladder in VREG
 noise is 4.6 nV/rtHz at 1 MHz and 1.1 at 40 MHz (tt), close to the regulator's own 3.4 and 1.0. Below
 1 MHz the bias core's flicker noise still sets it, 822 nV/rtHz at 10 kHz at tt. These noise densities come
-from the supply bench's noise deck in the CI run of the previous round, whose decks this round did not change. The supply tone runs
+from the supply bench's noise deck in the final CI run. The supply tone runs
 four times from one start state: the whole deck, the ring with the output buffer and div2's input on a
 quiet supply, the buffer alone on the tone, and no tone at all. The quiet run's edges take VREG's drift
 off the other three before the tone is fitted. The ring's and the buffer's terms lie 154 to 180 degrees

@@ -41,46 +41,49 @@ A compiled device (`model/node_hold.va`) draws the same current, within a few mi
 
 ## Benches
 
-The figures below are CPU minutes from the final clean-clone CI run of this round (commit 76423e4), on an
+The figures below are CPU minutes from the final clean-clone CI run of this round (commit 616dc15), on an
 otherwise idle 8-core machine, printed by each bench from its own processes. The band and hold figures
 are the sums of their ring runs' CPU times.
 
 | Bench | Cap a run | tt_25c | ss_125c | ff_m40c | What it runs |
 |---|---|---|---|---|---|
-| band, -40 C | 8 | 2.5 | 2.6 | 2.7 | ring runs on an ideal VREG at the regulator's operating point |
-| band, 125 C | 8 | 3.0 | 3.2 | 3.2 | the same |
-| hold | 8 | 1.3 | 2.2 | 1.9 | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
-| supply | 8 | 6.2 | 6.8 | 6.1 | presets, .ac and .noise of the regulator, start-up and band step, and four tone runs (whole deck, ring alone, buffer alone, quiet) |
-| loop presets | 7 | 1.5 | 1.8 | 1.5 | ring readings, FP's gain, div8to10's edge, the trim run, the detector gain run |
-| loop, lock run | 30 | 11.8 | 10.6 | 13.1 | 160 reference cycles (384k, 344k and 430k iterations) |
-| loop, threshold and step runs | 30 | 10.6 | 9.8 | 11.7 | the threshold run (1.0 to 1.1) and 127 cycles of the step run |
-| loop, transistor run and replay | 30 | 12.1 | 9.6 | 15.6 | state preparation, 10 cycles of pll.sp, the replay of its cycles through the settling deck (0.4) |
-| model | 8 | 4.7 | 4.7 | 4.5 | block measurements, div8to10's edge, three cold starts, the noise measurements, the 2^18-cycle runs (2 CPU-s) and the 2000-cycle ngspice check (42 to 51 CPU-s) |
-| detector | 15 | 7.5 | 9.2 | not printed | comparator offset, nominal calibration, ten mismatch seeds; at ff the bench stopped on seed 7's charge-sharing fit before it printed its CPU time |
+| band, -40 C | 8 | 2.2 | 2.5 | 2.5 | ring runs on an ideal VREG at the regulator's operating point |
+| band, 125 C | 8 | 2.8 | 3.3 | 3.0 | the same |
+| hold | 8 | 1.1 | 1.9 | 1.5 | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
+| supply | 8 | 6.1 | 6.8 | 5.9 | presets, .ac and .noise of the regulator, start-up and band step, and four tone runs (whole deck, ring alone, buffer alone, quiet) |
+| loop presets | 7 | 1.4 | 1.8 | 1.6 | ring readings, FP's gain, div8to10's edge, the trim run, the detector gain run |
+| loop, lock run | 30 | 11.1 | 9.9 | 12.4 | 160 reference cycles (384k, 345k and 430k iterations) |
+| loop, threshold and step runs | 30 | 10.0 | 9.0 | 11.0 | the threshold run (1.1 to 1.2) and 127 cycles of the step run |
+| loop, transistor run and replay | 30 | 11.8 | 8.9 | 15.7 | state preparation, 10 cycles of pll.sp, the replay of its cycles through the settling deck (0.4) |
+| model | 8 | 4.7 | 4.6 | 4.7 | block measurements, div8to10's edge, three cold starts, the noise measurements, the 2^18-cycle runs (2 CPU-s) and the 2000-cycle ngspice check (40 to 52 CPU-s) |
+| detector | 15 | 7.2 | 8.8 | not printed | comparator offset, nominal calibration, ten mismatch seeds; at ff the bench stopped on seed 7's charge-sharing fit before it printed its CPU time |
 | logic | 2 | under 1 | | | Verilator build and 14 plants, the Icarus reset test (no corners) |
-| fault stage | | | | | the band bench with the regulator fault, the model bench with the VREF filter fault and the logic bench with the synchroniser fault, every corner: 444 s of wall time |
+| fault stage | | | | | the band bench with the regulator fault, the model bench with the VREF filter fault and the logic bench with the synchroniser fault, every corner: 446 s of wall time |
 
-The loop bench holds about 110 of the run's CPU minutes, against about 196 in the run of commit 4dfd95e,
+The loop bench holds about 105 of the run's CPU minutes, against about 196 in the run of commit 4dfd95e,
 before the step guard, the compiled holds and chgtol 3e-16 on the guarded decks. The lock run at tt took
 384k iterations against 589k.
 
 ## CI
 
-The final clean-clone CI run of commit 76423e4, started with an empty HOME on an otherwise idle machine,
-took 1610 s for the spec stage, 444 s for the fault stage and 2081 s in all (35 minutes), against the bar
-of 75. `.ci/run` printed 210.7 CPU minutes (user and system, children included), inside the bar of 250
-and above the aim of 200. It ended in `SIGNOFF OPEN`, with the three faults caught.
+The final clean-clone CI run of commit 616dc15, started with an empty HOME on an otherwise idle machine,
+took 1591 s for the spec stage, 446 s for the fault stage and 2071 s in all (35 minutes), against the bar
+of 75. `.ci/run` printed 202.1 CPU minutes (user and system, children included), inside the bar of 250
+and just above the aim of 200. It ended in `SIGNOFF OPEN`, with the three faults caught. Its figures are
+those of the run of commit 76423e4, whose decks it runs unchanged (only two decks' title lines differ).
 
-The same machine gives different CPU times for the same work from one run to the next. A clean-clone run
-of commit 4f0040b, an hour earlier and also on an idle machine, printed 1725 s and 176.3 CPU minutes, and
-its lock run at tt took 9.9 CPU minutes for 383,944 iterations, where the run of 76423e4 took 11.8 for
-383,965. At that ratio of 1.19 the earlier run's 176.3 minutes would have read about 210, so nearly all
-of the difference is speed. The open-loop deck adds a prepared start to the gain runs of the loop and model
-benches, and its threshold run takes less than the old one at a 5 ps step, and the two about cancel. On a machine with 2
-cores the run would need at least 105 minutes of wall time, over CI's 75.
+The same machine gives different CPU times for the same work from one run to the next. The lock run at tt
+made 383,965 iterations in every run of these decks and took 11.1 CPU minutes in the run of 616dc15 and
+11.8 in the run of 76423e4, which printed 210.7 CPU minutes in all. A clean-clone run of commit 4f0040b,
+before the gain and threshold runs moved to the settling decks' path, printed 176.3 CPU minutes, and its
+lock run at tt took 9.9 CPU minutes for 383,944 iterations. At the ratio of those lock runs (1.12) its
+176.3 minutes would have read about 198, so most of the difference is the machine's speed. The open-loop
+deck adds a prepared start to the gain runs of the loop and model benches, and its threshold run takes
+less than the old one at a 5 ps step. On a machine with 2 cores the run would need at least 101 minutes of
+wall time, over CI's 75.
 
 The savings still open are, by size: the lock run's length (160 cycles, of which the figures read the
-last 64 after the fast gear ends at cycle 70), the window step outside the cycles
-whose figures are read, fewer runs a seed in the detector bench, the supply bench's four tone runs, and a
-second solve of the supply's operating point that every settling and open-loop run makes for its detector
-deck after preparing its detector.
+last 64 after the fast gear ends at cycle 70), the window step outside the cycles whose figures are read,
+fewer runs a seed in the detector bench, the supply bench's four tone runs, and a second solve of the
+supply's operating point that every settling and open-loop run makes for its detector deck after
+preparing its detector.
