@@ -30,12 +30,12 @@ HOLD_OSDI := build/osdi/node_hold.osdi
 SIGNOFF   := signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl osdi osdi-check junction-check rtl-test synth-check-test logic logic-sweep cosim-check pytest signoff test demo clean model-run
+.PHONY: all rtl osdi spread osdi-check junction-check rtl-test synth-check-test logic logic-sweep cosim-check pytest signoff test demo clean model-run
 
 all: rtl osdi
 
 rtl: $(RTL_BUILD)/cupvane_ctrl.lint $(RTL_BUILD)/cupvane_ctrl.synth.log \
-     $(RTL_BUILD)/logic_cosim.vvp $(RTL_BUILD)/ctrl_cosim.vvp
+     $(RTL_BUILD)/logic_cosim.vvp $(RTL_BUILD)/ctrl_cosim.vvp $(RTL_BUILD)/filter_replay.vvp
 
 $(RTL_BUILD):
 	mkdir -p $@
@@ -101,6 +101,10 @@ synth-check-test: | $(RTL_BUILD)
 $(RTL_BUILD)/logic_cosim.vvp: $(LOGIC_COSIM) $(RTL_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s logic_cosim -o $@ $(LOGIC_COSIM) $(RTL_SOURCES)
 
+# The loop bench replays each settling run's CLKREF edges through the same wrapper
+$(RTL_BUILD)/filter_replay.vvp: tb/filter_replay.sv $(LOGIC_COSIM) $(RTL_SOURCES) | $(RTL_BUILD)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s filter_replay -o $@ tb/filter_replay.sv $(LOGIC_COSIM) $(RTL_SOURCES)
+
 $(RTL_BUILD)/ctrl_cosim.vvp: $(CTRL_COSIM) $(RTL_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s ctrl_cosim -o $@ $(CTRL_COSIM) $(RTL_SOURCES)
 
@@ -127,6 +131,10 @@ logic-sweep:
 # A cold start of the loop model at N = 20 with the tt_25c parameters, written to build/model
 model-run: rtl osdi
 	$(PYTHON) bench/model.py --by-hand
+
+# The loop bench at every corner as it stands and perturbed in its last bits, 12 runs (about 3 hours on 8 cores)
+spread: rtl osdi
+	$(PYTHON) bench/spread.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -154,6 +154,25 @@ def run_ngspice(deck, folder, name, stop_time, expected=()):
 REACHED = "let reached = time[length(time)-1]\nprint reached\n"
 
 
+# Last-bit perturbations of the loop bench, for the spread of its figures (make spread): VS2's start in every
+# detector deck moved by vs2_uv microvolts, and the step guard's fine step by guard_ppm. CI sets neither.
+PERTURBATIONS = ("vs2_uv", "guard_ppm")
+
+
+def perturbation():
+    """The perturbation that CUPVANE_PERTURB asks for, as name=value items with commas between them."""
+    values = dict.fromkeys(PERTURBATIONS, 0.0)
+    for item in filter(None, os.environ.get("CUPVANE_PERTURB", "").split(",")):
+        name, _, value = item.partition("=")
+        if name not in values:
+            raise BenchError(f"CUPVANE_PERTURB names {name!r}, not one of {', '.join(PERTURBATIONS)}")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise BenchError(f"CUPVANE_PERTURB gives {name} the value {value!r}") from None
+    return values
+
+
 def figure(name, value, digits=4):
     """Print one figure the way signoff reads it."""
     print(f"{name} = {value:.{digits}g}")

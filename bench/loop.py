@@ -7,6 +7,7 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -18,7 +19,8 @@ import numpy as np  # noqa: E402
 
 from analysis import edges, lock, power, step, waves  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, ROOT, SUPPLY, BenchError, Corner, RingMeter, bus,  # noqa: E402
-                          code_bits, code_sources, figure, initial, level_source, run_ngspice, supply_state)
+                          code_bits, code_sources, figure, initial, level_source, perturbation, run_ngspice,
+                          supply_state)
 from bench.transistor import (HOLD, detector_alone, report, sampled_levels, start_lines,  # noqa: E402
                               transistor_run)
 from model import loop_model  # noqa: E402
@@ -30,11 +32,20 @@ TARGET = N * F_REF
 FI_MID = 2048
 
 # lock run, in reference cycles
-ACQUIRE = 70
-LOCK_CYCLES = 160
+# Acquisition from START_ERROR winds the integrator up by several FI codes, and in the 1x gear it unwinds with
+# a time constant of about 90 cycles (KI 3 against the gear's proportional step), against about 50 in the
+# fast gear. The loop model's lock runs at the three corners' presets left 40 to 42% of the final window's
+# decisions late with the gear changed at cycle 70 and a window from cycle 142, and 44 to 45% with the gear
+# changed at cycle 130 and the window from cycle 138, so the fast gear runs on as the logic's lock
+# qualification would keep it, and the window follows the gear change after a few cycles.
+ACQUIRE = 130
+LOCK_CYCLES = ACQUIRE + 8 + 64
 START_ERROR = 60e-12
-# The window counts as settled when the means of its first and last QUARTER cycles lie within SETTLED.
+# A settled window has 40 to 60% of its decisions late, FI's means over its first and last QUARTER cycles
+# within FI_MOVE codes, and the time error's means over them within SETTLED.
+LATE_SHARE = (0.40, 0.60)
 QUARTER = 16
+FI_MOVE = 0.5
 SETTLED = 1e-12
 
 # step run, in reference cycles, started near its own lock point
@@ -132,7 +143,7 @@ def presets(corner):
     if abs(error) > 5e6:
         raise BenchError(f"no preset within 5 MHz of 5.0 GHz (band {band}, FI {fine}, {error / 1e6:+.2f} MHz)")
     return {"band": band, "fi": fine, "f_4": f_4, "k_fi": slope, "k_fp": k_fp, "error": error,
-            "current": row["current"], "vref": row["vref"], "runs": meter.count}
+            "current": row["current"], "vref": row["vref"], "runs": meter.count, "ring_state": meter.states[band]}
 
 
 def proportional_gain(corner, band, fine, vreg):
@@ -220,13 +231,22 @@ Rladder iblad 0 {state['iblad'] / 11e-6:.6g}
 {body}
 Xdet vdd 0 ibchg ref div cal clkref dec {nets} vbbpd
 Cclkref clkref 0 1f
-{initial(state, skip=('en', 'fbyp', 'chg', 'band', 'vs1', 'xsource.', 'xladder.', 'xldo.', 'vref', 'vreg'))}.ic v(xdet.vs2)={vdd / 2:.4f} v(xdet.xcomp.vref)={vdd / 2:.4f}
+{initial(state, skip=('en', 'fbyp', 'chg', 'band', 'vs1', 'xsource.', 'xladder.', 'xldo.', 'vref', 'vreg'))}.ic v(xdet.vs2)={vdd / 2 + perturbation()['vs2_uv'] * 1e-6:.10f} v(xdet.xcomp.vref)={vdd / 2:.4f}
 """
+
+
+def loop_supply(corner, found):
+    """The supply blocks' operating point at the preset band, which every detector deck of the bench starts from.
+
+    It is solved once, before any run goes on beside another, and handed to each deck, so that no run's start
+    depends on which run solved a state first.
+    """
+    return supply_state(corner, corner.folder, "loop_op", found["band"], found["vref"] / found["current"])
 
 
 def detector_deck(corner, found, title, body, stop, probes, output, osdi=(), option=LATCH_OPTION):
     """Bias and the detector on transistors (detector_lines), started from the supply's operating point."""
-    state = supply_state(corner, corner.folder, f"{output}_op", found["band"], found["vref"] / found["current"])
+    state = found["supply"]
     loads = "".join(f"pre_osdi {path}\n" for path in osdi)
     (corner.folder / "cpu.sh").write_text(CPU_SCRIPT)
     return f"""* Cupvane {title} at {corner.name}
@@ -328,7 +348,7 @@ def prepared_detector(corner, found, trim, lead, offset):
     Returns the .ic lines (every net held for the transistor run's HOLD), the output stage's delay from
     SA4's fall to DIV's rise, and the charge window's end after DIV's rise (CHG falling).
     """
-    supply = supply_state(corner, corner.folder, "prepare_op", found["band"], found["vref"] / found["current"])
+    supply = found["supply"]
     # SA4's PWL ramp falls from 80 to 20% in 0.6 of its length, as div8to10's own edge does at this corner.
     divider = functools.partial(stage_divider, edge=found["sa4_fall"] / 0.6)
     values, div, data = detector_alone(corner, corner.folder, trim, corner.vdd, supply["ibchg"], lead,
@@ -393,7 +413,7 @@ def window_gate(first, zones):
     points.append((T_REF, 0.0))
     text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
     return (f"Vgrid grid 0 pwl({text}) r=0 td={start:.9e}\nRgrid grid 0 1k\n"
-            f"Nguard grid step_guard_model fine={WINDOW_STEP:g}\n")
+            f"Nguard grid step_guard_model fine={WINDOW_STEP * (1 + perturbation()['guard_ppm'] * 1e-6):.9g}\n")
 
 
 def trim_preset(corner, found):
@@ -620,7 +640,8 @@ def settling_run(corner, found, trim, name, rising, gear, first_div):
 {prepared['lines']}{window_gate(rising[0], prepared['zones'])}"""
     codes = bus("fi", 12) + bus("fp", 3)
     names = ["v(ref)", "v(div)", "v(dec)", "v(fdco)", "v(ndco#dev)", "v(xdet.cmp)", "v(xdet.vs2)",
-             "v(xdet.xcomp.vref)", "v(xdet.vs1)", "v(xdet.shr)"] + [f"v({code})" for code in codes]
+             "v(xdet.xcomp.vref)", "v(xdet.vs1)", "v(xdet.shr)", "v(clkref)", "v(rst_a)", "v(gear_a)"]
+    names += [f"v({code})" for code in codes]
     progress(f"{name} run started: {len(rising) - 1} reference cycles, {stop * 1e9:.1f} ns, output stage "
              f"{prepared['delay'] * 1e12:.1f} ps, charge window ends {prepared['window'] * 1e12:.1f} ps after DIV")
     text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(names), name,
@@ -660,10 +681,61 @@ def settling_run(corner, found, trim, name, rising, gear, first_div):
     }
     np.savetxt(corner.folder / f"{name}_compares.csv", np.column_stack(list(table.values())),
                header=" ".join(table), comments="", fmt="%.12g")
+    replayed = logic_replay(corner.folder, name, data, found["fi"], vdd)
+    progress(f"{name} run: FI and FP after each of {replayed['edges']} CLKREF edges equal the RTL's own replay "
+             f"of the run's RST, gear and DEC, with {reversals(corner.folder, name)} time reversals reported by d_cosim")
     progress(f"{name} run done: {result.te.size} paired cycles, {compares.size} compares, "
              f"{seconds / 60:.1f} CPU minutes, {iterations(corner.folder, name)} iterations, output stage "
              f"{delays.mean() * 1e12:.2f} ps ({np.ptp(delays) * 1e12:.2f} ps pp), DIV rises in {rise * 1e12:.2f} ps")
     return result, table, data, seconds
+
+
+REPLAY_VVP = ROOT / "build" / "rtl" / "filter_replay.vvp"
+
+
+def reversals(folder, name):
+    """How many times d_cosim reported ngspice stepping back behind Icarus in a run."""
+    return (folder / f"{name}.log").read_text().count("in Icarus Shim VPI!")
+
+
+def logic_replay(folder, name, data, preset, vdd):
+    """The filter's codes after every CLKREF edge of a settling run, against the RTL run again on its own.
+
+    d_cosim cannot roll Icarus back when ngspice rejects a step, and reports each such step as a time
+    reversal. The run's RST, gear and DEC levels just before each CLKREF edge go through logic_cosim in a
+    plain Icarus run, and FI and FP read 1 ns after each edge in the settling run must equal what that run
+    gives. A logic state that a reversal had changed would show here as a differing code.
+    """
+    if not REPLAY_VVP.is_file():
+        raise BenchError(f"{REPLAY_VVP} does not exist (make rtl builds it)")
+    time = data["time"]
+    clocks = edges.crossings(time, data["v(clkref)"], vdd / 2, "rising")
+    clocks = clocks[(clocks > time[0] + 10e-12) & (clocks < time[-1] - 1.1e-9)]
+    if clocks.size == 0:
+        raise BenchError(f"{name}: no CLKREF edge to replay")
+    before = clocks - 5e-12
+    levels = np.column_stack([np.interp(before, time, data[probe]) > vdd / 2
+                              for probe in ("v(rst_a)", "v(gear_a)", "v(dec)")]).astype(int)
+    path = folder / f"{name}_edges.txt"
+    np.savetxt(path, levels, fmt="%d")
+    result = subprocess.run(["vvp", "-n", str(REPLAY_VVP), f"+preset={int(preset)}", f"+edges={path.name}"],
+                            cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}_replay.log").write_text(result.stdout + result.stderr)
+    rows = [line.split() for line in result.stdout.splitlines() if line.strip()]
+    rows = [row for row in rows if len(row) == 4 and all(word.isdigit() for word in row)]
+    if result.returncode != 0 or len(rows) != clocks.size:
+        raise BenchError(f"{name}: the RTL replay gave {len(rows)} lines for {clocks.size} CLKREF edges, see "
+                         f"{folder / (name + '_replay.log')}")
+    expected = np.array(rows, dtype=int)
+    after = clocks + 1e-9
+    seen = np.column_stack([code_value(data, "fi", 12, after, vdd), code_value(data, "fp", 3, after, vdd)])
+    wrong = np.flatnonzero(np.any(seen != expected[:, :2], axis=1))
+    if wrong.size:
+        first = wrong[0]
+        raise BenchError(f"{name}: after CLKREF edge {first} at {clocks[first] * 1e9:.4f} ns the run's filter gave FI "
+                         f"{seen[first, 0]} FP {seen[first, 1]}, and the RTL replay FI {expected[first, 0]} FP "
+                         f"{expected[first, 1]} ({wrong.size} edges differ)")
+    return {"edges": int(clocks.size)}
 
 
 def iterations(folder, name):
@@ -697,25 +769,65 @@ def lock_run(corner, found, trim):
     ppm = (commanded - TARGET) / TARGET * 1e6
     progress(f"lock run: commanded {commanded / 1e9:.9f} GHz over the final {lock.LOCK_CYCLES} cycles "
              f"({ppm:+.3f} ppm), from DIV edges {edge_ppm:+.3f} ppm")
-    return {"result": result, "table": table, "ppm": ppm, "edge_ppm": edge_ppm, "seconds": seconds,
+    window = lock_window({"result": result, "table": table})
+    ring = window_frequency(corner, found, float(np.mean(window["fi"])), float(np.mean(window["fp"])))
+    return {"result": result, "table": table, "ppm": ppm, "edge_ppm": edge_ppm, "seconds": seconds, "ring": ring,
             "iterations": iterations(corner.folder, "lock")}
+
+
+# The ring meter's trapezoidal steps slow the ring as the step squared: at tt, band 8, FI 1555, FP 4 it read
+# 4.99876, 5.00208, 5.00293 and 5.00314 GHz at 4, 2, 1 and 0.5 ps, so readings at 2 and 1 ps are extrapolated
+# to a zero step (5.00322 GHz there, and 5.00321 from 1 and 0.5 ps).
+WINDOW_STEPS = (2e-12, 1e-12)
+
+
+def window_frequency(corner, found, fine, proportional):
+    """The transistor ring's frequency at the lock window's mean FI and FP, and the settling runs' oscillator's.
+
+    The ring is read at the nearest whole FI code with FP at 4 (RingMeter, from the presets' supply state),
+    at the two steps of WINDOW_STEPS, and extrapolated to a zero step. The fractions of a code are added at
+    the presets' K_FI and K_FP, as the settling runs' oscillator adds whole codes.
+    """
+    code = int(round(fine))
+    readings = []
+    for step in WINDOW_STEPS:
+        meter = RingMeter(corner.moved(f"ring_{step * 1e12:g}ps"), "window")
+        meter.STEP = step
+        meter.states[found["band"]] = found["ring_state"]
+        meter.currents[found["band"]] = found["current"]
+        readings.append(meter.measure(found["band"], code, 4)["f"])
+    coarse, fine_step = readings
+    ratio = (WINDOW_STEPS[0] / WINDOW_STEPS[1]) ** 2
+    ring = (ratio * fine_step - coarse) / (ratio - 1) + found["k_fi"] * (fine - code) + found["k_fp"] * (proportional - 4)
+    fitted = found["f_4"] + found["k_fi"] * (fine - found["fi"]) + found["k_fp"] * (proportional - 4)
+    progress(f"lock window: mean FI {fine:.2f} FP {proportional:.2f}; transistor ring {readings[0] / 1e9:.6f} and "
+             f"{readings[1] / 1e9:.6f} GHz at FI {code} FP 4 with {WINDOW_STEPS[0] * 1e12:g} and "
+             f"{WINDOW_STEPS[1] * 1e12:g} ps steps, {ring / 1e9:.6f} GHz at a zero step and the window's codes, "
+             f"fitted oscillator {fitted / 1e9:.6f} GHz")
+    return {"ring": ring, "fitted": fitted, "readings": readings}
 
 
 def lock_window(locked):
     """The final window's gear, decisions and trend, and whether the loop has settled into the 1x gear there.
 
-    The window is settled when every compare in it finds FP at the 1x gear's codes, its decisions go both
-    ways, and the means of its first and last QUARTER cycles lie within SETTLED of each other.
+    The window is settled when every compare in it finds FP at the 1x gear's codes, LATE_SHARE of its
+    decisions are late, FI has not moved (its means over the first and last QUARTER compares lie within
+    FI_MOVE), and the time error's means over its first and last QUARTER cycles lie within SETTLED of each
+    other. A window that the integrator is still crossing has too many decisions one way and a moving FI.
     """
     result, table = locked["result"], locked["table"]
     te = result.te[-lock.LOCK_CYCLES:]
     inside = (table["compare_s"] >= result.ref[-lock.LOCK_CYCLES]) & (table["compare_s"] < result.ref[-1] + T_REF)
-    codes, late = table["fp"][inside], table["dec"][inside]
+    codes, late, fine = table["fp"][inside], table["dec"][inside], table["fi"][inside]
     first, last = lock.window_trend(result, QUARTER)
     slow = len(codes) == lock.LOCK_CYCLES and bool(np.all(np.isin(codes, loop_model.GEAR_CODES)))
-    both = 0 < int(np.sum(late)) < len(late)
-    return {"te": te, "fp": codes, "dec": late, "first": first, "last": last, "slow": slow, "both": both,
-            "settled": slow and both and abs(last - first) <= SETTLED}
+    share = float(np.mean(late)) if len(late) else float("nan")
+    both = LATE_SHARE[0] <= share <= LATE_SHARE[1]
+    moved = float(np.mean(fine[-QUARTER:]) - np.mean(fine[:QUARTER])) if len(fine) >= QUARTER else float("nan")
+    still = abs(moved) <= FI_MOVE
+    return {"te": te, "fp": codes, "dec": late, "fi": fine, "first": first, "last": last, "slow": slow,
+            "both": both, "share": share, "fi_move": moved, "still": still,
+            "settled": slow and both and still and abs(last - first) <= SETTLED}
 
 
 def lock_point(corner, found, trim, gains, checked):
@@ -731,16 +843,25 @@ def lock_point(corner, found, trim, gains, checked):
     k_spd = gains["k_spd"]
     moved = replayed["vs1"] - k_spd * (replayed["te"] - np.asarray(checked["te"]))
     shifts = -(moved - np.asarray(checked["vs1"]))[1:] / k_spd
+    # The shift changes with the time error, and the run's cycles lie on both sides of the lock point, so a
+    # line through the shifts is read at the lock point.
+    error = np.asarray(checked["te"])[1:] - checked["lock_point"]
+    if np.count_nonzero(error > 0) < 2 or np.count_nonzero(error < 0) < 2:
+        raise BenchError(f"the transistor run has {np.count_nonzero(error > 0)} cycles late of the lock point and "
+                         f"{np.count_nonzero(error < 0)} early, so its lock point is not read between them")
+    slope, at_lock = np.polyfit(error, shifts, 1)
     progress("lock point: replay te (ps) " + " ".join(f"{te * 1e12:.2f}" for te in replayed["te"]))
     progress("lock point: replay VS1 before SHR from the reference (mV) "
              + " ".join(f"{v * 1e3:.1f}" for v in replayed["vs1"]))
-    progress("lock point: shift a cycle (ps) " + " ".join(f"{shift * 1e12:+.2f}" for shift in shifts))
-    return {"difference": float(np.mean(shifts)), "shifts": shifts, "replay": replayed}
+    progress("lock point: shift a cycle (ps) " + " ".join(f"{shift * 1e12:+.2f}" for shift in shifts)
+             + f", {at_lock * 1e12:+.3f} ps at the lock point and {slope:+.4f} ps a ps of time error")
+    return {"difference": float(at_lock), "slope": float(slope), "shifts": shifts, "replay": replayed}
 
 
-def transistor_and_lock_point(corner, found, trim, gains):
-    """The transistor run, then the replay of its cycles through the settling decks' detector."""
-    checked = transistor_run(corner.moved("transistor"), found, trim)
+def transistor_and_lock_point(corner, found, trim, gains, threshold_point):
+    """The transistor run from either side of the threshold run's lock point, then the replay of its cycles
+    through the settling decks' detector."""
+    checked = transistor_run(corner.moved("transistor"), found, trim, threshold_point)
     try:
         point = lock_point(corner.moved("replay"), found, trim, gains, checked)
     except (BenchError, ValueError) as error:
@@ -914,13 +1035,8 @@ def step_run(corner, found, trim, lock_point):
     return {"result": result, "table": table, "cycle": cycle, "seconds": seconds, "start": lock_point}
 
 
-def threshold_and_step_run(corner, found, trim, gains):
-    """The threshold run, then the step run from the lock point that it finds."""
-    threshold = threshold_run(corner, found, trim, gains)
-    progress(f"threshold run: VS2 turns the comparator at {threshold['threshold'] * 1e3:.2f} mV, VREF "
-             f"{threshold['vref'] * 1e3:.2f} mV plus {threshold['offset'] * 1e3:+.2f} mV (gap "
-             f"{threshold['gap'] * 1e3:+.2f} mV), VDD/2 {corner.vdd / 2 * 1e3:.2f} mV, lock point "
-             f"{threshold['lock_point'] * 1e12:+.2f} ps, {threshold['seconds'] / 60:.1f} CPU minutes")
+def threshold_and_step_run(corner, found, trim, threshold):
+    """The step run from the lock point that the threshold run found."""
     return {**step_run(corner, found, trim, threshold["lock_point"]), "threshold": threshold}
 
 
@@ -1057,17 +1173,23 @@ def report_lock(locked):
         figure("start_error_ps", lock.start_error(result) * 1e12)
     else:
         print(f"loop bench: the lock run's final {lock.LOCK_CYCLES} cycles are not a settled window of the "
-              f"1x gear (FP {loop_model.GEAR_CODES} throughout: {window['slow']}, decisions both ways: {window['both']}, "
-              f"first and last {QUARTER}-cycle means {(window['last'] - window['first']) * 1e12:+.2f} ps "
-              f"apart against {SETTLED * 1e12:g}), so lock_pp_ps, freq_error_ppm and start_error_ps are "
-              "not printed", file=sys.stderr, flush=True)
+              f"1x gear (FP {loop_model.GEAR_CODES} throughout: {window['slow']}, {window['share'] * 100:.0f}% of "
+              f"the decisions late against {LATE_SHARE[0] * 100:.0f} to {LATE_SHARE[1] * 100:.0f}%, FI moved "
+              f"{window['fi_move']:+.2f} codes against {FI_MOVE:g}, first and last {QUARTER}-cycle means "
+              f"{(window['last'] - window['first']) * 1e12:+.2f} ps apart against {SETTLED * 1e12:g}), so "
+              "lock_pp_ps, freq_error_ppm and start_error_ps are not printed", file=sys.stderr, flush=True)
     figure("lock_window_drift_ps", (window["last"] - window["first"]) * 1e12)
+    figure("ring_window_ghz", locked["ring"]["ring"] / 1e9, 7)
+    figure("osc_fit_error_ppm", (locked["ring"]["fitted"] / locked["ring"]["ring"] - 1) * 1e6)
+    figure("lock_window_late_pct", window["share"] * 100)
+    figure("lock_window_fi_move", window["fi_move"])
     figure("lock_cpu_min", locked["seconds"] / 60)
     figure("lock_iterations", locked["iterations"])
 
 
 def report_lock_point(point):
     figure("lock_point_diff_ps", point["difference"] * 1e12)
+    figure("lock_point_slope", point["slope"])
     figure("replay_cpu_min", point["replay"]["seconds"] / 60)
 
 
@@ -1076,12 +1198,17 @@ def main():
     corner = Corner()
     if not DCO_OSDI.is_file():
         raise BenchError(f"{DCO_OSDI} does not exist (make osdi builds the oscillator model)")
+    moved = {name: value for name, value in perturbation().items() if value}
+    if moved:
+        progress("perturbed run: " + ", ".join(f"{name} {value:g}" for name, value in moved.items()))
     progress("presets")
     found = presets(corner)
+    found["supply"] = loop_supply(corner, found)
     found.update(divider_edge(corner.moved("divider")))
     trim = trim_preset(corner, found)
     gains = detector_gains(corner.moved("gains"), found)
-    (corner.folder / "presets.json").write_text(json.dumps({**found, **trim, **gains}, indent=1))
+    saved = {key: value for key, value in {**found, **trim, **gains}.items() if key not in ("supply", "ring_state")}
+    (corner.folder / "presets.json").write_text(json.dumps(saved, indent=1))
     figure("preset_band", found["band"])
     figure("preset_fi", found["fi"])
     figure("preset_trim", trim["trim"])
@@ -1098,12 +1225,19 @@ def main():
     figure("dco_width", found["dco_width"])
     figure("preset_cpu_min", children_seconds() / 60)
 
+    # The threshold run's lock point is where the step run and the transistor run start.
+    threshold = threshold_run(corner.moved("threshold"), found, trim, gains)
+    progress(f"threshold run: VS2 turns the comparator at {threshold['threshold'] * 1e3:.2f} mV, VREF "
+             f"{threshold['vref'] * 1e3:.2f} mV plus {threshold['offset'] * 1e3:+.2f} mV (gap "
+             f"{threshold['gap'] * 1e3:+.2f} mV), VDD/2 {corner.vdd / 2 * 1e3:.2f} mV, lock point "
+             f"{threshold['lock_point'] * 1e12:+.2f} ps, {threshold['seconds'] / 60:.1f} CPU minutes")
+
     # The three runs share nothing, so they go on side by side in their own folders.
     with ThreadPoolExecutor(3) as pool:
         futures = {
             "lock": pool.submit(lock_run, corner.moved("lock"), found, trim),
-            "step": pool.submit(threshold_and_step_run, corner.moved("step"), found, trim, gains),
-            "transistor": pool.submit(transistor_and_lock_point, corner, found, trim, gains),
+            "step": pool.submit(threshold_and_step_run, corner.moved("step"), found, trim, threshold),
+            "transistor": pool.submit(transistor_and_lock_point, corner, found, trim, gains, threshold["lock_point"]),
         }
     done, failed = {}, []
     for name, future in futures.items():

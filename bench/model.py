@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 from analysis import edges, waves  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, RING_EXPONENT, ROOT, SOURCE_LOAD, SUPPLY, BenchError, Corner,  # noqa: E402
                           code_sources, cpu_seconds, figure, level_source, ring_current, run_ngspice)
-from bench.loop import detector_gains, divider_edge, HEADROOM  # noqa: E402
+from bench.loop import detector_gains, divider_edge, loop_supply, HEADROOM  # noqa: E402
 from bench import noise  # noqa: E402
 from model import loop_model, noise_budget  # noqa: E402
 
@@ -393,6 +393,7 @@ def main():
     delays = divider_run(corner)
     band = min(range(16), key=lambda b: abs(np.interp(supply["taps"][b], *zip(*sweep["table"])) - 5e9))
     found = {"band": band, "vref": supply["taps"][band], "current": sweep_current(sweep, supply["taps"][band])}
+    found["supply"] = loop_supply(corner, found)
     found.update(divider_edge(corner.moved("divider")))
     gains = detector_gains(corner.moved("gains"), found)
     tau_bias = fit_bias(supply["startup"], supply["tau_reg"])
@@ -442,8 +443,9 @@ def main():
 
     # noise budget at the 5.0 GHz preset
     # lock_presets picks the same band as found, from the same sweep
+    preset = {key: value for key, value in found.items() if key != "supply"}
     _, fine, _ = lock_presets(params)
-    measured = noise.measure(corner.moved("noise_budget"), dict(found, fi=fine, t_mid=gains["t_mid"]),
+    measured = noise.measure(corner.moved("noise_budget"), dict(preset, fi=fine, t_mid=gains["t_mid"]),
                              gains={"k_vreg": sweep["k_vreg"], "k_fi": sweep["k_fi"]})
     loop = {"k_spd": gains["k_spd"], "v_fb": gains["v_fb"], "alpha": gains["alpha"], "k_fi": sweep["k_fi"],
             "k_fp": sweep["k_fp"], "t_mid": gains["t_mid"], "headroom": HEADROOM}

@@ -10,7 +10,8 @@ import numpy as np
 from analysis import edges, lock, power, spur, waves
 from bench import common
 from bench.common import (REACHED, ROOT, SUPPLY, BenchError, bus, code_sources, figure, level_source, ring_lines,
-                          run_ngspice, supply_state)
+                          nearby_state, perturbation, run_ngspice)
+from model.loop_model import GEAR_CODES
 
 N = 20
 F_REF = 250e6
@@ -21,9 +22,16 @@ CYCLES = 10
 RING_STEP = 4e-12
 LEAD = 1.5e-9
 TE_PP = 20e-12
-SHAPED = 5e-12
-# DIV starts this far behind REF, outside the shaping range, so the first decisions are judged
-OFFSET = 10e-12
+# Two parts from either side of the settling decks' lock point, so that both signs and a turn show. C2
+# keeps 0.8 of VS2 from one cycle to the next, so the detector still decides late once or twice after REF's
+# delay, and the second part is the longer one.
+HALF = 4
+FROM_LOCK = (5e-12, -5e-12)
+# A decision is judged beyond JUDGED from the lock point once the two cycles before it lay on its side.
+JUDGED = 3.5e-12
+# The 1x gear's step on transistors against K_FP's. The FP bank's MSB step is short (FP 3 to 6 moved the ring
+# 1.77 MHz at tt against 2.0 from K_FP), while a lost plate or a swapped bit is off by 2 or more.
+SLEW_RATIO = (0.6, 1.5)
 VREG_MOVE = 0.1e-3
 DIVISORS = (1, 2, 5)
 NS_CODE = 0b1100  # pi_filter's NSU and NSD when driven, so NSU3 and NSD3 tell the codes
@@ -97,6 +105,7 @@ def hold_sources(ring_period):
 
 
 def _children_run(function, args, cache):
+    common._LAST_STATE.clear()
     common._LAST_STATE.update(cache)
     sys.stdout.reconfigure(line_buffering=True)
     result = function(*args)
@@ -104,16 +113,16 @@ def _children_run(function, args, cache):
     return result, usage.ru_utime + usage.ru_stime
 
 
-def measured(function, *args):
+def measured(function, *args, cache):
     """Run function in a process of its own and return its result and the CPU seconds of every process it ran.
 
     ngspice reports only wall time, and the loop bench's three runs share one process, so the children's
-    getrusage there would mix them. A spawned process runs one thing at a time, and it starts with the
-    supply states already found here, so that supply_state takes the same path as in this process.
+    getrusage there would mix them. A spawned process runs one thing at a time. Its supply_state starts from
+    the states in cache alone, never from whatever the runs beside it happen to have solved by then.
     """
     context = multiprocessing.get_context("spawn")
     with ProcessPoolExecutor(1, mp_context=context) as pool:
-        return pool.submit(_children_run, function, args, dict(common._LAST_STATE)).result()
+        return pool.submit(_children_run, function, args, cache).result()
 
 
 def read_all(path):
@@ -200,7 +209,7 @@ Xldo vdd 0 ibldo en vref vreg ldo
     return Snapshot(corner, name, link_deck(corner, name, body, start, LINK), LINK)
 
 
-def prepare(corner, found, trim):
+def prepare(corner, found, trim, offset):
     """The loop's state in lock, cheaply: supply, ring, buffer and dividers running at the run's FI.
 
     The ring first runs on an ideal VREG at the supply's operating point to measure its mean current and
@@ -210,12 +219,12 @@ def prepare(corner, found, trim):
     """
     band = found["band"]
     goal = TARGET - 0.5 * found["k_fp"]  # FP rests at 4 in reset and averages 4.5 in the 1x gear
-    first = supply_state(corner, corner.folder, "transistor_op0", band, found["vref"] / found["current"])
+    first = found["supply"]
     free = free_run(corner, band, found["fi"], first["vreg"])
     current = -power.window_average(free.time, free.data["vring#branch"], *free.window)
     if current <= 0:
         raise BenchError(f"the ring draws no current on a VREG of {first['vreg']:.4f} V")
-    supply = supply_state(corner, corner.folder, "transistor_op1", band, first["vreg"] / current)
+    supply = nearby_state(corner, corner.folder, "transistor_op1", band, first["vreg"] / current, first)
     print(f"transistor state: ring {current * 1e3:.3f} mA at VREG {first['vreg']:.5f} V, "
           f"{free.frequency / 1e9:.5f} GHz on an ideal VREG; supply held at VREG {supply['vreg']:.5f} V")
 
@@ -252,8 +261,8 @@ def prepare(corner, found, trim):
     falling = edges.crossings(link.time, link.data["div"], corner.vdd / 2, "falling")
     if falling.size == 0:
         raise BenchError(f"no whole DIV pulse in the saved part of {link.name}")
-    detector = detector_state(corner, trim, values, first_div - REF_EDGE / 2 - OFFSET - RELEASE,
-                              (falling[-1] - link.div[-1]) % T_REF)
+    detector = detector_state(corner, trim, values, first_div - REF_EDGE / 2 - offset - RELEASE,
+                              (falling[-1] - link.div[-1]) % T_REF, offset)
     return {
         "fi": fine,
         "start": start_lines(values, in_pll) + detector,
@@ -269,7 +278,7 @@ def prepare(corner, found, trim):
 DIV_EDGE = 15e-12  # div8to10's output edge, about 9 ps from 20 to 80% at tt
 
 
-def detector_state(corner, trim, values, lead, high):
+def detector_state(corner, trim, values, lead, high, offset):
     """.ic lines for pulsegen, chgsrc, cdac and strongarm at the run's start, from a run of the detector alone.
 
     The oscillator's snapshots hold none of the detector's nets. From 0 V pulsegen's REF flop came up set,
@@ -280,7 +289,7 @@ def detector_state(corner, trim, values, lead, high):
     REF edge as the run starts before its first. VS2 and the comparator's reference start at VDD/2 as
     before.
     """
-    saved, _, _ = detector_alone(corner, corner.folder, trim, values["vdd"], values["ibchg"], lead, high, OFFSET)
+    saved, _, _ = detector_alone(corner, corner.folder, trim, values["vdd"], values["ibchg"], lead, high, offset)
     return start_lines(detector_nets(saved))
 
 
@@ -361,7 +370,7 @@ Cload clk_out 0 30f
 * logic in the 1x gear, out of reset after the first CLKREF, so the first compare sees no NS step
 {pwl_levels('rst_a', [(0.0, 0), (rising[0] + T_REF / 2, 1)], vdd)}{logic}{drive(bits + shaping, bus('fi', 12) + bus('fp', 3) + bus('nsu', 4) + bus('nsd', 4))}
 * start in lock
-{state['start']}{start_lines({'xcomp.vref': state['vdd'] / 2, 'vs2': state['vdd'] / 2}, in_pll)}{hold_sources(1.0 / state['frequency'])}{STEP_OPTION}
+{state['start']}{start_lines({'xcomp.vref': state['vdd'] / 2, 'vs2': state['vdd'] / 2 + perturbation()['vs2_uv'] * 1e-6}, in_pll)}{hold_sources(1.0 / state['frequency'])}{STEP_OPTION}
 .tran 2p {stop:.6e} 0 {RING_STEP:g} uic
 .control
 run
@@ -373,18 +382,35 @@ rusage all
 """
 
 
-def transistor_run(corner, found, trim):
+def transistor_run(corner, found, trim, lock_point):
     """Ten reference cycles with every block on transistors, and the CPU time of every ngspice run it took."""
-    result, cpu = measured(run, corner, found, trim)
+    result, cpu = measured(run, corner, found, trim, lock_point, cache={(corner.temp, ""): found["supply"]})
     return {**result, "cpu": cpu}
 
 
-def run(corner, found, trim):
+def gear_slew(found):
+    """How far the 1x gear's proportional step moves DIV in a cycle (s): half the gear's code step at K_FP."""
+    low, high = GEAR_CODES
+    return (high - low) / 2 * found["k_fp"] / TARGET * T_REF
+
+
+def second_half_delay(found, offset, lock_point):
+    """REF's added delay from edge HALF on, which puts the second part's first time error about FROM_LOCK[1]
+    from the lock point. The first cycle runs at FP 4, half a code below the gear's mean, and the next
+    HALF - 1 at the gear's high code."""
+    slew = gear_slew(found)
+    expected = offset + slew / 3 - (HALF - 1) * slew
+    return expected - (lock_point + FROM_LOCK[1])
+
+
+def run(corner, found, trim, lock_point):
     """Ten reference cycles with every block on transistors, started in lock in the 1x gear.
 
-    REF's first edge is placed OFFSET ahead of the DIV edge that the last snapshot predicts. The comparator's
-    reference and VS2 start at VDD/2, where the loop holds VS2 in lock, so every compare from the first one
-    counts.
+    The run has two parts. REF's first edge is placed FROM_LOCK[0] ahead of the settling decks' lock point
+    from the DIV edge that the last snapshot predicts, so DIV starts late and the loop pulls it in. From
+    edge HALF on REF comes later by second_half_delay, so DIV is early by about FROM_LOCK[1] and the loop
+    turns. The comparator's reference and VS2 start at VDD/2, where the loop holds VS2 in lock, so every
+    compare from the first one counts.
 
     The whole loop takes about 2.5 times the time points of a snapshot, and the trapezoidal rule's
     frequency error falls with the step, so the ring ran 3 MHz faster in it than in the snapshot at the
@@ -392,11 +418,12 @@ def run(corner, found, trim):
     first DIV edge, and the run proper starts again from the same state with FI corrected for it.
     """
     vdd = corner.vdd
-    state = prepare(corner, found, trim)
+    offset = lock_point + FROM_LOCK[0]
+    state = prepare(corner, found, trim, offset)
     goal = TARGET - 0.5 * found["k_fp"]
 
     # first part of the run
-    rising = [state["first_div"] - REF_EDGE / 2 - OFFSET]
+    rising = [state["first_div"] - REF_EDGE / 2 - offset]
     stop = state["first_div"] + 0.5e-9
     run_ngspice(pll_deck(corner, found, trim, state, state["fi"], rising, stop, "pre.txt",
                          "v(clk_out) v(xpll.div)"), corner.folder, "transistor_pre", stop)
@@ -415,7 +442,10 @@ def run(corner, found, trim):
           f"({(frequency - goal) / 1e6:+.3f} MHz from FP 4's goal), DIV at {div_edges[0] * 1e9:.4f} ns "
           f"against {state['first_div'] * 1e9:.4f} ns from the snapshot; FI {fine} for the run")
 
-    rising = [first_div - REF_EDGE / 2 - OFFSET + n * T_REF for n in range(CYCLES + 1)]
+    delay = second_half_delay(found, offset, lock_point)
+    rising = [first_div - REF_EDGE / 2 - offset + n * T_REF + (delay if n >= HALF else 0.0) for n in range(CYCLES + 1)]
+    print(f"transistor run: DIV {offset * 1e12:+.2f} ps from REF at the first edge, REF {delay * 1e12:+.2f} ps later "
+          f"from edge {HALF} on, lock point {lock_point * 1e12:+.2f} ps")
     stop = rising[-1] + 0.25e-9
     probes = ("v(ref) v(xpll.div) v(clk_out) v(dec) i(vsupply) v(xpll.vreg) v(xpll.vs2) v(xpll.xcomp.vref) "
               "v(clkref) v(fp2) v(fp1) v(fp0) v(fi1) v(fi0) v(nsu3) v(nsd3) v(xpll.vs1) v(xpll.shr) v(xpll.cmp)")
@@ -430,6 +460,9 @@ def run(corner, found, trim):
     result = lock.time_error(ref_edges, div_edges, time[-1], T_REF)
     counts = [int(np.count_nonzero((out_edges > a) & (out_edges <= b))) for a, b in zip(div_edges, div_edges[1:])]
     decisions = [float(np.interp(r + 3.5e-9, time, data["v(dec)"])) > vdd / 2 for r in result.ref]
+    # FP as the ring sees it through each cycle, well after CLKREF has updated it
+    codes = [sum(int(np.interp(r + 2e-9, time, data[f"v(fp{bit})"]) > vdd / 2) << bit for bit in range(3))
+             for r in result.ref]
     window = (ref_edges[0], ref_edges[CYCLES]) if ref_edges.size > CYCLES else None
     sampled = sampled_levels(time, data, result.ref, vdd)
     shaping = [(NS_CODE if np.interp(moment, time, data["v(nsu3)"]) > vdd / 2 else 0,
@@ -446,7 +479,11 @@ def run(corner, found, trim):
         "te": result.te,
         "decisions": decisions,
         "counts": counts,
-        **judged_signs(result.te, decisions),
+        "fp": codes,
+        "lock_point": lock_point,
+        "slew": gear_slew(found),
+        "ref_delay": delay,
+        **judged_signs(result.te - lock_point, decisions),
         "vs1": sampled["vs1"],
         "vs2": sampled["vs2"],
         "shaping": shaping,
@@ -458,10 +495,34 @@ def run(corner, found, trim):
     }
 
 
-def judged_signs(te, decisions):
-    """Decisions taken outside the shaping range, and how many of them say late when DIV is late."""
-    judged = [(error, late) for error, late in zip(te, decisions) if abs(error) > SHAPED]
-    return {"judged": len(judged), "agree": sum(1 for error, late in judged if late == (error > 0))}
+def judged_signs(error, decisions):
+    """Decisions taken more than JUDGED from the lock point once the two cycles before lay on the same side
+    (error is the time error less the lock point; the first two cycles follow a detector prepared on their
+    side), and how many of them say late when DIV is late."""
+    error = np.asarray(error, dtype=float)
+    judged = [(value, late) for index, (value, late) in enumerate(zip(error, decisions))
+              if abs(value) > JUDGED and np.all(np.sign(error[max(index - 2, 0):index]) == np.sign(value))]
+    return {"judged": len(judged), "agree": sum(1 for value, late in judged if late == (value > 0))}
+
+
+def gear_slews(te, codes, delay):
+    """Mean fall of the time error a cycle while FP holds the 1x gear's high code, and mean rise while it holds
+    the low one (s), with the number of cycles of each.
+
+    A cycle's move follows the FP code through it. The reset cycle (FP 4) is left out, and REF's delay is
+    taken off the move across edge HALF.
+    """
+    te = np.asarray(te, dtype=float)
+    if te.size < CYCLES or len(codes) < CYCLES:
+        raise BenchError(f"{te.size} time errors and {len(codes)} FP codes, not {CYCLES}")
+    moves = np.diff(te[:CYCLES])
+    moves[HALF - 1] += delay
+    codes = np.asarray(codes[:CYCLES - 1])
+    low, high = GEAR_CODES
+    falls, rises = -moves[1:][codes[1:] == high], moves[1:][codes[1:] == low]
+    fall = float(np.mean(falls)) if falls.size else float("nan")
+    rise = float(np.mean(rises)) if rises.size else float("nan")
+    return fall, rise, int(falls.size), int(rises.size)
 
 
 def sampled_levels(time, data, ref, vdd, instance="xpll"):
@@ -499,6 +560,16 @@ def report(checked):
     figure("transistor_count_max", max(checked["counts"], default=0))
     figure("transistor_judged", checked["judged"])
     figure("transistor_agree", checked["agree"])
+    print("transistor run FP: " + "".join(str(code) for code in checked["fp"]))
+    figure("transistor_late", sum(bool(late) for late in checked["decisions"]))
+    if len(checked["te"]) >= CYCLES:
+        fall, rise, falling, rising = gear_slews(checked["te"], checked["fp"], checked["ref_delay"])
+    else:
+        fall, rise, falling, rising = float("nan"), float("nan"), 0, 0
+    ratio = (fall + rise) / 2 / checked["slew"]
+    figure("transistor_fall_ps", fall * 1e12)
+    figure("transistor_rise_ps", rise * 1e12)
+    figure("transistor_slew_ratio", ratio)
     figure("transistor_cpu_min", checked["cpu"] / 60)
 
     if abs(checked["vreg_move"]) >= VREG_MOVE:
@@ -511,15 +582,21 @@ def report(checked):
                          f"more than {TE_PP * 1e12:.0f} ps")
     if len(checked["counts"]) < CYCLES or set(checked["counts"]) != {N}:
         raise BenchError(f"the transistor run does not divide by {N}: {checked['counts']}")
+    if all(checked["decisions"]) or not any(checked["decisions"]):
+        raise BenchError("the transistor run decided only one way, so its detector may be stuck")
     if checked["judged"] == 0:
-        raise BenchError(f"no cycle of the transistor run left the +-{SHAPED * 1e12:.0f} ps shaping range, "
+        raise BenchError(f"no cycle of the transistor run lay more than {JUDGED * 1e12:.1f} ps from the lock point, "
                          f"so no decision was judged")
     if checked["agree"] != checked["judged"]:
         raise BenchError(f"the transistor run decides with the wrong sign in {checked['judged'] - checked['agree']} "
                          f"of {checked['judged']} cycles")
-    if abs(checked["te"][-1]) >= abs(checked["te"][0]):
-        raise BenchError(f"the transistor run's time error went from {checked['te'][0] * 1e12:+.1f} to "
-                         f"{checked['te'][-1] * 1e12:+.1f} ps, not toward zero")
+    low, high = GEAR_CODES
+    if falling < 2 or rising < 2 or not (fall > 0 and rise > 0):
+        raise BenchError(f"the transistor run's time error did not turn: it moved {-fall * 1e12:+.2f} ps a cycle over "
+                         f"{falling} cycles at FP {high} and {rise * 1e12:+.2f} ps over {rising} cycles at FP {low}")
+    if not SLEW_RATIO[0] <= ratio <= SLEW_RATIO[1]:
+        raise BenchError(f"the transistor run slews {ratio:.2f} times the 1x gear's proportional step "
+                         f"({checked['slew'] * 1e12:.2f} ps a cycle at K_FP)")
 
     figure("power_mw", checked["power"] * 1e3)
     try:

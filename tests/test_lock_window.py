@@ -11,10 +11,11 @@ from bench.loop import (GATE_EDGE, LOCK_CYCLES, T_REF, WINDOW_STEP, divider_stag
                         window_gate)
 
 
-def locked(te, codes, late):
+def locked(te, codes, late, fine=None):
     ref = 1e-9 + T_REF * np.arange(len(te))
     compares = ref + 1.6e-9
-    table = {"compare_s": compares, "fp": np.asarray(codes), "dec": np.asarray(late)}
+    fine = np.where(np.arange(len(te)) % 3 == 0, 1553, 1552) if fine is None else np.asarray(fine)
+    table = {"compare_s": compares, "fp": np.asarray(codes), "dec": np.asarray(late), "fi": fine}
     return {"result": time_error(ref, ref + np.asarray(te), ref[-1] + T_REF), "table": table}
 
 
@@ -52,6 +53,27 @@ def test_decisions_all_one_way_are_not_settled():
     late[-64:] = 1
     window = lock_window(locked(te, codes, late))
     assert not window["both"] and not window["settled"]
+
+
+@pytest.mark.parametrize("count, settled", [(25, False), (26, True), (38, True), (39, False)])
+def test_late_share_bounds(count, settled):
+    te, late, codes = dither(LOCK_CYCLES)
+    late[-64:] = 0
+    late[-64:][np.linspace(0, 63, count).astype(int)] = 1
+    assert np.sum(late[-64:]) == count
+    window = lock_window(locked(te, codes, late))
+    assert window["share"] == pytest.approx(count / 64)
+    assert window["settled"] == settled
+
+
+@pytest.mark.parametrize("step, settled", [(0.4, True), (0.6, False), (-0.6, False), (-0.4, True)])
+def test_fi_that_moves_over_the_window_is_not_settled(step, settled):
+    te, late, codes = dither(LOCK_CYCLES)
+    fine = np.full(LOCK_CYCLES, 1552.0)
+    fine[-16:] += step
+    window = lock_window(locked(te, codes, late, fine))
+    assert window["fi_move"] == pytest.approx(step)
+    assert window["settled"] == settled
 
 
 def gate_points(text):
@@ -92,15 +114,34 @@ def test_output_stage_is_the_dividers_own():
 
 def test_lock_point_sign_and_te_correction(monkeypatch):
     k_spd = 2.2e9
-    te = np.array([10.0, 9.0, 8.0, 7.0]) * 1e-12
-    checked = {"te": te, "vs1": k_spd * te - 2e-3, "shaping": [(12, 0)] * 4}
+    te = np.array([10.0, 4.5, 2.0, -1.0, -1.5]) * 1e-12
+    checked = {"te": te, "vs1": k_spd * te - 2e-3, "shaping": [(12, 0)] * 5, "lock_point": 1e-12}
     replayed = {"te": te + 0.3e-12, "vs1": k_spd * (te + 0.3e-12) - 2e-3 + 4.4e-3, "vs2": te, "dec": te > 0,
                 "iterations": 1, "seconds": 1.0}
     monkeypatch.setattr("bench.loop.replay_run", lambda *args, **kwargs: replayed)
     point = lock_point(None, {}, {"trim": 65}, {"k_spd": k_spd}, checked)
     # VS1 4.4 mV higher at the same te: the settling deck locks 2 ps earlier
     assert point["difference"] == pytest.approx(-2e-12, abs=1e-16)
-    assert len(point["shifts"]) == 3
+    assert point["slope"] == pytest.approx(0.0, abs=1e-6)
+    assert len(point["shifts"]) == 4
+
+
+def test_lock_point_is_read_at_the_lock_point(monkeypatch):
+    k_spd = 2.0e9
+    lock = 0.8e-12
+    te = lock + np.array([6.0, 5.0, 4.0, 3.0, -5.0, -6.0, -5.5]) * 1e-12
+    shift = 0.3e-12 + 0.1 * (te - lock)  # grows away from the lock point
+    shift[0] = 5e-12  # the first cycle is left out
+    checked = {"te": te, "vs1": k_spd * te, "shaping": [(0, 0)] * 7, "lock_point": lock}
+    replayed = {"te": te, "vs1": k_spd * (te - shift), "vs2": te, "dec": te > 0, "iterations": 1, "seconds": 1.0}
+    monkeypatch.setattr("bench.loop.replay_run", lambda *args, **kwargs: replayed)
+    point = lock_point(None, {}, {"trim": 65}, {"k_spd": k_spd}, checked)
+    assert point["difference"] == pytest.approx(0.3e-12, abs=1e-16)
+    assert point["slope"] == pytest.approx(0.1, abs=1e-9)
+    # the average of the shifts would have read 0.27 ps here, and a run on one side cannot be read at all
+    checked["lock_point"] = -10e-12
+    with pytest.raises(BenchError, match="early"):
+        lock_point(None, {}, {"trim": 65}, {"k_spd": k_spd}, checked)
 
 
 def test_missing_output_stage_fails(monkeypatch, tmp_path):
@@ -129,14 +170,16 @@ def test_report_prints_lock_figures_only_for_a_settled_window(capsys):
 
     te, late, codes = dither(LOCK_CYCLES)
     te = np.concatenate(([60e-12], te[1:]))
-    run = {**locked(te, codes, late), "ppm": 1.2, "seconds": 1500.0, "iterations": 800000}
+    ring = {"ring": 5.0032e9, "fitted": 5.0e9}
+    run = {**locked(te, codes, late), "ppm": 1.2, "seconds": 1500.0, "iterations": 800000, "ring": ring}
     report_lock(run)
     printed = capsys.readouterr()
     assert "lock_pp_ps = 2" in printed.out and "freq_error_ppm = 1.2" in printed.out
     assert "start_error_ps = 60" in printed.out
+    assert "osc_fit_error_ppm = -639.6" in printed.out
 
     late[-64:] = 0
-    report_lock({**locked(te, codes, late), "ppm": 1.2, "seconds": 1500.0, "iterations": 800000})
+    report_lock({**locked(te, codes, late), "ppm": 1.2, "seconds": 1500.0, "iterations": 800000, "ring": ring})
     printed = capsys.readouterr()
     for name in ("lock_pp_ps", "freq_error_ppm", "start_error_ps"):
         assert f"{name} =" not in printed.out

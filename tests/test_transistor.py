@@ -7,18 +7,28 @@ import numpy as np
 import pytest
 
 from bench.common import BenchError
-from bench.transistor import (detector_nets, in_pll, judged_signs, measured, read_all, report, sampled_levels,
-                              start_lines)
+from bench.transistor import (detector_nets, gear_slews, in_pll, judged_signs, measured, read_all, report,
+                              sampled_levels, second_half_delay, start_lines)
+
+# Two parts about a lock point at +1 ps: DIV late by 5 ps and pulled in at 0.8 ps a cycle (FP 6), then 5 ps
+# early after REF's delay of 6 ps, one more cycle at FP 6 and the rest at FP 3, rising 0.5 ps a cycle.
+HALVES = np.array([6.0, 6.3, 5.5, 4.7, -4.1, -4.9, -4.4, -3.9, -3.4, -2.9]) * 1e-12
+CODES = [4, 6, 6, 6, 6, 3, 3, 3, 3, 3]
+DELAY = 8.0e-12
 
 
 def in_lock(**changes):
     checked = {
         "fi": 1602,
-        "te": np.array([10.0, 9.6, 9.1, 8.7, 8.2, 7.8, 7.3, 6.9, 6.5, 6.1]) * 1e-12,
-        "decisions": [True] * 10,
+        "te": HALVES,
+        "decisions": [True] * 5 + [False] * 5,
+        "fp": CODES,
+        "ref_delay": DELAY,
+        "lock_point": 1e-12,
+        "slew": 0.65e-12,
         "counts": [20] * 10,
-        "judged": 10,
-        "agree": 10,
+        "judged": 5,
+        "agree": 5,
         "vs1": np.full(10, 15e-3),
         "vs2": np.full(10, 3e-3),
         "vreg_move": 0.02e-3,
@@ -49,16 +59,31 @@ BUSY = "import time\nstart = time.process_time()\nwhile time.process_time() - st
 
 
 def test_measured_counts_cpu_not_wall():
-    result, cpu = measured(subprocess.run, ["sleep", "0.5"])
+    result, cpu = measured(subprocess.run, ["sleep", "0.5"], cache={})
     assert result.returncode == 0
     assert cpu < 0.1
-    _, cpu = measured(subprocess.run, [sys.executable, "-c", BUSY])
+    _, cpu = measured(subprocess.run, [sys.executable, "-c", BUSY], cache={})
     assert 0.4 < cpu < 0.9
 
 
 def test_measured_passes_failures_on():
     with pytest.raises(subprocess.CalledProcessError):
-        measured(subprocess.check_call, ["false"])
+        measured(subprocess.check_call, ["false"], cache={})
+
+
+def cached_states():
+    from bench import common
+    return dict(common._LAST_STATE)
+
+
+def test_measured_child_starts_from_the_given_states_alone():
+    from bench import common
+    common._LAST_STATE[("stray", "")] = {"vreg": 0.1}
+    try:
+        states, _ = measured(cached_states, cache={(25.0, ""): {"vreg": 0.475}})
+    finally:
+        del common._LAST_STATE[("stray", "")]
+    assert states == {(25.0, ""): {"vreg": 0.475}}
 
 
 def test_detector_nets_renamed_into_pll():
@@ -73,10 +98,32 @@ def test_detector_nets_renamed_into_pll():
 
 
 def test_judged_signs():
-    te = np.array([10.0, -8.0, 3.0, 6.0, -4.9]) * 1e-12
-    assert judged_signs(te, [True, False, True, False, True]) == {"judged": 3, "agree": 2}
-    assert judged_signs(te, [False, True, False, True, False]) == {"judged": 3, "agree": 1}
-    assert judged_signs(te[[2, 4]], [True, True]) == {"judged": 0, "agree": 0}
+    error = np.array([10.0, 8.0, 3.0, 6.0, -5.0, -8.0, -7.0, -3.4]) * 1e-12
+    late = [True, True, True, True, True, True, True, False]
+    # 3.0 is inside the band, 6.0 follows it on the same side, -5.0 and -8.0 follow a late side, and -3.4 is inside
+    assert judged_signs(error, late) == {"judged": 4, "agree": 3}
+    assert judged_signs(error, [not value for value in late]) == {"judged": 4, "agree": 1}
+    assert judged_signs(error[[2, 7]], [True, True]) == {"judged": 0, "agree": 0}
+
+
+def test_gear_slews_follow_the_fp_code_through_each_cycle():
+    fall, rise, falling, rising = gear_slews(HALVES, CODES, DELAY)
+    # cycles 1 to 4 fall 0.8 ps at FP 6, the move across the jump once REF's delay is taken off
+    assert (falling, rising) == (4, 4)
+    assert fall == pytest.approx(0.8e-12, abs=1e-18)
+    assert rise == pytest.approx(0.5e-12, abs=1e-18)
+    fall, rise, falling, rising = gear_slews(-HALVES, CODES, -DELAY)
+    assert fall < 0 and rise < 0
+    with pytest.raises(BenchError):
+        gear_slews(HALVES[:9], CODES, DELAY)
+
+
+def test_second_part_starts_where_asked():
+    found = {"k_fp": 0.6e6}
+    slew = 1.5 * 0.6e6 / 5e9 * 4e-9
+    delay = second_half_delay(found, 6e-12, 1e-12)
+    # first part: +slew/3 in the reset cycle, then three cycles down; the second part starts 5 ps early
+    assert 6e-12 + slew / 3 - 3 * slew - delay == pytest.approx(1e-12 - 5e-12, abs=1e-18)
 
 
 def test_sampled_levels():
@@ -125,8 +172,13 @@ def test_read_all(tmp_path):
     ({"counts": [20] * 8}, "divide by 20"),
     ({"judged": 3, "agree": 2}, "wrong sign"),
     ({"judged": 0, "agree": 0}, "no decision was judged"),
-    ({"te": np.linspace(6e-12, 10e-12, 10)}, "not toward zero"),
-    ({"te": np.linspace(-6e-12, -10e-12, 10)}, "not toward zero"),
+    ({"decisions": [True] * 10}, "only one way"),
+    ({"decisions": [False] * 10}, "only one way"),
+    ({"te": np.linspace(6e-12, 10e-12, 10)}, "did not turn"),
+    ({"te": -HALVES, "ref_delay": -DELAY}, "did not turn"),
+    ({"fp": [4, 6, 6, 6, 6, 6, 6, 6, 3, 3]}, "did not turn"),
+    ({"slew": 0.4e-12}, "slews 1.6"),
+    ({"slew": 1.6e-12}, "slews 0.4"),
     ({"te": np.zeros(7)}, "paired 7 of 10"),
 ])
 def test_report_fails(changes, message, capsys):
@@ -139,5 +191,13 @@ def test_report_prints_pp_before_checks(capsys):
     with pytest.raises(BenchError):
         report(in_lock(counts=[19] * 10))
     out = capsys.readouterr().out
-    assert "transistor_te_pp_ps = 3.9" in out
+    assert "transistor_te_pp_ps = 11.2" in out
     assert "transistor_count_min = 19" in out
+
+
+def test_report_passes_a_run_that_turns(capsys):
+    report(in_lock())
+    out = capsys.readouterr().out
+    assert "transistor_late = 5" in out
+    assert "transistor_slew_ratio = 1" in out
+    assert "power_mw = 3" in out and "ref_spur_dbc = " in out
