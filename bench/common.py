@@ -3,13 +3,13 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from analysis import edges, power, waves
+from bench import slots
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "osdi" / "bsimcmg_limited.osdi"
@@ -128,7 +128,7 @@ def run_ngspice(deck, folder, name, stop_time, expected=()):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True)
+    result = slots.run(["ngspice", "-b", str(deck_path)], folder)
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
@@ -216,7 +216,7 @@ def _run_state(corner, folder, name, body, control):
 .end
 """
     (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    result = slots.run(["ngspice", "-b", f"{name}.sp"], folder)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     state = parse_state(result.stdout, folder / f"{name}.log")
     if state is None:

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from analysis import detector, edges, waves  # noqa: E402
+from bench import slots  # noqa: E402
 from bench.common import (REACHED, SUPPLY, BenchError, Corner, bus, code_sources, cpu_seconds,  # noqa: E402
                           figure, level_source, run_ngspice, supply_state)
 from bench.loop import detector_lines, pwl_levels, ref_pwl  # noqa: E402
@@ -22,7 +23,6 @@ SEEDS = range(1, 11)
 # nominal, because it is no part of the detector and a bias core started off its operating point takes
 # hundreds of nanoseconds to settle.
 MISMATCHED = ("pulsegen", "chgsrc", "cdac", "strongarm", "div8to10")
-PARALLEL = 2
 
 # REF's 20 ps PWL edge crosses VDD/2 halfway
 REF_CROSSING = 10e-12
@@ -573,7 +573,7 @@ def main():
         f"{comparator_kick[0] * 1e3:+.3f} (early) {comparator_kick[1] * 1e3:+.3f} (late) mV, droop {share['droop'] * 1e3:+.3f} mV")
 
     seeds = [Seed(corner, text, lengths, number) for number in SEEDS]
-    with ThreadPoolExecutor(PARALLEL) as pool:
+    with ThreadPoolExecutor(slots.workers(len(seeds))) as pool:
         futures = [pool.submit(seed_run, seed, state, calibration, div_edges) for seed in seeds]
     results = []
     for future in futures:

@@ -1099,7 +1099,7 @@ def main():
     figure("preset_cpu_min", children_seconds() / 60)
 
     # The three runs share nothing, so they go on side by side in their own folders.
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(min(3, len(os.sched_getaffinity(0)))) as pool:
         futures = {
             "lock": pool.submit(lock_run, corner.moved("lock"), found, trim),
             "step": pool.submit(threshold_and_step_run, corner.moved("step"), found, trim, gains),

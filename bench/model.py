@@ -17,7 +17,7 @@ from analysis import edges, waves  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, RING_EXPONENT, ROOT, SOURCE_LOAD, SUPPLY, BenchError, Corner,  # noqa: E402
                           code_sources, cpu_seconds, figure, level_source, ring_current, run_ngspice)
 from bench.loop import detector_gains, divider_edge, HEADROOM  # noqa: E402
-from bench import noise  # noqa: E402
+from bench import noise, slots  # noqa: E402
 from model import loop_model, noise_budget  # noqa: E402
 
 F_REF = 250e6
@@ -418,7 +418,7 @@ def main():
     figure("measure_cpu_min", measured_cpu / 60)
 
     # cold starts, side by side
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(slots.workers(len(DIVIDERS))) as pool:
         futures = {n_div: pool.submit(cold_start, corner.folder / f"cold_n{n_div}", params, n_div)
                    for n_div in DIVIDERS}
     summaries, failed = {}, []

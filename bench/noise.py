@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from analysis import edges, waves  # noqa: E402
-from bench import supply  # noqa: E402
+from bench import slots, supply  # noqa: E402
 from bench.common import (REACHED, BenchError, bus, code_bits, figure,  # noqa: E402
                           level_source, run_ngspice, supply_state)
 
@@ -373,7 +373,7 @@ def measure(corner, found, gains):
         return vreg_noise(corner, found, state), detector_noise(corner, found, state)
 
     # The ISF run is the long one, so the rest runs beside it one deck at a time.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(slots.workers(2)) as pool:
         kicked = pool.submit(isf, corner, found)
         others = pool.submit(blocks)
         result, (vreg, detector) = kicked.result(), others.result()

@@ -3,7 +3,6 @@
 
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from analysis import edges, jitter, power, waves  # noqa: E402
+from bench import slots  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, SUPPLY, BenchError, Corner, code_sources, figure,  # noqa: E402
                           SOURCE_LOAD, level_source, nodesets, oscillator_deck, run_ngspice, supply_state)
 
@@ -63,7 +63,7 @@ def run_deck(corner, name, text):
     """A deck without a transient; ngspice must end without an error."""
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True)
+    result = slots.run(["ngspice", "-b", path.name], corner.folder)
     log = corner.folder / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -3,11 +3,11 @@
 import math
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from bench import slots
 from model.noise_budget import filter_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,7 +88,7 @@ def run(folder, deck, stop):
     """One model run; fails unless ngspice ends cleanly and reaches its stop time. Returns the CPU seconds."""
     folder = Path(folder)
     shutil.copy(MODEL / deck, folder / deck)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    result = slots.run(["ngspice", "-b", deck], folder)
     text = result.stdout + result.stderr
     log = folder / (Path(deck).stem + ".log")
     log.write_text(text)
