@@ -15,10 +15,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from model import noise_budget  # noqa: E402
+from model import loop_model, noise_budget  # noqa: E402
 
-CHOICES = (("FP 4/5 (now)", {"high": 5, "low": 4}), ("KP x 1.5, no code pair", {"high": 5.25, "low": 3.75}),
-           ("FP 3/6 (KP x 3)", {"high": 6, "low": 3}), ("FP 2/7 (KP x 5)", {"high": 7, "low": 2}))
+# FP's low and high codes about 4.5, and one step that no pair of codes gives
+CHOICES = ((4, 5), (3.75, 5.25), (3, 6), (2, 7))
+
+
+def label(low, high):
+    """The row's name; the pair that rtl/pi_filter.sv holds for the 1x gear is marked as the current one."""
+    step = f"KP x {high - low:g}"
+    if low != int(low):
+        return f"{step}, no code pair"
+    now = ", 1x gear now" if (low, high) == loop_model.GEAR_CODES else ""
+    return f"FP {low:g}/{high:g} ({step}{now})"
 
 
 def arrays(value):
@@ -36,9 +45,9 @@ def main(paths):
         data = json.loads(Path(path).read_text())
         measured, loop = arrays(data["measured"]), data["loop"]
         result = noise_budget.budget(measured, loop)
-        for label, codes in CHOICES:
-            runs = noise_budget.time_domain_figures(result, loop, codes=codes)
-            print(f"| {measured['corner']} | {label} | {runs['nominal']['jitter_rms_ps']:.2f} | "
+        for low, high in CHOICES:
+            runs = noise_budget.time_domain_figures(result, loop, codes={"high": high, "low": low})
+            print(f"| {measured['corner']} | {label(low, high)} | {runs['nominal']['jitter_rms_ps']:.2f} | "
                   f"{runs['raised']['jitter_rms_ps']:.2f} | {runs['nominal']['bandwidth_hz'] / 1e6:.2f} | "
                   f"{runs['raised']['bandwidth_hz'] / 1e6:.2f} | {runs['shaping_gain_db']:.2f} |")
     return 0
