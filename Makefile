@@ -30,7 +30,7 @@ HOLD_OSDI := build/osdi/node_hold.osdi
 SIGNOFF   := signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl osdi osdi-check junction-check rtl-test synth-check-test logic logic-sweep cosim-check pytest signoff test demo clean model-run
+.PHONY: all rtl osdi osdi-check junction-check rtl-test synth-check-test logic logic-sweep cosim-check pytest signoff test demo loop-tt clean model-run params-tt
 
 all: rtl osdi
 
@@ -128,6 +128,15 @@ logic-sweep:
 model-run: rtl osdi
 	$(PYTHON) bench/model.py --by-hand
 
+# model/params_tt.json from a fresh model bench run at tt_25c, or from the run folder that MODEL_RUN names
+params-tt: rtl osdi
+ifeq ($(MODEL_RUN),)
+	$(SIGNOFF) sim signoff/cupvane.toml model --corner tt_25c --out build/model_tt
+	$(PYTHON) model/take_params.py build/model_tt/spec/model/tt_25c
+else
+	$(PYTHON) model/take_params.py $(MODEL_RUN)
+endif
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -140,8 +149,13 @@ signoff: rtl osdi
 
 test: rtl osdi osdi-check junction-check rtl-test cosim-check pytest signoff
 
+# A few minutes: a cold start of the loop model, the band bench at tt_25c and the open rows
 demo: rtl osdi
-	bash bench/demo.sh
+	$(PYTHON) bench/demo.py
+
+# The loop bench at tt_25c, about half an hour
+loop-tt: rtl osdi
+	bash bench/loop_tt.sh
 
 clean:
 	rm -rf build

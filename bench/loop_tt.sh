@@ -4,7 +4,7 @@ set -u
 cd "$(dirname "$0")/.."
 
 log=build/signoff/cupvane.sim.loop/spec/loop/tt_25c/command.log
-summary=build/demo.log
+summary=build/loop_tt.log
 mkdir -p build
 rm -f "$log"
 

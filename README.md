@@ -212,7 +212,10 @@ at N = 20.
 
 | Command | What it does |
 |---|---|
-| `make demo` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the rows still open (about 35 minutes on an idle machine) |
+| `make demo` | a first look in a few minutes: a cold start of the loop model from reset at N = 20 with the tt_25c parameters, its time error, band, FI and lock flag plotted in `build/demo/lock_transient.png`, the band bench at tt_25c beside it (`signoff sim signoff/cupvane.toml band --corner tt_25c`, run folder `build/demo/band`), and the open rows of `signoff/pending` |
+| `make loop-tt` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the loop rows still open (about 35 minutes on an idle machine) |
+| `make model-run` | the same cold start by hand, in `build/model` |
+| `make params-tt` | writes `model/params_tt.json`, the parameters of the demo and of `make model-run`, from a new model bench run at tt_25c, or from the run folder given as `MODEL_RUN=` |
 | `make test` | what CI runs: builds from source, checks the limited transistor model against the kit's and the junction areas of every device, runs the loop filter's unit test, the d_cosim check, pytest, and `signoff run` on every configuration in `signoff/` |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every row of
@@ -283,7 +286,7 @@ edges from the phase itself, plus the output stage's mean delay, so no step size
 | `rtl/` | the logic: `cupvane_ctrl` with the sequencer, band search, centring, loop filter, lock detection and registers |
 | `model/` | the loop model (Verilog-A ring, behavioural regulator and detector, decks), the noise budget, the settling runs' Verilog-A oscillator, the d_cosim wrappers, the limited BSIM-CMG patch |
 | `analysis/` | measurement code shared by benches and model (edges, lock window, spur, power, periodic jitter) |
-| `bench/` | the band, hold, supply, loop, model, detector and logic bench scripts (the loop's transistor run in `transistor.py`, the noise measurements in `noise.py`), the pulse generator deck and the demo |
+| `bench/` | the band, hold, supply, loop, model, detector and logic bench scripts (the loop's transistor run in `transistor.py`, the noise measurements in `noise.py`), the slots that bound how many ngspice runs go on at once (`slots.py`), the pulse generator deck, the demo and the loop bench at tt (`loop_tt.sh`) |
 | `tb/` | the loop filter's unit testbench, the logic bench and the reset test |
 | `signoff/` | the configuration, the copy of the locked limits, `pending` |
 | `tests/` | pytest for `analysis/`, the benches' helpers and the noise budget, the logic bench's plants (`cases/`) and the planted faults |

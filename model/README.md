@@ -31,7 +31,8 @@ the steps of a cycle, so their own timing does not matter. During centring (CAL 
 Both decks include `params.inc` (the model's parameters), `run.inc` (the run's settings) and
 `loop_analog.inc`. loop_model.py writes the first two and prepares a run folder with ring.osdi and the
 logic's .vvp. To run a cold start by hand with the parameters of the tt_25c model bench, use
-`make model-run` and look at build/model/cold_start.txt.
+`make model-run` and look at build/model/cold_start.txt. Those parameters sit in `params_tt.json`, which
+`make params-tt` writes from a model bench run (`take_params.py`) along with a note of the run it came from.
 
 The frequency noise option adds a Gaussian frequency error held for one reference cycle (trrandom,
 seeded by `.option seed`), because trnoise cannot be seeded. `loop_model.noise_run` instead drives
