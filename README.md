@@ -212,7 +212,7 @@ at N = 20.
 
 | Command | What it does |
 |---|---|
-| `make demo` | a first look in a few minutes: a cold start of the loop model from reset at N = 20 with the tt_25c parameters, its time error, band, FI and lock flag plotted in `build/demo/lock_transient.png`, the band bench at tt_25c beside it (`signoff sim signoff/cupvane.toml band --corner tt_25c`, run folder `build/demo/band`), and the open rows of `signoff/pending` |
+| `make demo` | a first look at the loop: a cold start of the loop model from reset at N = 20 with the tt_25c parameters, its time error, band, FI and lock flag plotted in `build/demo/lock_transient.png`, the band bench at tt_25c beside it (`signoff sim signoff/cupvane.toml band --corner tt_25c`, run folder `build/demo/band`), and the open rows of `signoff/pending` (about 2 minutes in a fresh clone, builds included) |
 | `make loop-tt` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the loop rows still open (about 35 minutes on an idle machine) |
 | `make model-run` | the same cold start by hand, in `build/model` |
 | `make params-tt` | writes `model/params_tt.json`, the parameters of the demo and of `make model-run`, from a new model bench run at tt_25c, or from the run folder given as `MODEL_RUN=` |
