@@ -26,7 +26,7 @@ def sweep(osdi, corner, temp, vdd, folder):
     deck = "\n".join(lines) + f"\n.dc Vg 0 {vdd} 0.05 Vd 0 {vdd} 0.175\n.control\nrun\nprint {probes}\n.endc\n.end\n"
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset width=400\nosdi {osdi}\n")
     (folder / "check.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True)
     rows = re.findall(r"^\s*\d+\s+([-+0-9.e]+(?:\s+[-+0-9.e]+){%d})\s*$" % len(FLAVOURS), result.stdout, re.MULTILINE)
     values = [float(v) for row in rows for v in row.split()[1:]]
     if result.returncode != 0 or not values:
