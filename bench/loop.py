@@ -39,14 +39,13 @@ SETTLED = 1e-12
 
 # step run, in reference cycles, started near its own lock point
 # A 20 ps step is slew-limited and tests the detector's gains only in its last 2 ps, where a gain twice too
-# large or small moves the response by about a tenth of the step. So a 4 ps step goes first. The cycles
-# before it dither about the lock point, and their mean is what each response is taken from.
+# large or small moves the response by about a tenth of the step. So 4 ps steps go first. A single 4 ps step
+# lands on the 1x gear's two-cycle dither (about 0.8 ps a cycle) at whatever phase the run is in, so there
+# are six of alternating sign, and their mean response is read in pairs of cycles. Segment and window
+# lengths follow the gear's slew (step_schedule).
 # The threshold run's lock point lies up to about a picosecond from the settling deck's own, so the run
 # settles for PRELUDE cycles in the 1x gear before its base cycles.
 PRELUDE = 6
-BEFORE_STEP = 20
-COMPARED = 100
-STEPS = [(0, 4e-12), (40, 20e-12)]  # (cycle after the first step, size)
 
 # REF's 20 ps PWL edge crosses VDD/2 halfway, so its edges are placed this much ahead of where te counts them.
 REF_CROSSING = 10e-12
@@ -815,9 +814,21 @@ def replay_record(corner, name, count, start):
             "iterations": iterations(corner.folder, name), "seconds": cpu_seconds(corner.folder, name)}
 
 
-def step_delay(n):
+def gear_slew(found):
+    """Time error (s) that the 1x gear moves DIV by in a reference cycle, from the measured K_FP."""
+    low, high = loop_model.GEAR_CODES
+    return (high - low) / 2 * found["k_fp"] * T_REF / (N * F_REF)
+
+
+def step_schedule(found):
+    """The step run's schedule (analysis.step) for this corner's 1x gear, shared by the settling run and the
+    loop model's run."""
+    return step.schedule(gear_slew(found))
+
+
+def step_delay(n, plan):
     """REF's delay at its edge n, counted from the first edge after the one that clocks the reset."""
-    return sum(size for cycle, size in STEPS if n >= PRELUDE + BEFORE_STEP + cycle)
+    return sum(size for cycle, size in plan.steps() if n >= PRELUDE + plan.base + cycle)
 
 
 # threshold run: VS2 is led across VDD/2 +- THRESHOLD_SPAN in THRESHOLD_STEP a cycle
@@ -902,16 +913,21 @@ def threshold_from_record(data, rising, vdd, seconds):
 
 def step_run(corner, found, trim, lock_point):
     """Started at the lock point in the 1x gear, then the steps on REF and the cycles compared after them."""
+    plan = step_schedule(found)
     first_div = 6e-9
     first = first_div - lock_point - REF_CROSSING
-    cycles = PRELUDE + BEFORE_STEP + COMPARED
-    rising = [first - T_REF] + [first + n * T_REF + step_delay(n) for n in range(cycles + 1)]
+    cycles = PRELUDE + plan.base + plan.cycles
+    progress(f"step run schedule: slew {gear_slew(found) * 1e12:.3f} ps a cycle, {len(plan.sizes)} steps of "
+             f"{plan.small * 1e12:g} ps {plan.segment} cycles apart, {plan.large * 1e12:+g} ps over {plan.window} "
+             f"cycles, {cycles} cycles in all")
+    rising = [first - T_REF] + [first + n * T_REF + step_delay(n, plan) for n in range(cycles + 1)]
     result, table, data, seconds = settling_run(corner, found, trim, "step", rising, [(0.0, 0)], first_div)
-    stepped = rising[1 + PRELUDE + BEFORE_STEP]
+    stepped = rising[1 + PRELUDE + plan.base]
     cycle = np.round((result.ref - stepped) / T_REF).astype(int)
     np.savetxt(corner.folder / "step_te.csv", np.column_stack([cycle, result.ref, result.te]),
                header="cycle ref_s te_s", comments="", fmt=["%d", "%.12e", "%.6e"])
-    return {"result": result, "table": table, "cycle": cycle, "seconds": seconds, "start": lock_point}
+    return {"result": result, "table": table, "cycle": cycle, "seconds": seconds, "start": lock_point,
+            "schedule": plan}
 
 
 def threshold_and_step_run(corner, found, trim, gains):
@@ -949,30 +965,26 @@ def model_lock_point(params, trim):
     return level / params["k_spd"] * 1e-12
 
 
-def model_step_run(folder, params, found, trim):
-    """The loop model's run of the step run: same presets, reset and steps, started at its own lock point."""
+def model_step_run(folder, params, found, trim, plan, moved=0.0, noise_ghz=0.0, seed=1):
+    """The loop model's run of the step run: same presets, reset and steps, started at its own lock point
+    plus moved (s), with the oscillator's seeded frequency noise (GHz rms a cycle) when asked."""
     first = 6e-9 - REF_CROSSING
     t_first = first - T_REF
-    cycles = PRELUDE + BEFORE_STEP + COMPARED
-    start = model_lock_point(params, trim)
+    lead = PRELUDE + plan.base
+    start = model_lock_point(params, trim) + moved
     settings = {"n": N, "band": found["band"], "trim": trim["trim"], "fi": found["fi"], "t_first": t_first,
-                "t_release": first + 3e-9, "t_stop": first + (cycles + 0.5) * T_REF, "te_start": start,
-                "steps": [(t_first + (PRELUDE + BEFORE_STEP + cycle) * T_REF + 2.5e-9, size) for cycle, size in STEPS]}
+                "t_release": first + 3e-9, "t_stop": first + (lead + plan.cycles + 0.5) * T_REF, "te_start": start,
+                "steps": [(t_first + (lead + cycle) * T_REF + 2.5e-9, size) for cycle, size in plan.steps()],
+                "noise_ghz": noise_ghz, "seed": seed}
     result = loop_model.step_run(folder, params, settings)
-    cycle = np.arange(result["te"].size) - (1 + PRELUDE + BEFORE_STEP)
+    cycle = np.arange(result["te"].size) - (1 + lead)
     return {"cycle": cycle, "te": result["te"], "cpu": result["cpu"], "start": start}
-
-
-def compared_steps():
-    """(first cycle, last cycle, size) of every step's compared cycles."""
-    ends = [cycle - 1 for cycle, _ in STEPS[1:]] + [COMPARED - 1]
-    return [(cycle, end, size) for (cycle, size), end in zip(STEPS, ends)]
 
 
 def step_decisions(stepped):
     """The step run's decisions on the time errors of its base cycles."""
     result, table = stepped["result"], stepped["table"]
-    base = result.ref[(stepped["cycle"] < 0) & (stepped["cycle"] >= -step.BASE_CYCLES)]
+    base = result.ref[(stepped["cycle"] < 0) & (stepped["cycle"] >= -stepped["schedule"].base)]
     taken = []
     for ref in base:
         compare = edges.window(table["compare_s"], ref, ref + T_REF)
@@ -985,7 +997,8 @@ def step_figures(corner, found, trim, gains, stepped):
     """The threshold and step runs' figures, then the step comparison."""
     result = stepped["result"]
     threshold = stepped["threshold"]
-    base = (stepped["cycle"] < 0) & (stepped["cycle"] >= -step.BASE_CYCLES)
+    plan = stepped["schedule"]
+    base = (stepped["cycle"] < 0) & (stepped["cycle"] >= -plan.base)
     before = result.te[base]
     decisions = step_decisions(stepped)
     print("step run te (ps): " + " ".join(f"{te * 1e12:.2f}" for te in result.te), flush=True)
@@ -1002,10 +1015,14 @@ def step_figures(corner, found, trim, gains, stepped):
     figure("step_before_drift_ps", (np.mean(halves[1]) - np.mean(halves[0])) * 1e12)
     figure("step_before_late", int(np.sum(decisions)))
     figure("step_compared", int(np.count_nonzero(stepped["cycle"] >= 0)))
+    figure("step_slew_ps", gear_slew(found) * 1e12)
+    figure("step_segment_cycles", plan.segment)
+    figure("step_window_cycles", plan.window)
+    figure("step_total_cycles", PRELUDE + plan.base + plan.cycles)
     figure("step_cpu_min", stepped["seconds"] / 60)
     # As in the lock run, decisions all one way mean the loop is still slewing, and the responses would not
     # start from a lock point.
-    if len(decisions) != step.BASE_CYCLES or not 0 < sum(decisions) < len(decisions):
+    if len(decisions) != plan.base or not 0 < sum(decisions) < len(decisions):
         raise BenchError(f"the step run's detector decided {sum(decisions)} of {len(decisions)} base cycles late, "
                          "so the run is not in lock before its first step and step_mismatch_pct is not printed")
     compare_step(corner, found, trim, gains, stepped)
@@ -1018,8 +1035,9 @@ def children_seconds():
 
 def compare_step(corner, found, trim, gains, stepped):
     """The loop model's run of the same steps, and step_mismatch_pct against the settling run."""
+    plan = stepped["schedule"]
     params = model_parameters(corner, found, gains, stepped["threshold"]["threshold"])
-    model = model_step_run(corner.folder / "step_model", params, found, trim)
+    model = model_step_run(corner.folder / "step_model", params, found, trim, plan)
     result = stepped["result"]
     common = np.intersect1d(stepped["cycle"], model["cycle"])
     settled = result.te[np.isin(stepped["cycle"], common)]
@@ -1027,16 +1045,25 @@ def compare_step(corner, found, trim, gains, stepped):
     np.savetxt(corner.folder / "step_model_te.csv", np.column_stack([common, settled, modelled]),
                header="cycle te_settling_s te_model_s", comments="", fmt=["%d", "%.6e", "%.6e"])
     print("step model te (ps): " + " ".join(f"{te * 1e12:.2f}" for te in modelled), flush=True)
-    base = (common < STEPS[0][0]) & (common >= STEPS[0][0] - step.BASE_CYCLES)
+    base = (common < 0) & (common >= -plan.base)
     print(f"step model: offset {params['offset'] * 1e3:+.2f} mV, started at {model['start'] * 1e12:+.2f} ps, "
           f"base cycles {np.mean(modelled[base]) * 1e12:+.2f} ps mean and {np.ptp(modelled[base]) * 1e12:.2f} ps pp",
           flush=True)
     figure("step_model_offset_mv", params["offset"] * 1e3)
     figure("step_model_start_ps", model["start"] * 1e12)
-    worst, shares = step.step_mismatch(common, settled, modelled, compared_steps())
-    for (first, last, size), share in zip(compared_steps(), shares):
-        print(f"step comparison: {size * 1e12:+.0f} ps step, cycles {first} to {last}: {share:.1f}% of the step")
-    figure("step_mismatch_pct", worst)
+
+    # both responses, then the comparison
+    for name, te in (("settling", settled), ("model", modelled)):
+        answer = step.response(common, te, plan)
+        print(f"step {name} response: base {answer.base * 1e12:+.2f} ps, {plan.small * 1e12:g} ps steps in pairs "
+              + " ".join(f"{value * 1e12:+.2f}" for value in answer.pairs)
+              + f", overshoot {answer.overshoot * 1e12:.2f} ps, {plan.large * 1e12:+g} ps step "
+              + " ".join(f"{value * 1e12:+.2f}" for value in answer.large), flush=True)
+    mismatch = step.step_mismatch(common, settled, modelled, plan)
+    figure("step_pairs_pct", mismatch.pairs)
+    figure("step_overshoot_pct", mismatch.overshoot)
+    figure("step_large_pct", mismatch.large)
+    figure("step_mismatch_pct", mismatch.worst)
     figure("step_model_cpu_s", model["cpu"])
 
 

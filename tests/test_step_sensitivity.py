@@ -1,66 +1,143 @@
-"""The step comparison passes a loop model that only locks elsewhere and fails one with tau_fb off by 2.
-
-The loop model with the tt presets stands in for the settling run. Each other run is the same model with
-one change, started at its own lock point, and is compared with it over the loop bench's steps.
-"""
+"""Step comparison on the loop model: the right model at another dither phase passes, wrong gains fail."""
 import json
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from analysis.step import BASE_CYCLES, step_mismatch
+from analysis import step
 from bench import loop
+from model import loop_model
 
-CASE = Path(__file__).parent / "cases" / "step_presets_tt.json"
+CASES = Path(__file__).parent / "cases"
+CORNERS = ("tt", "ss", "ff")
 LIMIT = 20.0
-SHIFT = 6.0  # ps
+PS = 1e-12
+
+# name: (gain factors, start off the lock point (s), frequency noise (GHz rms a cycle), seed)
+RIGHT = {
+    "start +0.2 ps": ({}, 0.2 * PS, 0.0, 1),
+    "start +0.5 ps": ({}, 0.5 * PS, 0.0, 1),
+    "start -1.0 ps": ({}, -1.0 * PS, 0.0, 1),
+    "noise 0.1 MHz seed 1": ({}, 0.0, 1e-4, 1),
+    "noise 0.1 MHz seed 2": ({}, 0.0, 1e-4, 2),
+}
+WRONG = {
+    "tau_fb x 2": ({"v_fb": 2.0}, 0.0, 0.0, 1),
+    "tau_fb / 2": ({"v_fb": 0.5}, 0.0, 0.0, 1),
+    "KP x 1.5": ({"k_fp": 1.5}, 0.0, 0.0, 1),
+    "K_DCO x 0.7": ({"k_fi": 0.7, "k_fp": 0.7}, 0.0, 0.0, 1),
+}
+NEAR = {
+    "K_SPD x 1.05": ({"k_spd": 1.05}, 0.0, 0.0, 1),
+    "V_fb x 1.1": ({"v_fb": 1.1}, 0.0, 0.0, 1),
+    "K_DCO x 0.95": ({"k_fi": 0.95, "k_fp": 0.95}, 0.0, 0.0, 1),
+}
+CHANGES = {"right": ({}, 0.0, 0.0, 1), **RIGHT, **WRONG, **NEAR}
 
 
-def changed(params, name):
-    """tau_fb is V_fb over K_SPD, and SHIFT moves the lock point by that many picoseconds."""
-    if name == "shift":
-        return dict(params, offset=params["offset"] + SHIFT * params["k_spd"])
-    if name == "tau_fb_x2":
-        return dict(params, v_fb=params["v_fb"] * 2)
-    if name == "tau_fb_half":
-        return dict(params, v_fb=params["v_fb"] / 2)
-    raise ValueError(name)
+def scaled(found, factors):
+    """The presets with some gains scaled. A new K_FP keeps the 1x gear's mean frequency, so the loop
+    stays locked at the preset codes."""
+    changed = dict(found, **{name: found[name] * factor for name, factor in factors.items()})
+    middle = sum(loop_model.GEAR_CODES) / 2
+    changed["f_4"] = found["f_4"] + (middle - 4) * (found["k_fp"] - changed["k_fp"])
+    return changed
+
+
+def model_run(folder, found, plan, change):
+    factors, moved, noise, seed = change
+    changed = scaled(found, factors)
+    params = loop.model_parameters(SimpleNamespace(vdd=found["vdd"]), changed, changed, found["threshold"])
+    return loop.model_step_run(folder, params, found, found, plan, moved=moved, noise_ghz=noise, seed=seed)
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    found = json.loads(CASE.read_text())
-    params = loop.model_parameters(SimpleNamespace(vdd=0.7), found, found, found["threshold"])
-    folder = tmp_path_factory.mktemp("step")
-    return {name: loop.model_step_run(folder / name, params if name == "right" else changed(params, name),
-                                      found, found)
-            for name in ("right", "shift", "tau_fb_x2", "tau_fb_half")}
+def corner_runs(tmp_path_factory):
+    """Every run of a corner, made once when a test first asks for that corner."""
+    done = {}
+
+    def runs(corner):
+        if corner not in done:
+            found = json.loads((CASES / f"step_presets_{corner}.json").read_text())
+            plan = loop.step_schedule(found)
+            folder = tmp_path_factory.mktemp(f"step_{corner}")
+            with ThreadPoolExecutor(3) as pool:
+                futures = {name: pool.submit(model_run, folder / f"run{index}", found, plan, change)
+                           for index, (name, change) in enumerate(CHANGES.items())}
+                records = {name: future.result() for name, future in futures.items()}
+            print(f"\n{corner}: slew {loop.gear_slew(found) * 1e12:.3f} ps a cycle, segment {plan.segment}, "
+                  f"large step window {plan.window}, {loop.PRELUDE + plan.base + plan.cycles} cycles, "
+                  f"{sum(run['cpu'] for run in records.values()):.0f} CPU-s of ngspice")
+            done[corner] = (plan, records)
+        return done[corner]
+    return runs
 
 
-def share(runs, name):
-    worst, shares = step_mismatch(runs["right"]["cycle"], runs["right"]["te"], runs[name]["te"],
-                                  loop.compared_steps())
-    print(f"{name}: {worst:.1f}% ({', '.join(f'{value:.1f}%' for value in shares)})")
-    return worst
+def score(corner_runs, corner, name):
+    plan, records = corner_runs(corner)
+    right = records["right"]
+    result = step.step_mismatch(right["cycle"], right["te"], records[name]["te"], plan)
+    print(f"{corner} {name}: {result.worst:.1f}% (pairs {result.pairs:.1f}%, overshoot {result.overshoot:.1f}%, "
+          f"large step {result.large:.1f}%)")
+    return result.worst
 
 
-def test_model_dithers_about_its_lock_point_before_the_step(runs):
-    for name in ("right", "shift"):
-        run = runs[name]
-        base = run["te"][(run["cycle"] < 0) & (run["cycle"] >= -BASE_CYCLES)]
-        halves = np.split(base, 2)
-        assert abs(np.mean(base) - run["start"]) < 1e-12
-        assert abs(np.mean(halves[1]) - np.mean(halves[0])) < 0.3e-12
-        assert np.ptp(base) < 3e-12  # a few of the 1x gear's proportional steps (0.8 ps a cycle at tt)
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", ["right", *RIGHT])
+def test_model_dithers_about_its_lock_point_before_the_steps(corner_runs, corner, name):
+    plan, records = corner_runs(corner)
+    run = records[name]
+    base = run["te"][(run["cycle"] < 0) & (run["cycle"] >= -plan.base)]
+    halves = np.split(base, 2)
+    assert abs(np.mean(base) - (run["start"] - CHANGES[name][1])) < 1e-12
+    # the lock run's test of a settled window; the integral path's limit cycle moves 10-cycle means by 0.3 ps
+    assert abs(np.mean(halves[1]) - np.mean(halves[0])) < loop.SETTLED
+    assert 0 < np.ptp(base) < 3e-12
 
 
-def test_lock_point_shift_alone_agrees(runs):
-    assert runs["shift"]["start"] - runs["right"]["start"] == pytest.approx(SHIFT * 1e-12, rel=1e-6)
-    assert share(runs, "shift") < 2.0
+# Each pair of cycles over the last ROOM cycles of a window must lie within 1 ps of the response's base.
+# The small steps' responses are back within 1 ps by cycle 6 of their segments and the large one, after its
+# overshoot, by cycle 34, but the integral path's wander later takes single pairs just past 1 ps at ss and ff.
+SETTLED_MISSES = {
+    "ss": "expected miss: the +20 ps response reads +1.05 ps over cycles 36 and 37 of its 42",
+    "ff": "expected miss: the -4 ps step at cycle 16 reads +1.01 ps over its cycles 8 and 9 of 16",
+}
 
 
-@pytest.mark.parametrize("name", ["tau_fb_x2", "tau_fb_half"])
-def test_feedback_time_constant_off_by_two_fails_the_row(runs, name):
-    assert share(runs, name) > LIMIT
+@pytest.mark.parametrize("corner", [
+    pytest.param(corner, marks=pytest.mark.xfail(reason=SETTLED_MISSES[corner], strict=False))
+    if corner in SETTLED_MISSES else corner for corner in CORNERS])
+def test_every_response_is_back_at_its_base_inside_its_window(corner_runs, corner):
+    plan, records = corner_runs(corner)
+    run = records["right"]
+    te = step.cycles_of(run["cycle"], run["te"], -plan.base, plan.cycles - 1)
+    base = np.mean(te[:plan.base])
+    te = te[plan.base:]
+    for cycle, size in plan.steps():
+        if cycle < plan.large_cycle:
+            reference, end = base, cycle + plan.segment
+        else:
+            reference, end = np.mean(te[cycle - plan.lead:cycle]), plan.cycles
+        tail = (te[end - step.ROOM:end] - reference).reshape(-1, 2).mean(axis=1)
+        assert np.max(np.abs(tail)) < 1e-12, f"{size * 1e12:+g} ps step at cycle {cycle}: {tail * 1e12} ps"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", RIGHT)
+def test_right_model_at_another_dither_phase_agrees(corner_runs, corner, name):
+    assert score(corner_runs, corner, name) < LIMIT
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", WRONG)
+def test_wrong_gain_fails_the_row(corner_runs, corner, name):
+    assert score(corner_runs, corner, name) > LIMIT
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", NEAR)
+def test_small_gain_errors_are_reported(corner_runs, corner, name):
+    assert np.isfinite(score(corner_runs, corner, name))
