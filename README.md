@@ -111,14 +111,30 @@ start takes SA4's PWL edge from div8to10's own fall at the corner, so the gain r
 0.5 ps of the time error asked for. The step chain first runs the threshold run, in which VS2 is led
 through 12 mV either side of the comparator's reference to find its threshold and the deck's lock point
 (+0.85, -5.55 and +2.35 ps at tt, ss and ff). The lock run's window dithers about that point. The step run
-starts there, settles for 6 cycles, takes 20 base cycles, a +4 ps step on REF and a +20 ps step 40 cycles
-later, and runs 60 cycles after it. The loop model runs the same steps with the measured threshold as its
-comparator offset, from its own lock point. Each response is taken from the mean of its own base cycles
-and the pointwise maximum of the difference is kept. At tt and ss the 1x gear's dither (1.5 to 1.7 ps pp
-in both runs' base cycles) runs with a different pattern in the two, and it sets the 23 to 24% (listed as
-open). At ff the settling run's VS2 falls 3.5 mV below its threshold after the +4 ps step, twice as far
-as the model's, so its comparator turns three cycles later and the response overshoots by 2.2 ps, which
-gives 59% (see the failure notes, "The threshold run's lock point lay 2 to 4 ps from the settling runs'").
+starts there, settles for 6 cycles and takes 20 base cycles. Six 4 ps steps of alternating sign follow on
+REF, then a +20 ps step. The loop model runs the same steps with the measured threshold as its comparator
+offset, from its own lock point. The segment of each 4 ps step and the window after the 20 ps step follow
+the 1x gear's slew, which is half the distance of its two FP codes times K_FP, over N f_ref, times T_ref
+(0.75 to 0.81 ps a cycle at the three corners). Each is 1.25 times its step over the slew plus 8 cycles,
+rounded up to an even count. That gives 16 cycles a segment and 40 (tt, ff) or 42 (ss) after the 20 ps
+step, 162 or 164 cycles in all. Three shares are compared, and step_mismatch_pct is the largest of them:
+
+| Figure | Difference of the two runs | Share of |
+|---|---|---|
+| step_pairs_pct | largest, over the mean response to the six 4 ps steps (each taken from its run's base mean, with its sign taken out), averaged over neighbouring pairs of cycles | 4 ps |
+| step_overshoot_pct | of the highest pair above the base, averaged over the six steps | 4 ps |
+| step_large_pct | largest, cycle by cycle after the 20 ps step, each run taken from the mean of its own 8 cycles before it | 20 ps |
+
+The pairs remove the 1x gear's two-cycle dither, which a single 4 ps step met at whatever phase each run
+was in. With one +4 ps and one +20 ps step and the pointwise maximum, the loop model against itself with
+only its start moved by 0.2 to 1.0 ps, or with 0.1 MHz of seeded frequency noise, read 24 to 49% at the
+three corners. With the six steps the same runs read 5.6 to 14.9%, while tau_fb doubled or halved, KP
+raised by half and K_DCO cut to 0.7 read 28.6 to 52.3%. At tt the loop bench read 11.9% (pairs 11.4%,
+overshoot 11.1%, large step 11.9%), and the settling run's +20 ps response overshot by 5.2 ps against the
+model's 3.6 ps. The ss and ff corners have not been run with the six steps yet. With the single 4 ps step
+ff read 59%, because the settling run's VS2 fell 3.5 mV below its threshold after the step, twice as far as
+the model's, so its comparator turned three cycles later and the response overshot by 2.2 ps (see the
+failure notes, "The threshold run's lock point lay 2 to 4 ps from the settling runs'").
 
 The transistor run holds every block on transistors for ten cycles, started in lock from a prepared state
 (see the failure notes, "The transistor run started off lock" and "The transistor run's detector started

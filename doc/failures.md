@@ -1245,3 +1245,47 @@ before each REF edge), so the circuit's comparator
 turns three cycles later and its response overshoots by 2.2 ps. The model given the threshold run's slope
 near lock as K_SPD (2.99 against the gain run's 2.62 mV/ps) read 57.1%, so the gain alone does not
 explain it, and the row stays open.
+
+## A single 4 ps step scored the dither's phase
+
+Seen: the loop model against itself, with only its start moved 0.2, 0.5 or 1.0 ps off its lock point or
+with 0.1 MHz of seeded frequency noise (seeds 1 and 2), read 24.2 to 39.0% at tt, 24.3 to 38.5% at ss and
+25.6 to 48.7% at ff, all from the +4 ps step (the step comparison of 8b7dd31, model runs on the presets
+and thresholds of that commit's loop bench runs). The +20 ps step read 5.4 to 12.0%.
+
+Cause: the 1x gear toggles FP between 3 and 6 and moves te by about 0.8 ps a cycle, so both runs carry a
+two-cycle dither, and the +4 ps step lands on the two at opposite phases. The pointwise maximum then holds
+up to twice the dither's amplitude.
+
+Fix: six 4 ps steps of alternating sign and one +20 ps step, with segment and window lengths from the 1x
+gear's slew (see the README). The mean response to the 4 ps steps is read in pairs of cycles, which
+removes the dither, and their mean overshoot and the +20 ps response from each run's own 8 cycles before
+it are compared as well. The same model runs then read as below (step_mismatch_pct in %, the right model
+against each change). The loop bench at tt read 11.9%, where the settling run's +20 ps response overshot
+by 5.2 ps against the model's 3.6 ps and came back within 1 ps only at cycle 36 of its 40.
+
+| Change | tt | ss | ff |
+|---|---|---|---|
+| start +0.2 ps | 11.6 | 5.6 | 6.2 |
+| start +0.5 ps | 11.9 | 5.9 | 8.7 |
+| start -1.0 ps | 9.6 | 8.6 | 5.6 |
+| noise 0.1 MHz, seed 1 | 12.1 | 11.4 | 10.5 |
+| noise 0.1 MHz, seed 2 | 14.9 | 8.1 | 8.4 |
+| tau_fb x 2 | 33.7 | 31.7 | 30.9 |
+| tau_fb / 2 | 32.9 | 36.5 | 33.3 |
+| KP x 1.5 | 42.7 | 38.8 | 52.3 |
+| K_DCO x 0.7 | 35.9 | 28.6 | 35.6 |
+| K_SPD x 1.05 | 10.9 | 10.4 | 3.7 |
+| V_fb x 1.1 | 11.6 | 12.3 | 9.2 |
+| K_DCO x 0.95 | 14.7 | 4.5 | 8.8 |
+
+A new K_FP in these runs keeps the 1x gear's mean frequency, so the loop stays locked at the preset codes.
+The model's responses come back within 1 ps of their base by cycle 6 of their segments, and the +20 ps one
+by cycle 34 after its overshoot. The integral path's wander later takes single pairs of cycles just past
+1 ps, at ss in the +20 ps window (+1.05 ps) and at ff in one segment (+1.01 ps), and those two corners are
+listed as expected misses of the check over each window's last 8 cycles.
+
+Note that the schedule for a slower gear is not proven. With K_FP cut to a third in the model at tt
+(0.27 ps a cycle, other gains as measured) the schedule gave 28-cycle segments and a 102-cycle window. The
+4 ps responses came back within 1 ps by cycle 16, but the +20 ps response still lay 0.9 to 1.35 ps above
+its lead mean over its last 8 cycles. At 0.21 ps a cycle (32 and 128 cycles) it was back by cycle 112.
