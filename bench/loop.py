@@ -21,7 +21,7 @@ from analysis import edges, lock, power, step, waves  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, ROOT, SUPPLY, BenchError, Corner, RingMeter, bus,  # noqa: E402
                           code_bits, code_sources, figure, initial, level_source, perturbation, run_ngspice,
                           supply_state)
-from bench.transistor import (HOLD, detector_alone, report, sampled_levels, start_lines,  # noqa: E402
+from bench.transistor import (HOLD, detector_alone, gear_slew, report, sampled_levels, start_lines,  # noqa: E402
                               transistor_run)
 from model import loop_model  # noqa: E402
 
@@ -933,12 +933,6 @@ def replay_record(corner, name, count, start):
     decisions = np.array([np.interp(start + 3.5e-9, time, data["v(dec)"]) > vdd / 2 for start in result.ref])
     return {"te": result.te, "vs1": levels["vs1"], "vs2": levels["vs2"], "dec": decisions,
             "iterations": iterations(corner.folder, name), "seconds": cpu_seconds(corner.folder, name)}
-
-
-def gear_slew(found):
-    """Time error (s) that the 1x gear moves DIV by in a reference cycle, from the measured K_FP."""
-    low, high = loop_model.GEAR_CODES
-    return (high - low) / 2 * found["k_fp"] * T_REF / (N * F_REF)
 
 
 def step_schedule(found):
