@@ -173,6 +173,13 @@ def perturbation():
     return values
 
 
+def bench_cpu():
+    """Print the CPU minutes of this bench's process and of every process it waited for, ngspice included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("bench_cpu_min", (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60)
+
+
 def figure(name, value, digits=4):
     """Print one figure the way signoff reads it."""
     print(f"{name} = {value:.{digits}g}")

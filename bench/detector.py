@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 from analysis import detector, edges, waves  # noqa: E402
 from bench import slots  # noqa: E402
-from bench.common import (REACHED, SUPPLY, BenchError, Corner, bus, code_sources, cpu_seconds,  # noqa: E402
+from bench.common import (REACHED, SUPPLY, BenchError, Corner, bench_cpu, bus, code_sources, cpu_seconds,  # noqa: E402
                           figure, level_source, run_ngspice, supply_state)
 from bench.loop import detector_lines, pwl_levels, ref_pwl  # noqa: E402
 
@@ -615,3 +615,5 @@ if __name__ == "__main__":
     except (BenchError, ValueError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        bench_cpu()

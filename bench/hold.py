@@ -30,7 +30,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench.common import BenchError, Corner, RingMeter, figure  # noqa: E402
+from bench.common import BenchError, Corner, RingMeter, bench_cpu, figure  # noqa: E402
 
 FI_TOP = 4095
 FI_MID = 2048
@@ -117,3 +117,5 @@ if __name__ == "__main__":
     except BenchError as error:
         print(f"hold bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        bench_cpu()

@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from analysis import edges, lock, power, step, waves  # noqa: E402
-from bench.common import (OSCILLATOR, REACHED, ROOT, SUPPLY, BenchError, Corner, RingMeter, bus,  # noqa: E402
+from bench.common import (OSCILLATOR, REACHED, ROOT, SUPPLY, BenchError, Corner, RingMeter, bench_cpu, bus,  # noqa: E402
                           code_bits, code_sources, figure, initial, level_source, perturbation, run_ngspice,
                           supply_state)
 from bench.transistor import (HOLD, detector_alone, gear_slew, report, sampled_levels, start_lines,  # noqa: E402
@@ -74,6 +74,13 @@ DETECTOR_STEP = 20e-12
 # on VS1 against a 2 ps run.
 LATCH_OPTION = ".option chgtol=1e-16"
 GUARDED_OPTION = ".option chgtol=3e-16"
+# ngspice drops the truncation error's tolerance (trtol) from 7 to 1 in any deck with an XSPICE device, so the
+# settling runs, which hold the logic through d_cosim, take most of their points where the step guard has
+# already set a fine step. At trtol 3 the step deck made 26% fewer iterations over 41 cycles at tt (30% at
+# ff, 22% at ss), and VS1 before SHR stayed within 0.39, 0.81 and 0.14 mV of a run with the guard at 2 ps
+# (the baseline: 0.24, 0.28 and 0.21 mV). Decisions taken within about 0.2 mV of the threshold differ, as
+# with any change of the step sequence.
+SETTLING_SETTINGS = "set xtrtol=3\n"
 DCO_OSDI = ROOT / "build" / "osdi" / "dco.osdi"
 
 RING_STEP = 4e-12
@@ -243,10 +250,10 @@ def loop_supply(corner, found):
     return supply_state(corner, corner.folder, "loop_op", found["band"], found["vref"] / found["current"])
 
 
-def detector_deck(corner, found, title, body, stop, probes, output, osdi=(), option=LATCH_OPTION):
+def detector_deck(corner, found, title, body, stop, probes, output, osdi=(), option=LATCH_OPTION, settings=""):
     """Bias and the detector on transistors (detector_lines), started from the supply's operating point."""
     state = found["supply"]
-    loads = "".join(f"pre_osdi {path}\n" for path in osdi)
+    loads = "".join(f"pre_osdi {path}\n" for path in osdi) + settings
     (corner.folder / "cpu.sh").write_text(CPU_SCRIPT)
     return f"""* Cupvane {title} at {corner.name}
 {detector_lines(corner, state, body)}{option}
@@ -644,7 +651,7 @@ def settling_run(corner, found, trim, name, rising, gear, first_div):
     progress(f"{name} run started: {len(rising) - 1} reference cycles, {stop * 1e9:.1f} ns, output stage "
              f"{prepared['delay'] * 1e12:.1f} ps, charge window ends {prepared['window'] * 1e12:.1f} ps after DIV")
     text = detector_deck(corner, found, f"{name} run", body, stop, " ".join(names), name,
-                         osdi=[DCO_OSDI], option=GUARDED_OPTION)
+                         osdi=[DCO_OSDI], option=GUARDED_OPTION, settings=SETTLING_SETTINGS)
     run_ngspice(text, corner.folder, name, stop)
     seconds = cpu_seconds(corner.folder, name)
     data = waves.read_wrdata(corner.folder / f"{name}.txt", names)
@@ -1300,3 +1307,5 @@ if __name__ == "__main__":
     except BenchError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        bench_cpu()

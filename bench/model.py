@@ -15,7 +15,8 @@ import numpy as np  # noqa: E402
 
 from analysis import edges, waves  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, RING_EXPONENT, ROOT, SOURCE_LOAD, SUPPLY, BenchError, Corner,  # noqa: E402
-                          code_sources, cpu_seconds, figure, level_source, ring_current, run_ngspice)
+                          bench_cpu, code_sources, cpu_seconds, figure, level_source, ring_current,
+                          run_ngspice)
 from bench.loop import detector_gains, divider_edge, loop_supply, HEADROOM  # noqa: E402
 from bench import noise, slots  # noqa: E402
 from model import loop_model, noise_budget  # noqa: E402
@@ -494,3 +495,5 @@ if __name__ == "__main__":
     except (BenchError, loop_model.ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        bench_cpu()

@@ -12,8 +12,9 @@ import numpy as np  # noqa: E402
 
 from analysis import edges, jitter, power, waves  # noqa: E402
 from bench import slots  # noqa: E402
-from bench.common import (OSCILLATOR, REACHED, SUPPLY, BenchError, Corner, code_sources, figure,  # noqa: E402
-                          SOURCE_LOAD, level_source, nodesets, oscillator_deck, run_ngspice, supply_state)
+from bench.common import (OSCILLATOR, REACHED, SUPPLY, BenchError, Corner, SOURCE_LOAD, bench_cpu,  # noqa: E402
+                          code_sources, figure, level_source, nodesets, oscillator_deck, run_ngspice,
+                          supply_state)
 
 TARGET = 5.0e9
 FI_MID = 2048
@@ -542,3 +543,5 @@ if __name__ == "__main__":
     except BenchError as error:
         print(f"supply bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        bench_cpu()
