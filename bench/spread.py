@@ -91,7 +91,8 @@ def table(results):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    workers = max(1, len(os.sched_getaffinity(0)) // LOOP_RUNS)
+    # the slots bound the ngspice runs, so one more bench than the cores hold keeps them busy
+    workers = max(1, len(os.sched_getaffinity(0)) // LOOP_RUNS + 1)
     jobs = [(corner, name) for corner in CORNERS for name in RUNS]
     say(f"spread: {len(jobs)} loop bench runs, {workers} at a time, in {OUT}")
     with ThreadPoolExecutor(workers) as pool:

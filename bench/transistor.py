@@ -38,6 +38,10 @@ NS_CODE = 0b1100  # pi_filter's NSU and NSD when driven, so NSU3 and NSD3 tell t
 
 # chgtol as in the settling run, for the StrongARM's latch nodes
 STEP_OPTION = ".option chgtol=1e-16"
+# The logic's XSPICE devices force the truncation error's tolerance to 1, and the ring then took 27% of its
+# steps again. At 3 the first three cycles at tt made 30% fewer iterations, the output periods moved by
+# 0.019 ps rms and the ring ran 85 ppm slower, which the run's own first part reads and corrects with FI.
+SETTINGS = "set xtrtol=3\n"
 
 # snapshot runs
 FREE_RUN = 10e-9
@@ -373,7 +377,7 @@ Cload clk_out 0 30f
 {state['start']}{start_lines({'xcomp.vref': state['vdd'] / 2, 'vs2': state['vdd'] / 2 + perturbation()['vs2_uv'] * 1e-6}, in_pll)}{hold_sources(1.0 / state['frequency'])}{STEP_OPTION}
 .tran 2p {stop:.6e} 0 {RING_STEP:g} uic
 .control
-run
+{SETTINGS}run
 {REACHED}set numdgt=15
 wrdata {output} {probes}
 rusage all

@@ -1289,3 +1289,54 @@ Note that the schedule for a slower gear is not proven. With K_FP cut to a third
 (0.27 ps a cycle, other gains as measured) the schedule gave 28-cycle segments and a 102-cycle window. The
 4 ps responses came back within 1 ps by cycle 16, but the +20 ps response still lay 0.9 to 1.35 ps above
 its lead mean over its last 8 cycles. At 0.21 ps a cycle (32 and 128 cycles) it was back by cycle 112.
+
+## The lock window was the integrator's tail
+
+Seen: in the clean-clone CI run of 616dc15 the lock run's final 64 cycles held 22 to 24 late decisions,
+FP averaged 4.0 to 4.1 against the 1x gear's 4.5, and the window's quarter means rose by 0.4 to 0.6 ps at
+every corner. FI fell by about 0.6 codes over the window at tt.
+
+Cause: acquisition from 61 ps winds the integrator up by about six FI codes in the fast gear. The gear
+changed at cycle 70, and in the 1x gear (KI 3 against a proportional step of 1.5 FP codes) the rest unwinds
+with a time constant of about 90 cycles, so the proportional path still held some 0.3 MHz through the
+window. The old settled test asked only for decisions both ways and quarter means within 1 ps.
+
+Fix: a window counts as settled with 40 to 60% of its decisions late and FI's means over its first and
+last 16 compares within half a code. The loop model's lock runs at the three corners' presets gave 40 to
+42% late with the gear changed at cycle 70 and the window from cycle 142, and 44 to 45% with the gear
+changed at cycle 130 and the window from cycle 138, because the fast gear unwinds with a time constant of
+about 50 cycles. The lock run now keeps the fast gear to cycle 130, as the logic's own 256-cycle lock
+qualification would, and ends at cycle 202. The loop bench then read 43.8, 46.9 and 45.3% late and FI
+moves of -0.25, -0.13 and -0.19 codes at tt, ss and ff (signoff run of the working tree before CI).
+
+## The transistor run showed one sign
+
+Seen: DEC was 1111111111 at every corner in the CI run of 616dc15, and the time error fell from about
+10 ps to 2 to 4 ps without a turn. At ss the lock point lay at -5.55 ps, so the run started 15 ps from it.
+
+Cause: the run started 10 ps late of zero, not of the lock point, and ten cycles at 0.8 ps a cycle do
+not reach it. A detector stuck late would have passed.
+
+Fix: two parts about the threshold run's lock point, REF moved later between them. A first try with five
+cycles each failed at tt: after REF's step the detector still decided late once (C2 keeps 0.83 of VS2),
+so FP stayed at 6 through cycle 6, and at FP 3 the time error rose only 0.18 and 0.42 ps a cycle, because
+the FP bank's MSB step is short (FP 4 to 3 moved the ring -0.28 MHz, FP 4 to 6 +1.3 MHz). The run now
+takes four cycles from 5 ps late and six from about 5 ps early, judges a decision only once the two
+cycles before it lay on its side, and compares the slew at each of the gear's codes, read from FP in the
+run, with K_FP's. The lock point comparison is read at the lock point from a line through the cycles on
+both sides. The first full runs gave DEC 1111100000, 1111000000 and 1111100000 and slew ratios of 0.81,
+0.87 and 0.99 at tt, ss and ff.
+
+## The loop bench's runs shared a start state
+
+Seen (in review): the lock, step and transistor runs go on side by side, and every detector deck solved
+the supply's operating point through a cache of the last state found, so which run solved first decided
+where the others started. The transistor run's child process took a copy of that cache at whatever moment
+its thread reached it.
+
+Cause: the cache was written for the band bench's sequence of neighbouring bands, where a nearby start
+makes Newton converge, and the loop bench inherited it when its runs were put side by side.
+
+Fix: the loop bench solves the supply once, before any run starts, and hands the same state to every
+detector deck, and the transistor run's child starts from that state alone. The step run then made
+305,137 iterations against 305,245 (tt), from starts a few microvolts apart.
