@@ -1057,10 +1057,15 @@ def threshold_and_step_run(corner, found, trim, threshold):
     return {**step_run(corner, found, trim, threshold["lock_point"]), "threshold": threshold}
 
 
-def model_parameters(corner, found, gains, threshold=None):
+def model_parameters(corner, found, gains, threshold=None, line=None):
     """The loop model's parameters for runs at the preset band: the ring's frequency from the presets'
     fit, as in the settling runs, the detector from the gain run and the comparator's threshold (V, VDD/2
-    when None) from the threshold run."""
+    when None) from the threshold run.
+
+    line (slope in V/s, lock point in s, TRIM code) puts the model's VS1 on the threshold run's line near
+    lock instead of the gain run's: the gain run reads K_SPD as the secant from 0 to 20 ps, where the
+    phase steps and the dither keep the time error within a few picoseconds of lock.
+    """
     f_zero = found["f_4"] - 4 * found["k_fp"]
     flat = (f_zero - found["k_fi"] * (found["fi"] - FI_MID)) / 1e9
     params = {"vdd": corner.vdd, "tau_bias": 50e-9, "tau_fast": 5e-9, "tau_filter": 30e-6, "tau_reg": 20e-9,
@@ -1073,6 +1078,10 @@ def model_parameters(corner, found, gains, threshold=None):
               "t_top": (gains["t_mid"] + HEADROOM) * 1e12, "v_zero": gains["v_zero"],
               "trim_lsb": gains["trim_lsb_gain"], "v_fb": gains["v_fb"], "alpha": gains["alpha"],
               "offset": 0.0 if threshold is None else threshold - corner.vdd / 2}
+    if line is not None:
+        slope, point, code = line
+        params["k_spd"] = slope * 1e-12
+        params["v_zero"] = threshold - slope * point - params["trim_lsb"] * (code - 64)
     return params
 
 
@@ -1153,7 +1162,9 @@ def children_seconds():
 def compare_step(corner, found, trim, gains, stepped):
     """The loop model's run of the same steps, and step_mismatch_pct against the settling run."""
     plan = stepped["schedule"]
-    params = model_parameters(corner, found, gains, stepped["threshold"]["threshold"])
+    threshold = stepped["threshold"]
+    params = model_parameters(corner, found, gains, threshold["threshold"],
+                              line=(threshold["slope"], threshold["lock_point"], trim["trim"]))
     model = model_step_run(corner.folder / "step_model", params, found, trim, plan)
     result = stepped["result"]
     common = np.intersect1d(stepped["cycle"], model["cycle"])
@@ -1168,6 +1179,7 @@ def compare_step(corner, found, trim, gains, stepped):
           flush=True)
     figure("step_model_offset_mv", params["offset"] * 1e3)
     figure("step_model_start_ps", model["start"] * 1e12)
+    figure("step_model_k_spd_mv_per_ps", params["k_spd"] * 1e3)
 
     # both responses, then the comparison
     for name, te in (("settling", settled), ("model", modelled)):

@@ -406,3 +406,75 @@ a compiled step guard instead of breakpoints and run at chgtol 3e-16, and the sa
 by a compiled device instead of B sources. The final clean-clone CI run of commit 616dc15 took 35 minutes
 and 202.1 CPU minutes, inside the bars of 75 minutes and 250 CPU minutes (the Simulation cost document
 gives every bench's share).
+
+Review of the loop figures
+--------------------------
+
+A clean clone of 8b7dd31 ran CI on a machine that also ran two other jobs, and the loop bench's records
+were read at every corner. The rows below are the findings that this round repairs: the measurements and
+CI's cost. LF-1, LF-2 and LF-7 to LF-12 belong to the logic, detector, device, 5 MHz loop, corner and
+supply rounds and stay open there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 24 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Here
+   * - LF-3
+     - The step comparison failed a perfect model: the model against itself with only its dither phase
+       moved read 22 to 54%, because a single +4 ps step met the two runs' two-cycle dither at opposite
+       phases.
+     - serious
+     - Six 4 ps steps of alternating sign and a +20 ps step, spaced from the 1x gear's slew. The mean
+       response is compared in pairs of cycles, with the mean overshoot and the +20 ps response beside it.
+       The model against itself reads 5.6 to 14.9% at the three corners, and tau_fb doubled or halved,
+       KP x 1.5 and K_DCO x 0.7 read 28.6 to 52.3%.
+     - Loop bench (``step_agreement``), ``tests/test_step_sensitivity.py`` (model runs that must pass and
+       must fail at every corner), ``tests/test_step_mismatch.py``.
+     - yes
+   * - LF-4
+     - Figures moved between machines: lock at ff 1.88 against 2.06 ps, step_agreement at ff 59.0 against
+       28.4%, because the bang-bang loop turns last-bit differences into another dither.
+     - serious
+     - The step comparison reads averages. Each loop figure's range over runs with VS2's start moved by
+       1 uV either way and the step guard's fine step by 0.1% is measured at every corner (``make spread``)
+       and recorded in the Simulation cost document. The runs share no state, and the d_cosim time
+       reversals are shown to leave the logic's state alone by a replay of every settling run's CLKREF
+       edges through the RTL.
+     - ``make spread`` (outside CI), the loop bench's replay check.
+     - yes
+   * - LF-5
+     - The lock window was the integrator's tail (22 to 24 of 64 decisions late), and lock_frequency read
+       the behavioural oscillator, which ran 766 ppm slow of the transistor ring at tt.
+     - serious
+     - The fast gear runs to cycle 130 and the run to cycle 202. A window is settled with 40 to 60% of
+       its decisions late and FI's quarter means within half a code. The fitted oscillator's error against
+       the transistor ring at the window's mean codes is printed beside the frequency figure, from ring
+       readings extrapolated to a zero step.
+     - Loop bench (``lock``, ``lock_frequency``, figures ``lock_window_late_pct``, ``lock_window_fi_move``
+       and ``osc_fit_error_ppm``), ``tests/test_lock_window.py``.
+     - yes
+   * - LF-6
+     - The transistor run decided late in every cycle and never turned, so a detector stuck late would
+       have passed.
+     - serious
+     - Two parts from 5 ps either side of the lock point. The run must decide both ways, judge each
+       decision taken beyond 3.5 ps with the right sign, fall at the gear's high FP code and rise at its
+       low one, and slew within 0.6 to 1.5 times K_FP's proportional step. The lock point comparison is
+       read at the lock point from both sides.
+     - Loop bench (transistor run, ``lock_point``), ``tests/test_transistor.py``.
+     - yes
+   * - LF-13
+     - CI's cost depended on the machine: the benches started up to 14 ngspice runs on 8 cores, and a
+       2-core machine would need more than CI's 120 minutes.
+     - serious
+     - Every ngspice run takes one of a core's worth of machine-wide slots, and the pools are sized from
+       the cores. The settling and transistor decks set trtol back to 3, which their XSPICE devices had
+       forced to 1. Every bench prints its CPU time.
+     - CI's printed time and the Simulation cost document's table.
+     - partly

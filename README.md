@@ -95,14 +95,26 @@ own. A small compiled device (`model/step_guard.va`) bounds the step to 4 ps fro
 charge window's end and over the DAC step, and those decks run at chgtol 3e-16. Over 40 cycles of the
 step run at tt this deck read VS2 within 0.05 mV and VS1 within 0.20 mV of a run at a 2 ps step with
 chgtol 1e-16 up to the first decision that differed, one taken 23 uV from the threshold, with 59% of
-its iterations (a run by hand, not CI). The run acquires
-in the fast gear until cycle 70 and ends at cycle 160. Its lock figures are printed only when every
-compare of the final 64 cycles finds the 1x gear's codes (FP 3 and 6), the decisions go both ways, and
-the means of the window's first and last 16 cycles lie within 1 ps. In the CI run every window was a
-dither of two or three cycles in the 1x gear, and those means moved by 0.38, 0.62 and 0.29 ps. The
-frequency error is the mean commanded frequency over the window. The oscillator's phase is the integral of
-that frequency, so the figure cannot exceed lock_pp divided by the window's 256 ns and cannot fail while
-lock passes, and it cannot see how far the fitted oscillator is from the transistor ring.
+its iterations (a run by hand, not CI). The settling decks hold the logic through XSPICE, and ngspice then
+drops the truncation error's tolerance (trtol) from 7 to 1, so they set it back to 3 (see "How the
+benches simulate").
+
+The lock run acquires in the fast gear until cycle 130 and ends at cycle 202. Acquisition winds the
+integrator up by some six FI codes, which unwind with a time constant of about 50 cycles in the fast gear
+and 90 in the 1x gear, so a gear change at cycle 70 left the window on the integrator's tail (22 to 24 of
+64 decisions late). The lock figures are printed only for a settled window: every compare of the final
+64 cycles finds the 1x gear's codes (FP 3 and 6), 40 to 60% of its decisions are late, FI's means over its
+first and last 16 compares lie within half a code, and the time error's means over them within 1 ps. The
+frequency error is the mean commanded frequency over the window, that is the phase slope of the
+behavioural oscillator. Its phase is the integral of that frequency, so the figure cannot exceed lock_pp
+over the window's 256 ns and cannot fail while lock passes. It says nothing of how far the fitted
+oscillator is from the transistor ring, so the bench reads the ring (the ring meter, on the supply state
+of the presets) at the window's mean FI and FP and prints the fitted oscillator's error against it as
+`osc_fit_error_ppm`. The meter's trapezoidal steps slow the ring as the step squared (at tt 4.99876,
+5.00208, 5.00293 and 5.00314 GHz at 4, 2, 1 and 0.5 ps), so the reading is taken at 2 and 1 ps and
+extrapolated to a zero step. The presets are fitted to readings at 4 ps, so the settling runs' oscillator
+runs slow of the circuit at the same codes, by the figure's few hundred ppm, and the loop settles a few FI
+codes away from where the transistor ring would.
 
 The detector gain run, the threshold run and the replay below are one open-loop deck with the settling
 decks' detector, DIV path, prepared start and step guard, in which the oscillator's frequency moves DIV to
@@ -139,14 +151,20 @@ failure notes, "The threshold run's lock point lay 2 to 4 ps from the settling r
 The transistor run holds every block on transistors for ten cycles, started in lock from a prepared state
 (see the failure notes, "The transistor run started off lock" and "The transistor run's detector started
 cold"), and gives power and the reference spur. The oscillator, supply and dividers start from snapshot
-runs, and the detector from a run of its own over two reference cycles. REF's first edge is placed 10 ps
-ahead of DIV, outside the +-5 ps shaping range, so the first decisions are judged. The run fails unless
-VREG moves less than 0.1 mV at its start, the count is 20 in every cycle, the time error stays within 20 ps
-pp, at least one decision falls outside +-5 ps, every such decision has the right sign, and the time error
-ends nearer zero than it started. Its cycles after the first, with their time errors and NS codes, are
-then replayed through the settling deck. At equal time error the settling deck reads VS1 lower, and over
-K_SPD that puts its lock point 0.44 (tt), 0.52 (ss) and 0.09 ps (ff) later than the transistor
-detector's (project row `lock_point`).
+runs, and the detector from a run of its own over two reference cycles. The run has two parts about the
+threshold run's lock point, so that it shows a correction of either sign. REF's first edge is placed with
+DIV 5 ps late of the lock point, and from the fifth edge on REF comes later again, so that DIV is about
+5 ps early for the last six cycles. C2 keeps 0.83 of VS2 from one cycle to the next, so the detector still
+decides late once after REF's step. The run fails unless VREG moves less than 0.1 mV at its start, the
+count is 20 in every cycle, the time error stays within 20 ps pp, the decisions go both ways, every
+decision taken more than 3.5 ps from the lock point after two cycles on the same side has the right sign,
+the time error falls at the gear's high FP code and rises at its low one over at least two cycles each,
+and its mean slew at the two codes lies within 0.6 to 1.5 times the proportional step from K_FP. The FP
+bank's MSB step is short, so the two slews differ (at tt 0.96 ps a cycle at FP 6 and 0.35 at FP 3, against
+0.81 from K_FP). Its cycles after the first, with their time errors and NS codes, are then replayed
+through the settling deck. At equal time error the settling deck reads VS1 lower, and over K_SPD a line
+through the shifts of both parts' cycles puts its lock point later than the transistor detector's (project
+row `lock_point`).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until every row is met,
 `signoff/pending` lists what is open with its figure or reason, and the run ends in `SIGNOFF OPEN`.
@@ -293,6 +311,29 @@ The loop bench's settling runs use `model/dco.va` as their oscillator. It integr
 deviation of f/N from 250 MHz, which stays bounded in lock and which the trapezoidal rule integrates
 exactly for a frequency that steps, and it forms DIV from the sine of that phase. The bench takes the DIV
 edges from the phase itself, plus the output stage's mean delay, so no step size moves them.
+
+ngspice lowers the truncation error's tolerance (trtol) from 7 to 1 in any deck that holds an XSPICE
+device, which every deck with the logic through d_cosim does. In the settling and transistor runs the ring
+or the step guard then took most points again: the transistor deck rejected 27% of its steps on the ring
+alone. Those decks set `xtrtol` to 3. Over 41 cycles of the step run this cut the iterations by 26% at tt,
+22% at ss and 30% at ff, and VS1 before SHR stayed within 0.39, 0.14 and 0.81 mV of a run with the guard
+at 2 ps, inside the 1 mV that the window step is held to. Over three cycles of the transistor run at tt it
+cut them by 30% and moved the output periods by 0.019 ps rms. The ring ran 85 ppm slower, which the run's
+first part reads and corrects with FI. Decisions taken within about 0.2 mV of the threshold differ, as they
+do with any change of the step sequence. The loop model's decks are bounded by their maximum step and
+gained nothing.
+
+The loop bench's three runs share no state. The supply is solved once before they start and handed to
+every detector deck, and the transistor run's child process starts from that state alone. d_cosim
+cannot roll Icarus back when ngspice rejects a step and prints "time reversal in Icarus Shim VPI" each
+time (147 in the tt lock run). Each settling run therefore replays its own RST, gear and DEC levels at
+every CLKREF edge through the same wrapper in a plain Icarus run (`tb/filter_replay.sv`), and fails
+unless FI and FP after every edge equal the replay's. They have in every run so far, so the reversals
+leave the logic's state alone.
+
+Every ngspice run of the benches and the model takes one of as many lock-file slots as the process may
+use cores (`bench/slots.py`, in the machine's temporary folder), so signoff's benches, run side by side,
+and the copies of its planted faults never start more runs than the machine has cores.
 
 ## Layout of the repository
 

@@ -1340,3 +1340,20 @@ makes Newton converge, and the loop bench inherited it when its runs were put si
 Fix: the loop bench solves the supply once, before any run starts, and hands the same state to every
 detector deck, and the transistor run's child starts from that state alone. The step run then made
 305,137 iterations against 305,245 (tt), from starts a few microvolts apart.
+
+## The step comparison at ff hung on the dither
+
+Seen: with the six-step comparison the loop bench read step_mismatch_pct 14.6, 9.6 and 16.0% at tt, ss and
+ff, but runs with VS2's start moved by 1 uV either way and the step guard's fine step by 0.1% read 11.8 to
+14.7% at tt and 16.0 to 20.9% at ff (`make spread` on the working tree before CI). At ff the settling
+run's mean response to the 4 ps steps overshot by 1.23 to 1.48 ps against the model's 0.64 ps.
+
+Cause: the model took K_SPD from the gain run, the secant of VS1 from 0 to 20 ps, while the steps and the
+dither keep the time error within a few picoseconds of lock, where the threshold run's line through VS1
+rises 14% faster at ff (2.94 against 2.57 mV/ps; 2.10 against 2.02 at tt, 1.56 against 1.59 at ss). The
+model's detector therefore moved VS2 too little after each step and turned sooner.
+
+Fix: the model of the step comparison puts VS1 on the threshold run's line near lock (its slope as
+K_SPD, its crossing of the comparator's threshold as the lock point). The same 12 runs' records, with the
+model runs made again, read 12.2 to 17.0% at tt, 12.9% at ss and 9.6 to 18.1% at ff. The spread over
+last-bit perturbations stays large against the row's margin, so it is listed as open.
