@@ -132,7 +132,7 @@ logic-sweep:
 model-run: rtl osdi
 	$(PYTHON) bench/model.py --by-hand
 
-# The loop bench at every corner as it stands and perturbed in its last bits, 12 runs (about 3 hours on 8 cores)
+# The loop bench at every corner as it stands and perturbed in its last bits, 12 runs (about an hour on 8 cores)
 spread: rtl osdi
 	$(PYTHON) bench/spread.py
 

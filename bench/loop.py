@@ -76,7 +76,7 @@ LATCH_OPTION = ".option chgtol=1e-16"
 GUARDED_OPTION = ".option chgtol=3e-16"
 # ngspice drops the truncation error's tolerance (trtol) from 7 to 1 in any deck with an XSPICE device, so the
 # settling runs, which hold the logic through d_cosim, take most of their points where the step guard has
-# already set a fine step. At trtol 3 the step deck made 26% fewer iterations over 41 cycles at tt (30% at
+# already set a fine step. At trtol 3 the step deck made 26% fewer iterations over 41 cycles at tt (31% at
 # ff, 22% at ss), and VS1 before SHR stayed within 0.39, 0.81 and 0.14 mV of a run with the guard at 2 ps
 # (the baseline: 0.24, 0.28 and 0.21 mV). Decisions taken within about 0.2 mV of the threshold differ, as
 # with any change of the step sequence.

@@ -478,3 +478,9 @@ supply rounds and stay open there.
        forced to 1. Every bench prints its CPU time.
      - CI's printed time and the Simulation cost document's table.
      - partly
+
+The final clean-clone CI run of commit e19f14a took 32 minutes and 167.9 CPU minutes, inside the bars of
+45 minutes and 180 CPU minutes and above the aim of 150, and ended in ``SIGNOFF OPEN`` with the three
+faults caught. LF-13 stays partly open for that aim. The step comparison is met at every corner, but its
+spread over last-bit perturbations reaches its margin at ff (Simulation cost document, "Repeatability"),
+which is listed in ``signoff/pending``.

@@ -37,13 +37,13 @@ in `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`.
 | jitter | at most 5 ps rms, 10 kHz to 40 MHz | tt 1.33, ss 1.73, ff 1.29 ps rms | model bench, 2^18 cycles of the loop's cycle equations on the noise budget's spectra | model estimate from transistor sensitivities and device noise | met |
 | jitter_stretch | 4 ps rms (stretch) | the same | same | model estimate | met |
 | shaping_stretch | 2 dB lower in band with shaping (stretch) | tt 5.99, ss 2.07, ff 6.99 dB | model bench, NS on against NS off on the same noise | model estimate | met |
-| power | at most 18 mW at tt | 3.98 mW (ss 3.78, ff 4.08) | loop bench, transistor run | transistors | met |
-| ref_spur | at most -35 dBc | tt -45.3, ss -45.5, ff -45.9 dBc (worst of f_ref, f_ref/2 and f_ref/5) | loop bench, transistor run | transistors | met |
-| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 1.77 ps pp | loop bench, lock run at tt_25c | transistor detector and bias, behavioural oscillator and divider with div8to10's transistor output stage | met |
-| lock | the same at every corner | tt 1.77, ss 2.11, ff 1.88 ps pp | loop bench, lock run | same | met |
-| lock_frequency | at most 100 ppm | tt 0.46, ss 5.2, ff 2.5 ppm | loop bench, lock run | same | met |
-| lock_start | at least 50 ps at the start | tt 61.0, ss 61.3, ff 61.5 ps | loop bench, lock run | same | met |
-| step_agreement | at most 20% | tt 23.9, ss 23.1, ff 59.0% (the +20 ps step alone: 11.2, 5.8 and 12.7%) | loop bench, step run against the model's run of the same steps | transistor detector and model | pending |
+| power | at most 18 mW at tt | 3.99 mW (ss 3.79, ff 4.08) | loop bench, transistor run | transistors | met |
+| ref_spur | at most -35 dBc | tt -45.0, ss -45.1, ff -46.1 dBc (worst of f_ref, f_ref/2 and f_ref/5) | loop bench, transistor run | transistors | met |
+| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 1.89 ps pp | loop bench, lock run at tt_25c | transistor detector and bias, behavioural oscillator and divider with div8to10's transistor output stage | met |
+| lock | the same at every corner | tt 1.89, ss 1.55, ff 2.30 ps pp | loop bench, lock run | same | met |
+| lock_frequency | at most 100 ppm | tt 2.1, ss 0.47, ff 4.4 ppm (the behavioural oscillator's phase slope; the fitted oscillator runs 578, 922 and 144 ppm slow of the transistor ring at the window's codes) | loop bench, lock run | same | met |
+| lock_start | at least 50 ps at the start | tt 61.1, ss 61.3, ff 61.6 ps | loop bench, lock run | same | met |
+| step_agreement | at most 20% | tt 13.3, ss 12.9, ff 13.0%; over last-bit perturbations 12.2 to 17.0, 12.9 and 9.6 to 18.1% | loop bench, step run against the model's run of the same steps | transistor detector and model | met, its spread open |
 | supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | tt 0.32, ss 0.079, ff 0.73 ps pp (ring's term 0.95, 1.60, 1.38; buffer's own term 1.13, 1.45, 0.95) | supply bench | transistors | met |
 | static_phase_error | at most 8 ps after trim, over mismatch | tt 6.35, ss 6.13 ps (10 seeds each), ff none (the bench stopped on seed 7's charge-sharing fit, 4.92 mV against its 4 mV bound) | detector bench, 10 delvtrand seeds a corner | transistors | pending |
 | lock_time | at most 8 us from reset, worst of N = 16, 18, 20 | tt 6.67, ss 6.53, ff 5.91 us | model bench, cold starts | model | met |
@@ -53,8 +53,8 @@ in `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`.
 | pulse_margin (project row) | at least 30% | tt 73.3, ss 44.6, ff 85.2% | pulse generator deck | transistors | met |
 | drift_margin (project row, second review case 2) | at least 0%: fine range left after band search at its worst residue, less the drift of the held code from -40 to 125 C | tt +4.22%, ss -2.23%, ff -3.62% | hold bench | transistors | pending |
 | jitter_noise20 (project row) | the jitter limit, 5 ps, with the ring's and regulator's noise raised by 20% in rms | tt 1.57, ss 2.13, ff 1.53 ps rms | model bench, cycle equations | model estimate | met |
-| jitter_model_check (project row) | at most 10% between the ngspice loop model and the cycle equations on the same noise | tt 2.2, ss 2.8, ff 1.5% | model bench, 2000 cycles | model | met |
-| lock_point (project row) | the settling runs' lock point within 1 ps of the transistor run's | tt +0.44, ss +0.52, ff +0.09 ps | loop bench, the transistor run's cycles replayed through the settling deck | transistor detector | met |
+| jitter_model_check (project row) | at most 10% between the ngspice loop model and the cycle equations on the same noise | tt 2.2, ss 1.7, ff 1.5% | model bench, 2000 cycles | model | met |
+| lock_point (project row) | the settling runs' lock point within 1 ps of the transistor run's | tt +0.43, ss +0.36, ff +0.06 ps | loop bench, the transistor run's cycles replayed through the settling deck | transistor detector | met |
 
 Presets found by the loop bench: band 8, FI 1552, TRIM 65 at tt; band 10, FI 2304, TRIM 64 at ss; band 6,
 FI 2450, TRIM 68 at ff. The band bench reads K_VREG between 11.5 and 26.1 GHz/V near 5 GHz and a fine LSB
@@ -141,12 +141,16 @@ The pairs remove the 1x gear's two-cycle dither, which a single 4 ps step met at
 was in. With one +4 ps and one +20 ps step and the pointwise maximum, the loop model against itself with
 only its start moved by 0.2 to 1.0 ps, or with 0.1 MHz of seeded frequency noise, read 24 to 49% at the
 three corners. With the six steps the same runs read 5.6 to 14.9%, while tau_fb doubled or halved, KP
-raised by half and K_DCO cut to 0.7 read 28.6 to 52.3%. At tt the loop bench read 11.9% (pairs 11.4%,
-overshoot 11.1%, large step 11.9%), and the settling run's +20 ps response overshot by 5.2 ps against the
-model's 3.6 ps. The ss and ff corners have not been run with the six steps yet. With the single 4 ps step
-ff read 59%, because the settling run's VS2 fell 3.5 mV below its threshold after the step, twice as far as
-the model's, so its comparator turned three cycles later and the response overshot by 2.2 ps (see the
-failure notes, "The threshold run's lock point lay 2 to 4 ps from the settling runs'").
+raised by half and K_DCO cut to 0.7 read 28.6 to 52.3% (`tests/test_step_sensitivity.py`, model runs).
+The model of the comparison puts VS1 on the threshold run's line near lock, because the gain run reads
+K_SPD as a secant from 0 to 20 ps, and the steps and the dither keep the time error within a few
+picoseconds of lock. There the line rises at 2.10, 1.56 and 2.94 mV/ps (tt, ss, ff) against the gain
+run's 2.02, 1.59 and 2.57. With the gain run's K_SPD the ff model overshot the 4 ps steps by half as much
+as the circuit (see the failure notes, "The step comparison at ff hung on the dither"). In the final CI
+run the comparison read 13.3, 12.9 and 13.0% (tt, ss, ff), with the pairs at 11.2, 12.8 and 13.0%, the
+overshoot at 13.3, 4.5 and 11.8% and the large step at 9.1, 12.9 and 8.5%. The figure still moves with the
+dither: over the runs of `make spread` below it read 12.2 to 17.0% at tt and 9.6 to 18.1% at ff, a spread
+close to the row's margin, which is listed as open.
 
 The transistor run holds every block on transistors for ten cycles, started in lock from a prepared state
 (see the failure notes, "The transistor run started off lock" and "The transistor run's detector started
@@ -165,6 +169,16 @@ bank's MSB step is short, so the two slews differ (at tt 0.96 ps a cycle at FP 6
 through the settling deck. At equal time error the settling deck reads VS1 lower, and over K_SPD a line
 through the shifts of both parts' cycles puts its lock point later than the transistor detector's (project
 row `lock_point`).
+
+The bang-bang loop turns a difference in the last bits of floating point, as between two machines, into
+another dither, so every loop-bench figure was measured again with VS2's start moved by 1 uV either way and
+with the step guard's fine step moved by 0.1% (`make spread`, 12 runs of the loop bench outside CI, the
+table in the Simulation cost document). The lock figures moved by at most 0.29 ps (lock), 1.8 ppm
+(lock_frequency) and 0.01 ps (lock_start), the lock point by at most 0.10 ps, the spur by 0.9 dB and the
+power not at all, each under a tenth of its margin but the lock point's (0.17 at tt). At ff one
+perturbed run's window held 43.8% of its decisions late where the others held 45.3%. The step comparison
+is the exception, as said above: its range is 4.8 points at tt and 8.4 at ff against margins of 6.8 and
+7.0.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until every row is met,
 `signoff/pending` lists what is open with its figure or reason, and the run ends in `SIGNOFF OPEN`.
@@ -226,7 +240,7 @@ In the final CI run the model bench gives, at 5.0 GHz (model estimate):
 | jitter, cycle equations, 10 kHz to 40 MHz (ps rms) | 1.33 | 1.73 | 1.29 |
 | the same with ring and regulator noise raised by 20% | 1.57 | 2.13 | 1.53 |
 | the same with NS off | 2.51 | 2.31 | 2.82 |
-| ngspice model on 1801 cycles of the same noise, cycle equations in brackets (ps rms) | 1.30 (1.33) | 1.75 (1.80) | 1.29 (1.31) |
+| ngspice model on 1801 cycles of the same noise, cycle equations in brackets (ps rms) | 1.30 (1.33) | 1.76 (1.79) | 1.29 (1.31) |
 | time error at the detector (ps rms, and in tau_fb) | 1.41 (0.63) | 1.79 (0.64) | 1.42 (0.70) |
 | comparator gain in band, times tau_fb | 0.77 | 0.74 | 0.77 |
 | bandwidth (MHz) | 23.1 | 11.6 | 33.9 |
@@ -247,7 +261,8 @@ at N = 20.
 | Command | What it does |
 |---|---|
 | `make demo` | a first look at the loop: a cold start of the loop model from reset at N = 20 with the tt_25c parameters, its time error, band, FI and lock flag plotted in `build/demo/lock_transient.png`, the band bench at tt_25c beside it (`signoff sim signoff/cupvane.toml band --corner tt_25c`, run folder `build/demo/band`), and the open rows of `signoff/pending` (about 2 minutes in a fresh clone, builds included) |
-| `make loop-tt` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the loop rows still open (about 35 minutes on an idle machine) |
+| `make loop-tt` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the loop rows still open (about 13 minutes on an idle 8-core machine, 17 on two cores) |
+| `make spread` | the loop bench at every corner as it stands and with its starts perturbed in their last bits, 12 runs, and the table of each figure's range against its row's margin in `build/spread/spread.md` (about an hour on 8 cores) |
 | `make model-run` | the same cold start by hand, in `build/model` |
 | `make params-tt` | writes `model/params_tt.json`, the parameters of the demo and of `make model-run`, from a new model bench run at tt_25c, or from the run folder given as `MODEL_RUN=` |
 | `make test` | what CI runs: builds from source, checks the limited transistor model against the kit's and the junction areas of every device, runs the loop filter's unit test, the d_cosim check, pytest, and `signoff run` on every configuration in `signoff/` |
@@ -314,9 +329,9 @@ edges from the phase itself, plus the output stage's mean delay, so no step size
 
 ngspice lowers the truncation error's tolerance (trtol) from 7 to 1 in any deck that holds an XSPICE
 device, which every deck with the logic through d_cosim does. In the settling and transistor runs the ring
-or the step guard then took most points again: the transistor deck rejected 27% of its steps on the ring
-alone. Those decks set `xtrtol` to 3. Over 41 cycles of the step run this cut the iterations by 26% at tt,
-22% at ss and 30% at ff, and VS1 before SHR stayed within 0.39, 0.14 and 0.81 mV of a run with the guard
+or the step guard then took most points again: the transistor deck's ring alone rejected 26% of its
+steps. Those decks set `xtrtol` to 3. Over 41 cycles of the step run this cut the iterations by 26% at tt,
+22% at ss and 31% at ff, and VS1 before SHR stayed within 0.39, 0.14 and 0.81 mV of a run with the guard
 at 2 ps, inside the 1 mV that the window step is held to. Over three cycles of the transistor run at tt it
 cut them by 30% and moved the output periods by 0.019 ps rms. The ring ran 85 ppm slower, which the run's
 first part reads and corrects with FI. Decisions taken within about 0.2 mV of the threshold differ, as they

@@ -39,51 +39,114 @@ of the form V(hold) * (V(net) - saved) did this at first and took about a quarte
 time, because ngspice evaluates their expressions at every iteration long after the hold has been let go.
 A compiled device (`model/node_hold.va`) draws the same current, within a few microvolts of the B sources.
 
+## XSPICE and the truncation error
+
+ngspice lowers the truncation error's tolerance (trtol) from 7 to 1 in any deck with an XSPICE device,
+and every deck that holds the logic through d_cosim has some. The ring alone (the transistor run's first
+snapshot, ten nanoseconds) made 9,515 iterations at trtol 7 and the default chgtol, 13,807 at trtol 1
+and 31,099 at trtol 1 with chgtol 1e-16, with 26% of its steps rejected. The settling and transistor decks
+therefore set `xtrtol` to 3, which the `.option` line cannot override. Measured by hand on copies of the
+loop bench's decks, against the decks as they were:
+
+| Deck | Iterations | VS1 before SHR against a 2 ps guard step | Other readings |
+|---|---|---|---|
+| step run, 41 cycles, tt | -26% (100,741 to 74,394), CPU 165 to 122 s | within 0.39 mV (0.24 before) | first differing decision 4 uV from the threshold in the 2 ps run |
+| step run, 41 cycles, ss | -22% (90,373 to 70,877) | within 0.14 mV (0.21 before) | first differing decision 30 uV from the threshold in the 2 ps run |
+| step run, 41 cycles, ff | -31% (113,465 to 77,747) | within 0.81 mV (0.28 before) | first differing decision 176 uV from it |
+| transistor run, 3 cycles, tt | -30% (45,705 to 31,798) | | output periods 0.019 ps rms apart, the ring 85 ppm slower, which the run's first part corrects with FI |
+
+The guard's zones were not the cost: the DAC step's zone at 8 ps or removed changed the step run's
+iterations by under 1%. trtol 7 on the transistor deck cut 53% but moved the output periods by 0.08 ps rms,
+and chgtol 3e-16 there cut 7%. The loop model's cold start made 901,519, 891,651 and 886,327 iterations at
+trtol 1, 3 and 7, because its maximum step and its events set the step.
+
 ## Benches
 
-The figures below are CPU minutes from the final clean-clone CI run of this round (commit 616dc15), on an
-otherwise idle 8-core machine, printed by each bench from its own processes. The band and hold figures
-are the sums of their ring runs' CPU times.
+Every command bench prints `bench_cpu_min`, the CPU minutes of its own process and of every process it
+waited for. The figures below come from the final clean-clone CI run of this round (commit e19f14a) on an
+otherwise idle 8-core machine. Their sum is 164.6 of the 167.9 CPU minutes that `.ci/run` printed; the
+rest is the build, pytest (whose step comparison tests run 39 model runs), the pulse generator deck and
+signoff itself.
 
-| Bench | Cap a run | tt_25c | ss_125c | ff_m40c | What it runs |
+| Bench | tt_25c | ss_125c | ff_m40c | Sum | What it runs |
 |---|---|---|---|---|---|
-| band, -40 C | 8 | 2.2 | 2.5 | 2.5 | ring runs on an ideal VREG at the regulator's operating point |
-| band, 125 C | 8 | 2.8 | 3.3 | 3.0 | the same |
-| hold | 8 | 1.1 | 1.9 | 1.5 | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
-| supply | 8 | 6.1 | 6.8 | 5.9 | presets, .ac and .noise of the regulator, start-up and band step, and four tone runs (whole deck, ring alone, buffer alone, quiet) |
-| loop presets | 7 | 1.4 | 1.8 | 1.6 | ring readings, FP's gain, div8to10's edge, the trim run, the detector gain run |
-| loop, lock run | 30 | 11.1 | 9.9 | 12.4 | 160 reference cycles (384k, 345k and 430k iterations) |
-| loop, threshold and step runs | 30 | 10.0 | 9.0 | 11.0 | the threshold run (1.1 to 1.2) and 127 cycles of the step run |
-| loop, transistor run and replay | 30 | 11.8 | 8.9 | 15.7 | state preparation, 10 cycles of pll.sp, the replay of its cycles through the settling deck (0.4) |
-| model | 8 | 4.7 | 4.6 | 4.7 | block measurements, div8to10's edge, three cold starts, the noise measurements, the 2^18-cycle runs (2 CPU-s) and the 2000-cycle ngspice check (40 to 52 CPU-s) |
-| detector | 15 | 7.2 | 8.8 | not printed | comparator offset, nominal calibration, ten mismatch seeds; at ff the bench stopped on seed 7's charge-sharing fit before it printed its CPU time |
-| logic | 2 | under 1 | | | Verilator build and 14 plants, the Icarus reset test (no corners) |
-| fault stage | | | | | the band bench with the regulator fault, the model bench with the VREF filter fault and the logic bench with the synchroniser fault, every corner: 446 s of wall time |
+| loop | 26.6 | 24.8 | 30.1 | 81.5 | presets (1.3 to 1.5), the threshold run (1.0), the lock run of 202 cycles (9.1, 8.8, 9.6), the ring at the window's codes, the step run of 162 to 164 cycles (7.4, 7.0, 7.7), the transistor run with its preparation (6.7, 5.4, 9.3) and its replay (0.4) |
+| detector | 6.6 | 7.7 | 9.1 | 23.4 | comparator offset, nominal calibration, ten mismatch seeds; at ff the bench stops on seed 7's charge-sharing fit |
+| supply | 5.4 | 6.0 | 5.4 | 16.8 | presets, .ac and .noise of the regulator, start-up and band step, four tone runs |
+| model | 4.2 | 4.1 | 4.3 | 12.6 | block measurements, three cold starts (about 35 CPU-s each), the noise measurements, the 2^18-cycle runs and the 2000-cycle check |
+| band, -40 and 125 C | 1.0 + 1.3 | 1.1 + 1.5 | 1.1 + 1.4 | 7.4 | ring runs on an ideal VREG at the regulator's operating point |
+| hold | 0.6 | 0.9 | 0.7 | 2.2 | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
+| logic | 0.2 | | | 0.2 | 14 plants and the reset test (no corners) |
+| fault: model with the VREF filter fault | 4.0 | 4.0 | 4.9 | 13.0 | the model bench |
+| fault: band with the regulator fault | 2.3 + 0.4 | 1.3 + 0.3 | 2.6 + 0.6 | 7.4 | the band bench at both temperatures |
+| fault: logic with the synchroniser fault | 0.2 | | | 0.2 | the logic bench |
+| Sum | | | | 164.6 | |
 
-The loop bench holds about 105 of the run's CPU minutes, against about 196 in the run of commit 4dfd95e,
-before the step guard, the compiled holds and chgtol 3e-16 on the guarded decks. The lock run at tt took
-384k iterations against 589k.
+The lock run at tt made 355,800 iterations for 202 cycles at trtol 3, against 383,965 for 160 cycles at
+trtol 1 in the run of 616dc15.
 
 ## CI
 
-The final clean-clone CI run of commit 616dc15, started with an empty HOME on an otherwise idle machine,
-took 1591 s for the spec stage, 446 s for the fault stage and 2071 s in all (35 minutes), against the bar
-of 75. `.ci/run` printed 202.1 CPU minutes (user and system, children included), inside the bar of 250
-and just above the aim of 200. It ended in `SIGNOFF OPEN`, with the three faults caught. Its figures are
-those of the run of commit 76423e4, whose decks it runs unchanged (only two decks' title lines differ).
+The final clean-clone CI run of commit e19f14a, started with an empty HOME on an otherwise idle 8-core
+machine, took 1437 s for the spec stage, 398 s for the fault stage and 1902 s in all (32 minutes), against
+the bar of 45. `.ci/run` printed 167.9 CPU minutes (user and system, children included), inside the bar of
+180 and above the aim of 150. It ended in `SIGNOFF OPEN`, with the three faults caught. The loop bench at
+ff was the longest bench, 1358 s, because its three runs wait for slots with the others.
 
-The same machine gives different CPU times for the same work from one run to the next. The lock run at tt
-made 383,965 iterations in every run of these decks and took 11.1 CPU minutes in the run of 616dc15 and
-11.8 in the run of 76423e4, which printed 210.7 CPU minutes in all. A clean-clone run of commit 4f0040b,
-before the gain and threshold runs moved to the settling decks' path, printed 176.3 CPU minutes, and its
-lock run at tt took 9.9 CPU minutes for 383,944 iterations. At the ratio of those lock runs (1.12) its
-176.3 minutes would have read about 198, so most of the difference is the machine's speed. The open-loop
-deck adds a prepared start to the gain runs of the loop and model benches, and its threshold run takes
-less than the old one at a 5 ps step. On a machine with 2 cores the run would need at least 101 minutes of
-wall time, over CI's 75.
+Every ngspice run of the benches and the model takes one of as many lock-file slots as the process may use
+cores (`bench/slots.py`), so the benches that signoff runs side by side, and the copies of its planted
+faults, never start more runs than the machine has cores. Before, the loop and model benches each started
+three runs and the detector and noise benches two, up to 14 on 8 cores, and a run of the same deck took up to
+twice the CPU. The loop bench at tt under `taskset -c 0,1`, with its slots sized to the two cores, took
+1010 s of wall time and 26.4 CPU minutes, against 991 s and 26.6 CPU minutes in the 8-core CI run, so a
+2-core machine would take CI's 168 CPU minutes in roughly 90 minutes, inside CI's 120.
 
-The savings still open are, by size: the lock run's length (160 cycles, of which the figures read the
-last 64 after the fast gear ends at cycle 70), the window step outside the cycles whose figures are read,
-fewer runs a seed in the detector bench, the supply bench's four tone runs, and a second solve of the
-supply's operating point that every settling and open-loop run makes for its detector deck after
-preparing its detector.
+The CPU minutes of 616dc15 (202.1) fell by the single supply solve of every detector deck, by trtol 3 on
+the settling and transistor decks, and by slots that keep the benches from crowding the cores, while the
+lock run grew from 160 to 202 cycles and the step run from 127 to 162. The aim of 150 is missed by 18
+minutes. The savings still open are, by size: the detector bench's runs a seed, the supply bench's four
+tone runs, the model bench's cold starts, which the VREF filter fault's copy runs again at every corner, and
+chgtol 3e-16 on the transistor deck (7%).
+
+## Repeatability
+
+A bang-bang loop turns a difference in the last bits of floating point into another dither. `make spread`
+runs the loop bench at every corner as it stands (as is), with VS2's start moved by +1 and -1 uV in every
+detector deck (up, down), and with the step guard's fine step moved by +0.1% (guard), through
+`CUPVANE_PERTURB`, which CI never sets. The runs below are those of commit b282053 (the code of e19f14a but for the
+step comparison's model parameters); the step comparison's figures were
+read again from the same records with the model runs of e19f14a, and the as-is run equals the CI run in
+every figure. Range over margin is the spread of the four runs against the as-is figure's distance to its
+limit.
+
+| Corner | Figure | As is | Up, down, guard | Range | Range / margin |
+|---|---|---|---|---|---|
+| tt_25c | lock_pp_ps | 1.892 | 1.892, 1.892, 1.892 | 0 | 0.00 |
+| tt_25c | freq_error_ppm | 2.074 | 2.074, 2.074, 2.075 | 0.001 | 0.00 |
+| tt_25c | start_error_ps | 61.06 | 61.06, 61.05, 61.06 | 0.01 | 0.00 |
+| tt_25c | step_mismatch_pct | 13.25 | 16.98, 14.29, 12.19 | 4.79 | 0.71 |
+| tt_25c | lock_point_diff_ps | 0.426 | 0.404, 0.326, 0.392 | 0.100 | 0.17 |
+| tt_25c | power_mw | 3.986 | 3.986, 3.986, 3.986 | 0 | 0.00 |
+| tt_25c | ref_spur_dbc | -44.96 | -45.05, -45.43, -45.45 | 0.49 | 0.05 |
+| ss_125c | lock_pp_ps | 1.552 | 1.552, 1.552, 1.552 | 0 | 0.00 |
+| ss_125c | freq_error_ppm | 0.469 | 0.469, 0.469, 0.471 | 0.002 | 0.00 |
+| ss_125c | start_error_ps | 61.33 | 61.33, 61.33, 61.33 | 0 | 0.00 |
+| ss_125c | step_mismatch_pct | 12.93 | 12.93, 12.93, 12.93 | 0 | 0.00 |
+| ss_125c | lock_point_diff_ps | 0.363 | 0.383, 0.385, 0.374 | 0.021 | 0.03 |
+| ss_125c | power_mw | 3.786 | 3.786, 3.786, 3.786 | 0 | 0.00 |
+| ss_125c | ref_spur_dbc | -45.07 | -45.06, -44.90, -45.79 | 0.89 | 0.09 |
+| ff_m40c | lock_pp_ps | 2.298 | 2.427, 2.298, 2.140 | 0.287 | 0.02 |
+| ff_m40c | freq_error_ppm | 4.373 | 2.584, 4.373, 3.603 | 1.79 | 0.02 |
+| ff_m40c | start_error_ps | 61.57 | 61.57, 61.57, 61.57 | 0 | 0.00 |
+| ff_m40c | step_mismatch_pct | 13.01 | 18.05, 15.23, 9.65 | 8.40 | 1.20 |
+| ff_m40c | lock_point_diff_ps | 0.062 | 0.044, 0.052, 0.035 | 0.027 | 0.03 |
+| ff_m40c | power_mw | 4.077 | 4.077, 4.077, 4.077 | 0 | 0.00 |
+| ff_m40c | ref_spur_dbc | -46.05 | -45.71, -45.71, -46.12 | 0.41 | 0.04 |
+
+The lock windows held 43.8, 46.9 and 45.3% of their decisions late in every run but one (43.8% at ff, up)
+and moved FI by the same fraction of a code, and the fitted oscillator's error against the ring did not
+move. The step comparison is the one figure whose spread reaches its margin. With the gain run's K_SPD in
+the model it read 11.8 to 14.7% at tt and 16.0 to 20.9% at ff over the same runs, one of them over the
+limit. Its three shares each take a largest difference, of paired means over six segments (the pairs and
+the overshoot) or cycle by cycle (the large step), and the dither still moves them by a few tenths of a
+picosecond. Six more segments would narrow it by about a third, at about 4.5 CPU minutes a corner.
