@@ -151,7 +151,7 @@ def main():
     print(band_log.read_text().rstrip())
     pending_rows()
     print(f"\nDemo done in {(time.monotonic() - START) / 60:.1f} minutes. The closed loop on the transistor "
-          "detector runs with make loop-tt (about half an hour).")
+          "detector runs with make loop-tt (about 15 minutes).")
     return 0 if locked and band.returncode == 0 else 1
 
 

@@ -8,7 +8,7 @@ summary=build/loop_tt.log
 mkdir -p build
 rm -f "$log"
 
-echo "Running the loop bench at tt_25c through signoff sim (about half an hour)."
+echo "Running the loop bench at tt_25c through signoff sim (about 15 minutes)."
 signoff sim signoff/cupvane.toml loop --corner tt_25c > "$summary" 2>&1 &
 sim=$!
 

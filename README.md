@@ -261,7 +261,7 @@ at N = 20.
 | Command | What it does |
 |---|---|
 | `make demo` | a first look at the loop: a cold start of the loop model from reset at N = 20 with the tt_25c parameters, its time error, band, FI and lock flag plotted in `build/demo/lock_transient.png`, the band bench at tt_25c beside it (`signoff sim signoff/cupvane.toml band --corner tt_25c`, run folder `build/demo/band`), and the open rows of `signoff/pending` (about 2 minutes in a fresh clone, builds included) |
-| `make loop-tt` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the loop rows still open (about 13 minutes on an idle 8-core machine, 17 on two cores) |
+| `make loop-tt` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the loop rows still open (about 15 minutes on an idle 8-core machine, 17 on two cores) |
 | `make spread` | the loop bench at every corner as it stands and with its starts perturbed in their last bits, 12 runs, and the table of each figure's range against its row's margin in `build/spread/spread.md` (about an hour on 8 cores) |
 | `make model-run` | the same cold start by hand, in `build/model` |
 | `make params-tt` | writes `model/params_tt.json`, the parameters of the demo and of `make model-run`, from a new model bench run at tt_25c, or from the run folder given as `MODEL_RUN=` |
