@@ -21,6 +21,7 @@ from analysis import edges, lock, power, step, waves  # noqa: E402
 from bench.common import (OSCILLATOR, REACHED, ROOT, SUPPLY, BenchError, Corner, RingMeter, bench_cpu, bus,  # noqa: E402
                           code_bits, code_sources, figure, initial, level_source, perturbation, run_ngspice,
                           supply_state)
+from bench import slots  # noqa: E402
 from bench.transistor import (HOLD, detector_alone, gear_slew, report, sampled_levels, start_lines,  # noqa: E402
                               transistor_run)
 from model import loop_model  # noqa: E402
@@ -777,8 +778,8 @@ def lock_run(corner, found, trim):
              f"({ppm:+.3f} ppm), from DIV edges {edge_ppm:+.3f} ppm")
     window = lock_window({"result": result, "table": table})
     ring = window_frequency(corner, found, float(np.mean(window["fi"])), float(np.mean(window["fp"])))
-    return {"result": result, "table": table, "ppm": ppm, "edge_ppm": edge_ppm, "seconds": seconds, "ring": ring,
-            "iterations": iterations(corner.folder, "lock")}
+    return {"result": result, "table": table, "window": window, "ppm": ppm, "edge_ppm": edge_ppm, "seconds": seconds,
+            "ring": ring, "iterations": iterations(corner.folder, "lock")}
 
 
 # The ring meter's trapezoidal steps slow the ring as the step squared: at tt, band 8, FI 1555, FP 4 it read
@@ -1198,8 +1199,7 @@ def compare_step(corner, found, trim, gains, stepped):
 
 def report_lock(locked):
     """The lock run's record, and its figures when the window is a settled one in the 1x gear."""
-    result = locked["result"]
-    window = lock_window(locked)
+    result, window = locked["result"], locked["window"]
     print("lock run te (ps): " + " ".join(f"{te * 1e12:.1f}" for te in result.te), flush=True)
     print("lock run DEC over the window: " + "".join(str(int(late)) for late in window["dec"]), flush=True)
     print("lock run FP over the window: " + "".join(str(int(code)) for code in window["fp"]), flush=True)
@@ -1273,7 +1273,7 @@ def main():
              f"{threshold['lock_point'] * 1e12:+.2f} ps, {threshold['seconds'] / 60:.1f} CPU minutes")
 
     # The three runs share nothing, so they go on side by side in their own folders.
-    with ThreadPoolExecutor(min(3, len(os.sched_getaffinity(0)))) as pool:
+    with ThreadPoolExecutor(slots.workers(3)) as pool:
         futures = {
             "lock": pool.submit(lock_run, corner.moved("lock"), found, trim),
             "step": pool.submit(threshold_and_step_run, corner.moved("step"), found, trim, threshold),

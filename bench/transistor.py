@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from analysis import edges, lock, power, spur, waves
-from bench import common
+from bench import common, slots
 from bench.common import (REACHED, ROOT, SUPPLY, BenchError, bus, code_sources, figure, level_source, ring_lines,
                           nearby_state, perturbation, run_ngspice)
 from model.loop_model import GEAR_CODES
@@ -23,9 +23,9 @@ RING_STEP = 4e-12
 LEAD = 1.5e-9
 TE_PP = 20e-12
 # Two parts from either side of the settling decks' lock point, so that both signs and a turn show. C2
-# keeps 0.8 of VS2 from one cycle to the next, so the detector still decides late once or twice after REF's
+# keeps 0.83 of VS2 from one cycle to the next, so the detector still decides late once or twice after REF's
 # delay, and the second part is the longer one.
-HALF = 4
+FIRST = 4
 FROM_LOCK = (5e-12, -5e-12)
 # A decision is judged beyond JUDGED from the lock point once the two cycles before it lay on its side.
 JUDGED = 3.5e-12
@@ -125,7 +125,7 @@ def measured(function, *args, cache):
     the states in cache alone, never from whatever the runs beside it happen to have solved by then.
     """
     context = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(1, mp_context=context) as pool:
+    with ProcessPoolExecutor(slots.workers(1), mp_context=context) as pool:
         return pool.submit(_children_run, function, args, cache).result()
 
 
@@ -398,12 +398,12 @@ def gear_slew(found):
     return (high - low) / 2 * found["k_fp"] / TARGET * T_REF
 
 
-def second_half_delay(found, offset, lock_point):
-    """REF's added delay from edge HALF on, which puts the second part's first time error about FROM_LOCK[1]
+def second_part_delay(found, offset, lock_point):
+    """REF's added delay from edge FIRST on, which puts the second part's first time error about FROM_LOCK[1]
     from the lock point. The first cycle runs at FP 4, half a code below the gear's mean, and the next
-    HALF - 1 at the gear's high code."""
+    FIRST - 1 at the gear's high code."""
     slew = gear_slew(found)
-    expected = offset + slew / 3 - (HALF - 1) * slew
+    expected = offset + slew / 3 - (FIRST - 1) * slew
     return expected - (lock_point + FROM_LOCK[1])
 
 
@@ -412,7 +412,7 @@ def run(corner, found, trim, lock_point):
 
     The run has two parts. REF's first edge is placed FROM_LOCK[0] ahead of the settling decks' lock point
     from the DIV edge that the last snapshot predicts, so DIV starts late and the loop pulls it in. From
-    edge HALF on REF comes later by second_half_delay, so DIV is early by about FROM_LOCK[1] and the loop
+    edge FIRST on REF comes later by second_part_delay, so DIV is early by about FROM_LOCK[1] and the loop
     turns. The comparator's reference and VS2 start at VDD/2, where the loop holds VS2 in lock, so every
     compare from the first one counts.
 
@@ -446,10 +446,10 @@ def run(corner, found, trim, lock_point):
           f"({(frequency - goal) / 1e6:+.3f} MHz from FP 4's goal), DIV at {div_edges[0] * 1e9:.4f} ns "
           f"against {state['first_div'] * 1e9:.4f} ns from the snapshot; FI {fine} for the run")
 
-    delay = second_half_delay(found, offset, lock_point)
-    rising = [first_div - REF_EDGE / 2 - offset + n * T_REF + (delay if n >= HALF else 0.0) for n in range(CYCLES + 1)]
+    delay = second_part_delay(found, offset, lock_point)
+    rising = [first_div - REF_EDGE / 2 - offset + n * T_REF + (delay if n >= FIRST else 0.0) for n in range(CYCLES + 1)]
     print(f"transistor run: DIV {offset * 1e12:+.2f} ps from REF at the first edge, REF {delay * 1e12:+.2f} ps later "
-          f"from edge {HALF} on, lock point {lock_point * 1e12:+.2f} ps")
+          f"from edge {FIRST} on, lock point {lock_point * 1e12:+.2f} ps")
     stop = rising[-1] + 0.25e-9
     probes = ("v(ref) v(xpll.div) v(clk_out) v(dec) i(vsupply) v(xpll.vreg) v(xpll.vs2) v(xpll.xcomp.vref) "
               "v(clkref) v(fp2) v(fp1) v(fp0) v(fi1) v(fi0) v(nsu3) v(nsd3) v(xpll.vs1) v(xpll.shr) v(xpll.cmp)")
@@ -514,16 +514,16 @@ def gear_slews(te, codes, delay):
     the low one (s), with the number of cycles of each.
 
     A cycle's move follows the FP code through it. The reset cycle (FP 4) is left out, and REF's delay is
-    taken off the move across edge HALF.
+    taken off the move across edge FIRST.
     """
     te = np.asarray(te, dtype=float)
     if te.size < CYCLES or len(codes) < CYCLES:
         raise BenchError(f"{te.size} time errors and {len(codes)} FP codes, not {CYCLES}")
     moves = np.diff(te[:CYCLES])
-    moves[HALF - 1] += delay
+    moves[FIRST - 1] += delay
     codes = np.asarray(codes[:CYCLES - 1])
     low, high = GEAR_CODES
-    falls, rises = -moves[1:][codes[1:] == high], moves[1:][codes[1:] == low]
+    falls, rises = -moves[codes == high], moves[codes == low]
     fall = float(np.mean(falls)) if falls.size else float("nan")
     rise = float(np.mean(rises)) if rises.size else float("nan")
     return fall, rise, int(falls.size), int(rises.size)

@@ -171,7 +171,8 @@ def test_report_prints_lock_figures_only_for_a_settled_window(capsys):
     te, late, codes = dither(LOCK_CYCLES)
     te = np.concatenate(([60e-12], te[1:]))
     ring = {"ring": 5.0032e9, "fitted": 5.0e9}
-    run = {**locked(te, codes, late), "ppm": 1.2, "seconds": 1500.0, "iterations": 800000, "ring": ring}
+    run = locked(te, codes, late)
+    run = {**run, "window": lock_window(run), "ppm": 1.2, "seconds": 1500.0, "iterations": 800000, "ring": ring}
     report_lock(run)
     printed = capsys.readouterr()
     assert "lock_pp_ps = 2" in printed.out and "freq_error_ppm = 1.2" in printed.out
@@ -179,7 +180,8 @@ def test_report_prints_lock_figures_only_for_a_settled_window(capsys):
     assert "osc_fit_error_ppm = -639.6" in printed.out
 
     late[-64:] = 0
-    report_lock({**locked(te, codes, late), "ppm": 1.2, "seconds": 1500.0, "iterations": 800000, "ring": ring})
+    run = locked(te, codes, late)
+    report_lock({**run, "window": lock_window(run), "ppm": 1.2, "seconds": 1500.0, "iterations": 800000, "ring": ring})
     printed = capsys.readouterr()
     for name in ("lock_pp_ps", "freq_error_ppm", "start_error_ps"):
         assert f"{name} =" not in printed.out

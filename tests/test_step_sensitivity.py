@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from analysis import step
-from bench import loop
+from bench import loop, slots
 from model import loop_model
 
 CASES = Path(__file__).parent / "cases"
@@ -64,7 +64,7 @@ def corner_runs(tmp_path_factory):
             found = json.loads((CASES / f"step_presets_{corner}.json").read_text())
             plan = loop.step_schedule(found)
             folder = tmp_path_factory.mktemp(f"step_{corner}")
-            with ThreadPoolExecutor(3) as pool:
+            with ThreadPoolExecutor(slots.workers(3)) as pool:
                 futures = {name: pool.submit(model_run, folder / f"run{index}", found, plan, change)
                            for index, (name, change) in enumerate(CHANGES.items())}
                 records = {name: future.result() for name, future in futures.items()}

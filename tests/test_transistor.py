@@ -8,7 +8,7 @@ import pytest
 
 from bench.common import BenchError
 from bench.transistor import (detector_nets, gear_slews, in_pll, judged_signs, measured, read_all, report,
-                              sampled_levels, second_half_delay, start_lines)
+                              sampled_levels, second_part_delay, start_lines)
 
 # Two parts about a lock point at +1 ps: DIV late by 5 ps and pulled in at 0.8 ps a cycle (FP 6), then 5 ps
 # early after REF's delay of 6 ps, one more cycle at FP 6 and the rest at FP 3, rising 0.5 ps a cycle.
@@ -121,7 +121,7 @@ def test_gear_slews_follow_the_fp_code_through_each_cycle():
 def test_second_part_starts_where_asked():
     found = {"k_fp": 0.6e6}
     slew = 1.5 * 0.6e6 / 5e9 * 4e-9
-    delay = second_half_delay(found, 6e-12, 1e-12)
+    delay = second_part_delay(found, 6e-12, 1e-12)
     # first part: +slew/3 in the reset cycle, then three cycles down; the second part starts 5 ps early
     assert 6e-12 + slew / 3 - 3 * slew - delay == pytest.approx(1e-12 - 5e-12, abs=1e-18)
 

@@ -102,7 +102,7 @@ benches simulate").
 The lock run acquires in the fast gear until cycle 130 and ends at cycle 202. Acquisition winds the
 integrator up by some six FI codes, which unwind with a time constant of about 50 cycles in the fast gear
 and 90 in the 1x gear, so a gear change at cycle 70 left the window on the integrator's tail (22 to 24 of
-64 decisions late). The lock figures are printed only for a settled window: every compare of the final
+64 decisions late in the CI run of 616dc15, transistor detector). The lock figures are printed only for a settled window: every compare of the final
 64 cycles finds the 1x gear's codes (FP 3 and 6), 40 to 60% of its decisions are late, FI's means over its
 first and last 16 compares lie within half a code, and the time error's means over them within 1 ps. The
 frequency error is the mean commanded frequency over the window, that is the phase slope of the
@@ -111,7 +111,7 @@ over the window's 256 ns and cannot fail while lock passes. It says nothing of h
 oscillator is from the transistor ring, so the bench reads the ring (the ring meter, on the supply state
 of the presets) at the window's mean FI and FP and prints the fitted oscillator's error against it as
 `osc_fit_error_ppm`. The meter's trapezoidal steps slow the ring as the step squared (at tt 4.99876,
-5.00208, 5.00293 and 5.00314 GHz at 4, 2, 1 and 0.5 ps), so the reading is taken at 2 and 1 ps and
+5.00208, 5.00293 and 5.00314 GHz at 4, 2, 1 and 0.5 ps, transistor ring meter runs by hand), so the reading is taken at 2 and 1 ps and
 extrapolated to a zero step. The presets are fitted to readings at 4 ps, so the settling runs' oscillator
 runs slow of the circuit at the same codes, by the figure's few hundred ppm, and the loop settles a few FI
 codes away from where the transistor ring would.
@@ -164,8 +164,8 @@ count is 20 in every cycle, the time error stays within 20 ps pp, the decisions 
 decision taken more than 3.5 ps from the lock point after two cycles on the same side has the right sign,
 the time error falls at the gear's high FP code and rises at its low one over at least two cycles each,
 and its mean slew at the two codes lies within 0.6 to 1.5 times the proportional step from K_FP. The FP
-bank's MSB step is short, so the two slews differ (at tt 0.96 ps a cycle at FP 6 and 0.35 at FP 3, against
-0.81 from K_FP). Its cycles after the first, with their time errors and NS codes, are then replayed
+bank's MSB step is short, so the two slews differ (at tt 0.83 ps a cycle at FP 6 and 0.51 at FP 3, against
+0.81 from K_FP, in the final CI run, transistors). Its cycles after the first, with their time errors and NS codes, are then replayed
 through the settling deck. At equal time error the settling deck reads VS1 lower, and over K_SPD a line
 through the shifts of both parts' cycles puts its lock point later than the transistor detector's (project
 row `lock_point`).
@@ -330,7 +330,7 @@ edges from the phase itself, plus the output stage's mean delay, so no step size
 ngspice lowers the truncation error's tolerance (trtol) from 7 to 1 in any deck that holds an XSPICE
 device, which every deck with the logic through d_cosim does. In the settling and transistor runs the ring
 or the step guard then took most points again: the transistor deck's ring alone rejected 26% of its
-steps. Those decks set `xtrtol` to 3. Over 41 cycles of the step run this cut the iterations by 26% at tt,
+steps. Those decks set `xtrtol` to 3. Over 41 cycles of the step run (copies of the loop bench's decks run by hand) this cut the iterations by 26% at tt,
 22% at ss and 31% at ff, and VS1 before SHR stayed within 0.39, 0.14 and 0.81 mV of a run with the guard
 at 2 ps, inside the 1 mV that the window step is held to. Over three cycles of the transistor run at tt it
 cut them by 30% and moved the output periods by 0.019 ps rms. The ring ran 85 ppm slower, which the run's
@@ -341,7 +341,7 @@ gained nothing.
 The loop bench's three runs share no state. The supply is solved once before they start and handed to
 every detector deck, and the transistor run's child process starts from that state alone. d_cosim
 cannot roll Icarus back when ngspice rejects a step and prints "time reversal in Icarus Shim VPI" each
-time (147 in the tt lock run). Each settling run therefore replays its own RST, gear and DEC levels at
+time (147 in the tt lock run of the final CI run). Each settling run therefore replays its own RST, gear and DEC levels at
 every CLKREF edge through the same wrapper in a plain Icarus run (`tb/filter_replay.sv`), and fails
 unless FI and FP after every edge equal the replay's. They have in every run so far, so the reversals
 leave the logic's state alone.

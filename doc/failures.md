@@ -1324,8 +1324,8 @@ the FP bank's MSB step is short (FP 4 to 3 moved the ring -0.28 MHz, FP 4 to 6 +
 takes four cycles from 5 ps late and six from about 5 ps early, judges a decision only once the two
 cycles before it lay on its side, and compares the slew at each of the gear's codes, read from FP in the
 run, with K_FP's. The lock point comparison is read at the lock point from a line through the cycles on
-both sides. The first full runs gave DEC 1111100000, 1111000000 and 1111100000 and slew ratios of 0.81,
-0.87 and 0.99 at tt, ss and ff.
+both sides. The first full runs (a signoff run of the working tree before CI, transistors) gave DEC
+1111100000, 1111000000 and 1111100000 and slew ratios of 0.81, 0.87 and 0.99 at tt, ss and ff.
 
 ## The loop bench's runs shared a start state
 
@@ -1357,3 +1357,31 @@ Fix: the model of the step comparison puts VS1 on the threshold run's line near 
 K_SPD, its crossing of the comparator's threshold as the lock point). The same 12 runs' records, with the
 model runs made again, read 12.2 to 17.0% at tt, 12.9% at ss and 9.6 to 18.1% at ff. The spread over
 last-bit perturbations stays large against the row's margin, so it is listed as open.
+
+## The fitted oscillator ran slow of the transistor ring
+
+Seen (in review): at tt the transistor run's first part ran the ring at 5.004143 GHz where the settling
+runs' fitted oscillator gave 5.000312 GHz at the same FI, 766 ppm apart, and lock_frequency could not see it.
+
+Cause: the presets fit the oscillator to ring meter readings at a 4 ps step, and the trapezoidal rule
+slows the ring as the step squared. At tt, band 8, FI 1555, FP 4 the meter read 4.99876, 5.00208, 5.00293
+and 5.00314 GHz at 4, 2, 1 and 0.5 ps (transistor ring meter runs by hand).
+
+Fix: the loop bench reads the ring at the lock window's mean codes at 2 and 1 ps, extrapolates to a zero
+step and prints the fitted oscillator's error against it (`osc_fit_error_ppm`, -578, -922 and -144 ppm at
+tt, ss and ff in the final CI run). The presets and the band bench still read at 4 ps, so their
+frequencies carry that bias of 0.01 to 0.1%.
+
+## XSPICE devices forced the truncation error's tolerance to 1
+
+Seen: the transistor deck rejected 27% of its time steps, mostly on the ring, and took 64 CPU-s a reference
+cycle at tt. The ring's own snapshot deck made 9,515 iterations over 10 ns at trtol 7 and 31,099 at trtol 1
+with chgtol 1e-16.
+
+Cause: ngspice sets trtol to 1 in every deck with an XSPICE device ("Reducing trtol to 1 for xspice 'A'
+devices"), and `.option trtol` cannot raise it again.
+
+Fix: the settling and transistor decks set the control variable `xtrtol` to 3, checked against a 2 ps
+guard step and the old decks (Simulation cost document). A signoff run of the working tree with only the
+settling decks at trtol 3 took 180.6 CPU minutes for signoff alone; with the transistor deck at 3 as
+well, the clean-clone CI took 167.9 in all.
