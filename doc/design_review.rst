@@ -479,8 +479,9 @@ supply rounds and stay open there.
      - CI's printed time and the Simulation cost document's table.
      - partly
 
-The final clean-clone CI run of commit e19f14a took 32 minutes and 167.9 CPU minutes, inside the bars of
-45 minutes and 180 CPU minutes and above the aim of 150, and ended in ``SIGNOFF OPEN`` with the three
-faults caught. LF-13 stays partly open for that aim. The step comparison is met at every corner, but its
-spread over last-bit perturbations reaches its margin at ff (Simulation cost document, "Repeatability"),
-which is listed in ``signoff/pending``.
+The final clean-clone CI run of commit 618f7ec took 33 minutes and 184.5 CPU minutes, over the bar of 180,
+and ended in ``SIGNOFF OPEN`` with the three faults caught; the run of commit e19f14a an hour before gave
+the same figures and iteration counts in 32 minutes and 167.9 CPU minutes. LF-13 stays partly open for the
+bar at the machine's slower speed and for the aim of 150. The step comparison is met at every corner, but
+its spread over last-bit perturbations reaches its margin at ff (Simulation cost document,
+"Repeatability"). Both are listed in ``signoff/pending``.

@@ -63,50 +63,57 @@ trtol 1, 3 and 7, because its maximum step and its events set the step.
 ## Benches
 
 Every command bench prints `bench_cpu_min`, the CPU minutes of its own process and of every process it
-waited for. The figures below come from the final clean-clone CI run of this round (commit e19f14a) on an
-otherwise idle 8-core machine. Their sum is 164.6 of the 167.9 CPU minutes that `.ci/run` printed; the
-rest is the build, pytest (whose step comparison tests run 39 model runs), the pulse generator deck and
-signoff itself.
+waited for. The figures below come from the final clean-clone CI run of this round (commit 618f7ec) on an
+otherwise idle 8-core machine, with those of the clean-clone run of commit e19f14a in brackets. The two
+commits run the same decks, and the two runs gave the same figures and the same iteration counts in every
+deck (values.csv identical, the tt lock run 355,754 iterations in both), yet the second took 10 to 18% more
+CPU a settling run. Their sums are 180.6 and 164.6 of the 184.5 and 167.9 CPU minutes that `.ci/run`
+printed; the rest is the build, pytest (whose step comparison tests make 39 model runs), the pulse
+generator deck and signoff itself.
 
 | Bench | tt_25c | ss_125c | ff_m40c | Sum | What it runs |
 |---|---|---|---|---|---|
-| loop | 26.6 | 24.8 | 30.1 | 81.5 | presets (1.3 to 1.5), the threshold run (1.0), the lock run of 202 cycles (9.1, 8.8, 9.6), the ring at the window's codes, the step run of 162 to 164 cycles (7.4, 7.0, 7.7), the transistor run with its preparation (6.7, 5.4, 9.3) and its replay (0.4) |
-| detector | 6.6 | 7.7 | 9.1 | 23.4 | comparator offset, nominal calibration, ten mismatch seeds; at ff the bench stops on seed 7's charge-sharing fit |
-| supply | 5.4 | 6.0 | 5.4 | 16.8 | presets, .ac and .noise of the regulator, start-up and band step, four tone runs |
-| model | 4.2 | 4.1 | 4.3 | 12.6 | block measurements, three cold starts (about 35 CPU-s each), the noise measurements, the 2^18-cycle runs and the 2000-cycle check |
-| band, -40 and 125 C | 1.0 + 1.3 | 1.1 + 1.5 | 1.1 + 1.4 | 7.4 | ring runs on an ideal VREG at the regulator's operating point |
-| hold | 0.6 | 0.9 | 0.7 | 2.2 | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
-| logic | 0.2 | | | 0.2 | 14 plants and the reset test (no corners) |
-| fault: model with the VREF filter fault | 4.0 | 4.0 | 4.9 | 13.0 | the model bench |
-| fault: band with the regulator fault | 2.3 + 0.4 | 1.3 + 0.3 | 2.6 + 0.6 | 7.4 | the band bench at both temperatures |
-| fault: logic with the synchroniser fault | 0.2 | | | 0.2 | the logic bench |
-| Sum | | | | 164.6 | |
+| loop | 30.2 (26.6) | 27.8 (24.8) | 32.8 (30.1) | 90.8 (81.5) | presets (1.5 to 1.9), the threshold run (1.0 to 1.1), the lock run of 202 cycles (10.7, 10.2, 11.1), the ring at the window's codes, the step run of 162 to 164 cycles (8.6, 8.4, 9.0), the transistor run with its preparation (7.1, 5.1, 8.9) and its replay (0.4) |
+| detector | 7.5 (6.6) | 8.0 (7.7) | 9.3 (9.1) | 24.8 (23.4) | comparator offset, nominal calibration, ten mismatch seeds; at ff the bench stops on seed 7's charge-sharing fit |
+| supply | 6.3 (5.4) | 6.8 (6.0) | 5.6 (5.4) | 18.7 (16.8) | presets, .ac and .noise of the regulator, start-up and band step, four tone runs |
+| model | 4.9 (4.2) | 4.9 (4.1) | 4.8 (4.3) | 14.6 (12.6) | block measurements, three cold starts (about 35 CPU-s each), the noise measurements, the 2^18-cycle runs and the 2000-cycle check |
+| band, -40 and 125 C | 1.3 + 1.5 | 1.3 + 1.7 | 1.3 + 1.7 | 8.8 (7.4) | ring runs on an ideal VREG at the regulator's operating point |
+| hold | 0.5 | 0.9 | 0.7 | 2.1 (2.2) | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
+| logic | 0.2 | | | 0.2 (0.2) | 14 plants and the reset test (no corners) |
+| fault: model with the VREF filter fault | 4.2 | 4.2 | 4.5 | 12.9 (13.0) | the model bench |
+| fault: band with the regulator fault | 2.4 + 0.4 | 1.4 + 0.3 | 2.6 + 0.5 | 7.6 (7.4) | the band bench at both temperatures |
+| fault: logic with the synchroniser fault | 0.2 | | | 0.2 (0.2) | the logic bench |
+| Sum | | | | 180.6 (164.6) | |
 
-The lock run at tt made 355,800 iterations for 202 cycles at trtol 3, against 383,965 for 160 cycles at
+The lock run at tt made 355,754 iterations for 202 cycles at trtol 3, against 383,965 for 160 cycles at
 trtol 1 in the run of 616dc15.
 
 ## CI
 
-The final clean-clone CI run of commit e19f14a, started with an empty HOME on an otherwise idle 8-core
-machine, took 1437 s for the spec stage, 398 s for the fault stage and 1902 s in all (32 minutes), against
-the bar of 45. `.ci/run` printed 167.9 CPU minutes (user and system, children included), inside the bar of
-180 and above the aim of 150. It ended in `SIGNOFF OPEN`, with the three faults caught. The loop bench at
-ff was the longest bench, 1358 s, because its three runs wait for slots with the others.
+The final clean-clone CI run of commit 618f7ec, started with an empty HOME on an otherwise idle 8-core
+machine, took 1522 s for the spec stage, 390 s for the fault stage and 1992 s in all (33 minutes), against
+the bar of 45. `.ci/run` printed 184.5 CPU minutes (user and system, children included), over the bar of
+180, and it ended in `SIGNOFF OPEN` with the three faults caught. The clean-clone run of commit e19f14a,
+an hour before on the same machine with the same records, printed 1902 s and 167.9 CPU minutes. The bar is
+therefore met only when the machine runs at its faster speed, and it is listed as open (`ci_cpu` in
+`signoff/pending`). The loop bench at ff was the longest bench, 1432 s, because its three runs wait for
+slots with the others.
 
 Every ngspice run of the benches and the model takes one of as many lock-file slots as the process may use
 cores (`bench/slots.py`), so the benches that signoff runs side by side, and the copies of its planted
 faults, never start more runs than the machine has cores. Before, the loop and model benches each started
 three runs and the detector and noise benches two, up to 14 on 8 cores, and a run of the same deck took up to
 twice the CPU. The loop bench at tt under `taskset -c 0,1`, with its slots sized to the two cores, took
-1010 s of wall time and 26.4 CPU minutes, against 991 s and 26.6 CPU minutes in the 8-core CI run, so a
-2-core machine would take CI's 168 CPU minutes in roughly 90 minutes, inside CI's 120.
+1010 s of wall time and 26.4 CPU minutes, against 991 s and 26.6 CPU minutes in the 8-core CI run of
+e19f14a, so a 2-core machine would take CI's 168 to 185 CPU minutes in roughly 90 to 100 minutes, inside
+CI's 120.
 
 The CPU minutes of 616dc15 (202.1) fell by the single supply solve of every detector deck, by trtol 3 on
 the settling and transistor decks, and by slots that keep the benches from crowding the cores, while the
-lock run grew from 160 to 202 cycles and the step run from 127 to 162. The aim of 150 is missed by 18
-minutes. The savings still open are, by size: the detector bench's runs a seed, the supply bench's four
-tone runs, the model bench's cold starts, which the VREF filter fault's copy runs again at every corner, and
-chgtol 3e-16 on the transistor deck (7%).
+lock run grew from 160 to 202 cycles and the step run from 127 to 162. To hold 180 at the slower speed the
+run needs about 20 CPU minutes more, and the aim of 150 about 35. The savings still open are, by size: the
+detector bench's runs a seed, the supply bench's four tone runs, the model bench's cold starts, which the
+VREF filter fault's copy runs again at every corner, and chgtol 3e-16 on the transistor deck (7%).
 
 ## Repeatability
 
@@ -115,7 +122,7 @@ runs the loop bench at every corner as it stands (as is), with VS2's start moved
 detector deck (up, down), and with the step guard's fine step moved by +0.1% (guard), through
 `CUPVANE_PERTURB`, which CI never sets. The runs below are those of commit b282053 (the code of e19f14a but for the
 step comparison's model parameters); the step comparison's figures were
-read again from the same records with the model runs of e19f14a, and the as-is run equals the CI run in
+read again from the same records with the model runs of e19f14a, and the as-is run equals both CI runs in
 every figure. Range over margin is the spread of the four runs against the as-is figure's distance to its
 limit.
 
