@@ -378,6 +378,25 @@ def noise_check(folder, params, result, loop):
     return figures
 
 
+def tone_figures(result, loop):
+    """The loop's bandwidth from tones at the detector's input, at the budget's noise and with the ring and
+    regulator raised as for jitter_noise20."""
+    found = {}
+    for name, scale in (("", 1.0), ("_noise20", noise_budget.RAISED)):
+        try:
+            tones = noise_budget.tone_bandwidth(result, loop, scale=scale)
+        except ValueError as error:
+            raise BenchError(f"tone bandwidth at noise x{scale:g}: {error}") from error
+        print(f"tone response at noise x{scale:g}, mean of seeds {', '.join(map(str, noise_budget.TONE_SEEDS))} "
+              f"(MHz: |H|): " + " ".join(f"{f / 1e6:.1f}: {m:.2f}" for f, m in zip(tones["frequency"], tones["magnitude"])))
+        print(f"tone bandwidth at noise x{scale:g}: {tones['bandwidth_hz'] / 1e6:.2f} MHz from the mean, "
+              + ", ".join(f"{b / 1e6:.2f}" for b in tones["seed_bandwidths_hz"]) + " MHz seed by seed")
+        figure(f"tone_bandwidth{name}_mhz", tones["bandwidth_hz"] / 1e6)
+        figure(f"tone_peaking{name}_db", tones["peaking_db"])
+        found[scale] = tones
+    return found
+
+
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     corner = Corner()
@@ -455,8 +474,11 @@ def main():
     before = time.process_time()
     runs = noise_budget.time_domain_figures(result, loop)
     runs_cpu = time.process_time() - before
-    noise.save(corner.folder / "noise_budget.json", measured, result, loop, runs)
     noise.report(result, runs)
+    before = time.process_time()
+    runs["tones"] = tone_figures(result, loop)
+    figure("tone_cpu_s", time.process_time() - before)
+    noise.save(corner.folder / "noise_budget.json", measured, result, loop, runs)
     figure("time_domain_cpu_s", runs_cpu)
     check = noise_check(corner.folder / "noise", params, result, loop)
     print(f"noise check: {check['cycles']} cycles of the same noise after {CHECK_SETTLE} settling cycles, DIV's "

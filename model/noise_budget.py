@@ -560,6 +560,75 @@ def time_domain(result, loop, cycles=CYCLES, warm_up=WARM_UP, seed=SEED, scale=1
             "in_band": band_power(out, f_ref, band[0], in_band or f_bw), "cycles": cycles}
 
 
+# Loop bandwidth from tones at the detector's input
+
+TONE_SETTLE = 2 ** 14
+TONE_CYCLES = 2 ** 17
+TONE_AMPLITUDE = 0.15e-12
+TONE_FREQUENCIES = (0.5e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 5e6, 6e6, 7e6, 8e6, 10e6, 12e6, 15e6, 20e6, 25e6, 30e6,
+                    35e6, 45e6)
+TONE_SEEDS = (1, 2, 3)
+TONE_PHASE_SEED = 7
+
+
+def tone_response(result, loop, seed=SEED, scale=1.0, codes=None, frequencies=TONE_FREQUENCIES,
+                  amplitude=TONE_AMPLITUDE, settle=TONE_SETTLE, cycles=TONE_CYCLES):
+    """Complex response from a tone added to the detector's input to DIV's time error, on the loop's own noise.
+
+    Each tone sits on a bin of the measured window. The tones go in two interleaved groups, so a run adds
+    only about 0.3 ps rms to what the comparator sees, and each group's run is compared with a run on the
+    same noise without tones. The loop drives te to its lock point, so DIV follows minus the tone in band
+    and the response is 1 there.
+    """
+    loop = {**LOOP, **loop}
+    f_ref = loop["f_ref"]
+    drift, added = noise_sequences(result, loop, settle + cycles, seed)
+    c = 1 / (f_ref * loop["n"] * f_ref)
+    preload = scale * float(np.mean(drift[:256])) / (c * loop["k_fi"])
+    base = loop_run(loop, scale * drift, added, codes=codes, preload=preload)["out"][settle:]
+
+    bins = sorted({round(f * cycles / f_ref) for f in frequencies})
+    phases = np.random.default_rng(TONE_PHASE_SEED).uniform(0, 2 * math.pi, len(bins))
+    k = np.arange(settle + cycles)
+    response = np.zeros(len(bins), dtype=complex)
+    for group in (range(0, len(bins), 2), range(1, len(bins), 2)):
+        tones = sum(amplitude * np.cos(2 * math.pi * bins[i] * k / cycles + phases[i]) for i in group)
+        out = loop_run(loop, scale * drift, added + tones, codes=codes, preload=preload)["out"][settle:]
+        moved = np.fft.rfft(out - base)
+        driven = np.fft.rfft(tones[settle:])
+        for i in group:
+            response[i] = -moved[bins[i]] / driven[bins[i]]
+    return np.array(bins) * f_ref / cycles, response
+
+
+def response_bandwidth(frequency, magnitude):
+    """Where |H| first falls below 1/sqrt(2), interpolated in dB against log f from the tone before."""
+    magnitude = np.asarray(magnitude, dtype=float)
+    below = np.flatnonzero(magnitude < 1 / math.sqrt(2))
+    if below.size == 0:
+        raise ValueError(f"the response stays above -3 dB up to the highest tone, {frequency[-1] / 1e6:g} MHz")
+    first = int(below[0])
+    if first == 0:
+        raise ValueError(f"the response is below -3 dB at the lowest tone, {frequency[0] / 1e6:g} MHz")
+    before, after = 20 * np.log10(magnitude[first - 1:first + 1])
+    share = (-10 * math.log10(2) - before) / (after - before)
+    low, high = math.log(frequency[first - 1]), math.log(frequency[first])
+    return math.exp(low + share * (high - low))
+
+
+def tone_bandwidth(result, loop, scale=1.0, seeds=TONE_SEEDS, codes=None):
+    """The loop's -3 dB bandwidth from tone runs on several noise seeds, their magnitudes averaged."""
+    responses = []
+    for seed in seeds:
+        frequency, response = tone_response(result, loop, seed=seed, scale=scale, codes=codes)
+        responses.append(np.abs(response))
+    magnitude = np.mean(responses, axis=0)
+    each = [response_bandwidth(frequency, single) for single in responses]
+    return {"bandwidth_hz": response_bandwidth(frequency, magnitude), "frequency": frequency,
+            "magnitude": magnitude, "peaking_db": float(20 * np.log10(np.max(magnitude))),
+            "seed_bandwidths_hz": each}
+
+
 def time_domain_figures(result, loop, codes=None, seed=SEED):
     """NS on at the budget's noise and with the ring and regulator raised by RAISED, and NS off for the
     shaping figure over the NS run's own band, all on the same noise sequences."""

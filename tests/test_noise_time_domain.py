@@ -130,3 +130,48 @@ def test_charge_window_clamps_what_the_comparator_sees():
                           run_from=10 ** 6)
     assert open_run["vs2"][-1] == pytest.approx(20e-12, rel=1e-6)
     assert clamped["vs2"][-1] == pytest.approx(5e-12, rel=1e-6)
+
+
+def test_response_bandwidth_of_a_first_order_loop():
+    frequency = np.array(nb.TONE_FREQUENCIES)
+    for corner in (2e6, 5e6, 21e6):
+        magnitude = 1 / np.sqrt(1 + (frequency / corner) ** 2)
+        assert nb.response_bandwidth(frequency, magnitude) == pytest.approx(corner, rel=0.03)
+    # peaking first, then the fall
+    peaked = np.where(frequency < 4e6, 1.3, 1 / np.sqrt(1 + (frequency / 5e6) ** 4))
+    assert nb.response_bandwidth(frequency, peaked) == pytest.approx(5e6, rel=0.06)
+    with pytest.raises(ValueError):
+        nb.response_bandwidth(frequency, np.ones_like(frequency))
+    with pytest.raises(ValueError):
+        nb.response_bandwidth(frequency, np.full_like(frequency, 0.5))
+
+
+def tone_result():
+    frequency = nb.grid(F_REF)
+    spectra = {"ring": 3e-9 * (1e6 / frequency) ** 2, "regulator": 2e-9 * (1e6 / frequency) ** 2,
+               "fi_dither": np.zeros_like(frequency), "detector": np.full_like(frequency, 2e-32),
+               "reference": np.zeros_like(frequency), "dividers": np.zeros_like(frequency)}
+    return {"frequency": frequency, "free": spectra, "shares_ps": {"buffer": 0.0}}
+
+
+def test_tones_agree_with_the_describing_function_and_follow_the_gain():
+    result = tone_result()
+    for low, high in ((4, 5), (3, 6)):
+        codes = {"low": low, "high": high}
+        tones = nb.tone_bandwidth(result, LOOP, codes=codes)
+        described = nb.time_domain(result, LOOP, cycles=2 ** 16, codes=codes)["bandwidth_hz"]
+        assert tones["bandwidth_hz"] == pytest.approx(described, rel=0.25)
+        # seed by seed within a sixth of the mean
+        for each in tones["seed_bandwidths_hz"]:
+            assert each == pytest.approx(tones["bandwidth_hz"], rel=0.17)
+        if (low, high) == (4, 5):
+            narrow = tones["bandwidth_hz"]
+    # three times the proportional step at least doubles the bandwidth
+    assert tones["bandwidth_hz"] > 2 * narrow
+
+
+def test_tone_bandwidth_does_not_hang_on_its_seeds():
+    result = tone_result()
+    first = nb.tone_bandwidth(result, LOOP, seeds=(1, 2, 3))["bandwidth_hz"]
+    other = nb.tone_bandwidth(result, LOOP, seeds=(4, 5, 6))["bandwidth_hz"]
+    assert other == pytest.approx(first, rel=0.1)
