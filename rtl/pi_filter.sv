@@ -4,14 +4,13 @@
 // integrator fraction onto FI, and the NS bits return the decision just taken
 // to the detector DAC. With run low the integrator holds and FP rests at 4.
 //
-// Gains, from the measured fine bank (FI 0.23 to 0.31 MHz a code, FP 0.65 to
-// 0.69 MHz a code). At 1x FP toggles 3 and 6, so KP = 1.5 FP codes = 1.0 MHz a
-// decision, 0.8 ps a cycle at 5 GHz. The pair keeps the mean at 4.5 and
-// switches the FP2 and FP0 plates. We first used 4 and 5 (KP = 0.33 MHz), but
-// the sign decision's gain falls as the noise at its input grows, and at
-// ss_125c the loop's bandwidth fell to about 2.8 MHz, where the regulator's
-// noise was no longer suppressed. ki = 3 (3/64 FI LSB, 11 to 15 kHz a cycle)
-// keeps the loop overdamped.
+// Gains, from the fine bank at the 5 GHz presets (FI 0.21 to 0.29 MHz a code,
+// FP 0.54 to 0.81 MHz a code). At 1x FP toggles 3 and 6, so KP = 1.5 FP codes,
+// 0.8 to 1.2 MHz a decision. The pair keeps the mean at 4.5 and switches the FP2
+// and FP0 plates. That step puts the loop's bandwidth at 11 to 32 MHz, not the
+// 5 MHz that the loop is meant to have, and FP 4 and 5 alone would leave ss at
+// 2.6 MHz with the regulator's present noise. ki = 3 (3/64 FI LSB, 10 to 14 kHz
+// a cycle) keeps the loop overdamped.
 //
 // The fast gear acquires from up to a few hundred ps after the divider restart,
 // far outside the detector's linear range, so it works as a bang-bang loop. C2

@@ -1385,3 +1385,39 @@ Fix: the settling and transistor decks set the control variable `xtrtol` to 3, c
 guard step and the old decks (Simulation cost document). A signoff run of the working tree with only the
 settling decks at trtol 3 took 180.6 CPU minutes for signoff alone; with the transistor deck at 3 as
 well, the clean-clone CI took 167.9 in all.
+
+## The loop was three to seven times wider than 5 MHz
+
+Seen: with 0.15 ps tones from 0.5 to 45 MHz added at the detector's input of the loop's cycle equations,
+on the noise budget's own noise, DIV followed them to 20.3 MHz at tt, 10.6 MHz at ss and 31.7 MHz at ff
+(-3 dB, three seeds averaged; model bench at tt on commit eb307e9, and the same measurement on the saved
+budgets of model bench runs at ss and ff on 3de7664, whose circuit is that of 618f7ec). The specification
+asks for 5 MHz, and we hold it to 3.5 to 7 MHz. The model bench had printed the describing function's
+23.1, 11.6 and 33.9 MHz all along, but no row read it.
+
+Cause: the 1x gear's proportional step went from FP 4 and 5 to FP 3 and 6 to take the jitter at ss back
+under 5 ps ("Jitter with the real detector"), which tripled KP and moved the bandwidth with it. The
+bandwidth goes as KP x K_FP / tau_fb, and at the 5 GHz presets K_FP reads 0.536 / 0.666 / 0.811 MHz a code
+(ss / tt / ff) and tau_fb 2.80 / 2.24 / 2.01 ps, so that product spreads by 2.1 between ss and ff. At ss
+the regulator's noise also lowers the sign decision's gain, which narrows the loop further.
+
+Attempts, all in the cycle equations on the same three budgets (`model/bandwidth_study.py`, tone bandwidth
+at the budget's noise and with ring and regulator raised by 20%, model estimate):
+
+| Change against the shipped loop | tt (MHz) | ss (MHz) | ff (MHz) | jitter at ss, +20% (ps) |
+|---|---|---|---|---|
+| FP 4 and 5 | 4.39, 3.76 | 2.55, 2.06 | 6.14, 4.89 | 6.83 |
+| FP 4 and 5, VREG's noise density halved | 5.96, 5.67 | 3.88, 3.64 | 8.09, 7.92 | 2.21 |
+| the same with NS code 15 (tau_fb x 1.25) | 4.93, 4.78 | 3.41, 3.26 | 6.53, 6.46 | 2.36 |
+| the same with tau_fb 2.6 ps at every corner | 5.22, 5.10 | 4.05, 3.71 | 6.32, 6.24 | 2.17 |
+
+No fixed FP pair and NS code holds 3.5 to 7 MHz at every corner, because the spread of 2.1 is about the
+whole window. A calibration that held the decisions' lag-1 autocorrelation at a target would not do it
+either: where each corner's NS code gives about 5 MHz (15 at tt and ff, 8 at ss) the autocorrelation reads
+-0.22, +0.17 and -0.27. Only the last row, with tau_fb the same at every corner, fits the window. That
+needs a charge current that follows the DAC's capacitance and VDD (for example from a switched-capacitor
+reference clocked by REF, which would also take the lock point's VDD dependence away), together with a
+regulator about half as noisy from 1 to 10 MHz and the 1x gear at FP 4 and 5.
+
+Fix: not yet. The 1x gear stays at FP 3 and 6, so every row that held still holds, and the bandwidth rows
+(`loop_bandwidth`, `loop_bandwidth_noise20`) stand in the pending list with their figures.
