@@ -72,8 +72,8 @@ covering run is not built yet.
      - blocking
      - A bypass switch (FBYP) closed through soft start and band search.
      - The switch is in ``refladder``. The model bench's cold starts run with it (``lock_time``), and its
-       noise budget takes VREG's noise with the 30 us filter (``jitter``). The fault
-       ``vref_filter_in_ff`` (3 fF for 3 pF) is caught on ``jitter``.
+       noise budget takes VREG's noise with the 120 us filter (``jitter``). The fault
+       ``vref_filter_in_ff`` (8 fF for 8 pF) is caught on ``jitter``.
    * - DR-9
      - The CPU plan covered only the loop bench, and CI would have run 40 to 100 minutes.
      - serious

@@ -60,44 +60,46 @@ Rbot FB VSS {7500*rscale}
 
 * tap selector
 * PMOS pass gates are enough here, because every tap sits at 0.35 V or more above the gate low level.
-Nsw00a L1S0 B0P TAP0 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
-Nsw00b L1S0 B0N TAP1 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
-Nsw01a L1S1 B0P TAP2 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
-Nsw01b L1S1 B0N TAP3 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
-Nsw02a L1S2 B0P TAP4 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
-Nsw02b L1S2 B0N TAP5 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
-Nsw03a L1S3 B0P TAP6 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
-Nsw03b L1S3 B0N TAP7 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
-Nsw04a L1S4 B0P TAP8 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
-Nsw04b L1S4 B0N TAP9 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
-Nsw05a L1S5 B0P TAP10 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
-Nsw05b L1S5 B0N TAP11 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
-Nsw06a L1S6 B0P TAP12 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
-Nsw06b L1S6 B0N TAP13 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
-Nsw07a L1S7 B0P TAP14 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
-Nsw07b L1S7 B0N TAP15 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
-Nsw10a L2S0 B1P L1S0 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND1 is low
-Nsw10b L2S0 B1N L1S1 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND1 is high
-Nsw11a L2S1 B1P L1S2 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND1 is low
-Nsw11b L2S1 B1N L1S3 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND1 is high
-Nsw12a L2S2 B1P L1S4 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND1 is low
-Nsw12b L2S2 B1N L1S5 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND1 is high
-Nsw13a L2S3 B1P L1S6 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND1 is low
-Nsw13b L2S3 B1N L1S7 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND1 is high
-Nsw20a L3S0 B2P L2S0 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND2 is low
-Nsw20b L3S0 B2N L2S1 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND2 is high
-Nsw21a L3S1 B2P L2S2 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND2 is low
-Nsw21b L3S1 B2N L2S3 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND2 is high
-Nsw30a MUX B3P L3S0 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND3 is low
-Nsw30b MUX B3N L3S1 VDD pmos_slvt nfin=4 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND3 is high
+* Three in parallel a level, so that VREF steps with the bypass closed about as fast as with 3 pF on it.
+Nsw00a L1S0 B0P TAP0 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
+Nsw00b L1S0 B0N TAP1 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
+Nsw01a L1S1 B0P TAP2 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
+Nsw01b L1S1 B0N TAP3 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
+Nsw02a L1S2 B0P TAP4 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
+Nsw02b L1S2 B0N TAP5 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
+Nsw03a L1S3 B0P TAP6 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
+Nsw03b L1S3 B0N TAP7 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
+Nsw04a L1S4 B0P TAP8 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
+Nsw04b L1S4 B0N TAP9 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
+Nsw05a L1S5 B0P TAP10 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
+Nsw05b L1S5 B0N TAP11 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
+Nsw06a L1S6 B0P TAP12 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
+Nsw06b L1S6 B0N TAP13 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
+Nsw07a L1S7 B0P TAP14 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND0 is low
+Nsw07b L1S7 B0N TAP15 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND0 is high
+Nsw10a L2S0 B1P L1S0 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND1 is low
+Nsw10b L2S0 B1N L1S1 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND1 is high
+Nsw11a L2S1 B1P L1S2 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND1 is low
+Nsw11b L2S1 B1N L1S3 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND1 is high
+Nsw12a L2S2 B1P L1S4 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND1 is low
+Nsw12b L2S2 B1N L1S5 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND1 is high
+Nsw13a L2S3 B1P L1S6 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND1 is low
+Nsw13b L2S3 B1N L1S7 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND1 is high
+Nsw20a L3S0 B2P L2S0 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND2 is low
+Nsw20b L3S0 B2N L2S1 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND2 is high
+Nsw21a L3S1 B2P L2S2 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND2 is low
+Nsw21b L3S1 B2N L2S3 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND2 is high
+Nsw30a MUX B3P L3S0 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the lower tap while BAND3 is low
+Nsw30b MUX B3N L3S1 VDD pmos_slvt nfin=4 m=3 asej=2.916e-15 adej=2.916e-15 psej=1.62e-07 pdej=1.62e-07 $ passes the upper tap while BAND3 is high
 
 * VREF filter and bypass
-* A 30 us corner keeps the bias core's flicker noise off VREG above the loop's bandwidth: at 1 MHz VREG
-* read 46 nV/rtHz with 1 us and 4.6 with 30 us (tt). The bypass carries band steps, and opening it
-* leaves about 45 uV on VREF (about 1.2 MHz), which decays with the filter.
-Rfilt MUX VREF {10meg*rscale}
-Cfilt VREF VSS {3p*cscale}
-Nbyp VREF FBYPN MUX VDD pmos_slvt nfin=8 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07 $ bypass resistance well under the tap and selector path
+* A 120 us corner keeps the bias core's flicker noise off VREG above the loop's bandwidth: at 100 kHz
+* VREG read 38 nV/rtHz with 30 us and 11 with 120 us (tt), and Rfilt's own noise falls with it. The
+* bypass carries band steps, and opening it leaves about 55 uV on VREF (about 1.4 MHz), which decays
+* with the filter.
+Rfilt MUX VREF {15meg*rscale}
+Cfilt VREF VSS {8p*cscale}
+Nbyp VREF FBYPN MUX VDD pmos_rvt nfin=8 m=4 asej=5.832e-15 adej=5.832e-15 psej=2.7e-07 pdej=2.7e-07 $ rvt, because an open slvt bypass conducts about as much as Rfilt at 125 C
 
 * wiring
 CWB3N B3N VSS {cwire}

@@ -71,12 +71,13 @@ regulator's inputs swapped the regulator latches to either rail, and which one i
 is caught on `band_overlap`, which read -100% at every corner and temperature with VREG forced to VDD and
 to 0 V on patched copies (`tests/faults/ldo_latch_vdd.patch` and `ldo_latch_zero.patch`, band bench).
 
-The regulator, on the supply bench at the 5 GHz presets, gives 67 to 68 degrees of phase margin, starts
-in 268 ns (tt), 410 ns (ss) and 184 ns (ff), and settles a band step in 73, 133 and 51 ns. The VREF
-filter's time constant is 30 us at tt (21.6 us at ff, 39.6 us at ss), so with bias and ladder in VREG
-noise is 4.6 nV/rtHz at 1 MHz and 1.1 at 40 MHz (tt), close to the regulator's own 3.4 and 1.0. Below
-1 MHz the bias core's flicker noise still sets it, 822 nV/rtHz at 10 kHz at tt. These noise densities come
-from the supply bench's noise deck in the final CI run. The supply tone runs
+The regulator, on the supply bench at the 5 GHz presets, gives 68 to 69 degrees of phase margin, starts
+in 275 ns (tt), 454 ns (ss) and 212 ns (ff), and settles a band step in 67, 135 and 47 ns. The VREF
+filter's time constant is 120 us at tt (86 us at ff, 158 us at ss), and the error amplifier runs at
+2.4 mA with its tail's gate filtered, so with bias and ladder in VREG noise is 11 to 12 nV/rtHz at
+100 kHz and at most 1.5 (tt), 2.1 (ss) and 1.2 (ff) from 1 to 10 MHz, against the budget's 20 and 2.5.
+Below 100 kHz the bias core's flicker noise sets it, 237 nV/rtHz at 10 kHz at tt. These figures come from
+the supply bench run at each corner on this regulator, ahead of a clean-clone CI run. The supply tone runs
 four times from one start state: the whole deck, the ring with the output buffer and div2's input on a
 quiet supply, the buffer alone on the tone, and no tone at all. The quiet run's edges take VREG's drift
 off the other three before the tone is fitted. The ring's and the buffer's terms lie 154 to 180 degrees

@@ -322,6 +322,29 @@ then overshot by 1.3 mV and took 194 ns, because the regulator's slow tail follo
 Fix: the filter capacitor is 3 pF with the switches kept at 4 fins. VREF settles in 127 ns and VREG in
 133 ns at ss 125 C (supply bench, transistors).
 
+### Regulator noise at the 5 MHz loop bandwidth
+
+Seen: with the loop narrowed to 5 MHz the regulator's noise sets the jitter. The supply bench read VREG at
+38, 56 and 41 nV/rtHz at 100 kHz and 4.6, 9.1 and 3.8 at 1 MHz (tt, ss, ff), against a budget of 20 at
+100 kHz and 2.5 from 1 to 10 MHz.
+
+Cause: `.noise` with each device's share gave three sources. Below 300 kHz the bias core's flicker still
+came through the 30 us VREF filter, and Rfilt's own noise was as large (22 and 21 nV/rtHz at 100 kHz, tt).
+At ss the open slvt bypass conducted about as much as Rfilt and added 17. From 1 to 10 MHz the error
+amplifier's pair and loads gave 3.3 nV/rtHz at tt and 4.9 at ss. At ss the bias current on IB added 7
+more, because the pair's offset moves with its tail current and the tail mirrored IB without filtering.
+
+Fix: the VREF filter is 15 MOhm and 8 pF (120 us at tt) with an rvt bypass, and the tap selector has
+three switches a level so that band steps stay as fast as before. The error amplifier runs at 2.4 mA
+instead of 300 uA, with Rzero and Czero scaled to keep the loop's crossover and phase margin. The second
+stage runs at twice its current through a 1:6.25 pass mirror, and the tail's gate sits behind a 5 kHz RC,
+which a timer from EN shorts for the first 0.3 to 0.6 us so that start-up is not held back. A 4L pair at
+that current and a 20 MOhm Rfilt put VREF 1.3 mV low at ss through its gate current, so the pair is at minimum
+length. The supply bench now reads 10.6, 11.5 and 11.2 nV/rtHz at 100 kHz and at most 1.46, 2.07 and 1.23
+from 1 to 10 MHz. The regulator draws about 2.8 mA more at tt (1.9 mW), and starts in 454 ns at ss where
+it took 410. The set-ups that hold a latched regulator at a rail now use 20 ohm, because the amplifier
+moves 2.4 mA.
+
 ### Second supply state at -40 C
 
 Seen: at tt -40 C the band bench read band 5's top at VREF 0.4159 V where its bottom read 0.4217 V, and band 9
