@@ -24,9 +24,9 @@ CASES = (
     ("shipped", (3, 6), 1.0, 12, None),
     ("FP 4/5", (4, 5), 1.0, 12, None),
     ("FP 4/5, VREG noise halved", (4, 5), 0.5, 12, None),
-    ("FP 4/5, VREG halved, NS 8", (4, 5), 0.5, 8, None),
-    ("FP 4/5, VREG halved, NS 15", (4, 5), 0.5, 15, None),
-    ("FP 4/5, VREG halved, tau_fb 2.6 ps", (4, 5), 0.5, 12, 2.6),
+    ("FP 4/5, NS 14", (4, 5), 1.0, 14, None),
+    ("FP 4/5, NS 15", (4, 5), 1.0, 15, None),
+    ("FP 4/5, tau_fb 2.6 ps", (4, 5), 1.0, 12, 2.6),
 )
 
 

@@ -1424,8 +1424,8 @@ bandwidth goes as KP x K_FP / tau_fb, and at the 5 GHz presets K_FP reads 0.536 
 (ss / tt / ff) and tau_fb 2.80 / 2.24 / 2.01 ps, so that product spreads by 2.1 between ss and ff. At ss
 the regulator's noise also lowers the sign decision's gain, which narrows the loop further.
 
-Attempts, all in the cycle equations on the same three budgets (`model/bandwidth_study.py`, tone bandwidth
-at the budget's noise and with ring and regulator raised by 20%, model estimate):
+Attempts, all in the cycle equations on the same three budgets (`model/bandwidth_study.py` as of commit
+90ad0a7, tone bandwidth at the budget's noise and with ring and regulator raised by 20%, model estimate):
 
 | Change against the shipped loop | tt (MHz) | ss (MHz) | ff (MHz) | jitter at ss, +20% (ps) |
 |---|---|---|---|---|
@@ -1442,5 +1442,21 @@ needs a charge current that follows the DAC's capacitance and VDD (for example f
 reference clocked by REF, which would also take the lock point's VDD dependence away), together with a
 regulator about half as noisy from 1 to 10 MHz and the 1x gear at FP 4 and 5.
 
+The quieter regulator ("Regulator noise at the 5 MHz loop bandwidth") then cut VREG's noise to a
+third from 1 to 10 MHz. On the budgets of the model bench runs on that regulator (commit 4d798a9, the
+study's present cases) the bandwidth reads:
+
+| Change against the shipped loop | tt (MHz) | ss (MHz) | ff (MHz) | jitter at ss, +20% (ps) |
+|---|---|---|---|---|
+| none (FP 3 and 6) | 20.81, 21.01 | 12.15, 12.20 | 34.14, 33.58 | 0.97 |
+| FP 4 and 5 | 5.66, 5.63 | 4.12, 4.10 | 7.88, 7.75 | 1.26 |
+| FP 4 and 5, NS code 14 | 4.92, 4.90 | 3.67, 3.61 | 6.72, 6.71 | 1.32 |
+| FP 4 and 5, tau_fb 2.6 ps at every corner | 4.97, 4.97 | 4.37, 4.32 | 6.21, 6.18 | 1.23 |
+
+NS code 14 fits the window, but by 3 to 5% at ss and ff, which the seed-to-seed spread of one tone run
+(about 5%) already covers. tau_fb held equal leaves 19% at ss and 11% at ff.
+
 Fix: not yet. The 1x gear stays at FP 3 and 6, so every row that held still holds, and the bandwidth rows
-(`loop_bandwidth`, `loop_bandwidth_noise20`) stand in the pending list with their figures.
+(`loop_bandwidth`, `loop_bandwidth_noise20`) stand in the pending list with their figures. The next step is
+the charge current that follows C and VDD, then FP 4 and 5, with the loop bench's transistor run and step
+schedule set for the 1x gear's slower slew.
