@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from model import noise_budget  # noqa: E402
+from model.gear_study import arrays  # noqa: E402
 
 # label, FP pair, VREG noise factor, NS code (12 is shipped), tau_fb in ps (None: as measured)
 CASES = (
@@ -28,14 +29,6 @@ CASES = (
     ("FP 4/5, NS 15", (4, 5), 1.0, 15, None),
     ("FP 4/5, tau_fb 2.6 ps", (4, 5), 1.0, 12, 2.6),
 )
-
-
-def arrays(value):
-    if isinstance(value, dict):
-        return {key: arrays(item) for key, item in value.items()}
-    if isinstance(value, list) and value and all(isinstance(item, (int, float)) for item in value):
-        return np.array(value, dtype=float)
-    return value
 
 
 def lag_one(result, loop, codes, seed=noise_budget.SEED):
