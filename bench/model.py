@@ -383,10 +383,10 @@ def tone_figures(result, loop):
     regulator raised as for jitter_noise20."""
     found = {}
     for name, scale in (("", 1.0), ("_noise20", noise_budget.RAISED)):
-        try:
-            tones = noise_budget.tone_bandwidth(result, loop, scale=scale)
-        except ValueError as error:
-            raise BenchError(f"tone bandwidth at noise x{scale:g}: {error}") from error
+        tones = noise_budget.tone_bandwidth(result, loop, scale=scale, rails=True)
+        if tones["on_rail"]:
+            print(f"tone bandwidth at noise x{scale:g}: no -3 dB point among the tones, so the figure is the "
+                  f"end tone where the response gives out")
         print(f"tone response at noise x{scale:g}, mean of seeds {', '.join(map(str, noise_budget.TONE_SEEDS))} "
               f"(MHz: |H|): " + " ".join(f"{f / 1e6:.1f}: {m:.2f}" for f, m in zip(tones["frequency"], tones["magnitude"])))
         print(f"tone bandwidth at noise x{scale:g}: {tones['bandwidth_hz'] / 1e6:.2f} MHz from the mean, "

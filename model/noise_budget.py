@@ -601,14 +601,22 @@ def tone_response(result, loop, seed=SEED, scale=1.0, codes=None, frequencies=TO
     return np.array(bins) * f_ref / cycles, response
 
 
-def response_bandwidth(frequency, magnitude):
-    """Where |H| first falls below 1/sqrt(2), interpolated in dB against log f from the tone before."""
+def response_bandwidth(frequency, magnitude, rails=False):
+    """Where |H| first falls below 1/sqrt(2), interpolated in dB against log f from the tone before.
+
+    With rails set, a response that never falls below it gives the highest tone, and one that starts
+    below it the lowest, so that a loop that slips or latches still gets a figure.
+    """
     magnitude = np.asarray(magnitude, dtype=float)
     below = np.flatnonzero(magnitude < 1 / math.sqrt(2))
     if below.size == 0:
+        if rails:
+            return float(frequency[-1])
         raise ValueError(f"the response stays above -3 dB up to the highest tone, {frequency[-1] / 1e6:g} MHz")
     first = int(below[0])
     if first == 0:
+        if rails:
+            return float(frequency[0])
         raise ValueError(f"the response is below -3 dB at the lowest tone, {frequency[0] / 1e6:g} MHz")
     before, after = 20 * np.log10(magnitude[first - 1:first + 1])
     share = (-10 * math.log10(2) - before) / (after - before)
@@ -616,15 +624,17 @@ def response_bandwidth(frequency, magnitude):
     return math.exp(low + share * (high - low))
 
 
-def tone_bandwidth(result, loop, scale=1.0, seeds=TONE_SEEDS, codes=None):
+def tone_bandwidth(result, loop, scale=1.0, seeds=TONE_SEEDS, codes=None, rails=False):
     """The loop's -3 dB bandwidth from tone runs on several noise seeds, their magnitudes averaged."""
     responses = []
     for seed in seeds:
         frequency, response = tone_response(result, loop, seed=seed, scale=scale, codes=codes)
         responses.append(np.abs(response))
     magnitude = np.mean(responses, axis=0)
-    each = [response_bandwidth(frequency, single) for single in responses]
-    return {"bandwidth_hz": response_bandwidth(frequency, magnitude), "frequency": frequency,
+    each = [response_bandwidth(frequency, single, rails) for single in responses]
+    bandwidth = response_bandwidth(frequency, magnitude, rails)
+    return {"bandwidth_hz": bandwidth, "frequency": frequency,
+            "on_rail": bandwidth in (float(frequency[0]), float(frequency[-1])),
             "magnitude": magnitude, "peaking_db": float(20 * np.log10(np.max(magnitude))),
             "seed_bandwidths_hz": each}
 

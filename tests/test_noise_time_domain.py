@@ -144,6 +144,9 @@ def test_response_bandwidth_of_a_first_order_loop():
         nb.response_bandwidth(frequency, np.ones_like(frequency))
     with pytest.raises(ValueError):
         nb.response_bandwidth(frequency, np.full_like(frequency, 0.5))
+    # a loop that slips or latches gets the end tone as its figure when rails are asked for
+    assert nb.response_bandwidth(frequency, np.ones_like(frequency), rails=True) == frequency[-1]
+    assert nb.response_bandwidth(frequency, np.full_like(frequency, 0.5), rails=True) == frequency[0]
 
 
 def tone_result():

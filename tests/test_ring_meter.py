@@ -139,6 +139,27 @@ def test_no_convergence_fails_after_the_bounded_count():
     assert len(ring.ran_at) == common.PASSES
 
 
+def test_latched_regulator_that_flips_between_states_gives_its_reading():
+    """A regulator with its inputs swapped sits far above VREF and flips by mV from one solve to the next.
+
+    It regulates nothing, so the band bench takes the last reading rather than stopping, while the same
+    flipping 1 mV from VREF still fails (the case above)."""
+    for vref, raises in ((0.48, False), (0.649, True)):
+        solved = []
+
+        def solve(load):
+            solved.append(load)
+            return {"vreg": 0.6499 if len(solved) % 4 < 2 else 0.6466, "vref": vref}
+
+        ring = Ring()
+        if raises:
+            with pytest.raises(BenchError, match="did not settle"):
+                converge(solve, ring, 100.0)
+        else:
+            reading, state, moved, count = converge(solve, ring, 100.0)
+            assert count == common.PASSES and reading["f"] > 5e9
+
+
 def test_wild_load_line_fails():
     loads = iter([100.0, 0.0])
 

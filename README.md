@@ -230,29 +230,40 @@ solves that gain against the rms of its own input. The jitter figure then comes 
 loop's cycle equations (pi_filter's integrator and sigma-delta, the sign decision behind C2's leak, the NS
 step and the charge window's clamp) driven by the budget's spectra, and the shaping figure from the same
 equations with NS on and off on the same noise. The ngspice model runs 2000 cycles of the same noise as a
-check. With FP 4 and 5 in the 1x gear the detector's gain fell to 0.41 / tau_fb at ss, the bandwidth to
-2.8 MHz, and the jitter to 4.62 ps nominal and 6.80 ps with the ring's and regulator's noise raised by
-20% (see the failure notes, "Jitter with the real detector"). FP 3 and 6 restore the bandwidth.
+check.
+
+The loop's bandwidth is measured rather than computed. The model bench adds 0.15 ps tones from 0.5 to
+45 MHz at the detector's input of the cycle equations, on the budget's own noise, and reads DIV's response
+against a run on the same noise without them (2^14 settling and 2^17 measured cycles, three seeds
+averaged). With the 1x gear at FP 3 and 6 the loop is 20.8, 12.2 and 34.1 MHz wide at tt, ss and ff, not
+the specified 5 MHz, so the project rows `loop_bandwidth` and `loop_bandwidth_noise20` (3.5 to 7 MHz)
+stand open and the jitter figures below belong to that wider loop. No fixed FP pair or NS code holds the
+window at every corner, because KP x K_FP / tau_fb spreads by about 1.9 between ss and ff. With FP 4 and 5
+the same budgets give 5.7, 4.1 and 7.9 MHz, and with tau_fb also held at 2.6 ps at every corner 5.0, 4.4
+and 6.2 MHz (`model/bandwidth_study.py`, failure notes, "The loop was three to seven times wider than
+5 MHz"). A charge current that follows C x VDD x f_ref would hold tau_fb. `netlist/chgref.sp` is such a
+reference, built and checked alone (`bench/chgref_check.py`) and not yet in the loop.
 
 In the final CI run the model bench gives, at 5.0 GHz (model estimate):
 
 | Figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| jitter, cycle equations, 10 kHz to 40 MHz (ps rms) | 1.33 | 1.73 | 1.29 |
-| the same with ring and regulator noise raised by 20% | 1.57 | 2.13 | 1.53 |
-| the same with NS off | 2.51 | 2.31 | 2.82 |
-| ngspice model on 1801 cycles of the same noise, cycle equations in brackets (ps rms) | 1.30 (1.33) | 1.76 (1.79) | 1.29 (1.31) |
-| time error at the detector (ps rms, and in tau_fb) | 1.41 (0.63) | 1.79 (0.64) | 1.42 (0.70) |
-| comparator gain in band, times tau_fb | 0.77 | 0.74 | 0.77 |
-| bandwidth (MHz) | 23.1 | 11.6 | 33.9 |
-| frequency-domain budget with the solved gain (ps rms): ring, regulator, detector, quantization | 0.35, 1.06, 0.57, 0.42 | 0.44, 1.48, 0.62, 0.37 | 0.35, 1.00, 0.53, 0.52 |
+| jitter, cycle equations, 10 kHz to 40 MHz (ps rms) | 0.83 | 0.90 | 0.84 |
+| the same with ring and regulator noise raised by 20% | 0.89 | 0.97 | 0.90 |
+| the same with NS off | 1.99 | 1.87 | 2.36 |
+| ngspice model on 1801 cycles of the same noise, cycle equations in brackets (ps rms) | 0.86 (0.89) | 1.00 (1.01) | 0.89 (0.90) |
+| time error at the detector (ps rms, and in tau_fb) | 0.95 (0.42) | 1.00 (0.36) | 1.02 (0.50) |
+| comparator gain in band, times tau_fb | 0.79 | 0.77 | 0.80 |
+| bandwidth from tones (MHz), and with the noise raised by 20% | 20.8, 21.0 | 12.2, 12.2 | 34.1, 33.6 |
+| bandwidth of the describing function (MHz) | 21.4 | 12.5 | 36.6 |
+| frequency-domain budget with the solved gain (ps rms): ring, regulator, detector, quantization | 0.35, 0.35, 0.55, 0.36 | 0.42, 0.32, 0.64, 0.34 | 0.34, 0.34, 0.52, 0.44 |
 
-The regulator path is still the largest source at every corner. The reference (assumed -150 dBc/Hz),
-dividers, buffer and FI dither add about 0.1 ps.
+With the quieter regulator the detector's own noise is the largest source at every corner. The reference
+(assumed -150 dBc/Hz), dividers, buffer and FI dither add about 0.1 ps.
 
 ![Phase noise by source, model estimate from the model bench of the final clean-clone CI run (`model/noise_plot.py`)](doc/phase_noise.png)
 
-The cold starts of the model lock 5.2 to 6.7 us after reset (worst N = 16 at tt, 18 at ss and ff). The
+The cold starts of the model lock 5.2 to 6.5 us after reset (worst N = 16 at tt, 18 at ss and ff). The
 parameters come from the same run: K_VREG 21.1, 13.2 and 29.6 GHz/V, K_SPD 2.05, 1.59 and 2.57 mV/ps,
 V_fb 4.4 to 5.2 mV, alpha 0.82 to 0.83, T_mid 168, 215 and 133 ps, and DIV restarting 91 to 127 ps late
 at N = 20.
