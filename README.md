@@ -24,40 +24,42 @@ subcircuit under `netlist/`, and the logic is synthesisable SystemVerilog under 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run named in the Simulation cost document
-(`signoff run signoff/cupvane.toml`, one run of each bench at each corner, and the band rows at -40 and
-125 C), from the transistor schematics unless the source says model. No layout exists yet. That run ended
-in `SIGNOFF OPEN`: every row that failed is listed in `signoff/pending`.
+Every figure below comes from the clean-clone CI run of commit 8e8454f (`signoff run
+signoff/cupvane.toml`, one run of each bench at each corner, and the band rows at -40 and 125 C), from the
+transistor schematics unless the source says model. No layout exists yet. Its spec stage ended open, with
+every row that failed listed in `signoff/pending`. Its fault stage failed on two benches that stopped
+instead of reporting a figure, which were mended after it (Simulation cost document).
 
 | Row | Limit | Figure | Run | Source | Status |
 |---|---|---|---|---|---|
-| band_low | at most 4.0 GHz at every corner, -40 and 125 C | worst 3.19 GHz (ff_m40c at 125 C) | band bench | transistors | met |
-| band_high | at least 5.0 GHz, same | worst 6.30 GHz (ss_125c at 125 C) | band bench | transistors | met |
-| band_overlap | at least 3% across 4.0 to 5.0 GHz, same | worst 5.64% (ff_m40c at -40 C), then 5.77% (tt_25c at -40 C) | band bench | transistors | met |
-| jitter | at most 5 ps rms, 10 kHz to 40 MHz | tt 1.33, ss 1.73, ff 1.29 ps rms | model bench, 2^18 cycles of the loop's cycle equations on the noise budget's spectra | model estimate from transistor sensitivities and device noise | met |
+| band_low | at most 4.0 GHz at every corner, -40 and 125 C | worst 3.20 GHz (ff_m40c at 125 C) | band bench | transistors | met |
+| band_high | at least 5.0 GHz, same | worst 6.25 GHz (ss_125c at 125 C) | band bench | transistors | met |
+| band_overlap | at least 3% across 4.0 to 5.0 GHz, same | worst 5.75% (ff_m40c at -40 C), then 5.84% (tt_25c at -40 C) | band bench | transistors | met |
+| jitter | at most 5 ps rms, 10 kHz to 40 MHz | tt 0.83, ss 0.90, ff 0.84 ps rms, with a loop of 20.8, 12.2 and 34.1 MHz rather than 5 MHz | model bench, 2^18 cycles of the loop's cycle equations on the noise budget's spectra | model estimate from transistor sensitivities and device noise | met |
 | jitter_stretch | 4 ps rms (stretch) | the same | same | model estimate | met |
-| shaping_stretch | 2 dB lower in band with shaping (stretch) | tt 5.99, ss 2.07, ff 6.99 dB | model bench, NS on against NS off on the same noise | model estimate | met |
-| power | at most 18 mW at tt | 3.99 mW (ss 3.79, ff 4.08) | loop bench, transistor run | transistors | met |
-| ref_spur | at most -35 dBc | tt -45.0, ss -45.1, ff -46.1 dBc (worst of f_ref, f_ref/2 and f_ref/5) | loop bench, transistor run | transistors | met |
-| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 1.89 ps pp | loop bench, lock run at tt_25c | transistor detector and bias, behavioural oscillator and divider with div8to10's transistor output stage | met |
-| lock | the same at every corner | tt 1.89, ss 1.55, ff 2.30 ps pp | loop bench, lock run | same | met |
-| lock_frequency | at most 100 ppm | tt 2.1, ss 0.47, ff 4.4 ppm (the behavioural oscillator's phase slope; the fitted oscillator runs 578, 922 and 144 ppm slow of the transistor ring at the window's codes) | loop bench, lock run | same | met |
-| lock_start | at least 50 ps at the start | tt 61.1, ss 61.3, ff 61.6 ps | loop bench, lock run | same | met |
-| step_agreement | at most 20% | tt 13.3, ss 12.9, ff 13.0%; over last-bit perturbations 12.2 to 17.0, 12.9 and 9.6 to 18.1% | loop bench, step run against the model's run of the same steps | transistor detector and model | met, its spread open |
-| supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | tt 0.32, ss 0.079, ff 0.73 ps pp (ring's term 0.95, 1.60, 1.38; buffer's own term 1.13, 1.45, 0.95) | supply bench | transistors | met |
-| static_phase_error | at most 8 ps after trim, over mismatch | tt 6.35, ss 6.13 ps (10 seeds each), ff none (the bench stopped on seed 7's charge-sharing fit, 4.92 mV against its 4 mV bound) | detector bench, 10 delvtrand seeds a corner | transistors | pending |
-| lock_time | at most 8 us from reset, worst of N = 16, 18, 20 | tt 6.67, ss 6.53, ff 5.91 us | model bench, cold starts | model | met |
+| shaping_stretch | 2 dB lower in band with shaping (stretch) | tt 8.72, ss 6.27, ff 9.19 dB | model bench, NS on against NS off on the same noise | model estimate | met |
+| power | at most 18 mW at tt | 5.92 mW (ss 5.48, ff 6.36) | loop bench, transistor run | transistors | met |
+| ref_spur | at most -35 dBc | tt -45.9, ss -45.3, ff -45.5 dBc (worst of f_ref, f_ref/2 and f_ref/5) | loop bench, transistor run | transistors | met |
+| lock_tt | at most 20 ps pp over the last 64 cycles, tt | 1.57 ps pp | loop bench, lock run at tt_25c | transistor detector and bias, behavioural oscillator and divider with div8to10's transistor output stage | met |
+| lock | the same at every corner | tt 1.57, ss 1.60, ff 1.76 ps pp | loop bench, lock run | same | met |
+| lock_frequency | at most 100 ppm | tt 2.2, ss 1.7, ff 3.7 ppm (the behavioural oscillator's phase slope; the fitted oscillator runs 588, 915 and 160 ppm slow of the transistor ring at the window's codes) | loop bench, lock run | same | met |
+| lock_start | at least 50 ps at the start | tt 61.1, ss 61.5, ff 61.5 ps | loop bench, lock run | same | met |
+| step_agreement | at most 20% | tt 11.2, ss 14.5, ff 16.3%; over last-bit perturbations of the loop of 618f7ec 12.2 to 17.0, 12.9 and 9.6 to 18.1% | loop bench, step run against the model's run of the same steps | transistor detector and model | met, its spread open |
+| supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | tt 0.23, ss 0.11, ff 0.93 ps pp (ring's term 0.93, 1.46, 1.60; buffer's own term 1.08, 1.48, 0.99) | supply bench | transistors | met |
+| static_phase_error | at most 8 ps after trim, over mismatch | tt 6.07, ss 6.09 ps (10 seeds each), ff none (the bench stopped on seed 7's charge-sharing fit, 5.12 mV against its 4 mV bound) | detector bench, 10 delvtrand seeds a corner | transistors | pending |
+| lock_time | at most 8 us from reset, worst of N = 16, 18, 20 | tt 6.35, ss 6.53, ff 6.16 us | model bench, cold starts | model | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | 0 failures, 14 cases, 0 unknowns | logic bench (Verilator) and reset test (Icarus) | RTL | met |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | none | ORFS flow, not built | layout | pending |
-| supply_rejection (project row) | VREG/VDD at most -38.8 dB at 50 MHz | tt -48.3, ss -40.6, ff -47.9 dB | supply bench, .ac | transistors | met |
+| supply_rejection (project row) | VREG/VDD at most -38.8 dB at 50 MHz | tt -48.8, ss -41.8, ff -47.7 dB | supply bench, .ac | transistors | met |
 | pulse_margin (project row) | at least 30% | tt 73.3, ss 44.6, ff 85.2% | pulse generator deck | transistors | met |
-| drift_margin (project row, second review case 2) | at least 0%: fine range left after band search at its worst residue, less the drift of the held code from -40 to 125 C | tt +4.22%, ss -2.23%, ff -3.62% | hold bench | transistors | pending |
-| jitter_noise20 (project row) | the jitter limit, 5 ps, with the ring's and regulator's noise raised by 20% in rms | tt 1.57, ss 2.13, ff 1.53 ps rms | model bench, cycle equations | model estimate | met |
-| jitter_model_check (project row) | at most 10% between the ngspice loop model and the cycle equations on the same noise | tt 2.2, ss 1.7, ff 1.5% | model bench, 2000 cycles | model | met |
-| lock_point (project row) | the settling runs' lock point within 1 ps of the transistor run's | tt +0.43, ss +0.36, ff +0.06 ps | loop bench, the transistor run's cycles replayed through the settling deck | transistor detector | met |
+| drift_margin (project row, second review case 2) | at least 0%: fine range left after band search at its worst residue, less the drift of the held code from -40 to 125 C | tt +4.27%, ss -2.23%, ff -3.55% | hold bench | transistors | pending |
+| jitter_noise20 (project row) | the jitter limit, 5 ps, with the ring's and regulator's noise raised by 20% in rms | tt 0.89, ss 0.97, ff 0.90 ps rms | model bench, cycle equations | model estimate | met |
+| jitter_model_check (project row) | at most 10% between the ngspice loop model and the cycle equations on the same noise | tt 3.3, ss 0.57, ff 1.1% | model bench, 2000 cycles | model | met |
+| lock_point (project row) | the settling runs' lock point within 1 ps of the transistor run's | tt +0.46, ss +0.47, ff +0.17 ps | loop bench, the transistor run's cycles replayed through the settling deck | transistor detector | met |
+| loop_bandwidth, loop_bandwidth_noise20 (project rows) | the specification's 5 MHz, held to 3.5 to 7 MHz, at the budget's noise and with ring and regulator raised by 20% | tt 20.8 and 21.0, ss 12.2 and 12.2, ff 34.1 and 33.6 MHz | model bench, tones at the detector's input of the cycle equations, three seeds | model | pending |
 
-Presets found by the loop bench: band 8, FI 1552, TRIM 65 at tt; band 10, FI 2304, TRIM 64 at ss; band 6,
-FI 2450, TRIM 68 at ff. The band bench reads K_VREG between 11.5 and 26.1 GHz/V near 5 GHz and a fine LSB
+Presets found by the loop bench: band 8, FI 1543, TRIM 65 at tt; band 10, FI 2310, TRIM 64 at ss; band 6,
+FI 2422, TRIM 69 at ff. The band bench reads K_VREG between 11.5 and 26.1 GHz/V near 5 GHz and a fine LSB
 of 0.23 to 0.30 MHz, and the loop bench reads FP's gain as 0.63 to 0.67 MHz a code on a fixed VREG. At
 ss 125 C the regulator runs short of headroom at the top taps, and VREG sits 3.3 mV below VREF at band 13
 and 20 mV below at the top of band 15 (listed as open). The hold bench runs band search's choice at -40
@@ -77,7 +79,7 @@ filter's time constant is 120 us at tt (86 us at ff, 158 us at ss), and the erro
 2.4 mA with its tail's gate filtered, so with bias and ladder in VREG noise is 11 to 12 nV/rtHz at
 100 kHz and at most 1.5 (tt), 2.1 (ss) and 1.2 (ff) from 1 to 10 MHz, against the budget's 20 and 2.5.
 Below 100 kHz the bias core's flicker noise sets it, 237 nV/rtHz at 10 kHz at tt. These figures come from
-the supply bench run at each corner on this regulator, ahead of a clean-clone CI run. The supply tone runs
+the supply bench of the clean-clone CI run of commit 8e8454f. The supply tone runs
 four times from one start state: the whole deck, the ring with the output buffer and div2's input on a
 quiet supply, the buffer alone on the tone, and no tone at all. The quiet run's edges take VREG's drift
 off the other three before the tone is fitted. The ring's and the buffer's terms lie 154 to 180 degrees

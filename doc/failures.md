@@ -1460,3 +1460,17 @@ Fix: not yet. The 1x gear stays at FP 3 and 6, so every row that held still hold
 (`loop_bandwidth`, `loop_bandwidth_noise20`) stand in the pending list with their figures. The next step is
 the charge current that follows C and VDD, then FP 4 and 5, with the loop bench's transistor run and step
 schedule set for the 1x gear's slower slew.
+
+## Two planted faults stopped their benches
+
+Seen: in the clean-clone CI run of commit 8e8454f the fault stage failed. With the regulator's inputs
+swapped, the band bench stopped at ff -40 C, band 9, because VREG never settled within 10 uV (moves of
+-8425, +74, -20 and -41 uV). With the VREF filter at 8 fF, the model bench stopped because the tone
+response had no -3 dB point.
+
+Cause: the stronger error amplifier leaves the latched regulator two states near 0.647 and 0.650 V, and
+the load-line solve flipped between them. A loop that slips cycles gives no bandwidth among the tones.
+
+Fix: the ring meter takes the last reading when VREG lies more than 50 mV from VREF, where the regulator
+regulates nothing, and the band bench reports that band as astray. The model bench gives the end tone as
+the bandwidth when the response never crosses -3 dB, and says so. Both have unit tests.

@@ -115,6 +115,14 @@ run needs about 20 CPU minutes more, and the aim of 150 about 35. The savings st
 detector bench's runs a seed, the supply bench's four tone runs, the model bench's cold starts, which the
 VREF filter fault's copy runs again at every corner, and chgtol 3e-16 on the transistor deck (7%).
 
+The clean-clone CI run of commit 8e8454f (quieter regulator, tone bandwidth in the model bench) printed
+1853 s and 172.1 CPU minutes, with another job's ngspice runs on the machine beside it, so it is no idle
+figure. Its spec stage took 1423 s and gave the same open rows as before plus the two bandwidth rows. Its
+fault stage (352 s) failed: on the regulator fault the band bench stopped at ff -40 C on a latched
+regulator that flipped between its states, and on the VREF filter fault the model bench stopped because
+the slipping loop had no -3 dB point among the tones. Both benches now report a figure on a rail instead
+(failure notes). The tone runs cost about 5 CPU-s a corner.
+
 ## Repeatability
 
 A bang-bang loop turns a difference in the last bits of floating point into another dither. `make spread`
