@@ -16,6 +16,7 @@ from bench import slots  # noqa: E402
 from bench.common import (REACHED, SUPPLY, BenchError, Corner, bench_cpu, bus, code_sources, cpu_seconds,  # noqa: E402
                           figure, level_source, run_ngspice, supply_state)
 from bench.loop import detector_lines, pwl_levels, ref_pwl  # noqa: E402
+from model.loop_model import NS_CODE  # noqa: E402
 
 T_REF = 4e-9
 SEEDS = range(1, 11)
@@ -32,7 +33,6 @@ NOMINAL_CODE = 64
 LSB_SPAN = 32
 TRIALS = (-6e-12, 0.0, 6e-12)
 DIRECTIONS = (1, -1, 1)  # NSU after an early decision, NSD after a late one
-NS_CODE = 0b1100
 
 # The T_mid delay and the window's end are set by slow RC ramps into squaring inverters. At a 20 ps step
 # limit the window's end moved by 2 ps from cycle to cycle in CAL mode, against 0.1 ps at 5 ps, so the

@@ -33,14 +33,15 @@ TARGET = N * F_REF
 FI_MID = 2048
 
 # lock run, in reference cycles
-# Acquisition from START_ERROR winds the integrator up by several FI codes, and in the 1x gear it unwinds with
-# a time constant of about 90 cycles (KI 3 against the gear's proportional step), against about 50 in the
-# fast gear. The loop model's lock runs at the three corners' presets left 40 to 42% of the final window's
-# decisions late with the gear changed at cycle 70 and a window from cycle 142, and 44 to 45% with the gear
-# changed at cycle 130 and the window from cycle 138, so the fast gear runs on as the logic's lock
-# qualification would keep it, and the window follows the gear change after a few cycles.
+# Acquisition from START_ERROR winds the integrator up by several FI codes, which unwind with a time constant
+# of about 50 cycles in the fast gear, so the fast gear runs on to cycle 130 as the logic's lock qualification
+# would keep it. The 1x gear then takes the fast gear's residue of a picosecond or two back to its own lock
+# point at 0.25 ps a cycle, behind an integrator that moves 3/64 of an FI code a decision. With the window 8
+# cycles after the gear change the time error still crept by 1.22 ps over it at tt and FI moved 0.44 codes
+# (transistor detector), and the loop model at the three corners' presets gave 0.4 to 0.7 ps and 0.3 to 0.44
+# codes there, against 0.1 to 0.55 ps and 0.06 codes with the window 48 cycles after it.
 ACQUIRE = 130
-LOCK_CYCLES = ACQUIRE + 8 + 64
+LOCK_CYCLES = ACQUIRE + 48 + 64
 START_ERROR = 60e-12
 # A settled window has 40 to 60% of its decisions late, FI's means over its first and last QUARTER cycles
 # within FI_MOVE codes, and the time error's means over them within SETTLED.
@@ -52,7 +53,7 @@ SETTLED = 1e-12
 # step run, in reference cycles, started near its own lock point
 # A 20 ps step is slew-limited and tests the detector's gains only in its last 2 ps, where a gain twice too
 # large or small moves the response by about a tenth of the step. So 4 ps steps go first. A single 4 ps step
-# lands on the 1x gear's two-cycle dither (about 0.8 ps a cycle) at whatever phase the run is in, so there
+# lands on the 1x gear's two-cycle dither (about 0.25 ps a cycle) at whatever phase the run is in, so there
 # are six of alternating sign, and their mean response is read in pairs of cycles. Segment and window
 # lengths follow the gear's slew (step_schedule).
 # The threshold run's lock point lies up to about a picosecond from the settling deck's own, so the run
@@ -112,7 +113,7 @@ def presets(corner):
             print(f"preset run: band {band} FI {fine} FP {proportional} -> {row['f'] / 1e9:.5f} GHz")
         return seen[key]
 
-    # The proportional codes 3 and 6 alternate in lock, and FP rests at 4, half an FP step below their mean.
+    # The 1x gear's codes alternate about 4.5 in lock, and FP rests at 4, half an FP step below their mean.
     band = 7
     for _ in range(16):
         frequency = at(band, FI_MID, 4)["f"]
@@ -135,6 +136,9 @@ def presets(corner):
     k_fp = proportional_gain(corner, band, FI_MID, at(band, FI_MID, 4)["vreg"])
     if k_fp <= 0:
         raise BenchError(f"proportional gain has the wrong sign: {k_fp:g} Hz a code")
+    k_vreg = supply_gain(corner, band, FI_MID, at(band, FI_MID, 4)["vreg"])
+    if k_vreg <= 0:
+        raise BenchError(f"the ring slows as VREG rises: {k_vreg:g} Hz a volt")
     goal = TARGET - 0.5 * k_fp
     fine = int(round(FI_MID + (goal - middle) / k_fi))
     for _ in range(2):
@@ -149,29 +153,27 @@ def presets(corner):
     row = seen[(band, FI_MID, 4)]
     if abs(error) > 5e6:
         raise BenchError(f"no preset within 5 MHz of 5.0 GHz (band {band}, FI {fine}, {error / 1e6:+.2f} MHz)")
-    return {"band": band, "fi": fine, "f_4": f_4, "k_fi": slope, "k_fp": k_fp, "error": error,
+    return {"band": band, "fi": fine, "f_4": f_4, "k_fi": slope, "k_fp": k_fp, "k_vreg": k_vreg, "error": error,
             "current": row["current"], "vref": row["vref"], "runs": meter.count, "ring_state": meter.states[band]}
 
 
-def proportional_gain(corner, band, fine, vreg):
-    """FP's gain in Hz a code, from two runs of the ring on a fixed VREG.
+def ring_steps(corner, band, fine, vreg, runs):
+    """Frequency steps of the ring on a fixed VREG, each from one run that changes VREG and FP halfway.
 
-    A step of 7 FP codes moves the ring by a few megahertz, while the regulator's settling tail moves it
-    by tens of megahertz within a 10 ns run, so VREG is held at the operating point that the preset runs
-    read for this band. The ring's own start still drifts by about a megahertz a nanosecond, so one run
-    steps FP from 0 to 7 and the other from 7 to 0 at the same time, and the drift cancels in the
-    difference of the two steps.
+    runs holds (name, VREG before and after, FP before and after) of every run. The ring's own start still
+    drifts by about a megahertz a nanosecond, so runs come in pairs that step the same way up and down, and
+    the drift cancels in the difference of the two steps.
     """
     half, stop = 5e-9, 10e-9
     vdd = corner.vdd
     steps = []
-    for name, first, second in (("fp_gain_up", 0, 7), ("fp_gain_down", 7, 0)):
-        deck = f"""* Cupvane FP gain at {corner.name}, {corner.temp:g} C, band {band} FI {fine}, VREG {vreg:.4f} V
+    for name, (first_vreg, second_vreg), (first, second) in runs:
+        deck = f"""* Cupvane ring step at {corner.name}, {corner.temp:g} C, band {band} FI {fine}, VREG {vreg:.4f} V
 {corner.includes()}
 Vdd vdd 0 {vdd:.4f}
-Vreg vreg_ring 0 {vreg:.6g}
+Vreg vreg_ring 0 pwl(0 {first_vreg:.6g} {half:.6e} {first_vreg:.6g} {half + 20e-12:.6e} {second_vreg:.6g})
 {code_sources("fi", 12, [(0.0, fine)], vdd)}{code_sources("fp", 3, [(0.0, first), (half, second)], vdd)}
-{OSCILLATOR}.ic v(r0)=0 v(r1)={vreg:.6g} v(r2)=0
+{OSCILLATOR}.ic v(r0)=0 v(r1)={first_vreg:.6g} v(r2)=0
 .tran {RING_STEP:g} {stop:.6e} 0 {RING_STEP:g} uic
 .control
 run
@@ -188,9 +190,36 @@ wrdata {name}.txt v(clk_out)
         if before.size < 5 or after.size < 5:
             raise BenchError(f"{name}: the ring does not run on a fixed VREG of {vreg:.4f} V")
         steps.append(1.0 / edges.mean_period(after) - 1.0 / edges.mean_period(before))
-    gain = (steps[0] - steps[1]) / 14
-    print(f"FP gain runs: band {band} FI {fine} VREG {vreg:.4f} V: steps {steps[0] / 1e6:+.3f} and "
-          f"{steps[1] / 1e6:+.3f} MHz -> {gain / 1e6:.4f} MHz a code")
+    return steps
+
+
+def proportional_gain(corner, band, fine, vreg):
+    """FP's gain in Hz a code, from two runs of the ring on a fixed VREG.
+
+    A step of 7 FP codes moves the ring by a few megahertz, while the regulator's settling tail moves it
+    by tens of megahertz within a 10 ns run, so VREG is held at the operating point that the preset runs
+    read for this band. One run steps FP from 0 to 7 and the other from 7 to 0.
+    """
+    up, down = ring_steps(corner, band, fine, vreg, [("fp_gain_up", (vreg, vreg), (0, 7)),
+                                                     ("fp_gain_down", (vreg, vreg), (7, 0))])
+    gain = (up - down) / 14
+    print(f"FP gain runs: band {band} FI {fine} VREG {vreg:.4f} V: steps {up / 1e6:+.3f} and "
+          f"{down / 1e6:+.3f} MHz -> {gain / 1e6:.4f} MHz a code")
+    return gain
+
+
+# VREG's step for K_VREG, either way about the operating point
+VREG_STEP = 1e-3
+
+
+def supply_gain(corner, band, fine, vreg):
+    """K_VREG in Hz a volt at FP 4, from two runs of the ring that step a fixed VREG up and down."""
+    low, high = vreg - VREG_STEP / 2, vreg + VREG_STEP / 2
+    up, down = ring_steps(corner, band, fine, vreg, [("vreg_gain_up", (low, high), (4, 4)),
+                                                     ("vreg_gain_down", (high, low), (4, 4))])
+    gain = (up - down) / (2 * VREG_STEP)
+    print(f"VREG gain runs: band {band} FI {fine} VREG {vreg:.4f} V: steps {up / 1e6:+.3f} and "
+          f"{down / 1e6:+.3f} MHz -> {gain / 1e9:.3f} GHz/V")
     return gain
 
 
@@ -455,7 +484,8 @@ def trim_preset(corner, found):
 
 
 # detector cycles of the gain run: DIV's time error (s), TRIM, NSU and NSD
-GAIN_CYCLES = [(0.0, 64, 0, 0), (0.0, 64, 0, 12), (20e-12, 72, 0, 0), (-300e-12, 64, 12, 0), (0.0, 64, 0, 0)]
+GAIN_CYCLES = [(0.0, 64, 0, 0), (0.0, 64, 0, loop_model.NS_CODE), (20e-12, 72, 0, 0), (-300e-12, 64, loop_model.NS_CODE, 0),
+               (0.0, 64, 0, 0)]
 GAIN_SHIFT = (2.5e-9, 3.5e-9)  # DIV is moved to its next time error inside this part of the cycle
 
 
@@ -524,7 +554,7 @@ def gains_from_rows(rows, cycles=GAIN_CYCLES):
     k_spd = (trimmed["window"] - zero) / (trimmed["te"] - zero_te)
     if not k_spd > 0:
         raise BenchError(f"detector gain run: K_SPD has the wrong sign ({k_spd * 1e-9:.3f} mV/ps)")
-    # NSD 1100 and NSU 1100 lie either side of the DAC's step at TRIM 64 with the NS bits off
+    # NSD and NSU at the NS code lie either side of the DAC's step at TRIM 64 with the NS bits off
     v_fb = (empty["step"] - minus["step"]) / 2
     middle = (empty["step"] + minus["step"]) / 2
     trim_lsb = (trimmed["step"] - middle) / 8
@@ -1255,6 +1285,7 @@ def main():
     figure("preset_error_mhz", found["error"] / 1e6)
     figure("k_fi_mhz", found["k_fi"] / 1e6)
     figure("k_fp_mhz", found["k_fp"] / 1e6)
+    figure("k_vreg_ghz_per_v", found["k_vreg"] / 1e9)
     figure("trim_lsb_mv", trim["trim_lsb"] * 1e3)
     figure("k_spd_mv_per_ps", gains["k_spd"] * 1e-9)
     figure("v_fb_mv", gains["v_fb"] * 1e3)

@@ -11,7 +11,7 @@ from analysis import edges, lock, power, spur, waves
 from bench import common, slots
 from bench.common import (REACHED, ROOT, SUPPLY, BenchError, bus, code_sources, figure, level_source, ring_lines,
                           nearby_state, perturbation, run_ngspice)
-from model.loop_model import GEAR_CODES
+from model.loop_model import GEAR_CODES, NS_CODE, REST
 
 N = 20
 F_REF = 250e6
@@ -22,19 +22,20 @@ CYCLES = 10
 RING_STEP = 4e-12
 LEAD = 1.5e-9
 TE_PP = 20e-12
-# Two parts from either side of the settling decks' lock point, so that both signs and a turn show. C2
-# keeps 0.83 of VS2 from one cycle to the next, so the detector still decides late once or twice after REF's
-# delay, and the second part is the longer one.
+# Two parts from either side of the settling decks' lock point, so that both signs and a turn show. The 1x
+# gear slews about 0.25 ps a cycle, so each part stays beyond tau_fb (up to 3.2 ps at ss) and every decision in
+# it should take the part's sign. C2 keeps 0.83 of VS2 from one cycle to the next, so the detector still
+# decides late once or twice after REF's delay, and the second part is the longer one.
 FIRST = 4
-FROM_LOCK = (5e-12, -5e-12)
+FROM_LOCK = (6e-12, -6e-12)
 # A decision is judged beyond JUDGED from the lock point once the two cycles before it lay on its side.
 JUDGED = 3.5e-12
-# The 1x gear's step on transistors against K_FP's. The FP bank's MSB step is short (FP 3 to 6 moved the ring
-# 1.77 MHz at tt against 2.0 from K_FP), while a lost plate or a swapped bit is off by 2 or more.
+# The 1x gear's step on transistors against K_FP's. FP 4 to 5 moved the ring on a fixed VREG by 0.675, 0.615
+# and 0.680 MHz at tt, ss and ff against K_FP's 0.666, 0.620 and 0.658, while a lost plate or a swapped bit is
+# off by 2 or more.
 SLEW_RATIO = (0.6, 1.5)
 VREG_MOVE = 0.1e-3
 DIVISORS = (1, 2, 5)
-NS_CODE = 0b1100  # pi_filter's NSU and NSD when driven, so NSU3 and NSD3 tell the codes
 
 # chgtol as in the settling run, for the StrongARM's latch nodes
 STEP_OPTION = ".option chgtol=1e-16"
@@ -398,12 +399,17 @@ def gear_slew(found):
     return (high - low) / 2 * found["k_fp"] / TARGET * T_REF
 
 
+def rest_move(found):
+    """How far DIV falls behind in the reset cycle (s), where FP rests below the 1x gear's mean."""
+    low, high = GEAR_CODES
+    return ((low + high) / 2 - REST) * found["k_fp"] / TARGET * T_REF
+
+
 def second_part_delay(found, offset, lock_point):
     """REF's added delay from edge FIRST on, which puts the second part's first time error about FROM_LOCK[1]
-    from the lock point. The first cycle runs at FP 4, half a code below the gear's mean, and the next
-    FIRST - 1 at the gear's high code."""
-    slew = gear_slew(found)
-    expected = offset + slew / 3 - (FIRST - 1) * slew
+    from the lock point. The first cycle runs at the rest code and the next FIRST - 1 at the gear's high
+    code."""
+    expected = offset + rest_move(found) - (FIRST - 1) * gear_slew(found)
     return expected - (lock_point + FROM_LOCK[1])
 
 
@@ -469,10 +475,13 @@ def run(corner, found, trim, lock_point):
              for r in result.ref]
     window = (ref_edges[0], ref_edges[CYCLES]) if ref_edges.size > CYCLES else None
     sampled = sampled_levels(time, data, result.ref, vdd)
+    # NSU3 and NSD3 tell the NS codes
     shaping = [(NS_CODE if np.interp(moment, time, data["v(nsu3)"]) > vdd / 2 else 0,
                 NS_CODE if np.interp(moment, time, data["v(nsd3)"]) > vdd / 2 else 0) for moment in sampled["share"]]
 
-    # supply at the start and over the run
+    # supply at the start and over the run, and VREG through each cycle
+    cycles_vreg = np.array([power.window_average(time, data["v(xpll.vreg)"], start, start + T_REF)
+                            for start in result.ref[:CYCLES - 1]])
     first = whole_periods(out_edges, 0.1e-9, ref_edges[0])
     vreg_start = power.window_average(time, data["v(xpll.vreg)"], *first)
     vreg_end = power.window_average(time, data["v(xpll.vreg)"], *whole_periods(out_edges, time[-1] - T_REF, time[-1]))
@@ -487,6 +496,7 @@ def run(corner, found, trim, lock_point):
         "lock_point": lock_point,
         "slew": gear_slew(found),
         "ref_delay": delay,
+        "supply_moves": supply_moves(cycles_vreg, found["k_vreg"]),
         **judged_signs(result.te - lock_point, decisions),
         "vs1": sampled["vs1"],
         "vs2": sampled["vs2"],
@@ -509,19 +519,35 @@ def judged_signs(error, decisions):
     return {"judged": len(judged), "agree": sum(1 for value, late in judged if late == (value > 0))}
 
 
-def gear_slews(te, codes, delay):
+def supply_moves(vreg, k_vreg):
+    """How far VREG's drift moves DIV in each cycle (s), from VREG's mean through the cycle against the
+    first cycle's and the ring's K_VREG on a fixed supply."""
+    vreg = np.asarray(vreg, dtype=float)
+    return -k_vreg * (vreg - vreg[0]) / TARGET * T_REF
+
+
+def gear_slews(te, codes, delay, drift=None):
     """Mean fall of the time error a cycle while FP holds the 1x gear's high code, and mean rise while it holds
     the low one (s), with the number of cycles of each.
 
-    A cycle's move follows the FP code through it. The reset cycle (FP 4) is left out, and REF's delay is
-    taken off the move across edge FIRST.
+    A cycle's move follows the FP code through it. The reset cycle is left out, because its rest code may be
+    one of the gear's, and REF's delay is taken off the move across edge FIRST. drift holds the move that
+    VREG's own drift gives each cycle (supply_moves), which is taken off as well. The FI step between the
+    transistor run's first part and the run proper moves the ring's current, and VREG settles from it over
+    some 20 ns, by up to 0.3 ps a cycle at ss against the gear's 0.25.
     """
     te = np.asarray(te, dtype=float)
     if te.size < CYCLES or len(codes) < CYCLES:
         raise BenchError(f"{te.size} time errors and {len(codes)} FP codes, not {CYCLES}")
     moves = np.diff(te[:CYCLES])
-    moves[FIRST - 1] += delay
-    codes = np.asarray(codes[:CYCLES - 1])
+    if drift is not None:
+        drift = np.asarray(drift, dtype=float)
+        if drift.size < CYCLES - 1:
+            raise BenchError(f"{drift.size} supply moves, not {CYCLES - 1}")
+        moves = moves - drift[:CYCLES - 1]
+    moves = moves[1:]
+    moves[FIRST - 2] += delay
+    codes = np.asarray(codes[1:CYCLES - 1])
     low, high = GEAR_CODES
     falls, rises = -moves[codes == high], moves[codes == low]
     fall = float(np.mean(falls)) if falls.size else float("nan")
@@ -567,7 +593,12 @@ def report(checked):
     print("transistor run FP: " + "".join(str(code) for code in checked["fp"]))
     figure("transistor_late", sum(bool(late) for late in checked["decisions"]))
     if len(checked["te"]) >= CYCLES:
-        fall, rise, falling, rising = gear_slews(checked["te"], checked["fp"], checked["ref_delay"])
+        print("transistor run moves from VREG's drift (ps): "
+              + " ".join(f"{move * 1e12:+.3f}" for move in checked["supply_moves"]))
+        fall, rise, falling, rising = gear_slews(checked["te"], checked["fp"], checked["ref_delay"],
+                                                 checked["supply_moves"])
+        raw = gear_slews(checked["te"], checked["fp"], checked["ref_delay"])
+        figure("transistor_slew_ratio_uncorrected", (raw[0] + raw[1]) / 2 / checked["slew"])
     else:
         fall, rise, falling, rising = float("nan"), float("nan"), 0, 0
     ratio = (fall + rise) / 2 / checked["slew"]

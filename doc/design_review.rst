@@ -380,11 +380,11 @@ to the detector and logic repairs, the devices and regulator round and the flow,
        noise, because the bandwidth fell to about 3 MHz.
      - serious
      - Jitter from 2^18 cycles of the loop's cycle equations on the budget's own spectra, checked against
-       the ngspice model over 2000 cycles of the same noise. The 1x gear toggles FP 3 and 6, which holds
-       the jitter with a loop of 20, 11 and 32 MHz (tones in the model bench), not 5 MHz.
-     - Model bench (``jitter``, project rows ``jitter_noise20``, ``jitter_model_check`` and
-       ``loop_bandwidth``, the last open in the pending list).
-     - partly
+       the ngspice model over 2000 cycles of the same noise. The 1x gear toggles FP 4 and 5 with NS code
+       1110, a loop of 4.9, 3.7 and 6.5 MHz (tones in the model bench) whose jitter stays near 1 ps.
+     - Model bench (``jitter``, project rows ``jitter_noise20``, ``jitter_model_check``, ``loop_bandwidth``
+       and ``loop_bandwidth_noise20``).
+     - done
    * - LM-5
      - The printed shaping gain compared two loops of different gain, not the shaped quantization.
      - serious

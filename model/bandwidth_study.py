@@ -3,7 +3,8 @@
 
 usage: python3 model/bandwidth_study.py RUN/noise_budget.json [more runs]
 
-Each row changes one thing against the shipped loop: the FP pair, VREG's noise density (halved), the NS
+The budgets must come from a model bench at the NS code that pi_filter.sv holds now. Each row changes one
+thing against the shipped loop: the FP pair, VREG's noise density (halved), the NS
 code (V_fb scales with it), or tau_fb held at one value at every corner. The lag-1 autocorrelation of
 the decisions is printed beside it, to see whether one target of it would hold the bandwidth.
 """
@@ -20,15 +21,17 @@ import numpy as np  # noqa: E402
 from model import noise_budget  # noqa: E402
 from model.gear_study import arrays  # noqa: E402
 
-# label, FP pair, VREG noise factor, NS code (12 is shipped), tau_fb in ps (None: as measured)
+# label, FP pair, VREG noise factor, NS code, tau_fb in ps (None: as measured)
 CASES = (
-    ("shipped", (3, 6), 1.0, 12, None),
-    ("FP 4/5", (4, 5), 1.0, 12, None),
-    ("FP 4/5, VREG noise halved", (4, 5), 0.5, 12, None),
+    ("FP 3/6, NS 12", (3, 6), 1.0, 12, None),
+    ("FP 4/5, NS 12", (4, 5), 1.0, 12, None),
     ("FP 4/5, NS 14", (4, 5), 1.0, 14, None),
+    ("FP 4/5, NS 14, VREG noise halved", (4, 5), 0.5, 14, None),
     ("FP 4/5, NS 15", (4, 5), 1.0, 15, None),
-    ("FP 4/5, tau_fb 2.6 ps", (4, 5), 1.0, 12, 2.6),
+    ("FP 4/5, tau_fb 2.6 ps", (4, 5), 1.0, 14, 2.6),
 )
+# The model bench reads V_fb at pi_filter's own NS code
+SHIPPED_NS = noise_budget.filter_parameters()["ns_code"]
 
 
 def lag_one(result, loop, codes, seed=noise_budget.SEED):
@@ -52,7 +55,7 @@ def main(paths):
         shipped = noise_budget.budget(measured, measured_loop)
         for label, (low, high), vreg, ns_code, tau in CASES:
             result = dict(shipped, free=dict(shipped["free"], regulator=vreg ** 2 * shipped["free"]["regulator"]))
-            v_fb = measured_loop["v_fb"] * ns_code / 12 if tau is None else tau * 1e-12 * measured_loop["k_spd"]
+            v_fb = measured_loop["v_fb"] * ns_code / SHIPPED_NS if tau is None else tau * 1e-12 * measured_loop["k_spd"]
             loop = dict(measured_loop, v_fb=v_fb)
             codes = {"high": high, "low": low}
             row = []

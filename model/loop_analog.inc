@@ -48,7 +48,7 @@ Cheld held 0 1p
 Bheld 0 held I = 1p * v(sample) * (v(te) - v(held)) / 10p
 Bwindow window 0 V = min(max((1 - v(cal) / {vdd}) * v(held) + {t_mid}, 0), {t_top})
 Btarget target 0 V = {v_zero} + {k_spd} * (v(window) - {t_mid}) + {trim_lsb} * (v(trimcode) - 64)
-+ + {v_fb} / 12 * v(nscode)
++ + {v_fb} / {ns_code} * v(nscode)
 Cvs1 vs1 0 {(1 - alpha) * 1p}
 Bvs1 0 vs1 I = 1p * v(form) * (v(target) - v(vs1)) / 10p
 Cvs2 vs2 0 {alpha * 1p}

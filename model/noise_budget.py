@@ -15,7 +15,7 @@ LOOP = {
     "n": 20,
     "f_ref": 250e6,
     "k_spd": 2.0e9,  # V/s
-    "v_fb": 4.08e-3,  # NS code 1100 at 0.34 mV an LSB
+    "v_fb": 4.76e-3,  # NS code 1110 at 0.34 mV an LSB
     "alpha": 0.8,
     "k_fi": 0.245e6,  # Hz per FI LSB
     "k_fp": 0.69e6,  # Hz per FP code
@@ -142,7 +142,8 @@ def source_time(frequency, detector, f_ref):
 # Loop
 
 def filter_parameters(path=FILTER, registers=REGISTERS):
-    """pi_filter's 1x gear codes, its rest code, the FI fraction and KI_SLOW's reset value, from the RTL."""
+    """pi_filter's 1x gear codes, its rest code, NS code, the FI fraction and KI_SLOW's reset value, from the
+    RTL."""
     text = Path(path).read_text()
     values = {}
     for name in ("SLOW_HIGH", "SLOW_LOW", "REST"):
@@ -150,6 +151,9 @@ def filter_parameters(path=FILTER, registers=REGISTERS):
         if not match:
             raise ValueError(f"{path}: no parameter {name}")
         values[name] = int(match.group(1))
+    shaping = re.search(r"parameter\s+logic\s+\[3:0\]\s+NS_CODE\s*=\s*4'b([01]{4})", text)
+    if not shaping:
+        raise ValueError(f"{path}: no parameter NS_CODE")
     accumulator = re.search(r"logic\s+\[(\d+):0\]\s+acc;", text)
     fine = re.search(r"output\s+logic\s+\[(\d+):0\]\s+fi\b", text)
     if not accumulator or not fine:
@@ -162,7 +166,7 @@ def filter_parameters(path=FILTER, registers=REGISTERS):
     if values["SLOW_HIGH"] <= values["SLOW_LOW"] or ki == 0 or fraction <= 0:
         raise ValueError(f"{path}: 1x gear with FP {values['SLOW_HIGH']} and {values['SLOW_LOW']}, ki {ki}")
     return {"high": values["SLOW_HIGH"], "low": values["SLOW_LOW"], "rest": values["REST"], "ki": ki,
-            "fraction_bits": fraction}
+            "fraction_bits": fraction, "ns_code": int(shaping.group(1), 2)}
 
 
 def read_filter(path=FILTER, registers=REGISTERS):
@@ -647,3 +651,4 @@ def time_domain_figures(result, loop, codes=None, seed=SEED):
     plain = time_domain(result, loop, ns=False, codes=codes, seed=seed, in_band=nominal["bandwidth_hz"])
     return {"nominal": nominal, "raised": raised, "plain": plain, "scale": RAISED,
             "shaping_gain_db": 10 * math.log10(plain["in_band"] / nominal["in_band"])}
+

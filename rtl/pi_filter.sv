@@ -5,12 +5,11 @@
 // to the detector DAC. With run low the integrator holds and FP rests at 4.
 //
 // Gains, from the fine bank at the 5 GHz presets (FI 0.21 to 0.29 MHz a code,
-// FP 0.54 to 0.81 MHz a code). At 1x FP toggles 3 and 6, so KP = 1.5 FP codes,
-// 0.8 to 1.2 MHz a decision. The pair keeps the mean at 4.5 and switches the FP2
-// and FP0 plates. That step puts the loop's bandwidth at 11 to 32 MHz, not the
-// 5 MHz that the loop is meant to have, and FP 4 and 5 alone would leave ss at
-// 2.6 MHz with the regulator's present noise. ki = 3 (3/64 FI LSB, 10 to 14 kHz
-// a cycle) keeps the loop overdamped.
+// FP 0.54 to 0.81 MHz a code). At 1x FP toggles 4 and 5, one FP0 plate, so KP
+// is half an FP code, 0.27 to 0.4 MHz a decision (0.25 ps a cycle). With NS code
+// 1110 (tau_fb 2.2 to 3.2 ps) that puts the loop's bandwidth near 5 MHz at
+// every corner. ki = 3 (3/64 FI LSB, 10 to 14 kHz a cycle) puts the zero near
+// 1.5 MHz.
 //
 // The fast gear acquires from up to a few hundred ps after the divider restart,
 // far outside the detector's linear range, so it works as a bang-bang loop. C2
@@ -22,10 +21,10 @@
 module pi_filter #(
     parameter logic [2:0] FAST_HIGH = 3'd7,
     parameter logic [2:0] FAST_LOW  = 3'd2,
-    parameter logic [2:0] SLOW_HIGH = 3'd6,
-    parameter logic [2:0] SLOW_LOW  = 3'd3,
+    parameter logic [2:0] SLOW_HIGH = 3'd5,
+    parameter logic [2:0] SLOW_LOW  = 3'd4,
     parameter logic [2:0] REST      = 3'd4,
-    parameter logic [3:0] NS_CODE   = 4'b1100
+    parameter logic [3:0] NS_CODE   = 4'b1110
 ) (
     input  logic        clk,
     input  logic        rst_n,

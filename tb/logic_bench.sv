@@ -558,7 +558,7 @@ module logic_bench;
                 te_min = te < te_min ? te : te_min;
                 te_max = te > te_max ? te : te_max;
                 te_sum += te;
-                if (fp != 3'd3 && fp != 3'd6)
+                if (fp != 3'd4 && fp != 3'd5)
                     window_fp_ok = 0;
                 window_count++;
                 if (window_count == 64 && loss_due < 0 && !fault_near()) begin
@@ -567,7 +567,7 @@ module logic_bench;
                     check(te_max - te_min <= 20.0, $sformatf("te %0.1f ps pp in lock", te_max - te_min));
                     check(te_sum / 64.0 < 4.0 && te_sum / 64.0 > -4.0,
                           $sformatf("te mean %0.2f ps in lock", te_sum / 64.0));
-                    check(window_fp_ok != 0, "FP outside 3 and 6 in the 1x gear");
+                    check(window_fp_ok != 0, "FP outside 4 and 5 in the 1x gear");
                 end
             end
         end

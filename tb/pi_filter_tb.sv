@@ -165,7 +165,7 @@ module pi_filter_tb;
         integrator_steps(1'b1, 9);
 
         // proportional path
-        proportional(1'b0, 6, 3);
+        proportional(1'b0, 5, 4);
         proportional(1'b1, 7, 2);
 
         // saturation at the top
@@ -213,16 +213,16 @@ module pi_filter_tb;
         ns_en = 1'b1;
         restart(2048);
         step(1'b1);
-        check(nsd == 4'b1100 && nsu == 4'b0000, "late DIV asserts nsd");
+        check(nsd == 4'b1110 && nsu == 4'b0000, "late DIV asserts nsd");
         step(1'b0);
-        check(nsu == 4'b1100 && nsd == 4'b0000, "early DIV asserts nsu");
+        check(nsu == 4'b1110 && nsd == 4'b0000, "early DIV asserts nsu");
         @(negedge clk);
         dec = 1'b1;
         #1;
-        check(nsu == 4'b1100 && fp == 3, "outputs hold until the next clock edge");
+        check(nsu == 4'b1110 && fp == 4, "outputs hold until the next clock edge");
         @(posedge clk);
         #0.1;
-        check(nsd == 4'b1100 && fp == 6, "outputs update on the clock edge");
+        check(nsd == 4'b1110 && fp == 5, "outputs update on the clock edge");
         ns_en = 1'b0;
         step(1'b1);
         check(nsu == 0 && nsd == 0, "NS bits off with ns_en low (late DIV)");

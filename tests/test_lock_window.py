@@ -7,6 +7,7 @@ import pytest
 
 from analysis.lock import time_error
 from bench.common import BenchError
+from model.loop_model import GEAR_CODES
 from bench.loop import (GATE_EDGE, LOCK_CYCLES, T_REF, WINDOW_STEP, divider_stage, lock_point, lock_window,
                         window_gate)
 
@@ -21,14 +22,14 @@ def locked(te, codes, late, fine=None):
 
 def dither(count, centre=-3e-12):
     late = np.tile([1, 0, 0, 1], count // 4 + 1)[:count]
-    return centre + np.where(late, 1e-12, -1e-12), late, np.where(late, 6, 3)
+    return centre + np.where(late, 1e-12, -1e-12), late, np.where(late, GEAR_CODES[1], GEAR_CODES[0])
 
 
 def test_settled_window_in_the_slow_gear():
     te, late, codes = dither(LOCK_CYCLES)
     window = lock_window(locked(te, codes, late))
     assert window["settled"] and window["slow"] and window["both"]
-    assert len(window["fp"]) == 64 and set(window["fp"]) == {3, 6}
+    assert len(window["fp"]) == 64 and set(window["fp"]) == set(GEAR_CODES)
     assert window["last"] - window["first"] == pytest.approx(0.0, abs=1e-15)
 
 

@@ -20,7 +20,7 @@ def gain_rows(k_spd=K_SPD, v_fb=V_FB, lsb=LSB, alpha=ALPHA):
     rows, vs2 = [], 0.35
     for te, trim, nsu, nsd in loop.GAIN_CYCLES:
         window = max(te + T_MID, 0.0) * k_spd
-        step = TRIM_64 + (trim - 64) * lsb + (nsu - nsd) / 12 * v_fb
+        step = TRIM_64 + (trim - 64) * lsb + (nsu - nsd) / loop_model.NS_CODE * v_fb
         vs1 = window + step
         after = (1 - alpha) * vs1 + alpha * vs2
         rows.append({"te": te, "window": window, "step": step, "vs1": vs1, "vs2_before": vs2, "vs2_after": after})
@@ -136,7 +136,7 @@ def params():
     return values
 
 
-def cold_record(lock_at=4e-6, pp=4e-12, codes=(3, 6), stop=6e-6):
+def cold_record(lock_at=4e-6, pp=4e-12, codes=loop_model.GEAR_CODES, stop=6e-6):
     time = np.arange(0, stop, 0.2e-9)
     vdd = 0.7
     settings = {"t_first": 1e-9, "t_release": 5e-9, "n": 20}
@@ -158,7 +158,7 @@ def test_lock_summary_known_answer():
 
 @pytest.mark.parametrize("damage", ["pp", "gear", "never", "supply", "divider"])
 def test_lock_summary_refuses_a_false_lock(damage):
-    data, settings = cold_record(pp=30e-12 if damage == "pp" else 4e-12, codes=(2, 7) if damage == "gear" else (3, 6),
+    data, settings = cold_record(pp=30e-12 if damage == "pp" else 4e-12, codes=(2, 7) if damage == "gear" else loop_model.GEAR_CODES,
                                  lock_at=7e-6 if damage == "never" else 4e-6)
     if damage == "supply":
         data["v(vreg)"] = data["v(vreg)"] - 0.01

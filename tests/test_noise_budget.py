@@ -170,15 +170,18 @@ def test_budget_needs_every_input():
 
 def test_filter_gains_from_the_rtl(tmp_path):
     gear = nb.read_filter()
-    # pi_filter's 1x gear: FP 6 and 3, KI_SLOW's reset value 3 over a 6-bit fraction
-    assert gear == {"fp_step": 3, "ki": 3 / 64, "fraction_bits": 6}
+    # pi_filter's 1x gear: FP 5 and 4, KI_SLOW's reset value 3 over a 6-bit fraction
+    assert gear == {"fp_step": 1, "ki": 3 / 64, "fraction_bits": 6}
     loop = dict(nb.LOOP, k_fp=0.6e6, k_fi=0.24e6)
-    assert nb.gains(loop)["kp"] == pytest.approx(0.9e6)
+    assert nb.gains(loop)["kp"] == pytest.approx(0.3e6)
     assert nb.gains(loop)["ki"] == pytest.approx(11.25e3)
     garbled = tmp_path / "pi_filter.sv"
-    garbled.write_text(nb.FILTER.read_text().replace("SLOW_LOW  = 3'd3", "SLOW_LOW = 3"))
+    garbled.write_text(nb.FILTER.read_text().replace("SLOW_LOW  = 3'd4", "SLOW_LOW = 4"))
     with pytest.raises(ValueError):
         nb.read_filter(garbled)
+    garbled.write_text(nb.FILTER.read_text().replace("NS_CODE   = 4'b1110", "NS_CODE = 14"))
+    with pytest.raises(ValueError):
+        nb.filter_parameters(garbled)
     with pytest.raises(OSError):
         nb.read_filter(tmp_path / "missing.sv")
 

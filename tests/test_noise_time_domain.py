@@ -33,7 +33,7 @@ def test_band_power_of_a_tone():
 
 
 def test_filter_codes_from_the_rtl():
-    assert nb.filter_parameters() == {"high": 6, "low": 3, "rest": 4, "ki": 3, "fraction_bits": 6}
+    assert nb.filter_parameters() == {"high": 5, "low": 4, "rest": 4, "ki": 3, "fraction_bits": 6, "ns_code": 14}
 
 
 def test_quiet_loop_dithers_round_its_lock_point():

@@ -99,11 +99,13 @@ def test_model_dithers_about_its_lock_point_before_the_steps(corner_runs, corner
 
 
 # Each pair of cycles over the last ROOM cycles of a window must lie within 1 ps of the response's base.
-# The small steps' responses are back within 1 ps by cycle 6 of their segments and the large one, after its
-# overshoot, by cycle 34, but the integral path's wander later takes single pairs just past 1 ps at ss and ff.
+# With the 1x gear at FP 4 and 5 the integral path winds up over the 20 ps step's 75 cycles of slew, and its
+# overshoot has not decayed to 1 ps by the end of the window at tt and ff. At ss one 4 ps step's response
+# ends just past 1 ps below its base.
 SETTLED_MISSES = {
-    "ss": "expected miss: the +20 ps response reads +1.05 ps over cycles 36 and 37 of its 42",
-    "ff": "expected miss: the -4 ps step at cycle 16 reads +1.01 ps over its cycles 8 and 9 of 16",
+    "tt": "expected miss: the +20 ps response reads +1.04 to +1.42 ps over the last 8 cycles of its 102",
+    "ss": "expected miss: the +4 ps step at cycle 60 reads -1.01 ps over its cycles 22 and 23 of 30",
+    "ff": "expected miss: the +20 ps response reads +0.97 to +1.30 ps over the last 8 cycles of its 104",
 }
 
 

@@ -7,13 +7,16 @@ import numpy as np
 import pytest
 
 from bench.common import BenchError
-from bench.transistor import (detector_nets, gear_slews, in_pll, judged_signs, measured, read_all, report,
-                              sampled_levels, second_part_delay, start_lines)
+from bench.transistor import (FROM_LOCK, detector_nets, gear_slews, in_pll, judged_signs, measured, read_all, report,
+                              sampled_levels, second_part_delay, start_lines, supply_moves)
+from model.loop_model import GEAR_CODES
 
-# Two parts about a lock point at +1 ps: DIV late by 5 ps and pulled in at 0.8 ps a cycle (FP 6), then 5 ps
-# early after REF's delay of 6 ps, one more cycle at FP 6 and the rest at FP 3, rising 0.5 ps a cycle.
+# Two parts about a lock point at +1 ps: DIV late by 5 ps and pulled in at 0.8 ps a cycle at the gear's high
+# code, then 5 ps early after REF's delay of 6 ps, one more cycle at the high code and the rest at the low one,
+# rising 0.5 ps a cycle.
+LOW, HIGH = GEAR_CODES
 HALVES = np.array([6.0, 6.3, 5.5, 4.7, -4.1, -4.9, -4.4, -3.9, -3.4, -2.9]) * 1e-12
-CODES = [4, 6, 6, 6, 6, 3, 3, 3, 3, 3]
+CODES = [4] + [HIGH] * 4 + [LOW] * 5
 DELAY = 8.0e-12
 
 
@@ -24,6 +27,7 @@ def in_lock(**changes):
         "decisions": [True] * 5 + [False] * 5,
         "fp": CODES,
         "ref_delay": DELAY,
+        "supply_moves": np.zeros(9),
         "lock_point": 1e-12,
         "slew": 0.65e-12,
         "counts": [20] * 10,
@@ -108,7 +112,7 @@ def test_judged_signs():
 
 def test_gear_slews_follow_the_fp_code_through_each_cycle():
     fall, rise, falling, rising = gear_slews(HALVES, CODES, DELAY)
-    # cycles 1 to 4 fall 0.8 ps at FP 6, the move across the jump once REF's delay is taken off
+    # cycles 1 to 4 fall 0.8 ps at the high code, the move across the jump once REF's delay is taken off
     assert (falling, rising) == (4, 4)
     assert fall == pytest.approx(0.8e-12, abs=1e-18)
     assert rise == pytest.approx(0.5e-12, abs=1e-18)
@@ -118,12 +122,34 @@ def test_gear_slews_follow_the_fp_code_through_each_cycle():
         gear_slews(HALVES[:9], CODES, DELAY)
 
 
+def test_gear_slews_take_the_supply_drift_off():
+    # VREG rising through the run speeds the ring up, so DIV comes earlier by a growing amount each cycle
+    drift = -0.04e-12 * np.arange(9)
+    moved = HALVES + np.concatenate([[0.0], np.cumsum(drift)])
+    raw = gear_slews(moved, CODES, DELAY)
+    fall, rise, falling, rising = gear_slews(moved, CODES, DELAY, drift)
+    assert (falling, rising) == (4, 4)
+    assert fall == pytest.approx(0.8e-12, abs=1e-18)
+    assert rise == pytest.approx(0.5e-12, abs=1e-18)
+    assert raw[1] < 0.4e-12
+    with pytest.raises(BenchError):
+        gear_slews(moved, CODES, DELAY, drift[:5])
+
+
+def test_supply_moves_follow_vreg():
+    moves = supply_moves([0.5, 0.5 + 10e-6, 0.5 + 20e-6], 20e9)
+    # 10 uV at 20 GHz/V is 0.2 MHz, 0.16 ps a cycle at 5 GHz
+    np.testing.assert_allclose(moves, [0.0, -0.16e-12, -0.32e-12], atol=1e-18)
+
+
 def test_second_part_starts_where_asked():
     found = {"k_fp": 0.6e6}
-    slew = 1.5 * 0.6e6 / 5e9 * 4e-9
+    code = 0.6e6 / 5e9 * 4e-9
+    slew = (HIGH - LOW) / 2 * code
     delay = second_part_delay(found, 6e-12, 1e-12)
-    # first part: +slew/3 in the reset cycle, then three cycles down; the second part starts 5 ps early
-    assert 6e-12 + slew / 3 - 3 * slew - delay == pytest.approx(1e-12 - 5e-12, abs=1e-18)
+    # first part: the rest code's half code behind the gear's mean in the reset cycle, then three cycles down;
+    # the second part starts FROM_LOCK[1] from the lock point
+    assert 6e-12 + 0.5 * code - 3 * slew - delay == pytest.approx(1e-12 + FROM_LOCK[1], abs=1e-18)
 
 
 def test_sampled_levels():
@@ -176,7 +202,7 @@ def test_read_all(tmp_path):
     ({"decisions": [False] * 10}, "only one way"),
     ({"te": np.linspace(6e-12, 10e-12, 10)}, "did not turn"),
     ({"te": -HALVES, "ref_delay": -DELAY}, "did not turn"),
-    ({"fp": [4, 6, 6, 6, 6, 6, 6, 6, 3, 3]}, "did not turn"),
+    ({"fp": [4] + [HIGH] * 7 + [LOW] * 2}, "did not turn"),
     ({"slew": 0.4e-12}, "slews 1.6"),
     ({"slew": 1.6e-12}, "slews 0.4"),
     ({"te": np.zeros(7)}, "paired 7 of 10"),

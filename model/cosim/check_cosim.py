@@ -7,8 +7,8 @@ import sys
 COSIM_DELAY = 1e-12
 DAC_HALF_RISE = 10e-12
 PRESET = 2148
-GEARS = {1: (7, 2, 9), 0: (6, 3, 3)}      # gear input: high, low, ki
-NS_CODE = 0b1100
+GEARS = {1: (7, 2, 9), 0: (5, 4, 3)}      # gear input: high, low, ki
+NS_CODE = 0b1110
 T_CLK0, T_REF = 1.01e-9, 4e-9
 T_RESET = 20.01e-9
 EDGES = 70

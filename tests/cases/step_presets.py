@@ -2,7 +2,8 @@
 """Writes step_presets_<process>.json beside it from loop bench run folders (presets.json and command.log).
 
 It generated step_presets_tt.json, step_presets_ss.json and step_presets_ff.json from the loop bench runs
-(signoff sim signoff/cupvane.toml loop) of commit 8b7dd31 at tt_25c, ss_125c and ff_m40c.
+(signoff sim signoff/cupvane.toml loop) at tt_25c, ss_125c and ff_m40c on the tree of the commit that moved
+the 1x gear to FP 4 and 5 and the NS code to 1110.
 
 usage: python3 tests/cases/step_presets.py RUN_FOLDER...  (folders named for their corners, e.g. ss_125c)
 """

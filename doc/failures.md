@@ -1444,7 +1444,7 @@ regulator about half as noisy from 1 to 10 MHz and the 1x gear at FP 4 and 5.
 
 The quieter regulator ("Regulator noise at the 5 MHz loop bandwidth") then cut VREG's noise to a
 third from 1 to 10 MHz. On the budgets of the model bench runs on that regulator (commit 4d798a9, the
-study's present cases) the bandwidth reads:
+study's cases as of commit ff2416f) the bandwidth reads:
 
 | Change against the shipped loop | tt (MHz) | ss (MHz) | ff (MHz) | jitter at ss, +20% (ps) |
 |---|---|---|---|---|
@@ -1456,10 +1456,15 @@ study's present cases) the bandwidth reads:
 NS code 14 fits the window, but by 3 to 5% at ss and ff, which the seed-to-seed spread of one tone run
 (about 5%) already covers. tau_fb held equal leaves 19% at ss and 11% at ff.
 
-Fix: not yet. The 1x gear stays at FP 3 and 6, so every row that held still holds, and the bandwidth rows
-(`loop_bandwidth`, `loop_bandwidth_noise20`) stand in the pending list with their figures. The next step is
-the charge current that follows C and VDD, then FP 4 and 5, with the loop bench's transistor run and step
-schedule set for the 1x gear's slower slew.
+Fix: the 1x gear toggles FP 4 and 5 and the NS code is 1110, which the table above puts inside the
+window at every corner. The model bench on the circuit then read 4.88, 3.66 and 6.49 MHz at tt, ss and ff,
+and 4.87, 3.61 and 6.45 MHz with the noise raised by 20% (signoff sim of the model bench on the tree of the
+commit that made the change, model estimate). The margin at ss is thin, 4% above 3.5 MHz, because
+KP x K_FP / tau_fb still spreads by about 1.8 between ss and ff. A charge current that follows C and VDD
+would narrow that, and it stays open (charge_reference in the pending list). The slower gear moved three
+parts of the loop bench. The step schedule follows the gear's slew by itself and now takes 296 to 302
+cycles (28 a 4 ps segment, 102 to 108 after the 20 ps step). The lock window and the transistor run's slew
+have their own notes below.
 
 ## Two planted faults stopped their benches
 
@@ -1474,3 +1479,49 @@ the load-line solve flipped between them. A loop that slips cycles gives no band
 Fix: the ring meter takes the last reading when VREG lies more than 50 mV from VREF, where the regulator
 regulates nothing, and the band bench reports that band as astray. The model bench gives the end tone as
 the bandwidth when the response never crosses -3 dB, and says so. Both have unit tests.
+
+## The 5 MHz loop's lock window crept after the gear change
+
+Seen: with the 1x gear at FP 4 and 5 the lock run's final 64 cycles were not a settled window at tt. The
+time error's means over the first and last 16 cycles lay 1.22 ps apart against 1 ps, and FI moved 0.44
+codes against 0.5 (loop bench at tt on the tree of the commit that made the change, transistor detector).
+
+Cause: the window began 8 cycles after the gear change. The fast gear hands over a picosecond or two off the
+1x gear's own lock point, and the 1x gear now slews 0.25 ps a cycle, a third of before, behind an integrator
+that moves 3/64 of an FI code a decision. The loop model at the three corners' presets crept 0.4 to 0.7 ps
+over the same window.
+
+Fix: the window starts 48 cycles after the gear change, so the lock run takes 242 cycles. The loop model then
+crept 0.1 to 0.55 ps with FI still, at a cost of about 2 CPU minutes a corner.
+
+## The transistor run's slew at ss read half the gear's step
+
+Seen: with the 1x gear at FP 4 and 5 the transistor run at ss moved 0.27 ps a cycle at FP 5 and 0.00 ps at
+FP 4, a slew ratio of 0.55 against K_FP's 0.25 ps, and the bench stopped. On a fixed VREG the step from FP 4
+to 5 moved the ring 0.675, 0.615 and 0.680 MHz at tt, ss and ff, against K_FP's 0.666, 0.620 and 0.658, so
+the plate was not short.
+
+Cause: the run proper starts from the prepared state with FI corrected by the run's first part (13 codes at
+ss), which changes the ring's current. VREG then settled by 32 uV over the run with a time constant of about
+20 ns, which at ss's K_VREG of 13 GHz/V moved DIV by up to 0.34 ps a cycle. The drift is the same with FP 3
+and 6, but it was small against their 0.8 ps a cycle.
+
+Fix: the presets read K_VREG from two runs of the ring on a fixed VREG stepped by 1 mV up and down, as K_FP
+is read, and the transistor run takes each cycle's move from VREG's mean through that cycle off the time
+error before the slews are compared. From the same run's waveforms that gives a ratio of 0.84 at ss, and 0.81
+and 0.98 at tt and ff.
+
+## The shaping figure fell with the 5 MHz loop
+
+Seen: with the 1x gear at FP 4 and 5 the model bench's shaping figure read -1.86, -3.06 and -0.75 dB at tt,
+ss and ff (model estimate), where it had read 8.72, 6.27 and 9.19 dB with FP 3 and 6. The row is a stretch
+goal of at least 2 dB and gates nothing.
+
+Cause: the figure compares DIV's whole in-band noise, NS on against NS off, with the same gear. Without NS the
+sign decision's gain is higher, so that loop is 11.6 MHz wide against 5.0 MHz at tt and holds the ring's and
+the regulator's noise down further in band. With FP 3 and 6 both loops were wide and NS off added more of
+its own dither. The figure measures two loops of different bandwidth, as the design review's LM-5 says.
+
+Fix: none yet. The comparison that the plan asks for, of the detector-side sources alone at equal measured
+bandwidth, is not built, and the row stands open in the pending list as a project item.
+
