@@ -46,7 +46,7 @@ and detector benches at each corner on the tree of this commit. No layout exists
 | lock_start | at least 50 ps at the start | tt 61.1, ss 61.5, ff 61.5 ps | loop bench, lock run | same | met |
 | step_agreement | at most 20% | tt 5.8, ss 11.4, ff 7.0% (its spread over last-bit perturbations not yet measured at FP 4 and 5) | loop bench, step run against the model's run of the same steps | transistor detector and model | met, its spread open |
 | supply_pj | at most 6 ps pp for 20 mV pp at 50 MHz | tt 0.23, ss 0.11, ff 0.93 ps pp (ring's term 0.93, 1.46, 1.60; buffer's own term 1.08, 1.48, 0.99) | supply bench | transistors | met |
-| static_phase_error | at most 8 ps after trim, over mismatch | tt 7.30, ss 6.30 ps (10 seeds each), ff none (the bench stopped on seed 7's charge-sharing fit, 5.04 mV against its 4 mV bound) | detector bench, 10 delvtrand seeds a corner | transistors | pending |
+| static_phase_error | at most 8 ps after trim, over mismatch | tt 7.30, ss 6.30 ps (10 seeds each), ff none (the bench stopped on seed 7's charge-sharing fit, 5.04 mV against its 4 mV bound) | detector bench, 10 delvtrand seeds a corner, each a threshold offset of sigma 27 mV / sqrt(nfin x m x l / 20 nm) on every device of pulsegen, chgsrc, cdac, strongarm and div8to10 | transistors | pending |
 | lock_time | at most 8 us from reset, worst of N = 16, 18, 20 | tt 6.35, ss 6.53, ff 6.16 us | model bench, cold starts | model | met |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknowns | 0 failures, 14 cases, 0 unknowns | logic bench (Verilator) and reset test (Icarus) | RTL | met |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | none | ORFS flow, not built | layout | pending |
@@ -73,19 +73,21 @@ regulator's inputs swapped the regulator latches to either rail, and which one i
 is caught on `band_overlap`, which read -100% at every corner and temperature with VREG forced to VDD and
 to 0 V on patched copies (`tests/faults/ldo_latch_vdd.patch` and `ldo_latch_zero.patch`, band bench).
 
-The regulator, on the supply bench at the 5 GHz presets, gives 68 to 69 degrees of phase margin, starts
-in 275 ns (tt), 454 ns (ss) and 212 ns (ff), and settles a band step in 67, 135 and 47 ns. The VREF
-filter's time constant is 120 us at tt (86 us at ff, 158 us at ss), and the error amplifier runs at
-2.4 mA with its tail's gate filtered, so with bias and ladder in VREG noise is 11 to 12 nV/rtHz at
-100 kHz and at most 1.5 (tt), 2.1 (ss) and 1.2 (ff) from 1 to 10 MHz, against the budget's 20 and 2.5.
-Below 100 kHz the bias core's flicker noise sets it, 237 nV/rtHz at 10 kHz at tt. These figures come from
-the supply bench of the clean-clone CI run of commit 8e8454f. The supply tone runs
-four times from one start state: the whole deck, the ring with the output buffer and div2's input on a
-quiet supply, the buffer alone on the tone, and no tone at all. The quiet run's edges take VREG's drift
-off the other three before the tone is fitted. The ring's and the buffer's terms lie 154 to 180 degrees
-apart, so at 50 MHz the buffer's own delay cancels most of the ring's term, and the total is far below
-either. At ss the regulator's rejection falls to about -23 dB at 5 MHz (design review, LM-12), which this
-50 MHz row does not see.
+The regulator, on the supply bench at the 5 GHz presets, gives 68 to 69 degrees of phase margin, starts in
+275 ns (tt), 454 ns (ss) and 212 ns (ff) from EN on a powered supply, and settles a band step in 67, 135
+and 47 ns. EN must rise on a powered supply. cupvane_ctrl raises it on the first CLKREF edge after reset,
+so reset is held until VDD is up. With EN held high through a slow supply ramp the start-up timer runs out
+before bias is up, and the regulator fails to start within the soft start. The VREF filter's time constant
+is 120 us at tt (86 us at ff, 158 us at ss), and the error amplifier runs at 2.4 mA with its tail's gate
+filtered, so with bias and ladder in VREG noise is 11 to 12 nV/rtHz at 100 kHz and at most 1.5 (tt), 2.1
+(ss) and 1.2 (ff) from 1 to 10 MHz, against the budget's 20 and 2.5. Below 100 kHz the bias core's flicker
+noise sets it, 237 nV/rtHz at 10 kHz at tt. These figures come from the supply bench of the clean-clone CI
+run of commit 8e8454f. The supply tone runs four times from one start state: the whole deck, the ring with
+the output buffer and div2's input on a quiet supply, the buffer alone on the tone, and no tone at all.
+The quiet run's edges take VREG's drift off the other three before the tone is fitted. The ring's and the
+buffer's terms lie 154 to 180 degrees apart, so at 50 MHz the buffer's own delay cancels most of the
+ring's term, and the total is far below either. At ss the regulator's rejection falls to about -23 dB at 5
+MHz (design review, LM-12), which this 50 MHz row does not see.
 
 The loop rows come from the two-run form that the specification allows, because the whole transistor
 loop would take 6 to 10 hours a corner here (see the Simulation cost document). Presets come first. Then
