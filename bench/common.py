@@ -462,13 +462,13 @@ def converge(solve, run, load, tolerance=VREG_TOLERANCE, passes=PASSES):
         moved = state["vreg"] - reading["vreg"]
         if abs(moved) <= tolerance:
             return reading, state, moved, count
+        if abs(state["vreg"] - state["vref"]) > ASTRAY:
+            # A latched regulator can flip between its states from one solve to the next. It regulates
+            # nothing, so its first reading stands, and the band bench reports the band as astray.
+            return reading, state, moved, count
         moves.append(moved)
     if abs(moves[-1]) <= ACCEPTED:
         # Still converging, and the last move is worth less than 1 MHz, so the reading stands with it.
-        return reading, state, moves[-1], passes
-    if abs(state["vreg"] - state["vref"]) > ASTRAY:
-        # A latched regulator can flip between its states from one solve to the next. It regulates
-        # nothing, so its reading stands, and the band bench reports the band as astray.
         return reading, state, moves[-1], passes
     raise BenchError(f"VREG did not settle within {tolerance * 1e6:.0f} uV of the ring's own operating point "
                      f"in {passes} ring runs (moves " + ", ".join(f"{move * 1e6:+.1f}" for move in moves)

@@ -19,6 +19,7 @@ class Supply:
 
     def __init__(self, source, resistance, curvature=0.0):
         self.source = source
+        self.vref = source
         self.resistance = resistance
         self.curvature = curvature
         self.loads = []
@@ -35,7 +36,7 @@ class Supply:
                 low = middle
             else:
                 high = middle
-        return {"vreg": middle, "vref": self.source}
+        return {"vreg": middle, "vref": self.vref}
 
 
 class Ring:
@@ -103,6 +104,8 @@ def test_dropout_reruns_and_converges():
     """A regulator near dropout bends its load line, so a 20% miss needs a second run."""
     supply, ring = Supply(0.66, 2.0, curvature=2500.0), Ring()
     exact = crossing(supply, ring)
+    # in dropout VREG sits some 20 mV below VREF, as at ss 125 C on the top taps
+    supply.vref = exact + 0.02
     reading, state, moved, count = converge(supply, ring, exact / ring.current(exact) / 1.2)
     assert 1 < count <= common.PASSES
     assert abs(moved) <= common.VREG_TOLERANCE
@@ -142,7 +145,7 @@ def test_no_convergence_fails_after_the_bounded_count():
 def test_latched_regulator_that_flips_between_states_gives_its_reading():
     """A regulator with its inputs swapped sits far above VREF and flips by mV from one solve to the next.
 
-    It regulates nothing, so the band bench takes the last reading rather than stopping, while the same
+    It regulates nothing, so the band bench takes the first reading rather than stopping, while the same
     flipping 1 mV from VREF still fails (the case above)."""
     for vref, raises in ((0.48, False), (0.649, True)):
         solved = []
@@ -157,7 +160,7 @@ def test_latched_regulator_that_flips_between_states_gives_its_reading():
                 converge(solve, ring, 100.0)
         else:
             reading, state, moved, count = converge(solve, ring, 100.0)
-            assert count == common.PASSES and reading["f"] > 5e9
+            assert count == 1 and reading["f"] > 5e9
 
 
 def test_wild_load_line_fails():

@@ -56,22 +56,27 @@ def model_run(folder, found, plan, change):
 
 @pytest.fixture(scope="module")
 def corner_runs(tmp_path_factory):
-    """Every run of a corner, made once when a test first asks for that corner."""
+    """Every run of every corner, made in one pool when a test first asks for a corner."""
     done = {}
 
     def runs(corner):
-        if corner not in done:
-            found = json.loads((CASES / f"step_presets_{corner}.json").read_text())
-            plan = loop.step_schedule(found)
-            folder = tmp_path_factory.mktemp(f"step_{corner}")
-            with ThreadPoolExecutor(slots.workers(3)) as pool:
-                futures = {name: pool.submit(model_run, folder / f"run{index}", found, plan, change)
-                           for index, (name, change) in enumerate(CHANGES.items())}
-                records = {name: future.result() for name, future in futures.items()}
-            print(f"\n{corner}: slew {loop.gear_slew(found) * 1e12:.3f} ps a cycle, segment {plan.segment}, "
-                  f"large step window {plan.window}, {loop.PRELUDE + plan.base + plan.cycles} cycles, "
-                  f"{sum(run['cpu'] for run in records.values()):.0f} CPU-s of ngspice")
-            done[corner] = (plan, records)
+        if not done:
+            plans, futures = {}, {}
+            with ThreadPoolExecutor(slots.workers(len(CORNERS) * len(CHANGES))) as pool:
+                for each in CORNERS:
+                    found = json.loads((CASES / f"step_presets_{each}.json").read_text())
+                    plans[each] = (found, loop.step_schedule(found))
+                    folder = tmp_path_factory.mktemp(f"step_{each}")
+                    for index, (name, change) in enumerate(CHANGES.items()):
+                        futures[each, name] = pool.submit(model_run, folder / f"run{index}", found, plans[each][1],
+                                                          change)
+                records = {key: future.result() for key, future in futures.items()}
+            for each, (found, plan) in plans.items():
+                mine = {name: records[each, name] for name in CHANGES}
+                print(f"\n{each}: slew {loop.gear_slew(found) * 1e12:.3f} ps a cycle, segment {plan.segment}, "
+                      f"large step window {plan.window}, {loop.PRELUDE + plan.base + plan.cycles} cycles, "
+                      f"{sum(run['cpu'] for run in mine.values()):.0f} CPU-s of ngspice")
+                done[each] = (plan, mine)
         return done[corner]
     return runs
 
