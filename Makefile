@@ -161,7 +161,7 @@ test: rtl osdi osdi-check junction-check rtl-test cosim-check pytest signoff
 demo: rtl osdi
 	$(PYTHON) bench/demo.py
 
-# The loop bench at tt_25c, about 15 minutes
+# The loop bench at tt_25c, about 21 minutes
 loop-tt: rtl osdi
 	bash bench/loop_tt.sh
 

@@ -24,11 +24,10 @@ subcircuit under `netlist/`, and the logic is synthesisable SystemVerilog under 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 8e8454f (`signoff run
+Every figure below comes from the clean-clone CI run of commit 9c50ddd (`signoff run
 signoff/cupvane.toml`, one run of each bench at each corner, and the band rows at -40 and 125 C), from the
-transistor schematics unless the source says model, except the rows that the 1x gear at FP 4 and 5 moved
-(jitter, shaping, bandwidth, loop and detector rows). Those come from `signoff sim` runs of the model, loop
-and detector benches at each corner on the tree of this commit. No layout exists yet.
+transistor schematics unless the source says model. No layout exists yet. Its spec stage ended open, with
+every row that failed listed in `signoff/pending`, and its fault stage caught the three planted faults.
 
 | Row | Limit | Figure | Run | Source | Status |
 |---|---|---|---|---|---|
@@ -82,7 +81,7 @@ is 120 us at tt (86 us at ff, 158 us at ss), and the error amplifier runs at 2.4
 filtered, so with bias and ladder in VREG noise is 11 to 12 nV/rtHz at 100 kHz and at most 1.5 (tt), 2.1
 (ss) and 1.2 (ff) from 1 to 10 MHz, against the budget's 20 and 2.5. Below 100 kHz the bias core's flicker
 noise sets it, 237 nV/rtHz at 10 kHz at tt. These figures come from the supply bench of the clean-clone CI
-run of commit 8e8454f. The supply tone runs four times from one start state: the whole deck, the ring with
+run of commit 9c50ddd. The supply tone runs four times from one start state: the whole deck, the ring with
 the output buffer and div2's input on a quiet supply, the buffer alone on the tone, and no tone at all.
 The quiet run's edges take VREG's drift off the other three before the tone is fitted. The ring's and the
 buffer's terms lie 154 to 180 degrees apart, so at 50 MHz the buffer's own delay cancels most of the
@@ -262,7 +261,7 @@ The shaping figure compares DIV's whole in-band noise with NS on and off at the 
 sign decision's gain is higher and that loop is about 2.3 times wider, so it holds the ring's and the
 regulator's noise down further in band, and the figure reads below zero (listed as open).
 
-In the final CI run the model bench gives, at 5.0 GHz (model estimate):
+In the CI run above the model bench gives, at 5.0 GHz (model estimate):
 
 | Figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
@@ -281,7 +280,7 @@ In the 5 MHz loop the ring and the regulator set most of the jitter, 0.5 to 0.7 
 adds 0.26 to 0.43 ps. The reference (assumed -150 dBc/Hz), dividers, buffer and FI dither add about
 0.1 ps.
 
-![Phase noise by source, model estimate from the model bench of the final clean-clone CI run (`model/noise_plot.py`)](doc/phase_noise.png)
+![Phase noise by source, model estimate from the model bench of the clean-clone CI run of commit 9c50ddd (`model/noise_plot.py`)](doc/phase_noise.png)
 
 The cold starts of the model lock 5.2 to 6.5 us after reset (worst N = 16 at tt, 18 at ss and ff). The
 parameters come from the same run: K_VREG 21.1, 13.2 and 29.6 GHz/V, K_SPD 2.04, 1.59 and 2.57 mV/ps,
@@ -293,8 +292,8 @@ at N = 20.
 | Command | What it does |
 |---|---|
 | `make demo` | a first look at the loop: a cold start of the loop model from reset at N = 20 with the tt_25c parameters, its time error, band, FI and lock flag plotted in `build/demo/lock_transient.png`, the band bench at tt_25c beside it (`signoff sim signoff/cupvane.toml band --corner tt_25c`, run folder `build/demo/band`), and the open rows of `signoff/pending` (about 2 minutes in a fresh clone, builds included) |
-| `make loop-tt` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the loop rows still open (about 15 minutes on an idle 8-core machine, 17 on two cores) |
-| `make spread` | the loop bench at every corner as it stands and with its starts perturbed in their last bits, 12 runs, and the table of each figure's range against its row's margin in `build/spread/spread.md` (about an hour on 8 cores) |
+| `make loop-tt` | the closed loop at the typical corner (`signoff sim signoff/cupvane.toml loop --corner tt_25c`), showing the bench's lines as it runs and ending with presets, lock window, frequency error, power, spur and the loop rows still open (about 21 minutes on an 8-core machine, timed with the other two corners running beside it, and not yet timed on two cores with the 1x gear at FP 4 and 5) |
+| `make spread` | the loop bench at every corner as it stands and with its starts perturbed in their last bits, 12 runs, and the table of each figure's range against its row's margin in `build/spread/spread.md` (over an hour on 8 cores) |
 | `make model-run` | the same cold start by hand, in `build/model` |
 | `make params-tt` | writes `model/params_tt.json`, the parameters of the demo and of `make model-run`, from a new model bench run at tt_25c, or from the run folder given as `MODEL_RUN=` |
 | `make test` | what CI runs: builds from source, checks the limited transistor model against the kit's and the junction areas of every device, runs the loop filter's unit test, the d_cosim check, pytest, and `signoff run` on every configuration in `signoff/` |
@@ -373,7 +372,7 @@ gained nothing.
 The loop bench's three runs share no state. The supply is solved once before they start and handed to
 every detector deck, and the transistor run's child process starts from that state alone. d_cosim
 cannot roll Icarus back when ngspice rejects a step and prints "time reversal in Icarus Shim VPI" each
-time (147 in the tt lock run of the final CI run). Each settling run therefore replays its own RST, gear and DEC levels at
+time (198 in the tt lock run of the CI run above). Each settling run therefore replays its own RST, gear and DEC levels at
 every CLKREF edge through the same wrapper in a plain Icarus run (`tb/filter_replay.sv`), and fails
 unless FI and FP after every edge equal the replay's. They have in every run so far, so the reversals
 leave the logic's state alone.

@@ -63,30 +63,35 @@ trtol 1, 3 and 7, because its maximum step and its events set the step.
 ## Benches
 
 Every command bench prints `bench_cpu_min`, the CPU minutes of its own process and of every process it
-waited for. The figures below come from the final clean-clone CI run of this round (commit 618f7ec) on an
-otherwise idle 8-core machine, with those of the clean-clone run of commit e19f14a in brackets. The two
-commits run the same decks, and the two runs gave the same figures and the same iteration counts in every
-deck (values.csv identical, the tt lock run 355,754 iterations in both), yet the second took 10 to 18% more
-CPU a settling run. Their sums are 180.6 and 164.6 of the 184.5 and 167.9 CPU minutes that `.ci/run`
+waited for. The figures below come from the clean-clone CI run of commit 9c50ddd on an otherwise idle
+8-core machine, with those of the clean-clone run of commit 54d237f an hour before in brackets where they
+differ by more than 0.5. The two runs gave the same figures in every bench, and the same iteration counts
+in the loop bench. Their sums are 237.0 and 252.4 of the 242.7 and 259.0 CPU minutes that `.ci/run`
 printed; the rest is the build, pytest (whose step comparison tests make 39 model runs), the pulse
 generator deck and signoff itself.
 
 | Bench | tt_25c | ss_125c | ff_m40c | Sum | What it runs |
 |---|---|---|---|---|---|
-| loop | 30.2 (26.6) | 27.8 (24.8) | 32.8 (30.1) | 90.8 (81.5) | presets (1.5 to 1.9), the threshold run (1.0 to 1.1), the lock run of 202 cycles (10.7, 10.2, 11.1), the ring at the window's codes, the step run of 162 to 164 cycles (8.6, 8.4, 9.0), the transistor run with its preparation (7.1, 5.1, 8.9) and its replay (0.4) |
-| detector | 7.5 (6.6) | 8.0 (7.7) | 9.3 (9.1) | 24.8 (23.4) | comparator offset, nominal calibration, ten mismatch seeds; at ff the bench stops on seed 7's charge-sharing fit |
-| supply | 6.3 (5.4) | 6.8 (6.0) | 5.6 (5.4) | 18.7 (16.8) | presets, .ac and .noise of the regulator, start-up and band step, four tone runs |
-| model | 4.9 (4.2) | 4.9 (4.1) | 4.8 (4.3) | 14.6 (12.6) | block measurements, three cold starts (about 35 CPU-s each), the noise measurements, the 2^18-cycle runs and the 2000-cycle check |
-| band, -40 and 125 C | 1.3 + 1.5 | 1.3 + 1.7 | 1.3 + 1.7 | 8.8 (7.4) | ring runs on an ideal VREG at the regulator's operating point |
-| hold | 0.5 | 0.9 | 0.7 | 2.1 (2.2) | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
-| logic | 0.2 | | | 0.2 (0.2) | 14 plants and the reset test (no corners) |
-| fault: model with the VREF filter fault | 4.2 | 4.2 | 4.5 | 12.9 (13.0) | the model bench |
-| fault: band with the regulator fault | 2.4 + 0.4 | 1.4 + 0.3 | 2.6 + 0.5 | 7.6 (7.4) | the band bench at both temperatures |
-| fault: logic with the synchroniser fault | 0.2 | | | 0.2 (0.2) | the logic bench |
-| Sum | | | | 180.6 (164.6) | |
+| loop | 43.6 (45.5) | 43.6 | 49.1 (50.8) | 136.3 (139.4) | presets with K_FP and K_VREG (1.7 to 2.0), the threshold run (1.0 to 1.2), the lock run of 242 cycles (12.6, 13.1, 13.9), the ring at the window's codes, the step run of 296 to 316 cycles (16.2, 18.4, 18.7), the transistor run with its preparation (10.7, 7.5, 12.0) and its replay (0.4) |
+| detector | 6.4 (9.1) | 9.8 | 13.5 (12.0) | 29.7 (30.6) | comparator offset, nominal calibration, ten mismatch seeds; at ff the bench stops on seed 7's charge-sharing fit |
+| supply | 6.3 (7.7) | 6.8 (8.3) | 6.2 (7.0) | 19.3 (23.0) | presets, .ac and .noise of the regulator, start-up and band step, four tone runs |
+| model | 4.8 (5.8) | 4.7 (5.5) | 4.7 (5.8) | 14.2 (17.2) | block measurements, three cold starts, the noise measurements, the 2^18-cycle runs, the tone runs and the 2000-cycle check |
+| band, -40 and 125 C | 1.6 + 1.7 | 1.3 + 1.9 | 1.2 + 1.9 | 9.6 (12.6) | ring runs on an ideal VREG at the regulator's operating point |
+| hold | 1.0 | 1.6 | 1.2 | 3.9 (4.1) | band centres near 5.0 GHz and the ends of the chosen band, at -40 and 125 C |
+| logic | | | | | 14 plants and the reset test (no corners); the bench prints no CPU figure |
+| fault: model with the VREF filter fault | 4.8 | 4.6 | 5.1 | 14.5 (14.0) | the model bench |
+| fault: band with the regulator fault | 1.6 + 0.7 | 1.7 + 0.6 | 4.3 + 0.7 | 9.6 (11.6) | the band bench at both temperatures; ff at -40 C took 6.4 CPU minutes in the run of 54d237f, when a latched regulator's reading took four ring runs |
+| Sum | | | | 237.0 (252.4) | |
 
-The lock run at tt made 355,754 iterations for 202 cycles at trtol 3, against 383,965 for 160 cycles at
-trtol 1 in the run of 616dc15.
+Against the round before (commit 618f7ec, 180.6 CPU minutes), the loop bench grew by 45 CPU minutes. The
+1x gear at FP 4 and 5 slews a third as fast, so the step run's segments and its window after the 20 ps step
+follow it from 162 to 164 cycles to 296 to 316 (about 8 CPU minutes more a corner), the lock run's window
+starts 48 cycles after the gear change instead of 8 (about 2 more), and the transistor run with its
+preparation took 2.4 to 3.6 more. Of the other benches the hold bench took 3.9 CPU minutes against 2.1 and
+the detector 29.7 against 24.8, and neither difference was looked into.
+
+The lock run at tt made 426,067 iterations for 242 cycles and the step run 520,951 for 296 cycles, at
+trtol 3.
 
 ## CI
 
@@ -122,6 +127,18 @@ fault stage (352 s) failed: on the regulator fault the band bench stopped at ff 
 regulator that flipped between its states, and on the VREF filter fault the model bench stopped because
 the slipping loop had no -3 dB point among the tones. Both benches now report a figure on a rail instead
 (failure notes). The tone runs cost about 5 CPU-s a corner.
+
+The clean-clone CI run of commit 54d237f (the 1x gear at FP 4 and 5, on an otherwise idle machine)
+printed 2825 s and 259.0 CPU minutes, over the bar of 45 minutes. Its spec stage took 2182 s, and the loop
+bench at ff ended last, its transistor chain 26 minutes after the threshold run because the other benches
+held the slots. Its fault stage took 508 s, most of it the band bench with the regulator fault at ff -40 C
+(6.4 CPU minutes alone at the end). Two changes followed: a regulator more than 50 mV from VREF now gives
+its first reading, and the step comparison tests run their three corners in one pool (pytest 118 s to
+46 s). The clean-clone CI run of commit 9c50ddd then printed 2444 s (41 minutes) and 242.7 CPU minutes,
+with a spec stage of 1945 s and a fault stage of 441 s, SIGNOFF OPEN and the three faults caught. The wall
+time is inside the bar of 45 minutes by 4 minutes, and the CPU time is 63 minutes over the bar of 180
+(listed as open). The savings still open are those above and the loop bench's own: the step run's 296 to
+316 cycles at about 3.6 CPU seconds each, and the lock run's 242.
 
 ## Repeatability
 
