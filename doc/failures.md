@@ -1525,3 +1525,17 @@ its own dither. The figure measures two loops of different bandwidth, as the des
 Fix: none yet. The comparison that the plan asks for, of the detector-side sources alone at equal measured
 bandwidth, is not built, and the row stands open in the pending list as a project item.
 
+## CI ran past 45 minutes with the 5 MHz loop
+
+Seen: the clean-clone CI run of commit 54d237f took 2825 s and 259.0 CPU minutes. Its fault stage took
+508 s, and it ended on the band bench with the regulator's inputs swapped at ff -40 C, 6.4 CPU minutes
+alone.
+
+Cause: the slower 1x gear lengthened the loop bench's step and lock runs, and every reading of the latched
+regulator ran the ring four times before it was taken as astray. The step comparison tests also ran their
+corners one after another.
+
+Fix: a regulator more than 50 mV from VREF gives its first reading (band_overlap still -100% on the
+patched copy), and the tests share one pool. The runs of 9c50ddd and 87ee531 then took 2444 and 2188 s. The
+CPU time stays over 180 minutes and is listed as open.
+

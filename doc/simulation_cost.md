@@ -140,6 +140,14 @@ time is inside the bar of 45 minutes by 4 minutes, and the CPU time is 63 minute
 (listed as open). The savings still open are those above and the loop bench's own: the step run's 296 to
 316 cycles at about 3.6 CPU seconds each, and the lock run's 242.
 
+A third clean-clone CI run, of commit 87ee531 (documents, plots and tt parameters on top of 9c50ddd), on
+the same otherwise idle machine printed 2188 s (36 minutes) and 216.7 CPU minutes, with a spec stage of
+1720 s and a fault stage of 400 s that caught the three faults, and SIGNOFF OPEN. Every figure of its
+benches equals that of the run of 9c50ddd, so the per-bench table above differs from it only in CPU time:
+loop 38.9, 35.6 and 42.6 (117.1), detector 25.7, supply 18.8, model 13.4, band 9.7, hold 3.3, and the
+faults 13.7 (model) and 9.0 (band), 210.8 in all. The same records thus took 216.7 to 242.7 CPU minutes in
+two runs an hour apart. Both are over the bar of 180 (listed as open).
+
 ## Repeatability
 
 A bang-bang loop turns a difference in the last bits of floating point into another dither. `make spread`
